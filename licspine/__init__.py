@@ -1,0 +1,1 @@
+"""licspine: multiplying DLL and reflection clock spine on ASAP7."""

@@ -1,0 +1,147 @@
+"""Stimulus and measurements of the closed-loop run."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from licspine import measure
+
+TREF = 3.2e-9
+EDGE = 15e-12
+
+
+@dataclass
+class Schedule:
+    """Reference-cycle plan of one loop run."""
+
+    ratio: int = 16
+    lead_cycles: int = 2
+    settle_cycles: int = 30
+    spur_cycles: int = 8
+    step_cycles: int = 16
+    phase_error: float = 30e-12
+    phase_step: float = 20e-12
+    release_after: float = 30e-12
+    delay: float = 0.2e-9
+
+    @property
+    def cycles(self):
+        return self.lead_cycles + self.settle_cycles + self.spur_cycles + self.step_cycles
+
+    @property
+    def release(self):
+        """rst falls this long after the reference edge that starts the loop."""
+        return self.delay + self.lead_cycles * TREF + self.release_after
+
+    @property
+    def stop(self):
+        return self.delay + (self.cycles + 0.6) * TREF
+
+    def edge_shift(self, k):
+        """Shift of reference rising edge k against the ideal grid."""
+        shift = 0.0
+        if k > self.lead_cycles:
+            shift += self.phase_error
+        if k > self.lead_cycles + self.settle_cycles + self.spur_cycles:
+            shift += self.phase_step
+        return shift
+
+    def window(self, name):
+        """Reference cycles (first, last) of a part of the run, counted from the loop's start."""
+        start = self.lead_cycles
+        spans = {
+            "settle": (start + 1, start + self.settle_cycles),
+            "spur": (start + self.settle_cycles + 1, start + self.settle_cycles + self.spur_cycles),
+            "step": (start + self.settle_cycles + self.spur_cycles + 1, self.cycles),
+        }
+        return spans[name]
+
+
+def reference_pwl(schedule, vdd):
+    """PWL points of the reference, 50 % duty, real edges, with the planned phase shifts."""
+    points = [(0.0, 0.0)]
+    for k in range(schedule.cycles + 2):
+        rise = schedule.delay + k * TREF + schedule.edge_shift(k)
+        fall = rise + TREF / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("reference edges overlap")
+    return " ".join("%.6e %.6e" % p for p in points)
+
+
+def reference_edges(schedule):
+    return np.array([schedule.delay + k * TREF + schedule.edge_shift(k)
+                     for k in range(schedule.cycles + 2)])
+
+
+def cycle_errors(t, fb, ref, sel, level):
+    """Feedback edge minus reference edge in each select window, one value a window.
+
+    A window with no feedback edge, or with more than one, gives NaN: the
+    detector then sees no clean comparison in that cycle.
+    """
+    sel_rise = measure.crossings(t, sel, level, "rise")
+    sel_fall = measure.crossings(t, sel, level, "fall")
+    fb_rise = measure.crossings(t, fb, level, "rise")
+    ref_rise = measure.crossings(t, ref, level, "rise")
+    if sel_rise.size == 0 or ref_rise.size == 0:
+        raise measure.MeasureError("no select window or no reference edge")
+    windows = []
+    for start in sel_rise:
+        later = sel_fall[sel_fall > start]
+        if later.size == 0:
+            break
+        windows.append((start, later[0]))
+    times, errors = [], []
+    for start, stop in windows:
+        inside = fb_rise[(fb_rise > start) & (fb_rise < stop)]
+        nearest = ref_rise[np.argmin(np.abs(ref_rise - 0.5 * (start + stop)))]
+        times.append(nearest)
+        errors.append(inside[0] - nearest if inside.size == 1 else np.nan)
+    return np.array(times), np.array(errors)
+
+
+def errors_by_cycle(times, errors, schedule):
+    """Map window errors onto reference cycle numbers (NaN where a cycle had no window)."""
+    out = np.full(schedule.cycles + 2, np.nan)
+    for when, err in zip(times, errors):
+        k = int(round((when - schedule.delay) / TREF))
+        if 0 <= k < out.size:
+            out[k] = err
+    return out
+
+
+def is_locked(by_cycle, schedule, bound=10e-12, tail=4):
+    """Lock: every cycle of the last eight of settling, the spur window and the last
+    `tail` cycles after the step has a clean comparison within `bound`."""
+    first, _ = schedule.window("settle")
+    _, last_settle = schedule.window("settle")
+    spur_first, spur_last = schedule.window("spur")
+    _, step_last = schedule.window("step")
+    cycles = list(range(last_settle - 7, spur_last + 1)) + list(range(step_last - tail + 1, step_last + 1))
+    values = by_cycle[cycles]
+    return bool(np.all(np.isfinite(values)) and np.all(np.abs(values) < bound))
+
+
+def spur_from_output(t, out, level, schedule):
+    """Reference spur of the output over the spur window, from its rising edges."""
+    first, last = schedule.window("spur")
+    start = schedule.delay + (first - 0.5) * TREF
+    stop = schedule.delay + (last + 0.5) * TREF
+    edges = measure.crossings(t, out, level, "rise")
+    edges = edges[(edges >= start) & (edges < stop)]
+    expected = schedule.ratio * (last - first + 1)
+    if abs(edges.size - expected) > 1:
+        raise measure.MeasureError("spur window holds %d edges, expected %d" % (edges.size, expected))
+    return measure.spur_dbc(edges[: (edges.size // schedule.ratio) * schedule.ratio], schedule.ratio)
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Average power drawn from a supply whose source current is `current` (ngspice sign)."""
+    t = np.asarray(t)
+    mask = (t >= start) & (t <= stop)
+    if mask.sum() < 10:
+        raise measure.MeasureError("power window holds too few samples")
+    energy = np.trapezoid(-np.asarray(current)[mask] * vdd, t[mask])
+    return energy / (t[mask][-1] - t[mask][0])

@@ -1,0 +1,132 @@
+"""Corner set-up and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+DONE = "licspine_done"
+ABORTS = ("timestep too small", "run simulation(s) aborted", "simulation(s) aborted",
+          "doanalyses:", "singular matrix", "fatal error", "error:", "error on line",
+          "no such vector", "is not a known", "unknown subckt", "could not find")
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res_scale: float
+    cap_scale: float
+    ind_scale: float
+    wire_scale: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    seed: int = 1
+
+    @classmethod
+    def from_env(cls):
+        """Read the corner that signoff hands to a command bench."""
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not env.get(k)]
+        if missing:
+            raise SimError("not run by signoff: %s unset (use 'signoff sim')" % ", ".join(missing))
+        header = Path(env["SIGNOFF_HEADER"])
+        netlist = Path(env["SIGNOFF_NETLIST"])
+        for p in (header, netlist):
+            if not p.is_file():
+                raise SimError("missing %s" % p)
+        seed = env.get("SIGNOFF_SEED") or "1"
+        return cls(name=env["SIGNOFF_CORNER"], process=env.get("SIGNOFF_PROCESS", "tt"),
+                   vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
+                   res_scale=float(env.get("SIGNOFF_RES_SCALE", 1)),
+                   cap_scale=float(env.get("SIGNOFF_CAP_SCALE", 1)),
+                   ind_scale=float(env.get("SIGNOFF_IND_SCALE", 1)),
+                   wire_scale=float(env.get("SIGNOFF_WIRE_SCALE", 1)),
+                   header=header, netlist=netlist, workdir=Path(env["SIGNOFF_DIR"]),
+                   seed=int(seed))
+
+    def preamble(self, seed=None, mismatch=False, extra=()):
+        """Header, cells and upper levels for one deck; the header's seed is replaced by ours."""
+        seed = self.seed if seed is None else seed
+        text = self.header.read_text()
+        text = re.sub(r"(?im)^\.option\s+seed\s*=\s*\S+\s*$", "", text)
+        cells = self.netlist.read_text()
+        lines = [text.rstrip(), ".option seed=%d" % seed,
+                 ".param mismatch=%d" % (1 if mismatch else 0), cells.rstrip()]
+        for name in extra:
+            lines.append(".include %s" % (ROOT / "circuits" / (name + ".sp")))
+        return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Result:
+    values: dict = field(default_factory=dict)
+    log: Path = None
+    text: str = ""
+
+    def get(self, name):
+        if name not in self.values:
+            raise SimError("%s: no value for '%s'" % (self.log, name))
+        return self.values[name]
+
+
+def run(deck, name, workdir, timeout=3600):
+    """Run one deck in batch mode. The deck's .control block must end with 'echo licspine_done'."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not OSDI.is_file():
+        raise SimError("missing %s" % OSDI)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n" % OSDI)
+    path = workdir / (name + ".sp")
+    path.write_text(deck)
+    log = workdir / (name + ".log")
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    log.write_text(proc.stdout)
+    return parse(proc.stdout, log, proc.returncode)
+
+
+def parse(text, log=None, returncode=0):
+    """Values printed as 'name = number'; any abort, error or missing end marker fails."""
+    lower = text.lower()
+    if returncode != 0:
+        raise SimError("%s: ngspice exit %d" % (log, returncode))
+    for word in ABORTS:
+        if word in lower:
+            line = next(l for l in text.splitlines() if word in l.lower())
+            raise SimError("%s: %s" % (log, line.strip()))
+    if DONE not in text:
+        raise SimError("%s: run did not reach its end" % log)
+    values = {}
+    for line in text.splitlines():
+        m = VALUE.match(line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    return Result(values=values, log=log, text=text)
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file holding `columns` vectors, as (time, v1, v2, ...)."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SimError("missing waveform %s" % path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimError("%s: expected %d columns, found %s" % (path, 2 * columns, data.shape))
+    out = [data[:, 0]] + [data[:, 2 * i + 1] for i in range(columns)]
+    return out

@@ -1,0 +1,39 @@
+import pytest
+
+from licspine.spice import SimError, parse, read_wrdata
+
+
+def test_values_are_read():
+    text = "Circuit: x\nfreq_ghz = 4.5e0\npower_mw =  -1.25\nnoise line\nlicspine_done\n"
+    result = parse(text)
+    assert result.get("freq_ghz") == pytest.approx(4.5)
+    assert result.get("power_mw") == pytest.approx(-1.25)
+    with pytest.raises(SimError):
+        result.get("missing")
+
+
+@pytest.mark.parametrize("text", [
+    "freq = 1\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-10\nlicspine_done\n",
+    "Error: no such vector v(x)\nlicspine_done\n",
+    "run simulation(s) aborted\nlicspine_done\n",
+])
+def test_failed_runs_raise(text):
+    with pytest.raises(SimError):
+        parse(text)
+
+
+def test_nonzero_exit_raises():
+    with pytest.raises(SimError):
+        parse("licspine_done\n", returncode=1)
+
+
+def test_wrdata_shape(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 0 0 1\n1e-12 0.1 1e-12 0.9\n2e-12 0.2 2e-12 0.8\n")
+    t, a, b = read_wrdata(path, 2)
+    assert list(a) == [0, 0.1, 0.2] and list(b) == [1, 0.9, 0.8]
+    with pytest.raises(SimError):
+        read_wrdata(path, 3)
+    with pytest.raises(SimError):
+        read_wrdata(tmp_path / "none.txt", 1)
