@@ -1,6 +1,6 @@
 """First closed loop on behavioural blocks: ring, divider, detector and pump.
 
-Run: python3 benches/behavioural/loop_bhv.py [--ratio 16] [--offset-pct 1] [--phase-ps 30]
+Run: python3 benches/behavioural/loop_bhv.py [--ratio 16] [--offset-pct 1]
 """
 
 import argparse
@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from licspine import measure, spice  # noqa: E402
+from licspine import loop, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -27,7 +27,7 @@ DECK = """licspine behavioural loop
 .param cfilt={cfilt}
 
 * reference with real edges
-vref refin 0 pulse(0 {{vdd}} {tdelay} 15p 15p {{tref/2-15p}} {{tref}})
+vref refin 0 pwl({refpwl})
 rref refin ref 50
 cref ref 0 2f
 
@@ -56,7 +56,7 @@ bpump 0 vctrl i={{icp*(v(up) - v(dn))/vdd}}
 cfilt vctrl 0 {{cfilt}}
 
 * aligned start: rst released 30 ps after a reference edge
-vrst rst 0 pwl(0 {{vdd}} {trelease} {{vdd}} {{{trelease}+5p}} 0)
+vrst rst 0 pwl(0 {{vdd}} {trelease} {{vdd}} {trelease_end} 0)
 vinj injen 0 {injen}
 
 .ic v(vctrl)={vstart}
@@ -79,11 +79,27 @@ def build(workdir, ratio):
     subprocess.run(["iverilog", "-o", str(workdir / "digital_bhv"), str(src)], check=True)
 
 
+def simulate(args, plan, workdir):
+    build(workdir, plan.ratio)
+    fout = 312.5e6 * plan.ratio
+    cstage = 2e-15
+    # three slewing stages of C vdd/2 / I each make the half period; i0_scale trims the fit
+    i0 = cstage * 0.35 * 3 * 2 * fout * args.i0_scale
+    vstart = 0.35 * (1 - args.offset_pct / 100)
+    if args.vstart is not None:
+        vstart = args.vstart
+    deck = DECK.format(ratio=plan.ratio, fcentre=fout, slope=args.slope, icp=args.icp,
+                       cfilt=args.cfilt, injen=args.injen, cstage=cstage, i0=i0, vstart=vstart,
+                       refpwl=loop.reference_pwl(plan, 0.7), trelease=plan.release,
+                       trelease_end=plan.release + 5e-12, tstop=plan.stop)
+    spice.run(deck, "loop_bhv", workdir)
+    return spice.read_wrdata(workdir / "bhv.txt", 7)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratio", type=int, default=16)
     parser.add_argument("--offset-pct", type=float, default=1.0)
-    parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--icp", type=float, default=20e-6)
     parser.add_argument("--cfilt", type=float, default=0.25e-12)
     parser.add_argument("--slope", type=float, default=1.0)
@@ -95,29 +111,16 @@ def main():
 
     workdir = ROOT / args.workdir
     workdir.mkdir(parents=True, exist_ok=True)
-    build(workdir, args.ratio)
-
-    fout = 312.5e6 * args.ratio
-    cstage = 2e-15
-    # three slewing stages of C vdd/2 / I each make the half period; i0_scale trims the fit
-    i0 = cstage * 0.35 * 3 * 2 * fout * args.i0_scale
-    vstart = 0.35 - args.offset_pct / 100 / args.slope
-    if args.vstart is not None:
-        vstart = args.vstart
-    deck = DECK.format(ratio=args.ratio, fcentre=fout, slope=args.slope, icp=args.icp,
-                       cfilt=args.cfilt, injen=args.injen, cstage=cstage, i0=i0, vstart=vstart,
-                       tdelay="100p", trelease=100e-12 + 3.2e-9 + 30e-12,
-                       tstop=(args.cycles + 1.5) * 3.2e-9)
-    result = spice.run(deck, "loop_bhv", workdir)
-    t, fbi, ref, vctrl, sel, up, dn, x0 = spice.read_wrdata(workdir / "bhv.txt", 7)
+    plan = loop.Schedule(ratio=args.ratio)
+    t, fbi, ref, vctrl, sel, up, dn, x0 = simulate(args, plan, workdir)
     np.save(workdir / "bhv.npy", np.vstack([t, fbi, ref, vctrl, sel, up, dn, x0]))
-    ref_edges = measure.crossings(t, ref, 0.35, "rise")
-    fb_edges = measure.crossings(t, fbi, 0.35, "rise")
-    print("ref_edges = %d" % ref_edges.size)
-    period = measure.period(t[t > t[-1] - 3.2e-9], fbi[t > t[-1] - 3.2e-9], 0.35)
-    print("final_freq_ghz = %.4f" % (1e-9 / period))
-    print("final_vctrl = %.4f" % vctrl[-1])
-    return result
+
+    times, errors = loop.cycle_errors(t, fbi, ref, sel, 0.35)
+    by_cycle = loop.errors_by_cycle(times, errors, plan)
+    for k, err in enumerate(by_cycle):
+        print("error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
+    print("locked = %d" % loop.is_locked(by_cycle, plan))
+    print("spur_dbc = %.1f" % loop.spur_from_output(t, x0, 0.35, plan))
 
 
 if __name__ == "__main__":

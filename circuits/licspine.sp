@@ -1,0 +1,28 @@
+* licspine: loop and spine, included by benches
+* nets between blocks carry 0.15 fF plus wire_scale times their pins and route
+
+.subckt licspine refin clkout div early wide band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ nsel0 nsel1 nsel2 en track injen rst preset vdd vdds vss
+
+xrefbuf refin ref en vdd vss refbuf
+xring ref sel vbp vbn band0 band1 band2 band3 en fb clk vdd vss ring
+xvbias vctrl en vbp vbn vdd vss vbias
+xdivider clk nsel0 nsel1 nsel2 injen rst sel div vdd vss divider
+xpd ref fb sel trim0 trim1 trim2 trim3 trim4 track up upb dn dnb early wide vdd vss pd
+xcpump up upb dn dnb track ref vctrl vdd vss cpump
+xfilter vctrl preset vdd vss filter
+xspine clk clkout vdds vss spine
+
+* block-to-block routes
+Cw_ref ref vss {0.15f + wire_scale*(1.4f + 30*0.2f)} ; mux, detector, pump clock; 30 um
+Cw_sel sel vss {0.15f + wire_scale*(0.6f + 15*0.2f)} ; mux and detector gate; 15 um
+Cw_fb fb vss {0.15f + wire_scale*(0.4f + 10*0.2f)} ; detector; 10 um
+Cw_clk clk vss {0.15f + wire_scale*(1.2f + 20*0.2f)} ; divider and spine receiver; 20 um
+Cw_vctrl vctrl vss {0.15f + wire_scale*(0.4f + 20*0.2f)} ; bias gate, pump, filter; 20 um
+Cw_vbp vbp vss {0.15f + wire_scale*(1.2f + 15*0.2f)} ; starving gates; 15 um
+Cw_vbn vbn vss {0.15f + wire_scale*(1.2f + 15*0.2f)} ; starving gates; 15 um
+Cw_up up vss {0.15f + wire_scale*(0.2f + 5*0.2f)} ; pump switch; 5 um
+Cw_upb upb vss {0.15f + wire_scale*(0.2f + 5*0.2f)}
+Cw_dn dn vss {0.15f + wire_scale*(0.2f + 5*0.2f)}
+Cw_dnb dnb vss {0.15f + wire_scale*(0.2f + 5*0.2f)}
+.ends licspine

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from licspine import loop
+from licspine.measure import MeasureError
+
+
+def pulses(t, starts, width):
+    v = np.zeros_like(t)
+    for s in starts:
+        v[(t >= s) & (t < s + width)] = 1.0
+    return v
+
+
+def test_reference_pwl_shifts_edges():
+    plan = loop.Schedule(lead_cycles=2, settle_cycles=3, spur_cycles=2, step_cycles=2)
+    edges = loop.reference_edges(plan)
+    assert edges[2] - edges[1] == pytest.approx(loop.TREF)
+    assert edges[3] - edges[2] == pytest.approx(loop.TREF + 30e-12)
+    assert edges[8] - edges[7] == pytest.approx(loop.TREF + 20e-12)
+    text = loop.reference_pwl(plan, 0.7)
+    times = [float(x) for x in text.split()[::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_cycle_errors_sign_and_missing_edge():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    ref_edges = np.array([1e-9, 4.2e-9, 7.4e-9, 10.6e-9])
+    ref = pulses(t, ref_edges, 1.6e-9)
+    fb_edges = ref_edges + np.array([12e-12, -7e-12, 0.0, 3e-12])
+    fb_edges[2] = 8.0e-9   # falls outside its window
+    fb = pulses(t, fb_edges, 0.1e-9)
+    sel = pulses(t, ref_edges - 50e-12, 100e-12)
+    times, errors = loop.cycle_errors(t, fb, ref, sel, 0.5)
+    assert np.allclose(times, ref_edges, atol=1e-12)
+    assert errors[0] == pytest.approx(12e-12, abs=0.6e-12)
+    assert errors[1] == pytest.approx(-7e-12, abs=0.6e-12)
+    assert np.isnan(errors[2])
+    assert errors[3] == pytest.approx(3e-12, abs=0.6e-12)
+
+
+def test_cycle_errors_need_windows():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        loop.cycle_errors(t, np.zeros_like(t), np.zeros_like(t), np.zeros_like(t), 0.5)
+
+
+def plan_small():
+    return loop.Schedule(lead_cycles=2, settle_cycles=10, spur_cycles=8, step_cycles=6)
+
+
+def test_lock_decision():
+    plan = plan_small()
+    good = np.full(plan.cycles + 2, 2e-12)
+    assert loop.is_locked(good, plan)
+    late = good.copy()
+    late[plan.window("spur")[0]] = 11e-12
+    assert not loop.is_locked(late, plan)
+    early = good.copy()
+    early[plan.window("step")[1]] = -11e-12
+    assert not loop.is_locked(early, plan)
+    missing = good.copy()
+    missing[plan.window("settle")[1]] = np.nan
+    assert not loop.is_locked(missing, plan)
+    # the step's first cycles may be large
+    kicked = good.copy()
+    kicked[plan.window("step")[0]] = 20e-12
+    assert loop.is_locked(kicked, plan)
+
+
+def test_spur_from_output_static_offset():
+    plan = plan_small()
+    period = loop.TREF / plan.ratio
+    edges = []
+    for k in range(plan.cycles + 2):
+        base = plan.delay + k * loop.TREF
+        offsets = np.arange(plan.ratio) * (period - 3e-12 / plan.ratio)
+        offsets[1:] += 3e-12
+        edges.extend(base + offsets)
+    edges = np.array(edges)
+    t = np.arange(0, edges[-1] + 1e-9, 0.25e-12)
+    out = pulses(t, edges, period / 2)
+    spur = loop.spur_from_output(t, out, 0.5, plan)
+    assert spur == pytest.approx(20 * np.log10(3e-12 / period), abs=0.7)
+    with pytest.raises(MeasureError):
+        loop.spur_from_output(t, np.zeros_like(t), 0.5, plan)
+
+
+def test_mean_power():
+    t = np.linspace(0, 1e-9, 1001)
+    current = np.full_like(t, -2e-3)
+    assert loop.mean_power(t, current, 0.7, 0, 1e-9) == pytest.approx(1.4e-3)
+    with pytest.raises(MeasureError):
+        loop.mean_power(t, current, 0.7, 2e-9, 3e-9)
