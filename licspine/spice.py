@@ -11,7 +11,7 @@ OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg
 
 DONE = "licspine_done"
 ABORTS = ("timestep too small", "run simulation(s) aborted", "simulation(s) aborted",
-          "doanalyses:", "singular matrix", "fatal error", "error:", "error on line",
+          "doanalyses:", "fatal error", "error:", "error on line",
           "no such vector", "is not a known", "unknown subckt", "could not find")
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
