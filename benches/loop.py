@@ -10,11 +10,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from licspine import loop, measure, spice  # noqa: E402
+from licspine import loop, spice  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import pdcp  # noqa: E402
+import ring  # noqa: E402
 
 RATIO = 16
 TARGET = RATIO / loop.TREF
-BANDS = 16
+PRESET_BANDS = (5, 14)
+PRESET_VCTRL = (0.31, 0.35, 0.39)
+RELEASE_AFTER = 30e-12
+MAX_STEP = "4p"
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
           "i(vsupply)", "i(vspine)"]
 
@@ -41,21 +48,17 @@ def step_source(name, node, points, vdd):
     return "v%s %s_src 0 pwl(%s)\nr%s %s_src %s 100" % (name, node, text, name, node, node)
 
 
-def deck(c, plan, band, trim, vstart, free, stop):
+def deck(c, plan, band, trim, vstart, stop, extra_ic=""):
     release = plan.release
     edge = 15e-12
     rst = [(0, 1), (release, 1), (release + edge, 0)]
-    if free:
-        injen = [(0, 0)]
-        track = [(0, 0)]
-    else:
-        injen = [(0, 1)]
-        track = [(0, 0), (release, 0), (release + edge, 1)]
+    injen = [(0, 1)]
+    track = [(0, 0), (release, 0), (release + edge, 1)]
     probes = " ".join(PROBES)
     return f"""licspine loop at {c.name}
 {c.preamble(extra=["spine", "licspine"])}
-vsupply vdd 0 {{vdd}}
-vspine vdds 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 20p {{vdd}})
+vspine vdds 0 pwl(0 0 20p {{vdd}})
 vref refsrc 0 pwl({loop.reference_pwl(plan, c.vdd)})
 rref refsrc refin 50
 cpad refin 0 20f
@@ -63,16 +66,16 @@ cpad refin 0 20f
 {step_source("rst", "rst", rst, c.vdd)}
 {step_source("injen", "injen", injen, c.vdd)}
 {step_source("track", "track", track, c.vdd)}
-ven en 0 {{vdd}}
+ven en 0 pwl(0 0 20p {{vdd}})
 vpreset preset 0 0
 xdut refin clkout div early wide band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + nsel0 nsel1 nsel2 en track injen rst preset vdd vdds 0 licspine
 cload clkout 0 2f
-.ic v(xdut.vctrl)={vstart}
+.ic v(xdut.vctrl)={vstart} {extra_ic}
 .options method=trap
 .control
 save {probes}
-tran 0.5p {stop:.6e} 0 1p
+tran 0.5p {stop:.6e} 0 {MAX_STEP} uic
 wrdata loop.txt {probes}
 echo licspine_done
 .endc
@@ -80,89 +83,118 @@ echo licspine_done
 """
 
 
-def simulate(c, plan, band, trim, vstart, free, stop, name):
+def simulate(c, plan, band, trim, vstart, stop, name, extra_ic=""):
     workdir = c.workdir / name
-    spice.run(deck(c, plan, band, trim, vstart, free, stop), name, workdir)
+    spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic), name, workdir)
     return spice.read_wrdata(workdir / "loop.txt", len(PROBES))
 
 
-def free_frequency(c, plan, band, vctrl, runs):
-    """Ring frequency with injection and pump off, measured on clk after the release."""
-    stop = plan.release + 3.0e-9
-    runs.append((band, vctrl))
-    t, fbi, ref, sel, vc, out, *_ = simulate(c, plan, band, 0, vctrl, True, stop,
-                                             "free_%02d" % len(runs))
-    late = t > plan.release + 1.0e-9
-    return 1.0 / measure.period(t[late], fbi[late], c.vdd / 2)
+def preset(c):
+    """Band nearest the target at mid-rail and the vctrl that hits the target, from ring runs."""
+    bands = list(range(PRESET_BANDS[0], PRESET_BANDS[1] + 1))
+    table = {}
+    for vctrl in PRESET_VCTRL:
+        freq, _ = ring.run_tuning(c, vctrl, bands, 1.6e-9, "preset_%03d" % round(vctrl * 1000))
+        table[vctrl] = dict(zip(bands, freq))
+    mid = PRESET_VCTRL[1]
+    band = min(bands, key=lambda b: abs(table[mid][b] - TARGET))
+    volts = np.array(PRESET_VCTRL)
+    freqs = np.array([table[v][band] for v in PRESET_VCTRL])
+    if not np.all(np.diff(freqs) > 0):
+        raise spice.SimError("band %d does not tune upward: %s" % (band, freqs))
+    fit = np.polyfit(volts, freqs, 2)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if 0.1 < r < 0.6]
+    if not roots:
+        raise spice.SimError("band %d does not reach %.3g Hz between 0.1 and 0.6 V" % (band, TARGET))
+    vlock = min(roots, key=lambda r: abs(r - mid))
+    slope = np.polyval(np.polyder(fit), vlock) / TARGET
+    return band, vlock, slope, table[mid][band]
 
 
-def preset(c, plan):
-    """Band whose mid-rail frequency is nearest the target, then the vctrl that hits it.
+def refbuf_delay(c):
+    """Reference buffer delay into the loop's load, from the source edge to the ref port."""
+    edge = 15e-12
+    text = f"""refbuf delay at {c.name}
+{c.preamble().rstrip()}
+.options method=trap
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vref refsrc 0 pwl(0 0 0.3n 0 {0.3e-9 + edge:.4e} {{vdd}} 1.9n {{vdd}} {1.9e-9 + edge:.4e} 0)
+rref refsrc refin 50
+cpad refin 0 20f
+xrefbuf refin ref en vdd 0 refbuf
+* mux, detector and pump clock inputs
+Nmuxp ref_m ref vdd vdd pmos_slvt l=20n nfin=8
+Nmuxn ref_m ref 0 0 nmos_slvt l=20n nfin=10
+Npdp ref_p ref vdd vdd pmos_rvt l=20n nfin=4
+Npdn ref_p ref 0 0 nmos_rvt l=20n nfin=4
+Ncpp ref_c ref vdd vdd pmos_rvt l=20n nfin=1
+Ncpn ref_c ref 0 0 nmos_rvt l=20n nfin=1
+cwire ref 0 {{0.15f + wire_scale*(1.4f + 30*0.2f)}}
+.control
+tran 0.5p 3.2n 0 1p
+meas tran tin when v(refin)={{vdd/2}} rise=1
+meas tran tout when v(ref)={{vdd/2}} rise=1
+let d = tout - tin
+echo refbuf_delay = $&d
+echo licspine_done
+.endc
+.end
+"""
+    result = spice.run(text, "refbuf_delay", c.workdir / "refbuf_delay")
+    return result.get("refbuf_delay")
 
-    Bounded: at most six band probes and three secant steps.
-    """
-    runs = []
-    mid = 0.35
-    band = BANDS // 2
-    seen = {}
-    for _ in range(6):
-        if band in seen:
-            break
-        seen[band] = free_frequency(c, plan, band, mid, runs)
-        ratio = TARGET / seen[band]
-        if abs(ratio - 1) < 0.03:
-            break
-        band = min(BANDS - 1, max(0, band + (1 if ratio > 1 else -1) * max(1, int(round(abs(np.log(ratio)) / 0.06)))))
-    band = min(seen, key=lambda b: abs(seen[b] - TARGET))
-    v0, f0 = mid, seen[band]
-    v1 = mid + (0.03 if f0 < TARGET else -0.03)
-    f1 = free_frequency(c, plan, band, v1, runs)
-    for _ in range(3):
-        if f1 == f0:
-            break
-        v2 = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(0.55, max(0.15, v2))
-        v0, f0 = v1, f1
-        v1, f1 = v2, free_frequency(c, plan, band, v2, runs)
-        if abs(f1 / TARGET - 1) < 5e-4:
-            break
-    slope = (f1 - f0) / (v1 - v0) / f1 if v1 != v0 else float("nan")
-    return band, v1, f1, slope, len(runs)
+
+def pump_bias(c, vstart):
+    """Settled pump bias nodes from the pdcp bench's idle run, at the held vctrl nearest vstart."""
+    table = pdcp.settle_bias(c, c.workdir / "pump_bias")
+    nearest = min(table, key=lambda v: abs(v - vstart))
+    return " ".join("v(xdut.xcpump.%s)=%.5g" % (node, value) for node, value in table[nearest].items())
 
 
 def main():
     c = spice.Corner.from_env()
-    plan = loop.Schedule(ratio=RATIO)
-    band, vlock, flock, slope, probes = preset(c, plan)
+    band, vlock, slope, fmid = preset(c)
+    delay = refbuf_delay(c)
+    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER)
     trim = 0
     vstart = vlock * 0.99
     print("preset_band = %d" % band)
     print("preset_vctrl = %.4f" % vlock)
-    print("preset_freq_ghz = %.4f" % (flock * 1e-9))
+    print("preset_mid_freq_ghz = %.4f" % (fmid * 1e-9))
     print("tuning_slope_per_v = %.3f" % slope)
-    print("preset_runs = %d" % probes)
+    print("refbuf_delay_ps = %.2f" % (delay * 1e12))
+
+    vdd = c.vdd
+    extra_ic = " ".join([
+        pump_bias(c, vstart),
+        "v(xdut.vbn)=0.3 v(xdut.vbp)=%.4g" % (vdd - 0.33),
+        "v(xdut.xpd.ub)=%.4g v(xdut.xpd.db)=%.4g" % (vdd, vdd),
+        "v(xdut.xfilter.vm)=%.4g v(xdut.xfilter.presetb)=%.4g" % (vstart, vdd),
+    ])
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     t, fbi, ref, sel, vctrl, out, i_loop, i_spine = simulate(
-        c, plan, band, trim, vstart, False, plan.stop, "loop")
+        c, plan, band, trim, vstart, plan.stop, "loop", extra_ic)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     level = c.vdd / 2
     times, errors = loop.cycle_errors(t, fbi, ref, sel, level)
     by_cycle = loop.errors_by_cycle(times, errors, plan)
-    edges = loop.reference_edges(plan)
+    edges = loop.reference_edges(plan) + delay
     with open(c.workdir / "loop_cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "error_ps", "vctrl_v"])
         for k, err in enumerate(by_cycle):
-            if k < edges.size and edges[k] < t[-1]:
+            if edges[k] < t[-1]:
                 writer.writerow([k, "%.3f" % (err * 1e12), "%.5f" % np.interp(edges[k], t, vctrl)])
     for k, err in enumerate(by_cycle):
         print("error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
 
     first, last = plan.window("spur")
-    start = plan.delay + (first - 0.5) * loop.TREF
-    stop = plan.delay + (last + 0.5) * loop.TREF
+    start = plan.delay + delay + (first - 0.5) * loop.TREF
+    stop = plan.delay + delay + (last + 0.5) * loop.TREF
     print("locked = %d" % loop.is_locked(by_cycle, plan))
     print("spur_dbc = %.2f" % loop.spur_from_output(t, out, level, plan))
     print("power_mw = %.3f" % (1e3 * loop.mean_power(t, i_loop, c.vdd, start, stop)))

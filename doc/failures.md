@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure met while building licspine, with what caused it and how it was fixed. The run that showed it is named with each.
+
+## Behavioural loop
+
+**Ring stalled for half a reference period after a late first edge.** In the first behavioural loop (`make behavioural`, N = 16) the divider was clocked from the ring's feedback node. The ring came out of the aligned start about 80 ps late, so the reference was already high when `sel` rose. The mux passed the high reference, the feedback edge that should have ended the window never came, and `sel` stayed high until the reference fell 1.6 ns later. vctrl then ran to the rail. The fix is to clock the divider from the mux output through a buffer, so that `sel` always falls a fixed delay after the edge that the mux actually passed, whichever input it came from.
+
+**Detector saw no feedback edge in the window.** In the same run the next window held no feedback edge, so the detector's reference flop stayed set for a whole cycle and the pump ran away, as in design-review finding R4. It follows from the stall above and went away with the same fix. The pull-in from errors beyond the clean window is still to be shown by the model (see `signoff/pending`).
+
+**Behavioural ring fitted from the wrong stage model.** Delay stages built as RC low-passes made the first half period after the aligned start 40% longer than the free-running one, because a stage that has settled at a rail takes longer to leave it. That gave the 80 ps start error above. Slew-limited stages (a vctrl-controlled current into a capacitor) behave like starved inverters and removed it.
+
+## Ring and bias generator
+
+**Ring too slow.** The first ring, rvt at l=40n with 2-fin devices, ran at 3.9 GHz even unstarved, because the fixed wire loads outweighed the devices. The core was moved to slvt and made much wider (24 fins a stage at l=40n).
+
+**Tuning slope spread four times over corners.** The first bias generator took its fixed current from a resistor, which does not track the transistors, and its PMOS moved with the supply. The fixed part now comes from an NMOS biased at vdd/2, and the spread of s over corners and bands fell to 2.4 times (ring bench, every corner).
+
+**Mux offset of -6.8 ps.** The starved feedback edge took 44 ps from 20% to 80% against 4.8 ps for the reference, and the NAND mux's delay depends on its input slew. Two unstarved inverters now sharpen the feedback ahead of the mux, and the offset is -0.45 to -0.91 ps at every corner.
+
+**Band 8 slower than band 7.** Each load net carries about 0.29 fF of wire, as much as a small MOS load unit, so the three small banks together outweighed the top bit. Long (l=200n) load devices make the binary weights hold.
+
+**Injection strength of -0.97 in the first bench.** Under `uic` the reference buffer crossed mid-rail at the start, which moved its timing by 200 ps. The bench now times the buffer from a calibration pulse.
+
+**Injection strength of 0.59 at ss with doubled wire loads.** When `sel` fell, the mux output glitched low and a slow control PMOS let the reference hold it high past the ring's own falling edge. `sel` now reaches the reference branch through two inverters and the feedback branch through one, with stronger control devices.
+
+## Spine
+
+**Bench aborted on op warnings.** The large driver chains fail the first Newton solve, and ngspice's gmin stepping prints "singular matrix" warnings on BSIM-CMG internal nodes, which the ngspice runner then treated as an abort. The spine bench sets `.nodeset` on every chain node, and the runner no longer treats that warning as a failure (a real abort still ends in "timestep too small" or a missing end marker).
+
+**Mean level pulled down at the far end.** A bare conductance to vss in each ladder section leaked about 3.5 kΩ a segment at DC, which shifted the clock's mean level and made 44% and 56% asymmetric. The shunt loss now sits in series with a tenth of the section capacitance, so it conducts only where dielectric loss does.
+
+**First driver gave no correction.** A three-inverter driver at fanout 12 has slow pre-driver edges, so the output stage is high-impedance through its own edge and the reflection cannot act on it. A five-inverter taper at fanout 4 fixed the sign, but the correction stayed near zero (first attempt, see the spine's attempt table).
+
+**Mismatch spread of ±0.7 point.** 4/5-fin receivers gave that spread from their thresholds alone. 8/10 fins brought it to ±0.45.
