@@ -2,6 +2,11 @@
 PYTHON ?= python3
 CONFIG := signoff/licspine.toml
 TT := tt_0p70v_25c
+CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c
+SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
+
+# numpy's own threads only fight the simulator for cores
+export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: test check lock ring pdcp spine spine-sweep divider behavioural plots clean
 
@@ -19,7 +24,7 @@ ring pdcp spine divider:
 	signoff sim $(CONFIG) $@ --corner $(TT)
 
 spine-sweep:
-	$(PYTHON) benches/spine_sweep.py
+	for corner in $(CORNERS); do $(PYTHON) benches/spine_sweep.py --corner $$corner $(SWEEP_GRID) || exit 1; done
 
 behavioural:
 	$(PYTHON) benches/behavioural/loop_bhv.py

@@ -21,7 +21,7 @@ TARGET = RATIO / loop.TREF
 PRESET_BANDS = (5, 14)
 PRESET_VCTRL = (0.31, 0.35, 0.39)
 RELEASE_AFTER = 30e-12
-MAX_STEP = "4p"
+MAX_STEP = "2p"
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
           "i(vsupply)", "i(vspine)"]
 
@@ -53,7 +53,10 @@ def deck(c, plan, band, trim, vstart, stop, extra_ic=""):
     edge = 15e-12
     rst = [(0, 1), (release, 1), (release + edge, 0)]
     injen = [(0, 1)]
-    track = [(0, 0), (release, 0), (release + edge, 1)]
+    # The detector and pump wake half a reference period after the release, so the
+    # first reference edge they see is the one that meets the first select window.
+    wake = release + loop.TREF / 2
+    track = [(0, 0), (wake, 0), (wake + edge, 1)]
     probes = " ".join(PROBES)
     return f"""licspine loop at {c.name}
 {c.preamble(extra=["spine", "licspine"])}
@@ -157,7 +160,7 @@ def main():
     c = spice.Corner.from_env()
     band, vlock, slope, fmid = preset(c)
     delay = refbuf_delay(c)
-    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER)
+    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER, step_cycles=0)
     trim = 0
     vstart = vlock * 0.99
     print("preset_band = %d" % band)

@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
 """Spine testbench: duty-cycle correction over mismatch seeds, delay, power and driver strength."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# One BLAS thread: with ngspice on the other cores, spinning BLAS threads make the
+# line's small filament solves slow down many times over.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(ROOT))
 
 from licspine import line, spice, spine_measure  # noqa: E402

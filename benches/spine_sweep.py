@@ -13,6 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# One BLAS thread: with ngspice on the other cores, spinning BLAS threads make the
+# line's small filament solves slow down many times over.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(ROOT))
 
 from licspine import line, spice, spine_measure  # noqa: E402
@@ -70,7 +74,8 @@ def scaled_driver(text, factor, name):
     """The driver with its pre-driver and output stage scaled by `factor`, renamed."""
     def scale(match):
         fins = max(1, round(int(match.group(2)) * factor))
-        sigma = 0.032 / math.sqrt(fins)
+        length = re.search(r"\bl=(\d+)n", match.group(0))
+        sigma = 0.032 / math.sqrt(fins * (int(length.group(1)) if length else 20) / 20)
         rest = re.sub(r"agauss\(0,[^,]+,1\)", "agauss(0,%.4g,1)" % sigma, match.group(3))
         return "%snfin=%d%s" % (match.group(1), fins, rest)
 

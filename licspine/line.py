@@ -1,6 +1,7 @@
 """Per-length R, L, C and G of the spine line, derived from its cross-section."""
 
 import argparse
+import itertools
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
+from scipy import optimize
 from scipy.special import ellipk
 
 EPS0 = 8.8541878128e-12
@@ -63,16 +65,49 @@ class CrossSection:
 
 
 @dataclass(frozen=True)
+class SkinLadder:
+    """Series impedance per metre as R_dc + jωL_inf + a sum of parallel R-L pairs.
+
+    This is the Kim-Neikirk form of a skin-effect model. Each pair acts as an
+    inductor well below its corner frequency R/(2πL) and as a resistor well
+    above it, so current crowding raises R and lowers L as it does in the
+    conductor.
+    """
+    r_dc: float
+    l_inf: float
+    branches: tuple
+
+    def impedance(self, frequency):
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        z = self.r_dc + 1j * omega * self.l_inf
+        for r, l in self.branches:
+            z = z + r * 1j * omega * l / (r + 1j * omega * l)
+        return z
+
+    def resistance(self, frequency):
+        return np.real(self.impedance(frequency))
+
+    def inductance(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return np.imag(self.impedance(frequency)) / (2 * np.pi * frequency)
+
+    def scaled(self, res_scale=1.0, ind_scale=1.0):
+        return SkinLadder(r_dc=self.r_dc * res_scale, l_inf=self.l_inf * ind_scale,
+                          branches=tuple((r * res_scale, l * ind_scale) for r, l in self.branches))
+
+
+@dataclass(frozen=True)
 class LineParameters:
-    """Per-metre values at one frequency."""
+    """Per-metre values at one frequency, with the skin-effect fit the ladder uses."""
     r: float
     l: float
     c: float
     g: float
     r_dc: float
-    l_loop: float
+    l_external: float
     c_vacuum: float
     frequency: float
+    skin: SkinLadder = None
 
     @property
     def z0(self):
@@ -82,10 +117,19 @@ class LineParameters:
     def velocity(self):
         return 1.0 / math.sqrt(self.l * self.c)
 
+    def propagation(self):
+        """Complex Z0, phase velocity in m/s and loss in dB/m, with R and G included."""
+        omega = 2 * math.pi * self.frequency
+        series = self.r + 1j * omega * self.l
+        shunt = self.g + 1j * omega * self.c
+        gamma = np.sqrt(series * shunt)
+        return np.sqrt(series / shunt), omega / gamma.imag, 20 * math.log10(math.e) * gamma.real
+
     def scaled(self, res_scale=1.0, cap_scale=1.0, ind_scale=1.0):
+        skin = self.skin.scaled(res_scale, ind_scale) if self.skin else None
         return replace(self, r=self.r * res_scale, r_dc=self.r_dc * res_scale,
                        c=self.c * cap_scale, g=self.g * cap_scale, c_vacuum=self.c_vacuum * cap_scale,
-                       l=self.l * ind_scale, l_loop=self.l_loop * ind_scale)
+                       l=self.l * ind_scale, l_external=self.l_external * ind_scale, skin=skin)
 
 
 # Grid
@@ -279,17 +323,84 @@ def loop_impedance(section, frequency, size=0.1):
     return impedance.real, impedance.imag / omega if omega else float("nan")
 
 
+# Skin-effect fit
+
+FIT_FREQUENCIES = (0.01e9, 0.1e9, 0.3e9, 0.6e9, 1e9, 2e9, 3e9, 4e9, 5e9, 7e9, 10e9, 15e9, 20e9, 25e9)
+FIT_TOLERANCE = 0.02
+
+
+def impedance_sweep(section, frequencies=FIT_FREQUENCIES, filament=0.2):
+    """Filament-solve R and L per metre at each frequency, as two arrays."""
+    pairs = [loop_impedance(section, f, size=filament) for f in frequencies]
+    return np.array([p[0] for p in pairs]), np.array([p[1] for p in pairs])
+
+
+def _fit_poles(omega, r, l, r_dc, poles):
+    """Non-negative least squares for L_inf and each pair's L, with the corners fixed."""
+    columns_r = [np.zeros_like(omega)]
+    columns_l = [np.ones_like(omega)]
+    for pole in poles:
+        x = (omega / pole) ** 2
+        columns_r.append(pole * x / (1 + x))
+        columns_l.append(1 / (1 + x))
+    matrix = np.vstack([np.column_stack(columns_r) / r[:, None], np.column_stack(columns_l) / l[:, None]])
+    target = np.concatenate([(r - r_dc) / r, np.ones_like(l)])
+    return optimize.nnls(matrix, target)
+
+
+def fit_skin_ladder(frequencies, r, l, r_dc, branches=2, tolerance=FIT_TOLERANCE):
+    """Fit R_dc + jωL_inf + `branches` parallel R-L pairs to R(f) and L(f) per metre.
+
+    The corner frequencies are searched on a log grid from 0.3 to 300 GHz, and
+    the inductances for each choice come from a non-negative solve, so every
+    element is passive. The fit fails if R or L misses a point by more than
+    `tolerance`.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    r = np.asarray(r, dtype=float)
+    l = np.asarray(l, dtype=float)
+    if frequencies.ndim != 1 or r.shape != frequencies.shape or l.shape != frequencies.shape:
+        raise ValueError("fit: frequency, R and L must be 1-D arrays of equal length")
+    if frequencies.size < 2 * branches + 2:
+        raise ValueError("fit: %d points are too few for %d branches" % (frequencies.size, branches))
+    for name, values in (("frequency", frequencies), ("R", r), ("L", l)):
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError("fit: %s holds a value that is not a positive number" % name)
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("fit: frequencies must increase")
+    if not (math.isfinite(r_dc) and 0 < r_dc <= r.min() * (1 + 1e-6)):
+        raise ValueError("fit: DC resistance %r must be positive and below R at every frequency" % r_dc)
+
+    omega = 2 * math.pi * frequencies
+    grid = 2 * math.pi * np.logspace(8.5, 11.5, 40)
+    best = None
+    for poles in itertools.combinations(grid, branches):
+        values, residual = _fit_poles(omega, r, l, r_dc, poles)
+        if best is None or residual < best[0]:
+            best = (residual, poles, values)
+    _, poles, values = best
+    ladder = SkinLadder(r_dc=float(r_dc), l_inf=float(values[0]),
+                        branches=tuple((float(v * p), float(v)) for p, v in zip(poles, values[1:]) if v > 0))
+    error = max(np.max(np.abs(ladder.resistance(frequencies) / r - 1)),
+                np.max(np.abs(ladder.inductance(frequencies) / l - 1)))
+    if error > tolerance:
+        raise ValueError("fit: worst point is %.1f %% off, beyond %.1f %%" % (100 * error, 100 * tolerance))
+    return ladder
+
+
 # Line parameters
 
 def derive(section=None, frequency=5e9, fine=0.05, filament=0.2):
     section = (section or CrossSection()).check()
     c = section_capacitance(section, fine=fine)
     c_vacuum = section_capacitance(section, eps_r=1.0, fine=fine)
-    r, l_loop = loop_impedance(section, frequency, size=filament)
+    r, l = loop_impedance(section, frequency, size=filament)
     r_dc, _ = loop_impedance(section, 0.0, size=filament)
-    return LineParameters(r=r, l=1.0 / (LIGHT ** 2 * c_vacuum), c=c,
-                          g=2 * math.pi * frequency * c * section.tan_delta,
-                          r_dc=r_dc, l_loop=l_loop, c_vacuum=c_vacuum, frequency=frequency)
+    r_sweep, l_sweep = impedance_sweep(section, FIT_FREQUENCIES, filament)
+    skin = fit_skin_ladder(FIT_FREQUENCIES, r_sweep, l_sweep, r_dc)
+    return LineParameters(r=r, l=l, c=c, g=2 * math.pi * frequency * c * section.tan_delta,
+                          r_dc=r_dc, l_external=1.0 / (LIGHT ** 2 * c_vacuum), c_vacuum=c_vacuum,
+                          frequency=frequency, skin=skin)
 
 
 def skin_depth(resistivity, frequency):
@@ -299,37 +410,58 @@ def skin_depth(resistivity, frequency):
 # Ladder netlist
 
 def ladder(params, length_mm, section_mm=0.2, name="spine_line", command=None):
-    """RLGC ladder subcircuit text for one segment, values per section scaled by the corner."""
+    """RLGC ladder subcircuit text for one segment, with the skin-effect fit in every section."""
     if not (length_mm > 0 and section_mm > 0):
         raise ValueError("length and section must be positive")
+    if params.skin is None:
+        raise ValueError("line parameters carry no skin-effect fit")
     sections = math.ceil(length_mm / section_mm - 1e-9)
     step = length_mm / sections * 1e-3
-    r = params.r * step
-    l = params.l * step
+    skin = params.skin
     c = params.c * step
     rg = 1.0 / (params.g * step)
+    values = [("rdcsec", skin.r_dc * step), ("linfsec", skin.l_inf * step)]
+    for j, (r, l) in enumerate(skin.branches, 1):
+        values += [("r%dsec" % j, r * step), ("l%dsec" % j, l * step)]
+    values += [("csec", c), ("rgsec", rg)]
+
+    ghz = params.frequency / 1e9
+    z0, phase_velocity, loss = params.propagation()
     lines = ["* %s: %.3g mm copper segment, %d RLGC sections of %.3g mm" % (name, length_mm, sections, step * 1e3)]
     if command:
         lines.append("* generated by %s" % command)
     lines += [
-        "* per mm at %.3g GHz: R %.3f ohm (DC %.3f), L %.4f nH, C %.4f pF, G %.2f uS"
-        % (params.frequency / 1e9, params.r * 1e-3, params.r_dc * 1e-3, params.l * 1e6,
+        "* per mm at %.3g GHz: R %.3f ohm (DC %.3f), L %.4f nH (external %.4f), C %.4f pF, G %.2f uS"
+        % (ghz, params.r * 1e-3, params.r_dc * 1e-3, params.l * 1e6, params.l_external * 1e6,
            params.c * 1e9, params.g * 1e-3 * 1e6),
-        "* Z0 %.2f ohm, velocity %.1f mm/ns at typical" % (params.z0, params.velocity * 1e-6),
-        "* per section: R %.4f ohm, L %.4f pH, C %.3f fF, G as %.4g kohm" % (r, l * 1e12, c * 1e15, rg / 1e3),
+        "* Z0 %.2f ohm and velocity %.1f mm/ns from L and C at %.3g GHz, typical"
+        % (params.z0, params.velocity * 1e-6, ghz),
+        "* with R and G: |Z0| %.2f ohm, phase velocity %.1f mm/ns, loss %.3f dB/mm"
+        % (abs(z0), phase_velocity * 1e-6, loss * 1e-3),
+        "* series skin-effect fit per mm: R_dc %.3f ohm, L_inf %.4f nH, %s"
+        % (skin.r_dc * 1e-3, skin.l_inf * 1e6,
+           ", ".join("%.3f ohm || %.4f nH" % (r * 1e-3, l * 1e6) for r, l in skin.branches)),
+        "* fit at %.3g GHz: R %.3f ohm, L %.4f nH per mm"
+        % (ghz, skin.resistance(params.frequency) * 1e-3, skin.inductance(params.frequency) * 1e6),
         "* The shunt loss sits in series with a tenth of the section capacitance, so it conducts",
-        "* only above about %.1f GHz as dielectric loss does. A bare resistor would leak to vss" % (1 / (2 * math.pi * rg * c / 10) / 1e9),
+        "* only above about %.1f GHz as dielectric loss does. A bare resistor would leak to vss"
+        % (1 / (2 * math.pi * rg * c / 10) / 1e9),
         "* and pull the clock's mean level down.",
         "",
         ".subckt %s near far vss" % name,
-        ".param rsec=%.6g lsec=%.6g csec=%.6g rgsec=%.6g" % (r, l, c, rg),
+        ".param " + " ".join("%s=%.6g" % item for item in values),
     ]
     node = "near"
     for k in range(1, sections + 1):
-        mid = "m%d" % k
         out = "far" if k == sections else "n%d" % k
-        lines.append("R%d %s %s {rsec*res_scale}" % (k, node, mid))
-        lines.append("L%d %s %s {lsec*ind_scale}" % (k, mid, out))
+        lines.append("Rdc%d %s a%d {rdcsec*res_scale}" % (k, node, k))
+        inner = "a%d" % k
+        for j in range(1, len(skin.branches) + 1):
+            after = "b%d_%d" % (k, j)
+            lines.append("Rs%d_%d %s %s {r%dsec*res_scale}" % (k, j, inner, after, j))
+            lines.append("Ls%d_%d %s %s {l%dsec*ind_scale}" % (k, j, inner, after, j))
+            inner = after
+        lines.append("L%d %s %s {linfsec*ind_scale}" % (k, inner, out))
         lines.append("C%d %s vss {csec*cap_scale}" % (k, out))
         lines.append("Rg%d %s g%d {rgsec/cap_scale}" % (k, out, k))
         lines.append("Cg%d g%d vss {csec*cap_scale/10}" % (k, k))
@@ -340,21 +472,43 @@ def ladder(params, length_mm, section_mm=0.2, name="spine_line", command=None):
 
 def report(params, section, scales=(1.0, 1.0, 1.0)):
     p = params.scaled(*scales)
+    ghz = p.frequency / 1e9
+    z0, phase_velocity, loss = p.propagation()
     rows = [
-        ("R at %.3g GHz" % (p.frequency / 1e9), p.r * 1e-3, "ohm/mm"),
+        ("R at %.3g GHz" % ghz, p.r * 1e-3, "ohm/mm"),
         ("R at DC", p.r_dc * 1e-3, "ohm/mm"),
-        ("L", p.l * 1e6, "nH/mm"),
-        ("L loop incl. internal", p.l_loop * 1e6, "nH/mm"),
+        ("L at %.3g GHz" % ghz, p.l * 1e6, "nH/mm"),
+        ("L external only", p.l_external * 1e6, "nH/mm"),
         ("C", p.c * 1e9, "pF/mm"),
-        ("G", p.g * 1e-3 * 1e6, "uS/mm"),
-        ("Z0", p.z0, "ohm"),
-        ("velocity", p.velocity * 1e-6, "mm/ns"),
+        ("G at %.3g GHz" % ghz, p.g * 1e-3 * 1e6, "uS/mm"),
+        ("Z0 from L and C", p.z0, "ohm"),
+        ("velocity from L and C", p.velocity * 1e-6, "mm/ns"),
+        ("|Z0| with R and G", abs(z0), "ohm"),
+        ("phase velocity", phase_velocity * 1e-6, "mm/ns"),
+        ("loss", loss * 1e-3, "dB/mm"),
         ("skin depth", skin_depth(section.resistivity, p.frequency) / UM, "um"),
     ]
     lines = ["%-24s %10.4f %s" % row for row in rows]
     lines.append("Z0 against 50 ohm: %+.1f %%" % (100 * (p.z0 / 50 - 1)))
-    lines.append("velocity against 150 mm/ns: %+.2f %%" % (100 * (p.velocity * 1e-6 / 150 - 1)))
-    lines.append("quarter wave at %.3g GHz: %.2f mm" % (p.frequency / 1e9, p.velocity / (4 * p.frequency) * 1e3))
+    lines.append("velocity against 150 mm/ns: %+.1f %%" % (100 * (p.velocity * 1e-6 / 150 - 1)))
+    lines.append("quarter wave at %.3g GHz: %.2f mm from L and C, %.2f mm at the phase velocity"
+                 % (ghz, p.velocity / (4 * p.frequency) * 1e3, phase_velocity / (4 * p.frequency) * 1e3))
+    if p.skin:
+        lines.append("skin-effect fit per mm: R_dc %.3f ohm, L_inf %.4f nH, pairs %s"
+                     % (p.skin.r_dc * 1e-3, p.skin.l_inf * 1e6,
+                        ", ".join("%.3f ohm || %.4f nH (%.1f GHz)" % (r * 1e-3, l * 1e6, r / l / (2e9 * math.pi))
+                                  for r, l in p.skin.branches)))
+    return "\n".join(lines)
+
+
+def fit_table(params, section, frequencies=(1e9, 5e9, 15e9, 25e9), filament=0.2):
+    """Solve against fit at a few frequencies, per mm."""
+    lines = ["%8s %10s %10s %10s %10s" % ("GHz", "R solve", "R fit", "L solve", "L fit")]
+    for f in frequencies:
+        r, l = loop_impedance(section, f, size=filament)
+        lines.append("%8.3g %10.3f %10.3f %10.4f %10.4f"
+                     % (f / 1e9, r * 1e-3, params.skin.resistance(f) * 1e-3, l * 1e6,
+                        params.skin.inductance(f) * 1e6))
     return "\n".join(lines)
 
 
@@ -367,6 +521,7 @@ def main():
     section = CrossSection()
     params = derive(section, fine=args.fine)
     print(report(params, section))
+    print(fit_table(params, section))
     print("closed form C: %.4f pF/mm (field solve %.4f)"
           % (closed_form_capacitance(section) * 1e9, params.c * 1e9))
     if args.netlist:

@@ -119,7 +119,9 @@ def is_locked(by_cycle, schedule, bound=10e-12, tail=4):
     _, last_settle = schedule.window("settle")
     spur_first, spur_last = schedule.window("spur")
     _, step_last = schedule.window("step")
-    cycles = list(range(last_settle - 7, spur_last + 1)) + list(range(step_last - tail + 1, step_last + 1))
+    cycles = list(range(last_settle - 7, spur_last + 1))
+    if schedule.step_cycles:
+        cycles += list(range(step_last - tail + 1, step_last + 1))
     values = by_cycle[cycles]
     return bool(np.all(np.isfinite(values)) and np.all(np.abs(values) < bound))
 

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from licspine import line
@@ -79,10 +80,13 @@ def params():
 
 
 def test_derived_values(params):
-    assert params.velocity == pytest.approx(line.LIGHT / 2, rel=1e-3)
+    assert 1.0 / math.sqrt(params.l_external * params.c) == pytest.approx(line.LIGHT / 2, rel=1e-3)
     assert 0.17e-9 < params.c < 0.19e-9
-    assert 0.23e-6 < params.l < 0.26e-6
-    assert 34 < params.z0 < 39
+    assert 0.23e-6 < params.l_external < 0.26e-6
+    # internal inductance of a conductor about one skin depth thick
+    assert 0.35e-6 < params.l < 0.40e-6
+    assert 42 < params.z0 < 48
+    assert 115e6 < params.velocity < 127e6
     assert params.g == pytest.approx(2 * math.pi * 5e9 * params.c * 0.01, rel=1e-9)
 
 
@@ -92,20 +96,130 @@ def test_corner_scaling(params):
     assert slow.g == pytest.approx(1.1 * params.g)
     assert slow.z0 == pytest.approx(params.z0 * math.sqrt(1.05 / 1.1))
     assert slow.velocity == pytest.approx(params.velocity / math.sqrt(1.05 * 1.1))
+    assert slow.skin.r_dc == pytest.approx(1.2 * params.skin.r_dc)
+    assert slow.skin.l_inf == pytest.approx(1.05 * params.skin.l_inf)
+    assert slow.skin.resistance(5e9) == pytest.approx(1.2 * params.skin.resistance(5e9), rel=0.03)
+    assert slow.skin.inductance(5e9) == pytest.approx(1.05 * params.skin.inductance(5e9), rel=0.03)
+
+
+# skin-effect fit
+
+@pytest.mark.parametrize("frequency", [1e9, 5e9, 15e9])
+def test_fit_matches_solve(params, frequency):
+    section = line.CrossSection()
+    r, l = line.loop_impedance(section, frequency, size=0.2)
+    assert params.skin.resistance(frequency) == pytest.approx(r, rel=0.02)
+    assert params.skin.inductance(frequency) == pytest.approx(l, rel=0.02)
+
+
+def test_fit_at_5ghz_is_the_derived_value(params):
+    assert params.skin.resistance(5e9) == pytest.approx(params.r, rel=0.02)
+    assert params.skin.inductance(5e9) == pytest.approx(params.l, rel=0.02)
+    assert params.skin.resistance(1e3) == pytest.approx(params.r_dc, rel=1e-6)
+
+
+def test_fit_recovers_known_ladder():
+    known = line.SkinLadder(r_dc=7.0e3, l_inf=0.30e-6, branches=((2.0e3, 0.1e-6), (10.0e3, 0.05e-6)))
+    f = np.array(line.FIT_FREQUENCIES)
+    fitted = line.fit_skin_ladder(f, known.resistance(f), known.inductance(f), known.r_dc)
+    assert fitted.resistance(5e9) == pytest.approx(known.resistance(5e9), rel=0.01)
+    assert fitted.inductance(5e9) == pytest.approx(known.inductance(5e9), rel=0.01)
+    assert fitted.resistance(25e9) == pytest.approx(known.resistance(25e9), rel=0.01)
+    assert fitted.inductance(1e7) == pytest.approx(0.45e-6, rel=0.01)
+    assert fitted.l_inf == pytest.approx(0.30e-6, rel=0.02)
+
+
+def test_fit_elements_are_passive(params):
+    assert params.skin.r_dc > 0 and params.skin.l_inf > 0
+    assert params.skin.branches
+    for r, l in params.skin.branches:
+        assert r > 0 and l > 0
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "short", "unsorted", "dc_above", "shape"])
+def test_fit_garbled_input_raises(garble):
+    known = line.SkinLadder(r_dc=7.0e3, l_inf=0.30e-6, branches=((2.0e3, 0.1e-6),))
+    f = np.array(line.FIT_FREQUENCIES)
+    r, l, r_dc = known.resistance(f), known.inductance(f), known.r_dc
+    if garble == "nan":
+        r[3] = float("nan")
+    elif garble == "negative":
+        l[5] = -l[5]
+    elif garble == "short":
+        f, r, l = f[:3], r[:3], l[:3]
+    elif garble == "unsorted":
+        f = f[::-1].copy()
+    elif garble == "dc_above":
+        r_dc = 2 * r.max()
+    elif garble == "shape":
+        l = l[:-1]
+    with pytest.raises(ValueError):
+        line.fit_skin_ladder(f, r, l, r_dc)
+
+
+def test_fit_that_misses_raises():
+    f = np.array(line.FIT_FREQUENCIES)
+    # resistance that falls back with frequency can't come from positive pairs
+    r = 7.0e3 * (1 + 0.5 * np.sin(f / 3e9) ** 2)
+    l = np.full(f.size, 0.3e-6)
+    with pytest.raises(ValueError):
+        line.fit_skin_ladder(f, r, l, 7.0e3)
+
+
+def _ladder_values(text):
+    row = next(l for l in text.splitlines() if l.startswith(".param"))
+    return {k: float(v) for k, v in (item.split("=") for item in row.split()[1:])}
 
 
 def test_ladder_totals(params):
     text = line.ladder(params, 4.1)
-    values = dict(item.split("=") for item in
-                  next(l for l in text.splitlines() if l.startswith(".param")).split()[1:])
-    sections = sum(1 for l in text.splitlines() if l.startswith("L"))
+    values = _ladder_values(text)
+    rows = text.splitlines()
+    sections = sum(1 for l in rows if l.startswith("C") and not l.startswith("Cg"))
     assert sections == 21
-    assert float(values["rsec"]) * sections == pytest.approx(params.r * 4.1e-3, rel=1e-4)
-    assert float(values["lsec"]) * sections == pytest.approx(params.l * 4.1e-3, rel=1e-4)
-    assert float(values["csec"]) * sections == pytest.approx(params.c * 4.1e-3, rel=1e-4)
-    assert "{rsec*res_scale}" in text and "{lsec*ind_scale}" in text
+    step = 4.1e-3 / 21
+    assert values["rdcsec"] == pytest.approx(params.skin.r_dc * step, rel=1e-4)
+    assert values["linfsec"] == pytest.approx(params.skin.l_inf * step, rel=1e-4)
+    assert values["csec"] * sections == pytest.approx(params.c * 4.1e-3, rel=1e-4)
+    assert sum(1 for l in rows if l.startswith("Rs")) == sections * len(params.skin.branches)
+    assert "{rdcsec*res_scale}" in text and "{linfsec*ind_scale}" in text
+    assert "{r1sec*res_scale}" in text and "{l1sec*ind_scale}" in text
     assert "{csec*cap_scale}" in text and "{rgsec/cap_scale}" in text
     assert text.count(" far ") + text.count(" far\n") >= 1
+
+
+def test_ladder_section_impedance_at_5ghz(params):
+    """One section's series branch, read back from the netlist, against the solve's R and L."""
+    values = _ladder_values(line.ladder(params, 4.0))
+    omega = 2 * math.pi * 5e9
+    z = values["rdcsec"] + 1j * omega * values["linfsec"]
+    j = 1
+    while "r%dsec" % j in values:
+        r, l = values["r%dsec" % j], values["l%dsec" % j]
+        z += r * 1j * omega * l / (r + 1j * omega * l)
+        j += 1
+    step = 0.2e-3
+    assert z.real / step == pytest.approx(params.r, rel=0.02)
+    assert z.imag / omega / step == pytest.approx(params.l, rel=0.02)
+
+
+def test_ladder_series_path_is_connected(params):
+    text = line.ladder(params, 1.0)
+    group = {}
+
+    def root(node):
+        while group.get(node, node) != node:
+            node = group[node]
+        return node
+
+    nodes = set()
+    for row in text.splitlines():
+        if row[:1] and row[0] in "RL" and not row.startswith("Rg"):
+            a, b = row.split()[1:3]
+            nodes.update((a, b))
+            group[root(a)] = root(b)
+    assert "near" in nodes and "far" in nodes
+    assert len({root(node) for node in nodes}) == 1
 
 
 # garbled cross-sections
@@ -134,3 +248,8 @@ def test_touching_conductors_raise():
 def test_ladder_rejects_bad_length(params):
     with pytest.raises(ValueError):
         line.ladder(params, 0.0)
+
+
+def test_ladder_needs_the_fit(params):
+    with pytest.raises(ValueError):
+        line.ladder(line.replace(params, skin=None), 4.0)

@@ -16,15 +16,18 @@ DRIVER = (ROOT / "circuits" / "spine_driver.sp").read_text()
 def devices(text):
     found = {}
     for row in text.splitlines():
-        match = re.match(r"^(N\w+) .*nfin=(\d+) delvtrand=\{mismatch\*agauss\(0,([\d.]+),1\)\}", row)
+        match = re.match(r"^(N\w+) .*l=(\d+)n nfin=(\d+) delvtrand=\{mismatch\*agauss\(0,([\d.]+),1\)\}", row)
         if match:
-            found[match.group(1)] = (int(match.group(2)), float(match.group(3)))
+            found[match.group(1)] = (int(match.group(3)), float(match.group(4)), int(match.group(2)))
     return found
 
 
-def test_driver_file_sigmas_follow_fins():
-    for name, (fins, sigma) in devices(DRIVER).items():
-        assert sigma == pytest.approx(0.032 / math.sqrt(fins), rel=0.02), name
+@pytest.mark.parametrize("name", ["spine_driver", "spine"])
+def test_cell_sigmas_follow_fins_and_length(name):
+    found = devices((ROOT / "circuits" / (name + ".sp")).read_text())
+    assert found
+    for device, (fins, sigma, length) in found.items():
+        assert sigma == pytest.approx(0.032 / math.sqrt(fins * length / 20), rel=0.02), device
 
 
 def test_scaled_driver_keeps_receiver():
@@ -33,8 +36,9 @@ def test_scaled_driver_keeps_receiver():
     scaled = devices(text)
     assert scaled["Nmp1"] == base["Nmp1"] and scaled["Nmn1"] == base["Nmn1"]
     for name in sweep.SCALED:
-        assert scaled[name][0] == round(1.5 * base[name][0])
-        assert scaled[name][1] == pytest.approx(0.032 / math.sqrt(scaled[name][0]), rel=1e-3)
+        fins, _, length = scaled[name]
+        assert fins == round(1.5 * base[name][0])
+        assert scaled[name][1] == pytest.approx(0.032 / math.sqrt(fins * length / 20), rel=1e-3)
     assert ".subckt driver_1p5 in out vdd vss" in text
     assert re.search(r"(?m)^\.ends driver_1p5\s*$", text)
     assert not re.search(r"(?m)^\.(subckt|ends)\s+spine_driver", text)

@@ -61,15 +61,26 @@ All devices are slvt. The final stage stays far below Z0 at every corner (7.4 Ω
 
 ## Sweep
 
-`benches/spine_sweep.py` runs the spine with mismatch off over segment length, frequency and a scale on the taper and final stage, at each corner, and writes `doc/spine_sweep.csv` and `doc/plots/spine_sweep.png`. Besides the correction after one and three segments it gives the delay change for a 10% stronger driver. SWEEP_RESULTS
+`benches/spine_sweep.py` runs the spine with mismatch off over segment length, frequency and a scale on the taper and final stage, at each corner, and writes `doc/spine_sweep.csv` and `doc/plots/spine_sweep.png`. Besides the correction after one and three segments it gives the delay change for a 10% stronger driver. The recorded grid is 3.5, 4.2 and 5.0 mm at 3.75 and 5.0 GHz with the taper and final stage at 0.6 and 1.0 times.
 
-We also ran the same deck by hand at 5.0 GHz over more lengths and drivers, with mismatch off. Those runs are not kept in the project, and what they showed is as follows.
+| corner | driver | 3.5 mm | 4.2 mm | 5.0 mm | 4.2 mm at 3.75 GHz |
+|---|---|---|---|---|---|
+| tt | 1.0 (5.2 Ω) | -0.07 | 1.05 | 1.98 | -0.71 |
+| ss | 1.0 (7.4 Ω) | 0.74 | 1.50 | 2.65 | 0.08 |
+| ff | 1.0 (4.0 Ω) | -1.27 | 0.85 | 1.28 | -1.46 |
+| tt | 0.6 (8.7 Ω) | 0.19 | 0.91 | 1.58 | -0.33 |
+| ss | 0.6 (12.4 Ω) | 0.67 | 1.24 | 2.02 | 0.31 |
+| ff | 0.6 (6.7 Ω) | -0.87 | 0.72 | 1.06 | -1.06 |
+
+The table gives the worse of the 44% and 56% corrections after three segments, in points, at 5.0 GHz unless stated. At 4.2 mm the full driver is best at every corner, and ff is the worst corner. A 10% stronger driver makes the spine slower, not faster, by about 1 ps with the full driver and 0.1 to 0.5 ps at 0.6 times, which is the delay sensitivity that the paper's longer lines show.
+
+Further runs of the same deck at 5.0 GHz, over more lengths and drivers with mismatch off, were made with scratch scripts that are not kept in the project. They showed the following.
 
 - The correction after three segments grows with length all the way to the quarter wave. With the full driver at ff it is about 0.6 points at 4.0 mm, 0.9 at 4.2 mm, 0.95 at 4.5 mm, 1.3 at 5.0 mm and 1.9 at 5.5 mm. From 3.5 to 5.5 mm the ff corner is the worst and ss the best.
 - Between 0.45 and 1.0 times the driver (9 to 4 Ω at ff) the correction at 4.2 mm moves by less than 0.2 points. A driver near Z0 (0.15 times, 50 Ω at ss) loses 6 points at ss at 4.0 mm.
 - A slower pre-driver raises the mean of the 44% and 56% corrections by up to 0.3 points, but the duty offset then follows the pre-driver's p/n ratio steeply. A 40% change in that ratio moves the offset by 1.5 to 2 points, and the balance point is not the same at each corner.
 
-We take the segment length as at most three quarters of the shortest quarter wave over the corners (5.63 mm at ss), which gives 4.2 mm. Longer segments would meet the row at nominal, but at 5.0 mm a segment is already 0.95 of the quarter wave at the ss phase velocity, and the specification asks for a length well below it.
+We take the segment length as at most three quarters of the shortest quarter wave over the corners (5.63 mm at ss), which gives 4.2 mm. Segments of 5.0 mm would meet the row with mismatch off (1.28 points at ff), but at 5.0 mm a segment is already 0.95 of the quarter wave at the ss phase velocity, and the specification asks for a length well below it.
 
 ## Attempts
 
@@ -95,6 +106,6 @@ The row is not met. The best figure is 0.623 points at ff (attempt 2), against 1
 
 The reason is the line. With its internal inductance included it is slower than the specification assumed, so the quarter wave at ss is 5.6 mm, and at 4.2 mm the reflection mechanism gives only about 0.9 points at ff before mismatch. The driver strength hardly moves this. Slower pre-driver edges add a few tenths of a point but make the duty offset depend steeply on corner and mismatch. Mismatch costs 0.25 to 0.3 points in attempt 2, and the larger receivers of attempt 3 bring the spread down to 0.13 points (one standard deviation). With every lever we found, the worst corner stays near 0.9 points at best, so a segment well below the quarter wave can't reach 1 point. The row would need segments of about 5 mm, which is 0.9 of the quarter wave at ss.
 
-The 3.75 GHz stretch rows are missed further than before (down to -1.74 points at ff), because a 4.2 mm segment is a small fraction of the quarter wave at 3.75 GHz and the reflection then speeds the short half-cycle up.
+The 3.75 GHz stretch rows are missed further than before (down to -1.74 points at ff). The sweep shows the same trend with mismatch off, where 4.2 mm gives -1.46 points at ff and 3.75 GHz while 5.0 mm gives about -0.1.
 
 The open work is to balance the input pair of attempt 3, whose receivers have the lower mismatch, and to trim the p/n ratios so that the duty offset stays near zero at every corner.
