@@ -22,6 +22,9 @@ PRESET_BANDS = (5, 14)
 PRESET_VCTRL = (0.31, 0.35, 0.39)
 RELEASE_AFTER = 30e-12
 MAX_STEP = "2p"
+# The whole loop costs about 30 s of CPU a reference cycle, so the run settles for 12
+# cycles and measures 8, instead of the plan's 30 + 8 + a phase step and 16 more.
+SETTLE_CYCLES = 12
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
           "i(vsupply)", "i(vspine)"]
 
@@ -160,7 +163,8 @@ def main():
     c = spice.Corner.from_env()
     band, vlock, slope, fmid = preset(c)
     delay = refbuf_delay(c)
-    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER, step_cycles=0)
+    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                         settle_cycles=SETTLE_CYCLES, step_cycles=0)
     trim = 0
     vstart = vlock * 0.99
     print("preset_band = %d" % band)

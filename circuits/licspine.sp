@@ -8,13 +8,24 @@ xrefbuf refin ref en vdd vss refbuf
 xring ref sel vbp vbn band0 band1 band2 band3 en fb clk vdd vss ring
 xvbias vctrl en vbp vbn vdd vss vbias
 xdivider clk nsel0 nsel1 nsel2 injen rst sel div vdd vss divider
-xpd ref fb sel trim0 trim1 trim2 trim3 trim4 track up upb dn dnb early wide vdd vss pd
+xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 track up upb dn dnb early wide vdd vss pd
+
+* detector's reference through a copy of the ring's fb buffer
+* The mux compares ref with fbi, but the detector sees fbi only behind the ring's
+* fb buffer. The same buffer on ref keeps the detector's view of the error equal
+* to the mux's.
+Nrpp1 refpdn ref vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; as the ring's fb buffer
+Nrpn1 refpdn ref vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Nrpp2 refpd refpdn vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Nrpn2 refpd refpdn vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
 xcpump up upb dn dnb track ref vctrl vdd vss cpump
 xfilter vctrl preset vdd vss filter
 xspine clk clkout vdds vss spine
 
 * block-to-block routes
-Cw_ref ref vss {0.15f + wire_scale*(1.4f + 30*0.2f)} ; mux, detector, pump clock; 30 um
+Cw_ref ref vss {0.15f + wire_scale*(1.4f + 30*0.2f)} ; mux, detector buffer, pump clock; 30 um
+Cw_refpdn refpdn vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
+Cw_refpd refpd vss {0.15f + wire_scale*(0.8f + 10*0.2f)} ; detector input, 10 um like fb
 Cw_sel sel vss {0.15f + wire_scale*(0.6f + 15*0.2f)} ; mux and detector gate; 15 um
 Cw_fb fb vss {0.15f + wire_scale*(0.4f + 10*0.2f)} ; detector; 10 um
 Cw_clk clk vss {0.15f + wire_scale*(1.2f + 20*0.2f)} ; divider and spine receiver; 20 um

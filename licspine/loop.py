@@ -112,9 +112,16 @@ def errors_by_cycle(times, errors, schedule):
     return out
 
 
-def is_locked(by_cycle, schedule, bound=10e-12, tail=4):
+WIDE = 15e-12
+
+
+def is_locked(by_cycle, schedule, bound=WIDE, tail=4):
     """Lock: every cycle of the last eight of settling, the spur window and the last
-    `tail` cycles after the step has a clean comparison within `bound`."""
+    `tail` cycles after the step has a clean comparison within `bound`.
+
+    The bound is the detector's `wide` window, the same test that the lock detector
+    applies over 8 cycles in a row.
+    """
     first, _ = schedule.window("settle")
     _, last_settle = schedule.window("settle")
     spur_first, spur_last = schedule.window("spur")

@@ -53,11 +53,12 @@ def test_lock_decision():
     plan = plan_small()
     good = np.full(plan.cycles + 2, 2e-12)
     assert loop.is_locked(good, plan)
+    assert loop.is_locked(np.full(plan.cycles + 2, -14e-12), plan)
     late = good.copy()
-    late[plan.window("spur")[0]] = 11e-12
+    late[plan.window("spur")[0]] = 16e-12
     assert not loop.is_locked(late, plan)
     early = good.copy()
-    early[plan.window("step")[1]] = -11e-12
+    early[plan.window("step")[1]] = -16e-12
     assert not loop.is_locked(early, plan)
     missing = good.copy()
     missing[plan.window("settle")[1]] = np.nan
@@ -66,6 +67,12 @@ def test_lock_decision():
     kicked = good.copy()
     kicked[plan.window("step")[0]] = 20e-12
     assert loop.is_locked(kicked, plan)
+    # without a step the tail adds nothing
+    short = loop.Schedule(lead_cycles=2, settle_cycles=10, spur_cycles=8, step_cycles=0)
+    flat = np.full(short.cycles + 2, 1e-12)
+    assert loop.is_locked(flat, short)
+    flat[short.window("settle")[1] - 7] = 30e-12
+    assert not loop.is_locked(flat, short)
 
 
 def test_spur_from_output_static_offset():

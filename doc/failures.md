@@ -33,3 +33,25 @@ Each entry is a failure met while building licspine, with what caused it and how
 **First driver gave no correction.** A three-inverter driver at fanout 12 has slow pre-driver edges, so the output stage is high-impedance through its own edge and the reflection cannot act on it. A five-inverter taper at fanout 4 fixed the sign, but the correction stayed near zero (first attempt, see the spine's attempt table).
 
 **Mismatch spread of ±0.7 point.** 4/5-fin receivers gave that spread from their thresholds alone. 8/10 fins brought it to ±0.45.
+
+## Divider
+
+**Held-high TSPC outputs drooped 40% at every precharge.** The output charge-shared with the stack node below it. The clock device now sits next to the output.
+
+**Held-high outputs dipped 0.35 to 0.6 V at each clock edge.** The output pull-down conducted before the internal node discharged. The middle-stage NMOS is now 4 fins and the output NMOS 2 fins, and the select flops rest in the state that has no dip.
+
+**Select delay of 91 ps at tt.** The select flops sat on the loaded counter clock behind a weak gate. They now have their own clock branch, a stronger output gate and super-low-Vt devices (42.5 ps at tt, 56.6 ps at ss, 34.2 ps at ff).
+
+**Window decode had half a period at 6 GHz at ss.** The counter moved to the falling edge and the window is registered one count early.
+
+**Release missed by one edge, and the second window one edge late, at ss with doubled wire loads.** A TSPC output drove twelve reset gates directly and a three-high PMOS stack was too weak. The reset is now buffered, the clock buffer is larger and the stack is wider.
+
+**`sel` sat at 0.66 V inside the window.** The rising `sel` coupled back into a floating input of its own driver. The inputs of the output gate were reordered so that the floating ones sit away from `sel`.
+
+**Aligned start needed three reference cycles of `rst`.** The counter's reset went through the synchroniser. `rst` now resets the counter directly and only its release is synchronised.
+
+## Closed loop on transistors
+
+**Transient aborted at ff with a 4 ps step limit.** The full loop stopped at 9.96 ns with "timestep too small" on a static control net. With a 2 ps or 1 ps limit the same deck ran through, with edge times within 0.3 ps of each other, so the loop bench uses 2 ps.
+
+**vctrl ran to the rail in the first cycle.** The detector and pump were enabled at the release of `rst`, 30 ps after a reference edge. The reference reached the detector's flop through the trim line after the enable, so the reference flop fired, and the next feedback edge was a whole reference period away. The pump ran up for 3 ns. The detector and pump now wake half a reference period after the release, so the first reference edge they see is the one that meets the first select window. The logic must do the same.

@@ -1,0 +1,51 @@
+# licspine datasheet
+
+licspine multiplies a 312.5 MHz reference by N = 12 to 16 and delivers 3.75 to 5.0 GHz at the far end of a three-segment reflection spine. This page gives the interface of the loop and spine and the figures measured so far. Every figure is from the schematic (transistors with estimated wire loads, no extraction) unless it says otherwise, and names the bench that made it.
+
+## Top-level ports
+
+The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control inputs are driven by the logic, which is not built yet, so benches drive them from sources through a source resistance.
+
+| port | direction | function |
+|---|---|---|
+| refin | in | 312.5 MHz reference, through its source impedance |
+| clkout | out | clock at the spine's far end |
+| div | out | divided clock for the logic, one pulse per N ring cycles |
+| early, wide | out | detector samplers for the logic: feedback first, and error beyond about 15 ps |
+| band0..band3 | in | coarse band, band 15 fastest |
+| trim0..trim4 | in | signed detector trim, two's complement |
+| nsel0..nsel2 | in | N = 12 + code, codes 0 to 4 |
+| en | in | reference buffer, bias and ring on |
+| track | in | detector and pump on; low resets the detector and tristates the pump |
+| injen | in | injection on |
+| rst | in | aligned start: the ring follows the reference while high |
+| preset | in | ties vctrl to mid-rail |
+| vdd, vdds, vss | supply | loop supply, spine supply, ground |
+
+## Blocks
+
+| block | contents | devices |
+|---|---|---|
+| refbuf | NAND gate and taper that square the reference | 10 FinFETs |
+| ring | NAND injection mux, three starved inverters at l = 40 nm, 16 bands of switched MOS loads, fb and clk buffers | 83 FinFETs |
+| vbias | fixed current from an NMOS at vdd/2 plus a vctrl-tuned part, PMOS and NMOS diodes | 13 FinFETs |
+| divider | 8-stage TSPC twisted-ring counter on the falling clock edge, select window flops, synchronised release of `rst` | 198 FinFETs |
+| pd | tri-state detector of two arms with reset delay, 5-bit MOS-load trim line and its replica, `early` and `wide` mutexes and flops | 224 FinFETs |
+| cpump | current-steering pump with replica branch and amplifier, switched-capacitor current reference | 42 FinFETs |
+| filter | 0.25 pF capacitor and a preset switch to a resistive mid-rail divider | 6 FinFETs |
+| spine_driver | receiver, three taper stages at fanout 4, final stage of 1600n/2000p fins | 10 FinFETs |
+| spine_line | 4.2 mm copper line, 21 skin-effect ladder sections of 0.2 mm | ideal R, L, C |
+
+## Measured figures
+
+RESULTS_TABLE
+
+## Tuning
+
+![tuning curves](plots/tuning.png)
+
+The ring bench at typical gives band centres from 2.97 GHz (band 0) to 7.67 GHz (band 15) at vctrl = 0.35 V, a fine span of 18 to 33% over vctrl = 0.20 to 0.50 V, and a relative tuning slope of 0.51 to 1.12 /V over all bands and vctrl.
+
+## Lock
+
+LOCK_TEXT
