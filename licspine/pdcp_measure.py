@@ -1,0 +1,123 @@
+"""Charge, crossing and trim-code helpers for the detector and pump bench."""
+
+import numpy as np
+
+from licspine.measure import MeasureError, crossings
+
+
+def _series(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MeasureError("time and value must be 1-D, of equal length and at least two long")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    return t, y
+
+
+def window_charge(t, current, start, stop):
+    """Integral of current from start to stop, trapezoidal on the simulator's own points."""
+    t, current = _series(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("window %.4g..%.4g s is outside the waveform" % (start, stop))
+    inside = (t > start) & (t < stop)
+    ts = np.concatenate(([start], t[inside], [stop]))
+    cs = np.concatenate(([np.interp(start, t, current)], current[inside],
+                         [np.interp(stop, t, current)]))
+    return float(np.sum(0.5 * (cs[1:] + cs[:-1]) * np.diff(ts)))
+
+
+def edge_offsets(t, ref, fb, level, centres, ref_span, fb_span):
+    """fb rising edge minus ref rising edge for each cycle.
+
+    Exactly one ref edge must lie within ref_span of the cycle's centre time, and
+    exactly one fb edge within fb_span of that ref edge.
+    """
+    rise_ref = crossings(t, ref, level, "rise")
+    rise_fb = crossings(t, fb, level, "rise")
+    out = []
+    for centre in centres:
+        r = rise_ref[np.abs(rise_ref - centre) < ref_span]
+        if r.size != 1:
+            raise MeasureError("cycle at %.4g s has %d ref edges in its window" % (centre, r.size))
+        f = rise_fb[np.abs(rise_fb - r[0]) < fb_span]
+        if f.size != 1:
+            raise MeasureError("cycle at %.4g s has %d fb edges in its window" % (centre, f.size))
+        out.append(float(f[0] - r[0]))
+    return np.array(out)
+
+
+def secant_root(x, y):
+    """x where the least-squares line through (x, y) crosses zero."""
+    x, y = _series(x, y)
+    gain = slope(x, y)
+    if gain == 0:
+        raise MeasureError("flat line has no root")
+    return float(np.mean(x) - np.mean(y) / gain)
+
+
+def zero_crossing(x, y):
+    """x where y, sampled at increasing x, first changes sign; linear between the two samples."""
+    x, y = _series(x, y)
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("x must be strictly increasing")
+    sign = np.sign(y)
+    for k in range(x.size - 1):
+        if sign[k] == 0:
+            return float(x[k])
+        if sign[k] != sign[k + 1]:
+            return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    if sign[-1] == 0:
+        return float(x[-1])
+    raise MeasureError("no sign change in %d samples" % x.size)
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x, y = _series(x, y)
+    if np.ptp(x) == 0:
+        raise MeasureError("x has no spread")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def dead_zone(e, q, gain):
+    """Width of the region around the zero crossing whose local slope is under half of gain."""
+    e, q = _series(e, q)
+    if gain <= 0:
+        raise MeasureError("gain must be positive")
+    zero = zero_crossing(e, q)
+    local = np.diff(q) / np.diff(e)
+    flat = local < 0.5 * gain
+    if not flat.any():
+        return 0.0
+    # grow the flat run that holds the zero crossing
+    k = int(np.clip(np.searchsorted(e, zero) - 1, 0, local.size - 1))
+    if not flat[k]:
+        return 0.0
+    lo, hi = k, k
+    while lo > 0 and flat[lo - 1]:
+        lo -= 1
+    while hi < local.size - 1 and flat[hi + 1]:
+        hi += 1
+    return float(e[hi + 1] - e[lo])
+
+
+def mismatch_pct(i_up, i_dn):
+    """Largest |Iup - Idn| as a share of their mean, in percent, over matched lists."""
+    i_up = np.asarray(i_up, dtype=float)
+    i_dn = np.asarray(i_dn, dtype=float)
+    if i_up.shape != i_dn.shape or i_up.size == 0:
+        raise MeasureError("need matched, non-empty current lists")
+    if np.any(i_up <= 0) or np.any(i_dn <= 0):
+        raise MeasureError("pump currents must be positive")
+    return float(np.max(200 * np.abs(i_up - i_dn) / (i_up + i_dn)))
+
+
+def code_bits(code):
+    """trim0..trim4 of a 5-bit two's complement code from -16 to 15."""
+    if not -16 <= code <= 15 or int(code) != code:
+        raise MeasureError("trim code %r is outside -16..15" % (code,))
+    word = int(code) & 0x1F
+    return [(word >> k) & 1 for k in range(5)]

@@ -1,0 +1,165 @@
+import numpy as np
+import pytest
+
+from licspine import pdcp_measure as pm
+from licspine.measure import MeasureError
+
+
+def square(t, edges, width, rise=1e-12):
+    """0/1 waveform with a rising edge at each time in edges, high for width."""
+    v = np.zeros_like(t)
+    for start in edges:
+        v += np.clip((t - start) / rise + 0.5, 0, 1) - np.clip((t - start - width) / rise + 0.5, 0, 1)
+    return v
+
+
+# window charge
+
+def test_charge_of_a_pulse():
+    t = np.linspace(0, 3e-9, 3001)
+    current = np.where((t >= 1e-9) & (t < 1.05e-9), 20e-6, 0.0)
+    q = pm.window_charge(t, current, 0.5e-9, 2e-9)
+    assert q == pytest.approx(20e-6 * 50e-12, rel=0.03)
+
+
+def test_charge_keeps_sign():
+    t = np.linspace(0, 3e-9, 3001)
+    current = np.where((t >= 1e-9) & (t < 1.02e-9), -20e-6, 0.0)
+    assert pm.window_charge(t, current, 0.5e-9, 2e-9) == pytest.approx(-0.4e-15, rel=0.06)
+
+
+def test_charge_window_outside_raises():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        pm.window_charge(t, np.zeros(11), 0.5e-9, 2e-9)
+
+
+def test_charge_nan_raises():
+    t = np.linspace(0, 1e-9, 11)
+    current = np.zeros(11)
+    current[3] = np.nan
+    with pytest.raises(MeasureError):
+        pm.window_charge(t, current, 0.1e-9, 0.9e-9)
+
+
+# edge offsets
+
+def test_offsets_sign_and_size():
+    t = np.linspace(0, 7e-9, 70001)
+    ref = square(t, [1e-9, 4.2e-9], 1.6e-9)
+    fb = square(t, [1.012e-9, 4.2e-9 - 7e-12], 100e-12)
+    out = pm.edge_offsets(t, ref, fb, 0.5, [1e-9, 4.2e-9], 0.8e-9, 100e-12)
+    assert out[0] == pytest.approx(12e-12, abs=0.2e-12)
+    assert out[1] == pytest.approx(-7e-12, abs=0.2e-12)
+
+
+def test_offsets_missing_fb_edge_raises():
+    t = np.linspace(0, 3e-9, 30001)
+    ref = square(t, [1e-9], 1.6e-9)
+    fb = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        pm.edge_offsets(t, ref, fb, 0.5, [1e-9], 0.8e-9, 100e-12)
+
+
+def test_offsets_late_ref_edge_is_found():
+    t = np.linspace(0, 3e-9, 30001)
+    ref = square(t, [1.15e-9], 1.6e-9)
+    fb = square(t, [1.14e-9], 100e-12)
+    out = pm.edge_offsets(t, ref, fb, 0.5, [1e-9], 0.8e-9, 100e-12)
+    assert out[0] == pytest.approx(-10e-12, abs=0.2e-12)
+
+
+def test_offsets_two_fb_edges_raise():
+    t = np.linspace(0, 3e-9, 30001)
+    ref = square(t, [1e-9], 1.6e-9)
+    fb = square(t, [0.95e-9, 1.05e-9], 20e-12)
+    with pytest.raises(MeasureError):
+        pm.edge_offsets(t, ref, fb, 0.5, [1e-9], 0.8e-9, 100e-12)
+
+
+# roots and slopes
+
+def test_zero_crossing_interpolates():
+    assert pm.zero_crossing([-10, -5, 0, 5], [-2.0, -1.0, 1.0, 3.0]) == pytest.approx(-2.5)
+
+
+def test_zero_crossing_falling():
+    assert pm.zero_crossing([0, 1, 2], [2.0, 1.0, -1.0]) == pytest.approx(1.5)
+
+
+def test_zero_crossing_without_sign_change_raises():
+    with pytest.raises(MeasureError):
+        pm.zero_crossing([0, 1, 2], [1.0, 2.0, 3.0])
+
+
+def test_secant_root():
+    assert pm.secant_root([-4.0, -1.0], [-0.06, 0.0]) == pytest.approx(-1.0)
+    assert pm.secant_root([2.0, 5.0], [0.04, 0.10]) == pytest.approx(0.0)
+
+
+def test_slope_of_pump_line():
+    e = np.array([-50.0, -20.0, 5.0, 50.0])
+    q = 20e-6 * e * 1e-12 + 0.1e-15
+    assert pm.slope(e, q) * 1e12 == pytest.approx(20e-6)
+
+
+def test_slope_without_spread_raises():
+    with pytest.raises(MeasureError):
+        pm.slope([1.0, 1.0], [0.0, 1.0])
+
+
+# dead zone
+
+def test_dead_zone_of_flat_middle():
+    e = np.array([-10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0])
+    q = np.where(np.abs(e) <= 2, e * 0.1, e - np.sign(e) * 1.8)
+    assert pm.dead_zone(e, q, 1.0) == pytest.approx(4.0)
+
+
+def test_dead_zone_of_linear_curve_is_zero():
+    e = np.array([-10.0, -2.0, 0.0, 2.0, 10.0])
+    assert pm.dead_zone(e, 0.02 * e + 0.01, 0.02) == 0.0
+
+
+def test_dead_zone_needs_positive_gain():
+    with pytest.raises(MeasureError):
+        pm.dead_zone([-1.0, 1.0], [-1.0, 1.0], 0.0)
+
+
+# mismatch
+
+def test_mismatch_takes_the_worst_in_either_order():
+    assert pm.mismatch_pct([20.0, 21.0], [20.0, 19.0]) == pytest.approx(10.0)
+    assert pm.mismatch_pct([21.0, 20.0], [19.0, 20.0]) == pytest.approx(10.0)
+    assert pm.mismatch_pct([19.0, 20.0], [21.0, 20.0]) == pytest.approx(10.0)
+
+
+def test_mismatch_rejects_garbage():
+    with pytest.raises(MeasureError):
+        pm.mismatch_pct([20.0], [20.0, 20.0])
+    with pytest.raises(MeasureError):
+        pm.mismatch_pct([20.0], [-20.0])
+
+
+# trim codes
+
+def test_code_bits_twos_complement():
+    assert pm.code_bits(0) == [0, 0, 0, 0, 0]
+    assert pm.code_bits(5) == [1, 0, 1, 0, 0]
+    assert pm.code_bits(-1) == [1, 1, 1, 1, 1]
+    assert pm.code_bits(-16) == [0, 0, 0, 0, 1]
+    assert pm.code_bits(15) == [1, 1, 1, 1, 0]
+
+
+def test_code_covers_every_word_once():
+    words = {tuple(pm.code_bits(code)) for code in range(-16, 16)}
+    assert len(words) == 32
+
+
+def test_code_out_of_range_raises():
+    with pytest.raises(MeasureError):
+        pm.code_bits(16)
+    with pytest.raises(MeasureError):
+        pm.code_bits(-17)
+    with pytest.raises(MeasureError):
+        pm.code_bits(2.5)
