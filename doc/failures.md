@@ -55,3 +55,25 @@ Each entry is a failure met while building licspine, with what caused it and how
 **Transient aborted at ff with a 4 ps step limit.** The full loop stopped at 9.96 ns with "timestep too small" on a static control net. With a 2 ps or 1 ps limit the same deck ran through, with edge times within 0.3 ps of each other, so the loop bench uses 2 ps.
 
 **vctrl ran to the rail in the first cycle.** The detector and pump were enabled at the release of `rst`, 30 ps after a reference edge. The reference reached the detector's flop through the trim line after the enable, so the reference flop fired, and the next feedback edge was a whole reference period away. The pump ran up for 3 ns. The detector and pump now wake half a reference period after the release, so the first reference edge they see is the one that meets the first select window. The logic must do the same.
+
+**No lock at ss: the select window opens at the feedback edge.** With the divider clocked from the mux output, the select delay counts from the mux output's falling edge plus the clk buffer. At ss that is 18 ps of mux, about 15 ps of buffer and 57 ps of divider select delay, about half a period at 5 GHz, so `sel` rose 1 ps before the feedback edge that it must contain. The detector missed the edge, vctrl ran to 0.56 V, and the loop did not lock (loop bench at ss). The fix is open: the select delay seen from the feedback edge must come down to about a quarter period at every corner, by a shorter clk-to-sel path or by timing the window from an earlier ring node.
+
+**Static phase error of -9.7 ps in the typical loop.** The typical loop run locked with the feedback edge 9.7 ps ahead of the reference at the mux, which sets a -26 dBc spur. The detector and pump's own zero-charge offset is -8 ps at code 0 at typical and spreads from -17 to +10 ps over mismatch seeds, and the trim reaches only about ±10 ps (pdcp bench). The detector's reference now passes through a copy of the ring's fb buffer, so the 10 ps of that buffer no longer adds to the offset.
+
+## Phase detector, pump and filter
+
+**Operating point diverged.** The detector's keepers and reset loop together with the pump had no converging operating point. Every bench that holds them starts with `uic` and `.ic` on the detector arms, the filter's switch nodes and the pump's bias nodes, which a short idle run works out at each corner.
+
+**Trim line 12 ps faster than its replica.** The MOS loads kick their weakly driven code nets on every edge, while the replica's nets were tied to the rails. The replica's nets are now driven by copies of the code buffers.
+
+**Feedback arm never fired.** The replica line narrowed the gated feedback pulse to about 20 ps. `sel` now reaches the gate through two inverters.
+
+**Up and down overlapped by 120 ps.** The reset went through four stages of sram devices. It is now one NOR gate with `en`.
+
+**`early` wrong for large errors.** A flop's setup offset, and the wrong sign once the feedback led by more than the window. The samplers now latch both edges and decide with a mutex.
+
+**Sampler thresholds spread ±7 ps over seeds.** 1 and 2-fin devices. 4 fins in the input gates, latches and mutex bring it to about ±4 ps.
+
+**Replica node 150 mV off vctrl on mismatch seeds.** A compensated amplifier slewed too slowly and its sources left the amplifier's range. A diode-load amplifier with the replica node as the dominant pole and lvt sources hold it.
+
+**Trim not monotonic from code -1 to 0.** The sign bit's weight depended on how hard its code net was kicked. Decoupling, stronger code buffers and an 84-fin sign bit fixed it.
