@@ -71,9 +71,14 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Automatic trim can run to its end stop. If ``early`` samples the trimmed reference, every code gives the same vote and the trim walks about 16 ps away, a spur near -22 dBc.
      - serious
      - ``early`` is taken from the undelayed reference and the feedback as the mux sees them. The pdcp bench lets ``early`` pick each seed's code and then measures the static phase at that code.
-     - The pdcp bench's ``static_phase_ps`` over 8 seeds.
+     - The pdcp bench's ``static_phase_ps`` over 8 seeds, which still misses (10.7 ps at tt) because the trim range is smaller than the detector and pump offset spread (*pending*).
    * - B1
      - With the divider clocked from the ring's feedback node, a ring late by more than half a period less the select delay stalls. The reference is already high when ``sel`` rises, the feedback edge that should end the window never comes, and ``sel`` stays high until the reference falls.
      - serious
      - The divider is clocked from the mux output through a buffer, so ``sel`` falls a fixed delay after whichever edge the mux passed.
      - ``make behavioural`` and the loop bench. Pull-in from errors beyond the clean window (*pending*, model).
+   * - B2
+     - Clocked from the mux output through a buffer, the divider opens the select window a fixed delay after the mux output falls. At ss, 18 ps of mux, about 15 ps of buffer and a 57 ps select delay put the window's opening 1 ps before the feedback edge it must contain.
+     - serious
+     - Open. The select delay seen from the feedback edge must come to about a quarter period at every corner, by a shorter clk-to-sel path or a window timed from an earlier ring node.
+     - The loop bench at ss, where the loop does not lock (*pending*, ``lock_corners``).

@@ -6,7 +6,9 @@ The logic is not built yet. This page holds the rules that it must follow, so th
 
 The CTRL enable bit, in the `pclk` domain, turns on the bias and the ring, so `div` runs whenever the block is enabled, even with no reference. The sequencer then presets vctrl to mid-rail for 4 reference cycles and runs a binary band search of four decisions, each a 64-cycle count of `div` made in the `div` domain. The `ref` domain opens and closes the count window with a synchronised toggle and takes the count back by handshake. A last count picks the nearer of the final band and its neighbour. A search that ends at band 0 or 15 with that count still beyond the fine range sets `cal_fail`, and lock stays low.
 
-After the search, after standby and after a lost reference returns, the loop starts through the aligned start: `rst` is held high, so the ring follows the reference, and it is released on a reference edge. The divider counts from that edge. Injection and the pump are then turned on.
+The divider's counter does not correct its own power-up state, so `div` runs at an unknown ratio until the first aligned start with the reference present. The logic must make one aligned start before it trusts `div`, which the search's count needs.
+
+After the search, after standby and after a lost reference returns, the loop starts through the aligned start: `rst` is held high, so the ring follows the reference, and it is released on a reference edge. The divider counts from that edge. Injection is on from the release, and the detector and pump are turned on half a reference period later, so the first reference edge they see is the one that meets the first select window.
 
 ## Flags
 
