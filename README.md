@@ -26,9 +26,9 @@ Figures from the last runs named in each row. "Schematic" means transistor-level
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.75 | 2.54 | 2.21 | 2.83 | ring bench | schematic |
-| range_high (GHz) | ≥ 5.0 | 8.34 | 6.62 | 9.95 | ring bench | schematic |
-| band_overlap (%) | ≥ 10 | 47.1 | 42.1 | 43.0 | ring bench | schematic |
+| range_low (GHz) | ≤ 3.75 | 2.54 | 2.20 | 2.83 | ring bench | schematic |
+| range_high (GHz) | ≥ 5.0 | 8.34 | 6.60 | 9.94 | ring bench | schematic |
+| band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
 | static_phase (ps) | ≤ 5 | 10.7 | 21.3 | 6.0 | pdcp bench, 8 seeds | schematic |
 | duty_44 (points) | ≥ 1 | 0.767 | 1.088 | 0.623 | spine bench, 8 seeds, attempt 2 | schematic |
 | duty_56 (points) | ≥ 1 | 0.800 | 1.114 | 0.647 | spine bench, 8 seeds, attempt 2 | schematic |
@@ -38,7 +38,7 @@ Figures from the last runs named in each row. "Schematic" means transistor-level
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
-The ring's figures at ss and ff are from the ring bench before the divider's clock moved to the mux output; the typical run after the move gave 2.54 GHz, 8.34 GHz and 47.1%. Stretch rows (doubled wire loads, duty cycle at 3.75 GHz) are printed by `signoff run` and gate nothing. With doubled wire loads the ring still covers the range (2.37 to 7.30 GHz at tt, overlap 47.3%), and the spine's correction at 3.75 GHz is negative at every corner (-1.0 points at tt).
+The block figures are from the ring, pdcp and spine benches of the CI run of this commit (`signoff run`). With doubled wire loads the pdcp bench at ss found no zero of the pump charge within ±50 ps, so that stretch row is not measured. Stretch rows (doubled wire loads, duty cycle at 3.75 GHz) are printed by `signoff run` and gate nothing. With doubled wire loads the ring still covers the range (2.37 to 7.30 GHz at tt, overlap 47.3%), and the spine's correction at 3.75 GHz is negative at every corner (-1.0 points at tt).
 
 The loop figures come from `signoff sim signoff/licspine.toml loop` at each corner (the run that `make lock` repeats at typical), on the netlists of this commit. At typical the loop locked from band 10 with vctrl 1% below its lock value and a 30 ps reference phase error. The error at the mux settled within 4 reference cycles to -9.7 ps and held there to 0.05 ps, which is the static phase error that sets the -26 dBc spur. At ss the select window opens only about 1 ps before the feedback edge, so the detector misses the edge and the loop does not lock (see `doc/failures.md`). The whole-loop run costs 32 to 43 minutes of CPU a corner, over the 30 minutes that the specification allows before the two-run replacement.
 
