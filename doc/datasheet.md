@@ -52,7 +52,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
-The block figures are from the ring, pdcp and spine benches of the CI run of this commit (`signoff run`). With doubled wire loads the pdcp bench at ss found no zero of the pump charge within ±50 ps, so that stretch row is not measured. Stretch rows (doubled wire loads, duty cycle at 3.75 GHz) are printed by `signoff run` and gate nothing. With doubled wire loads the ring still covers the range (2.37 to 7.30 GHz at tt, overlap 47.3%), and the spine's correction at 3.75 GHz is negative at every corner (-1.0 points at tt).
+The block figures are from the ring, pdcp and spine benches of the fresh-clone CI run of commit b31eda1 (`signoff run`), whose circuits are those of this commit. With doubled wire loads the pdcp bench at ss found no zero of the pump charge within ±50 ps, so that stretch row is not measured. Stretch rows (doubled wire loads, duty cycle at 3.75 GHz) are printed by `signoff run` and gate nothing. With doubled wire loads the ring still covers the range (2.37 to 7.30 GHz at tt, overlap 47.3%), and the spine's correction at 3.75 GHz is negative at every corner (-1.0 points at tt).
 
 The loop figures come from `signoff sim signoff/licspine.toml loop` at each corner (the run that `make lock` repeats at typical), on the netlists of this commit, and the ff figures from the CI run. At typical the loop locked from band 10 with vctrl 1% below its lock value and a 30 ps reference phase error. The error at the mux settled within 4 reference cycles to -9.7 ps and held there to 0.05 ps, which is the static phase error that sets the -26 dBc spur. At ss the select window opens only about 1 ps before the feedback edge, so the detector misses the edge and the loop does not lock (see `doc/failures.md`). The whole-loop run costs 32 to 43 minutes of CPU a corner, over the 30 minutes that the specification allows before the two-run replacement.
 
