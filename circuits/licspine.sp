@@ -24,8 +24,8 @@ xspine clk clkout vdds vss spine
 
 * block-to-block routes
 Cw_ref ref vss {0.15f + wire_scale*(1.4f + 30*0.2f)} ; mux, detector buffer, pump clock; 30 um
-Cw_refpdn refpdn vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
-Cw_refpd refpd vss {0.15f + wire_scale*(0.8f + 10*0.2f)} ; detector input, 10 um like fb
+Cw_refpdn refpdn vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; as the ring's fbn
+Cw_refpd refpd vss {0.15f + wire_scale*(0.4f + 10*0.2f)} ; as fb, so the offset does not move with wire loads
 Cw_sel sel vss {0.15f + wire_scale*(0.6f + 15*0.2f)} ; mux and detector gate; 15 um
 Cw_fb fb vss {0.15f + wire_scale*(0.4f + 10*0.2f)} ; detector; 10 um
 Cw_clk clk vss {0.15f + wire_scale*(1.2f + 20*0.2f)} ; divider and spine receiver; 20 um
