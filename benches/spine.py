@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Spine testbench: duty-cycle correction over mismatch seeds, delay, power and driver strength."""
 
+import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,6 +27,11 @@ WORKERS = 2
 FREQUENCY = 5.0e9
 FREQUENCY_LOW = 3.75e9
 DRIVER_NODES = ("rx", "taper1", "taper2", "pre")
+MAX_STEP = "1p"
+REFERENCE_MM = 0.2
+REFERENCE = "spine_line_ref"
+COST_CYCLES = 20
+COST_STEP = "2p"
 
 
 def clock_source(tag, duty, frequency):
@@ -96,7 +103,7 @@ def probes(tag):
     return ["v(in_%s)" % tag, "v(xspine_%s.far1)" % tag, "v(xspine_%s.far3)" % tag, "i(vsp_%s)" % tag]
 
 
-def transient(cases, frequency, vdd, data, preamble):
+def transient(cases, frequency, vdd, data, preamble, cycles=CYCLES, max_step=MAX_STEP, cost=False):
     """Deck text for one transient of several spine cases, written to `data` by wrdata."""
     body = [preamble, "Vbuf vbuf 0 {vdd}"]
     vectors = []
@@ -104,16 +111,16 @@ def transient(cases, frequency, vdd, data, preamble):
         body += spine_case(tag, duty, frequency, subckt)
         body.append(start_levels(tag, vdd))
         vectors += probes(tag)
-    stop = SOURCE_START + CYCLES / frequency
+    stop = SOURCE_START + cycles / frequency
     body += [
         ".options method=trap",
         ".control",
-        "tran 0.5p %g 0 1p" % stop,
+        "tran 0.5p %g 0 %s" % (stop, max_step),
         "wrdata %s %s" % (data, " ".join(vectors)),
-        "echo licspine_done",
-        ".endc",
-        ".end",
     ]
+    if cost:
+        body.append("rusage time accept rejected")
+    body += ["echo licspine_done", ".endc", ".end"]
     return "* spine transient\n" + "\n".join(body) + "\n"
 
 
@@ -188,7 +195,127 @@ def run_transient(corner, name, cases, frequency, seed, mismatch):
     return Waves(folder / "waves.dat", [tag for tag, _, _ in cases])
 
 
+# Ladder section length
+
+def spine_variant(name, segment):
+    """The spine of circuits/spine.sp under another name, with `segment` as its line."""
+    text = (ROOT / "circuits" / "spine.sp").read_text()
+    text, count = re.subn(r"\bspine_line\b", segment, text)
+    if count != 3:
+        raise spice.SimError("circuits/spine.sp: expected three spine_line instances, found %d" % count)
+    return re.sub(r"(?im)^(\.(?:subckt|ends)\s+)spine\b", r"\g<1>" + name, text)
+
+
+def committed_ladder():
+    """Segment length in mm and section count of circuits/spine_line.sp."""
+    name, length, sections = line.ladder_shape((ROOT / "circuits" / "spine_line.sp").read_text())
+    if name != "spine_line":
+        raise spice.SimError("circuits/spine_line.sp holds %s, not spine_line" % name)
+    return length, sections
+
+
+def ladder_cells(params, length, name, spine, section_mm=None, sections=None):
+    """A ladder made by the generator and a spine built on it, as netlist text."""
+    return line.ladder(params, length, section_mm=section_mm, sections=sections, name=name) \
+        + spine_variant(spine, name)
+
+
+def ladder_figures(corner, preamble, spine, name):
+    """Correction and delay of the 44 % and 56 % cases at 5.0 GHz, mismatch off."""
+    folder = corner.workdir / "sub" / name
+    cases = [("d44", 0.44, spine), ("d56", 0.56, spine)]
+    spice.run(transient(cases, FREQUENCY, corner.vdd, "waves.dat", preamble), name, folder)
+    waves = Waves(folder / "waves.dat", [tag for tag, _, _ in cases])
+    level = corner.vdd / 2
+    corrections, delays = {}, {}
+    for tag, _, _ in cases:
+        d_in, _, d_far = waves.duties(tag, level)
+        corrections[tag] = spine_measure.correction(d_in, d_far)
+        delays[tag] = waves.delay(tag, level) * 1e12
+    return corrections, delays
+
+
+def ladder_cost(corner, preamble, spine, name):
+    """CPU seconds and time points of one spine at 50 % for 20 cycles with the loop bench's 2 ps step."""
+    folder = corner.workdir / "sub" / name
+    deck = transient([("d50", 0.50, spine)], FREQUENCY, corner.vdd, "waves.dat", preamble,
+                     cycles=COST_CYCLES, max_step=COST_STEP, cost=True)
+    return spine_measure.run_cost(spice.run(deck, name, folder).text)
+
+
+def compare_ladders(figures, reference):
+    """Largest differences in correction (points) and delay (ps) from the reference ladder's figures."""
+    return (spine_measure.largest_difference(figures[0], reference[0]),
+            spine_measure.largest_difference(figures[1], reference[1]))
+
+
+def print_figures(label, figures):
+    corrections, delays = figures
+    for tag in sorted(corrections):
+        print("# %s, %s: correction %+.3f points, delay %.2f ps" % (label, tag, corrections[tag], delays[tag]))
+
+
+def ladder_check(corner):
+    """The committed ladder against a 0.2 mm ladder from the same generator, made here in the run folder."""
+    length, sections = committed_ladder()
+    params = line.derive()
+    reference = ladder_cells(params, length, REFERENCE, "spine_ref", section_mm=REFERENCE_MM)
+    path = corner.workdir / (REFERENCE + ".sp")
+    path.write_text(reference)
+    preamble = corner.preamble(seed=1, mismatch=False, extra=["spine"]) + ".include %s\n" % path
+    figures = ladder_figures(corner, preamble, "spine", "ladder")
+    reference = ladder_figures(corner, preamble, "spine_ref", "ladder_ref")
+    print_figures("ladder of %d sections" % sections, figures)
+    print_figures("reference ladder", reference)
+    duty, delay = compare_ladders(figures, reference)
+    print("ladder_sections = %d" % sections)
+    print("ladder_duty_diff_pts = %.4f" % duty)
+    print("ladder_delay_diff_ps = %.3f" % delay)
+    print("ladder_cpu_s = %.2f" % ladder_cost(corner, preamble, "spine", "cost")["seconds"])
+    print("ladder_reference_cpu_s = %.2f" % ladder_cost(corner, preamble, "spine_ref", "cost_ref")["seconds"])
+
+
+def ladder_study(corner_name, counts, workdir):
+    """Each section count against the 0.2 mm ladder at one corner, outside signoff."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("spine_sweep", ROOT / "benches" / "spine_sweep.py")
+    sweep = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sweep)
+    corner = sweep.standalone_corner(corner_name, workdir)
+    length, _ = committed_ladder()
+    params = line.derive()
+    cells = ladder_cells(params, length, REFERENCE, "spine_ref", section_mm=REFERENCE_MM)
+    for count in counts:
+        cells += ladder_cells(params, length, "spine_line_%d" % count, "spine_%d" % count, sections=count)
+    preamble = corner.preamble(seed=1, mismatch=False) + cells
+    reference = ladder_figures(corner, preamble, "spine_ref", "ladder_ref")
+    reference_cost = ladder_cost(corner, preamble, "spine_ref", "cost_ref")
+    print_figures("%s, reference ladder" % corner.name, reference)
+    print("# %s reference: %.2f s, %d accepted and %d rejected time points"
+          % (corner.name, reference_cost["seconds"], reference_cost["accepted"], reference_cost["rejected"]))
+    print("# corner sections section_mm duty_diff_pts delay_diff_ps cpu_s accepted rejected")
+    for count in counts:
+        figures = ladder_figures(corner, preamble, "spine_%d" % count, "ladder_%d" % count)
+        cost = ladder_cost(corner, preamble, "spine_%d" % count, "cost_%d" % count)
+        print_figures("%s, %d sections" % (corner.name, count), figures)
+        duty, delay = compare_ladders(figures, reference)
+        print("%s %d %.3f %.4f %.3f %.2f %d %d"
+              % (corner.name, count, length / count, duty, delay,
+                 cost["seconds"], cost["accepted"], cost["rejected"]), flush=True)
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run only the ladder study at this corner, outside signoff")
+    parser.add_argument("--sections", type=int, nargs="+", help="section counts a segment for the study")
+    parser.add_argument("--workdir", type=Path, default=ROOT / "build" / "spine_ladders")
+    args = parser.parse_args()
+    if args.corner or args.sections:
+        if not (args.corner and args.sections):
+            parser.error("the ladder study needs both --corner and --sections")
+        ladder_study(args.corner, args.sections, args.workdir)
+        return
+
     corner = spice.Corner.from_env()
     level = corner.vdd / 2
     cases = [("d44", 0.44, "spine"), ("d56", 0.56, "spine")]
@@ -232,6 +359,9 @@ def main():
     print("driver_down_ohms = %.2f" % ohms.get("ohms_down"))
     load = spice.run(input_deck(preamble, corner.vdd), "input", corner.workdir / "sub" / "input")
     print("spine_input_ff = %.3f" % load.get("input_ff"))
+
+    # committed ladder against the 0.2 mm one
+    ladder_check(corner)
 
     # line at this corner's spread
     params = line.derive().scaled(corner.res_scale, corner.cap_scale, corner.ind_scale)

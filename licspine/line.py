@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import math
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -409,13 +410,31 @@ def skin_depth(resistivity, frequency):
 
 # Ladder netlist
 
-def ladder(params, length_mm, section_mm=0.2, name="spine_line", command=None):
-    """RLGC ladder subcircuit text for one segment, with the skin-effect fit in every section."""
-    if not (length_mm > 0 and section_mm > 0):
-        raise ValueError("length and section must be positive")
+def section_count(length_mm, section_mm=None, sections=None):
+    """Sections of at most `section_mm` each, or exactly `sections`; give one of the two."""
+    if (section_mm is None) == (sections is None):
+        raise ValueError("give either the section length or the section count")
+    if not (isinstance(length_mm, (int, float)) and math.isfinite(length_mm) and length_mm > 0):
+        raise ValueError("length %r must be a positive number" % (length_mm,))
+    if sections is not None:
+        if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
+            raise ValueError("section count %r must be a whole number from 1" % (sections,))
+        return sections
+    if not (isinstance(section_mm, (int, float)) and math.isfinite(section_mm) and section_mm > 0):
+        raise ValueError("section length %r must be a positive number" % (section_mm,))
+    return math.ceil(length_mm / section_mm - 1e-9)
+
+
+def ladder(params, length_mm, section_mm=None, name="spine_line", command=None, sections=None):
+    """RLGC ladder subcircuit text for one segment, with the skin-effect fit in every section.
+
+    Sections are 0.2 mm at most unless a section length or count is given.
+    """
+    if section_mm is None and sections is None:
+        section_mm = 0.2
+    sections = section_count(length_mm, section_mm, sections)
     if params.skin is None:
         raise ValueError("line parameters carry no skin-effect fit")
-    sections = math.ceil(length_mm / section_mm - 1e-9)
     step = length_mm / sections * 1e-3
     skin = params.skin
     c = params.c * step
@@ -470,6 +489,24 @@ def ladder(params, length_mm, section_mm=0.2, name="spine_line", command=None):
     return "\n".join(lines) + "\n"
 
 
+LADDER_TITLE = re.compile(r"^\* (\w+): ([\d.]+) mm copper segment, (\d+) RLGC sections of ([\d.]+) mm$")
+
+
+def ladder_shape(text):
+    """Name, segment length in mm and section count from a generated ladder's title line."""
+    title = text.splitlines()[0] if text else ""
+    match = LADDER_TITLE.match(title)
+    if not match:
+        raise ValueError("not a generated ladder: first line is %r" % title[:80])
+    name, length, sections = match.group(1), float(match.group(2)), int(match.group(3))
+    found = len(re.findall(r"(?m)^C\d+ ", text))
+    if found != sections:
+        raise ValueError("ladder %s: title gives %d sections, netlist holds %d" % (name, sections, found))
+    if not re.search(r"(?m)^\.subckt %s near far vss\s*$" % re.escape(name), text):
+        raise ValueError("ladder %s: no subcircuit of that name" % name)
+    return name, length, sections
+
+
 def report(params, section, scales=(1.0, 1.0, 1.0)):
     p = params.scaled(*scales)
     ghz = p.frequency / 1e9
@@ -516,8 +553,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--length", type=float, help="write the ladder for this length in mm")
     parser.add_argument("--netlist", type=Path, help="ladder output file")
+    size = parser.add_mutually_exclusive_group()
+    size.add_argument("--section", type=float, help="longest section in mm (default 0.2)")
+    size.add_argument("--sections", type=int, help="number of sections")
+    parser.add_argument("--name", default="spine_line", help="subcircuit name")
     parser.add_argument("--fine", type=float, default=0.05, help="field grid step in um")
     args = parser.parse_args()
+    if args.netlist and not args.length:
+        parser.error("--netlist needs --length")
     section = CrossSection()
     params = derive(section, fine=args.fine)
     print(report(params, section))
@@ -525,11 +568,17 @@ def main():
     print("closed form C: %.4f pF/mm (field solve %.4f)"
           % (closed_form_capacitance(section) * 1e9, params.c * 1e9))
     if args.netlist:
-        if not args.length:
-            parser.error("--netlist needs --length")
-        command = "python3 -m licspine.line --length %g --netlist %s" % (args.length, args.netlist)
-        args.netlist.write_text(ladder(params, args.length, command=command))
-
+        command = "python3 -m licspine.line --length %g" % args.length
+        if args.sections is not None:
+            command += " --sections %d" % args.sections
+        elif args.section is not None:
+            command += " --section %g" % args.section
+        if args.name != "spine_line":
+            command += " --name %s" % args.name
+        command += " --netlist %s" % args.netlist
+        text = ladder(params, args.length, section_mm=args.section, sections=args.sections,
+                      name=args.name, command=command)
+        args.netlist.write_text(text)
 
 if __name__ == "__main__":
     main()

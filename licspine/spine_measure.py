@@ -1,6 +1,7 @@
 """Duty-cycle correction and delay of the clock spine from sampled waveforms."""
 
 import math
+import re
 
 import numpy as np
 
@@ -67,3 +68,44 @@ def window_mean(t, y, start, stop):
     times = np.concatenate([[start], t[inside], [stop]])
     values = np.interp(times, t, y)
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def largest_difference(values, reference):
+    """Largest absolute difference between two sets of figures keyed by case; both need the same cases."""
+    if not values or not reference:
+        raise MeasureError("no figures to compare")
+    if set(values) != set(reference):
+        raise MeasureError("cases differ: %s against %s" % (sorted(values), sorted(reference)))
+    differences = []
+    for case in values:
+        a, b = values[case], reference[case]
+        for value in (a, b):
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise MeasureError("case %s: figure %r is not a number" % (case, value))
+        differences.append(abs(a - b))
+    return max(differences)
+
+
+RUSAGE = {
+    "seconds": re.compile(r"^Total analysis time \(seconds\) = ([-+\d.eE]+)\s*$", re.M),
+    "accepted": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.M),
+    "rejected": re.compile(r"^Rejected timepoints = (\d+)\s*$", re.M),
+}
+
+
+def run_cost(log_text):
+    """Analysis CPU seconds and accepted and rejected time points from ngspice's 'rusage' lines."""
+    cost = {}
+    for key, pattern in RUSAGE.items():
+        found = pattern.findall(log_text or "")
+        if len(found) != 1:
+            raise MeasureError("log holds %d '%s' lines, not one" % (len(found), key))
+        try:
+            cost[key] = float(found[0]) if key == "seconds" else int(found[0])
+        except ValueError:
+            raise MeasureError("unreadable '%s' value %r" % (key, found[0])) from None
+        if not (math.isfinite(cost[key]) and cost[key] >= 0):
+            raise MeasureError("'%s' value %r is not a count" % (key, found[0]))
+    if cost["accepted"] == 0:
+        raise MeasureError("the run accepted no time points")
+    return cost

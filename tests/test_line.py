@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -253,3 +254,65 @@ def test_ladder_rejects_bad_length(params):
 def test_ladder_needs_the_fit(params):
     with pytest.raises(ValueError):
         line.ladder(line.replace(params, skin=None), 4.0)
+
+
+# section length and count
+
+def _ladder_totals(text, frequency=5e9):
+    """Series impedance and shunt capacitance of a whole ladder, summed from its netlist."""
+    values = _ladder_values(text)
+    omega = 2 * math.pi * frequency
+    name, length, sections = line.ladder_shape(text)
+    series = values["rdcsec"] + 1j * omega * values["linfsec"]
+    j = 1
+    while "r%dsec" % j in values:
+        r, l = values["r%dsec" % j], values["l%dsec" % j]
+        series += r * 1j * omega * l / (r + 1j * omega * l)
+        j += 1
+    shunt = 0.0
+    for row in text.splitlines():
+        match = re.match(r"^C\d+ \S+ vss \{csec\*cap_scale(?:/(\d+))?\}$", row)
+        if match:
+            shunt += values["csec"] / int(match.group(1) or 1)
+    return sections * series, shunt
+
+
+@pytest.mark.parametrize("sections", [1, 3, 4, 7, 21])
+def test_ladder_totals_do_not_depend_on_section_count(params, sections):
+    series, shunt = _ladder_totals(line.ladder(params, 4.2, sections=sections))
+    assert series.real == pytest.approx(params.skin.resistance(5e9) * 4.2e-3, rel=1e-4)
+    assert series.imag / (2 * math.pi * 5e9) == pytest.approx(params.skin.inductance(5e9) * 4.2e-3, rel=1e-4)
+    assert shunt == pytest.approx(params.c * 4.2e-3, rel=1e-4)
+    assert line.ladder_shape(line.ladder(params, 4.2, sections=sections))[2] == sections
+
+
+def test_section_length_gives_count(params):
+    assert line.section_count(4.2, section_mm=0.2) == 21
+    assert line.section_count(4.2, section_mm=0.6) == 7
+    assert line.section_count(4.2, section_mm=1.0) == 5
+    assert line.section_count(4.2, sections=3) == 3
+    text = line.ladder(params, 4.2, section_mm=0.84, name="line_5")
+    assert line.ladder_shape(text) == ("line_5", 4.2, 5)
+    assert re.search(r"(?m)^\.ends line_5$", text)
+
+
+@pytest.mark.parametrize("size", [{}, {"section_mm": 0.2, "sections": 5}, {"sections": 0},
+                                  {"sections": 2.5}, {"section_mm": -0.1}, {"section_mm": float("nan")}])
+def test_bad_section_choice_raises(size):
+    with pytest.raises(ValueError):
+        line.section_count(4.2, **size)
+
+
+@pytest.mark.parametrize("garble", ["title", "count", "name"])
+def test_ladder_shape_of_garbled_text_raises(params, garble):
+    text = line.ladder(params, 4.2, sections=4)
+    if garble == "title":
+        text = "* a line\n" + text
+    elif garble == "count":
+        text = text.replace("4 RLGC sections", "5 RLGC sections")
+    else:
+        text = text.replace(".subckt spine_line", ".subckt other_line")
+    with pytest.raises(ValueError):
+        line.ladder_shape(text)
+    with pytest.raises(ValueError):
+        line.ladder_shape("")

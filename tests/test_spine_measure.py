@@ -112,3 +112,51 @@ def test_window_mean_outside_raises():
         spine_measure.window_mean(t, t, 0.5e-9, 2e-9)
     with pytest.raises(MeasureError):
         spine_measure.window_mean(t, np.full_like(t, np.nan), 0.1e-9, 0.5e-9)
+
+
+# ladder comparison
+
+def test_largest_difference_known():
+    ladder = {"d44": 1.10, "d56": 1.25}
+    reference = {"d44": 1.06, "d56": 1.12}
+    assert spine_measure.largest_difference(ladder, reference) == pytest.approx(0.13)
+    # sign and order do not matter
+    assert spine_measure.largest_difference(reference, ladder) == pytest.approx(0.13)
+    assert spine_measure.largest_difference({"d44": 1.0, "d56": 2.0},
+                                            {"d44": 1.5, "d56": 2.1}) == pytest.approx(0.5)
+    assert spine_measure.largest_difference({"d44": 2.0, "d56": 1.0},
+                                            {"d44": 2.1, "d56": 1.5}) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("pair", [
+    ({}, {}),
+    ({"d44": 1.0}, {"d44": 1.0, "d56": 1.0}),
+    ({"d44": 1.0, "d56": float("nan")}, {"d44": 1.0, "d56": 1.0}),
+    ({"d44": 1.0, "d56": 1.0}, {"d44": None, "d56": 1.0}),
+])
+def test_largest_difference_garbled_raises(pair):
+    with pytest.raises(MeasureError):
+        spine_measure.largest_difference(*pair)
+
+
+RUSAGE_LOG = """Total analysis time (seconds) = 5.27
+Transient timepoints = 6131
+Accepted timepoints = 4628
+Rejected timepoints = 1503
+licspine_done
+"""
+
+
+def test_run_cost_known():
+    cost = spine_measure.run_cost(RUSAGE_LOG)
+    assert cost == {"seconds": pytest.approx(5.27), "accepted": 4628, "rejected": 1503}
+
+
+@pytest.mark.parametrize("log", [
+    "", RUSAGE_LOG.replace("Accepted timepoints = 4628\n", ""),
+    RUSAGE_LOG.replace("5.27", "n/a"), RUSAGE_LOG + RUSAGE_LOG,
+    RUSAGE_LOG.replace("Accepted timepoints = 4628", "Accepted timepoints = 0"),
+])
+def test_run_cost_garbled_raises(log):
+    with pytest.raises(MeasureError):
+        spine_measure.run_cost(log)
