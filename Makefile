@@ -2,6 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/licspine.toml
 TT := tt_0p70v_25c
+LOOP_RUN := build/signoff/licspine.sim.loop/spec/loop/$(TT)
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c
 SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 
@@ -18,7 +19,7 @@ check: test
 
 lock:
 	signoff sim $(CONFIG) loop --corner $(TT)
-	$(PYTHON) benches/plot_lock.py build/signoff/licspine.sim.loop/spec/loop/$(TT)/loop_cycles.csv doc/plots/lock.png
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles_fast.csv $(LOOP_RUN)/loop_cycles_slow.csv doc/plots/lock.png
 
 ring pdcp spine divider:
 	signoff sim $(CONFIG) $@ --corner $(TT)

@@ -1,8 +1,8 @@
 """licspine closed loop on transistors at one corner (bench `loop`)."""
 
 import csv
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,9 +22,11 @@ PRESET_BANDS = (5, 14)
 PRESET_VCTRL = (0.31, 0.35, 0.39)
 RELEASE_AFTER = 30e-12
 MAX_STEP = "2p"
-# The whole loop costs about 30 s of CPU a reference cycle, so the run settles for 12
-# cycles and measures 8, instead of the plan's 30 + 8 + a phase step and 16 more.
-SETTLE_CYCLES = 12
+# The loop starts this far off in frequency, fast in one run and slow in the other,
+# which is about 56 ps a reference cycle at N = 16, more than the open loop can hold.
+START_OFFSET = 0.0175
+LEAST_START_ERROR = 45e-12
+SETTLE_CYCLES = 20
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
           "i(vsupply)", "i(vspine)"]
 
@@ -91,12 +93,12 @@ echo licspine_done
 
 def simulate(c, plan, band, trim, vstart, stop, name, extra_ic=""):
     workdir = c.workdir / name
-    spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic), name, workdir)
-    return spice.read_wrdata(workdir / "loop.txt", len(PROBES))
+    result = spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic), name, workdir)
+    return spice.read_wrdata(workdir / "loop.txt", len(PROBES)), result.cpu
 
 
 def preset(c):
-    """Band nearest the target at mid-rail and the vctrl that hits the target, from ring runs."""
+    """Band nearest the target at mid-rail and the tuning fit of that band, from ring runs."""
     bands = list(range(PRESET_BANDS[0], PRESET_BANDS[1] + 1))
     table = {}
     for vctrl in PRESET_VCTRL:
@@ -109,13 +111,9 @@ def preset(c):
     if not np.all(np.diff(freqs) > 0):
         raise spice.SimError("band %d does not tune upward: %s" % (band, freqs))
     fit = np.polyfit(volts, freqs, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-9]
-    roots = [r for r in roots if 0.1 < r < 0.6]
-    if not roots:
-        raise spice.SimError("band %d does not reach %.3g Hz between 0.1 and 0.6 V" % (band, TARGET))
-    vlock = min(roots, key=lambda r: abs(r - mid))
+    vlock = loop.vctrl_for(fit, TARGET, mid)
     slope = np.polyval(np.polyder(fit), vlock) / TARGET
-    return band, vlock, slope, table[mid][band]
+    return band, fit, vlock, slope, table[mid][band]
 
 
 def refbuf_delay(c):
@@ -152,61 +150,111 @@ echo licspine_done
     return result.get("refbuf_delay")
 
 
-def pump_bias(c, vstart):
-    """Settled pump bias nodes from the pdcp bench's idle run, at the held vctrl nearest vstart."""
-    table = pdcp.settle_bias(c, c.workdir / "pump_bias")
-    nearest = min(table, key=lambda v: abs(v - vstart))
-    return " ".join("v(xdut.xcpump.%s)=%.5g" % (node, value) for node, value in table[nearest].items())
-
-
-def main():
-    c = spice.Corner.from_env()
-    band, vlock, slope, fmid = preset(c)
-    delay = refbuf_delay(c)
-    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
-                         settle_cycles=SETTLE_CYCLES, step_cycles=0)
-    trim = 0
-    vstart = vlock * 0.99
-    print("preset_band = %d" % band)
-    print("preset_vctrl = %.4f" % vlock)
-    print("preset_mid_freq_ghz = %.4f" % (fmid * 1e-9))
-    print("tuning_slope_per_v = %.3f" % slope)
-    print("refbuf_delay_ps = %.2f" % (delay * 1e12))
-
+def start_state(c, bias, vstart):
+    """Initial conditions: pump bias from the idle run at the held vctrl nearest vstart."""
     vdd = c.vdd
-    extra_ic = " ".join([
-        pump_bias(c, vstart),
+    nearest = min(bias, key=lambda v: abs(v - vstart))
+    return " ".join([
+        " ".join("v(xdut.xcpump.%s)=%.5g" % (node, value) for node, value in bias[nearest].items()),
         "v(xdut.vbn)=0.3 v(xdut.vbp)=%.4g" % (vdd - 0.33),
         "v(xdut.xpd.ub)=%.4g v(xdut.xpd.db)=%.4g" % (vdd, vdd),
         "v(xdut.xfilter.vm)=%.4g v(xdut.xfilter.presetb)=%.4g" % (vstart, vdd),
     ])
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    t, fbi, ref, sel, vctrl, out, i_loop, i_spine = simulate(
-        c, plan, band, trim, vstart, plan.stop, "loop", extra_ic)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    level = c.vdd / 2
-    times, errors = loop.cycle_errors(t, fbi, ref, sel, level)
+def closed_loop(c, plan, band, trim, vstart, bias, name):
+    """One transistor run from vstart, its per-cycle errors and its CPU seconds."""
+    extra_ic = start_state(c, bias, vstart)
+    wave, cpu = simulate(c, plan, band, trim, vstart, plan.stop, name, extra_ic)
+    t, fbi, ref, sel, vctrl, out, i_loop, i_spine = wave
+    times, errors = loop.cycle_errors(t, fbi, ref, sel, c.vdd / 2)
     by_cycle = loop.errors_by_cycle(times, errors, plan)
+    return wave, by_cycle, cpu
+
+
+def write_cycles(path, plan, by_cycle, t, vctrl, delay):
     edges = loop.reference_edges(plan) + delay
-    with open(c.workdir / "loop_cycles.csv", "w", newline="") as handle:
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "error_ps", "vctrl_v"])
         for k, err in enumerate(by_cycle):
             if edges[k] < t[-1]:
                 writer.writerow([k, "%.3f" % (err * 1e12), "%.5f" % np.interp(edges[k], t, vctrl)])
-    for k, err in enumerate(by_cycle):
-        print("error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
 
+
+def main():
+    c = spice.Corner.from_env()
+    band, fit, vlock, slope, fmid = preset(c)
+    delay = refbuf_delay(c)
+    trim, offset, threshold = pdcp.nominal_trim(c, c.workdir / "trim")
+    print("preset_band = %d" % band)
+    print("free_lock_vctrl = %.4f" % vlock)
+    print("preset_mid_freq_ghz = %.4f" % (fmid * 1e-9))
+    print("tuning_slope_per_v = %.3f" % slope)
+    print("refbuf_delay_ps = %.2f" % (delay * 1e12))
+    print("trim_code = %d" % trim)
+    print("detector_offset_ps = %.2f" % (offset * 1e12))
+    print("early_threshold_ps = %.2f" % (threshold * 1e12))
+
+    # The loop settles where the free ring's period makes up the detector's offset
+    # in one reference period, not where the free ring alone hits the target.
+    vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
+    print("lock_value_vctrl = %.4f" % vsettle)
+
+    # one run starts fast and takes the whole schedule, the other starts slow and settles
+    runs = {}
+    for sign, name in ((+1, "fast"), (-1, "slow")):
+        vstart = loop.vctrl_for(fit, TARGET * (1 + sign * START_OFFSET), vlock)
+        error = loop.open_loop_error(np.polyval(fit, vstart), RATIO)
+        if abs(error) < LEAST_START_ERROR:
+            raise spice.SimError("%s start gathers only %.1f ps a reference cycle" % (name, error * 1e12))
+        steps = 16 if sign > 0 else 0
+        plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                             settle_cycles=SETTLE_CYCLES, step_cycles=steps)
+        runs[name] = (plan, vstart, error)
+        print("%s_start_vctrl = %.4f" % (name, vstart))
+        print("%s_start_error_ps = %.2f" % (name, error * 1e12))
+
+    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(closed_loop, c, plan, band, trim, vstart, bias, "loop_" + name)
+                for name, (plan, vstart, _) in runs.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    verdicts = {}
+    for name, (plan, vstart, _) in runs.items():
+        wave, by_cycle, cpu = results[name]
+        t, vctrl = wave[0], wave[4]
+        write_cycles(c.workdir / ("loop_cycles_%s.csv" % name), plan, by_cycle, t, vctrl, delay)
+        first, last = plan.window("spur")
+        edges = loop.reference_edges(plan) + delay
+        vsettled = float(np.mean(np.interp(edges[first:last + 1], t, vctrl)))
+        verdict = loop.lock_verdict(by_cycle, plan, vstart, vsettled, vsettle, offset)
+        verdicts[name] = verdict
+        for k, err in enumerate(by_cycle):
+            print("%s_error_cycle_%02d_ps = %.2f" % (name, k, err * 1e12))
+        print("%s_settled_vctrl = %.4f" % (name, vsettled))
+        print("%s_vctrl_travel = %.3f" % (name, verdict["travel"]))
+        print("%s_settled_error_ps = %.2f" % (name, verdict["settled"] * 1e12))
+        print("%s_held = %d" % (name, verdict["held"]))
+        print("%s_locked = %d" % (name, verdict["locked"]))
+        print("%s_cpu_minutes = %.2f" % (name, cpu / 60))
+
+    # spur, power and the phase step from the run with the whole schedule
+    plan = runs["fast"][0]
+    t, fbi, ref, sel, vctrl, out, i_loop, i_spine = results["fast"][0]
+    for k, err in enumerate(loop.step_response(results["fast"][1], plan)):
+        print("step_error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
     first, last = plan.window("spur")
     start = plan.delay + delay + (first - 0.5) * loop.TREF
     stop = plan.delay + delay + (last + 0.5) * loop.TREF
-    print("locked = %d" % loop.is_locked(by_cycle, plan))
+    level = c.vdd / 2
+    cpu = max(results[name][2] for name in results)
+    print("locked = %d" % all(v["locked"] for v in verdicts.values()))
     print("spur_dbc = %.2f" % loop.spur_from_output(t, out, level, plan))
     print("power_mw = %.3f" % (1e3 * loop.mean_power(t, i_loop, c.vdd, start, stop)))
     print("spine_power_mw = %.3f" % (1e3 * loop.mean_power(t, i_spine, c.vdd, start, stop)))
-    print("cpu_minutes = %.2f" % (cpu / 60))
+    print("run_cpu_minutes = %.2f" % (cpu / 60))
     print("fits_30_minutes = %d" % (cpu < 1800))
 
 

@@ -19,7 +19,7 @@ class Schedule:
     settle_cycles: int = 30
     spur_cycles: int = 8
     step_cycles: int = 16
-    phase_error: float = 30e-12
+    phase_error: float = 0.0
     phase_step: float = 20e-12
     release_after: float = 30e-12
     delay: float = 0.2e-9
@@ -113,6 +113,10 @@ def errors_by_cycle(times, errors, schedule):
 
 
 WIDE = 15e-12
+# A working loop takes vctrl most of the way from its start to the free ring's lock
+# value, and settles where the detector and pump deliver no net charge.
+TRAVEL = (0.7, 1.3)
+OFFSET_TOLERANCE = 3e-12
 
 
 def is_locked(by_cycle, schedule, bound=WIDE, tail=4):
@@ -154,3 +158,62 @@ def mean_power(t, current, vdd, start, stop):
         raise measure.MeasureError("power window holds too few samples")
     energy = np.trapezoid(-np.asarray(current)[mask] * vdd, t[mask])
     return energy / (t[mask][-1] - t[mask][0])
+
+
+def open_loop_error(freq, ratio):
+    """Error that a free ring at freq gathers over one reference period, against N edges."""
+    if freq <= 0 or ratio < 1:
+        raise measure.MeasureError("frequency and ratio must be positive")
+    return ratio / freq - TREF
+
+
+def vctrl_for(fit, freq, near, span=(0.1, 0.6)):
+    """vctrl at which the fitted tuning polynomial gives freq, the root nearest `near`."""
+    roots = np.roots(np.asarray(fit, dtype=float) - np.r_[np.zeros(len(fit) - 1), freq])
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and span[0] < r.real < span[1]]
+    if not roots:
+        raise measure.MeasureError("tuning fit does not reach %.4g Hz within %s V" % (freq, span))
+    return float(min(roots, key=lambda r: abs(r - near)))
+
+
+def vctrl_travel(vstart, vsettled, vlock):
+    """Share of the way from the start to the lock value that vctrl has moved."""
+    distance = vlock - vstart
+    if abs(distance) < 1e-4:
+        raise measure.MeasureError("start and lock vctrl are the same, so travel is undefined")
+    return float((vsettled - vstart) / distance)
+
+
+def settled_error(by_cycle, schedule):
+    """Mean error over the spur window, where the loop must already sit still."""
+    first, last = schedule.window("spur")
+    values = np.asarray(by_cycle, dtype=float)[first:last + 1]
+    if values.size != last - first + 1 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("spur window has cycles with no clean comparison")
+    return float(np.mean(values))
+
+
+def lock_verdict(by_cycle, schedule, vstart, vsettled, vlock, expected):
+    """Lock decision of one run and its parts.
+
+    The error must stay inside the `wide` window (is_locked), vctrl must have moved
+    most of the way to its lock value, and the settled error must sit on the
+    detector's own zero-charge offset. A dead pump or detector fails the second or
+    the third, whatever the first says.
+    """
+    held = is_locked(by_cycle, schedule)
+    travel = vctrl_travel(vstart, vsettled, vlock)
+    try:
+        settled = settled_error(by_cycle, schedule)
+    except measure.MeasureError:
+        settled = float("nan")
+    moved = TRAVEL[0] <= travel <= TRAVEL[1]
+    on_offset = bool(np.isfinite(settled) and abs(settled - expected) <= OFFSET_TOLERANCE)
+    return {"held": held, "travel": travel, "moved": moved, "settled": settled,
+            "on_offset": on_offset, "locked": bool(held and moved and on_offset)}
+
+
+def step_response(by_cycle, schedule):
+    """Per-cycle error from the first cycle after the reference phase step to the end."""
+    first, last = schedule.window("step")
+    return np.asarray(by_cycle, dtype=float)[first:last + 1]

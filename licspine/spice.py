@@ -76,6 +76,7 @@ class Result:
     values: dict = field(default_factory=dict)
     log: Path = None
     text: str = ""
+    cpu: float = 0.0
 
     def get(self, name):
         if name not in self.values:
@@ -83,8 +84,12 @@ class Result:
         return self.values[name]
 
 
-def run(deck, name, workdir, timeout=3600):
-    """Run one deck in batch mode. The deck's .control block must end with 'echo licspine_done'."""
+def run(deck, name, workdir):
+    """Run one deck in batch mode. The deck's .control block must end with 'echo licspine_done'.
+
+    The CPU time of this ngspice process alone is kept in the result, so runs made
+    side by side from threads each report their own.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
@@ -94,10 +99,14 @@ def run(deck, name, workdir, timeout=3600):
     path = workdir / (name + ".sp")
     path.write_text(deck)
     log = workdir / (name + ".log")
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, timeout=timeout)
-    log.write_text(proc.stdout)
-    return parse(proc.stdout, log, proc.returncode)
+    with open(log, "w") as handle:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    result = parse(log.read_text(errors="replace"), log, proc.returncode)
+    result.cpu = usage.ru_utime + usage.ru_stime
+    return result
 
 
 def parse(text, log=None, returncode=0):

@@ -13,7 +13,8 @@ def pulses(t, starts, width):
 
 
 def test_reference_pwl_shifts_edges():
-    plan = loop.Schedule(lead_cycles=2, settle_cycles=3, spur_cycles=2, step_cycles=2)
+    plan = loop.Schedule(lead_cycles=2, settle_cycles=3, spur_cycles=2, step_cycles=2,
+                         phase_error=30e-12)
     edges = loop.reference_edges(plan)
     assert edges[2] - edges[1] == pytest.approx(loop.TREF)
     assert edges[3] - edges[2] == pytest.approx(loop.TREF + 30e-12)
@@ -99,3 +100,62 @@ def test_mean_power():
     assert loop.mean_power(t, current, 0.7, 0, 1e-9) == pytest.approx(1.4e-3)
     with pytest.raises(MeasureError):
         loop.mean_power(t, current, 0.7, 2e-9, 3e-9)
+
+
+def test_open_loop_error_sign_and_size():
+    # 2% fast at N = 16 gathers 2% of a reference period early
+    fast = loop.open_loop_error(5.0e9 * 1.02, 16)
+    assert fast == pytest.approx(16 / 5.1e9 - loop.TREF)
+    assert fast == pytest.approx(-62.7e-12, abs=0.2e-12)
+    assert loop.open_loop_error(5.0e9 / 1.02, 16) == pytest.approx(64e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        loop.open_loop_error(0.0, 16)
+
+
+def test_vctrl_for_picks_root_in_range():
+    # f = 4e9 + 4e9*v, so 5e9 at 0.25 V
+    assert loop.vctrl_for([4e9, 4e9], 5e9, 0.3) == pytest.approx(0.25)
+    # a parabola with roots at 0.2 and 0.4 V for its target; the nearer one wins
+    fit = np.polyfit([0.2, 0.3, 0.4], [5e9, 4.9e9, 5e9], 2)
+    assert loop.vctrl_for(fit, 5e9, 0.38) == pytest.approx(0.4, abs=1e-6)
+    assert loop.vctrl_for(fit, 5e9, 0.22) == pytest.approx(0.2, abs=1e-6)
+    with pytest.raises(MeasureError):
+        loop.vctrl_for([4e9, 4e9], 9e9, 0.3)
+
+
+def test_vctrl_travel():
+    assert loop.vctrl_travel(0.30, 0.33, 0.34) == pytest.approx(0.75)
+    assert loop.vctrl_travel(0.38, 0.35, 0.34) == pytest.approx(0.75)
+    # moving away from the lock value is negative travel
+    assert loop.vctrl_travel(0.38, 0.39, 0.34) == pytest.approx(-0.25)
+    with pytest.raises(MeasureError):
+        loop.vctrl_travel(0.34, 0.35, 0.34)
+
+
+def test_lock_verdict_fails_a_dead_pump():
+    plan = plan_small()
+    settled = np.full(plan.cycles + 2, -4e-12)
+    good = loop.lock_verdict(settled, plan, 0.30, 0.339, 0.34, -4.5e-12)
+    assert good["locked"] and good["held"] and good["moved"] and good["on_offset"]
+    assert good["settled"] == pytest.approx(-4e-12)
+    # vctrl never moved, though the error sits inside the window
+    dead = loop.lock_verdict(settled, plan, 0.30, 0.301, 0.34, -4.5e-12)
+    assert dead["held"] and not dead["moved"] and not dead["locked"]
+    # settled away from the detector's zero-charge offset
+    off = loop.lock_verdict(np.full(plan.cycles + 2, 8e-12), plan, 0.30, 0.339, 0.34, 2e-12)
+    assert off["held"] and off["moved"] and not off["on_offset"] and not off["locked"]
+    # the same offset on the other side
+    off = loop.lock_verdict(np.full(plan.cycles + 2, -4e-12), plan, 0.30, 0.339, 0.34, 2e-12)
+    assert not off["on_offset"]
+    # a missing comparison in the spur window fails
+    gap = settled.copy()
+    gap[plan.window("spur")[0]] = np.nan
+    assert not loop.lock_verdict(gap, plan, 0.30, 0.339, 0.34, -4.5e-12)["locked"]
+
+
+def test_step_response_window():
+    plan = plan_small()
+    values = np.arange(plan.cycles + 2, dtype=float)
+    step = loop.step_response(values, plan)
+    first, last = plan.window("step")
+    assert step[0] == first and step[-1] == last and step.size == plan.step_cycles

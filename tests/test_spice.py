@@ -37,3 +37,14 @@ def test_wrdata_shape(tmp_path):
         read_wrdata(path, 3)
     with pytest.raises(SimError):
         read_wrdata(tmp_path / "none.txt", 1)
+
+
+def test_run_reports_its_own_cpu(tmp_path):
+    from licspine.spice import run
+    deck = ("cpu check\nr1 a 0 1k\nc1 a 0 1p\nv1 a0 0 pulse(0 1 0 1p 1p 50p 100p)\nr0 a0 a 10\n"
+            ".control\ntran 0.1p 20n\necho licspine_done\n.endc\n.end\n")
+    result = run(deck, "cpu", tmp_path)
+    assert result.cpu > 0
+    assert (tmp_path / "cpu.log").read_text().count("licspine_done") >= 1
+    with pytest.raises(SimError):
+        run(deck.replace("echo licspine_done", "echo other"), "cut", tmp_path)

@@ -14,7 +14,7 @@ After the search, after standby and after a lost reference returns, the loop sta
 
 | flag | set when | cleared when |
 |---|---|---|
-| lock | 8 reference cycles in a row without `wide` | loss of lock or of reference, standby, a new search |
+| lock | the trim has settled, then 8 reference cycles in a row without `wide` | loss of lock or of reference, standby, a new search |
 | lol | `wide` on 4 cycles in a row while locked | write 1 to STATUS |
 | lor | no reference edge within half a reference period of a select window, or the `pclk` timeout below | write 1 to STATUS |
 | cal_fail | the search ends at an end band with its last count beyond the fine range, or `div` stops during a search | a new search |
@@ -28,6 +28,8 @@ A timeout on `pclk`, active whenever the block is enabled, covers the cases in w
 
 Any write that changes RATIO marks the kept band stale. The divider is held in reset while its ratio inputs change, and a full band search runs, at once when the block is running or on waking from standby. A relock from kept codes is used only when the ratio is unchanged.
 
-## Trim
+## Trim and lock
 
-After lock the trim steps by one LSB on the majority of 16 `early` votes. `early` is sampled from the undelayed reference and the feedback, as the ring's mux sees them, so the votes follow the real phase offset and not the trimmed detector path.
+The trim runs from the wake of the detector, not from lock. It steps by one LSB on the majority of 16 `early` votes, and `early` is sampled from the undelayed reference and the feedback, as the ring's mux sees them, so the votes follow the real phase offset and not the trimmed detector path. Lock is declared only once the trim has settled (two reversals of its step direction in a row) and then 8 cycles in a row have passed without `wide`. The order matters because a seed whose untrimmed offset lies beyond the `wide` window would otherwise never lock, while a trim that waited for lock would never move.
+
+A changed trim code moves the detector's zero-charge point by one LSB, so the loop settles to the new offset within a few cycles and the lock count restarts at each step.
