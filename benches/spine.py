@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Spine testbench: duty-cycle correction over mismatch seeds, delay, power and driver strength."""
+"""Spine testbench: duty-cycle correction over mismatch seeds, delay, power, driver strength and ladder check."""
 
 import argparse
+import importlib.util
 import os
 import re
 import sys
@@ -206,11 +207,20 @@ def spine_variant(name, segment):
     return re.sub(r"(?im)^(\.(?:subckt|ends)\s+)spine\b", r"\g<1>" + name, text)
 
 
-def committed_ladder():
-    """Segment length in mm and section count of circuits/spine_line.sp."""
+def committed_ladder(netlist=None):
+    """Segment length in mm and section count of circuits/spine_line.sp.
+
+    The netlist that signoff hands over has no comments, so the title is read from
+    the schematic and the section count is checked against the netlist's own cell.
+    """
     name, length, sections = line.ladder_shape((ROOT / "circuits" / "spine_line.sp").read_text())
     if name != "spine_line":
         raise spice.SimError("circuits/spine_line.sp holds %s, not spine_line" % name)
+    if netlist is not None:
+        cell = re.search(r"(?ms)^\.subckt spine_line\b.*?^\.ends\b", Path(netlist).read_text())
+        found = len(re.findall(r"(?m)^L\d+ ", cell.group(0))) if cell else 0
+        if found != sections:
+            raise spice.SimError("%s: spine_line has %d sections, the schematic %d" % (netlist, found, sections))
     return length, sections
 
 
@@ -255,13 +265,11 @@ def print_figures(label, figures):
         print("# %s, %s: correction %+.3f points, delay %.2f ps" % (label, tag, corrections[tag], delays[tag]))
 
 
-def ladder_check(corner):
+def ladder_check(corner, params):
     """The committed ladder against a 0.2 mm ladder from the same generator, made here in the run folder."""
-    length, sections = committed_ladder()
-    params = line.derive()
-    reference = ladder_cells(params, length, REFERENCE, "spine_ref", section_mm=REFERENCE_MM)
+    length, sections = committed_ladder(corner.netlist)
     path = corner.workdir / (REFERENCE + ".sp")
-    path.write_text(reference)
+    path.write_text(ladder_cells(params, length, REFERENCE, "spine_ref", section_mm=REFERENCE_MM))
     preamble = corner.preamble(seed=1, mismatch=False, extra=["spine"]) + ".include %s\n" % path
     figures = ladder_figures(corner, preamble, "spine", "ladder")
     reference = ladder_figures(corner, preamble, "spine_ref", "ladder_ref")
@@ -277,7 +285,6 @@ def ladder_check(corner):
 
 def ladder_study(corner_name, counts, workdir):
     """Each section count against the 0.2 mm ladder at one corner, outside signoff."""
-    import importlib.util
     spec = importlib.util.spec_from_file_location("spine_sweep", ROOT / "benches" / "spine_sweep.py")
     sweep = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(sweep)
@@ -361,10 +368,11 @@ def main():
     print("spine_input_ff = %.3f" % load.get("input_ff"))
 
     # committed ladder against the 0.2 mm one
-    ladder_check(corner)
+    params = line.derive()
+    ladder_check(corner, params)
 
     # line at this corner's spread
-    params = line.derive().scaled(corner.res_scale, corner.cap_scale, corner.ind_scale)
+    params = params.scaled(corner.res_scale, corner.cap_scale, corner.ind_scale)
     print("z0_ohms = %.2f" % params.z0)
     print("velocity_mm_per_ns = %.2f" % (params.velocity * 1e-6))
 

@@ -466,10 +466,25 @@ def ladder(params, length_mm, section_mm=None, name="spine_line", command=None, 
         "* only above about %.1f GHz as dielectric loss does. A bare resistor would leak to vss"
         % (1 / (2 * math.pi * rg * c / 10) / 1e9),
         "* and pull the clock's mean level down.",
+        "* Both ends carry half a section's shunt, so the ladder is symmetric and its error falls",
+        "* with the square of the section length. A whole section's shunt at the far end would",
+        "* load the receiver with half a section of line that is not there.",
         "",
         ".subckt %s near far vss" % name,
         ".param " + " ".join("%s=%.6g" % item for item in values),
     ]
+
+    def shunt(k, node, half):
+        if half:
+            lines.append("C%d %s vss {csec*cap_scale/2}" % (k, node))
+            lines.append("Rg%d %s g%d {2*rgsec/cap_scale}" % (k, node, k))
+            lines.append("Cg%d g%d vss {csec*cap_scale/20}" % (k, k))
+        else:
+            lines.append("C%d %s vss {csec*cap_scale}" % (k, node))
+            lines.append("Rg%d %s g%d {rgsec/cap_scale}" % (k, node, k))
+            lines.append("Cg%d g%d vss {csec*cap_scale/10}" % (k, k))
+
+    shunt(0, "near", True)
     node = "near"
     for k in range(1, sections + 1):
         out = "far" if k == sections else "n%d" % k
@@ -481,9 +496,7 @@ def ladder(params, length_mm, section_mm=None, name="spine_line", command=None, 
             lines.append("Ls%d_%d %s %s {l%dsec*ind_scale}" % (k, j, inner, after, j))
             inner = after
         lines.append("L%d %s %s {linfsec*ind_scale}" % (k, inner, out))
-        lines.append("C%d %s vss {csec*cap_scale}" % (k, out))
-        lines.append("Rg%d %s g%d {rgsec/cap_scale}" % (k, out, k))
-        lines.append("Cg%d g%d vss {csec*cap_scale/10}" % (k, k))
+        shunt(k, out, k == sections)
         node = out
     lines.append(".ends %s" % name)
     return "\n".join(lines) + "\n"
@@ -499,7 +512,7 @@ def ladder_shape(text):
     if not match:
         raise ValueError("not a generated ladder: first line is %r" % title[:80])
     name, length, sections = match.group(1), float(match.group(2)), int(match.group(3))
-    found = len(re.findall(r"(?m)^C\d+ ", text))
+    found = len(re.findall(r"(?m)^L\d+ ", text))
     if found != sections:
         raise ValueError("ladder %s: title gives %d sections, netlist holds %d" % (name, sections, found))
     if not re.search(r"(?m)^\.subckt %s near far vss\s*$" % re.escape(name), text):

@@ -176,8 +176,12 @@ def test_ladder_totals(params):
     text = line.ladder(params, 4.1)
     values = _ladder_values(text)
     rows = text.splitlines()
-    sections = sum(1 for l in rows if l.startswith("C") and not l.startswith("Cg"))
+    sections = sum(1 for l in rows if re.match(r"L\d+ ", l))
     assert sections == 21
+    # half a section's shunt at each end
+    assert sum(1 for l in rows if re.match(r"C\d+ ", l)) == sections + 1
+    assert "C0 near vss {csec*cap_scale/2}" in rows
+    assert "C21 far vss {csec*cap_scale/2}" in rows
     step = 4.1e-3 / 21
     assert values["rdcsec"] == pytest.approx(params.skin.r_dc * step, rel=1e-4)
     assert values["linfsec"] == pytest.approx(params.skin.l_inf * step, rel=1e-4)
