@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from licspine import loop, spice  # noqa: E402
+from licspine import loop, measure, spice  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import pdcp  # noqa: E402
@@ -26,7 +26,9 @@ MAX_STEP = "2p"
 # which is about 56 ps a reference cycle at N = 16, more than the open loop can hold.
 START_OFFSET = 0.0175
 LEAST_START_ERROR = 45e-12
-SETTLE_CYCLES = 20
+SETTLE_CYCLES = 16
+STEP_SETTLE_CYCLES = 6
+STEP_CYCLES = 16
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
           "i(vsupply)", "i(vspine)"]
 
@@ -201,57 +203,73 @@ def main():
     vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
     print("lock_value_vctrl = %.4f" % vsettle)
 
-    # one run starts fast and takes the whole schedule, the other starts slow and settles
+    # Two runs start off in frequency, one fast and one slow, settle and hold for the
+    # spur window. A third starts at the lock value and takes the reference phase step.
+    # Each is one ngspice run, which keeps every run of the loop under 30 CPU minutes.
     runs = {}
     for sign, name in ((+1, "fast"), (-1, "slow")):
         vstart = loop.vctrl_for(fit, TARGET * (1 + sign * START_OFFSET), vlock)
         error = loop.open_loop_error(np.polyval(fit, vstart), RATIO)
         if abs(error) < LEAST_START_ERROR:
             raise spice.SimError("%s start gathers only %.1f ps a reference cycle" % (name, error * 1e12))
-        steps = 16 if sign > 0 else 0
-        plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
-                             settle_cycles=SETTLE_CYCLES, step_cycles=steps)
-        runs[name] = (plan, vstart, error)
+        runs[name] = (loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                                    settle_cycles=SETTLE_CYCLES, step_cycles=0), vstart)
         print("%s_start_vctrl = %.4f" % (name, vstart))
         print("%s_start_error_ps = %.2f" % (name, error * 1e12))
+    runs["step"] = (loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                                  settle_cycles=STEP_SETTLE_CYCLES, spur_cycles=0,
+                                  step_cycles=STEP_CYCLES), vsettle)
 
     bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = {name: pool.submit(closed_loop, c, plan, band, trim, vstart, bias, "loop_" + name)
-                for name, (plan, vstart, _) in runs.items()}
+                for name, (plan, vstart) in runs.items()}
         results = {name: job.result() for name, job in jobs.items()}
 
-    verdicts = {}
-    for name, (plan, vstart, _) in runs.items():
+    locked = True
+    for name, (plan, vstart) in runs.items():
         wave, by_cycle, cpu = results[name]
         t, vctrl = wave[0], wave[4]
         write_cycles(c.workdir / ("loop_cycles_%s.csv" % name), plan, by_cycle, t, vctrl, delay)
+        for k, err in enumerate(by_cycle):
+            print("%s_error_cycle_%02d_ps = %.2f" % (name, k, err * 1e12))
+        print("%s_cpu_minutes = %.2f" % (name, cpu / 60))
+        if name == "step":
+            held = loop.held_after_step(by_cycle, plan)
+            print("step_held = %d" % held)
+            locked = locked and held
+            continue
         first, last = plan.window("spur")
         edges = loop.reference_edges(plan) + delay
         vsettled = float(np.mean(np.interp(edges[first:last + 1], t, vctrl)))
         verdict = loop.lock_verdict(by_cycle, plan, vstart, vsettled, vsettle, offset)
-        verdicts[name] = verdict
-        for k, err in enumerate(by_cycle):
-            print("%s_error_cycle_%02d_ps = %.2f" % (name, k, err * 1e12))
         print("%s_settled_vctrl = %.4f" % (name, vsettled))
         print("%s_vctrl_travel = %.3f" % (name, verdict["travel"]))
         print("%s_settled_error_ps = %.2f" % (name, verdict["settled"] * 1e12))
         print("%s_held = %d" % (name, verdict["held"]))
         print("%s_locked = %d" % (name, verdict["locked"]))
-        print("%s_cpu_minutes = %.2f" % (name, cpu / 60))
+        locked = locked and verdict["locked"]
 
-    # spur, power and the phase step from the run with the whole schedule
+    # per-cycle error after the phase step, for the model
+    plan = runs["step"][0]
+    for k, err in enumerate(loop.step_response(results["step"][1], plan)):
+        print("step_error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
+
+    # spur and power over the fast run's settled cycles
     plan = runs["fast"][0]
     t, fbi, ref, sel, vctrl, out, i_loop, i_spine = results["fast"][0]
-    for k, err in enumerate(loop.step_response(results["fast"][1], plan)):
-        print("step_error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
     first, last = plan.window("spur")
     start = plan.delay + delay + (first - 0.5) * loop.TREF
     stop = plan.delay + delay + (last + 0.5) * loop.TREF
     level = c.vdd / 2
-    cpu = max(results[name][2] for name in results)
-    print("locked = %d" % all(v["locked"] for v in verdicts.values()))
-    print("spur_dbc = %.2f" % loop.spur_from_output(t, out, level, plan))
+    cpu = max(result[2] for result in results.values())
+    print("locked = %d" % locked)
+    # An unlocked loop can leave the spur window without whole reference cycles of
+    # edges. The figure is then left out, so the spur row fails on a missing figure.
+    try:
+        print("spur_dbc = %.2f" % loop.spur_from_output(t, out, level, plan))
+    except measure.MeasureError as err:
+        print("spur not measured: %s" % err)
     print("power_mw = %.3f" % (1e3 * loop.mean_power(t, i_loop, c.vdd, start, stop)))
     print("spine_power_mw = %.3f" % (1e3 * loop.mean_power(t, i_spine, c.vdd, start, stop)))
     print("run_cpu_minutes = %.2f" % (cpu / 60))

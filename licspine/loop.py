@@ -217,3 +217,12 @@ def step_response(by_cycle, schedule):
     """Per-cycle error from the first cycle after the reference phase step to the end."""
     first, last = schedule.window("step")
     return np.asarray(by_cycle, dtype=float)[first:last + 1]
+
+
+def held_after_step(by_cycle, schedule, bound=WIDE, tail=4):
+    """The last `tail` cycles after the phase step are clean comparisons within `bound`."""
+    values = step_response(by_cycle, schedule)
+    if values.size < tail:
+        raise measure.MeasureError("the run has fewer than %d cycles after its step" % tail)
+    values = values[-tail:]
+    return bool(np.all(np.isfinite(values)) and np.all(np.abs(values) < bound))

@@ -159,3 +159,18 @@ def test_step_response_window():
     step = loop.step_response(values, plan)
     first, last = plan.window("step")
     assert step[0] == first and step[-1] == last and step.size == plan.step_cycles
+
+
+def test_held_after_step():
+    plan = loop.Schedule(lead_cycles=2, settle_cycles=6, spur_cycles=0, step_cycles=8)
+    values = np.full(plan.cycles + 2, 1e-12)
+    first, last = plan.window("step")
+    values[first] = 21e-12
+    assert loop.held_after_step(values, plan)
+    values[last] = -16e-12
+    assert not loop.held_after_step(values, plan)
+    values[last] = np.nan
+    assert not loop.held_after_step(values, plan)
+    short = loop.Schedule(lead_cycles=2, settle_cycles=6, spur_cycles=0, step_cycles=2)
+    with pytest.raises(MeasureError):
+        loop.held_after_step(np.zeros(short.cycles + 2), short)
