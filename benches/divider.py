@@ -51,7 +51,7 @@ RELEASE_EDGE = 1
 RST_ON = 0.2e-9
 
 # dynamic counter nodes watched while the reset holds the ring at the reference rate
-HELD = ["q%d" % i for i in range(8)] + ["wn", "rsn", "opn", "cls"]
+HELD = ["q%d" % i for i in range(8)] + ["wn", "rsn"]
 
 
 def schedule(freq, ratio, slaved_phase):
@@ -142,7 +142,7 @@ def deck(corner, name, freq, ratio, injen, slaved_phase):
     code = ratio - 12
     rst = [(0.0, 0), (assert_at, 1), (release, 0)]
     vdd = corner.vdd
-    probes = " ".join(["v(clk)", "v(sel)", "v(div)", "v(rst)", "i(vdut)"] +
+    probes = " ".join(["v(clk)", "v(sel)", "v(div)", "v(rst)", "i(vdut)", "v(xdut.win)"] +
                       ["v(xdut.%s)" % node for node in HELD])
     text = corner.preamble(seed=1, mismatch=False) + f"""
 Vdut vdut 0 PWL(0 0 20p {vdd})
@@ -174,10 +174,10 @@ echo licspine_done
 
 
 def analyse(corner, name, freq, ratio, injen, phases, release, folder):
-    columns = 5 + len(HELD)
+    columns = 6 + len(HELD)
     data = spice.read_wrdata(folder / (name + ".txt"), columns)
-    t, clk, sel, div, rst, current = data[:6]
-    held = data[6:]
+    t, clk, sel, div, rst, current, win = data[:7]
+    held = data[7:]
     vdd = corner.vdd
     half = vdd / 2
     period = 1 / freq
@@ -218,6 +218,7 @@ def analyse(corner, name, freq, ratio, injen, phases, release, folder):
     if injen:
         out["count_errors"] = dm.window_errors(windows, edges, ratio)
         timing = dm.select_timing(windows, clk_rise, clk_fall)
+        timing["enable_setup"] = dm.enable_setup(windows, clk_fall, crossings(t, win, half, "rise"))
         out.update({key: value * 1e12 for key, value in timing.items()})
     else:
         out["stray_pulses"] = len(windows)
@@ -453,6 +454,7 @@ def main():
         "d_fall_max_ps": max(r["fall_delay"].max() for r in counted),
         "sel_rise_margin_ps": min(r["rise_margin"].min() for r in counted),
         "sel_fall_margin_ps": min(r["fall_margin"].min() for r in counted),
+        "enable_setup_min_ps": min(r["enable_setup"].min() for r in counted),
         "aligned_start_errors": sum(r["aligned_errors"] for r in every),
         "release_to_sel_max_ps": max(r["release_to_sel_ps"] for r in every),
         "release_lead_min_ps": min(r["sel_lead_ps"] for r in every),

@@ -4,12 +4,13 @@
 .subckt divider clk nsel0 nsel1 nsel2 injen rst sel div vdd vss
 
 * clock buffers
-* The select flops take clks, two fast stages behind clk. The counter takes clkc,
-* which is inverted, so the counter and window flop step on the falling clk edge.
+* The select driver takes clk itself, and the enable latch takes ck1 and clks, one and
+* two stages behind it. The counter takes clkc, which is inverted, so the counter and
+* window flop step on the falling clk edge.
 Nck1p ck1 clk vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; light load on the ring's clk buffer
 Nck1n ck1 clk vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
-Ncksp clks ck1 vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; two select flops; part of the select delay
-Ncksn clks ck1 vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Ncksp clks ck1 vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; latch only
+Ncksn clks ck1 vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Nck2p ck2 ck1 vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)} ; fanout near 2
 Nck2n ck2 ck1 vss vss nmos_rvt l=20n nfin=5 delvtrand={mismatch*agauss(0,0.0143,1)}
 Nck3p clkc ck2 vdd vdd pmos_rvt l=20n nfin=14 delvtrand={mismatch*agauss(0,0.0086,1)} ; 40 clock pins and 12 um
@@ -192,57 +193,46 @@ Nwn2k wm clkc vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.0160,
 Nwp3 wn wy vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Nwn3k wn clkc wo vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Nwn3 wo wy vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Nwip win wn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; select flop input, 2 um
+Nwip win wn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; enable latch input, 2 um
 Nwin win wn vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 
-* select flops
-* sf samples win on the falling clk edge and sr takes sf on the next rising edge.
-* Each idles in the state a TSPC output holds without a dip (sf high, sr low), so
-* no clock edge outside the window can reach sel. Super-low-Vt devices in this path
-* and in clks cut the spread of the select delay from 1.9x to 1.7x over the corners.
-* Their middle stages have the clock device next to y, so an input that moves during
-* the precharge cannot share charge into y.
-Nsfp1 sfx win vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; first stage, transparent while clks is high
-Nsfp1r sfx rsb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; clears the window one edge after reset
-Nsfn1k sfx clks sfa vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; three-high stack
-Nsfn1 sfa win sfb vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Nsfn1r sfb rsb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Nsfn2 sfy clks vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; predischarge
-Nsfp2k sfy clks sfm vdd pmos_slvt l=20n nfin=5 delvtrand={mismatch*agauss(0,0.0143,1)} ; window-open edge
-Nsfp2 sfm sfx vdd vdd pmos_slvt l=20n nfin=5 delvtrand={mismatch*agauss(0,0.0143,1)}
-Nsfn3 opn sfy vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; window-open edge into the select driver
-Nsfp3k opn clks sfo vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; restores opn after the window
-Nsfp3 sfo sfy vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Nsrp1 sra opn vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; first stage
-Nsrp1k srx clks sra vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Nsrn1 srx opn vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Nsrp2 sry clks vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; precharge
-Nsrn2k sry clks srm vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; sized to match the window-open path
-Nsrn2 srm srx vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Nsrp3 cls sry vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; window-close edge into the select driver
-Nsrn3k cls clks sro vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; restores cls after the window
-Nsrn3 sro sry vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+* window enable latch
+* enb is win inverted, taken while clk is high and held while it is low. A latch rather
+* than a flop on the rising edge gives win a whole period to settle (it comes about
+* 80 ps after the falling edge at ss, against half a period of 100 ps at 5 GHz), and
+* enb still moves only while clk is high, where the select driver ignores it.
+Nelp1 el_a win vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; input stage, open while clk is high
+Nelp1k enb ck1 el_a vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Neln1k enb clks el_b vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Neln1 el_b win vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Neip en enb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; keeper loop, minimum
+Nein en enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nekp1 ek_a en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; feedback, closed while clk is low
+Nekp1k enb clks ek_a vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nekn1k enb ck1 ek_b vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nekn1 ek_b en vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
 
-* select driver: sel = !((opn | cls) & !rst)
-* opn and cls float for half a period, so their devices sit away from sel and the
-* rstb devices take the output. With cls next to sel, the rising sel coupled into
-* cls through its gate and held the window at 0.66 V instead of the rail.
+* select driver: sel = !((clk | enb) & !rst)
+* sel rises with the falling clk while enb is low and falls with the next rising clk,
+* so the window edges sit one gate after the mux output's clk edges. The strong pull-up
+* keeps the lead over the feedback edge, and the weaker pull-down keeps the window
+* open across an early reference edge.
 Nrbip rstb rst vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; release path to sel and the reset gate
 Nrbin rstb rst vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
-Nspa sel opn sel_a vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; two-high stack into the mux, detector and 3 fF
-Nspb sel_a cls vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)}
-Nspr sel rstb vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; holds sel high under reset
-Nsnr sel rstb sel_b vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; falling edge matches the rising one
-Nsna sel_b opn vss vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)}
-Nsnb sel_b cls vss vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)}
+Nspk sel clk sel_a vdd pmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.0092,1)} ; window-open edge into the mux, detector and 3 fF
+Nspe sel_a enb vdd vdd pmos_slvt l=20n nfin=14 delvtrand={mismatch*agauss(0,0.0086,1)}
+Nspr sel rstb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.0160,1)} ; holds sel high under reset
+Nsnk sel clk sel_b vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)} ; window-close edge
+Nsne sel enb sel_b vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)}
+Nsnr sel_b rstb vss vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; static in operation, so at the foot
 
 * divided clock, rises with the falling edge that opens the window
 Ndvp div q6 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; weak pmos, so the q6 dips stay off div
 Ndvn div q6 vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
 
 * wire loads
-Cw_ck1 ck1 vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
-Cw_clks clks vss {0.15f + wire_scale*(0.8f + 3*0.2f)} ; 8 pins, 3 um
+Cw_ck1 ck1 vss {0.15f + wire_scale*(0.6f + 2*0.2f)} ; 6 pins, 2 um
+Cw_clks clks vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_ck2 ck2 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_clkc clkc vss {0.15f + wire_scale*(4f + 12*0.2f)} ; 40 pins, 12 um
 Cw_le7 le7 vss {0.15f + wire_scale*(0.4f + 4*0.2f)} ; 4 pins, 4 um
@@ -291,12 +281,8 @@ Cw_wx wx vss {0.15f + wire_scale*(0.1f + 0.5*0.2f)} ; 1 pin, 0.5 um
 Cw_wy wy vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
 Cw_wn wn vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_win win vss {0.15f + wire_scale*(0.2f + 2*0.2f)} ; 2 pins, 2 um
-Cw_sfx sfx vss {0.15f + wire_scale*(0.1f + 0.5*0.2f)} ; 1 pin, 0.5 um
-Cw_sfy sfy vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
-Cw_opn opn vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
-Cw_srx srx vss {0.15f + wire_scale*(0.1f + 0.5*0.2f)} ; 1 pin, 0.5 um
-Cw_sry sry vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
-Cw_cls cls vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_enb enb vss {0.15f + wire_scale*(0.5f + 1*0.2f)} ; 5 pins, 1 um
+Cw_en en vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
 Cw_le7_a le7_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_le7_b le7_b vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_m6_a m6_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
@@ -345,13 +331,10 @@ Cw_wa wa vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_wb wb vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_wm wm vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_wo wo vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_sfa sfa vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_sfb sfb vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_sfm sfm vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_sfo sfo vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_sra sra vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_srm srm vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_sro sro vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_el_a el_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_el_b el_b vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_ek_a ek_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_ek_b ek_b vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_sel_a sel_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_sel_b sel_b vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 .ends divider

@@ -101,6 +101,28 @@ def select_timing(windows, clk_rise, clk_fall):
     return {k: np.array(v) for k, v in out.items()}
 
 
+def enable_setup(windows, clk_fall, win_rise):
+    """Time from win rising to the clock falling edge that opens each window.
+
+    The enable latch holds win as it stands at that edge, so this is its setup
+    margin. win must rise once before each window's opening edge.
+    """
+    clk_fall = _times(clk_fall, "clk_fall")
+    win_rise = _times(win_rise, "win_rise")
+    if not windows:
+        raise MeasureError("no windows to time")
+    out = []
+    for start, _ in windows:
+        edge = clk_fall[clk_fall < start]
+        if edge.size == 0:
+            raise MeasureError("window at %.4g s has no clock edge before it" % start)
+        earlier = win_rise[win_rise < edge[-1]]
+        if earlier.size == 0:
+            raise MeasureError("win never rose before the edge at %.4g s" % edge[-1])
+        out.append(edge[-1] - earlier[-1])
+    return np.array(out)
+
+
 def release_fall(release, sel_fall, clk_fall):
     """Time from the release to the select falling edge, and that edge's lead on the next clock fall.
 

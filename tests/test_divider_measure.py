@@ -232,3 +232,28 @@ def test_mean_power_bad_interval_fails():
         dm.mean_power(t, np.zeros(11), 0.7, 0.5e-9, 2e-9)
     with pytest.raises(MeasureError):
         dm.mean_power(t, np.zeros(10), 0.7, 0, 1e-9)
+
+
+def test_enable_setup_known_answer():
+    rise, fall = clock_edges(40)
+    windows = windows_at(rise, [12, 24])
+    # win rises 110 ps after the falling edge one count before each opening edge
+    win = [fall[10] - T + 110e-12, fall[22] - T + 110e-12]
+    setup = dm.enable_setup(windows, fall, win)
+    assert setup == pytest.approx([T - 110e-12, T - 110e-12])
+
+
+def test_enable_setup_takes_the_last_rise_before_the_edge():
+    rise, fall = clock_edges(40)
+    windows = windows_at(rise, [12])
+    setup = dm.enable_setup(windows, fall, [fall[5], fall[10] - 150e-12])
+    assert setup == pytest.approx([150e-12])
+
+
+def test_enable_setup_without_win_fails():
+    rise, fall = clock_edges(40)
+    windows = windows_at(rise, [12])
+    with pytest.raises(MeasureError):
+        dm.enable_setup(windows, fall, [fall[20]])
+    with pytest.raises(MeasureError):
+        dm.enable_setup([], fall, [fall[5]])
