@@ -157,3 +157,23 @@ def short_phases(rise, fall, start, shortest):
     if edges.size < 3:
         raise MeasureError("fewer than three mux output edges after %.4g s" % start)
     return int(np.count_nonzero(np.diff(edges) < shortest))
+
+
+def vctrl_for(volts, freqs, target, span=(0.1, 0.6)):
+    """vctrl that puts the ring on target, from a quadratic through the fit points.
+
+    The band must tune upward over the points, and the root nearest the middle
+    of them within span is taken.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 3 or volts.shape != freqs.shape:
+        raise MeasureError("need three or more fit points of vctrl and frequency")
+    if not np.all(np.diff(freqs) > 0):
+        raise MeasureError("the band does not tune upward: %s" % freqs)
+    fit = np.polyfit(volts, freqs, 2)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if span[0] < r < span[1]]
+    if not roots:
+        raise MeasureError("the band does not reach %.4g Hz between %g and %g V" % (target, span[0], span[1]))
+    return float(min(roots, key=lambda r: abs(r - volts.mean())))

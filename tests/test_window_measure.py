@@ -141,3 +141,22 @@ def test_mux_select_missing_edges_fail():
         wm.mux_select(pulses, [edge + 70e-12], [edge + 80e-12], fbi_fall)
     with pytest.raises(MeasureError):
         wm.mux_select(pulses, [edge - 25e-12], [], fbi_fall)
+
+
+def test_vctrl_for_known_line_and_curve():
+    volts = [0.31, 0.35, 0.39]
+    line = [4.8e9, 5.0e9, 5.2e9]
+    assert wm.vctrl_for(volts, line, 5.1e9) == pytest.approx(0.37)
+    curve = [4.9e9 + 1e9 * (v - 0.31) + 20e9 * (v - 0.31) ** 2 for v in volts]
+    v = wm.vctrl_for(volts, curve, 5.0e9)
+    assert 4.9e9 + 1e9 * (v - 0.31) + 20e9 * (v - 0.31) ** 2 == pytest.approx(5.0e9)
+
+
+def test_vctrl_for_bad_fits_fail():
+    volts = [0.31, 0.35, 0.39]
+    with pytest.raises(MeasureError):
+        wm.vctrl_for(volts, [5.0e9, 4.9e9, 5.1e9], 5.0e9)
+    with pytest.raises(MeasureError):
+        wm.vctrl_for(volts, [4.8e9, 5.0e9, 5.2e9], 9e9)
+    with pytest.raises(MeasureError):
+        wm.vctrl_for(volts[:2], [4.8e9, 5.0e9], 4.9e9)
