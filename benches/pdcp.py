@@ -20,13 +20,60 @@ FIRST = 1.2e-9          # first reference edge
 BEFORE = 1.0e-9         # a cycle's charge window starts this long before its ref edge
 EDGE = 20e-12           # source edge time
 FB_EDGE = 10e-12
-QUARTER = 50e-12        # sel opens and closes a quarter period from the fb edge at 5 GHz
+HALF = 100e-12          # half a ring period at 5 GHz
+LEAD = 50               # lead of sel over the fb edge at the mux, ps
 SEEDS = range(1, 9)
 WORKERS = 1             # signoff runs the wire_scale=2 copy alongside
 CURVE_E = {0.20: [-50, -20, -5, 5, 20, 50], 0.35: [-50, -20, -5, -2, 0, 2, 5, 20, 50],
            0.50: [-50, -20, -5, 5, 20, 50]}
 CURVE_VCTRL = [0.20, 0.35, 0.50]
 TRIM_CODES = [0, 1, 2, 4, 8, -16, 15]
+ATTEMPTS = [("trap", "5p"), ("gear", "5p"), ("trap", "2p")]
+LEADS = [50, 40, 30, 25, 20]
+WINDOW_STEPS = [-3, -1, 1, 3]   # seed grid about the nominal window edges, ps
+WALK_STEPS = 12                 # trim pairs tried before a seed's search gives up
+PROBES = ("v(ref)", "v(fbi)", "i(vhold)", "v(early)", "v(wide)")
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The loop's buffers and wire loads on the detector's paths, copied from the netlists so
+# that the bench follows them. fbr, the ring's last stage, is driven by the bench.
+RING_LINES = ["Nshp1", "Nshn1", "Nshp2", "Nshn2", "Nfbp1", "Nfbn1", "Nfbp2", "Nfbn2",
+              "Nselp", "Nseln", "Cw_fbm", "Cw_fbi", "Cw_fbn", "Cw_selb"]
+TOP_LINES = ["Nrpp1", "Nrpn1", "Nrpp2", "Nrpn2", "Cw_ref", "Cw_refpdn", "Cw_refpd", "Cw_sel",
+             "Cw_fb", "Cw_vctrl", "Cw_up", "Cw_upb", "Cw_dn", "Cw_dnb"]
+
+# gate loads that the copied lines leave out: the mux inputs on ref and fbi, and the
+# bias generator's input on vctrl
+LOADS = """
+Nmuxrp muxr ref vdd vdd pmos_slvt l=20n nfin=8
+Nmuxrn muxr ref vss vss nmos_slvt l=20n nfin=10
+Nmuxfp muxf fbi vdd vdd pmos_slvt l=20n nfin=8
+Nmuxfn muxf fbi vss vss nmos_slvt l=20n nfin=10
+Cmuxr muxr vss 1f
+Cmuxf muxf vss 1f
+Nvbias vdd vctrl vss vss nmos_rvt l=40n nfin=4
+"""
+
+
+def netlist_lines(path, names):
+    """The one line of each named device or capacitor in a netlist file."""
+    text = path.read_text().splitlines()
+    out = []
+    for name in names:
+        found = [line for line in text if line.split()[:1] == [name]]
+        if len(found) != 1:
+            raise spice.SimError("%s: %d lines for %s" % (path, len(found), name))
+        out.append(found[0])
+    return out
+
+
+def loop_paths():
+    return (netlist_lines(ROOT / "circuits" / "ring.sp", RING_LINES)
+            + netlist_lines(ROOT / "circuits" / "licspine.sp", TOP_LINES)
+            + LOADS.strip().splitlines())
+
+
 PUMP_NODES = ["x", "vg", "vgf", "nb", "vbp", "vrep", "pbm", "nbm", "vr"]
 
 
@@ -35,10 +82,14 @@ def pwl(points):
 
 
 class Deck:
-    """Sources, blocks and probes for a run of reference cycles, each with its own e and code."""
+    """Sources, blocks and probes for a run of reference cycles, each with its own e and code.
+
+    e is the rising fbi edge minus the rising ref edge, the two nets that the ring's mux
+    compares. Both reach the detector through the loop's own buffers and wire loads.
+    """
 
     def __init__(self, corner, cycles, vhold=None, seed=1, mismatch=False, bias=None,
-                 skew=0.0, probes=("ref", "fb")):
+                 skew=0.0, lag=0.0, wire=None, probes=("v(ref)", "v(fbi)")):
         self.corner = corner
         self.cycles = cycles
         self.vhold = vhold
@@ -46,7 +97,10 @@ class Deck:
         self.mismatch = mismatch
         self.bias = bias or {}
         self.skew = skew
+        self.lag = lag
+        self.wire = wire
         self.probes = probes
+        self.method = "trap"
         self.times = [FIRST + k * TREF for k in range(len(cycles))]
         self.stop = self.times[-1] + TREF - BEFORE + 0.2e-9
 
@@ -64,12 +118,17 @@ class Deck:
             if cyc.get("ref", True):
                 ref += [(t - EDGE / 2, 0), (t + EDGE / 2, vdd),
                         (t + TREF / 2 - EDGE / 2, vdd), (t + TREF / 2 + EDGE / 2, 0)]
-            fb += [(edge - 2 * QUARTER - FB_EDGE / 2, vdd), (edge - 2 * QUARTER + FB_EDGE / 2, 0),
+            fb += [(edge - HALF - FB_EDGE / 2, vdd), (edge - HALF + FB_EDGE / 2, 0),
                    (edge - FB_EDGE / 2, 0), (edge + FB_EDGE / 2, vdd),
-                   (edge + 2 * QUARTER - FB_EDGE / 2, vdd), (edge + 2 * QUARTER + FB_EDGE / 2, 0),
-                   (edge + 4 * QUARTER - FB_EDGE / 2, 0), (edge + 4 * QUARTER + FB_EDGE / 2, vdd)]
-            sel += [(edge - QUARTER - FB_EDGE / 2, 0), (edge - QUARTER + FB_EDGE / 2, vdd),
-                    (edge + QUARTER - FB_EDGE / 2, vdd), (edge + QUARTER + FB_EDGE / 2, 0)]
+                   (edge + HALF - FB_EDGE / 2, vdd), (edge + HALF + FB_EDGE / 2, 0),
+                   (edge + 2 * HALF - FB_EDGE / 2, 0), (edge + 2 * HALF + FB_EDGE / 2, vdd)]
+
+            # sel rises a lead before the edge at fbi and falls as far after it as the
+            # divider's select delay puts it
+            lead = cyc.get("lead", LEAD) * 1e-12
+            port = edge + self.lag
+            sel += [(port - lead - FB_EDGE / 2, 0), (port - lead + FB_EDGE / 2, vdd),
+                    (port + HALF - lead - FB_EDGE / 2, vdd), (port + HALF - lead + FB_EDGE / 2, 0)]
             bits = pm.code_bits(cyc.get("code", 0))
             change = t - TREF / 4
             for k in range(5):
@@ -79,10 +138,11 @@ class Deck:
             if "en_fall" in cyc:
                 drop = edge + cyc["en_fall"] * 1e-12
                 en += [(drop - EDGE / 2, vdd), (drop + EDGE / 2, 0)]
-        # the source resistor stands for the reference's own output impedance
+        # source resistors stand for the reference's own output and the divider's driver
         lines = ["Vrefsrc refsrc 0 %s" % pwl(ref), "Rrefsrc refsrc refin 50", "Crefin refin 0 10f",
-                 "Vfbsrc fbsrc 0 %s" % pwl(fb), "Rfbsrc fbsrc fbin 50", "Cfbin fbin 0 5f",
-                 "Vsel sel 0 %s" % pwl(sel), "Ven en 0 %s" % pwl(en)]
+                 "Vfbsrc fbsrc 0 %s" % pwl(fb), "Rfbsrc fbsrc fbr 50", "Cfbr fbr 0 5f",
+                 "Vselsrc selsrc 0 %s" % pwl(sel), "Rselsrc selsrc sel 200",
+                 "Ven en 0 %s" % pwl(en)]
         for k in range(5):
             lines.append("Vtrim%d trim%d 0 %s" % (k, k, pwl(trim[k])))
         return lines
@@ -90,25 +150,18 @@ class Deck:
     def text(self):
         c = self.corner
         vdd = c.vdd
-        lines = [c.preamble(seed=self.seed, mismatch=self.mismatch).rstrip(),
-                 ".options method=trap reltol=1e-4 trtol=1",
-                 "Vdd vdd 0 %g" % vdd, "Vddpd vddpd 0 %g" % vdd, "Vddcp vddcp 0 %g" % vdd,
-                 "Vpreset preset 0 0"]
+        lines = [c.preamble(seed=self.seed, mismatch=self.mismatch).rstrip()]
+        if self.wire is not None:
+            lines.append(".param wire_scale=%g" % self.wire)
+        options = {"trap": "trtol=1", "gear": "abstol=1e-10 chgtol=1e-15"}[self.method]
+        lines += [".options method=%s reltol=1e-4 %s" % (self.method, options),
+                  "Vdd vdd 0 %g" % vdd, "Vddpd vddpd 0 %g" % vdd, "Vddcp vddcp 0 %g" % vdd,
+                  "Vpreset preset 0 0", "Vwire wire 0 {wire_scale}"]
         lines += self.sources()
-        lines += [
-            "Xrefbuf refin ref vdd vdd 0 refbuf",
-            # the ring's fb buffer, two inverters
-            "Nfb1p fbm fbin vdd vdd pmos_rvt l=20n nfin=2",
-            "Nfb1n fbm fbin 0 0 nmos_rvt l=20n nfin=2",
-            "Nfb2p fb fbm vdd vdd pmos_rvt l=20n nfin=4",
-            "Nfb2n fb fbm 0 0 nmos_rvt l=20n nfin=4",
-            "Cfbm fbm 0 0.5f",
-            "Cfb fb 0 1f",
-            "Xpd ref fb sel trim0 trim1 trim2 trim3 trim4 en up upb dn dnb early wide vddpd 0 pd",
+        lines += ["Vvss vss 0 0", "Xrefbuf refin ref vdd vdd 0 refbuf"] + loop_paths() + [
+            "Xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 en up upb dn dnb early wide vddpd 0 pd",
             "Xcp up upb dn dnb en ref vctrl vddcp 0 cpump",
             "Xfilter vctrl preset vdd 0 filter",
-            # the bias generator's input device
-            "Nvbias vdd vctrl 0 0 nmos_rvt l=40n nfin=4",
             "Cearly early 0 1f", "Cwide wide 0 1f",
         ]
         if self.vhold is not None:
@@ -123,30 +176,33 @@ class Deck:
         lines.append(".ic " + " ".join(ics))
         return "\n".join(lines) + "\n"
 
-    def control(self, data):
+    def control(self, data, step):
         vectors = " ".join(self.probes)
-        return (".control\ntran 0.5p %.6e 0 50p uic\nwrdata %s %s\necho licspine_done\nquit\n.endc\n.end\n"
-                % (self.stop, data, vectors))
+        return (".control\ntran 1p %.6e 0 %s uic\nwrdata %s %s\necho licspine_done\nquit\n.endc\n.end\n"
+                % (self.stop, step, data, vectors))
 
 
 def run(deck, name, workdir, columns):
     data = workdir / (name + ".txt")
-    text = deck.text() + deck.control(data.name)
-    try:
-        spice.run(text, name, workdir)
-    except spice.SimError as err:
-        # Trap now and then stalls on an edge at refin ("timestep too small"); the same
-        # deck is rerun once with gear, and any other failure stands.
-        if "timestep too small" not in str(err).lower():
-            raise
-        spice.run(text.replace("method=trap", "method=gear"), name + "_gear", workdir)
+    for n, (method, step) in enumerate(ATTEMPTS):
+        deck.method = method
+        try:
+            spice.run(deck.text() + deck.control(data.name, step), name if n == 0 else
+                      "%s_%s%s" % (name, method, step), workdir)
+            break
+        except spice.SimError as err:
+            # Now and then a deck ends in "timestep too small" where the edge latches
+            # clear and every mutex resets at once. It is rerun with another method or a
+            # shorter step, and any other failure stands.
+            if "timestep too small" not in str(err).lower() or n == len(ATTEMPTS) - 1:
+                raise
     return spice.read_wrdata(data, columns)
 
 
 def cycle_results(deck, wave, level):
     """Port offset e (s), pump charge (C), early and wide per cycle, from probes ref fb i(vhold) early wide."""
     t, ref, fb, current, early, wide = wave
-    offsets = pm.edge_offsets(t, ref, fb, level, deck.times, TREF / 4, 2 * QUARTER)
+    offsets = pm.edge_offsets(t, ref, fb, level, deck.times, TREF / 4, HALF)
     charge = [pm.window_charge(t, current, c - BEFORE, c - BEFORE + TREF) for c in deck.times]
     sample = [c + 1e-9 for c in deck.times]
     votes = [int(np.interp(s, t, early) > level) for s in sample]
@@ -181,11 +237,40 @@ def settle_bias(c, workdir):
             for n, v in enumerate(CURVE_VCTRL)}
 
 
-def curve_run(c, vhold, bias, skew, workdir):
+def calibrate(c, bias, workdir, wire=None, seed=1, mismatch=False):
+    """Source timing that puts the port offset on its target: the lag from the fb source
+    to fbi and the skew to subtract from each fb source edge. Both are taken against the
+    sources' own edge times, because the reference buffer can lag by more than the fb
+    clock's half period when the wire loads double."""
+    deck = Deck(c, [{"e": 0}, {"e": 0}], vhold=0.35, bias=bias, wire=wire, seed=seed,
+                mismatch=mismatch, probes=("v(ref)", "v(fbi)", "v(wire)"))
+    t, ref, fbi, wire_now = run(deck, "skew", workdir, 3)
+
+    # a .param after the header must really replace the corner's wire_scale
+    expected = c.wire_scale if wire is None else wire
+    if abs(wire_now[-1] - expected) > 1e-6 * expected:
+        raise spice.SimError("wire_scale is %g in the deck, not %g" % (wire_now[-1], expected))
+
+    start = deck.times[-1]
+    rise_ref = crossings(t, ref, c.vdd / 2, "rise")
+    rise_fb = crossings(t, fbi, c.vdd / 2, "rise")
+    ref_delay = rise_ref[(rise_ref > start) & (rise_ref < start + TREF / 4)]
+    lag = rise_fb[(rise_fb > start) & (rise_fb < start + HALF / 2)]
+    if ref_delay.size != 1 or lag.size != 1:
+        raise spice.SimError("calibration: %d ref and %d fbi edges after the last source edge"
+                             % (ref_delay.size, lag.size))
+    lag = float(lag[0] - start)
+    return {"skew": lag - float(ref_delay[0] - start), "lag": lag, "wire": wire}
+
+
+def make_deck(c, cycles, bias, cal, **kwargs):
+    return Deck(c, cycles, bias=bias, skew=cal["skew"], lag=cal["lag"], wire=cal["wire"], **kwargs)
+
+
+def curve_run(c, vhold, bias, cal, workdir):
     cycles = [{"e": 0}] + [{"e": e} for e in CURVE_E[vhold]]
-    deck = Deck(c, cycles, vhold=vhold, bias=bias, skew=skew,
-                probes=("v(ref)", "v(fb)", "i(vhold)", "v(early)", "v(wide)",
-                        "i(vddpd)", "i(vddcp)"))
+    deck = make_deck(c, cycles, bias, cal, vhold=vhold,
+                     probes=PROBES + ("i(vddpd)", "i(vddcp)"))
     wave = run(deck, "curve_%03d" % round(vhold * 1000), workdir, 7)
     offsets, charge, votes, wides = cycle_results(deck, wave[:6], c.vdd / 2)
     t = wave[0]
@@ -197,10 +282,10 @@ def curve_run(c, vhold, bias, skew, workdir):
     return offsets[1:], charge[1:], votes[1:], wides[1:], powers
 
 
-def trim_run(c, bias, skew, workdir):
+def trim_run(c, bias, cal, workdir):
     """Delay from the ref port to the ref arm's clock at the codes that give each bit's weight."""
     cycles = [{"e": 0, "code": code} for code in TRIM_CODES]
-    deck = Deck(c, cycles, vhold=0.35, bias=bias, skew=skew, probes=("v(ref)", "v(xpd.ckr)"))
+    deck = make_deck(c, cycles, bias, cal, vhold=0.35, probes=("v(ref)", "v(xpd.ckr)"))
     t, ref, ckr = run(deck, "trim", workdir, 2)
     level = c.vdd / 2
     start = crossings(t, ref, level, "rise")
@@ -216,16 +301,37 @@ def trim_run(c, bias, skew, workdir):
     return delay, weights
 
 
+def settled_points(c, bias, cal, guess, settings, workdir, name):
+    """Zero-charge offset (ps) at each setting, from two cycles 3 ps either side of guess."""
+    cycles = []
+    for extra in settings:
+        cycles += [dict(extra, e=guess - 1.5), dict(extra, e=guess + 1.5)]
+    deck = make_deck(c, [dict(cycles[0])] + cycles, bias, cal, vhold=0.35, probes=PROBES)
+    offsets, charge, _, _ = cycle_results(deck, run(deck, name, workdir, 5), c.vdd / 2)
+    e, q = offsets[1:] * 1e12, charge[1:]
+    return [pm.secant_root(e[2 * n:2 * n + 2], q[2 * n:2 * n + 2]) for n in range(len(settings))]
+
+
+def code0_scan(c, bias, cal, workdir):
+    """Zero-charge offset and early threshold at code 0 without mismatch, in ps."""
+    grid = [-9, -6, -3, -1, 1, 3, 6, 9]
+    deck = make_deck(c, [{"e": grid[0]}] + [{"e": x} for x in grid], bias, cal, vhold=0.35,
+                     probes=PROBES)
+    offsets, charge, votes, _ = cycle_results(deck, run(deck, "scan", workdir, 5), c.vdd / 2)
+    e = offsets[1:] * 1e12
+    return {"e0": pm.zero_crossing(e, charge[1:]), "threshold": pm.step_edge(e, votes[1:], 1)}
+
+
 def predicted_delay(code, delay0, weights):
     bits = pm.code_bits(code)
     return delay0 + sum(w * b for w, b in zip(weights[:4], bits[:4])) - weights[4] * bits[4]
 
 
-def seed_run(c, seed, bias, skew, delay0, weights, nominal, workdir):
+def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=True, window=None):
     """Trim code chosen from the early votes as the automatic trim would, then the
-    zero-charge offset at that code. nominal holds the mismatch-free offset at code 0,
-    the early threshold and the pump slope, which only steer the search."""
-    probes = ("v(ref)", "v(fb)", "i(vhold)", "v(early)", "v(wide)")
+    zero-charge offset at that code. nominal holds the mismatch-free offset at code 0
+    and the early threshold, which only steer the search. With window given as the
+    nominal late and early edges, the first run also finds the seed's own edges."""
     level = c.vdd / 2
     runs = iter(range(32))
 
@@ -235,16 +341,17 @@ def seed_run(c, seed, bias, skew, delay0, weights, nominal, workdir):
 
     def measure(cycles):
         aimed = [dict(cyc, e=cyc["e"] - shift[0]) for cyc in cycles]
-        deck = Deck(c, [dict(aimed[0])] + aimed, vhold=0.35, seed=seed, mismatch=True,
-                    bias=bias, skew=skew, probes=probes)
+        deck = make_deck(c, [dict(aimed[0])] + aimed, bias, cal, vhold=0.35, seed=seed,
+                         mismatch=mismatch, probes=PROBES)
         name = "seed%d_%d" % (seed, next(runs))
-        offsets, charge, votes, _ = cycle_results(deck, run(deck, name, workdir, 5), level)
+        offsets, charge, votes, wides = cycle_results(deck, run(deck, name, workdir, 5), level)
         e = offsets[1:] * 1e12
         shift[0] += float(np.mean(e - np.array([cyc["e"] for cyc in cycles])))
-        return e, charge[1:], votes[1:]
+        return e, charge[1:], votes[1:], wides[1:]
 
     samples = []
     zeros = {}
+    result = {}
 
     def bracket(codes):
         """Zero-charge offset of each code from two cycles 3 ps apart, and their votes."""
@@ -252,7 +359,7 @@ def seed_run(c, seed, bias, skew, delay0, weights, nominal, workdir):
         for k in codes:
             guess = predicted(k) if zeros else nominal["e0"]
             cycles += [{"e": guess - 1.5, "code": k}, {"e": guess + 1.5, "code": k}]
-        e, q, votes = measure(cycles)
+        e, q, votes, _ = measure(cycles)
         samples.extend(zip(e, votes))
         for n, k in enumerate(codes):
             zeros[k] = pm.secant_root(e[2 * n:2 * n + 2], q[2 * n:2 * n + 2])
@@ -274,13 +381,35 @@ def seed_run(c, seed, bias, skew, delay0, weights, nominal, workdir):
     # e alone, so these votes steer the walk
     grid = sorted([nominal["e0"] - 3, nominal["e0"] + 1, nominal["threshold"] - 2.5,
                    nominal["threshold"], nominal["threshold"] + 2.5])
-    e, q, votes = measure([{"e": x, "code": 0} for x in grid])
-    samples.extend(zip(e, votes))
-    try:
-        zeros[0] = pm.zero_crossing(e, q)
-    except pm.MeasureError:
-        zeros[0] = pm.secant_root(e, q)
-    for _ in range(5):
+    cycles = [{"e": x} for x in grid]
+    sides = {}
+    if window:
+        sides = {side: [edge + step for step in WINDOW_STEPS] for side, edge in window.items()}
+        cycles += [{"e": x} for side in sorted(sides) for x in sides[side]]
+    e, q, votes, wides = measure(cycles)
+    count = len(grid)
+    samples.extend(zip(e[:count], votes[:count]))
+    zeros[0] = pm.secant_root(e[:count], q[:count])
+    at = count
+    for side in sorted(sides):
+        points = list(e[at:at + len(sides[side])])
+        flags = list(wides[at:at + len(sides[side])])
+        at += len(sides[side])
+        below = 0 if side == "late" else 1
+        for _ in range(3):
+            if len(set(flags)) == 2:
+                break
+            # the seed's edge lies beyond the grid, so the grid moves past it
+            span = WINDOW_STEPS[-1] - WINDOW_STEPS[0] + 2
+            move = span if flags[0] == below else -span
+            base = max(points) if move > 0 else min(points)
+            more = [{"e": base + move * (k + 1) / len(WINDOW_STEPS)} for k in range(len(WINDOW_STEPS))]
+            extra_e, _, _, extra_w = measure(more)
+            points += list(extra_e)
+            flags += list(extra_w)
+        result[side] = pm.step_edge(points, flags, below)
+
+    for _ in range(WALK_STEPS):
         edge = threshold()
         code = 0
         vote = int(predicted(code) < edge)
@@ -302,26 +431,47 @@ def seed_run(c, seed, bias, skew, delay0, weights, nominal, workdir):
                 decided[k] = votes[0]
         missing = [k for k in pair if k not in decided]
         if missing:
-            e, q, votes = measure([{"e": zeros[k], "code": k} for k in missing])
+            e, q, votes, _ = measure([{"e": zeros[k], "code": k} for k in missing])
             samples.extend(zip(e, votes))
             decided.update(zip(missing, votes))
         if decided[pair[0]] == 1 and decided[pair[1]] == 0:
-            return pair[0], pair[1], zeros[pair[0]], zeros[pair[1]]
+            result["codes"] = pair
+            break
         # the automatic trim stops at the end of its range
         if pair[1] == 15 and decided[15] == 1:
-            return 15, 15, zeros[15], zeros[15]
+            result["codes"] = (15, 15)
+            break
         if pair[0] == -16 and decided[-16] == 0:
-            return -16, -16, zeros[-16], zeros[-16]
-    raise spice.SimError("seed %d: trim found no code where early changes sign" % seed)
+            result["codes"] = (-16, -16)
+            break
+    else:
+        raise spice.SimError("seed %d: trim found no code where early changes sign" % seed)
+    result["zeros"] = tuple(zeros[k] for k in result["codes"])
+    result["threshold"] = threshold()
+    return result
 
 
-def lor_run(c, bias, skew, e_lock, workdir):
+def nominal_trim(c, workdir):
+    """Trim code that the early votes pick without mismatch, the zero-charge offset at
+    the ports (fbi minus ref, s) at that code, and the early threshold (s). Of the two
+    codes that the trim toggles between, the one settling nearer the threshold is given."""
+    workdir = Path(workdir)
+    bias = settle_bias(c, workdir / "settle")[0.35]
+    cal = calibrate(c, bias, workdir / "skew")
+    delay, weights = trim_run(c, bias, cal, workdir / "trim")
+    nominal = code0_scan(c, bias, cal, workdir / "scan")
+    found = seed_run(c, 1, bias, cal, delay[0], weights, nominal, workdir / "pick", mismatch=False)
+    pick = min(range(2), key=lambda k: abs(found["zeros"][k] - found["threshold"]))
+    return found["codes"][pick], found["zeros"][pick] * 1e-12, found["threshold"] * 1e-12
+
+
+def lor_run(c, bias, cal, e_lock, workdir):
     """Four missing reference edges, en dropped in the first of them; vctrl on the filter."""
     cycles = [{"e": e_lock, "vctrl": 0.35} for _ in range(3)]
-    cycles += [{"e": e_lock, "ref": False, "en_fall": QUARTER * 1e12 + 20}]
+    cycles += [{"e": e_lock, "ref": False, "en_fall": 70}]
     cycles += [{"e": e_lock, "ref": False} for _ in range(3)]
     cycles += [{"e": e_lock, "ref": False}]
-    deck = Deck(c, cycles, vhold=None, bias=bias, skew=skew, probes=("v(vctrl)", "v(en)"))
+    deck = make_deck(c, cycles, bias, cal, vhold=None, probes=("v(vctrl)", "v(en)"))
     t, vctrl, en = run(deck, "lor", workdir, 2)
     start = deck.times[2] + TREF / 2
     stop = start + 4 * TREF
@@ -332,27 +482,46 @@ def lor_run(c, bias, skew, e_lock, workdir):
     return abs(v_stop - v_start), abs(v_stop - v_drop)
 
 
+def window_run(c, bias, cal, workdir):
+    """e (ps) at which wide turns on, late and early, without mismatch. A coarse run finds
+    each edge to 4 ps and a second run splits that step."""
+    late = [float(x) for x in range(6, 42, 4)]
+    grids = {"early": [-x for x in reversed(late)], "late": late}
+    samples = {side: ([], []) for side in grids}
+    edges = {}
+    for name in ("coarse", "fine"):
+        sides = sorted(grids)
+        cycles = [{"e": x} for side in sides for x in grids[side]]
+        deck = make_deck(c, [dict(cycles[0])] + cycles, bias, cal, vhold=0.35, probes=PROBES)
+        offsets, _, _, wides = cycle_results(deck, run(deck, "window_" + name, workdir, 5), c.vdd / 2)
+        at = 1
+        for side in sides:
+            count = len(grids[side])
+            samples[side][0].extend(offsets[at:at + count] * 1e12)
+            samples[side][1].extend(wides[at:at + count])
+            at += count
+            edges[side] = pm.step_edge(*samples[side], 1 if side == "early" else 0)
+        grids = {side: [edges[side] - 1, edges[side] + 1] for side in sides}
+    return edges
+
+
 def main():
     c = spice.Corner.from_env()
     work = c.workdir / "sub"
     work.mkdir(parents=True, exist_ok=True)
-    level = c.vdd / 2
 
     biases = settle_bias(c, work / "settle")
     bias = biases[0.35]
-
-    # port skew between the fb source and the ref source, from one cycle
-    probe = Deck(c, [{"e": 0}, {"e": 0}], vhold=0.35, bias=bias,
-                 probes=("v(ref)", "v(fb)", "i(vhold)", "v(early)", "v(wide)"))
-    offsets, _, _, _ = cycle_results(probe, run(probe, "skew", work / "skew", 5), level)
-    skew = float(offsets[-1])
+    cal = calibrate(c, bias, work / "skew")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {v: pool.submit(curve_run, c, v, biases[v], skew, work / ("curve%d" % n))
+        jobs = {v: pool.submit(curve_run, c, v, biases[v], cal, work / ("curve%d" % n))
                 for n, v in enumerate(CURVE_VCTRL)}
-        trim_job = pool.submit(trim_run, c, bias, skew, work / "trim")
+        trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
+        window_job = pool.submit(window_run, c, bias, cal, work / "window")
         curves = {v: job.result() for v, job in jobs.items()}
         delay, weights = trim_job.result()
+        window = window_job.result()
 
     # pump curve
     rows = []
@@ -373,31 +542,40 @@ def main():
     order = np.argsort(e_mid)
     dead = pm.dead_zone(e_mid[order], q_mid[order], icp * 1e-12)
     e_lock = pm.zero_crossing(e_mid[order], q_mid[order])
-    votes_mid = [curves[0.35][2][k] for k in order]
-    flips = [k for k in range(len(order) - 1) if votes_mid[k] == 1 and votes_mid[k + 1] == 0]
-    if len(flips) != 1:
-        raise spice.SimError("early does not change sign exactly once over e: %s" % votes_mid)
-    threshold = 0.5 * (e_mid[order][flips[0]] + e_mid[order][flips[0] + 1])
-    nominal = {"e0": e_lock, "threshold": threshold, "icp": icp * 1e-12}
+    threshold = pm.step_edge(e_mid[order], [curves[0.35][2][k] for k in order], 1)
     pd_power, cp_power = curves[0.35][4]
+
+    # settled point against the lead of sel, and with doubled wire loads
+    leads = settled_points(c, bias, cal, e_lock, [{"lead": x} for x in LEADS], work / "lead", "lead")
+    for lead, offset in zip(LEADS, leads):
+        print("lead %d ps: code-0 offset %.2f ps" % (lead, offset))
+    offset0 = leads[LEADS.index(LEAD)]
+    cal2 = calibrate(c, bias, work / "wire2", wire=2 * c.wire_scale)
+    offset2 = settled_points(c, bias, cal2, offset0, [{}], work / "wire2", "wire2")[0]
+
+    nominal = {"e0": offset0, "threshold": threshold}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        seeds = {s: pool.submit(seed_run, c, s, bias, cal, delay[0], weights, nominal,
+                                work / ("seed%d" % s), window=window)
+                 for s in SEEDS}
+        pick = pool.submit(seed_run, c, 1, bias, cal, delay[0], weights, nominal,
+                           work / "nominal", mismatch=False)
+        lor = pool.submit(lor_run, c, bias, cal, e_lock, work / "lor")
+        chosen = {s: job.result() for s, job in seeds.items()}
+        picked = pick.result()
+        drift, hold = lor.result()
+
+    for s, r in sorted(chosen.items()):
+        print("seed%d: codes %d/%d, zero-charge offset %.2f/%.2f ps, early threshold %.2f ps, "
+              "window %.1f/%.1f ps" % ((s,) + r["codes"] + r["zeros"]
+                                       + (r["threshold"], r["early"], r["late"])))
+    worst = max(max(abs(z) for z in r["zeros"]) for r in chosen.values())
+    codes = [k for r in chosen.values() for k in r["codes"]]
+    nearest = min(range(2), key=lambda k: abs(picked["zeros"][k] - picked["threshold"]))
 
     # trim line
     lsb = (delay[15] - delay[-16]) / 31
     carries = [weights[j] - sum(weights[:j]) for j in range(1, 5)]
-
-    # static phase over the seeds, then the missing reference
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        seeds = {s: pool.submit(seed_run, c, s, bias, skew, delay[0], weights, nominal,
-                                work / ("seed%d" % s))
-                 for s in SEEDS}
-        lor = pool.submit(lor_run, c, bias, skew, e_lock, work / "lor")
-        chosen = {s: job.result() for s, job in seeds.items()}
-        drift, hold = lor.result()
-
-    worst = max(max(abs(r[2]), abs(r[3])) for r in chosen.values())
-    codes = [r[0] for r in chosen.values()] + [r[1] for r in chosen.values()]
-    for s, r in sorted(chosen.items()):
-        print("seed%d: codes %d/%d, zero-charge offset %.2f/%.2f ps" % (s, r[0], r[1], r[2], r[3]))
 
     figures = {
         "icp_ua": icp * 1e6,
@@ -406,14 +584,28 @@ def main():
         "icp_per_cap_v_per_us": icp / (0.25e-12 * c.cap_scale) * 1e-6,
         "dead_zone_ps": dead,
         "up_dn_mismatch_pct": pm.mismatch_pct(up, dn),
-        "offset_code0_ps": e_lock,
+        "offset_code0_ps": offset0,
         "early_threshold_ps": threshold,
+        "offset_lead_move_ps": max(abs(x - offset0) for x in leads),
+        "offset_lead20_move_ps": leads[LEADS.index(20)] - offset0,
+        "offset_wire2_ps": offset2,
+        "offset_wire2_move_ps": offset2 - offset0,
+        "nominal_trim_code": picked["codes"][nearest],
+        "nominal_trim_offset_ps": picked["zeros"][nearest],
         "static_phase_ps": worst,
         "trim_code_min": min(codes),
         "trim_code_max": max(codes),
         "trim_lsb_ps": lsb * 1e12,
         "trim_step_min_ps": min(carries + weights[:1]) * 1e12,
+        "trim_range_low_ps": (delay[-16] - delay[0]) * 1e12,
+        "trim_range_high_ps": (delay[15] - delay[0]) * 1e12,
         "ref_to_clock_ps": delay[0] * 1e12,
+        "window_late_ps": window["late"],
+        "window_early_ps": window["early"],
+        "window_late_min_ps": min(r["late"] for r in chosen.values()),
+        "window_late_max_ps": max(r["late"] for r in chosen.values()),
+        "window_early_min_ps": min(r["early"] for r in chosen.values()),
+        "window_early_max_ps": max(r["early"] for r in chosen.values()),
         "lor_vctrl_drift_mv": drift * 1e3,
         "lor_hold_drift_mv": hold * 1e3,
         "pd_power_mw": pd_power * 1e3,

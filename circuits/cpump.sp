@@ -33,7 +33,7 @@ Rat at vss {50k*res_scale}
 Rf vg vgf {20k*res_scale}
 Cf vgf vss {0.1p*cap_scale}
 Nm1 nb vgf vdd vdd pmos_rvt l=40n nfin=10 delvtrand={mismatch*agauss(0,0.007155,1)} ; copy of the reference device
-Nm2 nb nb vss vss nmos_rvt l=40n nfin=2 delvtrand={mismatch*agauss(0,0.016,1)} ; n-side master, 5 uA
+Nm2 nb nb vss vss nmos_rvt l=80n nfin=4 delvtrand={mismatch*agauss(0,0.008,1)} ; n-side master, 5 uA
 
 * enable, the main sources are cut while the replica keeps vrep on vctrl
 * With vrep held, the open output switches see almost no drain voltage and leak
@@ -48,37 +48,39 @@ Ne6 vbp enb pbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
 Ne7 pbm en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; holds the p source off
 
 * main sources
-Nps p pbm vdd vdd pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,0.005657,1)} ; lvt and wide, so vbp stays in the amplifier range at vctrl = 0.5 V
-Nns n nbm vss vss nmos_rvt l=40n nfin=8 delvtrand={mismatch*agauss(0,0.008,1)} ; 4x the n master, 20 uA
+Nps p pbm vdd vdd pmos_lvt l=80n nfin=32 delvtrand={mismatch*agauss(0,0.002828,1)} ; lvt, and long and wide for matching at the same overdrive
+Nns n nbm vss vss nmos_rvt l=80n nfin=16 delvtrand={mismatch*agauss(0,0.004,1)} ; 4x the n master, 20 uA, long and wide for matching
 
 * steering switches, transmission gates so they conduct from 0.2 to 0.5 V
-Nu1 p up vctrl vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; 4 fins leave 30 mV across at 20 uA
-Nu2 p upb vctrl vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nu3 p upb vrep vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; dummy path to the replica node
-Nu4 p up vrep vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nd1 vctrl dn n vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; copy of the up side
-Nd2 vctrl dnb n vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nd3 vrep dnb n vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nd4 vrep dn n vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nu1 p up vctrl vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; 8 fins, matched pairs
+Nu2 p upb vctrl vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nu3 p upb vrep vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; dummy path to the replica node
+Nu4 p up vrep vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd1 vctrl dn n vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of the up side
+Nd2 vctrl dnb n vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd3 vrep dnb n vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd4 vrep dn n vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 
-* replica branch, a quarter of the main one with its switches always on
-Npr pr vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,0.01131,1)} ; quarter of the main source
-Nrs1 pr vdd vrep vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; quarter of a switch
-Nrs2 pr vss vrep vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nrs3 vrep vdd nr vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nrs4 vrep vss nr vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nnr nr nb vss vss nmos_rvt l=40n nfin=2 delvtrand={mismatch*agauss(0,0.016,1)} ; quarter of the main source
+* replica branch, a full copy of the main one with its switches always on
+* A full copy rather than a quarter halves the mismatch that the replica adds,
+* for 20 uA more from each rail.
+Npr pr vbp vdd vdd pmos_lvt l=80n nfin=32 delvtrand={mismatch*agauss(0,0.002828,1)} ; copy of the main source
+Nrs1 pr vdd vrep vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of a switch
+Nrs2 pr vss vrep vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nrs3 vrep vdd nr vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nrs4 vrep vss nr vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nnr nr nb vss vss nmos_rvt l=80n nfin=16 delvtrand={mismatch*agauss(0,0.004,1)} ; copy of the main source
 
 * replica amplifier, vbp rises when vrep is above vctrl
 * Diode loads keep the gain near one, so vrep with Crep is the dominant pole and
 * the loop settles within a few hundred ps. A loop gain of about 30 still takes
 * the up and down currents to within about 1% of each other. Wide slvt inputs run
 * in weak inversion and leave the tail some drain voltage at vctrl = 0.2 V.
-Nb1 bd vrep bt vss nmos_slvt l=40n nfin=16 delvtrand={mismatch*agauss(0,0.005657,1)} ; weak inversion down to vctrl = 0.2 V
-Nb2 vbp vctrl bt vss nmos_slvt l=40n nfin=16 delvtrand={mismatch*agauss(0,0.005657,1)}
-Nb3 bd bd vdd vdd pmos_lvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; load on the vrep side
-Nb4 vbp vbp vdd vdd pmos_lvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; master of the 16x and 4x sources
-Nb5 bt nb vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; tail, half the n master
+Nb1 bd vrep bt vss nmos_slvt l=80n nfin=32 delvtrand={mismatch*agauss(0,0.002828,1)} ; weak inversion down to vctrl = 0.2 V, long for offset
+Nb2 vbp vctrl bt vss nmos_slvt l=80n nfin=32 delvtrand={mismatch*agauss(0,0.002828,1)}
+Nb3 bd bd vdd vdd pmos_lvt l=320n nfin=8 delvtrand={mismatch*agauss(0,0.002828,1)} ; load on the vrep side, long for offset
+Nb4 vbp vbp vdd vdd pmos_lvt l=320n nfin=8 delvtrand={mismatch*agauss(0,0.002828,1)} ; master of the main and replica sources; its offset moves vrep off vctrl, so it is long
+Nb5 bt nb vss vss nmos_rvt l=80n nfin=2 delvtrand={mismatch*agauss(0,0.01131,1)} ; tail, half the n master
 Crep vrep vss {200f*cap_scale}
 
 * wire loads, gate pins and route length

@@ -4,17 +4,26 @@
 .subckt pd ref fb sel trim0 trim1 trim2 trim3 trim4 en up upb dn dnb early wide vdd vss
 
 * input gates, ref and fb on the top device of each stack
-Nrp1 rn ref vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; 4 fins, the early threshold rests on the matching of the two input gates
-Nrp2 rn en vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nrn1 rn ref rx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nrn2 rx en vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nfp1 fn fb vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; copy of the ref gate
-Nfp2 fn seld vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nfn1 fn fb fx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nfn2 fx seld vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+* The fb gate is an AOI, fb and (sel or seld). It opens on sel itself, so a short lead
+* of sel never times the feedback arm, and closes on the later of sel and seld. The
+* ref gate is the same AOI with en on both select inputs. The seld devices are a third
+* of the sel devices, so whether seld has risen by the fb edge moves the gate's delay
+* little, but they still hold the pulse open when the fb edge is slow.
+Nrp1 rn ref vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)} ; 6 fins, the early threshold rests on the matching of the two input gates, and the fb buffer must still drive them at ss
+Nrp2 rn en rpx vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nrp3 rpx en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nrn1 rn ref rx vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nrn2 rx en vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nrn3 rx en vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nfp1 fn fb vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)} ; copy of the ref gate
+Nfp2 fn sel fpx vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nfp3 fpx seld vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nfn1 fn fb fx vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nfn2 fx sel vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nfn3 fx seld vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; holds fn low after sel falls, while a slow fb edge completes
 
-* sel delayed by about a quarter of its lead
-* The gated fb pulse then ends after sel falls plus this delay, which keeps it wide
+* sel delayed by two slow gates
+* seld holds the gate open for this delay after sel falls, so the gated pulse is wide
 * enough to fire the arm after the replica line has narrowed it.
 Nsd1p sl1 sel vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; long gates for delay
 Nsd1n sl1 sel vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
@@ -22,108 +31,111 @@ Nsd2p seld sl1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.0226
 Nsd2n seld sl1 vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
 
 * split to detector and samplers
-Nrup ru rn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; drives the trim line
-Nrun ru rn vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nrsp rs rn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; sets the ref latch
-Nrsn rs rn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nrcp rc rn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; capture clock and clear pulse
-Nrcn rc rn vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nfup fu fn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; drives the replica line
-Nfun fu fn vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nfsp fs fn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; sets the fb latch
-Nfsn fs fn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nfcp fc fn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; dummy, loads fn as rc loads rn
-Nfcn fc fn vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nrup ru rn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the trim line
+Nrun ru rn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nrsp rs rn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; sets the ref latch
+Nrsn rs rn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nrcp rc rn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; capture clock and clear pulse
+Nrcn rc rn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nfup fu fn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the replica line
+Nfun fu fn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nfsp fs fn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; sets the fb latch
+Nfsn fs fn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nfcp fc fn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; dummy, loads fn as rc loads rn
+Nfcn fc fn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
 * trim code buffers, c4 follows trim4 so the sign bit removes load
-Nb0p c0 trim0 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; holds the code net against the load kick
-Nb0n c0 trim0 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nb1p c1 trim1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nb1n c1 trim1 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nb2p c2 trim2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nb2n c2 trim2 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nb3p c3 trim3 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nb3n c3 trim3 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nb4p s4 trim4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nb4n s4 trim4 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nb5p c4 s4 vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)} ; stiff against the kick of the sign-bit load
-Nb5n c4 s4 vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nb0p c0 trim0 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; holds the code net against the load kick
+Nb0n c0 trim0 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nb1p c1 trim1 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nb1n c1 trim1 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nb2p c2 trim2 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nb2n c2 trim2 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nb3p c3 trim3 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
+Nb3n c3 trim3 vss vss nmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
+Nb4p s4 trim4 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nb4n s4 trim4 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nb5p c4 s4 vdd vdd pmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)} ; stiff against the kick of the sign-bit load
+Nb5n c4 s4 vss vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)}
 
 * code net decoupling
 * Each MOS load kicks its code net on every edge. Decoupling at about ten times
 * the load's gate capacitance keeps the weights binary.
-Cd0 c0 vss {10f*cap_scale}
-Cd1 c1 vss {10f*cap_scale}
-Cd2 c2 vss {20f*cap_scale}
-Cd3 c3 vss {40f*cap_scale}
-Cd4 c4 vss {100f*cap_scale}
+Cd0 c0 vss {40f*cap_scale}
+Cd1 c1 vss {40f*cap_scale}
+Cd2 c2 vss {80f*cap_scale}
+Cd3 c3 vss {160f*cap_scale}
+Cd4 c4 vss {400f*cap_scale}
 
 * trim line
+* The drivers and loads are four times their first size, so the driver's mismatch
+* moves the arm's clock half as much for the same LSB.
 * The loads are MOS capacitors with source and drain on the code net. A low code net
 * inverts the channel while rt falls and adds delay, a high one leaves it depleted.
-Ntp rt ru vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Ntn rt ru vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)} ; sets the LSB with the 5-fin unit
-Nt0 c0 rt c0 vss nmos_rvt l=20n nfin=5 delvtrand={mismatch*agauss(0,0.01431,1)} ; unit load, about 0.7 ps
-Nt1 c1 rt c1 vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)} ; 2 units
-Nt2 c2 rt c2 vss nmos_rvt l=20n nfin=20 delvtrand={mismatch*agauss(0,0.007155,1)} ; 4 units
-Nt3 c3 rt c3 vss nmos_rvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.00506,1)} ; 8 units
-Nt4 c4 rt c4 vss nmos_rvt l=20n nfin=84 delvtrand={mismatch*agauss(0,0.003491,1)} ; sign bit, 16.8 units so the carry into it never steps back
-Nckrp ckr rt vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)} ; clocks the ref arm
-Nckrn ckr rt vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Ntp rt ru vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Ntn rt ru vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; sets the LSB with the 20-fin unit
+Nt0 c0 rt c0 vss nmos_rvt l=20n nfin=20 delvtrand={mismatch*agauss(0,0.007155,1)} ; unit load, about 0.7 ps
+Nt1 c1 rt c1 vss nmos_rvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.00506,1)} ; 2 units
+Nt2 c2 rt c2 vss nmos_rvt l=20n nfin=80 delvtrand={mismatch*agauss(0,0.003578,1)} ; 4 units
+Nt3 c3 rt c3 vss nmos_rvt l=20n nfin=160 delvtrand={mismatch*agauss(0,0.00253,1)} ; 8 units
+Nt4 c4 rt c4 vss nmos_rvt l=20n nfin=336 delvtrand={mismatch*agauss(0,0.001746,1)} ; sign bit, 16.8 units so the carry into it never steps back
+Nckrp ckr rt vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; clocks the ref arm
+Nckrn ckr rt vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 
 * replica line, held at code 0 through copies of the code buffers
 * The MOS loads kick their code nets on every edge, so the replica's nets
 * are driven exactly as the trim line's are.
-Nh0p h0 vss vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; copy of the code buffer
-Nh0n h0 vss vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nh1p h1 vss vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nh1n h1 vss vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nh2p h2 vss vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nh2n h2 vss vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nh3p h3 vss vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nh3n h3 vss vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nh4p h4 vdd vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
-Nh4n h4 vdd vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
-Ce0 h0 vss {10f*cap_scale}
-Ce1 h1 vss {10f*cap_scale}
-Ce2 h2 vss {20f*cap_scale}
-Ce3 h3 vss {40f*cap_scale}
-Ce4 h4 vss {100f*cap_scale}
-Nsp ft fu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; copy of the trim line
-Nsn ft fu vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
-Ns0 h0 ft h0 vss nmos_rvt l=20n nfin=5 delvtrand={mismatch*agauss(0,0.01431,1)}
-Ns1 h1 ft h1 vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)}
-Ns2 h2 ft h2 vss nmos_rvt l=20n nfin=20 delvtrand={mismatch*agauss(0,0.007155,1)}
-Ns3 h3 ft h3 vss nmos_rvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.00506,1)}
-Ns4 h4 ft h4 vss nmos_rvt l=20n nfin=84 delvtrand={mismatch*agauss(0,0.003491,1)}
-Nckfp ckf ft vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)} ; clocks the fb arm
-Nckfn ckf ft vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nh0p h0 vss vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of the code buffer
+Nh0n h0 vss vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nh1p h1 vss vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nh1n h1 vss vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nh2p h2 vss vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nh2n h2 vss vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nh3p h3 vss vdd vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
+Nh3n h3 vss vss vss nmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
+Nh4p h4 vdd vdd vdd pmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)}
+Nh4n h4 vdd vss vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)}
+Ce0 h0 vss {40f*cap_scale}
+Ce1 h1 vss {40f*cap_scale}
+Ce2 h2 vss {80f*cap_scale}
+Ce3 h3 vss {160f*cap_scale}
+Ce4 h4 vss {400f*cap_scale}
+Nsp ft fu vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of the trim line
+Nsn ft fu vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Ns0 h0 ft h0 vss nmos_rvt l=20n nfin=20 delvtrand={mismatch*agauss(0,0.007155,1)}
+Ns1 h1 ft h1 vss nmos_rvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.00506,1)}
+Ns2 h2 ft h2 vss nmos_rvt l=20n nfin=80 delvtrand={mismatch*agauss(0,0.003578,1)}
+Ns3 h3 ft h3 vss nmos_rvt l=20n nfin=160 delvtrand={mismatch*agauss(0,0.00253,1)}
+Ns4 h4 ft h4 vss nmos_rvt l=20n nfin=336 delvtrand={mismatch*agauss(0,0.001746,1)}
+Nckfp ckf ft vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; clocks the fb arm
+Nckfn ckf ft vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 
 * ref arm
+* Four times the first sizes. The arms set most of the zero-charge offset's spread.
 * Precharge devices are sram flavour. They hold ua for up to half a reference
 * period with no keeper, and their leakage is ten times below rvt when hot.
-Nu1 ua1 rst vdd vdd pmos_sram l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; low leakage
-Nu2 ua ckr ua1 vdd pmos_sram l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; low leakage
-Nu3 ua rst vss vss nmos_sram l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; low leakage, part of the reset delay
-Nu4 ub ua vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nu5 ub ckr ub1 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)} ; evaluate, sets clock to up
-Nu6 ub1 ua vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
-Nu7 ub xu vdd vdd pmos_sram l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; weak keeper
-Nu8 ub xu vss vss nmos_sram l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; weak keeper
-Nu9 xu ub vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)} ; drives the output pair and keeper
-Nu10 xu ub vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nu1 ua1 rst vdd vdd pmos_sram l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; low leakage
+Nu2 ua ckr ua1 vdd pmos_sram l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; low leakage
+Nu3 ua rst vss vss nmos_sram l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; low leakage, part of the reset delay
+Nu4 ub ua vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nu5 ub ckr ub1 vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; evaluate, sets clock to up
+Nu6 ub1 ua vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nu7 ub xu vdd vdd pmos_sram l=40n nfin=4 delvtrand={mismatch*agauss(0,0.01131,1)} ; weak keeper
+Nu8 ub xu vss vss nmos_sram l=40n nfin=4 delvtrand={mismatch*agauss(0,0.01131,1)} ; weak keeper
+Nu9 xu ub vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; drives the output pair and keeper
+Nu10 xu ub vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 
 * fb arm
-Nd1 da1 rst vdd vdd pmos_sram l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; copy of the ref arm
-Nd2 da ckf da1 vdd pmos_sram l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nd3 da rst vss vss nmos_sram l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nd4 db da vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nd5 db ckf db1 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
-Nd6 db1 da vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
-Nd7 db xd vdd vdd pmos_sram l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nd8 db xd vss vss nmos_sram l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nd9 xd db vdd vdd pmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
-Nd10 xd db vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nd1 da1 rst vdd vdd pmos_sram l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of the ref arm
+Nd2 da ckf da1 vdd pmos_sram l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd3 da rst vss vss nmos_sram l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd4 db da vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd5 db ckf db1 vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nd6 db1 da vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nd7 db xd vdd vdd pmos_sram l=40n nfin=4 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd8 db xd vss vss nmos_sram l=40n nfin=4 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nd9 xd db vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nd10 xd db vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 
 * reset, NOR of both arms, forced while en is low
 Ngp1 rst en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; holds reset while disabled
@@ -134,44 +146,44 @@ Ngn2 rst db gy vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)
 Ngn3 gy en vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
 * up and upb, an inverter against an always-on pass gate
-Nop1 upb xu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; pump switch gates
-Non1 upb xu vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nop2 up vss xu vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; pass gate, delay of the inverter
-Non2 up vdd xu vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nop3 up upb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; weak cross pair aligns the crossings
-Non3 up upb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nop4 upb up vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Non4 upb up vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nop1 upb xu vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; pump switch gates
+Non1 upb xu vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nop2 up vss xu vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; pass gate, delay of the inverter
+Non2 up vdd xu vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nop3 up upb vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; weak cross pair aligns the crossings
+Non3 up upb vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nop4 upb up vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Non4 upb up vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
 * dn and dnb
-Nop5 dnb xd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; copy of the up side
-Non5 dnb xd vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nop6 dn vss xd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Non6 dn vdd xd vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nop7 dn dnb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Non7 dn dnb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nop8 dnb dn vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Non8 dnb dn vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nop5 dnb xd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of the up side
+Non5 dnb xd vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nop6 dn vss xd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Non6 dn vdd xd vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nop7 dn dnb vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Non7 dn dnb vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nop8 dnb dn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Non8 dnb dn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
 * edge latches, set by the gated edges and cleared just after ref falls
 * Both edges are held until the clear, so the mutexes below keep their decision
 * for errors of any size and nothing races at the capture clock.
-Nlfp1 fbs pr lfx1 vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; NOR latch
-Nlfp2 lfx1 fbq vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nlfn1 fbs pr vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nlfn2 fbs fbq vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nlfp3 fbq fs lfx2 vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nlfp4 lfx2 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nlfn3 fbq fs vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nlfn4 fbq fbs vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nlrp1 rfs pr lrx1 vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; copy of the fb latch
-Nlrp2 lrx1 rfq vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nlrn1 rfs pr vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nlrn2 rfs rfq vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nlrp3 rfq rs lrx2 vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nlrp4 lrx2 rfs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nlrn3 rfq rs vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nlrn4 rfq rfs vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nlfp1 fbs pr lfx1 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; NOR latch, wide because its pull-up times the edge that early sees
+Nlfp2 lfx1 fbq vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlfn1 fbs pr vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlfn2 fbs fbq vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlfp3 fbq fs lfx2 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlfp4 lfx2 fbs vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlfn3 fbq fs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlfn4 fbq fbs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlrp1 rfs pr lrx1 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; copy of the fb latch
+Nlrp2 lrx1 rfq vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlrn1 rfs pr vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlrn2 rfs rfq vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlrp3 rfq rs lrx2 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlrp4 lrx2 rfs vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlrn3 rfq rs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlrn4 rfq rfs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 
 * clear pulse, NOR of rc and its inverted, delayed copy
 Npi1p pd1 rc vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; long gates set the pulse width
@@ -180,10 +192,10 @@ Npi2p pd2 pd1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263
 Npi2n pd2 pd1 vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
 Npi3p pd3 pd2 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
 Npi3n pd3 pd2 vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
-Npp1 pr rc px vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; drives both latches
-Npp2 px pd3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Npn1 pr rc vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Npn2 pr pd3 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Npp1 pr rc px vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives both latches
+Npp2 px pd3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Npn1 pr rc vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Npn2 pr pd3 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
 * window delays, about 15 ps
 Nwa1p wa1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; sets the window
@@ -195,37 +207,37 @@ Nwb1n wb1 rfs vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1
 Nwb2p rfsd wb1 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nwb2n rfsd wb1 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
-* early mutex, me1 low when fb came first
-Nmeap1 me1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; cross-coupled pair, 4 fins for matching
-Nmeap2 me1 me2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nmean1 me1 fbs meax vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nmean2 meax me2 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nmebp1 me2 rfs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nmebp2 me2 me1 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nmebn1 me2 rfs mebx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nmebn2 mebx me1 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+* early mutex, me1 low when fb came first, 8 fins for matching
+Nmeap1 me1 fbs vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nmeap2 me1 me2 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nmean1 me1 fbs meax vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nmean2 meax me2 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nmebp1 me2 rfs vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nmebp2 me2 me1 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nmebn1 me2 rfs mebx vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nmebn2 mebx me1 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 Nmo1p ed me1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; flop input
 Nmo1n ed me1 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
 Nmo2p md me2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; dummy, balances the pair
 Nmo2n md me2 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
 
 * window mutexes, ma2 low when fb is late by the window and mb1 low when it is early by it
-Nmaap1 ma1 fbs vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmaap2 ma1 ma2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmaan1 ma1 fbs maax vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmaan2 maax ma2 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmabp1 ma2 rfsd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmabp2 ma2 ma1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmabn1 ma2 rfsd mabx vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmabn2 mabx ma1 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmbap1 mb1 fbsd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmbap2 mb1 mb2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmban1 mb1 fbsd mbax vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmban2 mbax mb2 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmbbp1 mb2 rfs vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmbbp2 mb2 mb1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmbbn1 mb2 rfs mbbx vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
-Nmbbn2 mbbx mb1 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nmaap1 ma1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; 4 fins, as the early mutex
+Nmaap2 ma1 ma2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmaan1 ma1 fbs maax vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmaan2 maax ma2 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmabp1 ma2 rfsd vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmabp2 ma2 ma1 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmabn1 ma2 rfsd mabx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmabn2 mabx ma1 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmbap1 mb1 fbsd vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmbap2 mb1 mb2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmban1 mb1 fbsd mbax vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmban2 mbax mb2 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmbbp1 mb2 rfs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmbbp2 mb2 mb1 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmbbn1 mb2 rfs mbbx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmbbn2 mbbx mb1 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nwop1 wd ma2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; flop input
 Nwop2 wd mb1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
 Nwon1 wd ma2 wox vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
@@ -291,10 +303,12 @@ Nw9n wide ws vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,
 
 * wire loads, gate pins and route length
 Cw_rn rn vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
-Cw_rx rx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_rx rx vss {0.15f + wire_scale*(0.1f + 0.2*0.2f)} ; stack node, 1 pin
 Cw_fn fn vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
 Cw_seld seld vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
-Cw_fx fx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_rpx rpx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_fpx fpx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_fx fx vss {0.15f + wire_scale*(0.1f + 0.2*0.2f)} ; stack node, 1 pin
 Cw_sl1 sl1 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_ru ru vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_rs rs vss {0.15f + wire_scale*(0.2f + 1.5*0.2f)} ; 2 pins, 1.5 um

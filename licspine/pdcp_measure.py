@@ -121,3 +121,23 @@ def code_bits(code):
         raise MeasureError("trim code %r is outside -16..15" % (code,))
     word = int(code) & 0x1F
     return [(word >> k) & 1 for k in range(5)]
+
+
+def step_edge(x, flags, below):
+    """Midpoint between the two samples where a 0/1 flag changes from `below` to the other
+    value, with x sorted first. The flag must change exactly once."""
+    x = np.asarray(x, dtype=float)
+    flags = np.asarray(flags)
+    if x.ndim != 1 or x.shape != flags.shape or x.size < 2:
+        raise MeasureError("need matched 1-D samples, at least two")
+    if not np.all(np.isfinite(x)) or not np.all(np.isin(flags, (0, 1))):
+        raise MeasureError("samples must be finite and flags 0 or 1")
+    order = np.argsort(x, kind="stable")
+    x, flags = x[order], flags[order]
+    if np.any(np.diff(x) == 0):
+        raise MeasureError("two samples at the same x")
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if changes.size != 1 or flags[0] != below:
+        raise MeasureError("flag does not change exactly once from %d: %s" % (below, list(flags)))
+    k = changes[0]
+    return float(0.5 * (x[k] + x[k + 1]))

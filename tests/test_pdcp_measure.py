@@ -163,3 +163,45 @@ def test_code_out_of_range_raises():
         pm.code_bits(-17)
     with pytest.raises(MeasureError):
         pm.code_bits(2.5)
+
+
+# flag edges
+
+def test_step_edge_rising_flag():
+    assert pm.step_edge([10.0, 12.0, 14.0, 16.0], [0, 0, 1, 1], 0) == pytest.approx(13.0)
+
+
+def test_step_edge_falling_flag_in_any_order():
+    assert pm.step_edge([3.0, -1.0, 1.0, -3.0], [0, 1, 0, 1], 1) == pytest.approx(0.0)
+    assert pm.step_edge([-3.0, -1.0, 1.0, 3.0], [1, 1, 0, 0], 1) == pytest.approx(0.0)
+
+
+def test_step_edge_sign_of_window():
+    late = pm.step_edge([13.0, 15.0, 17.0], [0, 1, 1], 0)
+    early = pm.step_edge([-17.0, -15.0, -13.0], [1, 1, 0], 1)
+    assert late == pytest.approx(14.0)
+    assert early == pytest.approx(-14.0)
+
+
+def test_step_edge_without_change_raises():
+    with pytest.raises(MeasureError):
+        pm.step_edge([1.0, 2.0, 3.0], [0, 0, 0], 0)
+
+
+def test_step_edge_wrong_direction_raises():
+    with pytest.raises(MeasureError):
+        pm.step_edge([1.0, 2.0, 3.0], [0, 1, 1], 1)
+
+
+def test_step_edge_two_changes_raise():
+    with pytest.raises(MeasureError):
+        pm.step_edge([1.0, 2.0, 3.0, 4.0], [0, 1, 0, 1], 0)
+
+
+def test_step_edge_garbage_raises():
+    with pytest.raises(MeasureError):
+        pm.step_edge([1.0, np.nan], [0, 1], 0)
+    with pytest.raises(MeasureError):
+        pm.step_edge([1.0, 2.0], [0, 2], 0)
+    with pytest.raises(MeasureError):
+        pm.step_edge([1.0], [0], 0)
