@@ -409,6 +409,7 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
             flags += list(extra_w)
         result[side] = pm.step_edge(points, flags, below)
 
+    tried = set()
     for _ in range(WALK_STEPS):
         edge = threshold()
         code = 0
@@ -422,6 +423,13 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
                 break
         low = max(-16, min(14, code - 1 if vote else code))
         pair = (low, low + 1)
+        if pair in tried:
+            # The votes at settled points within the noise of the threshold alternate,
+            # as the automatic trim's would. It dithers over the measured codes whose
+            # settled points straddle the threshold.
+            result["codes"] = straddle(zeros, edge)
+            break
+        tried.add(pair)
 
         # votes on the simulator: two cycles that bracket each settled point agree on
         # its vote, or one more cycle is taken on the point itself
@@ -449,6 +457,16 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
     result["zeros"] = tuple(zeros[k] for k in result["codes"])
     result["threshold"] = threshold()
     return result
+
+
+def straddle(zeros, edge):
+    """Adjacent measured codes whose zero-charge offsets lie either side of edge, the
+    pair nearest to it."""
+    pairs = [(k, k + 1) for k in zeros if k + 1 in zeros
+             and (zeros[k] - edge) * (zeros[k + 1] - edge) <= 0]
+    if not pairs:
+        raise spice.SimError("no two adjacent codes settle either side of %.2f ps" % edge)
+    return min(pairs, key=lambda p: max(abs(zeros[k] - edge) for k in p))
 
 
 def nominal_trim(c, workdir):
