@@ -24,6 +24,8 @@ WINDOWS = 3
 # A run that stalls on a timestep too small is repeated with a tighter charge
 # tolerance, at up to twice the time, and the count of repeats is printed.
 TMAX = "2.5p"
+# In lock fb leads clk by the mux and clk buffer less the fb buffer, about 15 ps.
+FB_LEAD = 15e-12
 TOLERANCES = ("", "chgtol=1e-16", "chgtol=1e-17")
 RERUNS = []
 
@@ -136,6 +138,11 @@ def loads():
     return "\n".join(lines)
 
 
+def feedback(events):
+    """The ring's fb as the divider sees it in lock: clk's edges, FB_LEAD earlier."""
+    return [events[0]] + [(max(time - FB_LEAD, EDGE), level) for time, level in events[1:]]
+
+
 def deck(corner, name, freq, ratio, injen, slaved_phase):
     events, assert_at, release, phases = schedule(freq, ratio, slaved_phase)
     stop = events[-1][0] + 0.5 / freq
@@ -150,6 +157,8 @@ Vaux vaux 0 PWL(0 0 20p {vdd})
 
 Vclk clk_src 0 PWL({pwl(events, vdd, stop)})
 {buffer_pair("ck", "clk_src", "clk", "vaux")}
+Vfb fb_src 0 PWL({pwl(feedback(events), vdd, stop)})
+{buffer_pair("fb", "fb_src", "fb", "vaux")}
 Vrst rst_src 0 PWL({pwl(rst, vdd, stop)})
 {buffer_pair("rs", "rst_src", "rst", "vaux")}
 
@@ -158,7 +167,7 @@ Vn1 nsel1 0 {vdd * ((code >> 1) & 1)}
 Vn2 nsel2 0 {vdd * ((code >> 2) & 1)}
 Vinj injen 0 {vdd * injen}
 
-Xdut clk nsel0 nsel1 nsel2 injen rst sel div vdut 0 divider
+Xdut clk fb nsel0 nsel1 nsel2 injen rst sel div vdut 0 divider
 {loads()}
 
 .options method=trap CHARGE_TOLERANCE
@@ -363,7 +372,7 @@ Vrst rst_src 0 PWL({pwl(rst, vdd, stop)})
 Vn0 nsel0 0 {vdd * (code & 1)}
 Vn1 nsel1 0 {vdd * ((code >> 1) & 1)}
 Vn2 nsel2 0 {vdd * ((code >> 2) & 1)}
-Xdut clk nsel0 nsel1 nsel2 vaux rst sel div vdut 0 divider
+Xdut clk fb nsel0 nsel1 nsel2 vaux rst sel div vdut 0 divider
 Nselp sel_y sel vaux vaux pmos_rvt l=20n nfin=2
 Nseln sel_y sel 0 0 nmos_rvt l=20n nfin=2
 Csel_y sel_y 0 0.5f

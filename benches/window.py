@@ -92,7 +92,7 @@ rrst rst_src rst 100
 xrefbuf refin ref en vdd 0 refbuf
 xring ref sel vbp vbn band0 band1 band2 band3 en fb clk vdd 0 ring
 xvbias vctrl en vbp vbn vdd 0 vbias
-xdivider clk nsel0 nsel1 nsel2 injen rst sel div vdd 0 divider
+xdivider clk fb nsel0 nsel1 nsel2 injen rst sel div vdd 0 divider
 
 * routes between the blocks, as in the loop
 Cw_ref ref 0 {{0.15f + wire_scale*(1.4f + 30*0.2f)}}

@@ -1,16 +1,13 @@
 * divider: TSPC divide-by-N and select-pulse generator
 * mismatch sigma = 0.032/sqrt(nfin*l/20n) V
 
-.subckt divider clk nsel0 nsel1 nsel2 injen rst sel div vdd vss
+.subckt divider clk rfb nsel0 nsel1 nsel2 injen rst sel div vdd vss
 
 * clock buffers
-* The select driver takes clk itself, and the enable latch takes ck1 and clks, one and
-* two stages behind it. The counter takes clkc, which is inverted, so the counter and
-* window flop step on the falling clk edge.
+* The counter takes clkc, which is inverted, so the counter and window flop step on
+* the falling clk edge.
 Nck1p ck1 clk vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; light load on the ring's clk buffer
 Nck1n ck1 clk vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
-Ncksp clks ck1 vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; latch only
-Ncksn clks ck1 vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Nck2p ck2 ck1 vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)} ; fanout near 2
 Nck2n ck2 ck1 vss vss nmos_rvt l=20n nfin=5 delvtrand={mismatch*agauss(0,0.0143,1)}
 Nck3p clkc ck2 vdd vdd pmos_rvt l=20n nfin=14 delvtrand={mismatch*agauss(0,0.0086,1)} ; 40 clock pins and 12 um
@@ -196,43 +193,67 @@ Nwn3 wo wy vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Nwip win wn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; enable latch input, 2 um
 Nwin win wn vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 
+* feedback copy and window clock
+* The window must not close before the ring's own edge has risen, or a late feedback
+* edge meets a falling sel and the mux output throws a runt pulse that the counter
+* takes as a cycle. The gate and the latch therefore close on clk and fbd together.
+* fbd is the ring's fb (rfb here, as the counter has an fb of its own) behind two
+* small inverters, so that the close never comes sooner after a late feedback edge
+* than after the reference.
+Nfd1p fbdn rfb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; light load on the ring's fb
+Nfd1n fbdn rfb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nfd2p fbd fbdn vdd vdd pmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)} ; select gate and window clock
+Nfd2n fbd fbdn vss vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)}
+Nwkpa wckb clk vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; wckb = !(clk & fbd)
+Nwkpb wckb fbd vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nwkna wckb clk wckb_m vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Nwknb wckb_m fbd vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Nwkp wck wckb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; latch clock
+Nwkn wck wckb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+
 * window enable latch
-* enb is win inverted, taken while clk is high and held while it is low. A latch rather
-* than a flop on the rising edge gives win a whole period to settle (it comes about
-* 80 ps after the falling edge at ss, against half a period of 100 ps at 5 GHz), and
-* enb still moves only while clk is high, where the select driver ignores it.
-Nelp1 el_a win vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; input stage, open while clk is high
-Nelp1k enb ck1 el_a vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Neln1k enb clks el_b vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+* enb is win inverted, taken while clk and fbd are both high and held otherwise. A
+* latch rather than a flop gives win a whole period to settle (it comes about 80 ps
+* after the falling edge at ss, against half a period of 100 ps at 5 GHz), and enb
+* moves only while clk and fbd are high, where the select driver ignores it.
+Nelp1 el_a win vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; input stage, open while wck is high
+Nelp1k enb wckb el_a vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Neln1k enb wck el_b vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Neln1 el_b win vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Neip en enb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; keeper loop, minimum
 Nein en enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
-Nekp1 ek_a en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; feedback, closed while clk is low
-Nekp1k enb clks ek_a vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
-Nekn1k enb ck1 ek_b vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nekp1 ek_a en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; feedback, closed while wck is low
+Nekp1k enb wck ek_a vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nekn1k enb wckb ek_b vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
 Nekn1 ek_b en vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
 
-* select driver: sel = !((clk | enb) & !rst)
-* sel rises with the falling clk while enb is low and falls with the next rising clk,
-* so the window edges sit one gate after the mux output's clk edges. The strong pull-up
-* keeps the lead over the feedback edge, and the weaker pull-down keeps the window
-* open across an early reference edge.
+* select driver: sel = !(((clk & fbd) | enb) & !rst)
+* sel rises one gate after the first of clk and fbd falls while enb is low, and falls
+* one gate after both are high again, so the window opens on the mux output's fall and
+* closes on the later of the injected edge and the ring's own. The strong pull-up keeps
+* the lead over the feedback edge, and the weaker pull-down keeps the window open
+* across an early reference edge.
 Nrbip rstb rst vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; release path to sel and the reset gate
 Nrbin rstb rst vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
 Nspk sel clk sel_a vdd pmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.0092,1)} ; window-open edge into the mux, detector and 3 fF
+Nspf sel fbd sel_a vdd pmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.0092,1)} ; as Nspk
 Nspe sel_a enb vdd vdd pmos_slvt l=20n nfin=14 delvtrand={mismatch*agauss(0,0.0086,1)}
 Nspr sel rstb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.0160,1)} ; holds sel high under reset
-Nsnk sel clk sel_b vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)} ; window-close edge
+Nsnk sel clk sel_c vss nmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.0092,1)} ; window-close edge, clk usually the later input
+Nsnf sel_c fbd sel_b vss nmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.0092,1)} ; three-high with rstb
 Nsne sel enb sel_b vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)}
-Nsnr sel_b rstb vss vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; static in operation, so at the foot
+Nsnr sel_b rstb vss vss nmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.0092,1)} ; static in operation, so at the foot
 
 * divided clock, rises with the falling edge that opens the window
 Ndvp div q6 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; weak pmos, so the q6 dips stay off div
 Ndvn div q6 vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
 
 * wire loads
-Cw_ck1 ck1 vss {0.15f + wire_scale*(0.6f + 2*0.2f)} ; 6 pins, 2 um
-Cw_clks clks vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_ck1 ck1 vss {0.15f + wire_scale*(0.2f + 2*0.2f)} ; 2 pins, 2 um
+Cw_fbdn fbdn vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_fbd fbd vss {0.15f + wire_scale*(0.6f + 2*0.2f)} ; 6 pins, 2 um
+Cw_wckb wckb vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
+Cw_wck wck vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
 Cw_ck2 ck2 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_clkc clkc vss {0.15f + wire_scale*(4f + 12*0.2f)} ; 40 pins, 12 um
 Cw_le7 le7 vss {0.15f + wire_scale*(0.4f + 4*0.2f)} ; 4 pins, 4 um
@@ -337,4 +358,6 @@ Cw_ek_a ek_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_ek_b ek_b vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_sel_a sel_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_sel_b sel_b vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_sel_c sel_c vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_wckb_m wckb_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 .ends divider

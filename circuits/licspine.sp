@@ -7,7 +7,7 @@
 xrefbuf refin ref en vdd vss refbuf
 xring ref sel vbp vbn band0 band1 band2 band3 en fb clk vdd vss ring
 xvbias vctrl en vbp vbn vdd vss vbias
-xdivider clk nsel0 nsel1 nsel2 injen rst sel div vdd vss divider
+xdivider clk fb nsel0 nsel1 nsel2 injen rst sel div vdd vss divider
 xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 track up upb dn dnb early wide vdd vss pd
 
 * detector's reference through a copy of the ring's fb buffer
@@ -18,6 +18,8 @@ Nrpp1 refpdn ref vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0
 Nrpn1 refpdn ref vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
 Nrpp2 refpd refpdn vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
 Nrpn2 refpd refpdn vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Nrdp refd refpd vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; dummy of the divider's fb input
+Nrdn refd refpd vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 xcpump up upb dn dnb track ref vctrl vdd vss cpump
 xfilter vctrl preset vdd vss filter
 xspine clk clkout vdds vss spine
@@ -26,8 +28,9 @@ xspine clk clkout vdds vss spine
 Cw_ref ref vss {0.15f + wire_scale*(1.4f + 30*0.2f)} ; mux, detector buffer, pump clock; 30 um
 Cw_refpdn refpdn vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; as the ring's fbn
 Cw_refpd refpd vss {0.15f + wire_scale*(0.4f + 10*0.2f)} ; as fb, so the offset does not move with wire loads
+Cw_refd refd vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; as the divider's fbdn
 Cw_sel sel vss {0.15f + wire_scale*(0.6f + 15*0.2f)} ; mux and detector gate; 15 um
-Cw_fb fb vss {0.15f + wire_scale*(0.4f + 10*0.2f)} ; detector; 10 um
+Cw_fb fb vss {0.15f + wire_scale*(0.4f + 10*0.2f)} ; detector and divider; 10 um
 Cw_clk clk vss {0.15f + wire_scale*(1.2f + 20*0.2f)} ; divider and spine receiver; 20 um
 Cw_vctrl vctrl vss {0.15f + wire_scale*(0.4f + 20*0.2f)} ; bias gate, pump, filter; 20 um
 Cw_vbp vbp vss {0.15f + wire_scale*(1.2f + 15*0.2f)} ; starving gates; 15 um

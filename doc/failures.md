@@ -34,6 +34,10 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **Mismatch spread of ±0.7 point.** 4/5-fin receivers gave that spread from their thresholds alone. 8/10 fins brought it to ±0.45.
 
+**Coarse ladders differed by 0.12 points and 2 ps even at 0.3 mm.** Each section ended in a whole section's shunt, so the far end carried 18 fF of line capacitance on the receiver and the error fell only in proportion to the section length. The generator now puts half a section's shunt at each end, which brought the 0.2 mm ladder within 0.06 points and 0.8 ps of a 0.05 mm one. The duty figures moved down by 0.1 to 0.15 points with it (spine bench at each corner).
+
+**No ladder section longer than 0.2 mm holds 0.05 points and 0.5 ps.** The driver's 5 ps edges carry the spectrum to about 70 GHz, so a 0.6 mm section, whose cutoff is 73 GHz, rings on every edge and moves the delay by up to 3.4 ps. The spine keeps 21 sections of 0.2 mm, and the loop bench splits its schedule over three transistor runs instead (see the closed loop below).
+
 ## Divider
 
 **Held-high TSPC outputs drooped 40% at every precharge.** The output charge-shared with the stack node below it. The clock device now sits next to the output.
