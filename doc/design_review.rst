@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8). The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -80,5 +80,45 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - B2
      - Clocked from the mux output through a buffer, the divider opens the select window a fixed delay after the mux output falls. At ss, 18 ps of mux, about 15 ps of buffer and a 57 ps select delay put the window's opening 1 ps before the feedback edge it must contain.
      - serious
-     - Open. The select delay seen from the feedback edge must come to about a quarter period at every corner, by a shorter clk-to-sel path or a window timed from an earlier ring node.
-     - The loop bench at ss, where the loop does not lock (*pending*, ``lock_corners``).
+     - Fixed with L1 below.
+     - The ``window`` bench's ``window_lead`` row at every corner.
+   * - L1
+     - At ss at 5.0 GHz the select window opened about 1 ps before the rising feedback edge that the reference replaces, so the detector missed it and the loop did not lock. The divider bench reported 41 ps of margin because it timed ``sel`` against its own ideal clock.
+     - serious
+     - The select flops are gone. ``win`` is latched while clk and the ring's fb are both high, and ``sel`` is one gate of clk, fb (behind two inverters), the latched enable and ``rst``. The window opens one gate after the mux output falls and closes one gate after the later of the injected edge and the ring's own edge, so a late feedback edge never meets a falling ``sel``.
+     - The ``window`` bench runs the ring and divider together at 5.0 GHz with N = 16 and 3.75 GHz with N = 12 and keeps ``window_lead`` (at least 36 ps) and ``window_close`` (at least 20 ps) at every corner and at ss and 0 °C. ``lock_corners``.
+   * - L2
+     - The lock test could not fail on a dead pump. It started 1% off in vctrl with a 30 ps phase error that the first injection removed, so with the pump held off the error stayed inside the 15 ps lock bound.
+     - serious
+     - The loop bench starts two runs 1.75% off in frequency, fast and slow (about 56 ps a reference cycle at N = 16). Each passes only if its error holds inside the ``wide`` window, vctrl travels 0.7 to 1.3 of the way to the lock value, and the settled error lies within 3 ps of the detector's zero-charge offset at the preset code.
+     - ``tests/test_loop_measure.py`` and the fault ``tests/faults/pump_source_open.patch``, which must fail ``lock_typical``.
+   * - L3
+     - The detector's feedback gate was NAND(fb, seld), with seld behind two slow inverters, so a short lead let seld time the feedback arm and ``early`` saw the same gated edge.
+     - moderate
+     - The gate is fb and (``sel`` or ``seld``): it opens on ``sel`` itself and closes on the later of the two. The reference gate is the same AOI.
+     - The pdcp bench's lead sweep from 50 to 20 ps at code 0.
+   * - L4
+     - Matched paths carried different wire loads (refpdn 0.95 fF against fbn 0.55 fF), and the code-0 offset moved by 7.6 ps with doubled wire loads.
+     - moderate
+     - One load estimate for each pair of matched nets, a dummy of the divider's fb input on the reference side, and a pdcp bench that drives the detector through copies of the loop's own buffers and loads.
+     - The pdcp bench's ``offset_wire2_move_ps``.
+   * - L5
+     - The detector and pump offset spread from -17 to +10 ps over seeds, beyond the trim's ±10 ps, so static phase was 10.7 ps at tt and 21.3 ps at ss.
+     - serious
+     - The offset is budgeted device by device in ``doc/pdcp.md``, and the pump's sources, replica and amplifier are long and wide for matching.
+     - ``static_phase`` over 8 seeds at every corner with the code that ``early`` picks.
+   * - L6
+     - Lock and trim waited for each other, and the ``wide`` mutexes were single-fin.
+     - serious
+     - The trim runs from the detector's wake and lock is declared once it has settled (``doc/logic.md``). The window mutexes have matched 4-fin devices.
+     - The pdcp bench prints the ``wide`` window edges over seeds. The logic bench case with an untrimmed offset beyond the window (*pending*, logic).
+   * - L7
+     - The spur run used trim code 0, not the code that the bench's own votes find.
+     - moderate
+     - The loop bench finds the code with the detector's ``early`` votes at its corner (``nominal_trim`` in the pdcp bench, mismatch off) and presets it.
+     - ``spur`` at every corner.
+   * - L8
+     - The whole-loop run took 32 to 43 CPU minutes a corner, mostly for the spine's 63 ladder sections.
+     - moderate
+     - No section longer than 0.2 mm keeps the spine within 0.05 points and 0.5 ps of the 0.2 mm ladder (``doc/spine.md``), so the ladder stays. The loop bench instead splits the schedule over three transistor runs made side by side, fast start with spur window, slow start, and the phase step from the lock value, each under 30 CPU minutes.
+     - The loop bench prints each run's CPU minutes.

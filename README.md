@@ -18,30 +18,31 @@ It is a pre-layout design on the kit's predictive FinFET models. Circuits are ha
                                      divider (TSPC ÷N, select pulse) ◄── clk
 ```
 
-The divider is clocked from the mux output, so the select pulse always closes a fixed delay after the edge that the mux actually passed (see `doc/failures.md`).
+The divider is clocked from the mux output, and its select window closes on the later of the injected edge and the ring's own feedback edge, so a late feedback edge never meets a falling select (see `doc/failures.md`).
 
 ## Results
 
-Figures from the last runs named in each row. "Schematic" means transistor-level netlists with estimated wire loads and no extraction. Nothing here is extracted from a layout, and no figure comes from the model yet, because the model is not built.
+Figures from the runs named in each row. "Schematic" means transistor-level netlists with estimated wire loads and no extraction. Nothing here is extracted from a layout, and no figure comes from the model yet, because the model is not built.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | ≤ 3.75 | 2.54 | 2.20 | 2.83 | ring bench | schematic |
 | range_high (GHz) | ≥ 5.0 | 8.34 | 6.60 | 9.94 | ring bench | schematic |
 | band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
-| static_phase (ps) | ≤ 5 | 10.7 | 21.3 | 6.0 | pdcp bench, 8 seeds | schematic |
-| duty_44 (points) | ≥ 1 | 0.767 | 1.088 | 0.623 | spine bench, 8 seeds, attempt 2 | schematic |
-| duty_56 (points) | ≥ 1 | 0.800 | 1.114 | 0.647 | spine bench, 8 seeds, attempt 2 | schematic |
-| lock_typical, lock_corners | locked | yes | no | yes | loop bench, 12 + 8 cycles | schematic |
-| spur (dBc) | ≤ -35 | -26.0 | -5.3 (unlocked) | -43.1 | loop bench | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.45 | | | loop bench (spine apart: 11.7 mW) | schematic |
+| static_phase (ps) | ≤ 5 | see below | see below | 3.27 | pdcp bench, 8 seeds | schematic |
+| duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
+| duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
+| lock_typical, lock_corners | locked | yes | yes | FF_LOCK | loop bench, three runs | schematic |
+| spur (dBc) | ≤ -35 | -55.95 | -44.19 | FF_SPUR | loop bench | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.485 | | | loop bench (spine apart: 11.3 mW) | schematic |
+| window_lead (ps), own row | ≥ 36 | 58.0 | 46.2 (50.9 at 0 °C) | 64.7 | window bench | schematic |
+| window_close (ps), own row | ≥ 20 | 43.9 | 61.0 (54.5 at 0 °C) | 34.6 | window bench | schematic |
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
-The block figures are from the ring, pdcp and spine benches of the fresh-clone CI run of commit b31eda1 (`signoff run`), whose circuits are those of this commit. With doubled wire loads the pdcp bench at ss found no zero of the pump charge within ±50 ps, so that stretch row is not measured. Stretch rows (doubled wire loads, duty cycle at 3.75 GHz) are printed by `signoff run` and gate nothing. With doubled wire loads the ring still covers the range (2.37 to 7.30 GHz at tt, overlap 47.3%), and the spine's correction at 3.75 GHz is negative at every corner (-1.0 points at tt).
+The ring figures are from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider, the static phase at ff from a direct run of the pdcp bench on this detector and pump, and the loop figures from `signoff sim ... loop --corner X` (run `lead_loop`) on these netlists.
 
-The loop figures come from `signoff sim signoff/licspine.toml loop` at each corner (the run that `make lock` repeats at typical), on the netlists of this commit, and the ff figures from the CI run. At typical the loop locked from band 10 with vctrl 1% below its lock value and a 30 ps reference phase error. The error at the mux settled within 4 reference cycles to -9.7 ps and held there to 0.05 ps, which is the static phase error that sets the -26 dBc spur. At ss the select window opens only about 1 ps before the feedback edge, so the detector misses the edge and the loop does not lock (see `doc/failures.md`). The whole-loop run costs 32 to 43 minutes of CPU a corner, over the 30 minutes that the specification allows before the two-run replacement.
-
+The loop bench makes three transistor runs at N = 16 side by side. Two start 1.75% off in frequency, fast and slow (about 56 ps a reference cycle), with the trim code that the detector's own `early` votes pick at that corner, settle for 16 reference cycles and hold for 8. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. At typical the fast run moved vctrl 0.985 of the way and settled at 1.67 ps, the slow run 1.000 and 2.53 ps, against an offset of 1.18 ps at code -1. At slow the started-slow run met a feedback edge 92 ps late in its third cycle and still pulled in without a slip. The third run starts at the lock value and takes a 20 ps reference phase step, and the bench prints the error of each cycle after it for the model. The spur comes from the fast run's 8 settled cycles at the spine's far end. Each run costs 31 to 34 CPU minutes at typical and 25 to 27 at slow with 12 simulations sharing 8 cores, which is over the 30 minutes that the specification allows at typical and is listed in `signoff/pending`.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -54,7 +55,7 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-`.ci/run` installs the Python packages, runs `make check` and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine` and `make divider` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make behavioural` runs the first closed loop on behavioural blocks.
+`.ci/run` installs the Python packages, runs `make check` and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider` and `make window` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make behavioural` runs the first closed loop on behavioural blocks.
 
 ## Tools
 
@@ -65,7 +66,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | path | contents |
 |---|---|
 | `circuits/` | one subcircuit a block; `licspine.sp` and `spine.sp` are upper levels that benches include |
-| `benches/` | command benches (`ring`, `pdcp`, `spine`, `loop`, `divider`), sweeps and plots; `behavioural/` holds the first behavioural loop |
+| `benches/` | command benches (`ring`, `pdcp`, `spine`, `loop`, `divider`, `window`), sweeps and plots; `behavioural/` holds the first behavioural loop |
 | `licspine/` | ngspice runner, measurements, line derivation |
 | `tests/` | unit tests of the measurements; `faults/` holds planted test bugs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -29,7 +29,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | refbuf | NAND gate and taper that square the reference | 10 FinFETs |
 | ring | NAND injection mux, three starved inverters at l = 40 nm, 16 bands of switched MOS loads, fb and clk buffers | 83 FinFETs |
 | vbias | fixed current from an NMOS at vdd/2 plus a vctrl-tuned part, PMOS and NMOS diodes | 13 FinFETs |
-| divider | 8-stage TSPC twisted-ring counter on the falling clock edge, select window flops, synchronised release of `rst` | 198 FinFETs |
+| divider | 8-stage TSPC twisted-ring counter on the falling clock edge, window enable latch and one-gate select driver timed from clk and the ring's fb, synchronised release of `rst` | 198 FinFETs |
 | pd | tri-state detector of two arms with reset delay, 5-bit MOS-load trim line and its replica, `early` and `wide` mutexes and flops | 224 FinFETs |
 | cpump | current-steering pump with replica branch and amplifier, switched-capacitor current reference | 42 FinFETs |
 | filter | 0.25 pF capacitor and a preset switch to a resistive mid-rail divider | 6 FinFETs |
@@ -43,19 +43,27 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | range_low (GHz) | ≤ 3.75 | 2.54 | 2.20 | 2.83 | ring bench | schematic |
 | range_high (GHz) | ≥ 5.0 | 8.34 | 6.60 | 9.94 | ring bench | schematic |
 | band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
-| static_phase (ps) | ≤ 5 | 10.7 | 21.3 | 6.0 | pdcp bench, 8 seeds | schematic |
-| duty_44 (points) | ≥ 1 | 0.767 | 1.088 | 0.623 | spine bench, 8 seeds, attempt 2 | schematic |
-| duty_56 (points) | ≥ 1 | 0.800 | 1.114 | 0.647 | spine bench, 8 seeds, attempt 2 | schematic |
-| lock_typical, lock_corners | locked | yes | no | yes | loop bench, 12 + 8 cycles | schematic |
-| spur (dBc) | ≤ -35 | -26.0 | -5.3 (unlocked) | -43.1 | loop bench | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.45 | | | loop bench (spine apart: 11.7 mW) | schematic |
+| static_phase (ps) | ≤ 5 | see below | see below | 3.27 | pdcp bench, 8 seeds | schematic |
+| duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
+| duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
+| lock_typical, lock_corners | locked | yes | yes | FF_LOCK | loop bench, three runs | schematic |
+| spur (dBc) | ≤ -35 | -55.95 | -44.19 | FF_SPUR | loop bench | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.485 | | | loop bench (spine apart: 11.3 mW) | schematic |
+| window_lead (ps), own row | ≥ 36 | 58.0 | 46.2 (50.9 at 0 °C) | 64.7 | window bench | schematic |
+| window_close (ps), own row | ≥ 20 | 43.9 | 61.0 (54.5 at 0 °C) | 34.6 | window bench | schematic |
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
-The block figures are from the ring, pdcp and spine benches of the fresh-clone CI run of commit b31eda1 (`signoff run`), whose circuits are those of this commit. With doubled wire loads the pdcp bench at ss found no zero of the pump charge within ±50 ps, so that stretch row is not measured. Stretch rows (doubled wire loads, duty cycle at 3.75 GHz) are printed by `signoff run` and gate nothing. With doubled wire loads the ring still covers the range (2.37 to 7.30 GHz at tt, overlap 47.3%), and the spine's correction at 3.75 GHz is negative at every corner (-1.0 points at tt).
+The ring figures are from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider, the static phase at ff from a direct run of the pdcp bench on this detector and pump, and the loop figures from `signoff sim ... loop --corner X` (run `lead_loop`) on these netlists.
 
-The loop figures come from `signoff sim signoff/licspine.toml loop` at each corner (the run that `make lock` repeats at typical), on the netlists of this commit, and the ff figures from the CI run. At typical the loop locked from band 10 with vctrl 1% below its lock value and a 30 ps reference phase error. The error at the mux settled within 4 reference cycles to -9.7 ps and held there to 0.05 ps, which is the static phase error that sets the -26 dBc spur. At ss the select window opens only about 1 ps before the feedback edge, so the detector misses the edge and the loop does not lock (see `doc/failures.md`). The whole-loop run costs 32 to 43 minutes of CPU a corner, over the 30 minutes that the specification allows before the two-run replacement.
+The loop bench makes three transistor runs at N = 16 side by side. Two start 1.75% off in frequency, fast and slow (about 56 ps a reference cycle), with the trim code that the detector's own `early` votes pick at that corner, settle for 16 reference cycles and hold for 8. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. At typical the fast run moved vctrl 0.985 of the way and settled at 1.67 ps, the slow run 1.000 and 2.53 ps, against an offset of 1.18 ps at code -1. At slow the started-slow run met a feedback edge 92 ps late in its third cycle and still pulled in without a slip. The third run starts at the lock value and takes a 20 ps reference phase step, and the bench prints the error of each cycle after it for the model. The spur comes from the fast run's 8 settled cycles at the spine's far end. Each run costs 31 to 34 CPU minutes at typical and 25 to 27 at slow with 12 simulations sharing 8 cores, which is over the 30 minutes that the specification allows at typical and is listed in `signoff/pending`.
 
+
+## Select window
+
+The divider opens the mux's reference branch once every N ring cycles. `win` is registered on the counter's falling clk edge one count early, and a latch that is open while clk and the ring's fb are both high passes it on as `enb`. The select gate is `sel = !(((clk & fbd) | enb) & !rst)`, where fbd is fb behind two small inverters. `sel` rises one gate after the first of clk and fbd falls, and falls one gate after both are high again, so the window opens on the mux output's fall and closes on the later of the injected edge and the ring's own edge. Under `rst` the gate holds `sel` high, and at the release `enb` is high, so `sel` falls at once.
+
+We measure the window against the ring's own feedback edge at the mux with the ring and divider together (`window` bench). The lead is the rising fbi minus the rising `sel`, and the close margin is the falling `sel` minus the later of the reference and fbi edges. Lock holds the error inside the detector's ±15 ps window and static phase is held to 5 ps, so an error of up to 20 ps either way must inject cleanly. An early reference edge passes only once `sel` has reached the reference branch through the ring's two select inverters (seld, at most 16 ps at ss and 105 °C), so the lead must be at least 36 ps, and the close margin must be at least 20 ps. The window also has an upper limit, because the reference branch must let go before fbi falls half a period after the injected edge, or the mux holds the ring late. That handover margin is smallest at ss at 5.0 GHz (11.6 ps, window bench). With doubled wire loads at ss the previous version of the gate, which closed on clk alone, left a lead of 22.6 ps against 36, because the ring's clk buffer takes 32 to 38 ps into the doubled route. This version has not been run with doubled wire loads (see `signoff/pending`).
 
 ## Tuning
 
@@ -67,4 +75,4 @@ The ring bench at typical gives band centres from 2.97 GHz (band 0) to 7.67 GHz 
 
 ![lock transient](plots/lock.png)
 
-The plot shows the error between the feedback and reference edges at the mux, and vctrl, each reference cycle of the typical loop run.
+The plot shows the error between the feedback and reference edges at the mux, and vctrl, at each reference cycle of the two typical runs that start 1.75% fast and 1.75% slow (loop bench, run `lead_loop`, schematic). It is made by `make lock`.

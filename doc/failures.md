@@ -54,13 +54,25 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **Aligned start needed three reference cycles of `rst`.** The counter's reset went through the synchroniser. `rst` now resets the counter directly and only its release is synchronised.
 
+**Window opened after the feedback edge at ss.** The window bench on the old select path gave a lead of -1.0 ps at 5.0 GHz (L1 in the design review), because 85 ps passed from the mux output's fall to `sel`. The enable is now latched while clk is high and `sel` is one gate of clk, the enable and `rst` (lead 46 ps at ss, window bench).
+
+**Ring 0.35% slow in the window bench.** The first ss run reached 4.983 GHz, 17 ps of error a window, because the ring bench's free rings lack the window netlist's loads. The window bench fits vctrl from free runs of its own netlist.
+
+**Window closing on a delayed clk held the ring late.** A trial that closed `sel` two stages behind clk let it fall 65 to 72 ps after the injected edge at ss, so the reference branch let go 0.7 ps after fbi had fallen. The close comes from clk itself through a weaker pull-down.
+
+**Count slip on a late start at ss.** With `sel` closing one gate after clk, the loop started 1.75% slow at ss met a feedback edge 67 ps late, past the close. `sel` fell while fbi was still low, the mux output threw a runt pulse, the counter took it as a cycle, and the error jumped to -398 ps. The loop came back through the detector's frequency detection only 20 cycles later (loop bench at ss). The window now closes on the later of clk and the ring's fb behind two inverters, and the enable latch is clocked by the same pair.
+
+**Divider port shorted the counter's feedback.** The new port was first called `fb`, the name of a net inside the counter, so the ring's fb buffer fought the counter's own gate and fb swung only to mid-rail (window bench at ss). The port is `rfb` inside the divider.
+
+**Window bench stopped on its last window.** At ss and 0 °C with doubled wire loads the last window closed too near the end of the run ("no pr edge"). The run has a 0.4 ns tail.
+
 ## Closed loop on transistors
 
 **Transient aborted at ff with a 4 ps step limit.** The full loop stopped at 9.96 ns with "timestep too small" on a static control net. With a 2 ps or 1 ps limit the same deck ran through, with edge times within 0.3 ps of each other, so the loop bench uses 2 ps.
 
 **vctrl ran to the rail in the first cycle.** The detector and pump were enabled at the release of `rst`, 30 ps after a reference edge. The reference reached the detector's flop through the trim line after the enable, so the reference flop fired, and the next feedback edge was a whole reference period away. The pump ran up for 3 ns. The detector and pump now wake half a reference period after the release, so the first reference edge they see is the one that meets the first select window. The logic must do the same.
 
-**No lock at ss: the select window opens at the feedback edge.** With the divider clocked from the mux output, the select delay counts from the mux output's falling edge plus the clk buffer. At ss that is 18 ps of mux, about 15 ps of buffer and 57 ps of divider select delay, about half a period at 5 GHz, so `sel` rose 1 ps before the feedback edge that it must contain. The detector missed the edge, vctrl ran to 0.56 V, and the loop did not lock (loop bench at ss). The fix is open: the select delay seen from the feedback edge must come down to about a quarter period at every corner, by a shorter clk-to-sel path or by timing the window from an earlier ring node.
+**No lock at ss: the select window opened at the feedback edge.** With the divider clocked from the mux output, the select delay counted from the mux output's falling edge plus the clk buffer. At ss that was 18 ps of mux, about 15 ps of buffer and 57 ps of divider select delay, about half a period at 5 GHz, so `sel` rose 1 ps before the feedback edge that it must contain. The detector missed the edge, vctrl ran to 0.56 V, and the loop did not lock (loop bench at ss). The select flops were replaced by a latched enable and one select gate (see the divider entries above).
 
 **Static phase error of -9.7 ps in the typical loop.** The typical loop run locked with the feedback edge 9.7 ps ahead of the reference at the mux, which sets a -26 dBc spur. The detector and pump's own zero-charge offset is -8 ps at code 0 at typical and spreads from -17 to +10 ps over mismatch seeds, and the trim reaches only about ±10 ps (pdcp bench). The detector's reference now passes through a copy of the ring's fb buffer, so the 10 ps of that buffer no longer adds to the offset.
 
@@ -81,3 +93,17 @@ Each entry is a failure met while building licspine, with what caused it and how
 **Replica node 150 mV off vctrl on mismatch seeds.** A compensated amplifier slewed too slowly and its sources left the amplifier's range. A diode-load amplifier with the replica node as the dominant pole and lvt sources hold it.
 
 **Trim not monotonic from code -1 to 0.** The sign bit's weight depended on how hard its code net was kicked. Decoupling, stronger code buffers and an 84-fin sign bit fixed it.
+
+**Detector and pump decks stopped on "timestep too small".** With a 50 ps step limit, the step on which every edge latch and mutex resets at once failed after a long quiet stretch, under trap and gear alike. The pdcp bench limits the step to 5 ps with trap, then retries gear at 5 ps and trap at 2 ps.
+
+**Port calibration 200 ps off at ss with doubled wire loads.** The reference buffer lagged by more than half the feedback clock's period, and the calibration paired edges by nearness. Each port is now timed against its own source edge.
+
+**No late `wide` edge found up to 21 ps at ss.** The window is two gate delays and widens at ss. The window search runs a coarse ±38 ps grid and then a fine run.
+
+**Feedback arm never fired at ss with doubled wire loads.** After the input gates were widened to 8 fins, the ring's 3-fin fb buffer gave a 60 ps edge, `sel` closed mid-edge and the weak seld device could not finish the pulse. The input gates are 6 fins, the seld devices 2 fins and the trim line's input inverters 8 fins.
+
+**`early` and `wide` stuck high on some seeds.** The 2-fin clear-pulse driver could not clear the widened edge latches. It is now 8/4 fins with a 4-fin rc inverter.
+
+**Larger pump mirrors did not narrow the offset spread.** The amplifier's 1-fin diode loads let vrep sit off vctrl, and the p and n nodes shared charge with vctrl at every switch edge. The loads are now l = 320 nm.
+
+**A seed's trim search alternated between two code pairs.** Votes within noise of the threshold alternate, and the search gave up after 5 tries. It now stops on a repeated pair and keeps the codes that straddle the threshold.
