@@ -74,6 +74,8 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **No lock at ss: the select window opened at the feedback edge.** With the divider clocked from the mux output, the select delay counted from the mux output's falling edge plus the clk buffer. At ss that was 18 ps of mux, about 15 ps of buffer and 57 ps of divider select delay, about half a period at 5 GHz, so `sel` rose 1 ps before the feedback edge that it must contain. The detector missed the edge, vctrl ran to 0.56 V, and the loop did not lock (loop bench at ss). The select flops were replaced by a latched enable and one select gate (see the divider entries above).
 
+**No lock at ff from a slow start.** In the loop run at ff that starts 1.75% slow, the first comparison found the feedback 47.6 ps late. The detector's feedback arm missed that edge, so the pump ran up for a whole reference period and took vctrl from 0.336 V to 0.688 V in one cycle. The loop then sat with vctrl at the rail and the select window 566 ps ahead of the reference (loop bench at ff, run `lead_loop`). With the window now closing on the ring's own edge, the detector's gated feedback pulse after a late edge lasts only from fb to about 9 ps past it plus the seld tail, which at ff is likely too short to fire the arm after the replica line. Not fixed yet: a longer seld tail in the detector's gate is the candidate, and `lock_corners` stays in `signoff/pending`.
+
 **Static phase error of -9.7 ps in the typical loop.** The typical loop run locked with the feedback edge 9.7 ps ahead of the reference at the mux, which sets a -26 dBc spur. The detector and pump's own zero-charge offset is -8 ps at code 0 at typical and spreads from -17 to +10 ps over mismatch seeds, and the trim reaches only about ±10 ps (pdcp bench). The detector's reference now passes through a copy of the ring's fb buffer, so the 10 ps of that buffer no longer adds to the offset.
 
 ## Phase detector, pump and filter
