@@ -188,7 +188,14 @@ def main():
     c = spice.Corner.from_env()
     band, fit, vlock, slope, fmid = preset(c)
     delay = refbuf_delay(c)
-    trim, offset, threshold = pdcp.nominal_trim(c, c.workdir / "trim")
+    # A pump whose charge never crosses zero near the early threshold has no trim code
+    # and no point the loop can settle on, so the loop is reported unlocked.
+    try:
+        trim, offset, threshold = pdcp.nominal_trim(c, c.workdir / "trim")
+    except measure.MeasureError as err:
+        print("no trim code: %s" % err)
+        print("locked = 0")
+        return
     print("preset_band = %d" % band)
     print("free_lock_vctrl = %.4f" % vlock)
     print("preset_mid_freq_ghz = %.4f" % (fmid * 1e-9))
