@@ -23,7 +23,9 @@ FB_EDGE = 10e-12
 HALF = 100e-12          # half a ring period at 5 GHz
 LEAD = 50               # lead of sel over the fb edge at the mux, ps
 SEEDS = range(1, 9)
-WORKERS = 1             # signoff runs the wire_scale=2 copy alongside
+# Simulations side by side, one ngspice thread each. Three keep the bench within its
+# time-out when every other bench of the corner runs beside it in CI.
+WORKERS = 3
 CURVE_E = {0.20: [-50, -20, -5, 5, 20, 50], 0.35: [-50, -20, -5, -2, 0, 2, 5, 20, 50],
            0.50: [-50, -20, -5, 5, 20, 50]}
 CURVE_VCTRL = [0.20, 0.35, 0.50]
@@ -32,6 +34,8 @@ ATTEMPTS = [("trap", "5p"), ("gear", "5p"), ("trap", "2p")]
 LEADS = [50, 40, 30, 25, 20]
 WINDOW_STEPS = [-3, -1, 1, 3]   # seed grid about the nominal window edges, ps
 WALK_STEPS = 12                 # trim pairs tried before a seed's search gives up
+SEED_SETTLE_CYCLES = 128        # idle cycles that settle a seed's pump bias, 410 ns
+SEED_SETTLE_STEP = "20p"        # step limit of that run, pump alone
 PROBES = ("v(ref)", "v(fbi)", "i(vhold)", "v(early)", "v(wide)")
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -158,9 +162,11 @@ class Deck:
                   "Vdd vdd 0 %g" % vdd, "Vddpd vddpd 0 %g" % vdd, "Vddcp vddcp 0 %g" % vdd,
                   "Vpreset preset 0 0", "Vwire wire 0 {wire_scale}"]
         lines += self.sources()
-        lines += ["Vvss vss 0 0", "Xrefbuf refin ref vdd vdd 0 refbuf"] + loop_paths() + [
+        # The pump comes first of all devices with mismatch, so that its draws for a seed
+        # are the same here and in seed_bias's small deck.
+        lines += ["Vvss vss 0 0", "Xcp up upb dn dnb en ref vctrl vddcp 0 cpump",
+                  "Xrefbuf refin ref vdd vdd 0 refbuf"] + loop_paths() + [
             "Xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 en up upb dn dnb early wide vddpd 0 pd",
-            "Xcp up upb dn dnb en ref vctrl vddcp 0 cpump",
             "Xfilter vctrl preset vdd 0 filter",
             "Cearly early 0 1f", "Cwide wide 0 1f",
         ]
@@ -171,7 +177,8 @@ class Deck:
         start = self.cycles[0].get("vctrl", 0.35) if self.vhold is None else self.vhold
         ics = ["v(xpd.ub)=%g" % vdd, "v(xpd.db)=%g" % vdd, "v(vdd)=%g" % vdd,
                "v(vddpd)=%g" % vdd, "v(vddcp)=%g" % vdd, "v(vctrl)=%g" % start,
-               "v(xfilter.vm)=%g" % start, "v(xfilter.presetb)=%g" % vdd, "v(en)=%g" % vdd]
+               "v(xfilter.vm)=%g" % start, "v(xfilter.presetb)=%g" % vdd,
+               "v(en)=%g" % (vdd if self.cycles[0].get("en", True) else 0)]
         ics += ["v(xcp.%s)=%g" % (node, value) for node, value in self.bias.items()]
         lines.append(".ic " + " ".join(ics))
         return "\n".join(lines) + "\n"
@@ -327,6 +334,40 @@ def predicted_delay(code, delay0, weights):
     return delay0 + sum(w * b for w, b in zip(weights[:4], bits[:4])) - weights[4] * bits[4]
 
 
+def seed_bias(c, seed, bias, workdir, mismatch=True):
+    """Pump bias of one mismatch seed and its drift over the last quarter of the settling
+    run, in volts. The switched-capacitor reference (1 pF on x) settles over hundreds of
+    ns, and a seed's reference amplifier can move x by 0.1 V, so a seed started from the
+    nominal bias drifts through every cycle that it measures. The pump settles alone,
+    disabled, with an ideal reference clock and vctrl held; it is the first device with
+    mismatch in this deck and in the bench's Deck, so both draw the same devices."""
+    vdd = c.vdd
+    stop = FIRST + SEED_SETTLE_CYCLES * TREF
+    quarter = FIRST + (3 * SEED_SETTLE_CYCLES // 4) * TREF
+    deck = [c.preamble(seed=seed, mismatch=mismatch).rstrip(),
+            ".options method=trap reltol=1e-4 trtol=1",
+            "Vvss vss 0 0",
+            "Xcp 0 vdd 0 vdd 0 ref vctrl vdd 0 cpump",
+            "Vdd vdd 0 %g" % vdd,
+            "Vref ref 0 pulse(0 %g %g %g %g %g %g)" % (vdd, FIRST - EDGE / 2, EDGE, EDGE,
+                                                      TREF / 2 - EDGE, TREF),
+            "Vhold vctrl 0 0.35",
+            ".ic " + " ".join("v(xcp.%s)=%g" % (node, value) for node, value in bias.items()),
+            ".control", "tran 1p %.6e 0 %s uic" % (stop, SEED_SETTLE_STEP)]
+    for node in PUMP_NODES:
+        deck += ["let b = v(xcp.%s)[length(v(xcp.%s))-1]" % (node, node),
+                 "echo seedbias_%s = $&b" % node,
+                 "meas tran seedq_%s find v(xcp.%s) at=%.6e" % (node, node, quarter)]
+    deck += ["echo licspine_done", "quit", ".endc", ".end"]
+    res = spice.run("\n".join(deck) + "\n", "bias", workdir)
+    settled = {node: res.get("seedbias_%s" % node) for node in PUMP_NODES}
+    drift = max(abs(settled[node] - res.get("seedq_%s" % node)) for node in PUMP_NODES)
+    # disabled, the main sources' gates sit at the rails; enabled, they follow their bias
+    # nodes through the pass gates
+    settled["pbm"], settled["nbm"] = settled["vbp"], settled["nb"]
+    return settled, drift
+
+
 def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=True, window=None):
     """Trim code chosen from the early votes as the automatic trim would, then the
     zero-charge offset at that code. nominal holds the mismatch-free offset at code 0
@@ -334,6 +375,9 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
     nominal late and early edges, the first run also finds the seed's own edges."""
     level = c.vdd / 2
     runs = iter(range(32))
+    drift = 0.0
+    if mismatch:
+        bias, drift = seed_bias(c, seed, bias, workdir)
 
     # The seed's own refbuf moves the port offset from the target by a fixed amount,
     # which is learned from each run so that later cycles land on their points.
@@ -456,6 +500,9 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
         raise spice.SimError("seed %d: trim found no code where early changes sign" % seed)
     result["zeros"] = tuple(zeros[k] for k in result["codes"])
     result["threshold"] = threshold()
+    # the trim this seed needs, from its own code-0 zero-charge offset to its threshold
+    result["need"] = result["threshold"] - zeros[0]
+    result["bias_drift"] = drift
     return result
 
 
@@ -537,9 +584,11 @@ def main():
                 for n, v in enumerate(CURVE_VCTRL)}
         trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
         window_job = pool.submit(window_run, c, bias, cal, work / "window")
+        wire2_job = pool.submit(calibrate, c, bias, work / "wire2", wire=2 * c.wire_scale)
         curves = {v: job.result() for v, job in jobs.items()}
         delay, weights = trim_job.result()
         window = window_job.result()
+        cal2 = wire2_job.result()
 
     # pump curve
     rows = []
@@ -564,12 +613,15 @@ def main():
     pd_power, cp_power = curves[0.35][4]
 
     # settled point against the lead of sel, and with doubled wire loads
-    leads = settled_points(c, bias, cal, e_lock, [{"lead": x} for x in LEADS], work / "lead", "lead")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        lead_job = pool.submit(settled_points, c, bias, cal, e_lock, [{"lead": x} for x in LEADS],
+                               work / "lead", "lead")
+        wire2_job = pool.submit(settled_points, c, bias, cal2, e_lock, [{}], work / "wire2", "wire2")
+        leads = lead_job.result()
+        offset2 = wire2_job.result()[0]
     for lead, offset in zip(LEADS, leads):
         print("lead %d ps: code-0 offset %.2f ps" % (lead, offset))
     offset0 = leads[LEADS.index(LEAD)]
-    cal2 = calibrate(c, bias, work / "wire2", wire=2 * c.wire_scale)
-    offset2 = settled_points(c, bias, cal2, offset0, [{}], work / "wire2", "wire2")[0]
 
     nominal = {"e0": offset0, "threshold": threshold}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -593,6 +645,9 @@ def main():
 
     # trim line
     lsb = (delay[15] - delay[-16]) / 31
+    need_mean, need_sigma, cover = pm.trim_cover([r["need"] for r in chosen.values()],
+                                                 (delay[-16] - delay[0]) * 1e12,
+                                                 (delay[15] - delay[0]) * 1e12)
     carries = [weights[j] - sum(weights[:j]) for j in range(1, 5)]
 
     figures = {
@@ -618,6 +673,10 @@ def main():
         "trim_range_low_ps": (delay[-16] - delay[0]) * 1e12,
         "trim_range_high_ps": (delay[15] - delay[0]) * 1e12,
         "ref_to_clock_ps": delay[0] * 1e12,
+        "seed_bias_drift_mv": max(r["bias_drift"] for r in chosen.values()) * 1e3,
+        "trim_need_mean_ps": need_mean,
+        "trim_need_sigma_ps": need_sigma,
+        "trim_cover_margin_ps": cover,
         "window_late_ps": window["late"],
         "window_early_ps": window["early"],
         "window_late_min_ps": min(r["late"] for r in chosen.values()),

@@ -31,14 +31,20 @@ Nsd2p seld sl1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.0226
 Nsd2n seld sl1 vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
 
 * split to detector and samplers
-Nrup ru rn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the trim line
-Nrun ru rn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+* The trim and replica lines are driven from the edge latches below, not from the
+* gated pulses: a feedback edge late in the window leaves a pulse that ends half a
+* ring period after the injected edge, 33 ps wide at ff with a 47.6 ps late edge,
+* and the replica line narrowed that to a 10 ps runt that never fired the arm. The
+* latches hold both edges until the clear after ref falls, so the arms see long
+* clocks whatever the pulse width, and the two lines still see matched drivers.
+Nrup ru rfq vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the trim line from the held ref edge
+Nrun ru rfq vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 Nrsp rs rn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; sets the ref latch
 Nrsn rs rn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 Nrcp rc rn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; capture clock and clear pulse
 Nrcn rc rn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nfup fu fn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the replica line
-Nfun fu fn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nfup fu fbq vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the replica line from the held fb edge
+Nfun fu fbq vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 Nfsp fs fn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; sets the fb latch
 Nfsn fs fn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 Nfcp fc fn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; dummy, loads fn as rc loads rn
@@ -194,8 +200,13 @@ Npi3p pd3 pd2 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263
 Npi3n pd3 pd2 vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
 Npp1 pr rc px vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives both latches
 Npp2 px pd3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Npn1 pr rc vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Npn2 pr pd3 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Npn1 pr rc prx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Npn2 pr pd3 prx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+* The clear is held while en is low. Without it the fb gate, open in each select
+* window while the detector sleeps, set the fb latch long before the first compared
+* edge, and the first comparison after the wake saw a stale fb edge.
+Npp3 pr en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; holds the clear while disabled
+Npn3 prx en vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; foot, twice the pull-down pair so the clear still ends quickly
 
 * window delays, about 15 ps
 Nwa1p wa1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; sets the window
@@ -302,9 +313,9 @@ Nw9p wide ws vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,
 Nw9n wide ws vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
 
 * wire loads, gate pins and route length
-Cw_rn rn vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
+Cw_rn rn vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
 Cw_rx rx vss {0.15f + wire_scale*(0.1f + 0.2*0.2f)} ; stack node, 1 pin
-Cw_fn fn vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
+Cw_fn fn vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
 Cw_seld seld vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_rpx rpx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_fpx fpx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
@@ -347,16 +358,17 @@ Cw_gy gy vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_fbs fbs vss {0.15f + wire_scale*(0.8f + 2*0.2f)} ; 8 pins, 2 um
 Cw_pr pr vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
 Cw_lfx1 lfx1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_fbq fbq vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_fbq fbq vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um, latch and replica line driver
 Cw_lfx2 lfx2 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_rfs rfs vss {0.15f + wire_scale*(0.8f + 2*0.2f)} ; 8 pins, 2 um
 Cw_lrx1 lrx1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_rfq rfq vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_rfq rfq vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um, latch and trim line driver
 Cw_lrx2 lrx2 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_pd1 pd1 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_pd2 pd2 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_pd3 pd3 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_px px vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_prx prx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_wa1 wa1 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_fbsd fbsd vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_wb1 wb1 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um

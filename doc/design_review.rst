@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The lock test could not fail on a dead pump. It started 1% off in vctrl with a 30 ps phase error that the first injection removed, so with the pump held off the error stayed inside the 15 ps lock bound.
      - serious
      - The loop bench starts two runs 1.75% off in frequency, fast and slow (about 56 ps a reference cycle at N = 16). Each passes only if its error holds inside the ``wide`` window, vctrl travels 0.7 to 1.3 of the way to the lock value, and the settled error lies within 3 ps of the detector's zero-charge offset at the preset code.
-     - ``tests/test_loop_measure.py`` and the fault ``tests/faults/pump_source_open.patch``, which must fail ``lock_typical``.
+     - ``tests/test_loop_measure.py`` and the fault ``tests/faults/pump_source_open.patch``, which must fail ``lock_typical``. In run ``s2_loop`` both starts lock at every corner, the started-slow run at ff after the detector's lines were moved onto its edge latches (``doc/failures.md``).
    * - L3
      - The detector's feedback gate was NAND(fb, seld), with seld behind two slow inverters, so a short lead let seld time the feedback arm and ``early`` saw the same gated edge.
      - moderate
@@ -101,12 +101,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Matched paths carried different wire loads (refpdn 0.95 fF against fbn 0.55 fF), and the code-0 offset moved by 7.6 ps with doubled wire loads.
      - moderate
      - One load estimate for each pair of matched nets, a dummy of the divider's fb input on the reference side, and a pdcp bench that drives the detector through copies of the loop's own buffers and loads.
-     - The pdcp bench's ``offset_wire2_move_ps``.
+     - The pdcp bench's ``offset_wire2_move_ps``: 0.07 ps at ff, but -14.7 ps at ss (run ``s3_pdcp``), pending as ``wire2_offset_ss``.
    * - L5
      - The detector and pump offset spread from -17 to +10 ps over seeds, beyond the trim's ±10 ps, so static phase was 10.7 ps at tt and 21.3 ps at ss.
      - serious
      - The offset is budgeted device by device in ``doc/pdcp.md``, and the pump's sources, replica and amplifier are long and wide for matching.
-     - ``static_phase`` over 8 seeds at every corner with the code that ``early`` picks.
+     - ``static_phase`` over 8 seeds at every corner with the code that ``early`` picks, each seed on its own settled pump bias: 1.72 ps at tt, 3.01 at ss and 2.37 at ff (run ``s3_pdcp``). The trim's cover of the needed trim's mean ± 4σ (own row ``trim_cover``) misses by about 21 ps and is pending.
    * - L6
      - Lock and trim waited for each other, and the ``wide`` mutexes were single-fin.
      - serious

@@ -50,7 +50,13 @@ def edge_offsets(t, ref, fb, level, centres, ref_span, fb_span):
 
 
 def secant_root(x, y):
-    """x where the least-squares line through (x, y) crosses zero."""
+    """x where the least-squares line through (x, y) crosses zero. The points may come in
+    any order: measured errors aimed at sorted targets can swap when two lie close."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape == y.shape and x.ndim == 1:
+        order = np.argsort(x, kind="stable")
+        x, y = x[order], y[order]
     x, y = _series(x, y)
     gain = slope(x, y)
     if gain == 0:
@@ -141,3 +147,20 @@ def step_edge(x, flags, below):
         raise MeasureError("flag does not change exactly once from %d: %s" % (below, list(flags)))
     k = changes[0]
     return float(0.5 * (x[k] + x[k + 1]))
+
+
+def trim_cover(needs, low, high, k=4.0):
+    """Mean and sample standard deviation of the trim each seed needs (its early threshold
+    minus its code-0 zero-charge offset), and the margin by which mean - k sigma and
+    mean + k sigma stay inside the trim's range [low, high]; negative when not covered."""
+    needs = np.asarray(needs, dtype=float)
+    if needs.ndim != 1 or needs.size < 2:
+        raise MeasureError("need the trim of at least two seeds")
+    if not (np.all(np.isfinite(needs)) and np.isfinite(low) and np.isfinite(high)):
+        raise MeasureError("trim needs and range must be finite")
+    if not low < 0 < high:
+        raise MeasureError("trim range %.3g..%.3g does not hold code 0" % (low, high))
+    mean = float(np.mean(needs))
+    sigma = float(np.std(needs, ddof=1))
+    margin = min(high - (mean + k * sigma), (mean - k * sigma) - low)
+    return mean, sigma, float(margin)

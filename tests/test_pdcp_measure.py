@@ -97,6 +97,21 @@ def test_secant_root():
     assert pm.secant_root([2.0, 5.0], [0.04, 0.10]) == pytest.approx(0.0)
 
 
+def test_secant_root_takes_points_in_any_order():
+    # y = 0.02 (x - 3): root at 3, from points given out of order; a sign slip gives -3
+    x = [4.0, 1.0, 6.0, 2.0]
+    y = [0.02 * (v - 3.0) for v in x]
+    assert pm.secant_root(x, y) == pytest.approx(3.0)
+    assert pm.secant_root(x[::-1], y[::-1]) == pytest.approx(3.0)
+
+
+def test_secant_root_rejects_garbage():
+    with pytest.raises(MeasureError):
+        pm.secant_root([1.0, float("nan")], [0.1, 0.2])
+    with pytest.raises(MeasureError):
+        pm.secant_root([1.0, 2.0, 3.0], [0.1, 0.2])
+
+
 def test_slope_of_pump_line():
     e = np.array([-50.0, -20.0, 5.0, 50.0])
     q = 20e-6 * e * 1e-12 + 0.1e-15
@@ -205,3 +220,36 @@ def test_step_edge_garbage_raises():
         pm.step_edge([1.0, 2.0], [0, 2], 0)
     with pytest.raises(MeasureError):
         pm.step_edge([1.0], [0], 0)
+
+
+def test_trim_cover_known_answer():
+    # needs 1 and 3: mean 2, sigma sqrt(2); 4 sigma reaches 2 +- 5.657
+    mean, sigma, margin = pm.trim_cover([1.0, 3.0], -10.0, 10.0)
+    assert mean == pytest.approx(2.0)
+    assert sigma == pytest.approx(2 ** 0.5)
+    assert margin == pytest.approx(10.0 - (2.0 + 4 * 2 ** 0.5))
+
+
+def test_trim_cover_takes_the_tighter_side_in_either_order():
+    # an offset that needs negative trim is bounded by the low end
+    _, _, margin = pm.trim_cover([-6.0, -4.0], -10.0, 10.0)
+    assert margin == pytest.approx((-5.0 - 4 * 2 ** 0.5) + 10.0)
+    _, _, again = pm.trim_cover([-4.0, -6.0], -10.0, 10.0)
+    assert again == pytest.approx(margin)
+    # and the same spread on the other side of code 0 is bounded by the high end
+    _, _, high = pm.trim_cover([4.0, 6.0], -10.0, 10.0)
+    assert high == pytest.approx(margin)
+
+
+def test_trim_cover_fails_when_spread_exceeds_range():
+    _, _, margin = pm.trim_cover([-3.0, 3.0], -10.0, 10.0)
+    assert margin < 0
+
+
+def test_trim_cover_rejects_garbage():
+    with pytest.raises(MeasureError):
+        pm.trim_cover([1.0], -10.0, 10.0)
+    with pytest.raises(MeasureError):
+        pm.trim_cover([1.0, float("nan")], -10.0, 10.0)
+    with pytest.raises(MeasureError):
+        pm.trim_cover([1.0, 2.0], 10.0, -10.0)

@@ -43,20 +43,23 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | range_low (GHz) | ≤ 3.75 | 2.54 | 2.20 | 2.83 | ring bench | schematic |
 | range_high (GHz) | ≥ 5.0 | 8.34 | 6.60 | 9.94 | ring bench | schematic |
 | band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
-| static_phase (ps) | ≤ 5 | not measured | not measured | 3.27 | pdcp bench, 8 seeds | schematic |
+| static_phase (ps) | ≤ 5 | 1.72 | 3.01 | 2.37 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
+| trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | no (started slow) | loop bench, three runs | schematic |
-| spur (dBc) | ≤ -35 | -55.95 | -44.19 | -47.01 | loop bench | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.485 | | | loop bench (spine apart: 11.3 mW) | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, three runs, run s2_loop | schematic |
+| spur (dBc) | ≤ -35 | -54.68 | -47.84 | -52.30 | loop bench, run s2_loop | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.485 | | | loop bench, run s2_loop (spine apart: 11.3 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 58.0 | 46.2 (50.9 at 0 °C) | 64.7 | window bench | schematic |
 | window_close (ps), own row | ≥ 20 | 43.9 | 61.0 (54.5 at 0 °C) | 34.6 | window bench | schematic |
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
-The ring figures are from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider, the static phase at ff from a direct run of the pdcp bench on this detector and pump (at tt and ss the bench did not finish within its 60 minutes in the CI run beside the loop runs), and the loop figures from `signoff sim ... loop --corner X` (run `lead_loop`) on these netlists.
+The ring figures are from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider. Run `s3_pdcp` is `signoff sim signoff/licspine.toml pdcp --corner X -j 1` and run `s2_loop` is the same for the loop bench, both on this commit's netlists (the three corners of both benches side by side, 10 to 20 simulations on 8 cores).
 
-The loop bench makes three transistor runs at N = 16 side by side. Two start 1.75% off in frequency, fast and slow (about 56 ps a reference cycle), with the trim code that the detector's own `early` votes pick at that corner, settle for 16 reference cycles and hold for 8. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. At typical the fast run moved vctrl 0.985 of the way and settled at 1.67 ps, the slow run 1.000 and 2.53 ps, against an offset of 1.18 ps at code -1. At slow the started-slow run met a feedback edge 92 ps late in its third cycle and still pulled in without a slip. At fast the started-slow run did not lock. Its first comparison found the feedback 47.6 ps late, the detector's feedback arm missed that edge, the pump ran up for a whole reference period and took vctrl from 0.336 V to 0.688 V in one cycle, and the loop then sat with vctrl at the rail and the select window 566 ps ahead of the reference. The likely cause is the detector's gated feedback pulse, which closes about 9 ps after a late feedback edge at ff and is too short to fire the arm after the replica line. The fast-start and phase-step runs locked at ff. The third run starts at the lock value and takes a 20 ps reference phase step, and the bench prints the error of each cycle after it for the model. The spur comes from the fast run's 8 settled cycles at the spine's far end. Each run cost 33 to 35 CPU minutes at typical, 26 to 28 at slow and 34 to 37 at fast in the fresh-clone CI run of commit 68a2661, whose loop figures matched these to the last digit, which is over the 30 minutes that the specification allows at typical and fast and is listed in `signoff/pending`.
+The loop bench makes three transistor runs at N = 16 side by side. Two start 1.75% off in frequency, fast and slow (about 56 ps a reference cycle), with the trim code that the detector's own `early` votes pick at that corner, settle for 16 reference cycles and hold for 8. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. In run `s2_loop` every run locked at every corner: at typical the fast run moved vctrl 0.981 of the way and settled at 1.97 ps and the slow run 1.004 and 2.83 ps, against an offset of 1.73 ps at code -1; at slow 0.807 / 1.55 ps and 1.199 / 2.52 ps against 3.05 ps at code 1, with the started-slow run meeting the feedback 92 ps late in its third cycle and pulling in without a slip; at fast 1.088 / 1.48 ps and 0.901 / 1.81 ps against 0.99 ps at code -6. The started-slow run at fast used to lose its first comparison, with the feedback 47.6 ps late: the replica line narrowed the short feedback pulse that a late edge leaves to a runt, and a stale feedback latch from before the detector's wake stood in its place. The detector's trim and replica lines are now driven from its edge latches, and the latches are held clear while the detector sleeps (`doc/failures.md`). The third run starts at the lock value and takes a 20 ps reference phase step, and the bench prints the error of each cycle after it for the model. The spur comes from the fast run's 8 settled cycles at the spine's far end. Each run cost 31.5 to 34.1 CPU minutes at typical, 24.3 to 26.5 at slow and 32.1 to 34.7 at fast in run `s2_loop`, over the 30 minutes that the specification allows at typical and fast, and listed in `signoff/pending` with the three attempts to bring it down.
+
+The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner with the code that `early` picks, including seeds that stop at an end of the trim. The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 14.7 ps at slow when wire loads double; both are in `signoff/pending`.
 
 
 ## Select window
@@ -75,4 +78,4 @@ The ring bench at typical gives band centres from 2.97 GHz (band 0) to 7.67 GHz 
 
 ![lock transient](plots/lock.png)
 
-The plot shows the error between the feedback and reference edges at the mux, and vctrl, at each reference cycle of the two typical runs that start 1.75% fast and 1.75% slow (loop bench, run `lead_loop`, schematic). It is made by `make lock`.
+The plot shows the error between the feedback and reference edges at the mux, and vctrl, at each reference cycle of the two typical runs that start 1.75% fast and 1.75% slow (loop bench, run `s2_loop`, schematic). It is made by `make lock`.

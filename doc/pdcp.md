@@ -1,6 +1,6 @@
 # Phase detector and charge pump
 
-The detector (`circuits/pd.sp`) compares the reference edge with the one feedback edge that `sel` lets through each reference cycle. Both inputs reach it through the same two-inverter buffer, the ring's fb buffer on the feedback side and its copy in `circuits/licspine.sp` on the reference side. Each input gate clocks its own TSPC arm, the two arms drive the up and down switches of the pump (`circuits/cpump.sp`), and a NOR of the arms resets both after about 30 ps. The reference arm is clocked through a trim line of binary MOS loads, and the feedback arm through a replica of that line held at code 0, so the trim code moves the reference edge against the feedback edge.
+The detector (`circuits/pd.sp`) compares the reference edge with the one feedback edge that `sel` lets through each reference cycle. Both inputs reach it through the same two-inverter buffer, the ring's fb buffer on the feedback side and its copy in `circuits/licspine.sp` on the reference side. Each input gate sets an edge latch that clocks its own TSPC arm, the two arms drive the up and down switches of the pump (`circuits/cpump.sp`), and a NOR of the arms resets both after about 30 ps. The reference arm is clocked through a trim line of binary MOS loads, and the feedback arm through a replica of that line held at code 0, so the trim code moves the reference edge against the feedback edge.
 
 Two samplers report to the logic. `early` is asserted when the feedback edge came first, and `wide` when the error is beyond a window of two gate delays, about -12 to +14 ps at the typical corner and -17 to +22 ps at ss. They take the edges before the trim line, so the trim moves the pump's zero-charge point but not the point where `early` changes. The automatic trim steps the code on the majority of 16 `early` votes, so it settles with the zero-charge point on the `early` threshold, and the static phase error after trim is the distance of the `early` threshold from zero, plus up to one LSB.
 
@@ -16,7 +16,9 @@ Two samplers report to the logic. `early` is asserted when the feedback edge cam
 
 ## Feedback gate
 
-The feedback gate is an AOI, fb and (`sel` or `seld`), where `seld` is `sel` behind two slow inverters. It opens on `sel` itself, so a short lead of `sel` over the feedback edge cannot time the feedback arm. It closes on the later of `sel` and `seld`, which keeps the gated pulse wide enough to fire the arm after the replica line has narrowed it. The reference gate is the same AOI with `en` on both select inputs. The `seld` devices are single-fin and long, so whether `seld` has risen by the feedback edge changes the gate's delay very little.
+The feedback gate is an AOI, fb and (`sel` or `seld`), where `seld` is `sel` behind two slow inverters. It opens on `sel` itself, so a short lead of `sel` over the feedback edge cannot time the feedback arm. It closes on the later of `sel` and `seld`. The reference gate is the same AOI with `en` on both select inputs.
+
+Each gated edge sets an edge latch, and the latches, not the gated pulses, drive the trim line and its replica, so both arm clocks stay high until the clear after the reference falls. A feedback edge late in the window leaves only a short pulse, because the injected edge pulls the ring's fb down half a ring period after it: 33 ps at ff for an edge 47.6 ps late, which the replica line used to narrow to a runt that never fired the arm. The latches are held in clear while `en` is low, so a feedback pulse in a select window while the detector sleeps leaves no stale edge for the first comparison after its wake. The `seld` devices are single-fin and long, so whether `seld` has risen by the feedback edge changes the gate's delay very little.
 
 ## Pump
 
@@ -73,29 +75,37 @@ The trim line is five bits of MOS loads on the reference arm's clock, with an LS
 | window | the e at which `wide` turns on, late and early, without mismatch |
 | lead | the zero-charge offset at code 0 with `sel` leading the feedback edge by 50, 40, 30, 25 and 20 ps |
 | wire2 | the zero-charge offset at code 0 with `wire_scale` doubled by a `.param` after the header |
-| seeds 1 to 8 | the code that the `early` votes pick, the zero-charge offset there, the window edges |
+| seed bias | each seed's pump bias after 128 idle reference cycles (410 ns), the pump alone and disabled in a small deck, the start of that seed's runs, and its drift over the last quarter (`seed_bias_drift_mv`) |
+| seeds 1 to 8 | the code that the `early` votes pick, the zero-charge offset there, the window edges, and the trim that the seed needs (its `early` threshold minus its code-0 zero-charge offset) |
 | nominal | the same search without mismatch, for the loop bench |
 | loss of reference | vctrl drift over four missing reference edges |
 
-Static phase is the worse of the zero-charge offsets at the two codes that the trim toggles between, over the eight seeds. `nominal_trim(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs.
+Static phase is the worse of the zero-charge offsets at the two codes that the trim toggles between, over the eight seeds. The trim's cover (`trim_cover_margin_ps`, the project's row `trim_cover`) is the margin by which the mean ± 4σ of the eight seeds' needed trim stays inside the trim's range at that corner.
+
+The pump is the first device with mismatch in every deck of the bench, so a seed's small bias deck and its detector runs draw the same values for it. Every device added to a deck shifts the draws of the devices after it, so a seed number names a different sample after any change of the netlists; results of different netlists are compared over all eight seeds, never seed by seed.
+
+The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. `nominal_trim(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs.
 
 ## Results
 
-Schematic figures from `benches/pdcp.py` run once a corner on the header and cells that `signoff sim` wrote for it. The ff run is complete. The tt and ss runs were still in their seed searches when this was written, so only their lead sweeps are given.
+Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --corner X -j 1` at each corner on this commit's netlists, each seed on its own settled pump bias. The seeds are other samples than in earlier runs, because the netlists changed (see the Testbench section).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| zero-charge offset at code 0, lead 50 ps (ps) | 2.36 | 1.00 | 5.06 |
-| largest move over leads 40 to 20 ps (ps) | -0.30 | +0.64 | +0.34 |
-| move with doubled wire loads (ps) | | | -0.08 |
-| `early` threshold without mismatch (ps) | | | 0.92 |
-| pump current (µA) | | | 21.3 |
-| static phase, worst of 8 seeds (ps) | | | 3.27 |
-| trim codes picked | | | -16 to 1 |
-| trim LSB (ps) | | | 0.63 |
-| `wide` late edge, nominal and over seeds (ps) | | | 12.1, 6.7 to 13.3 |
-| `wide` early edge, nominal and over seeds (ps) | | | -9.5, -10.5 to -6.5 |
-| nominal trim code and its zero-charge offset (ps) | | | -5, 1.27 |
-| bench CPU (s) | | | 1857 |
+| zero-charge offset at code 0, lead 50 ps (ps) | 2.77 | 2.54 | 5.37 |
+| largest move over leads 40 to 20 ps (ps) | 0.30 | 1.18 | 0.42 |
+| move with doubled wire loads (ps) | -0.16 | -14.66 | 0.07 |
+| `early` threshold without mismatch (ps) | 1.04 | 3.69 | 0.87 |
+| pump current (µA) | 20.4 | 19.5 | 21.3 |
+| static phase, worst of 8 seeds (ps) | 1.72 | 3.01 | 2.37 |
+| trim codes picked | -15 to 15 | -15 to 15 | -16 to 9 |
+| trim LSB (ps) | 0.64 | 0.66 | 0.64 |
+| trim needed over seeds, mean and σ (ps) | -1.13, 7.14 | -0.39, 7.75 | -4.00, 7.17 |
+| trim cover margin, mean ± 4σ (ps) | -19.2 | -21.2 | -22.3 |
+| `wide` late edge, nominal and over seeds (ps) | 14.7, 12.0 to 15.8 | 21.6, 17.4 to 23.0 | 11.9, 9.0 to 12.2 |
+| `wide` early edge, nominal and over seeds (ps) | -12.2, -15.9 to -12.3 | -17.1, -22.2 to -17.1 | -9.5, -11.5 to -9.4 |
+| nominal trim code and its zero-charge offset (ps) | -1, 1.40 | 0, 2.55 | -6, 1.08 |
+| largest seed bias drift over the settle's last quarter (mV) | 0.002 | 0.004 | 0.001 |
+| bench CPU (s) | 2598 | 2538 | 2362 |
 
-At ff one seed stops at the end of the trim range (code -16, 2.9 ps), because the offset at code 0 is 5 ps and the range is centred on zero. The bench's CPU is about twice the 15 minutes planned, most of it in the seeds' trim searches.
+Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 14.7 ps when wire loads double, and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector; the loop's own window was not run with doubled loads. Both are in `signoff/pending`. The bench's CPU is 40 to 42 minutes a run, most of it in the seeds' trim searches.
