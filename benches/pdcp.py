@@ -36,6 +36,9 @@ WINDOW_STEPS = [-3, -1, 1, 3]   # seed grid about the nominal window edges, ps
 WALK_STEPS = 12                 # trim pairs tried before a seed's search gives up
 SEED_SETTLE_CYCLES = 128        # idle cycles that settle a seed's pump bias, 410 ns
 SEED_SETTLE_STEP = "20p"        # step limit of that run, pump alone
+BRACKET = 3.0                   # span of the two cycles about a settled point, ps
+RUN_DRIFT_LIMIT = 5e-3          # pump bias drift within a seed's run that voids it, V
+BIAS_PROBES = ("v(xcp.vbp)", "v(xcp.nb)")
 PROBES = ("v(ref)", "v(fbi)", "i(vhold)", "v(early)", "v(wide)")
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -308,11 +311,33 @@ def trim_run(c, bias, cal, workdir):
     return delay, weights
 
 
-def settled_points(c, bias, cal, guess, settings, workdir, name):
-    """Zero-charge offset (ps) at each setting, from two cycles 3 ps either side of guess."""
+def settled_points(c, bias, cal, guess, settings, workdir, name, strict=True):
+    """Zero-charge offset (ps) at each setting, from two cycles 3 ps either side of guess.
+    A root that falls outside its two cycles is measured again about itself, so that no
+    figure rests on a line extrapolated far past the points that made it. A root that
+    moves by more than the cycles' span again stops the bench, or with strict False
+    comes back as None with both roots in the message list."""
+    roots = _settled_once(c, bias, cal, [guess] * len(settings), settings, workdir, name)
+    far = [n for n, root in enumerate(roots) if abs(root - guess) > BRACKET]
+    if far:
+        again = _settled_once(c, bias, cal, [roots[n] for n in far], [settings[n] for n in far],
+                              workdir, name + "_again")
+        for n, root in zip(far, again):
+            if abs(root - roots[n]) > BRACKET:
+                text = "%s: no settled point near %.2f ps (again %.2f ps)" % (name, roots[n], root)
+                if strict:
+                    raise spice.SimError(text)
+                print(text)
+                roots[n] = None
+            else:
+                roots[n] = root
+    return roots
+
+
+def _settled_once(c, bias, cal, guesses, settings, workdir, name):
     cycles = []
-    for extra in settings:
-        cycles += [dict(extra, e=guess - 1.5), dict(extra, e=guess + 1.5)]
+    for guess, extra in zip(guesses, settings):
+        cycles += [dict(extra, e=guess - BRACKET / 2), dict(extra, e=guess + BRACKET / 2)]
     deck = make_deck(c, [dict(cycles[0])] + cycles, bias, cal, vhold=0.35, probes=PROBES)
     offsets, charge, _, _ = cycle_results(deck, run(deck, name, workdir, 5), c.vdd / 2)
     e, q = offsets[1:] * 1e12, charge[1:]
@@ -379,6 +404,8 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
     if mismatch:
         bias, drift = seed_bias(c, seed, bias, workdir)
 
+    run_drift = [0.0]
+
     # The seed's own refbuf moves the port offset from the target by a fixed amount,
     # which is learned from each run so that later cycles land on their points.
     shift = [0.0]
@@ -386,9 +413,19 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
     def measure(cycles):
         aimed = [dict(cyc, e=cyc["e"] - shift[0]) for cyc in cycles]
         deck = make_deck(c, [dict(aimed[0])] + aimed, bias, cal, vhold=0.35, seed=seed,
-                         mismatch=mismatch, probes=PROBES)
+                         mismatch=mismatch, probes=PROBES + BIAS_PROBES)
         name = "seed%d_%d" % (seed, next(runs))
-        offsets, charge, votes, wides = cycle_results(deck, run(deck, name, workdir, 5), level)
+        wave = run(deck, name, workdir, 7)
+        offsets, charge, votes, wides = cycle_results(deck, wave[:6], level)
+        # The seed's pump bias must hold through the cycles that it measures; a bias
+        # that drifts means the settled start does not belong to this deck's draws. It is
+        # read at the start of the first measured window and at the end of the last, the
+        # same phase of the reference cycle, so that the switching ripple cancels.
+        moved = pm.bias_drift(wave[0], wave[6:8], deck.times[1] - BEFORE, deck.times[-1] - BEFORE + TREF)
+        run_drift[0] = max(run_drift[0], moved)
+        if moved > RUN_DRIFT_LIMIT:
+            raise spice.SimError("%s: pump bias drifts %.1f mV through the run"
+                                 % (name, moved * 1e3))
         e = offsets[1:] * 1e12
         shift[0] += float(np.mean(e - np.array([cyc["e"] for cyc in cycles])))
         return e, charge[1:], votes[1:], wides[1:]
@@ -503,6 +540,7 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
     # the trim this seed needs, from its own code-0 zero-charge offset to its threshold
     result["need"] = result["threshold"] - zeros[0]
     result["bias_drift"] = drift
+    result["run_drift"] = run_drift[0]
     return result
 
 
@@ -616,7 +654,10 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         lead_job = pool.submit(settled_points, c, bias, cal, e_lock, [{"lead": x} for x in LEADS],
                                work / "lead", "lead")
-        wire2_job = pool.submit(settled_points, c, bias, cal2, e_lock, [{}], work / "wire2", "wire2")
+        # no row rests on the doubled-wire offset, so a charge curve that gives no settled
+        # point there is reported and leaves the rest of the bench standing
+        wire2_job = pool.submit(settled_points, c, bias, cal2, e_lock, [{}], work / "wire2", "wire2",
+                                strict=False)
         leads = lead_job.result()
         offset2 = wire2_job.result()[0]
     for lead, offset in zip(LEADS, leads):
@@ -661,8 +702,6 @@ def main():
         "early_threshold_ps": threshold,
         "offset_lead_move_ps": max(abs(x - offset0) for x in leads),
         "offset_lead20_move_ps": leads[LEADS.index(20)] - offset0,
-        "offset_wire2_ps": offset2,
-        "offset_wire2_move_ps": offset2 - offset0,
         "nominal_trim_code": picked["codes"][nearest],
         "nominal_trim_offset_ps": picked["zeros"][nearest],
         "static_phase_ps": worst,
@@ -674,6 +713,7 @@ def main():
         "trim_range_high_ps": (delay[15] - delay[0]) * 1e12,
         "ref_to_clock_ps": delay[0] * 1e12,
         "seed_bias_drift_mv": max(r["bias_drift"] for r in chosen.values()) * 1e3,
+        "seed_run_bias_drift_mv": max(r["run_drift"] for r in chosen.values()) * 1e3,
         "trim_need_mean_ps": need_mean,
         "trim_need_sigma_ps": need_sigma,
         "trim_cover_margin_ps": cover,
@@ -690,6 +730,10 @@ def main():
         "bench_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
     }
+    if offset2 is not None:
+        figures["offset_wire2_ps"] = offset2
+        figures["offset_wire2_move_ps"] = offset2 - offset0
+    figures["offset_wire2_settled"] = int(offset2 is not None)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 

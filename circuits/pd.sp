@@ -206,7 +206,7 @@ Npn2 pr pd3 prx vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 * window while the detector sleeps, set the fb latch long before the first compared
 * edge, and the first comparison after the wake saw a stale fb edge.
 Npp3 pr en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; holds the clear while disabled
-Npn3 prx en vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; foot, twice the pull-down pair so the clear still ends quickly
+Npn3 prx en vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; foot, as wide as the two pull-down devices together, so that the clear still ends quickly (its timing was not measured apart)
 
 * window delays, about 15 ps
 Nwa1p wa1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; sets the window

@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Matched paths carried different wire loads (refpdn 0.95 fF against fbn 0.55 fF), and the code-0 offset moved by 7.6 ps with doubled wire loads.
      - moderate
      - One load estimate for each pair of matched nets, a dummy of the divider's fb input on the reference side, and a pdcp bench that drives the detector through copies of the loop's own buffers and loads.
-     - The pdcp bench's ``offset_wire2_move_ps``: 0.07 ps at ff, but -14.7 ps at ss (run ``s3_pdcp``), pending as ``wire2_offset_ss``.
+     - The pdcp bench's ``offset_wire2_move_ps``: 0.07 ps at ff, but -16.8 ps at ss (run ``s4_pdcp``, measured about its own root), pending as ``wire2_offset_ss``.
    * - L5
      - The detector and pump offset spread from -17 to +10 ps over seeds, beyond the trim's ±10 ps, so static phase was 10.7 ps at tt and 21.3 ps at ss.
      - serious

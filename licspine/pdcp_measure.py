@@ -164,3 +164,19 @@ def trim_cover(needs, low, high, k=4.0):
     sigma = float(np.std(needs, ddof=1))
     margin = min(high - (mean + k * sigma), (mean - k * sigma) - low)
     return mean, sigma, float(margin)
+
+
+def bias_drift(t, nodes, start, stop):
+    """Largest move of any bias node from start to stop, in volts. Give two times a whole
+    number of reference periods apart, so that the switching ripple cancels."""
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise MeasureError("drift needs finite times with start before stop")
+    moves = []
+    for v in nodes:
+        ts, vs = _series(t, v)
+        if not ts[0] <= start < stop <= ts[-1]:
+            raise MeasureError("drift window %.4g..%.4g s is outside the waveform" % (start, stop))
+        moves.append(abs(float(np.interp(stop, ts, vs)) - float(np.interp(start, ts, vs))))
+    if not moves:
+        raise MeasureError("no bias node to check")
+    return max(moves)

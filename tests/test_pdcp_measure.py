@@ -253,3 +253,30 @@ def test_trim_cover_rejects_garbage():
         pm.trim_cover([1.0, float("nan")], -10.0, 10.0)
     with pytest.raises(MeasureError):
         pm.trim_cover([1.0, 2.0], 10.0, -10.0)
+
+
+def test_bias_drift_takes_the_larger_move_either_sign():
+    t = np.linspace(0, 10e-9, 101)
+    rising = 0.35 + 1e6 * t          # 10 mV over the run, 8 mV after 2 ns
+    falling = 0.40 - 0.5e6 * t       # 4 mV after 2 ns
+    assert pm.bias_drift(t, [rising, falling], 2e-9, 10e-9) == pytest.approx(8e-3)
+    assert pm.bias_drift(t, [falling, rising], 2e-9, 10e-9) == pytest.approx(8e-3)
+    flat = np.full_like(t, 0.35)
+    assert pm.bias_drift(t, [flat], 2e-9, 10e-9) == pytest.approx(0.0)
+    # a node that falls further than the other rises: the drop counts as its size
+    steep = 0.40 - 2e6 * t           # -16 mV after 2 ns
+    assert pm.bias_drift(t, [rising, steep], 2e-9, 10e-9) == pytest.approx(16e-3)
+    # only the window counts: 2 to 6 ns on the rising node is 4 mV
+    assert pm.bias_drift(t, [rising], 2e-9, 6e-9) == pytest.approx(4e-3)
+
+
+def test_bias_drift_rejects_garbage():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        pm.bias_drift(t, [np.full_like(t, np.nan)], 2e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        pm.bias_drift(t, [np.full_like(t, 0.3)], 2e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        pm.bias_drift(t, [], 2e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        pm.bias_drift(t, [np.full_like(t, 0.3)], 8e-9, 2e-9)

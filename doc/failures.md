@@ -78,7 +78,7 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **Gear at a 2 ps step ran the loop 40% cheaper, and wrong.** The first 13.6 ns of the ff slow-start deck took 3.2 CPU minutes with trap and a 2 ps step limit, and 1.8 with gear. Under gear the ring ran 0.35 ps a period slower, the first compared edge came about 150 ps off instead of 48 ps late, and vctrl ran away. Trap and gear at a 0.5 ps step agreed with trap at 2 ps (first errors 46.6, 48.9 and 47.6 ps, ring periods within 0.1 ps), so the loop bench keeps trap at 2 ps. Trap with `trtol=15` (2.6 CPU minutes) met the first feedback edge 50.2 ps late and then slipped to 239 ps, and trap with `xmu=0.4` (2.3 CPU minutes) ran the ring 1.2 ps a period fast; neither stands in. The same comparison put the spine ladder at about half of the loop's CPU time: the deck with the ladder replaced by a lumped load took 1.4 CPU minutes against 3.2, but its ring also ran 0.35 ps a period slower, because the spine driver's input sees the line, so the lumped load is no stand-in either.
 
-**The ring swallows a short half period after a late edge.** In that gear run the ring was about 55 ps late at the first window. The ring's fb fell at the mux 43 ps before the reference rose (`sel` rose 11 ps before the reference), so the mux output's low half period was cut to about 43 ps, and the starved stages at vctrl 0.336 V swallowed it (the mux output itself was not saved). The ring then sat still with the mux output following the reference, fb never rose, and the window, which waits for the ring's own edge, stayed open for a whole reference period. The accurate runs passed the pulse, so the loop at ff locks, but the margin is thin: the pulse left after a late edge is half a ring period less the lead of `sel` (100 - 65 ps at ff), and the band search can leave the ring far later than that. Not fixed: a window that also closes a bounded time after the injected edge, and a detector that does not pump for a whole cycle when the fb edge is lost, are the candidates (`signoff/pending`, `ring_stall`).
+**The ring swallows a short half period after a late edge.** In that gear run the ring was about 55 ps late at the first window. The ring's fb fell at the mux 43 ps before the reference rose (`sel` rose 11 ps before the reference), so the mux output's low half period was cut to about 43 ps, and the starved stages at vctrl 0.336 V swallowed it (the mux output itself was not saved). The ring then sat still with the mux output following the reference, fb never rose, and the window, which waits for the ring's own edge, stayed open for a whole reference period. The accurate runs passed the pulse, so the loop at ff locks, but the margin is thin: the pulse left after a late edge is, by estimate, half a ring period less the lead of `sel` (100 - 65 ps at ff), and the band search can leave the ring far later than that. Not fixed: a window that also closes a bounded time after the injected edge, and a detector that does not pump for a whole cycle when the fb edge is lost, are the candidates (`signoff/pending`, `ring_stall`).
 
 **Static phase error of -9.7 ps in the typical loop.** The typical loop run locked with the feedback edge 9.7 ps ahead of the reference at the mux, which sets a -26 dBc spur. The detector and pump's own zero-charge offset is -8 ps at code 0 at typical and spreads from -17 to +10 ps over mismatch seeds, and the trim reaches only about ±10 ps (pdcp bench). The detector's reference now passes through a copy of the ring's fb buffer, so the 10 ps of that buffer no longer adds to the offset.
 
@@ -115,3 +115,5 @@ Each entry is a failure met while building licspine, with what caused it and how
 **A seed's trim search alternated between two code pairs.** Votes within noise of the threshold alternate, and the search gave up after 5 tries. It now stops on a repeated pair and keeps the codes that straddle the threshold.
 
 **Static phase of 37 to 104 ps, with most seeds at trim code -16.** After the detector's lines were moved onto the edge latches, the pdcp bench put five of eight seeds at the end of the trim at each corner. The change itself was not the cause: the same deck with the old detector plus two unconnected devices gave the same broken seed, because every added device shifts the mismatch draws of all the devices after it, the pump's among them. The cause was the bench. Every seed started from the nominal pump bias, and the pump's switched-capacitor reference (1 pF on x) takes hundreds of ns to settle, so in a seed whose reference amplifier sits off by tens of mV, vbp and nb were still moving by 4 to 5 mV a reference cycle through the runs that measured it (x 0.302 to 0.278 V over 16 ns in seed 2 at ss). The up and down pulses each carry about 1.2 fC, so a few percent of drift between cycles moved the net charge by about 0.05 fC, more than 2 ps of error, and the charge looked flat against the error. Each seed's pump now settles first, alone and disabled, for 410 ns in a small deck (about 10 CPU seconds), and its bias starts every run of that seed. The pump is the first device with mismatch in both decks, so both draw the same values; the settled bias held within a few mV through a following run of the whole detector and pump, and the charge of five equal cycles then agreed within 0.004 fC.
+
+**The doubled-wire offset at ss rested on a long extrapolation.** In run `s3_pdcp` the code-0 offset with doubled wire loads at ss came out at -12.1 ps from two cycles at +0.9 and +3.9 ps, a line extended 13 ps past its points. `settled_points` now measures any root that falls outside its two cycles once more about itself, and stops the bench if the second root moves by more than the cycles' span; for the doubled-wire point, on which no row rests, it prints the two roots and `offset_wire2_settled = 0` instead of a figure. The first run with this check (tt, the stretch copy at `wire_scale` 2, whose inner point doubles the loads again) found no settled point: -19.4 ps, then -24.6 ps about it. At ss the doubled-wire point came out at -14.2 ps measured about its own root (run `s4_pdcp`), so the move is -16.8 ps, not the -14.7 ps of the extrapolation. The seed runs now also probe the pump's vbp and nb and stop if either moves by more than 5 mV through a run, because a seed whose settled bias did not belong to its deck's draws would otherwise pass on a drifting pump.

@@ -84,7 +84,7 @@ Static phase is the worse of the zero-charge offsets at the two codes that the t
 
 The pump is the first device with mismatch in every deck of the bench, so a seed's small bias deck and its detector runs draw the same values for it. Every device added to a deck shifts the draws of the devices after it, so a seed number names a different sample after any change of the netlists; results of different netlists are compared over all eight seeds, never seed by seed.
 
-The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. `nominal_trim(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs.
+The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move is likely the tail of the start transient: the first measured window opens 3.4 ns into the run, and in seed 2 at ss vbp settled from its jump at the start only after about 5 ns. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_trim(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs.
 
 ## Results
 
@@ -94,7 +94,7 @@ Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --
 |---|---|---|---|
 | zero-charge offset at code 0, lead 50 ps (ps) | 2.77 | 2.54 | 5.37 |
 | largest move over leads 40 to 20 ps (ps) | 0.30 | 1.18 | 0.42 |
-| move with doubled wire loads (ps) | -0.16 | -14.66 | 0.07 |
+| move with doubled wire loads (ps) | -0.16 | -14.66 (extrapolated 13 ps past its two cycles; -16.76 measured about its root in run `s4_pdcp`) | 0.07 |
 | `early` threshold without mismatch (ps) | 1.04 | 3.69 | 0.87 |
 | pump current (µA) | 20.4 | 19.5 | 21.3 |
 | static phase, worst of 8 seeds (ps) | 1.72 | 3.01 | 2.37 |
@@ -108,4 +108,4 @@ Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --
 | largest seed bias drift over the settle's last quarter (mV) | 0.002 | 0.004 | 0.001 |
 | bench CPU (s) | 2598 | 2538 | 2362 |
 
-Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 14.7 ps when wire loads double, and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector; the loop's own window was not run with doubled loads. Both are in `signoff/pending`. The bench's CPU is 40 to 42 minutes a run, most of it in the seeds' trim searches.
+Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 16.8 ps when wire loads double (run `s4_pdcp`, measured about its own root), and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector (not confirmed); the loop's own window was not run with doubled loads. Both are in `signoff/pending`. The bench's CPU is 40 to 42 minutes a run, most of it in the seeds' trim searches.
