@@ -82,6 +82,12 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **Static phase error of -9.7 ps in the typical loop.** The typical loop run locked with the feedback edge 9.7 ps ahead of the reference at the mux, which sets a -26 dBc spur. The detector and pump's own zero-charge offset is -8 ps at code 0 at typical and spreads from -17 to +10 ps over mismatch seeds, and the trim reaches only about ±10 ps (pdcp bench). The detector's reference now passes through a copy of the ring's fb buffer, so the 10 ps of that buffer no longer adds to the offset.
 
+**A behavioural ring core could not stand in for the ring.** The first settling runs kept the ring's mux, sharpener and buffers on transistors and replaced its starved core by three behavioural stages, their current fitted at the corner to the preset band's tuning (period within 0.06% of the fit at both starts and at the lock value, run `s8_loop`). A sharp stage threshold snapped each edge to the 2 ps time grid, and the period over five nearby currents moved in steps of 0.7 to 2.0 ps where a 0.5 ps step gave a smooth 1.1 to 1.8 ps. A threshold spread over about ±0.2 V gave periods that matched the 0.5 ps step's to 0.01 ps, but it made each stage one of low gain. In the runs that started slow at tt and ff, about 49 ps late at the first window, the low pulse of about 40 ps that the injected edge leaves on the mux output was swallowed, and the ring stalled with vctrl at the rail. At ss that run locked. The transistor ring passes the same pulse (run `s2_loop`, 55 ps late at tt). The settling runs were then made with the ring on transistors, the divider's counter in Icarus and the spine cut to its first driver (branch `tworun`).
+
+**The first behavioural window came a nanosecond late.** The counter's `win` reached the latch 1 ns after its falling clk edge, so the first errors read 898 and 573 ps. `d_cosim` has a default output delay of 1 ns, like every XSPICE digital model. It is now set to 0.1 ps. The counter's own 40 ps delay is shorter than the transistor flop's (about 80 ps at ss), which does not matter, because the window latch takes `win` only half a period later.
+
+**The two-run loop bench's slow start stalled at ff.** With the ring on transistors, the divider's counter in Icarus and the spine cut to its first driver, the settling run that starts slow at ff met its first window 60 ps late, the short pulse after the injected edge was lost, and vctrl ran to the rail, at 1.5% slow (run `s9_loop`) and at 46 ps a reference cycle (run `s10_loop`) alike. The whole transistor loop of this commit, started with the same vctrl after the supply's kick, met that window 47.6 ps late and locked (run `s2_loop`), so the difference lies in the cut divider or the cut spine, and it was not found in this stop. At tt the same run passed 57.6 ps late and at ss 61.5 ps late. The first cycle after the release runs about 11 ps later than the ring bench's fit gives, which a lock test that starts at 45 ps must allow for. The two-run bench stays on its branch and the loop bench keeps its three transistor runs (`signoff/pending`, `loop_cpu` and `ring_stall`).
+
 ## Phase detector, pump and filter
 
 **Operating point diverged.** The detector's keepers and reset loop together with the pump had no converging operating point. Every bench that holds them starts with `uic` and `.ic` on the detector arms, the filter's switch nodes and the pump's bias nodes, which a short idle run works out at each corner.
