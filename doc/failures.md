@@ -84,9 +84,9 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **A behavioural ring core could not stand in for the ring.** The first settling runs kept the ring's mux, sharpener and buffers on transistors and replaced its starved core by three behavioural stages, their current fitted at the corner to the preset band's tuning (period within 0.06% of the fit at both starts and at the lock value, run `s8_loop`). A sharp stage threshold snapped each edge to the 2 ps time grid, and the period over five nearby currents moved in steps of 0.7 to 2.0 ps where a 0.5 ps step gave a smooth 1.1 to 1.8 ps. A threshold spread over about ±0.2 V gave periods that matched the 0.5 ps step's to 0.01 ps, but it made each stage one of low gain. In the runs that started slow at tt and ff, about 49 ps late at the first window, the low pulse of about 40 ps that the injected edge leaves on the mux output was swallowed, and the ring stalled with vctrl at the rail. At ss that run locked. The transistor ring passes the same pulse (run `s2_loop`, 55 ps late at tt). The settling runs were then made with the ring on transistors, the divider's counter in Icarus and the spine cut to its first driver (branch `tworun`).
 
-**The first behavioural window came a nanosecond late.** The counter's `win` reached the latch 1 ns after its falling clk edge, so the first errors read 898 and 573 ps. `d_cosim` has a default output delay of 1 ns, like every XSPICE digital model. It is now set to 0.1 ps. The counter's own 40 ps delay is shorter than the transistor flop's (about 80 ps at ss), which does not matter, because the window latch takes `win` only half a period later.
+**The first behavioural window came a nanosecond late.** The counter's `win` reached the latch 1 ns after its falling clk edge, so the first errors read 898 and 573 ps. `d_cosim` has a default output delay of 1 ns, like every XSPICE digital model. On the branch `tworun` it is set to 0.1 ps. The counter's own 40 ps delay is shorter than the transistor flop's (about 80 ps at ss), which does not matter, because the window latch takes `win` only half a period later.
 
-**The two-run loop bench's slow start stalled at ff.** With the ring on transistors, the divider's counter in Icarus and the spine cut to its first driver, the settling run that starts slow at ff met its first window 60 ps late, the short pulse after the injected edge was lost, and vctrl ran to the rail, at 1.5% slow (run `s9_loop`) and at 46 ps a reference cycle (run `s10_loop`) alike. The whole transistor loop of this commit, started with the same vctrl after the supply's kick, met that window 47.6 ps late and locked (run `s2_loop`), so the difference lies in the cut divider or the cut spine, and it was not found in this stop. At tt the same run passed 57.6 ps late and at ss 61.5 ps late. The first cycle after the release runs about 11 ps later than the ring bench's fit gives, which a lock test that starts at 45 ps must allow for. The two-run bench stays on its branch and the loop bench keeps its three transistor runs (`signoff/pending`, `loop_cpu` and `ring_stall`).
+**The two-run loop bench's slow start stalled at ff.** With the ring on transistors, the divider's counter in Icarus and the spine cut to its first driver, the settling run that starts slow at ff met its first window 60 ps late, the short pulse after the injected edge was lost, and vctrl ran to the rail, at 1.5% slow (run `s9_loop`) and at 46 ps a reference cycle (run `s10_loop`) alike. The whole transistor loop of this commit, started from nearly the same vctrl after the supply's kick (0.3364 V against 0.3359 V), met that window 47.6 ps late and locked (run `s2_loop`). Its ring ran 202.47 ps a period where the settling deck's ran 203.03 ps, 9 ps more each reference cycle, read from the saved waveforms of both runs without a new simulation. The likely cause is the lumped line, because the spine driver's input sees the line (the gear study above found 0.35 ps a period); it has not been confirmed by a run. At tt the same run passed 57.6 ps late and at ss 61.5 ps late. The first cycle after the release runs about 11 ps later than the ring bench's fit gives, which a lock test that starts at 45 ps must allow for. The two-run bench stays on its branch and the loop bench keeps its three transistor runs (`signoff/pending`, `loop_cpu` and `ring_stall`).
 
 ## Phase detector, pump and filter
 
