@@ -9,7 +9,7 @@ SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test check lock ring pdcp spine spine-sweep divider window behavioural plots clean
+.PHONY: test check lock ring pdcp spine spine-sweep divider window acquire behavioural plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,7 +21,7 @@ lock:
 	signoff sim $(CONFIG) loop --corner $(TT)
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles_fast.csv $(LOOP_RUN)/loop_cycles_slow.csv doc/plots/lock.png
 
-ring pdcp spine divider window:
+ring pdcp spine divider window acquire:
 	signoff sim $(CONFIG) $@ --corner $(TT)
 
 spine-sweep:

@@ -26,6 +26,7 @@ SEEDS = range(1, 9)
 # Simulations side by side, one ngspice thread each. Three keep the bench within its
 # time-out when every other bench of the corner runs beside it in CI.
 WORKERS = 3
+EXTEND_STEPS = 3
 CURVE_E = {0.20: [-50, -20, -5, 5, 20, 50], 0.35: [-50, -20, -5, -2, 0, 2, 5, 20, 50],
            0.50: [-50, -20, -5, 5, 20, 50]}
 CURVE_VCTRL = [0.20, 0.35, 0.50]
@@ -507,8 +508,21 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
         if pair in tried:
             # The votes at settled points within the noise of the threshold alternate,
             # as the automatic trim's would. It dithers over the measured codes whose
-            # settled points straddle the threshold.
-            result["codes"] = straddle(zeros, edge)
+            # settled points straddle the threshold. Where the walk measured no such
+            # pair, the codes next to the one nearest the threshold are measured too.
+            for _ in range(EXTEND_STEPS):
+                try:
+                    result["codes"] = straddle(zeros, edge)
+                    break
+                except spice.SimError:
+                    nearest = min(zeros, key=lambda k: abs(zeros[k] - edge))
+                    more = [k for k in (nearest - 1, nearest + 1) if -16 <= k <= 15 and k not in zeros]
+                    if not more:
+                        raise
+                    bracket(more)
+                    edge = threshold()
+            else:
+                result["codes"] = straddle(zeros, edge)
             break
         tried.add(pair)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8). The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8), and so was the loop that locks at every corner (rows M1 to M6). The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,33 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - No section longer than 0.2 mm keeps the spine within 0.05 points and 0.5 ps of the 0.2 mm ladder (``doc/spine.md``), so the ladder stays. The loop bench instead splits the schedule over three transistor runs made side by side, fast start with spur window, slow start, and the phase step from the lock value, each under 30 CPU minutes.
      - The loop bench prints each run's CPU minutes.
+   * - M1
+     - The pump fault never reached the closed loop. The loop bench first finds its trim code in the pdcp deck, and with no up current that search finds no zero crossing, so the bench printed ``locked = 0`` before any loop run. The start points, the lock value and the 45 ps floor came from the ring bench's free rings, which lack the loop's loads.
+     - moderate
+     - The trim pre-check is its own figure (``trim_precheck``). The ring is also timed running free inside the loop's own deck, and each start's first comparison is measured and printed with ``start_errors_hold``. The starts stay on the ring bench's fit, because the loop's own fit puts the slow start at ff inside the band where the ring swallows a short low phase (M2), and the first-comparison check does not yet take part in the lock decision. The fault that only the closed loop can see (the pump's output on a stray net in the upper level) is not planted, because its rerun of the whole transistor loop would add about 40 minutes to CI.
+     - ``tests/test_loop_measure.py`` (``free_frequency``, ``start_errors_hold``). The loop bench's ``free_lock_vctrl``, ``fast_first_error_ps`` and ``slow_first_error_ps`` at every corner. *Pending*: ``start_error_check``, ``fault_lock_loop``.
+   * - M2
+     - A late ring edge is cut into a fixed short pulse. When the reference rises before ``sel`` opens, the mux hands over at once and leaves a low phase of half a ring period less the lead, which the starved stages swallow. The ring stops with the window open.
+     - serious
+     - Built and not merged (``doc/failures.md``): a mutex of ``sel`` and the reference in the ring's select, so a ring late by more than the lead keeps its own cycle, and a handover gate on the ring's second stage for a ring late by a little less than the lead. The mutex moved the pdcp bench's mismatch draws and static phase over seeds.
+     - The ``acquire`` bench at every corner (ring slow by 0.5, 1 and 2 leads and by the search's residual, fast by the residual, at N = 12 and 16), with rows for count errors, short phases of the mux output and the sign of the first charge. *Pending*: ``ring_stall`` and the ``acquire`` rows.
+   * - M3
+     - A select window cannot end without a reference edge. A reference that stops low freezes the ring, the divider and the output, and the fired feedback arm keeps the pump running down.
+     - serious
+     - Built and not merged (``doc/failures.md``): a seven-gate chain in the divider that clears the window enable 507 to 706 ps after ``sel`` rises, ``injen`` clearing it directly, and a detector that resets both arms at a close that missed one and raises ``bound`` for the logic. The detector change moved the pdcp bench's mismatch draws with the mutex.
+     - The ``acquire`` bench's cases with the reference stopped low and with enable and no reference from both states of the window latch. *Pending*: ``window_end`` and the ``acquire`` rows.
+   * - M4
+     - Static phase and spur were met only on the pdcp bench's own eight seeds. On eight other seeds at ss one seed ended at the trim's end stop with 7.18 ps against 5, and the worst seed's 3.01 ps implies about -36.4 dBc, which the loop deck without mismatch never shows.
+     - serious
+     - Not built yet. The spur sets the static offset budget (worst seed after trim, half an LSB and the mux's branch mismatch within 3 ps), and the trim needs a range of mean ± 4σ with a narrower spread.
+     - *pending* (``trim_cover`` and the implied spur over seeds).
+   * - M5
+     - CI was near its hard limit before the model, logic, flow and jitter are added: 79 to 97.5 minutes on fresh clones, mostly six pdcp runs of 57 to 70 CPU minutes and nine loop runs of 31 to 53.
+     - serious
+     - The doubled-wire stretch rows run at the slow corner only in CI. The specification's two-run replacement for the loop is not built yet.
+     - Each bench prints its CPU minutes. *Pending*: ``ci_time``, ``two_run_loop``.
+   * - M6
+     - At 3.75 GHz the loop failed its own lock test at ss, because the pump's balance holds only near mid-rail: the zero-charge point is about 2.3 ps at vctrl 0.35 V but 11 to 13 ps at 0.20 V and 8 to 23 ps at 0.50 V.
+     - serious
+     - Not built yet. The pump must hold its up and down charge equal over the vctrl range that lock can use, and the loop bench must run N = 12.
+     - *pending* (static phase at the ends of the vctrl range, and a slow-start loop run at N = 12).

@@ -54,7 +54,7 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-`.ci/run` installs the Python packages, runs `make check` and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider` and `make window` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make behavioural` runs the first closed loop on behavioural blocks.
+`.ci/run` installs the Python packages, runs `make check` and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window` and `make acquire` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make behavioural` runs the first closed loop on behavioural blocks.
 
 ## Tools
 
@@ -65,7 +65,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | path | contents |
 |---|---|
 | `circuits/` | one subcircuit a block; `licspine.sp` and `spine.sp` are upper levels that benches include |
-| `benches/` | command benches (`ring`, `pdcp`, `spine`, `loop`, `divider`, `window`), sweeps and plots; `behavioural/` holds the first behavioural loop |
+| `benches/` | command benches (`ring`, `pdcp`, `spine`, `loop`, `divider`, `window`, `acquire`), sweeps and plots; `behavioural/` holds the first behavioural loop |
 | `licspine/` | ngspice runner, measurements, line derivation |
 | `tests/` | unit tests of the measurements; `faults/` holds planted test bugs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -88,6 +88,33 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **The two-run loop bench's slow start stalled at ff.** With the ring on transistors, the divider's counter in Icarus and the spine cut to its first driver, the settling run that starts slow at ff met its first window 60 ps late, the short pulse after the injected edge was lost, and vctrl ran to the rail, at 1.5% slow (run `s9_loop`) and at 46 ps a reference cycle (run `s10_loop`) alike. The whole transistor loop of this commit, started from nearly the same vctrl after the supply's kick (0.3364 V against 0.3359 V), met that window 47.6 ps late and locked (run `s2_loop`). Its ring ran 202.47 ps a period where the settling deck's ran 203.03 ps, 9 ps more each reference cycle, read from the saved waveforms of both runs without a new simulation. The likely cause is the lumped line, because the spine driver's input sees the line (the gear study above found 0.35 ps a period); it has not been confirmed by a run. At tt the same run passed 57.6 ps late and at ss 61.5 ps late. The first cycle after the release runs about 11 ps later than the ring bench's fit gives, which a lock test that starts at 45 ps must allow for. The two-run bench stays on its branch and the loop bench keeps its three transistor runs (`signoff/pending`, `loop_cpu` and `ring_stall`).
 
+## Acquisition and the end of each window
+
+**A late ring is cut into a runt and stops.** The acquisition bench (`make acquire`) at tt started the ring 264 ps late at N = 12 from the aligned start. The reference was already high when `sel` opened, so the mux handed over at once and cut the mux output's low phase to half a ring period less the lead. The starved stages swallowed it, the ring stopped with the window open for the rest of the run, and vctrl rose 79 mV (8 count errors over the bench's cases). With the reference stopped low, the window that followed never closed, because `sel` falls only once clk and the ring's fb are both high, so the ring, the divider and the output stopped and vctrl fell 172 mV a reference period. These are the design's faults today, and the bench reports them (`signoff/pending`).
+
+**The repairs were built and held their block rows, but moved static phase over seeds, so they are not in the design.** The following were built and run, and are written down here so that they can be rebuilt:
+
+- Ring: the `sel` inverter became a mutex with the reference. Nselp (6-fin slvt p) stays, Nsgp (2-fin p, gate rg) is added in parallel, and Nseln (10 fins) sits on Nsgn (10 fins, gate rg), so selb = nand(sel, rg). A new gate rg = nand(ref, selb) has Nrgp1 (1 fin, ref), Nrgp2 (2 fins, selb), Nrgn1 (3 fins, ref, top of the stack) and Nrgn2 (3 fins, selb), with wire loads on rg, sg1 and rg1 and Cw_selb at 6 pins. With the reference low, selb = !sel as before; a reference that rises before `sel` holds selb high until it falls, so the feedback branch keeps that cycle. The window bench held lead and close (57.8 and 44.6 ps at tt, 45.7 and 61.8 at ss, 64.6 and 35.3 at ff, 50.6 and 55.3 at ss and 0 C), and the ring bench at tt its ranges (mux offset -0.61 ps).
+- Divider: a bound chain. tsb = nand(sel, rstb) (1-fin p, 2-fin n) and its inverter ts start seven rvt stages (t1 an inverter, then NOR with tsb and NAND with ts in turn up to t7, 1-fin on the timed edge and 2 fins on the others), t1 to t6 each loaded by a 16-fin l = 200n MOS capacitor, every stage reset by ts or tsb itself so a normal window leaves nothing travelling down the chain. clr = nand(injen, t7) and setb = !clr; a 2-fin slvt p (Nels) pulls enb high while setb is low, and a 4-fin slvt n (Nelf) becomes the shared foot of both pull-downs of the enable latch, so `injen` low or an expired chain clears the window at once. The chain expired 507 ps (ff), 570 ps (tt) and 706 ps (ss) after `sel` rose, above the longest normal window of about 345 ps (a ring 6% fast at 3.75 GHz, whose edge the mux holds until the reference comes). The divider bench held its figures at every corner.
+- Detector: a close pulse from a copy of the seld pair and seven short inverters (a NOR of the fourth and ninth), a NAND of the two edge latches' window delays (rfsd, fbsd) that ends the window with both arms reset when one has not fired, and a NAND latch that raises a new output `bound` when the reference latch was not set at the close and clears it at the next close where it was. The arms are held in reset while `bound` is high. In the pdcp bench's loss-of-reference run, driven by a bound close with `en` held high, vctrl moved 15.5 to 16.4 mV in the first missing window and less than 0.03 mV after it, at every corner.
+- The acquisition bench on all three: at tt every row was met (no count error, no short phase, longest window 0.4 ps past the bound, no wrong first charge, no stalled `div`), in 26.6 CPU minutes.
+
+The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its eight seeds, against 1.72 and 3.01 before, while the nominal code-0 offset stayed within 0.1 ps (2.79 ps at tt, 2.53 at ss). The bench copies the mux's select devices by name, so it had to copy the mutex too, and together with the detector's new devices that moved the mismatch draws of the devices that follow, so the eight seeds were different draws. One seed then sat beyond the trim's range, which is the trim cover that `signoff/pending` already lists (`trim_cover`, review finding M4). The repairs wait for the wider trim, or for a pdcp deck whose old devices keep their draws, checked by a run.
+
+**The mutex does not remove the runt just below the lead.** A ring late by slightly less than the lead is still handed over, and the mux output keeps a low phase of half a ring period less the error. At ff (5.0 GHz, lead 64.6 ps) a 48.7 ps low phase was swallowed, the ring stopped and the window ended at its bound with one count lost, while 59.0 ps passed (scratch decks of the window bench's netlist). At tt 57.5 ps and at ss 75 ps passed. The acquisition bench at ff lost the ring's edge with the ring one lead late (64.8 ps).
+
+**A handover gate on the ring's second stage removed that runt.** The reference branch was made to wait until the mux output's low phase has reached the ring's stage 2 output `b`. The gate as first drawn, pr = nand(ref, seld, en, !b), closes a loop of five inversions through x, a, b and bl and would ring whenever `sel` and the reference are both high, as under `rst`. Gating pr on a latched copy alone passed the reference about 10 ps after fbi, so injection stopped correcting. The version that worked adds bl = !b (4-fin p, 2-fin n), a latch armb = !(seld & (bl | arm)) reset by seld (p 1, 2 and 2 fins, n 2, 2 and a 1-fin hold) with arm = !armb (2 and 2 fins), and puts (bl | arm) at the foot of the reference branch (two 10-fin n devices in parallel under the en device, and two 2-fin p devices in series from pr to vdd). The feedback branch gets matching dummies (two 10-fin n devices on at its foot, two 2-fin p devices off). In scratch sweeps at 5.0 GHz the shortest low phase of the mux output was 74.1 ps at ff, 76.6 at tt and 81.6 at ss, with no count error, for late errors from 20 ps up past the lead. The reference passes at once up to about 24 ps of error at ff, 26 at tt and 18 at ss, and beyond that the ring moves by at most about 30 ps a window, so injection strength on the late side falls. The ring ran 1.6% slower at 5 GHz at ff, mostly from the four-high stacks. The window bench held its rows (lead 57.3, 44.9 and 64.1 ps, close 45.1, 63.2 and 35.4 ps at tt, ss and ff) and the ring bench at tt its ranges (2.516 to 8.118 GHz, overlap 48.2%, mux offset -0.52 ps). The loop, divider and acquisition benches were not run with it.
+
+**A plain inverter chain is a delay line, not a timer.** A normal window of about 100 ps would have travelled down an unreset bound chain and closed a later window, so every stage of the chain must be reset by the start signal itself.
+
+**Down pulse in every missing window.** A first version of the detector's close cleared the edge latches at a bound close, so the fb arm fired in each missing window and vctrl fell 64 mV over four cycles (scratch deck at tt). Holding the arms in reset while `bound` is high cured it.
+
+**Close pulse too slow to set the flag.** Four long-gate inverters after `sel` and a NOR with 2-fin pull-ups put the close 110 to 140 ps after `sel` fell, peaking at 0.66 V, so the `bound` latch reached 0.65 V and fell back (scratch deck at tt). A copy of the seld pair with short inverters, a 4-fin NOR and a 2-fin latch set it in time.
+
+**The loop's start comes from another netlist.** The loop bench fits its start points and lock value to the ring bench's free rings, which lack the loop's loads and the supply's kick on vctrl. The bench now also times the ring free inside its own deck at three vctrl values and prints that fit's lock value. At ff the two differed by 6 mV (0.3507 V from the ring bench, 0.3447 V in the loop's deck with the repairs above), about 19 ps a reference cycle. Started from the loop's own fit, the slow start at ff would meet its first window about 57 ps late, inside the band where the ring swallowed the mux's short low phase, so the starts stay on the ring bench's fit until that band is closed.
+
+**A seed's trim search stopped with no straddling pair.** With the detector's close reset in, one seed at tt walked back to a pair it had tried, and no two adjacent measured codes had settled points either side of the threshold, so the bench stopped. The search now measures the codes next to the one whose settled point lies nearest the threshold, at most three times, before it gives up.
+
 ## Phase detector, pump and filter
 
 **Operating point diverged.** The detector's keepers and reset loop together with the pump had no converging operating point. Every bench that holds them starts with `uic` and `.ic` on the detector arms, the filter's switch nodes and the pump's bias nodes, which a short idle run works out at each corner.
