@@ -99,7 +99,7 @@ Each entry is a failure met while building licspine, with what caused it and how
 - Detector: a close pulse from a copy of the seld pair and seven short inverters (a NOR of the fourth and ninth), a NAND of the two edge latches' window delays (rfsd, fbsd) that ends the window with both arms reset when one has not fired, and a NAND latch that raises a new output `bound` when the reference latch was not set at the close and clears it at the next close where it was. The arms are held in reset while `bound` is high. In the pdcp bench's loss-of-reference run, driven by a bound close with `en` held high, vctrl moved 15.5 to 16.4 mV in the first missing window and less than 0.03 mV after it, at every corner.
 - The acquisition bench on all three: at tt every row was met (no count error, no short phase, longest window 0.4 ps past the bound, no wrong first charge, no stalled `div`), in 26.6 CPU minutes.
 
-The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its eight seeds, against 1.72 and 3.01 before, while the nominal code-0 offset stayed within 0.1 ps (2.79 ps at tt, 2.53 at ss). The bench copies the mux's select devices by name, so it had to copy the mutex too, and together with the detector's new devices that moved the mismatch draws of the devices that follow, so the eight seeds were different draws. One seed then sat beyond the trim's range, which is the trim cover that `signoff/pending` already lists (`trim_cover`, review finding M4). The repairs wait for the wider trim, or for a pdcp deck whose old devices keep their draws, checked by a run.
+The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its eight seeds, against 1.72 and 3.01 before, while the nominal code-0 offset stayed within 0.1 ps (2.79 ps at tt, 2.53 at ss). The bench copies the mux's select devices by name, so it had to copy the mutex too, and together with the detector's new devices that moved the mismatch draws of the devices that follow, so the eight seeds were different draws. One seed then sat beyond the trim's range, which is the trim cover that `signoff/pending` already lists (`trim_cover`, review finding M4). The repairs wait for the wider trim, or for a pdcp deck whose old devices keep their draws, checked by a run. The loop bench was also run at ff on the repaired circuits with its starts from the loop's own fit (premerge run): the fast start met its first window 45.95 ps early, against 55.04 ps aimed, and locked; the slow start lost its first comparisons (its first clean one read 285.6 ps late), swung to 192 ps early, and was still 45 ps early eight cycles before its spur window, so it did not count as locked, although it settled at -0.56 ps. Each run took 52 to 57 CPU minutes there, with three other benches sharing the machine.
 
 **The mutex does not remove the runt just below the lead.** A ring late by slightly less than the lead is still handed over, and the mux output keeps a low phase of half a ring period less the error. At ff (5.0 GHz, lead 64.6 ps) a 48.7 ps low phase was swallowed, the ring stopped and the window ended at its bound with one count lost, while 59.0 ps passed (scratch decks of the window bench's netlist). At tt 57.5 ps and at ss 75 ps passed. The acquisition bench at ff lost the ring's edge with the ring one lead late (64.8 ps).
 
