@@ -31,11 +31,6 @@ STEP_SETTLE_CYCLES = 6
 STEP_CYCLES = 16
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
           "i(vsupply)", "i(vspine)"]
-# Free ring inside the loop's own deck: injection, reset and pump held off, and the
-# period timed over the last nanoseconds of a short run.
-FREE_PROBES = ["v(xdut.xring.fbi)", "v(xdut.vctrl)"]
-FREE_STOP = 2.8e-9
-FREE_FROM = 1.2e-9
 
 
 def bits(value, count):
@@ -60,7 +55,7 @@ def step_source(name, node, points, vdd):
     return "v%s %s_src 0 pwl(%s)\nr%s %s_src %s 100" % (name, node, text, name, node, node)
 
 
-def deck(c, plan, band, trim, vstart, stop, extra_ic="", free=False):
+def deck(c, plan, band, trim, vstart, stop, extra_ic=""):
     release = plan.release
     edge = 15e-12
     rst = [(0, 1), (release, 1), (release + edge, 0)]
@@ -70,9 +65,6 @@ def deck(c, plan, band, trim, vstart, stop, extra_ic="", free=False):
     wake = release + loop.TREF / 2
     track = [(0, 0), (wake, 0), (wake + edge, 1)]
     probes = " ".join(PROBES)
-    if free:
-        rst, injen, track = [(0, 0)], [(0, 0)], [(0, 0)]
-        probes = " ".join(FREE_PROBES)
     return f"""licspine loop at {c.name}
 {c.preamble(extra=["spine", "licspine"])}
 vsupply vdd 0 pwl(0 0 20p {{vdd}})
@@ -101,40 +93,10 @@ echo licspine_done
 """
 
 
-def simulate(c, plan, band, trim, vstart, stop, name, extra_ic="", free=False):
+def simulate(c, plan, band, trim, vstart, stop, name, extra_ic=""):
     workdir = c.workdir / name
-    result = spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic, free), name, workdir)
-    columns = len(FREE_PROBES if free else PROBES)
-    return spice.read_wrdata(workdir / "loop.txt", columns), result.cpu
-
-
-def free_ring_fit(c, band, trim, bias):
-    """Tuning fit of the preset band from the loop's own deck, with the ring running free.
-
-    The ring bench's rings lack the loop's loads and the supply's kick on vctrl, and
-    its fit put the first cycle about 11 ps off, so the start points and the lock
-    value come from this fit instead.
-    """
-    plan = loop.Schedule(ratio=RATIO, settle_cycles=0, spur_cycles=0, step_cycles=0)
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=len(PRESET_VCTRL)) as pool:
-        for vctrl in PRESET_VCTRL:
-            name = "free_%03d" % round(vctrl * 1000)
-            jobs[vctrl] = pool.submit(simulate, c, plan, band, trim, vctrl, FREE_STOP, name,
-                                      start_state(c, bias, vctrl), True)
-        waves = {vctrl: job.result() for vctrl, job in jobs.items()}
-    freqs = []
-    for vctrl in PRESET_VCTRL:
-        (t, fbi, vnode), _ = waves[vctrl]
-        freqs.append(loop.free_frequency(t, fbi, c.vdd / 2, FREE_FROM))
-        held = float(np.interp(FREE_FROM, t, vnode))
-        print("free_%03d_vctrl = %.4f" % (round(vctrl * 1000), held))
-        print("free_%03d_freq_ghz = %.4f" % (round(vctrl * 1000), freqs[-1] * 1e-9))
-    freqs = np.array(freqs)
-    if not np.all(np.diff(freqs) > 0):
-        raise spice.SimError("free ring in the loop deck does not tune upward: %s" % freqs)
-    cpu = max(cpu for _, cpu in waves.values())
-    return np.polyfit(np.array(PRESET_VCTRL), freqs, 2), cpu
+    result = spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic), name, workdir)
+    return spice.read_wrdata(workdir / "loop.txt", len(PROBES)), result.cpu
 
 
 def preset(c):
@@ -224,7 +186,7 @@ def write_cycles(path, plan, by_cycle, t, vctrl, delay):
 
 def main():
     c = spice.Corner.from_env()
-    band, bench_fit, bench_vlock, slope, fmid = preset(c)
+    band, fit, vlock, slope, fmid = preset(c)
     delay = refbuf_delay(c)
     # A pump whose charge never crosses zero near the early threshold has no trim code
     # and no point the loop can settle on, so the loop is reported unlocked.
@@ -237,23 +199,13 @@ def main():
         return
     print("trim_precheck = 1")
     print("preset_band = %d" % band)
-    print("ring_bench_lock_vctrl = %.4f" % bench_vlock)
+    print("free_lock_vctrl = %.4f" % vlock)
     print("preset_mid_freq_ghz = %.4f" % (fmid * 1e-9))
     print("tuning_slope_per_v = %.3f" % slope)
     print("refbuf_delay_ps = %.2f" % (delay * 1e12))
     print("trim_code = %d" % trim)
     print("detector_offset_ps = %.2f" % (offset * 1e12))
     print("early_threshold_ps = %.2f" % (threshold * 1e12))
-
-    # The free ring in the loop's own deck is timed and printed beside the ring bench's
-    # fit. The starts still come from the ring bench's fit, because this one puts the
-    # slow start at ff about 57 ps late at its first window, inside the band where the
-    # mux leaves a low phase that the ring swallowed in scratch decks (doc/failures.md).
-    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
-    own_fit, fit_cpu = free_ring_fit(c, band, trim, bias)
-    print("free_lock_vctrl = %.4f" % loop.vctrl_for(own_fit, TARGET, bench_vlock))
-    print("free_fit_cpu_minutes = %.2f" % (fit_cpu / 60))
-    fit, vlock = bench_fit, bench_vlock
 
     # The loop settles where the free ring's period makes up the detector's offset
     # in one reference period, not where the free ring alone hits the target.
@@ -277,6 +229,7 @@ def main():
                                   settle_cycles=STEP_SETTLE_CYCLES, spur_cycles=0,
                                   step_cycles=STEP_CYCLES), vsettle)
 
+    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         jobs = {name: pool.submit(closed_loop, c, plan, band, trim, vstart, bias, "loop_" + name)
                 for name, (plan, vstart) in runs.items()}

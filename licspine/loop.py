@@ -167,15 +167,6 @@ def open_loop_error(freq, ratio):
     return ratio / freq - TREF
 
 
-def free_frequency(t, wave, level, start):
-    """Mean frequency of a free-running wave from its rising edges after `start`."""
-    edges = measure.crossings(np.asarray(t), np.asarray(wave), level, "rise")
-    edges = edges[edges >= start]
-    if edges.size < 6:
-        raise measure.MeasureError("only %d rising edges after %.3g s" % (edges.size, start))
-    return float((edges.size - 1) / (edges[-1] - edges[0]))
-
-
 def start_errors_hold(fast, slow, least):
     """The fast start's first comparison is at least `least` early and the slow one's
     at least `least` late; a missing comparison fails."""

@@ -176,18 +176,6 @@ def test_held_after_step():
         loop.held_after_step(np.zeros(short.cycles + 2), short)
 
 
-def test_free_frequency_counts_rising_edges_after_start():
-    t = np.linspace(0, 3e-9, 30001)
-    wave = (np.sin(2 * np.pi * 5e9 * t) > 0).astype(float)
-    assert loop.free_frequency(t, wave, 0.5, 1e-9) == pytest.approx(5e9, rel=1e-3)
-    slower = (np.sin(2 * np.pi * 2.5e9 * t) > 0).astype(float)
-    assert loop.free_frequency(t, slower, 0.5, 0.1e-9) == pytest.approx(2.5e9, rel=1e-3)
-    with pytest.raises(MeasureError):
-        loop.free_frequency(t, wave, 0.5, 2.5e-9)
-    with pytest.raises(MeasureError):
-        loop.free_frequency(t, np.zeros_like(t), 0.5, 0)
-
-
 def test_start_errors_need_both_signs_and_size():
     assert loop.start_errors_hold(-56e-12, 57e-12, 45e-12)
     assert not loop.start_errors_hold(56e-12, -57e-12, 45e-12)
