@@ -111,7 +111,7 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 **Close pulse too slow to set the flag.** Four long-gate inverters after `sel` and a NOR with 2-fin pull-ups put the close 110 to 140 ps after `sel` fell, peaking at 0.66 V, so the `bound` latch reached 0.65 V and fell back (scratch deck at tt). A copy of the seld pair with short inverters, a 4-fin NOR and a 2-fin latch set it in time.
 
-**The loop's start comes from another netlist.** The loop bench fits its start points and lock value to the ring bench's free rings, which lack the loop's loads and the supply's kick on vctrl. The bench now also times the ring free inside its own deck at three vctrl values and prints that fit's lock value. At ff the two differed by 6 mV (0.3507 V from the ring bench, 0.3447 V in the loop's deck with the repairs above), about 19 ps a reference cycle. Started from the loop's own fit, the slow start at ff would meet its first window about 57 ps late, inside the band where the ring swallowed the mux's short low phase, so the starts stay on the ring bench's fit until that band is closed.
+**The loop's start comes from another netlist, and the fix needs the window's clear.** The loop bench fits its start points and lock value to the ring bench's free rings, which lack the loop's loads and the supply's kick on vctrl. A fit of the ring running free inside the loop's own deck (injen, rst and track held low, three vctrl values, about 1 CPU minute) was tried. On the repaired circuits at ff it put the lock value at 0.3447 V against 0.3507 V from the ring bench, about 19 ps a reference cycle. Started from it, both starts still met their first window about 7 ps later than aimed at tt (-47.49 and +63.78 ps against -55.04 and +57.00, today's circuits) and 9 ps at ff (-45.95 against -55.04, repaired circuits), so most of the old 11 ps is the first cycle after the release and not the loads. At ff the slow start from that fit lands inside the band where the ring swallowed the mux's short low phase. On today's divider the fit cannot run at all. In the CI run of commit 5c2c2a8 at ff the free deck saw only one ring edge after 1.2 ns, because `injen` low does not clear the window enable, so the enable latch's power-up state left `sel` high and the ring followed the reference. The bench stopped, and spur and lock_corners had no figure at ff. The fit was taken out again, and it waits for the window's clear (`window_end`).
 
 **A seed's trim search stopped with no straddling pair.** With the detector's close reset in, one seed at tt walked back to a pair it had tried, and no two adjacent measured codes had settled points either side of the threshold, so the bench stopped. The search now measures the codes next to the one whose settled point lies nearest the threshold, at most three times, before it gives up.
 
