@@ -52,6 +52,8 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | loop_power (mW) | ≤ 12 at tt | 0.485 | | | loop bench, run s2_loop (spine apart: 11.3 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 58.0 | 46.2 (50.9 at 0 °C) | 64.7 | window bench | schematic |
 | window_close (ps), own row | ≥ 20 | 43.9 | 61.0 (54.5 at 0 °C) | 34.6 | window bench | schematic |
+| acquire count errors, own row | 0 | 8 | 7 | 9 | acquire bench, CI run of commit 5c2c2a8 (no window bound measured, so every acquire row is unmet and pending) | schematic |
+| acquire div stalls, own row | 0 | 2 | 2 | 2 | same | schematic |
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
