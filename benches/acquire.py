@@ -30,20 +30,20 @@ WORKERS = 2
 # detector outputs after en, in port order
 DETECTOR_OUTPUTS = ["early", "wide"]
 
-SCAN_VCTRL = 0.35
+SCAN_VCTRL = window.SCAN_VCTRL
 FIT_VCTRL = (0.22, 0.35, 0.48)
 FIT_SPAN = (0.15, 0.55)
 FIT_RUN = 1.8e-9
-FIT_SKIP = 0.6e-9
-CAL_EDGE = 0.3e-9
+FIT_SKIP = window.FIT_SKIP
+CAL_EDGE = window.CAL_EDGE
 
 # The first low phase of the reference is cut to 0.5 ns to save simulated time. The
 # ring is slaved under reset, so nothing before the release depends on it.
-REF_FALL = 0.2e-9
+REF_FALL = window.REF_FALL
 REF_FIRST_RISE = 0.7e-9
-RELEASE_AFTER = 30e-12
+RELEASE_AFTER = window.RELEASE_AFTER
 TAIL = 1.0e-9
-MAX_STEP = "2p"
+MAX_STEP = window.MAX_STEP
 CORRECTION_EDGES = 2
 
 ERROR_WINDOWS = 1

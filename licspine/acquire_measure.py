@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from licspine.measure import MeasureError
+from licspine.window_measure import _times
 
 # what a window did
 CLEAN = "clean"
@@ -15,13 +16,6 @@ BOUND = "bound"
 OPEN = "open"
 
 
-def _times(x, name):
-    x = np.asarray(x, dtype=float)
-    if x.ndim != 1 or not np.all(np.isfinite(x)):
-        raise MeasureError("%s must be a 1-D array of finite times" % name)
-    if np.any(np.diff(x) <= 0):
-        raise MeasureError("%s must be strictly increasing" % name)
-    return x
 
 
 def _span(start, stop):
