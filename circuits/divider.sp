@@ -193,6 +193,60 @@ Nwn3 wo wy vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Nwip win wn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; enable latch input, 2 um
 Nwin win wn vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 
+* window bound
+* Every stage after the first is reset by the start signal itself, so a normal window
+* that closes early leaves nothing travelling down the chain. A wave left in a plain
+* inverter chain would reach the end a chain delay later and close the next window.
+* The chain runs out about 510 ps after sel rises at ff, 570 ps at tt and 705 ps at ss.
+* The longest normal window is about 345 ps: the aligned window at 3.75 GHz and a ring
+* 6% fast, whose edge the mux holds until the reference comes.
+Ntsp1 tsb sel vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; tsb = !(sel & rstb), no timing under reset
+Ntsp2 tsb rstb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Ntsn1 tsb sel ts_m vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; light extra load on sel
+Ntsn2 ts_m rstb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Ntsip ts tsb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; six reset gates
+Ntsin ts tsb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt1p t1 ts vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; first delay stage, resets on its own input
+Nt1n t1 ts vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; weak, the falling edge is the timed one
+Nt2pa t2_m t1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; nor with tsb, timed rise through the stack
+Nt2pb t2 tsb t2_m vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt2na t2 t1 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nt2nb t2 tsb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; reset
+Nt3pa t3 t2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; nand with ts, timed fall through the stack
+Nt3pb t3 ts vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; reset
+Nt3na t3 t2 t3_m vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt3nb t3_m ts vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt4pa t4_m t3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt4pb t4 tsb t4_m vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt4na t4 t3 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nt4nb t4 tsb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt5pa t5 t4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nt5pb t5 ts vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt5na t5 t4 t5_m vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt5nb t5_m ts vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt6pa t6_m t5 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt6pb t6 tsb t6_m vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt6na t6 t5 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nt6nb t6 tsb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt7pa t7 t6 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nt7pb t7 ts vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt7na t7 t6 t7_m vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt7nb t7_m ts vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nt1c vss t1 vss vss nmos_rvt l=200n nfin=16 delvtrand={mismatch*agauss(0,0.0025,1)} ; MOS load, sets the stage delay
+Nt2c vss t2 vss vss nmos_rvt l=200n nfin=16 delvtrand={mismatch*agauss(0,0.0025,1)}
+Nt3c vss t3 vss vss nmos_rvt l=200n nfin=16 delvtrand={mismatch*agauss(0,0.0025,1)}
+Nt4c vss t4 vss vss nmos_rvt l=200n nfin=16 delvtrand={mismatch*agauss(0,0.0025,1)}
+Nt5c vss t5 vss vss nmos_rvt l=200n nfin=16 delvtrand={mismatch*agauss(0,0.0025,1)}
+Nt6c vss t6 vss vss nmos_rvt l=200n nfin=16 delvtrand={mismatch*agauss(0,0.0025,1)}
+
+* window clear: setb is low while the bound has run out or injen is low
+Nclpa clr injen vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; static or slow inputs, minimum
+Nclpb clr t7 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nclna clr injen cl_m vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nclnb cl_m t7 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nsbp setb clr vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; set device and the latch foot
+Nsbn setb clr vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+
 * feedback copy and window clock
 * The window must not close before the ring's own edge has risen, or a late feedback
 * edge meets a falling sel and the mux output throws a runt pulse that the counter
@@ -215,17 +269,21 @@ Nwkn wck wckb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226
 * enb is win inverted, taken while clk and fbd are both high and held otherwise. A
 * latch rather than a flop gives win a whole period to settle (it comes about 80 ps
 * after the falling edge at ss, against half a period of 100 ps at 5 GHz), and enb
-* moves only while clk and fbd are high, where the select driver ignores it.
+* moves only while clk and fbd are high, where the select driver ignores it. The one
+* exception is the clear: setb low forces enb high at any time and cuts both
+* pull-downs, so a window held open by a missing edge still ends.
 Nelp1 el_a win vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; input stage, open while wck is high
 Nelp1k enb wckb el_a vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 Neln1k enb wck el_b vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
-Neln1 el_b win vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Neln1 el_b win el_f vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Nelf el_f setb vss vss nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.0160,1)} ; foot of both pull-downs, off while the window is cleared
+Nels enb setb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; clears the window, enb high and sel low
 Neip en enb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; keeper loop, minimum
 Nein en enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
 Nekp1 ek_a en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; feedback, closed while wck is low
 Nekp1k enb wck ek_a vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
 Nekn1k enb wckb ek_b vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
-Nekn1 ek_b en vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
+Nekn1 ek_b en el_f vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
 
 * select driver: sel = !(((clk & fbd) | enb) & !rst)
 * sel rises one gate after the first of clk and fbd falls while enb is low, and falls
@@ -264,7 +322,7 @@ Cw_rsx rsx vss {0.15f + wire_scale*(0.1f + 0.5*0.2f)} ; 1 pin, 0.5 um
 Cw_rsy rsy vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
 Cw_rsn rsn vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_rs rs vss {0.15f + wire_scale*(1f + 10*0.2f)} ; 10 pins, 10 um
-Cw_rstb rstb vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
+Cw_rstb rstb vss {0.15f + wire_scale*(0.6f + 2*0.2f)} ; 6 pins, 2 um
 Cw_rsb rsb vss {0.15f + wire_scale*(1.2f + 12*0.2f)} ; 12 pins, 12 um
 Cw_fby fby vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_q6 q6 vss {0.15f + wire_scale*(0.6f + 3*0.2f)} ; 6 pins, 3 um
@@ -360,4 +418,24 @@ Cw_sel_a sel_a vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_sel_b sel_b vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_sel_c sel_c vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_wckb_m wckb_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_tsb tsb vss {0.15f + wire_scale*(0.8f + 3*0.2f)} ; 8 pins, 3 um
+Cw_ts ts vss {0.15f + wire_scale*(0.8f + 3*0.2f)} ; 8 pins, 3 um
+Cw_ts_m ts_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_t1 t1 vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
+Cw_t2 t2 vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
+Cw_t3 t3 vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
+Cw_t4 t4 vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
+Cw_t5 t5 vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
+Cw_t6 t6 vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
+Cw_t7 t7 vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
+Cw_t2_m t2_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_t3_m t3_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_t4_m t4_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_t5_m t5_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_t6_m t6_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_t7_m t7_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_clr clr vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_cl_m cl_m vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_setb setb vss {0.15f + wire_scale*(0.2f + 2*0.2f)} ; 2 pins, 2 um
+Cw_el_f el_f vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 .ends divider
