@@ -40,6 +40,8 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | window_close (ps), own row | ≥ 20 | 43.9 | 61.0 (54.5 at 0 °C) | 34.6 | window bench | schematic |
 | acquire count errors, own row | 0 | 8 | 7 | 9 | acquire bench, CI run of commit 5c2c2a8 (no window bound measured, so every acquire row is unmet and pending) | schematic |
 | acquire div stalls, own row | 0 | 2 | 2 | 2 | same | schematic |
+| acquire_count_errors, own row | 0 | 3 | | | acquire bench, signoff sim on commit f8e34a1 (ss and ff in CI) | schematic |
+| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | | | same | schematic |
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 

@@ -92,14 +92,18 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **A late ring is cut into a runt and stops.** The acquisition bench (`make acquire`) at tt started the ring 264 ps late at N = 12 from the aligned start. The reference was already high when `sel` opened, so the mux handed over at once and cut the mux output's low phase to half a ring period less the lead. The starved stages swallowed it, the ring stopped with the window open for the rest of the run, and vctrl rose 79 mV (8 count errors over the bench's cases). With the reference stopped low, the window that followed never closed, because `sel` falls only once clk and the ring's fb are both high, so the ring, the divider and the output stopped and vctrl fell 172 mV a reference period. These are the design's faults today, and the bench reports them (`signoff/pending`).
 
-**The repairs were built and held their block rows, but moved static phase over seeds, so they are not in the design.** The following were built and run, and are written down here so that they can be rebuilt:
+**Only the divider's bound is in the design.** The repairs below were built and held their block rows. The divider's bound chain and clear are in the design, because they leave the pdcp bench's deck as it was. The mux's mutex and handover gate and the detector's close reset are not, for the reasons in the paragraphs after the list, and are written down here so that they can be rebuilt:
 
 - Ring: the `sel` inverter became a mutex with the reference. Nselp (6-fin slvt p) stays, Nsgp (2-fin p, gate rg) is added in parallel, and Nseln (10 fins) sits on Nsgn (10 fins, gate rg), so selb = nand(sel, rg). A new gate rg = nand(ref, selb) has Nrgp1 (1 fin, ref), Nrgp2 (2 fins, selb), Nrgn1 (3 fins, ref, top of the stack) and Nrgn2 (3 fins, selb), with wire loads on rg, sg1 and rg1 and Cw_selb at 6 pins. With the reference low, selb = !sel as before; a reference that rises before `sel` holds selb high until it falls, so the feedback branch keeps that cycle. The window bench held lead and close (57.8 and 44.6 ps at tt, 45.7 and 61.8 at ss, 64.6 and 35.3 at ff, 50.6 and 55.3 at ss and 0 C), and the ring bench at tt its ranges (mux offset -0.61 ps).
 - Divider: a bound chain. tsb = nand(sel, rstb) (1-fin p, 2-fin n) and its inverter ts start seven rvt stages (t1 an inverter, then NOR with tsb and NAND with ts in turn up to t7, 1-fin on the timed edge and 2 fins on the others), t1 to t6 each loaded by a 16-fin l = 200n MOS capacitor, every stage reset by ts or tsb itself so a normal window leaves nothing travelling down the chain. clr = nand(injen, t7) and setb = !clr; a 2-fin slvt p (Nels) pulls enb high while setb is low, and a 4-fin slvt n (Nelf) becomes the shared foot of both pull-downs of the enable latch, so `injen` low or an expired chain clears the window at once. The chain expired 507 ps (ff), 570 ps (tt) and 706 ps (ss) after `sel` rose, above the longest normal window of about 345 ps (a ring 6% fast at 3.75 GHz, whose edge the mux holds until the reference comes). The divider bench held its figures at every corner.
 - Detector: a close pulse from a copy of the seld pair and seven short inverters (a NOR of the fourth and ninth), a NAND of the two edge latches' window delays (rfsd, fbsd) that ends the window with both arms reset when one has not fired, and a NAND latch that raises a new output `bound` when the reference latch was not set at the close and clears it at the next close where it was. The arms are held in reset while `bound` is high. In the pdcp bench's loss-of-reference run, driven by a bound close with `en` held high, vctrl moved 15.5 to 16.4 mV in the first missing window and less than 0.03 mV after it, at every corner.
 - The acquisition bench on all three: at tt every row was met (no count error, no short phase, longest window 0.4 ps past the bound, no wrong first charge, no stalled `div`), in 26.6 CPU minutes.
 
-The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its eight seeds, against 1.72 and 3.01 before, while the nominal code-0 offset stayed within 0.1 ps (2.79 ps at tt, 2.53 at ss). The bench copies the mux's select devices by name, so it had to copy the mutex too, and together with the detector's new devices that moved the mismatch draws of the devices that follow, so the eight seeds were different draws. One seed then sat beyond the trim's range, which is the trim cover that `signoff/pending` already lists (`trim_cover`, review finding M4). The repairs wait for the wider trim, or for a pdcp deck whose old devices keep their draws, checked by a run. The loop bench was also run at ff on the repaired circuits with its starts from the loop's own fit (premerge run): the fast start met its first window 45.95 ps early, against 55.04 ps aimed, and locked; the slow start lost its first comparisons (its first clean one read 285.6 ps late), swung to 192 ps early, and was still 45 ps early eight cycles before its spur window, so it did not count as locked, although it settled at -0.56 ps. Each run took 52 to 57 CPU minutes there, with three other benches sharing the machine.
+The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its eight seeds, against 1.72 and 3.01 before, while the nominal code-0 offset stayed within 0.1 ps (2.79 ps at tt, 2.53 at ss). The bench copies the mux's select devices by name, so it had to copy the mutex too, and together with the detector's new devices that moved the mismatch draws of the devices that follow, so the eight seeds were different draws. One seed then sat beyond the trim's range, which is the trim cover that `signoff/pending` already lists (`trim_cover`, review finding M4). The loop bench was also run at ff on the repaired circuits with its starts from the loop's own fit (premerge run): the fast start met its first window 45.95 ps early, against 55.04 ps aimed, and locked; the slow start lost its first comparisons (its first clean one read 285.6 ps late), swung to 192 ps early, and was still 45 ps early eight cycles before its spur window, so it did not count as locked, although it settled at -0.56 ps. Each run took 52 to 57 CPU minutes there, with three other benches sharing the machine.
+
+**Static phase over seeds rests on the `early` sampler's own offset.** All four repairs were then merged on a branch (commit 715e8fc) and the offset's spread was taken apart. With mismatch on in one block at a time (the other blocks' sigmas set to zero, so every device keeps its draw), the code-0 zero-charge offset over seeds 1 to 8 at tt spread with sigma 5.28 ps from the pump, 3.22 ps from the detector and 0.92 ps from the copied ring and top-level buffers with the reference buffer, and 6.62 ps with all on. Longer pump devices (sources, n master and amplifier inputs at l = 160 nm, amplifier loads at 640 nm, tail at 320 nm, amplifier inputs at 64 fins) and a trim unit of 27 fins instead of 20 (LSB 0.76 ps and range -12.8 to +10.7 ps at ss) put every seed inside the trim at ss and cut the needed trim's sigma to 5.71 ps (7.8 before), but static phase still read 6.77 ps there (branch trim, pdcp bench at ss only). The trim moves the pump's zero-charge point onto the `early` threshold, so what is left after trim is the threshold's own offset from zero error, and one seed's threshold sat at 6.25 ps. The eight thresholds at ss ran from -1.95 to 6.25 ps (sigma 2.6 ps), against -0.99 to 2.72 ps (sigma 1.5 ps) in the draws before the repairs, and the nominal threshold is 3.7 ps at ss. The row was therefore met on favourable draws, and any device added ahead of the detector in the pdcp deck draws new seeds that can fail it. The longer pump also lost headroom (16.7 µA at vctrl 0.20 V against 17.7 at ss, up/down mismatch 20.2%), so it is not kept. A static phase that holds on any draw needs the paths that only `early` sees (input gates, edge latches, the early mutex) matched to a sigma of about 1.3 ps, and the nominal threshold at ss brought near zero (`signoff/pending`, `static_phase_draws`).
+
+**The slow start at ff pulls in too slowly once a late ring keeps its own cycle.** With all four repairs, the loop bench at ff (starts from the loop's own free-ring fit) locked from the fast start, but the slow start met its first window 67.5 ps late, beyond the lead of 64 ps, so the mutex left that cycle to the ring and only the pump corrected it. The error read 67, 71, 87, 78 and 48 ps over its first five windows, then overshot to -34 ps and settled at 0.08 ps, too late for the bench's hold test, so the bench read locked = 0 (each run about 60 CPU minutes with other benches sharing the machine). A late ring beyond the lead gets no injection at all with the mutex, and at most about 30 ps a window with the handover gate, so the loop's pull-in from a late start now rests on the pump alone.
 
 **The mutex does not remove the runt just below the lead.** A ring late by slightly less than the lead is still handed over, and the mux output keeps a low phase of half a ring period less the error. At ff (5.0 GHz, lead 64.6 ps) a 48.7 ps low phase was swallowed, the ring stopped and the window ended at its bound with one count lost, while 59.0 ps passed (scratch decks of the window bench's netlist). At tt 57.5 ps and at ss 75 ps passed. The acquisition bench at ff lost the ring's edge with the ring one lead late (64.8 ps).
 
