@@ -103,7 +103,7 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 **Static phase over seeds rests on the `early` sampler's own offset.** All four repairs were then merged on a branch (commit 715e8fc) and the offset's spread was taken apart. With mismatch on in one block at a time (the other blocks' sigmas set to zero, so every device keeps its draw), the code-0 zero-charge offset over seeds 1 to 8 at tt spread with sigma 5.28 ps from the pump, 3.22 ps from the detector and 0.92 ps from the copied ring and top-level buffers with the reference buffer, and 6.62 ps with all on. Longer pump devices (sources, n master and amplifier inputs at l = 160 nm, amplifier loads at 640 nm, tail at 320 nm, amplifier inputs at 64 fins) and a trim unit of 27 fins instead of 20 (LSB 0.76 ps and range -12.8 to +10.7 ps at ss) put every seed inside the trim at ss and cut the needed trim's sigma to 5.71 ps (7.8 before), but static phase still read 6.77 ps there (branch trim, pdcp bench at ss only). The trim moves the pump's zero-charge point onto the `early` threshold, so what is left after trim is the threshold's own offset from zero error, and one seed's threshold sat at 6.25 ps. The eight thresholds at ss ran from -1.95 to 6.25 ps (sigma 2.6 ps), against -0.99 to 2.72 ps (sigma 1.5 ps) in the draws before the repairs, and the nominal threshold is 3.7 ps at ss. The row was therefore met on favourable draws, and any device added ahead of the detector in the pdcp deck draws new seeds that can fail it. The longer pump also lost headroom (16.7 µA at vctrl 0.20 V against 17.7 at ss, up/down mismatch 20.2%), so it is not kept. A static phase that holds on any draw needs the paths that only `early` sees (input gates, edge latches, the early mutex) matched to a sigma of about 1.3 ps, and the nominal threshold at ss brought near zero (`signoff/pending`, `static_phase_draws`).
 
-**The slow start at ff pulls in too slowly once a late ring keeps its own cycle.** With all four repairs, the loop bench at ff (starts from the loop's own free-ring fit) locked from the fast start, but the slow start met its first window 67.5 ps late, beyond the lead of 64 ps, so the mutex left that cycle to the ring and only the pump corrected it. The error read 67, 71, 87, 78 and 48 ps over its first five windows, then overshot to -34 ps and settled at 0.08 ps, too late for the bench's hold test, so the bench read locked = 0 (each run about 60 CPU minutes with other benches sharing the machine). A late ring beyond the lead gets no injection at all with the mutex, and at most about 30 ps a window with the handover gate, so the loop's pull-in from a late start now rests on the pump alone.
+**The slow start at ff missed lock by one cycle on the repaired window.** With all four repairs (commit 715e8fc), the loop bench at ff took its starts from the free ring in its own deck. The fast start met its first window 46.17 ps early, against 55.04 ps aimed, and locked. The slow start met it 67.47 ps late, against 57.00 ps aimed, just past the lead of `sel` (about 64 ps at ff). The mux kept the ring's own cycle, and the handover gate moves a late ring by only about 30 ps a window, so the detector pulled the loop in alone (71, 87 and 78 ps late). It then swung to 34 ps early and was still 18.2 ps early in the first of the last eight settling cycles, against the 15 ps of the hold test, so the bench read locked = 0 although the run settled at 0.08 ps. Every window held one feedback edge. Each run took about 60 CPU minutes with other benches sharing the machine. The aim was off because the first ring period after the release is about 9 ps long: in a deck stopped after the first window the ring ran 196.48 ps a period, where the fit predicts 196.50 ps, but its first edge came 205.7 ps after the last reference edge. A repair of the bench was written and not run to its end (branch loopw, lost with the session): each start is first run in the loop's own deck to 0.8 ns past its first window (about 5 CPU minutes at ff, beside the step run so that no more than three ngspice processes run), the first comparison's difference from the fit is taken as the release lateness (8.88 ps fast and 10.38 ps slow at ff, 7.44 and 8.46 ps at tt), and both first comparisons are aimed at ±56 ps with that lateness added, while the ring still gathers at least 45 ps a reference cycle. The vctrl travel was also read against a start and lock value that lack the supply's kick of 4.0 to 4.4 mV at the release, which put the ff runs at 0.758 and 1.258 instead of 0.995 and 1.038; the repair moves both by the kick each run shows at its release. The two ff runs with the new starts (fast 0.382804 V, slow 0.346118 V) were ended at 59.7 CPU minutes without figures.
 
 **The mutex does not remove the runt just below the lead.** A ring late by slightly less than the lead is still handed over, and the mux output keeps a low phase of half a ring period less the error. At ff (5.0 GHz, lead 64.6 ps) a 48.7 ps low phase was swallowed, the ring stopped and the window ended at its bound with one count lost, while 59.0 ps passed (scratch decks of the window bench's netlist). At tt 57.5 ps and at ss 75 ps passed. The acquisition bench at ff lost the ring's edge with the ring one lead late (64.8 ps).
 
