@@ -131,12 +131,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A late ring edge is cut into a fixed short pulse. When the reference rises before ``sel`` opens, the mux hands over at once and leaves a low phase of half a ring period less the lead, which the starved stages swallow. The ring stops with the window open.
      - serious
      - Built and not merged (``doc/failures.md``): a mutex of ``sel`` and the reference in the ring's select, so a ring late by more than the lead keeps its own cycle, and a handover gate on the ring's second stage for a ring late by a little less than the lead. With both (and the detector's close reset) every acquire row was met at tt, ss and ff. They wait because the mutex's copy in the pdcp deck draws new seeds, on which static phase fails (the ``early`` threshold's spread, ``static_phase_draws``), and because a slow start beyond the lead then gets no injection and the loop's slow start at ff pulled in too slowly for its hold test.
-     - The ``acquire`` bench at every corner (ring slow by 0.5, 1 and 2 leads and by the search's residual, fast by the residual, at N = 12 and 16), with rows for count errors, short phases of the mux output and the sign of the first charge. *Pending*: ``ring_stall`` and the ``acquire`` rows.
+     - The ``acquire`` bench at every corner (ring slow by 0.5, 1 and 2 leads and by the search's residual, fast by the residual, at N = 12 and 16), with rows for count errors, short phases of the mux output and the sign of the first charge. *Pending*: ``ring_stall``, ``acquire_count_errors`` and ``acquire_short_phases`` (2 to 3 lost counts a corner and one short phase at ss in the CI run of commit f38f7b5).
    * - M3
      - A select window cannot end without a reference edge. A reference that stops low freezes the ring, the divider and the output, and the fired feedback arm keeps the pump running down.
      - serious
      - A seven-gate chain in the divider clears the window enable 507 to 706 ps after ``sel`` rises, and ``injen`` low clears it directly (commit f8e34a1). A detector that resets both arms at a close that missed one and raises ``bound`` for the logic was built and not merged, because its devices draw new pdcp seeds (``static_phase_draws``).
-     - The ``acquire`` bench's cases with the reference stopped low and with enable and no reference from both states of the window latch: at tt on commit f8e34a1 the longest window ends 0.72 ps past the bound and ``div`` never stalls. *Pending*: ``window_end`` (the detector's close reset and flag) and the ``acquire`` rows.
+     - The ``acquire`` bench's cases with the reference stopped low and with enable and no reference from both states of the window latch: in the CI run of commit f38f7b5 the longest window ends at most 1.1 ps past the bound and ``div`` never stalls, at every corner. *Pending*: ``window_end`` (the detector's close reset and flag).
    * - M4
      - Static phase and spur were met only on the pdcp bench's own eight seeds. On eight other seeds at ss one seed ended at the trim's end stop with 7.18 ps against 5, and the worst seed's 3.01 ps implies about -36.4 dBc, which the loop deck without mismatch never shows.
      - serious

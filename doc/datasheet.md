@@ -47,15 +47,18 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, three runs, run s2_loop | schematic |
-| spur (dBc) | ≤ -35 | -54.68 | -47.84 | -52.30 | loop bench, run s2_loop | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, three runs, CI run of commit f38f7b5 | schematic |
+| spur (dBc) | ≤ -35 | -54.46 | -48.14 | -52.48 | loop bench, CI run of commit f38f7b5 | schematic |
 | loop_power (mW) | ≤ 12 at tt | 0.485 | | | loop bench, run s2_loop (spine apart: 11.3 mW) | schematic |
-| window_lead (ps), own row | ≥ 36 | 58.0 | 46.2 (50.9 at 0 °C) | 64.7 | window bench | schematic |
-| window_close (ps), own row | ≥ 20 | 43.9 | 61.0 (54.5 at 0 °C) | 34.6 | window bench | schematic |
+| window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
+| window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
 | acquire count errors, own row | 0 | 8 | 7 | 9 | acquire bench, CI run of commit 5c2c2a8 (no window bound measured, so every acquire row is unmet and pending) | schematic |
 | acquire div stalls, own row | 0 | 2 | 2 | 2 | same | schematic |
-| acquire_count_errors, own row | 0 | 3 | | | acquire bench, signoff sim on commit f8e34a1 (ss and ff in CI) | schematic |
-| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | | | same | schematic |
+| acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI run of commit f38f7b5 | schematic |
+| acquire_short_phases, own row | 0 | 0 | 1 | 0 | same | schematic |
+| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
+| acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
+| acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
