@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M3
      - A select window cannot end without a reference edge. A reference that stops low freezes the ring, the divider and the output, and the fired feedback arm keeps the pump running down.
      - serious
-     - A seven-gate chain in the divider clears the window enable 507 to 706 ps after ``sel`` rises, and ``injen`` low clears it directly (commit f8e34a1). A detector that resets both arms at a close that missed one and raises ``bound`` for the logic was built and not merged, because its devices draw new pdcp seeds (``static_phase_draws``).
+     - A seven-gate chain in the divider clears the window enable 506 to 705 ps after ``sel`` rises (acquire bench, CI run of commit f38f7b5), and ``injen`` low clears it directly (commit f8e34a1). A detector that resets both arms at a close that missed one and raises ``bound`` for the logic was built and not merged, because its devices draw new pdcp seeds (``static_phase_draws``).
      - The ``acquire`` bench's cases with the reference stopped low and with enable and no reference from both states of the window latch: in the CI run of commit f38f7b5 the longest window ends at most 1.1 ps past the bound and ``div`` never stalls, at every corner. *Pending*: ``window_end`` (the detector's close reset and flag).
    * - M4
      - Static phase and spur were met only on the pdcp bench's own eight seeds. On eight other seeds at ss one seed ended at the trim's end stop with 7.18 ps against 5, and the worst seed's 3.01 ps implies about -36.4 dBc, which the loop deck without mismatch never shows.

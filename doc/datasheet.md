@@ -73,7 +73,7 @@ The pdcp bench settles each mismatch seed's pump bias on its own before it measu
 
 The divider opens the mux's reference branch once every N ring cycles. `win` is registered on the counter's falling clk edge one count early, and a latch that is open while clk and the ring's fb are both high passes it on as `enb`. The select gate is `sel = !(((clk & fbd) | enb) & !rst)`, where fbd is fb behind two small inverters. `sel` rises one gate after the first of clk and fbd falls, and falls one gate after both are high again, so the window opens on the mux output's fall and closes on the later of the injected edge and the ring's own edge. Under `rst` the gate holds `sel` high, and at the release `enb` is high, so `sel` falls at once.
 
-Every window also ends. A chain of seven rvt gates, started by `sel` and held clear under `rst`, clears the window enable about 507 ps (ff), 570 ps (tt) and 706 ps (ss) after `sel` rises, which is above the longest normal window (about 345 ps, a ring 6% fast at 3.75 GHz whose edge the mux holds until the reference comes), and `injen` low clears the enable directly. A ring late by more than the lead is still handed over at once, and the starved stages can swallow what is left of its low phase (`signoff/pending`, `ring_stall`).
+Every window also ends. A chain of seven rvt gates, started by `sel` and held clear under `rst`, clears the window enable 506 ps (ff), 569 ps (tt) and 705 ps (ss) after `sel` rises (acquire bench, CI run of commit f38f7b5), which is above the longest normal window (about 345 ps, a ring 6% fast at 3.75 GHz whose edge the mux holds until the reference comes), and `injen` low clears the enable directly. A ring late by more than the lead is still handed over at once, and the starved stages can swallow what is left of its low phase (`signoff/pending`, `ring_stall`).
 
 We measure the window against the ring's own feedback edge at the mux with the ring and divider together (`window` bench). The lead is the rising fbi minus the rising `sel`, and the close margin is the falling `sel` minus the later of the reference and fbi edges. Lock holds the error inside the detector's ±15 ps window and static phase is held to 5 ps, so an error of up to 20 ps either way must inject cleanly. An early reference edge passes only once `sel` has reached the reference branch through the ring's two select inverters (seld, at most 16 ps at ss and 105 °C), so the lead must be at least 36 ps, and the close margin must be at least 20 ps. The window also has an upper limit, because the reference branch must let go before fbi falls half a period after the injected edge, or the mux holds the ring late. That handover margin is smallest at ss at 5.0 GHz (11.6 ps, window bench). With doubled wire loads at ss the previous version of the gate, which closed on clk alone, left a lead of 22.6 ps against 36, because the ring's clk buffer takes 32 to 38 ps into the doubled route. This version has not been run with doubled wire loads (see `signoff/pending`).
 
