@@ -101,6 +101,8 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its eight seeds, against 1.72 and 3.01 before, while the nominal code-0 offset stayed within 0.1 ps (2.79 ps at tt, 2.53 at ss). The bench copies the mux's select devices by name, so it had to copy the mutex too, and together with the detector's new devices that moved the mismatch draws of the devices that follow, so the eight seeds were different draws. One seed then sat beyond the trim's range, which is the trim cover that `signoff/pending` already lists (`trim_cover`, review finding M4). The loop bench was also run at ff on the repaired circuits with its starts from the loop's own fit (premerge run): the fast start met its first window 45.95 ps early, against 55.04 ps aimed, and locked; the slow start lost its first comparisons (its first clean one read 285.6 ps late), swung to 192 ps early, and was still 45 ps early eight cycles before its spur window, so it did not count as locked, although it settled at -0.56 ps. Each run took 52 to 57 CPU minutes there, with three other benches sharing the machine.
 
+**Bench parts that went with the repairs.** The pdcp bench's loss-of-reference run was rewritten for the close reset: three normal cycles, four with the reference stopped in which the bench's `sel` stays open 150 ps (about the latest that a clean window closes: the lead, 45 ps of late error and the select delay) and closes as the bound would, then three normal cycles, with `en` held high. It read vctrl, `bound`, up and dn half a nanosecond after each close and printed the drift per missing period, that the pump was off in every missing window, and that `bound` rose in the first missing window, held and fell after the reference returned. RING_LINES gained the mutex devices (Nsgp, Nsgn, Nrgp1, Nrgp2, Nrgn1, Nrgn2, Cw_rg, Cw_sg1, Cw_rg1), every pd instance the `bound` pin, the upper level a `bound` port after `wide`, and the loop deck's instance line the same port. The window bench printed the shortest low and high phase of the mux output and the longest window for each case (window_measure's shortest_phases and longest_window, with known-answer and garbled-input tests). The acquire bench needs only "bound" added to DETECTOR_OUTPUTS.
+
 **Static phase over seeds rests on the `early` sampler's own offset.** All four repairs were then merged on a branch (commit 715e8fc) and the offset's spread was taken apart. With mismatch on in one block at a time (the other blocks' sigmas set to zero, so every device keeps its draw), the code-0 zero-charge offset over seeds 1 to 8 at tt spread with sigma 5.28 ps from the pump, 3.22 ps from the detector and 0.92 ps from the copied ring and top-level buffers with the reference buffer, and 6.62 ps with all on. Longer pump devices (sources, n master and amplifier inputs at l = 160 nm, amplifier loads at 640 nm, tail at 320 nm, amplifier inputs at 64 fins) and a trim unit of 27 fins instead of 20 (LSB 0.76 ps and range -12.8 to +10.7 ps at ss) put every seed inside the trim at ss and cut the needed trim's sigma to 5.71 ps (7.8 before), but static phase still read 6.77 ps there (branch trim, pdcp bench at ss only). The trim moves the pump's zero-charge point onto the `early` threshold, so what is left after trim is the threshold's own offset from zero error, and one seed's threshold sat at 6.25 ps. The eight thresholds at ss ran from -1.95 to 6.25 ps (sigma 2.6 ps), against -0.99 to 2.72 ps (sigma 1.5 ps) in the draws before the repairs, and the nominal threshold is 3.7 ps at ss. The row was therefore met on favourable draws, and any device added ahead of the detector in the pdcp deck draws new seeds that can fail it. The longer pump also lost headroom (16.7 µA at vctrl 0.20 V against 17.7 at ss, up/down mismatch 20.2%), so it is not kept. For a rebuild, the devices were Nps and Npr at l = 160 nm with 32 fins, Nns, Nnr and Nm2 at l = 160 nm, Nb1 and Nb2 at l = 160 nm with 64 fins, Nb3 and Nb4 at l = 640 nm (the 16:1 ratio to the sources kept) and Nb5 at l = 320 nm with 4 fins, and the detector's trim and replica loads were 27, 54, 108, 216 and 454 fins with the code-net decoupling (Cd0 to Cd4, Ce0 to Ce4) 1.35 times larger. The pdcp bench then needed its first reference edge at 4.4 ns, its pump start values for p, n, pr, nr, bd and bt as well, and start values on the code nets, because with the larger amplifier the first measured cycle came 0.05 fC off at tt. A static phase that holds on any draw needs the paths that only `early` sees (input gates, edge latches, the early mutex) matched to a sigma of about 1.3 ps, and the nominal threshold at ss brought near zero (`signoff/pending`, `static_phase_draws`).
 
 **The slow start at ff missed lock by one cycle on the repaired window.** With all four repairs (commit 715e8fc), the loop bench at ff took its starts from the free ring in its own deck. The fast start met its first window 46.17 ps early, against 55.04 ps aimed, and locked. The slow start met it 67.47 ps late, against 57.00 ps aimed, just past the lead of `sel` (about 64 ps at ff). The mux kept the ring's own cycle, and the handover gate moves a late ring by only about 30 ps a window, so the detector pulled the loop in alone (71, 87 and 78 ps late). It then swung to 34 ps early and was still 18.2 ps early in the first of the last eight settling cycles, against the 15 ps of the hold test, so the bench read locked = 0 although the run settled at 0.08 ps. Every window held one feedback edge. Each run took about 60 CPU minutes with other benches sharing the machine. The aim was off because the first ring period after the release is about 9 ps long: in a deck stopped after the first window the ring ran 196.48 ps a period, where the fit predicts 196.50 ps, but its first edge came 205.7 ps after the last reference edge. A repair of the bench was written and not run to its end (branch loopw, lost with the session): each start is first run in the loop's own deck to 0.8 ns past its first window (about 5 CPU minutes at ff, beside the step run so that no more than three ngspice processes run), the first comparison's difference from the fit is taken as the release lateness (8.88 ps fast and 10.38 ps slow at ff, 7.44 and 8.46 ps at tt), and both first comparisons are aimed at ±56 ps with that lateness added, while the ring still gathers at least 45 ps a reference cycle. The vctrl travel was also read against a start and lock value that lack the supply's kick of 4.0 to 4.4 mV at the release, which put the ff runs at 0.758 and 1.258 instead of 0.995 and 1.038; the repair moves both by the kick each run shows at its release. The two ff runs with the new starts (fast 0.382804 V, slow 0.346118 V) were ended at 59.7 CPU minutes without figures.
