@@ -22,15 +22,23 @@ PRESET_BANDS = (5, 14)
 PRESET_VCTRL = (0.31, 0.35, 0.39)
 RELEASE_AFTER = 30e-12
 MAX_STEP = "2p"
-# The loop starts this far off in frequency, fast in one run and slow in the other,
-# which is about 56 ps a reference cycle at N = 16, more than the open loop can hold.
+# The first comparison is aimed this far early in one run and late in the other,
+# 1.75% of a reference period (56 ps), and the ring must still gather at least 45 ps
+# a reference cycle, more than the open loop can hold.
 START_OFFSET = 0.0175
 LEAST_START_ERROR = 45e-12
+# The release probes stop this long after the reference edge of the first window.
+PROBE_TAIL = 0.8e-9
 SETTLE_CYCLES = 16
 STEP_SETTLE_CYCLES = 6
 STEP_CYCLES = 16
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
           "i(vsupply)", "i(vspine)"]
+# Free ring inside the loop's own deck: injection, reset and pump held off, and the
+# period timed over the last nanoseconds of a short run.
+FREE_PROBES = ["v(xdut.xring.fbi)", "v(xdut.vctrl)"]
+FREE_STOP = 2.8e-9
+FREE_FROM = 1.2e-9
 
 
 def bits(value, count):
@@ -55,7 +63,7 @@ def step_source(name, node, points, vdd):
     return "v%s %s_src 0 pwl(%s)\nr%s %s_src %s 100" % (name, node, text, name, node, node)
 
 
-def deck(c, plan, band, trim, vstart, stop, extra_ic=""):
+def deck(c, plan, band, trim, vstart, stop, extra_ic="", free=False):
     release = plan.release
     edge = 15e-12
     rst = [(0, 1), (release, 1), (release + edge, 0)]
@@ -65,6 +73,9 @@ def deck(c, plan, band, trim, vstart, stop, extra_ic=""):
     wake = release + loop.TREF / 2
     track = [(0, 0), (wake, 0), (wake + edge, 1)]
     probes = " ".join(PROBES)
+    if free:
+        rst, injen, track = [(0, 0)], [(0, 0)], [(0, 0)]
+        probes = " ".join(FREE_PROBES)
     return f"""licspine loop at {c.name}
 {c.preamble(extra=["spine", "licspine"])}
 vsupply vdd 0 pwl(0 0 20p {{vdd}})
@@ -93,10 +104,40 @@ echo licspine_done
 """
 
 
-def simulate(c, plan, band, trim, vstart, stop, name, extra_ic=""):
+def simulate(c, plan, band, trim, vstart, stop, name, extra_ic="", free=False):
     workdir = c.workdir / name
-    result = spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic), name, workdir)
-    return spice.read_wrdata(workdir / "loop.txt", len(PROBES)), result.cpu
+    result = spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic, free), name, workdir)
+    columns = len(FREE_PROBES if free else PROBES)
+    return spice.read_wrdata(workdir / "loop.txt", columns), result.cpu
+
+
+def free_ring_fit(c, band, trim, bias):
+    """Tuning fit of the preset band from the loop's own deck, with the ring running free.
+
+    The ring bench's rings lack the loop's loads and the supply's kick on vctrl, and
+    its fit put the first cycle about 11 ps off, so the start points and the lock
+    value come from this fit instead.
+    """
+    plan = loop.Schedule(ratio=RATIO, settle_cycles=0, spur_cycles=0, step_cycles=0)
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=len(PRESET_VCTRL)) as pool:
+        for vctrl in PRESET_VCTRL:
+            name = "free_%03d" % round(vctrl * 1000)
+            jobs[vctrl] = pool.submit(simulate, c, plan, band, trim, vctrl, FREE_STOP, name,
+                                      start_state(c, bias, vctrl), True)
+        waves = {vctrl: job.result() for vctrl, job in jobs.items()}
+    freqs = []
+    for vctrl in PRESET_VCTRL:
+        (t, fbi, vnode), _ = waves[vctrl]
+        freqs.append(loop.free_frequency(t, fbi, c.vdd / 2, FREE_FROM))
+        held = float(np.interp(FREE_FROM, t, vnode))
+        print("free_%03d_vctrl = %.4f" % (round(vctrl * 1000), held))
+        print("free_%03d_freq_ghz = %.4f" % (round(vctrl * 1000), freqs[-1] * 1e-9))
+    freqs = np.array(freqs)
+    if not np.all(np.diff(freqs) > 0):
+        raise spice.SimError("free ring in the loop deck does not tune upward: %s" % freqs)
+    cpu = max(cpu for _, cpu in waves.values())
+    return np.polyfit(np.array(PRESET_VCTRL), freqs, 2), cpu
 
 
 def preset(c):
@@ -174,6 +215,34 @@ def closed_loop(c, plan, band, trim, vstart, bias, name):
     return wave, by_cycle, cpu
 
 
+def release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims):
+    """Lateness of the first comparison after the release, from the loop deck itself.
+
+    Each start is run to just past its first window and its first comparison is set
+    against what the free-ring fit predicts at that vctrl.
+    """
+    first = plan.window("settle")[0]
+    stop = loop.reference_edges(plan)[first] + plan.release_after + PROBE_TAIL
+    jobs, vstarts = {}, {}
+    for name, aim in aims.items():
+        vstarts[name] = loop.vctrl_for(fit, RATIO / (loop.TREF + aim), vlock)
+        extra_ic = start_state(c, bias, vstarts[name])
+        jobs[name] = pool.submit(simulate, c, plan, band, trim, vstarts[name], stop,
+                                 "probe_" + name, extra_ic)
+    waves = {name: job.result() for name, job in jobs.items()}
+    lateness = {}
+    for name, (wave, cpu) in waves.items():
+        t, fbi, ref, sel = wave[:4]
+        times, errors = loop.cycle_errors(t, fbi, ref, sel, c.vdd / 2)
+        error = loop.errors_by_cycle(times, errors, plan)[first]
+        lateness[name] = loop.release_lateness(error, np.polyval(fit, vstarts[name]), RATIO)
+        print("%s_probe_vctrl = %.4f" % (name, vstarts[name]))
+        print("%s_probe_first_error_ps = %.2f" % (name, error * 1e12))
+        print("%s_release_lateness_ps = %.2f" % (name, lateness[name] * 1e12))
+        print("%s_probe_cpu_minutes = %.2f" % (name, cpu / 60))
+    return lateness
+
+
 def write_cycles(path, plan, by_cycle, t, vctrl, delay):
     edges = loop.reference_edges(plan) + delay
     with open(path, "w", newline="") as handle:
@@ -186,7 +255,7 @@ def write_cycles(path, plan, by_cycle, t, vctrl, delay):
 
 def main():
     c = spice.Corner.from_env()
-    band, fit, vlock, slope, fmid = preset(c)
+    band, bench_fit, bench_vlock, slope, fmid = preset(c)
     delay = refbuf_delay(c)
     # A pump whose charge never crosses zero near the early threshold has no trim code
     # and no point the loop can settle on, so the loop is reported unlocked.
@@ -199,13 +268,19 @@ def main():
         return
     print("trim_precheck = 1")
     print("preset_band = %d" % band)
-    print("free_lock_vctrl = %.4f" % vlock)
+    print("ring_bench_lock_vctrl = %.4f" % bench_vlock)
     print("preset_mid_freq_ghz = %.4f" % (fmid * 1e-9))
     print("tuning_slope_per_v = %.3f" % slope)
     print("refbuf_delay_ps = %.2f" % (delay * 1e12))
     print("trim_code = %d" % trim)
     print("detector_offset_ps = %.2f" % (offset * 1e12))
     print("early_threshold_ps = %.2f" % (threshold * 1e12))
+
+    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
+    fit, fit_cpu = free_ring_fit(c, band, trim, bias)
+    vlock = loop.vctrl_for(fit, TARGET, bench_vlock)
+    print("free_lock_vctrl = %.4f" % vlock)
+    print("free_fit_cpu_minutes = %.2f" % (fit_cpu / 60))
 
     # The loop settles where the free ring's period makes up the detector's offset
     # in one reference period, not where the free ring alone hits the target.
@@ -215,35 +290,40 @@ def main():
     # Two runs start off in frequency, one fast and one slow, settle and hold for the
     # spur window. A third starts at the lock value and takes the reference phase step.
     # Each is one ngspice run, which keeps every run of the loop under 30 CPU minutes.
-    runs = {}
-    for sign, name in ((+1, "fast"), (-1, "slow")):
-        vstart = loop.vctrl_for(fit, TARGET * (1 + sign * START_OFFSET), vlock)
-        error = loop.open_loop_error(np.polyval(fit, vstart), RATIO)
-        if abs(error) < LEAST_START_ERROR:
-            raise spice.SimError("%s start gathers only %.1f ps a reference cycle" % (name, error * 1e12))
-        runs[name] = (loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
-                                    settle_cycles=SETTLE_CYCLES, step_cycles=0), vstart)
-        print("%s_start_vctrl = %.4f" % (name, vstart))
-        print("%s_start_error_ps = %.2f" % (name, error * 1e12))
-    runs["step"] = (loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
-                                  settle_cycles=STEP_SETTLE_CYCLES, spur_cycles=0,
-                                  step_cycles=STEP_CYCLES), vsettle)
-
-    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = {name: pool.submit(closed_loop, c, plan, band, trim, vstart, bias, "loop_" + name)
-                for name, (plan, vstart) in runs.items()}
+    # The first cycle after the release runs several ps later than any free ring, so
+    # each start is first probed to its first window and then aimed with the lateness
+    # that its probe measured. The step run goes alongside the probes.
+    runs = {"step": (loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                                   settle_cycles=STEP_SETTLE_CYCLES, spur_cycles=0,
+                                   step_cycles=STEP_CYCLES), vsettle)}
+    settle_plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                                settle_cycles=SETTLE_CYCLES, step_cycles=0)
+    aims = {"fast": -START_OFFSET * loop.TREF, "slow": START_OFFSET * loop.TREF}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        plan, vstart = runs["step"]
+        jobs = {"step": pool.submit(closed_loop, c, plan, band, trim, vstart, bias, "loop_step")}
+        lateness = release_probes(c, pool, fit, vlock, band, trim, bias, settle_plan, aims)
+        for name, aim in aims.items():
+            freq = loop.start_frequency(aim, lateness[name], RATIO, LEAST_START_ERROR)
+            vstart = loop.vctrl_for(fit, freq, vlock)
+            error = loop.open_loop_error(np.polyval(fit, vstart), RATIO)
+            runs[name] = (settle_plan, vstart)
+            print("%s_start_vctrl = %.4f" % (name, vstart))
+            print("%s_start_error_ps = %.2f" % (name, error * 1e12))
+            print("%s_aimed_first_error_ps = %.2f" % (name, (error + lateness[name]) * 1e12))
+            jobs[name] = pool.submit(closed_loop, c, settle_plan, band, trim, vstart, bias,
+                                     "loop_" + name)
         results = {name: job.result() for name, job in jobs.items()}
 
     # The start must show at least 45 ps in its first comparison, late for the slow
-    # start and early for the fast one. This is printed, and does not yet take part in
-    # the lock decision (signoff/pending, start_error_check).
+    # start and early for the fast one, or the run does not prove lock.
     first = {name: results[name][1][runs[name][0].window("settle")[0]] for name in ("fast", "slow")}
     for name, value in first.items():
         print("%s_first_error_ps = %.2f" % (name, value * 1e12))
-    print("start_errors_hold = %d" % loop.start_errors_hold(first["fast"], first["slow"], LEAST_START_ERROR))
+    start_ok = loop.start_errors_hold(first["fast"], first["slow"], LEAST_START_ERROR)
+    print("start_errors_hold = %d" % start_ok)
 
-    locked = True
+    locked = start_ok
     for name, (plan, vstart) in runs.items():
         wave, by_cycle, cpu = results[name]
         t, vctrl = wave[0], wave[4]
@@ -259,7 +339,11 @@ def main():
         first, last = plan.window("spur")
         edges = loop.reference_edges(plan) + delay
         vsettled = float(np.mean(np.interp(edges[first:last + 1], t, vctrl)))
-        verdict = loop.lock_verdict(by_cycle, plan, vstart, vsettled, vsettle, offset)
+        # Travel is read on the node, so the start and the lock value take the supply's
+        # kick that this run shows at its release.
+        kick = loop.start_kick(t, vctrl, vstart, plan.release)
+        verdict = loop.lock_verdict(by_cycle, plan, vstart + kick, vsettled, vsettle + kick, offset)
+        print("%s_start_kick_mv = %.2f" % (name, kick * 1e3))
         print("%s_settled_vctrl = %.4f" % (name, vsettled))
         print("%s_vctrl_travel = %.3f" % (name, verdict["travel"]))
         print("%s_settled_error_ps = %.2f" % (name, verdict["settled"] * 1e12))

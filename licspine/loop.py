@@ -167,6 +167,15 @@ def open_loop_error(freq, ratio):
     return ratio / freq - TREF
 
 
+def free_frequency(t, wave, level, start):
+    """Mean frequency of a free-running wave from its rising edges after `start`."""
+    edges = measure.crossings(np.asarray(t), np.asarray(wave), level, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 6:
+        raise measure.MeasureError("only %d rising edges after %.3g s" % (edges.size, start))
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
 def start_errors_hold(fast, slow, least):
     """The fast start's first comparison is at least `least` early and the slow one's
     at least `least` late; a missing comparison fails."""
@@ -176,6 +185,31 @@ def start_errors_hold(fast, slow, least):
     return bool(fast <= -least and slow >= least)
 
 
+def release_lateness(first, freq, ratio):
+    """How much later the first comparison after the release lands than a free ring
+    at freq would put it."""
+    if not np.isfinite(first):
+        raise measure.MeasureError("no clean first comparison after the release")
+    return float(first - open_loop_error(freq, ratio))
+
+
+def start_frequency(aim, lateness, ratio, least):
+    """Free-ring frequency whose first comparison lands at `aim` once the release
+    adds `lateness`.
+
+    The ring still gathers at least `least` a reference cycle in the sign of the
+    aim, or the open loop could hold it, so a lateness that would take it below
+    that leaves the first comparison beyond the aim instead.
+    """
+    values = np.array([aim, lateness, least], dtype=float)
+    if not np.all(np.isfinite(values)) or aim == 0 or least <= 0 or ratio < 1:
+        raise measure.MeasureError("aim, lateness and least must be finite and nonzero")
+    gathered = aim - lateness
+    if np.sign(gathered) != np.sign(aim) or abs(gathered) < least:
+        gathered = np.sign(aim) * least
+    return ratio / (TREF + gathered)
+
+
 def vctrl_for(fit, freq, near, span=(0.1, 0.6)):
     """vctrl at which the fitted tuning polynomial gives freq, the root nearest `near`."""
     roots = np.roots(np.asarray(fit, dtype=float) - np.r_[np.zeros(len(fit) - 1), freq])
@@ -183,6 +217,23 @@ def vctrl_for(fit, freq, near, span=(0.1, 0.6)):
     if not roots:
         raise measure.MeasureError("tuning fit does not reach %.4g Hz within %s V" % (freq, span))
     return float(min(roots, key=lambda r: abs(r - near)))
+
+
+def start_kick(t, vctrl, vstart, when):
+    """How far vctrl sits from its initial condition at `when`, before the pump wakes.
+
+    The supply's ramp kicks vctrl by a few mV at power-up in every deck, the free
+    ring's included, so the fit and the start points are in initial-condition volts
+    while the settled vctrl is read on the node.
+    """
+    t = np.asarray(t, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if t.size < 2 or not t[0] <= when <= t[-1] or not np.isfinite(vstart):
+        raise measure.MeasureError("vctrl is not on record at %.4g s" % when)
+    held = float(np.interp(when, t, vctrl))
+    if not np.isfinite(held):
+        raise measure.MeasureError("vctrl at %.4g s is not a number" % when)
+    return held - vstart
 
 
 def vctrl_travel(vstart, vsettled, vlock):

@@ -176,6 +176,18 @@ def test_held_after_step():
         loop.held_after_step(np.zeros(short.cycles + 2), short)
 
 
+def test_free_frequency_counts_rising_edges_after_start():
+    t = np.linspace(0, 3e-9, 30001)
+    wave = (np.sin(2 * np.pi * 5e9 * t) > 0).astype(float)
+    assert loop.free_frequency(t, wave, 0.5, 1e-9) == pytest.approx(5e9, rel=1e-3)
+    slower = (np.sin(2 * np.pi * 2.5e9 * t) > 0).astype(float)
+    assert loop.free_frequency(t, slower, 0.5, 0.1e-9) == pytest.approx(2.5e9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        loop.free_frequency(t, wave, 0.5, 2.5e-9)
+    with pytest.raises(MeasureError):
+        loop.free_frequency(t, np.zeros_like(t), 0.5, 0)
+
+
 def test_start_errors_need_both_signs_and_size():
     assert loop.start_errors_hold(-56e-12, 57e-12, 45e-12)
     assert not loop.start_errors_hold(56e-12, -57e-12, 45e-12)
@@ -183,3 +195,70 @@ def test_start_errors_need_both_signs_and_size():
     assert not loop.start_errors_hold(-56e-12, 44e-12, 45e-12)
     assert not loop.start_errors_hold(-56e-12, float("nan"), 45e-12)
     assert not loop.start_errors_hold(float("nan"), 57e-12, 45e-12)
+
+
+def test_release_lateness():
+    # a ring 1% slow at N = 16 gathers 32 ps, and the first comparison read 40 ps
+    freq = 5.0e9 / 1.01
+    assert loop.release_lateness(40e-12, freq, 16) == pytest.approx(8.0e-12, abs=0.05e-12)
+    # 2% fast gathers -62.7 ps, so -55 ps read is 7.7 ps late, not early
+    assert loop.release_lateness(-55e-12, 5.0e9 * 1.02, 16) == pytest.approx(7.7e-12, abs=0.1e-12)
+    with pytest.raises(MeasureError):
+        loop.release_lateness(float("nan"), freq, 16)
+    with pytest.raises(MeasureError):
+        loop.release_lateness(40e-12, 0.0, 16)
+
+
+def test_start_frequency_takes_off_the_lateness():
+    # a 56 ps aim with 8 ps of lateness needs 48 ps a cycle, slow of 5.0 GHz
+    slow = loop.start_frequency(56e-12, 8e-12, 16, 45e-12)
+    assert loop.open_loop_error(slow, 16) == pytest.approx(48e-12, rel=1e-9)
+    assert slow < 5.0e9
+    # the early aim needs 64 ps a cycle, fast
+    fast = loop.start_frequency(-56e-12, 8e-12, 16, 45e-12)
+    assert loop.open_loop_error(fast, 16) == pytest.approx(-64e-12, rel=1e-9)
+    assert fast > 5.0e9
+    # an early release helps the slow start the other way
+    assert loop.open_loop_error(loop.start_frequency(56e-12, -5e-12, 16, 45e-12), 16) == \
+        pytest.approx(61e-12, rel=1e-9)
+
+
+def test_start_frequency_keeps_the_least_error():
+    # 12 ps of lateness would leave 44 ps a cycle, so the start gathers 45 ps
+    slow = loop.start_frequency(56e-12, 12e-12, 16, 45e-12)
+    assert loop.open_loop_error(slow, 16) == pytest.approx(45e-12, rel=1e-9)
+    early = loop.start_frequency(-56e-12, -12e-12, 16, 45e-12)
+    assert loop.open_loop_error(early, 16) == pytest.approx(-45e-12, rel=1e-9)
+    # a lateness past the aim would flip the sign, and the floor keeps it
+    flipped = loop.start_frequency(20e-12, 80e-12, 16, 45e-12)
+    assert loop.open_loop_error(flipped, 16) == pytest.approx(45e-12, rel=1e-9)
+
+
+def test_start_frequency_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        loop.start_frequency(56e-12, float("nan"), 16, 45e-12)
+    with pytest.raises(MeasureError):
+        loop.start_frequency(float("nan"), 8e-12, 16, 45e-12)
+    with pytest.raises(MeasureError):
+        loop.start_frequency(0.0, 8e-12, 16, 45e-12)
+    with pytest.raises(MeasureError):
+        loop.start_frequency(56e-12, 8e-12, 16, 0.0)
+
+
+def test_start_kick_reads_the_node_against_its_initial_condition():
+    t = np.linspace(0, 10e-9, 1001)
+    vctrl = np.where(t < 0.1e-9, 0.340, 0.3444)
+    vctrl[t > 8e-9] = 0.36
+    assert loop.start_kick(t, vctrl, 0.340, 6.6e-9) == pytest.approx(4.4e-3)
+    assert loop.start_kick(t, vctrl, 0.350, 6.6e-9) == pytest.approx(-5.6e-3)
+    # the kick moves the start and the lock value alike, so travel is kept
+    kick = loop.start_kick(t, vctrl, 0.340, 6.6e-9)
+    assert loop.vctrl_travel(0.340 + kick, 0.3644, 0.360 + kick) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        loop.start_kick(t, vctrl, 0.340, 12e-9)
+    with pytest.raises(MeasureError):
+        loop.start_kick(t, vctrl, float("nan"), 6.6e-9)
+    with pytest.raises(MeasureError):
+        loop.start_kick(t, np.full_like(t, np.nan), 0.340, 6.6e-9)
+    with pytest.raises(MeasureError):
+        loop.start_kick([], [], 0.340, 6.6e-9)
