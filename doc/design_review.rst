@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M1
      - The pump fault never reached the closed loop. The loop bench first finds its trim code in the pdcp deck, and with no up current that search finds no zero crossing, so the bench printed ``locked = 0`` before any loop run. The start points, the lock value and the 45 ps floor came from the ring bench's free rings, which lack the loop's loads.
      - moderate
-     - The trim pre-check is its own figure (``trim_precheck``). Each start's first comparison is measured and printed with ``start_errors_hold``, but does not yet take part in the lock decision. A fit of the ring running free in the loop's own deck was built and taken out, because it needs ``injen`` to clear the window enable (M3), and on the repaired circuits it put the slow start at ff inside the band where the ring swallows a short low phase (M2). The fault that only the closed loop can see (the pump's output on a stray net in the upper level) is not planted, because its rerun of the whole transistor loop would add about 40 minutes to CI.
-     - ``tests/test_loop_measure.py`` (``start_errors_hold``). The loop bench's ``fast_first_error_ps`` and ``slow_first_error_ps`` at every corner. *Pending*: ``start_error_check``, ``fault_lock_loop``.
+     - The trim pre-check is its own figure (``trim_precheck``) and row (``loop_trim_precheck``). The start points and the lock value come from the ring running free in the loop's own deck (``injen``, ``rst`` and ``track`` low, three vctrl values), which the divider's clear from ``injen`` made possible. Each start is first probed to its first window, and its aim takes the release lateness that the probe measured (4 to 10 ps). The first comparison measured in each run must be at least 45 ps early for the fast start and 45 ps late for the slow one (``start_errors_hold``, row ``loop_start_errors``), and a run that misses it is not locked. The slow start is aimed at 48 ps, because at ff a ring 56 ps late stops on the mux's runt (M2). Travel is read with the supply's kick at the release. The fault that only the closed loop can see (the pump's output on a stray net in the upper level) is not planted, because its rerun of the whole transistor loop would add about 40 minutes to CI.
+     - ``tests/test_loop_measure.py`` (``start_errors_hold``, ``release_lateness``, ``start_frequency``, ``start_kick``, ``free_frequency``). The loop bench at ss and ff outside CI (runs ``loop_ss`` and ``loop4_ff``, ``doc/datasheet.md``) and at every corner in CI. *Pending*: ``fault_lock_loop``.
    * - M2
      - A late ring edge is cut into a fixed short pulse. When the reference rises before ``sel`` opens, the mux hands over at once and leaves a low phase of half a ring period less the lead, which the starved stages swallow. The ring stops with the window open.
      - serious

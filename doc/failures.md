@@ -105,7 +105,7 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 **Static phase over seeds rests on the `early` sampler's own offset.** All four repairs were then merged on a branch (commit 715e8fc) and the offset's spread was taken apart. With mismatch on in one block at a time (the other blocks' sigmas set to zero, so every device keeps its draw), the code-0 zero-charge offset over seeds 1 to 8 at tt spread with sigma 5.28 ps from the pump, 3.22 ps from the detector and 0.92 ps from the copied ring and top-level buffers with the reference buffer, and 6.62 ps with all on. Longer pump devices (sources, n master and amplifier inputs at l = 160 nm, amplifier loads at 640 nm, tail at 320 nm, amplifier inputs at 64 fins) and a trim unit of 27 fins instead of 20 (LSB 0.76 ps and range -12.8 to +10.7 ps at ss) put every seed inside the trim at ss and cut the needed trim's sigma to 5.71 ps (7.8 before), but static phase still read 6.77 ps there (branch trim, pdcp bench at ss only). The trim moves the pump's zero-charge point onto the `early` threshold, so what is left after trim is the threshold's own offset from zero error, and one seed's threshold sat at 6.25 ps. The eight thresholds at ss ran from -1.95 to 6.25 ps (sigma 2.6 ps), against -0.99 to 2.72 ps (sigma 1.5 ps) in the draws before the repairs, and the nominal threshold is 3.7 ps at ss. The row was therefore met on favourable draws, and any device added ahead of the detector in the pdcp deck draws new seeds that can fail it. The longer pump also lost headroom (16.7 µA at vctrl 0.20 V against 17.7 at ss, up/down mismatch 20.2%), so it is not kept. For a rebuild, the devices were Nps and Npr at l = 160 nm with 32 fins, Nns, Nnr and Nm2 at l = 160 nm, Nb1 and Nb2 at l = 160 nm with 64 fins, Nb3 and Nb4 at l = 640 nm (the 16:1 ratio to the sources kept) and Nb5 at l = 320 nm with 4 fins, and the detector's trim and replica loads were 27, 54, 108, 216 and 454 fins with the code-net decoupling (Cd0 to Cd4, Ce0 to Ce4) 1.35 times larger. The pdcp bench then needed its first reference edge at 4.4 ns, its pump start values for p, n, pr, nr, bd and bt as well, and start values on the code nets, because with the larger amplifier the first measured cycle came 0.05 fC off at tt. A static phase that holds on any draw needs the paths that only `early` sees (input gates, edge latches, the early mutex) matched to a sigma of about 1.3 ps, and the nominal threshold at ss brought near zero (`signoff/pending`, `static_phase_draws`).
 
-**The slow start at ff missed lock by one cycle on the repaired window.** With all four repairs (commit 715e8fc), the loop bench at ff took its starts from the free ring in its own deck. The fast start met its first window 46.17 ps early, against 55.04 ps aimed, and locked. The slow start met it 67.47 ps late, against 57.00 ps aimed, just past the lead of `sel` (about 64 ps at ff). The mux kept the ring's own cycle, and the handover gate moves a late ring by only about 30 ps a window, so the detector pulled the loop in alone (71, 87 and 78 ps late). It then swung to 34 ps early and was still 18.2 ps early in the first of the last eight settling cycles, against the 15 ps of the hold test, so the bench read locked = 0 although the run settled at 0.08 ps. Every window held one feedback edge. Each run took about 60 CPU minutes with other benches sharing the machine. The aim was off because the first ring period after the release is about 9 ps long: in a deck stopped after the first window the ring ran 196.48 ps a period, where the fit predicts 196.50 ps, but its first edge came 205.7 ps after the last reference edge. A repair of the bench was written and not run to its end (branch loopw, lost with the session): each start is first run in the loop's own deck to 0.8 ns past its first window (about 5 CPU minutes at ff, beside the step run so that no more than three ngspice processes run), the first comparison's difference from the fit is taken as the release lateness (8.88 ps fast and 10.38 ps slow at ff, 7.44 and 8.46 ps at tt), and both first comparisons are aimed at ±56 ps with that lateness added, while the ring still gathers at least 45 ps a reference cycle. The vctrl travel was also read against a start and lock value that lack the supply's kick of 4.0 to 4.4 mV at the release, which put the ff runs at 0.758 and 1.258 instead of 0.995 and 1.038; the repair moves both by the kick each run shows at its release. The two ff runs with the new starts (fast 0.382804 V, slow 0.346118 V) were ended at 59.7 CPU minutes without figures.
+**The slow start at ff missed lock by one cycle on the repaired window.** With all four repairs (commit 715e8fc), the loop bench at ff took its starts from the free ring in its own deck. The fast start met its first window 46.17 ps early, against 55.04 ps aimed, and locked. The slow start met it 67.47 ps late, against 57.00 ps aimed, just past the lead of `sel` (about 64 ps at ff). The mux kept the ring's own cycle, and the handover gate moves a late ring by only about 30 ps a window, so the detector pulled the loop in alone (71, 87 and 78 ps late). It then swung to 34 ps early and was still 18.2 ps early in the first of the last eight settling cycles, against the 15 ps of the hold test, so the bench read locked = 0 although the run settled at 0.08 ps. Every window held one feedback edge. Each run took about 60 CPU minutes with other benches sharing the machine. The aim was off because the first ring period after the release is about 9 ps long: in a deck stopped after the first window the ring ran 196.48 ps a period, where the fit predicts 196.50 ps, but its first edge came 205.7 ps after the last reference edge. A repair of the bench was written and not run to its end on the repaired circuits (branch loopw): each start is first run in the loop's own deck to 0.8 ns past its first window (about 5 CPU minutes at ff, beside the step run so that no more than three ngspice processes run), the first comparison's difference from the fit is taken as the release lateness (8.88 ps fast and 10.38 ps slow at ff, 7.44 and 8.46 ps at tt), and both first comparisons are aimed at ±56 ps with that lateness added, while the ring still gathers at least 45 ps a reference cycle. The vctrl travel was also read against a start and lock value that lack the supply's kick of 4.0 to 4.4 mV at the release, which put the ff runs at 0.758 and 1.258 instead of 0.995 and 1.038; the repair moves both by the kick each run shows at its release. The two ff runs with the new starts (fast 0.382804 V, slow 0.346118 V) were ended at 59.7 CPU minutes without figures.
 
 **The mutex does not remove the runt just below the lead.** A ring late by slightly less than the lead is still handed over, and the mux output keeps a low phase of half a ring period less the error. At ff (5.0 GHz, lead 64.6 ps) a 48.7 ps low phase was swallowed, the ring stopped and the window ended at its bound with one count lost, while 59.0 ps passed (scratch decks of the window bench's netlist). At tt 57.5 ps and at ss 75 ps passed. The acquisition bench at ff lost the ring's edge with the ring one lead late (64.8 ps).
 
@@ -117,7 +117,9 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 **Close pulse too slow to set the flag.** Four long-gate inverters after `sel` and a NOR with 2-fin pull-ups put the close 110 to 140 ps after `sel` fell, peaking at 0.66 V, so the `bound` latch reached 0.65 V and fell back (scratch deck at tt). A copy of the seld pair with short inverters, a 4-fin NOR and a 2-fin latch set it in time.
 
-**The loop's start comes from another netlist, and the fix needs the window's clear.** The loop bench fits its start points and lock value to the ring bench's free rings, which lack the loop's loads and the supply's kick on vctrl. A fit of the ring running free inside the loop's own deck (injen, rst and track held low, three vctrl values, about 1 CPU minute) was tried. On the repaired circuits at ff it put the lock value at 0.3447 V against 0.3507 V from the ring bench, about 19 ps a reference cycle. Started from it, both starts still met their first window about 7 ps later than aimed at tt (-47.49 and +63.78 ps against -55.04 and +57.00, today's circuits) and 9 ps at ff (-45.95 against -55.04, repaired circuits), so most of the old 11 ps is the first cycle after the release and not the loads. At ff the slow start from that fit lands inside the band where the ring swallowed the mux's short low phase. On today's divider the fit cannot run at all. In the CI run of commit 5c2c2a8 at ff the free deck saw only one ring edge after 1.2 ns, because `injen` low does not clear the window enable, so the enable latch's power-up state left `sel` high and the ring followed the reference. The bench stopped, and spur and lock_corners had no figure at ff. The fit was taken out again, and it waits for the window's clear (`window_end`).
+**The loop's start comes from another netlist, and the fix needs the window's clear.** The loop bench fits its start points and lock value to the ring bench's free rings, which lack the loop's loads and the supply's kick on vctrl. A fit of the ring running free inside the loop's own deck (injen, rst and track held low, three vctrl values, about 1 CPU minute) was tried. On the repaired circuits at ff it put the lock value at 0.3447 V against 0.3507 V from the ring bench, about 19 ps a reference cycle. Started from it, both starts still met their first window about 7 ps later than aimed at tt (-47.49 and +63.78 ps against -55.04 and +57.00, today's circuits) and 9 ps at ff (-45.95 against -55.04, repaired circuits), so most of the old 11 ps is the first cycle after the release and not the loads. At ff the slow start from that fit lands inside the band where the ring swallowed the mux's short low phase. On today's divider the fit cannot run at all. In the CI run of commit 5c2c2a8 at ff the free deck saw only one ring edge after 1.2 ns, because `injen` low does not clear the window enable, so the enable latch's power-up state left `sel` high and the ring followed the reference. The bench stopped, and spur and lock_corners had no figure at ff. The fit was taken out again until the window's clear was in. With the divider's clear from `injen` now in the design, the fit, the release probes of branch loopw and the kick on the travel are in the loop bench on today's mux and detector (below).
+
+**A slow start 56 ps late stops the ring at ff.** With the starts fitted on the free ring in the loop's own deck, the slow release probe at ff, aimed at 56 ps with no lateness, met its first window about 66 ps late, past the lead of `sel`, and the ring stopped for 754 ps (ring period 203.5 ps before it). Aimed with 10 ps of lateness taken off, it met the window 56.4 ps late, inside the lead, and still stopped for 753 ps. A ring late by less than the lead is handed over with a low phase of half a ring period less its error, about 45 ps here, and at ff the starved stages swallow anything below about 50 ps (48.7 ps swallowed and 59.0 ps passed in the scratch decks of the mutex, which hands over such a ring as today's mux does, and a slow start whose first comparison was 47.6 ps late locked in run `s2_loop`). This is the runt of `ring_stall`, and today's mux has no cure for it. The slow start is therefore aimed 48 ps late, 3 ps past the 45 ps that the measured first comparison must show, and the fast start stays at 56 ps early. The free ring then gathers about 38 ps a reference cycle at ff, more than twice the 15 ps hold bound, so an open loop still fails. The slow aim goes back to 56 ps when the mux's repairs land.
 
 **A seed's trim search stopped with no straddling pair.** With the detector's close reset in, one seed at tt walked back to a pair it had tried, and no two adjacent measured codes had settled points either side of the threshold, so the bench stopped. The search now measures the codes next to the one whose settled point lies nearest the threshold, at most three times, before it gives up.
 
