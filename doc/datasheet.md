@@ -66,7 +66,7 @@ The ring figures are from the CI run of commit b31eda1, whose ring, bias and ref
 
 The loop bench makes three transistor runs at N = 16 side by side. Two start off in frequency, fast and slow, with the trim code that the detector's own `early` votes pick at that corner, settle for 16 reference cycles and hold for 8. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. In run `s2_loop` every run locked at every corner: at typical the fast run moved vctrl 0.981 of the way and settled at 1.97 ps and the slow run 1.004 and 2.83 ps, against an offset of 1.73 ps at code -1; at slow 0.807 / 1.55 ps and 1.199 / 2.52 ps against 3.05 ps at code 1, with the started-slow run meeting the feedback 92 ps late in its third cycle and pulling in without a slip; at fast 1.088 / 1.48 ps and 0.901 / 1.81 ps against 0.99 ps at code -6. The started-slow run at fast used to lose its first comparison, with the feedback 47.6 ps late: the replica line narrowed the short feedback pulse that a late edge leaves to a runt, and a stale feedback latch from before the detector's wake stood in its place. The detector's trim and replica lines are now driven from its edge latches, and the latches are held clear while the detector sleeps (`doc/failures.md`). The third run starts at the lock value and takes a 20 ps reference phase step, and the bench prints the error of each cycle after it for the model. The spur comes from the fast run's 8 settled cycles at the spine's far end. Each run cost 31.5 to 34.1 CPU minutes at typical, 24.3 to 26.5 at slow and 32.1 to 34.7 at fast in run `s2_loop`, over the 30 minutes that the specification allows at typical and fast, and listed in `signoff/pending` with the three attempts to bring it down.
 
-The starts and the lock value come from the ring running free in the loop's own deck, with `injen`, `rst` and `track` held low at three vctrl values. The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (5.2 and 4.0 ps at ss, 8.9 ps for the fast start at ff) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 48 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). The slow aim stays below 56 ps because at ff a ring 56 ps late stops on the runt that today's mux cuts (`doc/failures.md`, `signoff/pending` ring_stall). In run `loop_ss` (commit e36d51b, both starts still aimed at 56 ps) at ss the first comparisons were -56.16 and +56.12 ps, both runs locked with travels of 0.939 and 1.037 and settled errors of 1.16 and 3.55 ps against an offset of 3.03 ps, and the spur was -45.21 dBc.
+The starts and the lock value come from the ring running free in the loop's own deck, with `injen`, `rst` and `track` held low at three vctrl values. The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (5.2 and 4.0 ps at ss, 8.9 ps for the fast start at ff) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 48 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). The slow aim stays below 56 ps because at ff a ring 56 ps late stops on the runt that today's mux cuts (`doc/failures.md`, `signoff/pending` ring_stall). In run `loop_ss` (commit e36d51b, both starts still aimed at 56 ps) at ss the first comparisons were -56.16 and +56.12 ps, both runs locked with travels of 0.939 and 1.037 and settled errors of 1.16 and 3.55 ps against an offset of 3.03 ps, and the spur was -45.21 dBc. In runs `loop4_tt` and `loop4_ff` (`signoff sim signoff/licspine.toml loop --corner X` on commit ae22752, both corners side by side with a third job on the machine) the probes measured 7.5 and 7.9 ps of lateness at tt and 8.9 and 8.3 ps at ff, and the first comparisons were -55.99 and +47.74 ps at tt and -55.98 and +49.34 ps at ff. Every run locked: at tt travels of 0.980 and 1.030 and settled errors of 1.97 and 2.77 ps against an offset of 1.58 ps, at ff 1.000 and 1.028 and 1.50 and 1.82 ps against 0.95 ps. The spur was -54.68 dBc at tt and -51.97 dBc at ff, and the loop drew 0.486 mW at tt without the spine (11.33 mW for the spine). The settling runs took 40.6 to 44.9 CPU minutes and the probes about 3.
 
 The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner with the code that `early` picks, including seeds that stop at an end of the trim. The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 16.8 ps at slow when wire loads double (run `s4_pdcp`); both are in `signoff/pending`.
 
