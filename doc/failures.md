@@ -105,7 +105,7 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 **Static phase over seeds rests on the `early` sampler's own offset.** All four repairs were then merged on a branch (commit 715e8fc) and the offset's spread was taken apart. With mismatch on in one block at a time (the other blocks' sigmas set to zero, so every device keeps its draw), the code-0 zero-charge offset over seeds 1 to 8 at tt spread with sigma 5.28 ps from the pump, 3.22 ps from the detector and 0.92 ps from the copied ring and top-level buffers with the reference buffer, and 6.62 ps with all on. Longer pump devices (sources, n master and amplifier inputs at l = 160 nm, amplifier loads at 640 nm, tail at 320 nm, amplifier inputs at 64 fins) and a trim unit of 27 fins instead of 20 (LSB 0.76 ps and range -12.8 to +10.7 ps at ss) put every seed inside the trim at ss and cut the needed trim's sigma to 5.71 ps (7.8 before), but static phase still read 6.77 ps there (branch trim, pdcp bench at ss only). The trim moves the pump's zero-charge point onto the `early` threshold, so what is left after trim is the threshold's own offset from zero error, and one seed's threshold sat at 6.25 ps. The eight thresholds at ss ran from -1.95 to 6.25 ps (sigma 2.6 ps), against -0.99 to 2.72 ps (sigma 1.5 ps) in the draws before the repairs, and the nominal threshold is 3.7 ps at ss. The row was therefore met on favourable draws, and any device added ahead of the detector in the pdcp deck draws new seeds that can fail it. The longer pump also lost headroom (16.7 µA at vctrl 0.20 V against 17.7 at ss, up/down mismatch 20.2%), so it is not kept. For a rebuild, the devices were Nps and Npr at l = 160 nm with 32 fins, Nns, Nnr and Nm2 at l = 160 nm, Nb1 and Nb2 at l = 160 nm with 64 fins, Nb3 and Nb4 at l = 640 nm (the 16:1 ratio to the sources kept) and Nb5 at l = 320 nm with 4 fins, and the detector's trim and replica loads were 27, 54, 108, 216 and 454 fins with the code-net decoupling (Cd0 to Cd4, Ce0 to Ce4) 1.35 times larger. The pdcp bench then needed its first reference edge at 4.4 ns, its pump start values for p, n, pr, nr, bd and bt as well, and start values on the code nets, because with the larger amplifier the first measured cycle came 0.05 fC off at tt. A static phase that holds on any draw needs the paths that only `early` sees (input gates, edge latches, the early mutex) matched to a sigma of about 1.3 ps, and the nominal threshold at ss brought near zero (`signoff/pending`, `static_phase_draws`).
 
-**The `early` threshold's spread lies mostly ahead of the sampler.** On the window repairs (branch rep) at ss, over seeds 1 to 16, the threshold ran from -2.50 to 7.09 ps (sigma 3.22 ps), and it was 2.54 ps without mismatch. These thresholds come from scratch decks of the pdcp bench's netlist with a 1.6 ns reference period and a grid of errors read by the `early` votes, which agreed with the 3.2 ns grid and put seeds 3 to 8 within 0.2 ps of the bench's own values. A device's draw was switched off with a sigma of 1e-12, because a sigma of 0 skips the draw and moves every later device's. Moving one device at a time by 30 mV put 1.32 ps of sigma in the two 3-fin buffers ahead of the detector (the ring's fb buffer and its copy in the upper level that drives the detector's reference), 1.13 ps in the input gates' n devices, 0.60 ps in the set inverters' p devices and 0.90 ps in the edge latches. The threshold less the path skew to rfs and fbs gave 1.08 ps for the early mutex and its flop together. The nominal threshold comes from the buffers: the reference drives its copy with a slower edge than fbi drives the ring's, so refpd lags fb by 2.4 ps at ss, 1.5 ps at tt and 0.9 ps at ff with no mismatch, and every later stage adds less than 0.2 ps. A revision of the detector (branch early, commit 702c71a) gives the fins of the input gates and set inverters to the device that times the edge (Nrn1 and Nfn1 10 fins, their p devices 2; Nrsp and Nfsp 12, their n devices 4), widens the latch devices that time rfq and rfs (Nlrn3 and Nlfn3 10 fins, the series p devices 16), gives the early mutex 12-fin n stacks with 4-fin p devices, and puts a 14-fin gate load on fbs (Nskp and Nskn, 10 and 4 fins) that cancels the buffers' skew. Without mismatch the threshold is then 0.10, -0.11 and -0.49 ps at ss, tt and ff. Over the same 16 seeds at ss its sigma is 2.64 ps (-4.00 to 4.10 ps), of which 1.78 ps comes from the buffers alone (mismatch switched off in the detector). The whole pdcp bench at ss on the revision gave static phase 3.82 ps (6.77 ps before on the same draws of the window repairs), but seed 1 stopped at code -16 with its zero-charge point 1.4 ps short of its threshold, the trim cover read -16.2 ps, and the nominal code moved from 0 to -3, because the threshold moved by about -2.4 ps and the pump's zero-charge point did not. The doubled-wire copy was not run, nor tt and ff over seeds. A sigma of 1.3 ps needs the ring's fb buffer and its copy made larger together, and the trim recentred on the moved threshold.
+**The `early` threshold's spread lies mostly ahead of the sampler.** On the window repairs (branch rep) at ss, over seeds 1 to 16, the threshold ran from -2.50 to 7.09 ps (sigma 3.22 ps), and it was 2.54 ps without mismatch. These thresholds come from scratch decks of the pdcp bench's netlist with a 1.6 ns reference period and a grid of errors read by the `early` votes, which agreed with the 3.2 ns grid and put seeds 3 to 8 within 0.2 ps of the bench's own values. A device's draw was switched off with a sigma of 1e-12, because a sigma of 0 skips the draw and moves every later device's. Moving one device at a time by 30 mV put 1.32 ps of sigma in the two 3-fin buffers ahead of the detector (the ring's fb buffer and its copy in the upper level that drives the detector's reference), 1.13 ps in the input gates' n devices, 0.60 ps in the set inverters' p devices and 0.90 ps in the edge latches. The threshold less the path skew to rfs and fbs gave 1.08 ps for the early mutex and its flop together. The nominal threshold comes from the buffers: the reference drives its copy with a slower edge than fbi drives the ring's, so refpd lags fb by 2.4 ps at ss, 1.5 ps at tt and 0.9 ps at ff with no mismatch, and every later stage adds less than 0.2 ps. A revision of the detector (branch early, commit 702c71a) gives the fins of the input gates and set inverters to the device that times the edge (Nrn1 and Nfn1 10 fins, their p devices 2; Nrsp and Nfsp 12, their n devices 4), widens the latch devices that time rfq and rfs (Nlrn3 and Nlfn3 10 fins, the series p devices 16), gives the early mutex 12-fin n stacks with 4-fin p devices, and puts a 14-fin gate load on fbs (Nskp and Nskn, 10 and 4 fins) that cancels the buffers' skew. Without mismatch the threshold is then 0.10, -0.11 and -0.49 ps at ss, tt and ff. Over the same 16 seeds at ss its sigma is 2.64 ps (-4.00 to 4.10 ps), of which 1.78 ps comes from the buffers alone (mismatch switched off in the detector). The whole pdcp bench at ss on the revision gave static phase 3.82 ps (6.77 ps before on the same draws of the window repairs), but seed 1 stopped at code -16 with its zero-charge point 1.4 ps short of its threshold, the trim cover read -16.2 ps, and the nominal code moved from 0 to -3, because the threshold moved by about -2.4 ps and the pump's zero-charge point did not. At tt the same bench on the window repairs with this revision and today's loop bench (branch int, commit 2eb48cc, with WORKERS at 2 while a CI run shared the machine) gave static phase 2.72 ps, with seeds 1 and 3 at or next to the trim's end stops (codes -16 and 10/11) and the trim cover at -17.7 ps, and 4.77 ps with doubled wire loads. The doubled-wire copy at ss and ff over seeds were not run. A sigma of 1.3 ps needs the ring's fb buffer and its copy made larger together, and the trim recentred on the moved threshold.
 
 **The slow start at ff missed lock by one cycle on the repaired window.** With all four repairs (commit 715e8fc), the loop bench at ff took its starts from the free ring in its own deck. The fast start met its first window 46.17 ps early, against 55.04 ps aimed, and locked. The slow start met it 67.47 ps late, against 57.00 ps aimed, just past the lead of `sel` (about 64 ps at ff). The mux kept the ring's own cycle, and the handover gate moves a late ring by only about 30 ps a window, so the detector pulled the loop in alone (71, 87 and 78 ps late). It then swung to 34 ps early and was still 18.2 ps early in the first of the last eight settling cycles, against the 15 ps of the hold test, so the bench read locked = 0 although the run settled at 0.08 ps. Every window held one feedback edge. Each run took about 60 CPU minutes with other benches sharing the machine. The aim was off because the first ring period after the release is about 9 ps long: in a deck stopped after the first window the ring ran 196.48 ps a period, where the fit predicts 196.50 ps, but its first edge came 205.7 ps after the last reference edge. A repair of the bench was written and not run to its end on the repaired circuits (branch loopw): each start is first run in the loop's own deck to 0.8 ns past its first window (about 5 CPU minutes at ff, beside the step run so that no more than three ngspice processes run), the first comparison's difference from the fit is taken as the release lateness (8.88 ps fast and 10.38 ps slow at ff, 7.44 and 8.46 ps at tt), and both first comparisons are aimed at ±56 ps with that lateness added, while the ring still gathers at least 45 ps a reference cycle. The vctrl travel was also read against a start and lock value that lack the supply's kick of 4.0 to 4.4 mV at the release, which put the ff runs at 0.758 and 1.258 instead of 0.995 and 1.038; the repair moves both by the kick each run shows at its release. The two ff runs with the new starts (fast 0.382804 V, slow 0.346118 V) were ended at 59.7 CPU minutes without figures.
 
