@@ -1,7 +1,9 @@
 """licspine closed loop on transistors at one corner (bench `loop`)."""
 
 import csv
+import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from licspine import loop, measure, spice  # noqa: E402
+from licspine.acquire_measure import count_errors  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import pdcp  # noqa: E402
@@ -39,15 +42,33 @@ LATENESS_GUESS = 10e-12
 # The release probes stop this long after the reference edge of the first window.
 PROBE_TAIL = 0.8e-9
 SETTLE_CYCLES = 16
-STEP_SETTLE_CYCLES = 6
-STEP_CYCLES = 16
+# The transistor run starts at the lock value, settles 6 cycles, holds 8 for the spur
+# and takes the phase step for 8 more.
+CYCLES_SETTLE = 6
+CYCLES_SPUR = 8
+CYCLES_STEP = 8
+# A 20 ps error moves vctrl by about 1.6 mV through the pump, and the acquisition
+# bench reads a charge below 0.25 mV as none.
+CHARGE_FLOOR = 0.25e-3
 PROBES = ["v(xdut.xring.fbi)", "v(xdut.ref)", "v(xdut.sel)", "v(xdut.vctrl)", "v(clkout)",
-          "i(vsupply)", "i(vspine)"]
+          "i(vsupply)", "i(vspine)", "v(xdut.xring.x)"]
 # Free ring inside the loop's own deck: injection, reset and pump held off, and the
 # period timed over the last nanoseconds of a short run.
 FREE_PROBES = ["v(xdut.xring.fbi)", "v(xdut.vctrl)"]
 FREE_STOP = 2.8e-9
 FREE_FROM = 1.2e-9
+
+# settling deck's spine
+# The settling runs keep every block of the loop on transistors and cut the spine to
+# its first driver into the line's whole capacitance. Half of a whole run's time goes
+# into the ladder, and nothing on the line reaches the loop but the driver's input.
+STUB = """.subckt spine in out vdd vss
+Xdrive1 in drive1 vdd vss spine_driver
+Cline drive1 vss {{{line_c:.6e}*cap_scale}}
+Nrxp out drive1 vdd vdd pmos_slvt l=20n nfin=10
+Nrxn out drive1 vss vss nmos_slvt l=20n nfin=8
+.ends spine
+"""
 
 
 def bits(value, count):
@@ -72,7 +93,7 @@ def step_source(name, node, points, vdd):
     return "v%s %s_src 0 pwl(%s)\nr%s %s_src %s 100" % (name, node, text, name, node, node)
 
 
-def deck(c, plan, band, trim, vstart, stop, extra_ic="", free=False):
+def deck(c, plan, band, trim, vstart, stop, extra_ic="", free=False, line_c=None):
     release = plan.release
     edge = 15e-12
     rst = [(0, 1), (release, 1), (release + edge, 0)]
@@ -85,8 +106,12 @@ def deck(c, plan, band, trim, vstart, stop, extra_ic="", free=False):
     if free:
         rst, injen, track = [(0, 0)], [(0, 0)], [(0, 0)]
         probes = " ".join(FREE_PROBES)
+    if line_c is None:
+        cells = c.preamble(extra=["spine", "licspine"])
+    else:
+        cells = c.preamble(extra=["licspine"]) + STUB.format(line_c=line_c)
     return f"""licspine loop at {c.name}
-{c.preamble(extra=["spine", "licspine"])}
+{cells}
 vsupply vdd 0 pwl(0 0 20p {{vdd}})
 vspine vdds 0 pwl(0 0 20p {{vdd}})
 vref refsrc 0 pwl({loop.reference_pwl(plan, c.vdd)})
@@ -113,14 +138,16 @@ echo licspine_done
 """
 
 
-def simulate(c, plan, band, trim, vstart, stop, name, extra_ic="", free=False):
+def simulate(c, plan, band, trim, vstart, stop, name, extra_ic="", free=False, line_c=None,
+             started=None):
     workdir = c.workdir / name
-    result = spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic, free), name, workdir)
+    result = spice.run(deck(c, plan, band, trim, vstart, stop, extra_ic, free, line_c), name,
+                       workdir, started)
     columns = len(FREE_PROBES if free else PROBES)
     return spice.read_wrdata(workdir / "loop.txt", columns), result.cpu
 
 
-def free_ring_fit(c, band, trim, bias):
+def free_ring_fit(c, band, trim, bias, line_c=None, tag="free"):
     """Tuning fit of the preset band from the loop's own deck, with the ring running free.
 
     The ring bench's rings lack the loop's loads and the supply's kick on vctrl, and
@@ -131,20 +158,20 @@ def free_ring_fit(c, band, trim, bias):
     jobs = {}
     with ThreadPoolExecutor(max_workers=len(PRESET_VCTRL)) as pool:
         for vctrl in PRESET_VCTRL:
-            name = "free_%03d" % round(vctrl * 1000)
+            name = "%s_%03d" % (tag, round(vctrl * 1000))
             jobs[vctrl] = pool.submit(simulate, c, plan, band, trim, vctrl, FREE_STOP, name,
-                                      start_state(c, bias, vctrl), True)
+                                      start_state(c, bias, vctrl), True, line_c)
         waves = {vctrl: job.result() for vctrl, job in jobs.items()}
     freqs = []
     for vctrl in PRESET_VCTRL:
         (t, fbi, vnode), _ = waves[vctrl]
         freqs.append(loop.free_frequency(t, fbi, c.vdd / 2, FREE_FROM))
         held = float(np.interp(FREE_FROM, t, vnode))
-        print("free_%03d_vctrl = %.4f" % (round(vctrl * 1000), held))
-        print("free_%03d_freq_ghz = %.4f" % (round(vctrl * 1000), freqs[-1] * 1e-9))
+        print("%s_%03d_vctrl = %.4f" % (tag, round(vctrl * 1000), held))
+        print("%s_%03d_freq_ghz = %.4f" % (tag, round(vctrl * 1000), freqs[-1] * 1e-9))
     freqs = np.array(freqs)
     if not np.all(np.diff(freqs) > 0):
-        raise spice.SimError("free ring in the loop deck does not tune upward: %s" % freqs)
+        raise spice.SimError("free ring in the %s deck does not tune upward: %s" % (tag, freqs))
     cpu = max(cpu for _, cpu in waves.values())
     return np.polyfit(np.array(PRESET_VCTRL), freqs, 2), cpu
 
@@ -214,17 +241,18 @@ def start_state(c, bias, vstart):
     ])
 
 
-def closed_loop(c, plan, band, trim, vstart, bias, name):
-    """One transistor run from vstart, its per-cycle errors and its CPU seconds."""
+def closed_loop(c, plan, band, trim, vstart, bias, name, line_c=None, started=None):
+    """One loop run from vstart, its per-cycle errors and its CPU seconds."""
     extra_ic = start_state(c, bias, vstart)
-    wave, cpu = simulate(c, plan, band, trim, vstart, plan.stop, name, extra_ic)
-    t, fbi, ref, sel, vctrl, out, i_loop, i_spine = wave
+    wave, cpu = simulate(c, plan, band, trim, vstart, plan.stop, name, extra_ic, line_c=line_c,
+                         started=started)
+    t, fbi, ref, sel = wave[:4]
     times, errors = loop.cycle_errors(t, fbi, ref, sel, c.vdd / 2)
     by_cycle = loop.errors_by_cycle(times, errors, plan)
     return wave, by_cycle, cpu
 
 
-def release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims):
+def release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims, line_c):
     """Lateness of the first comparison after the release, from the loop deck itself.
 
     Each start is run to just past its first window and its first comparison is set
@@ -238,7 +266,7 @@ def release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims):
         vstarts[name] = loop.vctrl_for(fit, freq, vlock)
         extra_ic = start_state(c, bias, vstarts[name])
         jobs[name] = pool.submit(simulate, c, plan, band, trim, vstarts[name], stop,
-                                 "probe_" + name, extra_ic)
+                                 "probe_" + name, extra_ic, line_c=line_c)
     waves = {name: job.result() for name, job in jobs.items()}
     lateness = {}
     for name, (wave, cpu) in waves.items():
@@ -263,6 +291,133 @@ def write_cycles(path, plan, by_cycle, t, vctrl, delay):
                 writer.writerow([k, "%.3f" % (err * 1e12), "%.5f" % np.interp(edges[k], t, vctrl)])
 
 
+def settling(c, fit, vlock, vsettle, band, trim, bias, offset, delay, line_c):
+    """Fast and slow starts in the settling deck, each judged on its own."""
+    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                         settle_cycles=SETTLE_CYCLES, step_cycles=0)
+    aims = {"fast": FAST_AIM, "slow": SLOW_AIM}
+    jobs, vstarts = {}, {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lateness = release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims, line_c)
+        for name, aim in aims.items():
+            freq = loop.start_frequency(aim, lateness[name], RATIO, LEAST_GATHERED)
+            vstarts[name] = loop.vctrl_for(fit, freq, vlock)
+            error = loop.open_loop_error(np.polyval(fit, vstarts[name]), RATIO)
+            print("%s_start_vctrl = %.4f" % (name, vstarts[name]))
+            print("%s_start_error_ps = %.2f" % (name, error * 1e12))
+            print("%s_aimed_first_error_ps = %.2f" % (name, (error + lateness[name]) * 1e12))
+            jobs[name] = pool.submit(closed_loop, c, plan, band, trim, vstarts[name], bias,
+                                     "loop_" + name, line_c)
+        results = {name: job.result() for name, job in jobs.items()}
+
+    # The start must show at least 45 ps in its first comparison, late for the slow
+    # start and early for the fast one, or the run does not prove lock.
+    first = {name: results[name][1][plan.window("settle")[0]] for name in aims}
+    for name, value in first.items():
+        print("%s_first_error_ps = %.2f" % (name, value * 1e12))
+    locked = loop.start_errors_hold(first["fast"], first["slow"], LEAST_START_ERROR)
+    print("start_errors_hold = %d" % locked)
+
+    cpu = 0.0
+    for name in aims:
+        wave, by_cycle, run_cpu = results[name]
+        t, vctrl = wave[0], wave[4]
+        write_cycles(c.workdir / ("loop_cycles_%s.csv" % name), plan, by_cycle, t, vctrl, delay)
+        for k, err in enumerate(by_cycle):
+            print("%s_error_cycle_%02d_ps = %.2f" % (name, k, err * 1e12))
+        first_spur, last_spur = plan.window("spur")
+        edges = loop.reference_edges(plan) + delay
+        vsettled = float(np.mean(np.interp(edges[first_spur:last_spur + 1], t, vctrl)))
+        # Travel is read on the node, so the start and the lock value take the supply's
+        # kick that this run shows at its release.
+        kick = loop.start_kick(t, vctrl, vstarts[name], plan.release)
+        verdict = loop.lock_verdict(by_cycle, plan, vstarts[name] + kick, vsettled,
+                                    vsettle + kick, offset)
+        print("%s_start_kick_mv = %.2f" % (name, kick * 1e3))
+        print("%s_settled_vctrl = %.4f" % (name, vsettled))
+        print("%s_vctrl_travel = %.3f" % (name, verdict["travel"]))
+        print("%s_settled_error_ps = %.2f" % (name, verdict["settled"] * 1e12))
+        print("%s_held = %d" % (name, verdict["held"]))
+        print("%s_locked = %d" % (name, verdict["locked"]))
+        print("%s_cpu_minutes = %.2f" % (name, run_cpu / 60))
+        locked = locked and verdict["locked"]
+        cpu += run_cpu
+    return locked, cpu
+
+
+class Stoppable:
+    """Handle on one ngspice process run from a thread, which another thread may stop."""
+
+    def __init__(self):
+        self.proc = None
+        self.stopped = False
+        self.lock = threading.Lock()
+
+    def started(self, proc):
+        with self.lock:
+            self.proc = proc
+            if self.stopped:
+                proc.terminate()
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            if self.proc is not None and self.proc.returncode is None:
+                self.proc.terminate()
+
+
+def cycles_simulation(c, vsettle, band, trim, bias, delay, handle):
+    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                         settle_cycles=CYCLES_SETTLE, spur_cycles=CYCLES_SPUR,
+                         step_cycles=CYCLES_STEP)
+    return plan, closed_loop(c, plan, band, trim, vsettle, bias, "loop_cycles",
+                             started=handle.started)
+
+
+def cycles_run(c, plan, run, delay):
+    """Whole transistor run, spine included, from the lock value: count, correction
+    after the 20 ps reference step, step response, spur and power."""
+    wave, by_cycle, cpu = run
+    t, fbi, ref, sel, vctrl, out, i_loop, i_spine, x = wave
+    level = c.vdd / 2
+    write_cycles(c.workdir / "loop_cycles_step.csv", plan, by_cycle, t, vctrl, delay)
+    for k, err in enumerate(by_cycle):
+        print("cycles_error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
+
+    counts, missing = loop.window_counts(t, x, sel, level, plan.release, t[-1], loop.TREF)
+    errors = count_errors(counts, RATIO, missing)
+    print("cycles_counted = %d" % len(counts))
+    print("cycles_count_errors = %d" % errors)
+
+    first_step, _ = plan.window("step")
+    step_error = by_cycle[first_step]
+    step_edge = loop.reference_edges(plan)[first_step] + delay
+    right, move = loop.step_correction(t, vctrl, step_edge, step_error, CHARGE_FLOOR)
+    print("step_first_error_ps = %.2f" % (step_error * 1e12))
+    print("step_first_charge_mv = %.3f" % (move * 1e3))
+    print("step_correction_right = %d" % right)
+    for k, err in enumerate(loop.step_response(by_cycle, plan)):
+        print("step_error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
+    first, last = plan.window("spur")
+    spur_errors = by_cycle[first:last + 1]
+    held = bool(np.all(np.isfinite(spur_errors)) and np.all(np.abs(spur_errors) < loop.WIDE)
+                and loop.held_after_step(by_cycle, plan))
+    print("cycles_held = %d" % held)
+    print("cycles_cpu_minutes = %.2f" % (cpu / 60))
+
+    start = plan.delay + delay + (first - 0.5) * loop.TREF
+    stop = plan.delay + delay + (last + 0.5) * loop.TREF
+    # An unlocked loop can leave the spur window without whole reference cycles of
+    # edges. The figure is then left out, so the spur row fails on a missing figure.
+    try:
+        print("spur_dbc = %.2f" % loop.spur_from_output(t, out, level, plan))
+    except measure.MeasureError as err:
+        print("spur not measured: %s" % err)
+    print("power_mw = %.3f" % (1e3 * loop.mean_power(t, i_loop, c.vdd, start, stop)))
+    print("spine_power_mw = %.3f" % (1e3 * loop.mean_power(t, i_spine, c.vdd, start, stop)))
+    return bool(errors == 0 and right and held), cpu
+
+
 def main():
     c = spice.Corner.from_env()
     band, bench_fit, bench_vlock, slope, fmid = preset(c)
@@ -285,106 +440,54 @@ def main():
     print("trim_code = %d" % trim)
     print("detector_offset_ps = %.2f" % (offset * 1e12))
     print("early_threshold_ps = %.2f" % (threshold * 1e12))
-
-    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
-    fit, fit_cpu = free_ring_fit(c, band, trim, bias)
-    vlock = loop.vctrl_for(fit, TARGET, bench_vlock)
-    print("free_lock_vctrl = %.4f" % vlock)
-    print("free_fit_cpu_minutes = %.2f" % (fit_cpu / 60))
+    line_c = loop.line_capacitance(c.netlist.read_text())
+    print("stub_line_pf = %.4f" % (line_c * 1e12))
 
     # The loop settles where the free ring's period makes up the detector's offset
-    # in one reference period, not where the free ring alone hits the target.
-    vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
-    print("lock_value_vctrl = %.4f" % vsettle)
+    # in one reference period, not where the free ring alone hits the target. Each
+    # deck has its own fit, because the ladder moves the ring's period slightly.
+    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
+    values = {}
+    for tag, load in (("settle", line_c), ("whole", None)):
+        fit, fit_cpu = free_ring_fit(c, band, trim, bias, load, tag)
+        vlock = loop.vctrl_for(fit, TARGET, bench_vlock)
+        vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
+        print("%s_free_lock_vctrl = %.4f" % (tag, vlock))
+        print("%s_lock_value_vctrl = %.4f" % (tag, vsettle))
+        print("%s_fit_cpu_minutes = %.2f" % (tag, fit_cpu / 60))
+        values[tag] = (fit, vlock, vsettle)
 
-    # Two runs start off in frequency, one fast and one slow, settle and hold for the
-    # spur window. A third starts at the lock value and takes the reference phase step.
-    # Each is one ngspice run, which keeps every run of the loop under 30 CPU minutes.
-    # The first cycle after the release runs several ps later than any free ring, so
-    # each start is first probed to its first window and then aimed with the lateness
-    # that its probe measured. The step run goes alongside the probes.
-    runs = {"step": (loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
-                                   settle_cycles=STEP_SETTLE_CYCLES, spur_cycles=0,
-                                   step_cycles=STEP_CYCLES), vsettle)}
-    settle_plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
-                                settle_cycles=SETTLE_CYCLES, step_cycles=0)
-    aims = {"fast": FAST_AIM, "slow": SLOW_AIM}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        plan, vstart = runs["step"]
-        jobs = {"step": pool.submit(closed_loop, c, plan, band, trim, vstart, bias, "loop_step")}
-        lateness = release_probes(c, pool, fit, vlock, band, trim, bias, settle_plan, aims)
-        for name, aim in aims.items():
-            freq = loop.start_frequency(aim, lateness[name], RATIO, LEAST_GATHERED)
-            vstart = loop.vctrl_for(fit, freq, vlock)
-            error = loop.open_loop_error(np.polyval(fit, vstart), RATIO)
-            runs[name] = (settle_plan, vstart)
-            print("%s_start_vctrl = %.4f" % (name, vstart))
-            print("%s_start_error_ps = %.2f" % (name, error * 1e12))
-            print("%s_aimed_first_error_ps = %.2f" % (name, (error + lateness[name]) * 1e12))
-            jobs[name] = pool.submit(closed_loop, c, settle_plan, band, trim, vstart, bias,
-                                     "loop_" + name)
-        results = {name: job.result() for name, job in jobs.items()}
-
-    # The start must show at least 45 ps in its first comparison, late for the slow
-    # start and early for the fast one, or the run does not prove lock.
-    first = {name: results[name][1][runs[name][0].window("settle")[0]] for name in ("fast", "slow")}
-    for name, value in first.items():
-        print("%s_first_error_ps = %.2f" % (name, value * 1e12))
-    start_ok = loop.start_errors_hold(first["fast"], first["slow"], LEAST_START_ERROR)
-    print("start_errors_hold = %d" % start_ok)
-
-    locked = start_ok
-    for name, (plan, vstart) in runs.items():
-        wave, by_cycle, cpu = results[name]
-        t, vctrl = wave[0], wave[4]
-        write_cycles(c.workdir / ("loop_cycles_%s.csv" % name), plan, by_cycle, t, vctrl, delay)
-        for k, err in enumerate(by_cycle):
-            print("%s_error_cycle_%02d_ps = %.2f" % (name, k, err * 1e12))
-        print("%s_cpu_minutes = %.2f" % (name, cpu / 60))
-        if name == "step":
-            held = loop.held_after_step(by_cycle, plan)
-            print("step_held = %d" % held)
+    # The whole run goes alongside the settling runs and is stopped if they do not
+    # lock, since a count and a correction on a loop that cannot settle prove nothing.
+    fit, vlock, vsettle = values["settle"]
+    handle = Stoppable()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        whole = pool.submit(cycles_simulation, c, values["whole"][2], band, trim, bias, delay,
+                            handle)
+        try:
+            locked, settle_cpu = settling(c, fit, vlock, vsettle, band, trim, bias, offset,
+                                          delay, line_c)
+        except BaseException:
+            handle.stop()
+            raise
+        print("settling_locked = %d" % locked)
+        if not locked:
+            handle.stop()
+            try:
+                whole.result()
+            except spice.SimError:
+                pass
+            print("the whole run was stopped, because the settling runs did not lock")
+        else:
+            plan, run = whole.result()
+            held, _ = cycles_run(c, plan, run, delay)
+            print("cycles_locked = %d" % held)
             locked = locked and held
-            continue
-        first, last = plan.window("spur")
-        edges = loop.reference_edges(plan) + delay
-        vsettled = float(np.mean(np.interp(edges[first:last + 1], t, vctrl)))
-        # Travel is read on the node, so the start and the lock value take the supply's
-        # kick that this run shows at its release.
-        kick = loop.start_kick(t, vctrl, vstart, plan.release)
-        verdict = loop.lock_verdict(by_cycle, plan, vstart + kick, vsettled, vsettle + kick, offset)
-        print("%s_start_kick_mv = %.2f" % (name, kick * 1e3))
-        print("%s_settled_vctrl = %.4f" % (name, vsettled))
-        print("%s_vctrl_travel = %.3f" % (name, verdict["travel"]))
-        print("%s_settled_error_ps = %.2f" % (name, verdict["settled"] * 1e12))
-        print("%s_held = %d" % (name, verdict["held"]))
-        print("%s_locked = %d" % (name, verdict["locked"]))
-        locked = locked and verdict["locked"]
-
-    # per-cycle error after the phase step, for the model
-    plan = runs["step"][0]
-    for k, err in enumerate(loop.step_response(results["step"][1], plan)):
-        print("step_error_cycle_%02d_ps = %.2f" % (k, err * 1e12))
-
-    # spur and power over the fast run's settled cycles
-    plan = runs["fast"][0]
-    t, fbi, ref, sel, vctrl, out, i_loop, i_spine = results["fast"][0]
-    first, last = plan.window("spur")
-    start = plan.delay + delay + (first - 0.5) * loop.TREF
-    stop = plan.delay + delay + (last + 0.5) * loop.TREF
-    level = c.vdd / 2
-    cpu = max(result[2] for result in results.values())
     print("locked = %d" % locked)
-    # An unlocked loop can leave the spur window without whole reference cycles of
-    # edges. The figure is then left out, so the spur row fails on a missing figure.
-    try:
-        print("spur_dbc = %.2f" % loop.spur_from_output(t, out, level, plan))
-    except measure.MeasureError as err:
-        print("spur not measured: %s" % err)
-    print("power_mw = %.3f" % (1e3 * loop.mean_power(t, i_loop, c.vdd, start, stop)))
-    print("spine_power_mw = %.3f" % (1e3 * loop.mean_power(t, i_spine, c.vdd, start, stop)))
-    print("run_cpu_minutes = %.2f" % (cpu / 60))
-    print("fits_30_minutes = %d" % (cpu < 1800))
+    print("settling_cpu_minutes = %.2f" % (settle_cpu / 60))
+    print("bench_cpu_minutes = %.2f" % (
+        (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+         + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime) / 60))
 
 
 if __name__ == "__main__":

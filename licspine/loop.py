@@ -1,10 +1,12 @@
 """Stimulus and measurements of the closed-loop run."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from licspine import measure
+from licspine.acquire_measure import charge_sign, edge_counts, step, wrong_charge
 
 TREF = 3.2e-9
 EDGE = 15e-12
@@ -286,3 +288,47 @@ def held_after_step(by_cycle, schedule, bound=WIDE, tail=4):
         raise measure.MeasureError("the run has fewer than %d cycles after its step" % tail)
     values = values[-tail:]
     return bool(np.all(np.isfinite(values)) and np.all(np.abs(values) < bound))
+
+
+SHUNT = re.compile(r"^C\w*\s+\S+\s+\S+\s+\{csec\*cap_scale(?:/(\d+(?:\.\d*)?))?\}\s*$", re.M)
+
+
+def line_capacitance(text):
+    """Total shunt capacitance of a spine_line ladder, at cap_scale 1.
+
+    The settling deck cuts the line to one lumped load, so its first driver still
+    sees the charge that the ladder takes.
+    """
+    body = re.search(r"^\.subckt spine_line\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise measure.MeasureError("no spine_line subcircuit in the netlist")
+    value = re.search(r"\bcsec=([-+0-9.eE]+)", body.group(1))
+    shunts = SHUNT.findall(body.group(1))
+    if not value or not shunts:
+        raise measure.MeasureError("spine_line has no csec parameter or no shunt capacitors")
+    total = float(value.group(1)) * sum(1.0 / float(d) if d else 1.0 for d in shunts)
+    if not total > 0:
+        raise measure.MeasureError("spine_line capacitance is not positive")
+    return total
+
+
+def window_counts(t, x, sel, level, release, stop, cycle):
+    """Mux output rises in each reference cycle from the release, and the count errors.
+
+    Cycles run window opening to window opening, the first from the release, so a
+    locked ring shows exactly `ratio` edges in every one.
+    """
+    x_rise = measure.crossings(np.asarray(t), np.asarray(x), level, "rise")
+    sel_rise = measure.crossings(np.asarray(t), np.asarray(sel), level, "rise")
+    opens = sel_rise[(sel_rise > release) & (sel_rise < stop)]
+    if opens.size < 2:
+        raise measure.MeasureError("fewer than two select windows after the release")
+    return edge_counts(opens[1:], x_rise, opens[0], stop, cycle)
+
+
+def step_correction(t, vctrl, step_edge, error, floor):
+    """Whether the pump's charge over the first window after the phase step has the
+    sign that the error asks for (a late ring up, an early one down), and its move."""
+    move = step(t, vctrl, step_edge - TREF / 4, step_edge + TREF / 4)
+    sign = charge_sign(move, floor)
+    return (not wrong_charge(error, sign)), move

@@ -84,11 +84,12 @@ class Result:
         return self.values[name]
 
 
-def run(deck, name, workdir):
+def run(deck, name, workdir, started=None):
     """Run one deck in batch mode. The deck's .control block must end with 'echo licspine_done'.
 
     The CPU time of this ngspice process alone is kept in the result, so runs made
-    side by side from threads each report their own.
+    side by side from threads each report their own. started, if given, is called
+    with the process once it runs, so that the caller can stop it.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -102,6 +103,8 @@ def run(deck, name, workdir):
     with open(log, "w") as handle:
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT)
+        if started is not None:
+            started(proc)
         _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
     result = parse(log.read_text(errors="replace"), log, proc.returncode)

@@ -262,3 +262,78 @@ def test_start_kick_reads_the_node_against_its_initial_condition():
         loop.start_kick(t, np.full_like(t, np.nan), 0.340, 6.6e-9)
     with pytest.raises(MeasureError):
         loop.start_kick([], [], 0.340, 6.6e-9)
+
+
+LINE = """* a short ladder
+.subckt spine_line near far vss
+.param rdcsec=1.4 csec=4e-14 rgsec=86637.1
+C0 near vss {csec*cap_scale/2}
+Rg0 near g0 {2*rgsec/cap_scale}
+Cg0 g0 vss {csec*cap_scale/20}
+Rdc1 near a1 {rdcsec*res_scale}
+C1 n1 vss {csec*cap_scale}
+Cg1 g1 vss {csec*cap_scale/10}
+C2 far vss {csec*cap_scale/2}
+Cg2 g2 vss {csec*cap_scale/20}
+.ends spine_line
+.subckt other a b
+C9 a b {csec*cap_scale}
+.ends other
+"""
+
+
+def test_line_capacitance_sums_the_ladder_shunts():
+    # 1/2 + 1/20 + 1 + 1/10 + 1/2 + 1/20 sections of 40 fF
+    assert loop.line_capacitance(LINE) == pytest.approx(2.2 * 4e-14)
+
+
+def test_line_capacitance_refuses_a_netlist_without_the_line():
+    with pytest.raises(MeasureError):
+        loop.line_capacitance(LINE.replace("spine_line", "spine_wire"))
+    with pytest.raises(MeasureError):
+        loop.line_capacitance(LINE.replace("csec=4e-14", "cs=4e-14"))
+
+
+def window_wave(counts, ratio=4, period=100e-12):
+    """Mux output edges and select windows for cycles holding the given edge counts."""
+    t = np.arange(0, (sum(counts) + 3) * period, 1e-12)
+    rises, opens, when = [], [], 50e-12
+    for n in counts:
+        opens.append(when + 0.5 * period)
+        rises += [when + period * (k + 1) for k in range(n)]
+        when += n * period
+    opens.append(when + 0.5 * period)
+    return t, pulses(t, rises, period / 2), pulses(t, opens, 30e-12), when
+
+
+def test_window_counts_finds_each_cycle_and_a_lost_edge():
+    t, x, sel, _ = window_wave([4, 4, 4])
+    counts, missing = loop.window_counts(t, x, sel, 0.5, 0.0, t[-1] - 1e-12, 400e-12)
+    assert counts == [4, 4, 4] and not missing
+    t, x, sel, _ = window_wave([4, 3, 4])
+    counts, missing = loop.window_counts(t, x, sel, 0.5, 0.0, t[-1] - 1e-12, 400e-12)
+    assert counts == [4, 3, 4]
+
+
+def test_window_counts_refuses_a_run_without_windows():
+    t = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasureError):
+        loop.window_counts(t, np.zeros_like(t), np.zeros_like(t), 0.5, 0.0, 2e-9, 400e-12)
+
+
+def test_step_correction_wants_an_early_ring_charged_down():
+    t = np.linspace(0, 10e-9, 10001)
+    edge = 5e-9
+    down = np.where(t < edge, 0.350, 0.3484)
+    up = np.where(t < edge, 0.350, 0.3516)
+    right, move = loop.step_correction(t, down, edge, -20e-12, 0.25e-3)
+    assert right and move == pytest.approx(-1.6e-3)
+    assert not loop.step_correction(t, up, edge, -20e-12, 0.25e-3)[0]
+    assert loop.step_correction(t, up, edge, 20e-12, 0.25e-3)[0]
+    # a charge below the floor is no correction at all
+    flat = np.where(t < edge, 0.350, 0.3499)
+    assert not loop.step_correction(t, flat, edge, -20e-12, 0.25e-3)[0]
+    with pytest.raises(MeasureError):
+        loop.step_correction(t, down, 9.9e-9, -20e-12, 0.25e-3)
+    with pytest.raises(MeasureError):
+        loop.step_correction(t, down, edge, float("nan"), 0.25e-3)
