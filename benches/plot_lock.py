@@ -29,7 +29,7 @@ def main(fast, slow, target):
         bottom.plot(cycles, [1e3 * v for v in vctrl], "o-", markersize=3, color=colour)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title("licspine lock at typical, N = 16 (transistors)")
+    top.set_title("licspine settling runs at typical, N = 16 (transistors, spine cut)")
     top.legend(fontsize=8)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("reference cycle")

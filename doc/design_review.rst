@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M1
      - The pump fault never reached the closed loop. The loop bench first finds its trim code in the pdcp deck, and with no up current that search finds no zero crossing, so the bench printed ``locked = 0`` before any loop run. The start points, the lock value and the 45 ps floor came from the ring bench's free rings, which lack the loop's loads.
      - moderate
-     - The trim pre-check is its own figure (``trim_precheck``) and row (``loop_trim_precheck``). The start points and the lock value come from the ring running free in the loop's own deck (``injen``, ``rst`` and ``track`` low, three vctrl values), which the divider's clear from ``injen`` made possible. Each start is first probed to its first window, and its aim takes the release lateness that the probe measured (4 to 10 ps). The first comparison measured in each run must be at least 45 ps early for the fast start and 45 ps late for the slow one (``start_errors_hold``, row ``loop_start_errors``), and a run that misses it is not locked. The slow start is aimed at 48 ps, because at ff a ring 56 ps late stops on the mux's runt (M2). Travel is read with the supply's kick at the release. The fault that only the closed loop can see (the pump's output on a stray net in the upper level) is not planted, because its rerun of the whole transistor loop would add about 40 minutes to CI.
+     - The trim pre-check is its own figure (``trim_precheck``) and row (``loop_trim_precheck``). The start points and the lock value come from the ring running free in the loop's own deck (``injen``, ``rst`` and ``track`` low, three vctrl values), which the divider's clear from ``injen`` made possible. Each start is first probed to its first window, and its aim takes the release lateness that the probe measured (4 to 10 ps). The first comparison measured in each run must be at least 45 ps early for the fast start and 45 ps late for the slow one (``start_errors_hold``, row ``loop_start_errors``), and a run that misses it is not locked. The slow start is aimed at 48 ps, because at ff a ring 56 ps late stops on the mux's runt (M2). Travel is read with the supply's kick at the release. The lock fault now puts the pump's output on a stray net in the upper level (``tests/faults/pump_output_stray.patch``). The trim search's own deck does not use the upper level, so the pre-check passes and the loop's settling runs must fail on travel.
      - ``tests/test_loop_measure.py`` (``start_errors_hold``, ``release_lateness``, ``start_frequency``, ``start_kick``, ``free_frequency``). The loop bench at ss and ff outside CI (runs ``loop_ss`` and ``loop4_ff``, ``doc/datasheet.md``) and at every corner in CI. *Pending*: ``fault_lock_loop``.
    * - M2
      - A late ring edge is cut into a fixed short pulse. When the reference rises before ``sel`` opens, the mux hands over at once and leaves a low phase of half a ring period less the lead, which the starved stages swallow. The ring stops with the window open.
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M5
      - CI was near its hard limit before the model, logic, flow and jitter are added: 79 to 97.5 minutes on fresh clones, mostly six pdcp runs of 57 to 70 CPU minutes and nine loop runs of 31 to 53.
      - serious
-     - The doubled-wire stretch rows run at the slow corner only in CI. The specification's two-run replacement for the loop is not built yet.
-     - Each bench prints its CPU minutes. *Pending*: ``ci_time``, ``two_run_loop``.
+     - The doubled-wire stretch rows run at the slow corner only in CI. The loop bench takes the two-run replacement: settling runs of both signs on a deck whose spine is cut to its first driver into the line's capacitance, and one whole run with the spine complete, started at its lock value, that counts the edges of each reference cycle, checks the sign of the pump's charge after a 20 ps phase step and gives the step response and the spur. The ring and the divider stay on transistors in the settling runs, because a behavioural ring stage of low gain swallowed the mux's short pulses that the transistor ring passes (``doc/failures.md``). The bench fell from about 135 to 45 to 48 CPU minutes a corner (runs ``two_tt`` and ``two_ff``).
+     - Each bench prints its CPU minutes, the loop bench each run's and its own. *Pending*: ``ci_time``.
    * - M6
      - At 3.75 GHz the loop failed its own lock test at ss, because the pump's balance holds only near mid-rail: the zero-charge point is about 2.3 ps at vctrl 0.35 V but 11 to 13 ps at 0.20 V and 8 to 23 ps at 0.50 V.
      - serious

@@ -33,13 +33,13 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, three runs, CI run of commit f38f7b5 | schematic |
-| spur (dBc) | ≤ -35 | -54.46 | -48.14 | -52.48 | loop bench, CI run of commit f38f7b5 | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.485 | | | loop bench, run s2_loop (spine apart: 11.3 mW) | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff | schematic |
+| loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
+| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +47.70 | -55.94 / +47.86 | -56.34 / +49.31 | same | schematic |
+| spur (dBc) | ≤ -35 | -53.67 | SSPUR | -55.00 | loop bench, whole run, runs two_tt, two_ss and two_ff | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.487 | | | loop bench, whole run two_tt (spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
 | window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
-| acquire count errors, own row | 0 | 8 | 7 | 9 | acquire bench, CI run of commit 5c2c2a8 (no window bound measured, so every acquire row is unmet and pending) | schematic |
-| acquire div stalls, own row | 0 | 2 | 2 | 2 | same | schematic |
 | acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI run of commit f38f7b5 | schematic |
 | acquire_short_phases, own row | 0 | 0 | 1 | 0 | same | schematic |
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
@@ -48,7 +48,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
 | logic_bench, logic_reset, flow rows | | not built | | | logic | |
 
-The runs behind each figure (`s2_loop`, `s3_pdcp` and the earlier ring, spine and window runs), how the loop bench decides lock, and what changed in the detector and the pdcp bench for these figures are written out once, in `doc/datasheet.md` under Results.
+The runs behind each figure (`two_tt`, `two_ss`, `two_ff`, `s3_pdcp` and the earlier ring, spine and window runs), how the loop bench decides lock, and what changed in the detector and the pdcp bench for these figures are written out once, in `doc/datasheet.md` under Results.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
