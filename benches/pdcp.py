@@ -4,6 +4,7 @@
 import csv
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -83,6 +84,27 @@ def loop_paths():
 
 
 PUMP_NODES = ["x", "vg", "vgf", "nb", "vbp", "vrep", "pbm", "nbm", "vr"]
+
+
+# CPU of every ngspice run, one row each, for finding where the bench's time goes
+CPU_LOG = []
+CPU_LOCK = threading.Lock()
+
+
+def simulate(deck, name, workdir):
+    result = spice.run(deck, name, workdir)
+    with CPU_LOCK:
+        CPU_LOG.append((str(Path(workdir).name), name, result.cpu))
+    return result
+
+
+def write_cpu_log(path):
+    with CPU_LOCK:
+        rows = sorted(CPU_LOG)
+    with open(path, "w", newline="") as fh:
+        writer = csv.writer(fh)
+        writer.writerow(["folder", "run", "cpu_s"])
+        writer.writerows((folder, name, "%.2f" % cpu) for folder, name, cpu in rows)
 
 
 def pwl(points):
@@ -198,7 +220,7 @@ def run(deck, name, workdir, columns):
     for n, (method, step) in enumerate(ATTEMPTS):
         deck.method = method
         try:
-            spice.run(deck.text() + deck.control(data.name, step), name if n == 0 else
+            simulate(deck.text() + deck.control(data.name, step), name if n == 0 else
                       "%s_%s%s" % (name, method, step), workdir)
             break
         except spice.SimError as err:
@@ -243,7 +265,7 @@ def settle_bias(c, workdir):
             deck.append("let b = v(xcp%d.%s)[length(v(xcp%d.%s))-1]" % (n, node, n, node))
             deck.append("echo bias%d_%s = $&b" % (n, node))
     deck += ["echo licspine_done", "quit", ".endc", ".end"]
-    res = spice.run("\n".join(deck) + "\n", "settle", workdir)
+    res = simulate("\n".join(deck) + "\n", "settle", workdir)
     return {v: {node: res.get("bias%d_%s" % (n, node)) for node in PUMP_NODES}
             for n, v in enumerate(CURVE_VCTRL)}
 
@@ -385,7 +407,7 @@ def seed_bias(c, seed, bias, workdir, mismatch=True):
                  "echo seedbias_%s = $&b" % node,
                  "meas tran seedq_%s find v(xcp.%s) at=%.6e" % (node, node, quarter)]
     deck += ["echo licspine_done", "quit", ".endc", ".end"]
-    res = spice.run("\n".join(deck) + "\n", "bias", workdir)
+    res = simulate("\n".join(deck) + "\n", "bias", workdir)
     settled = {node: res.get("seedbias_%s" % node) for node in PUMP_NODES}
     drift = max(abs(settled[node] - res.get("seedq_%s" % node)) for node in PUMP_NODES)
     # disabled, the main sources' gates sit at the rails; enabled, they follow their bias
@@ -741,9 +763,11 @@ def main():
         "lor_hold_drift_mv": hold * 1e3,
         "pd_power_mw": pd_power * 1e3,
         "cpump_power_mw": cp_power * 1e3,
-        "bench_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
     }
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["bench_cpu_minutes"] = figures["bench_cpu_s"] / 60
+    write_cpu_log(c.workdir / "cpu_runs.csv")
     if offset2 is not None:
         figures["offset_wire2_ps"] = offset2
         figures["offset_wire2_move_ps"] = offset2 - offset0
