@@ -92,9 +92,15 @@ CPU_LOCK = threading.Lock()
 
 
 def simulate(deck, name, workdir):
-    result = spice.run(deck, name, workdir)
+    try:
+        result = spice.run(deck, name, workdir)
+    except spice.SimError as err:
+        if hasattr(err, "cpu"):
+            with CPU_LOCK:
+                CPU_LOG.append((Path(workdir).name, name + " failed", err.cpu))
+        raise
     with CPU_LOCK:
-        CPU_LOG.append((str(Path(workdir).name), name, result.cpu))
+        CPU_LOG.append((Path(workdir).name, name, result.cpu))
     return result
 
 
@@ -416,16 +422,18 @@ def seed_bias(c, seed, bias, workdir, mismatch=True):
     return settled, drift
 
 
-def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=True, window=None):
+def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=True, window=None,
+             settled=None):
     """Trim code chosen from the early votes as the automatic trim would, then the
     zero-charge offset at that code. nominal holds the mismatch-free offset at code 0
     and the early threshold, which only steer the search. With window given as the
-    nominal late and early edges, the first run also finds the seed's own edges."""
+    nominal late and early edges, the first run also finds the seed's own edges.
+    settled is the seed's own bias and drift from seed_bias, when already run."""
     level = c.vdd / 2
     runs = iter(range(32))
     drift = 0.0
     if mismatch:
-        bias, drift = seed_bias(c, seed, bias, workdir)
+        bias, drift = settled or seed_bias(c, seed, bias, workdir)
 
     run_drift = [0.0]
 
@@ -649,76 +657,103 @@ def main():
     work = c.workdir / "sub"
     work.mkdir(parents=True, exist_ok=True)
 
+    # Doubled wire loads are judged on static phase alone, so that copy runs only what
+    # the seeds' trim needs: the curve at 0.35 V for the threshold, the trim run, the
+    # code-0 point at the nominal lead, and the seeds without their window edges.
+    full = c.wire_scale == 1
+    curve_vctrl = CURVE_VCTRL if full else [0.35]
+    leads = LEADS if full else [LEAD]
+
     biases = settle_bias(c, work / "settle")
     bias = biases[0.35]
-    cal = calibrate(c, bias, work / "skew")
 
+    # Every simulation goes through the pool, so that no more than WORKERS run at once.
+    # The seeds' own pump biases need only the nominal one, so they are queued behind
+    # the nominal runs and fill the workers that those leave idle.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {v: pool.submit(curve_run, c, v, biases[v], cal, work / ("curve%d" % n))
-                for n, v in enumerate(CURVE_VCTRL)}
-        trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
-        window_job = pool.submit(window_run, c, bias, cal, work / "window")
-        wire2_job = pool.submit(calibrate, c, bias, work / "wire2", wire=2 * c.wire_scale)
-        curves = {v: job.result() for v, job in jobs.items()}
-        delay, weights = trim_job.result()
-        window = window_job.result()
-        cal2 = wire2_job.result()
+        try:
+            cal_job = pool.submit(calibrate, c, bias, work / "skew")
+            bias_jobs = {s: pool.submit(seed_bias, c, s, bias, work / ("seed%d" % s))
+                         for s in list(SEEDS)[:WORKERS - 1]}
+            cal = cal_job.result()
 
-    # pump curve
-    rows = []
-    up, dn = [], []
-    for v in CURVE_VCTRL:
-        e, q = curves[v][0] * 1e12, curves[v][1]
-        rows += [(v, round(x, 3), y * 1e15) for x, y in zip(e, q)]
-        print("vctrl %.2f V: %s" % (v, ", ".join("%.1f ps %.3f fC" % (x, y * 1e15)
-                                                 for x, y in zip(e, q))))
-        up.append(pm.slope(e[e > 4], q[e > 4]) * 1e12)
-        dn.append(pm.slope(e[e < -4], q[e < -4]) * 1e12)
-    with open(c.workdir / "pump_curve.csv", "w", newline="") as fh:
-        writer = csv.writer(fh)
-        writer.writerow(["vctrl", "e_ps", "charge_fC"])
-        writer.writerows(rows)
-    e_mid, q_mid = curves[0.35][0] * 1e12, curves[0.35][1]
-    icp = pm.slope(e_mid, q_mid) * 1e12
-    order = np.argsort(e_mid)
-    dead = pm.dead_zone(e_mid[order], q_mid[order], icp * 1e-12)
-    e_lock = pm.zero_crossing(e_mid[order], q_mid[order])
-    threshold = pm.step_edge(e_mid[order], [curves[0.35][2][k] for k in order], 1)
-    pd_power, cp_power = curves[0.35][4]
+            jobs = {v: pool.submit(curve_run, c, v, biases[v], cal, work / ("curve%d" % CURVE_VCTRL.index(v)))
+                    for v in curve_vctrl}
+            trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
+            if full:
+                window_job = pool.submit(window_run, c, bias, cal, work / "window")
+                wire2_job = pool.submit(calibrate, c, bias, work / "wire2", wire=2 * c.wire_scale)
+            for s in SEEDS:
+                if s not in bias_jobs:
+                    bias_jobs[s] = pool.submit(seed_bias, c, s, bias, work / ("seed%d" % s))
+            curves = {v: job.result() for v, job in jobs.items()}
+            delay, weights = trim_job.result()
+            window = window_job.result() if full else None
+            cal2 = wire2_job.result() if full else None
 
-    # settled point against the lead of sel, and with doubled wire loads
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        lead_job = pool.submit(settled_points, c, bias, cal, e_lock, [{"lead": x} for x in LEADS],
-                               work / "lead", "lead")
-        # no row rests on the doubled-wire offset, so a charge curve that gives no settled
-        # point there is reported and leaves the rest of the bench standing
-        wire2_job = pool.submit(settled_points, c, bias, cal2, e_lock, [{}], work / "wire2", "wire2",
-                                strict=False)
-        leads = lead_job.result()
-        offset2 = wire2_job.result()[0]
-    for lead, offset in zip(LEADS, leads):
-        print("lead %d ps: code-0 offset %.2f ps" % (lead, offset))
-    offset0 = leads[LEADS.index(LEAD)]
+            # pump curve
+            rows = []
+            up, dn = [], []
+            for v in curve_vctrl:
+                e, q = curves[v][0] * 1e12, curves[v][1]
+                rows += [(v, round(x, 3), y * 1e15) for x, y in zip(e, q)]
+                print("vctrl %.2f V: %s" % (v, ", ".join("%.1f ps %.3f fC" % (x, y * 1e15)
+                                                         for x, y in zip(e, q))))
+                up.append(pm.slope(e[e > 4], q[e > 4]) * 1e12)
+                dn.append(pm.slope(e[e < -4], q[e < -4]) * 1e12)
+            with open(c.workdir / "pump_curve.csv", "w", newline="") as fh:
+                writer = csv.writer(fh)
+                writer.writerow(["vctrl", "e_ps", "charge_fC"])
+                writer.writerows(rows)
+            e_mid, q_mid = curves[0.35][0] * 1e12, curves[0.35][1]
+            icp = pm.slope(e_mid, q_mid) * 1e12
+            order = np.argsort(e_mid)
+            dead = pm.dead_zone(e_mid[order], q_mid[order], icp * 1e-12)
+            e_lock = pm.zero_crossing(e_mid[order], q_mid[order])
+            threshold = pm.step_edge(e_mid[order], [curves[0.35][2][k] for k in order], 1)
+            pd_power, cp_power = curves[0.35][4]
 
-    nominal = {"e0": offset0, "threshold": threshold}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        seeds = {s: pool.submit(seed_run, c, s, bias, cal, delay[0], weights, nominal,
-                                work / ("seed%d" % s), window=window)
-                 for s in SEEDS}
-        pick = pool.submit(seed_run, c, 1, bias, cal, delay[0], weights, nominal,
-                           work / "nominal", mismatch=False)
-        lor = pool.submit(lor_run, c, bias, cal, e_lock, work / "lor")
-        chosen = {s: job.result() for s, job in seeds.items()}
-        picked = pick.result()
-        drift, hold = lor.result()
+            # settled point against the lead of sel, and with doubled wire loads
+            lead_job = pool.submit(settled_points, c, bias, cal, e_lock, [{"lead": x} for x in leads],
+                                   work / "lead", "lead")
+            if full:
+                # no row rests on the doubled-wire offset, so a charge curve that gives no
+                # settled point there is reported and leaves the rest of the bench standing
+                wire2_job = pool.submit(settled_points, c, bias, cal2, e_lock, [{}], work / "wire2",
+                                        "wire2", strict=False)
+                lor_job = pool.submit(lor_run, c, bias, cal, e_lock, work / "lor")
+            offsets = lead_job.result()
+            for lead, offset in zip(leads, offsets):
+                print("lead %d ps: code-0 offset %.2f ps" % (lead, offset))
+            offset0 = offsets[leads.index(LEAD)]
+
+            # seeds and the nominal trim
+            nominal = {"e0": offset0, "threshold": threshold}
+            settled = {s: job.result() for s, job in bias_jobs.items()}
+            seeds = {s: pool.submit(seed_run, c, s, bias, cal, delay[0], weights, nominal,
+                                    work / ("seed%d" % s), window=window, settled=settled[s])
+                     for s in SEEDS}
+            if full:
+                pick = pool.submit(seed_run, c, 1, bias, cal, delay[0], weights, nominal,
+                                   work / "nominal", mismatch=False)
+            chosen = {s: job.result() for s, job in seeds.items()}
+            if full:
+                offset2 = wire2_job.result()[0]
+                drift, hold = lor_job.result()
+                picked = pick.result()
+        except BaseException:
+            # queued runs would only hold the failure back
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
     for s, r in sorted(chosen.items()):
-        print("seed%d: codes %d/%d, zero-charge offset %.2f/%.2f ps, early threshold %.2f ps, "
-              "window %.1f/%.1f ps" % ((s,) + r["codes"] + r["zeros"]
-                                       + (r["threshold"], r["early"], r["late"])))
+        line = ("seed%d: codes %d/%d, zero-charge offset %.2f/%.2f ps, early threshold %.2f ps"
+                % ((s,) + r["codes"] + r["zeros"] + (r["threshold"],)))
+        if window:
+            line += ", window %.1f/%.1f ps" % (r["early"], r["late"])
+        print(line)
     worst = max(max(abs(z) for z in r["zeros"]) for r in chosen.values())
     codes = [k for r in chosen.values() for k in r["codes"]]
-    nearest = min(range(2), key=lambda k: abs(picked["zeros"][k] - picked["threshold"]))
 
     # trim line
     lsb = (delay[15] - delay[-16]) / 31
@@ -727,19 +762,25 @@ def main():
                                                  (delay[15] - delay[0]) * 1e12)
     carries = [weights[j] - sum(weights[:j]) for j in range(1, 5)]
 
-    figures = {
-        "icp_ua": icp * 1e6,
-        "icp_up_min_ua": min(up) * 1e6,
-        "icp_dn_min_ua": min(dn) * 1e6,
-        "icp_per_cap_v_per_us": icp / (0.25e-12 * c.cap_scale) * 1e-6,
-        "dead_zone_ps": dead,
-        "up_dn_mismatch_pct": pm.mismatch_pct(up, dn),
-        "offset_code0_ps": offset0,
-        "early_threshold_ps": threshold,
-        "offset_lead_move_ps": max(abs(x - offset0) for x in leads),
-        "offset_lead20_move_ps": leads[LEADS.index(20)] - offset0,
-        "nominal_trim_code": picked["codes"][nearest],
-        "nominal_trim_offset_ps": picked["zeros"][nearest],
+    figures = {"icp_ua": icp * 1e6}
+    if full:
+        figures["icp_up_min_ua"] = min(up) * 1e6
+        figures["icp_dn_min_ua"] = min(dn) * 1e6
+    figures["icp_per_cap_v_per_us"] = icp / (0.25e-12 * c.cap_scale) * 1e-6
+    figures["dead_zone_ps"] = dead
+    if full:
+        figures["up_dn_mismatch_pct"] = pm.mismatch_pct(up, dn)
+    figures["offset_code0_ps"] = offset0
+    figures["early_threshold_ps"] = threshold
+    if full:
+        nearest = min(range(2), key=lambda k: abs(picked["zeros"][k] - picked["threshold"]))
+        figures.update({
+            "offset_lead_move_ps": max(abs(x - offset0) for x in offsets),
+            "offset_lead20_move_ps": offsets[leads.index(20)] - offset0,
+            "nominal_trim_code": picked["codes"][nearest],
+            "nominal_trim_offset_ps": picked["zeros"][nearest],
+        })
+    figures.update({
         "static_phase_ps": worst,
         "trim_code_min": min(codes),
         "trim_code_max": max(codes),
@@ -753,25 +794,31 @@ def main():
         "trim_need_mean_ps": need_mean,
         "trim_need_sigma_ps": need_sigma,
         "trim_cover_margin_ps": cover,
-        "window_late_ps": window["late"],
-        "window_early_ps": window["early"],
-        "window_late_min_ps": min(r["late"] for r in chosen.values()),
-        "window_late_max_ps": max(r["late"] for r in chosen.values()),
-        "window_early_min_ps": min(r["early"] for r in chosen.values()),
-        "window_early_max_ps": max(r["early"] for r in chosen.values()),
-        "lor_vctrl_drift_mv": drift * 1e3,
-        "lor_hold_drift_mv": hold * 1e3,
+    })
+    if full:
+        figures.update({
+            "window_late_ps": window["late"],
+            "window_early_ps": window["early"],
+            "window_late_min_ps": min(r["late"] for r in chosen.values()),
+            "window_late_max_ps": max(r["late"] for r in chosen.values()),
+            "window_early_min_ps": min(r["early"] for r in chosen.values()),
+            "window_early_max_ps": max(r["early"] for r in chosen.values()),
+            "lor_vctrl_drift_mv": drift * 1e3,
+            "lor_hold_drift_mv": hold * 1e3,
+        })
+    figures.update({
         "pd_power_mw": pd_power * 1e3,
         "cpump_power_mw": cp_power * 1e3,
-    }
+    })
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["bench_cpu_minutes"] = figures["bench_cpu_s"] / 60
     write_cpu_log(c.workdir / "cpu_runs.csv")
-    if offset2 is not None:
-        figures["offset_wire2_ps"] = offset2
-        figures["offset_wire2_move_ps"] = offset2 - offset0
-    figures["offset_wire2_settled"] = int(offset2 is not None)
+    if full:
+        if offset2 is not None:
+            figures["offset_wire2_ps"] = offset2
+            figures["offset_wire2_move_ps"] = offset2 - offset0
+        figures["offset_wire2_settled"] = int(offset2 is not None)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 

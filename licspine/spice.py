@@ -87,8 +87,8 @@ class Result:
 def run(deck, name, workdir):
     """Run one deck in batch mode. The deck's .control block must end with 'echo licspine_done'.
 
-    The CPU time of this ngspice process alone is kept in the result, so runs made
-    side by side from threads each report their own.
+    The CPU time of this ngspice process alone is kept in the result, or in the SimError
+    of a failed run, so runs made side by side from threads each report their own.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -104,8 +104,14 @@ def run(deck, name, workdir):
                                 stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
-    result = parse(log.read_text(errors="replace"), log, proc.returncode)
-    result.cpu = usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    try:
+        result = parse(log.read_text(errors="replace"), log, proc.returncode)
+    except SimError as err:
+        # a failed run's CPU still counts towards the bench's
+        err.cpu = cpu
+        raise
+    result.cpu = cpu
     return result
 
 

@@ -46,5 +46,6 @@ def test_run_reports_its_own_cpu(tmp_path):
     result = run(deck, "cpu", tmp_path)
     assert result.cpu > 0
     assert (tmp_path / "cpu.log").read_text().count("licspine_done") >= 1
-    with pytest.raises(SimError):
+    with pytest.raises(SimError) as failed:
         run(deck.replace("echo licspine_done", "echo other"), "cut", tmp_path)
+    assert failed.value.cpu > 0

@@ -1,0 +1,111 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pdcp  # noqa: E402
+from licspine import spice  # noqa: E402
+
+# every figure of a run at wire_scale 1, in the order printed
+FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dead_zone_ps",
+        "up_dn_mismatch_pct", "offset_code0_ps", "early_threshold_ps", "offset_lead_move_ps",
+        "offset_lead20_move_ps", "nominal_trim_code", "nominal_trim_offset_ps", "static_phase_ps",
+        "trim_code_min", "trim_code_max", "trim_lsb_ps", "trim_step_min_ps", "trim_range_low_ps",
+        "trim_range_high_ps", "ref_to_clock_ps", "seed_bias_drift_mv", "seed_run_bias_drift_mv",
+        "trim_need_mean_ps", "trim_need_sigma_ps", "trim_cover_margin_ps", "window_late_ps",
+        "window_early_ps", "window_late_min_ps", "window_late_max_ps", "window_early_min_ps",
+        "window_early_max_ps", "lor_vctrl_drift_mv", "lor_hold_drift_mv", "pd_power_mw",
+        "cpump_power_mw", "bench_cpu_s", "bench_cpu_minutes", "offset_wire2_ps",
+        "offset_wire2_move_ps", "offset_wire2_settled"]
+
+
+def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
+    """Replace every simulation of the bench with a known answer and log the calls."""
+    calls = []
+    corner = SimpleNamespace(vdd=0.7, cap_scale=1.0, wire_scale=wire_scale, workdir=tmp_path)
+    monkeypatch.setattr(spice.Corner, "from_env", classmethod(lambda cls: corner))
+
+    def curve(c, v, bias, cal, workdir):
+        calls.append(("curve", v))
+        e = np.array(pdcp.CURVE_E[v], dtype=float)
+        charge = 0.02e-15 * (e - 2.0)
+        votes = [int(x < 1.0) for x in e]
+        return e * 1e-12, charge, votes, [0] * e.size, [2e-5, 4e-5]
+
+    def settled(c, bias, cal, guess, settings, workdir, name, strict=True):
+        calls.append((name, len(settings)))
+        return [2.0 + 0.1 * n for n in range(len(settings))]
+
+    def seed(c, s, bias, cal, delay0, weights, nominal, workdir, mismatch=True, window=None,
+             settled=None):
+        calls.append(("seed", s, mismatch, window is not None))
+        if s == fail_seed:
+            raise spice.SimError("seed%d: timestep too small" % s)
+        found = {"codes": (s - 5, s - 4), "zeros": (-0.1 * s, 0.05 * s), "threshold": 0.5,
+                 "need": s - 4.5, "bias_drift": 1e-6, "run_drift": 2e-3}
+        if window:
+            found.update(early=-12.0 - 0.1 * s, late=14.0 + 0.1 * s)
+        return found
+
+    delay = {code: 80e-12 + 0.6e-12 * code for code in pdcp.TRIM_CODES}
+    weights = [0.6e-12 * (1 << k) for k in range(4)] + [9.6e-12]
+    stubs = {
+        "settle_bias": lambda c, workdir: {v: {"x": v} for v in pdcp.CURVE_VCTRL},
+        "calibrate": lambda c, bias, workdir, wire=None: {"skew": 0.0, "lag": 30e-12, "wire": wire},
+        "seed_bias": lambda c, s, bias, workdir: ({"x": 0.3}, 1e-6),
+        "curve_run": curve,
+        "trim_run": lambda c, bias, cal, workdir: (calls.append(("trim",)) or (delay, weights)),
+        "window_run": lambda c, bias, cal, workdir: (calls.append(("window",))
+                                                     or {"early": -12.0, "late": 14.0}),
+        "settled_points": settled,
+        "lor_run": lambda c, bias, cal, e_lock, workdir: (calls.append(("lor",)) or (3e-5, 4e-5)),
+        "seed_run": seed,
+    }
+    for name, stub in stubs.items():
+        monkeypatch.setattr(pdcp, name, stub)
+    return calls
+
+
+def printed(text):
+    return dict((name, float(value)) for name, value in
+                (line.split(" = ") for line in text.splitlines() if " = " in line))
+
+
+def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
+    calls = stub_bench(monkeypatch, tmp_path, 1.0)
+    pdcp.main()
+    figures = printed(capsys.readouterr().out)
+    assert list(figures) == FULL
+    assert figures["static_phase_ps"] == pytest.approx(0.8)
+    assert figures["offset_code0_ps"] == pytest.approx(2.0)
+    assert figures["offset_lead20_move_ps"] == pytest.approx(0.4)
+    assert figures["bench_cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-4)
+    assert sorted(call[1] for call in calls if call[0] == "curve") == pdcp.CURVE_VCTRL
+    assert ("lead", len(pdcp.LEADS)) in calls and ("window",) in calls and ("lor",) in calls
+    assert ("seed", 1, False, False) in calls
+    assert all(call[3] for call in calls if call[0] == "seed" and call[2])
+
+
+def test_doubled_wire_runs_only_what_static_phase_needs(monkeypatch, tmp_path, capsys):
+    calls = stub_bench(monkeypatch, tmp_path, 2.0)
+    pdcp.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["static_phase_ps"] == pytest.approx(0.8)
+    assert figures["trim_cover_margin_ps"] < 0
+    assert "window_late_ps" not in figures and "offset_wire2_settled" not in figures
+    assert [call[1] for call in calls if call[0] == "curve"] == [0.35]
+    assert ("lead", 1) in calls and ("window",) not in calls and ("lor",) not in calls
+    seeds = [call for call in calls if call[0] == "seed"]
+    assert sorted(call[1] for call in seeds) == list(pdcp.SEEDS)
+    assert not any(call[3] or not call[2] for call in seeds)
+
+
+def test_failed_seed_stops_the_bench(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, 1.0, fail_seed=3)
+    with pytest.raises(spice.SimError):
+        pdcp.main()
+    assert "static_phase_ps" not in capsys.readouterr().out
