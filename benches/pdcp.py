@@ -652,8 +652,7 @@ def window_run(c, bias, cal, workdir):
     return edges
 
 
-def main():
-    c = spice.Corner.from_env()
+def bench(c):
     work = c.workdir / "sub"
     work.mkdir(parents=True, exist_ok=True)
 
@@ -813,7 +812,6 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["bench_cpu_minutes"] = figures["bench_cpu_s"] / 60
-    write_cpu_log(c.workdir / "cpu_runs.csv")
     if full:
         if offset2 is not None:
             figures["offset_wire2_ps"] = offset2
@@ -821,6 +819,14 @@ def main():
         figures["offset_wire2_settled"] = int(offset2 is not None)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+
+
+def main():
+    c = spice.Corner.from_env()
+    try:
+        bench(c)
+    finally:
+        write_cpu_log(c.workdir / "cpu_runs.csv")
 
 
 if __name__ == "__main__":

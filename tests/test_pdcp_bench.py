@@ -109,3 +109,31 @@ def test_failed_seed_stops_the_bench(monkeypatch, tmp_path, capsys):
     with pytest.raises(spice.SimError):
         pdcp.main()
     assert "static_phase_ps" not in capsys.readouterr().out
+
+
+def test_cpu_log_holds_every_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(pdcp, "CPU_LOG", [])
+    results = iter([SimpleNamespace(cpu=12.5), spice.SimError("seed2_1: timestep too small")])
+
+    def fake_run(deck, name, workdir):
+        result = next(results)
+        if isinstance(result, Exception):
+            result.cpu = 7.25
+            raise result
+        return result
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    pdcp.simulate("deck", "curve_350", tmp_path / "curve1")
+    with pytest.raises(spice.SimError):
+        pdcp.simulate("deck", "seed2_1", tmp_path / "seed2")
+    pdcp.write_cpu_log(tmp_path / "cpu_runs.csv")
+    lines = (tmp_path / "cpu_runs.csv").read_text().splitlines()
+    assert lines == ["folder,run,cpu_s", "curve1,curve_350,12.50", "seed2,seed2_1 failed,7.25"]
+
+
+def test_cpu_log_written_when_the_bench_fails(monkeypatch, tmp_path):
+    stub_bench(monkeypatch, tmp_path, 1.0, fail_seed=5)
+    monkeypatch.setattr(pdcp, "CPU_LOG", [("skew", "skew", 6.5)])
+    with pytest.raises(spice.SimError):
+        pdcp.main()
+    assert "skew,skew,6.50" in (tmp_path / "cpu_runs.csv").read_text()
