@@ -666,9 +666,9 @@ def bench(c):
     biases = settle_bias(c, work / "settle")
     bias = biases[0.35]
 
-    # Every simulation goes through the pool, so that no more than WORKERS run at once.
-    # The seeds' own pump biases need only the nominal one, so they are queued behind
-    # the nominal runs and fill the workers that those leave idle.
+    # Past the settle run every simulation goes through the pool, so that no more than
+    # WORKERS run at once. The seeds' own pump biases need only the nominal bias, so
+    # they fill the workers that the nominal runs leave idle.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
             cal_job = pool.submit(calibrate, c, bias, work / "skew")
@@ -676,19 +676,39 @@ def bench(c):
                          for s in list(SEEDS)[:WORKERS - 1]}
             cal = cal_job.result()
 
-            jobs = {v: pool.submit(curve_run, c, v, biases[v], cal, work / ("curve%d" % CURVE_VCTRL.index(v)))
-                    for v in curve_vctrl}
-            trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
+            # The window run is the longest, and the lead run waits only on the curve at
+            # 0.35 V, so those two go first and the seeds can start as soon as both are done.
             if full:
                 window_job = pool.submit(window_run, c, bias, cal, work / "window")
-                wire2_job = pool.submit(calibrate, c, bias, work / "wire2", wire=2 * c.wire_scale)
+            jobs = {v: pool.submit(curve_run, c, v, biases[v], cal, work / ("curve%d" % CURVE_VCTRL.index(v)))
+                    for v in sorted(curve_vctrl, key=lambda v: v != 0.35)}
+            trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
+            if full:
+                wire2_cal_job = pool.submit(calibrate, c, bias, work / "wire2", wire=2 * c.wire_scale)
+
+            e_mid, q_mid, votes_mid = jobs[0.35].result()[:3]
+            e_mid = e_mid * 1e12
+            order = np.argsort(e_mid)
+            e_lock = pm.zero_crossing(e_mid[order], q_mid[order])
+            threshold = pm.step_edge(e_mid[order], [votes_mid[k] for k in order], 1)
+
+            # settled point against the lead of sel, and with doubled wire loads
+            lead_job = pool.submit(settled_points, c, bias, cal, e_lock, [{"lead": x} for x in leads],
+                                   work / "lead", "lead")
+            if full:
+                lor_job = pool.submit(lor_run, c, bias, cal, e_lock, work / "lor")
             for s in SEEDS:
                 if s not in bias_jobs:
                     bias_jobs[s] = pool.submit(seed_bias, c, s, bias, work / ("seed%d" % s))
-            curves = {v: job.result() for v, job in jobs.items()}
+            if full:
+                # no row rests on the doubled-wire offset, so a charge curve that gives no
+                # settled point there is reported and leaves the rest of the bench standing
+                wire2_job = pool.submit(settled_points, c, bias, wire2_cal_job.result(), e_lock, [{}],
+                                        work / "wire2", "wire2", strict=False)
+
+            curves = {v: jobs[v].result() for v in curve_vctrl}
             delay, weights = trim_job.result()
             window = window_job.result() if full else None
-            cal2 = wire2_job.result() if full else None
 
             # pump curve
             rows = []
@@ -704,23 +724,10 @@ def bench(c):
                 writer = csv.writer(fh)
                 writer.writerow(["vctrl", "e_ps", "charge_fC"])
                 writer.writerows(rows)
-            e_mid, q_mid = curves[0.35][0] * 1e12, curves[0.35][1]
             icp = pm.slope(e_mid, q_mid) * 1e12
-            order = np.argsort(e_mid)
             dead = pm.dead_zone(e_mid[order], q_mid[order], icp * 1e-12)
-            e_lock = pm.zero_crossing(e_mid[order], q_mid[order])
-            threshold = pm.step_edge(e_mid[order], [curves[0.35][2][k] for k in order], 1)
             pd_power, cp_power = curves[0.35][4]
 
-            # settled point against the lead of sel, and with doubled wire loads
-            lead_job = pool.submit(settled_points, c, bias, cal, e_lock, [{"lead": x} for x in leads],
-                                   work / "lead", "lead")
-            if full:
-                # no row rests on the doubled-wire offset, so a charge curve that gives no
-                # settled point there is reported and leaves the rest of the bench standing
-                wire2_job = pool.submit(settled_points, c, bias, cal2, e_lock, [{}], work / "wire2",
-                                        "wire2", strict=False)
-                lor_job = pool.submit(lor_run, c, bias, cal, e_lock, work / "lor")
             offsets = lead_job.result()
             for lead, offset in zip(leads, offsets):
                 print("lead %d ps: code-0 offset %.2f ps" % (lead, offset))
