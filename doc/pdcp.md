@@ -86,6 +86,12 @@ The pump is the first device with mismatch in every deck of the bench, so a seed
 
 The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move is likely the tail of the start transient: the first measured window opens 3.4 ns into the run, and in seed 2 at ss vbp settled from its jump at the start only after about 5 ns. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_trim(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs.
 
+The window run and the curve at 0.35 V are started first, because the seeds wait on the window edges and on the lead run, which needs that curve. The seeds' bias decks need only the nominal bias, so they fill the workers that the nominal runs leave idle. The order changes no deck, so the figures are the same as before to the last digit (runs `cut_tt_before` and `cut_tt` below).
+
+With doubled wire loads (`SIGNOFF_WIRE_SCALE` = 2, the stretch row `static_phase_wire2`) only static phase is judged, so the bench runs only what the seeds' trim search needs: settle, calibration, the curve at 0.35 V, trim, the lead run at 50 ps alone and the eight seeds without their window edges. It prints static phase with the figures that come from those runs, and leaves out the window, the nominal trim, the loss of reference, the curves at 0.20 and 0.50 V and the wire2 point. The whole bench used to stop in that copy at ss, because the window run finds no early edge of `wide` there.
+
+Every ngspice run's CPU time goes to `cpu_runs.csv` in the bench's folder, failed attempts included, and the bench prints the total as `bench_cpu_s` and `bench_cpu_minutes`.
+
 ## Results
 
 Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --corner X -j 1` at each corner on this commit's netlists, each seed on its own settled pump bias. The seeds are other samples than in earlier runs, because the netlists changed (see the Testbench section).
@@ -108,4 +114,28 @@ Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --
 | largest seed bias drift over the settle's last quarter (mV) | 0.002 | 0.004 | 0.001 |
 | bench CPU (s) | 2598 | 2538 | 2362 |
 
-Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 16.8 ps when wire loads double (run `s4_pdcp`, measured about its own root), and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector (not confirmed); the loop's own window was not run with doubled loads. Both are in `signoff/pending`. The bench's CPU is 40 to 42 minutes a run, most of it in the seeds' trim searches.
+Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 16.8 ps when wire loads double (run `s4_pdcp`, measured about its own root), and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector (not confirmed); the loop's own window was not run with doubled loads. Both are in `signoff/pending`. With the doubled-wire copy cut to what static phase needs, it gives 28.9 ps at ss against the 5 ps limit (run `cut_ss_w2`). The seeds' `early` thresholds lie at -10.8 to -25.4 ps there, so each seed's trim settles its zero-charge point that far from zero, and seed 5 stops at code 15 with -28.9 ps. The nominal threshold is -12.4 ps and the code-0 offset -14.5 ps, so the thresholds move with the offset, and this is likely the same cause as `wire2_offset_ss` in `signoff/pending`. The seeds take three quarters of the bench's CPU (see CPU below).
+
+## CPU
+
+Nearly all of the bench's time is spent in ngspice, and at one corner it follows the simulated time, about 1.1 CPU s per ns of the whole detector and pump deck at tt. The table gives the CPU of each kind of run at tt (run `cut_tt_before`, `signoff sim signoff/licspine.toml pdcp --corner tt_0p70v_25c --at wire_scale=1 -j 1`, with up to six other simulations on the machine) and in the doubled-wire copy at ss (run `cut_ss_w2`, `--corner ss_0p665v_105c --at wire_scale=2`). Beside the other benches in CI the same decks take about twice the CPU.
+
+| run | decks at tt | CPU at tt (s) | decks at ss, doubled wires | CPU at ss, doubled wires (s) |
+|---|---|---|---|---|
+| settle | 1 | 6 | 1 | 9 |
+| calibration | 1 | 7 | 1 | 8 |
+| curves | 3 | 78 | 1 | 33 |
+| trim | 1 | 23 | 1 | 27 |
+| window | 2 | 84 | - | - |
+| lead | 1 | 42 | 1 | 9 |
+| wire2 (calibration and point) | 2 | 20 | - | - |
+| loss of reference | 1 | 21 | - | - |
+| seed bias | 8 | 98 | 8 | 84 |
+| seeds, first run | 8 | 400 | 8 | 179 |
+| seeds, window steps | 6 | 110 | - | - |
+| seeds, trim brackets | 15 | 257 | 23 | 426 |
+| seeds, votes on a settled point | 14 | 147 | 16 | 182 |
+| nominal | 5 | 72 | - | - |
+| total | 68 | 1365 | 60 | 958 |
+
+Each step of a seed's trim search is a bracket deck of four cycles and, when the two cycles about a settled point disagree, a vote deck of one cycle per code, each behind its own warm-up cycle. Every cycle of these decks feeds a printed figure: a step left out, or a cycle moved to another deck, moves the seed's measured points and so its `early` threshold and zero-charge offsets by up to 0.3 ps. The cuts are therefore limited to the doubled-wire copy and to the order of the runs. The whole bench at ss with doubled wires stopped after about 270 CPU s in the window run, and the cut copy now runs to the end in 958 s.
