@@ -227,7 +227,7 @@ def run(deck, name, workdir, columns):
         deck.method = method
         try:
             simulate(deck.text() + deck.control(data.name, step), name if n == 0 else
-                      "%s_%s%s" % (name, method, step), workdir)
+                     "%s_%s%s" % (name, method, step), workdir)
             break
         except spice.SimError as err:
             # Now and then a deck ends in "timestep too small" where the edge latches
@@ -680,7 +680,8 @@ def bench(c):
             # 0.35 V, so those two go first and the seeds can start as soon as both are done.
             if full:
                 window_job = pool.submit(window_run, c, bias, cal, work / "window")
-            jobs = {v: pool.submit(curve_run, c, v, biases[v], cal, work / ("curve%d" % CURVE_VCTRL.index(v)))
+            jobs = {v: pool.submit(curve_run, c, v, biases[v], cal,
+                                   work / ("curve%d" % CURVE_VCTRL.index(v)))
                     for v in sorted(curve_vctrl, key=lambda v: v != 0.35)}
             trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
             if full:
