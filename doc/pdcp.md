@@ -86,7 +86,7 @@ The pump is the first device with mismatch in every deck of the bench, so a seed
 
 The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move is likely the tail of the start transient: the first measured window opens 3.4 ns into the run, and in seed 2 at ss vbp settled from its jump at the start only after about 5 ns. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_trim(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs.
 
-The window run and the curve at 0.35 V are started first, because the seeds wait on the window edges and on the lead run, which needs that curve. The seeds' bias decks need only the nominal bias, so they fill the workers that the nominal runs leave idle. The order changes no deck, so the figures are the same as before to the last digit (runs `cut_tt_before` and `cut_tt` below).
+The window run and the curve at 0.35 V are started first, because the seeds wait on the window edges and on the lead run, which needs that curve. The seeds' bias decks need only the nominal bias, so they fill the workers that the nominal runs leave idle. The order changes no deck, so the figures stay the same to the last digit: runs `cut_tt` and `cut_tt2` at tt gave the same 59 waveform files, byte for byte, as run `cut_tt_before` on the earlier order.
 
 With doubled wire loads (`SIGNOFF_WIRE_SCALE` = 2, the stretch row `static_phase_wire2`) only static phase is judged, so the bench runs only what the seeds' trim search needs: settle, calibration, the curve at 0.35 V, trim, the lead run at 50 ps alone and the eight seeds without their window edges. It prints static phase with the figures that come from those runs, and leaves out the window, the nominal trim, the loss of reference, the curves at 0.20 and 0.50 V and the wire2 point. The whole bench used to stop in that copy at ss, because the window run finds no early edge of `wide` there.
 
