@@ -87,9 +87,10 @@ class Result:
 def run(deck, name, workdir, started=None):
     """Run one deck in batch mode. The deck's .control block must end with 'echo licspine_done'.
 
-    The CPU time of this ngspice process alone is kept in the result, so runs made
-    side by side from threads each report their own. started, if given, is called
-    with the process once it runs, so that the caller can stop it.
+    The CPU time of this ngspice process alone is kept in the result, or in the SimError
+    of a failed run, so runs made side by side from threads each report their own.
+    started, if given, is called with the process once it runs, so that the caller
+    can stop it.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -107,8 +108,14 @@ def run(deck, name, workdir, started=None):
             started(proc)
         _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
-    result = parse(log.read_text(errors="replace"), log, proc.returncode)
-    result.cpu = usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    try:
+        result = parse(log.read_text(errors="replace"), log, proc.returncode)
+    except SimError as err:
+        # a failed run's CPU still counts towards the bench's
+        err.cpu = cpu
+        raise
+    result.cpu = cpu
     return result
 
 
