@@ -88,7 +88,7 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **The two-run loop bench's slow start stalled at ff.** With the ring on transistors, the divider's counter in Icarus and the spine cut to its first driver, the settling run that starts slow at ff met its first window 60 ps late, the short pulse after the injected edge was lost, and vctrl ran to the rail, at 1.5% slow (run `s9_loop`) and at 46 ps a reference cycle (run `s10_loop`) alike. The whole transistor loop of this commit, started from nearly the same vctrl after the supply's kick (0.3364 V against 0.3359 V), met that window 47.6 ps late and locked (run `s2_loop`). Its ring ran 202.47 ps a period where the settling deck's ran 203.03 ps, 9 ps more each reference cycle, read from the saved waveforms of both runs without a new simulation. The likely cause is the lumped line, because the spine driver's input sees the line (the gear study above found 0.35 ps a period); it has not been confirmed by a run. At tt the same run passed 57.6 ps late and at ss 61.5 ps late. The first cycle after the release runs about 11 ps later than the ring bench's fit gives, which a lock test that starts at 45 ps must allow for. The two-run bench stays on its branch and the loop bench keeps its three transistor runs (`signoff/pending`, `loop_cpu` and `ring_stall`).
 
-**Three whole runs a corner did not fit in CI.** The landing CI run of commit 78397d5 did not finish within its 120 minutes. The loop bench made three whole transistor runs a corner of 40 to 58 CPU minutes each, with the machine loaded near 20 on 8 cores in the earlier CI runs. Timed on a quiet machine at tt, the same deck with the spine cut to its first driver into the line's lumped 0.85 pF took 109 CPU seconds for the first 20 ns, against 251 with the ladder. The settling runs now use that deck, with the ring and the divider still on transistors and their starts fitted in it, and one whole run from the lock value carries the spine, the count, the step and the spur. The settling runs took 8.1 to 8.7 CPU minutes and the whole run 20.5 to 22.2 at tt and ff (runs `two_tt` and `two_ff`).
+**Three whole runs a corner did not fit in CI.** The landing CI run of commit 78397d5 did not finish within its 120 minutes. The loop bench made three whole transistor runs a corner of 40 to 58 CPU minutes each, with the machine loaded near 20 on 8 cores in the earlier CI runs. Timed on a quiet machine at tt, the same deck with the spine cut to its first driver into the line's lumped 0.85 pF took 109 CPU seconds for the first 20 ns, against 251 with the ladder. The settling runs now use that deck, with the ring and the divider still on transistors and their starts fitted in it, and one whole run from the lock value carries the spine, the count, the step and the spur. The settling runs took 8.1 to 8.7 CPU minutes and the whole run 17.1 to 22.2 (runs `two_tt`, `two_ss` and `two_ff`).
 
 ## Acquisition and the end of each window
 
