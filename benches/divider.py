@@ -484,3 +484,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print("bench_cpu_minutes = %.2f" % spice.children_cpu_minutes())

@@ -149,3 +149,10 @@ def read_wrdata(path, columns):
         raise SimError("%s: expected %d columns, found %s" % (path, 2 * columns, data.shape))
     out = [data[:, 0]] + [data[:, 2 * i + 1] for i in range(columns)]
     return out
+
+
+def children_cpu_minutes():
+    """CPU minutes of every simulation this process has run and waited for."""
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

@@ -1,5 +1,6 @@
 import pytest
 
+from licspine import spice
 from licspine.spice import SimError, parse, read_wrdata
 
 
@@ -49,3 +50,12 @@ def test_run_reports_its_own_cpu(tmp_path):
     with pytest.raises(SimError) as failed:
         run(deck.replace("echo licspine_done", "echo other"), "cut", tmp_path)
     assert failed.value.cpu > 0
+
+
+def test_children_cpu_minutes_counts_a_finished_child():
+    import subprocess
+    before = spice.children_cpu_minutes()
+    subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
+    after = spice.children_cpu_minutes()
+    assert after > before
+    assert after - before < 1.0
