@@ -138,4 +138,4 @@ Nearly all of the bench's time is spent in ngspice, and at one corner it follows
 | nominal | 5 | 72 | - | - |
 | total | 68 | 1365 | 60 | 958 |
 
-Each step of a seed's trim search is a bracket deck of four cycles and, when the two cycles about a settled point disagree, a vote deck of one cycle per code, each behind its own warm-up cycle. Every cycle of these decks feeds a printed figure: a step left out, or a cycle moved to another deck, moves the seed's measured points and so its `early` threshold and zero-charge offsets by up to 0.3 ps. The cuts are therefore limited to the doubled-wire copy and to the order of the runs. The whole bench at ss with doubled wires stopped after about 270 CPU s in the window run, and the cut copy now runs to the end in 958 s.
+Each step of a seed's trim search is a bracket deck of four cycles and, when the two cycles about a settled point disagree, a vote deck of one cycle per code, each behind its own warm-up cycle. Every cycle of these decks feeds a printed figure: a step left out, or a cycle moved to another deck, moves the seed's measured points and so its `early` threshold and zero-charge offsets by up to 0.3 ps. The cuts are therefore limited to the doubled-wire copy and to the order of the runs. The whole bench at ss with doubled wires stopped in the window run after about 170 s of wall time (about 270 CPU s, estimated from the runs it had finished, since a failed bench logged no CPU then), and the cut copy now runs to the end in 958 s.
