@@ -33,14 +33,14 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 (same figures) | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
 | loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +47.70 | -55.94 / +47.86 | -56.34 / +49.31 | same | schematic |
-| spur (dBc) | ≤ -35 | -53.67 | -41.85 | -55.00 | loop bench, whole run, runs two_tt, two_ss and two_ff | schematic |
+| spur (dBc) | ≤ -35 | -53.67 | -41.85 | -55.00 | loop bench, whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 | schematic |
 | loop_power (mW) | ≤ 12 at tt | 0.487 | | | loop bench, whole run two_tt (spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
 | window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
-| acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI run of commit f38f7b5 | schematic |
+| acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI runs of commits f38f7b5 and ffe79c5 (same figures) | schematic |
 | acquire_short_phases, own row | 0 | 0 | 1 | 0 | same | schematic |
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |

@@ -47,14 +47,14 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 (same figures) | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
 | loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +47.70 | -55.94 / +47.86 | -56.34 / +49.31 | same | schematic |
-| spur (dBc) | ≤ -35 | -53.67 | -41.85 | -55.00 | loop bench, whole run, runs two_tt, two_ss and two_ff | schematic |
+| spur (dBc) | ≤ -35 | -53.67 | -41.85 | -55.00 | loop bench, whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 | schematic |
 | loop_power (mW) | ≤ 12 at tt | 0.487 | | | loop bench, whole run two_tt (spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
 | window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
-| acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI run of commit f38f7b5 | schematic |
+| acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI runs of commits f38f7b5 and ffe79c5 (same figures) | schematic |
 | acquire_short_phases, own row | 0 | 0 | 1 | 0 | same | schematic |
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
@@ -68,7 +68,7 @@ The loop bench runs at N = 16 in two parts, as the specification allows when a w
 
 The starts and the lock values come from the ring running free in each deck (`injen`, `rst` and `track` held low, three vctrl values), since the ladder moves the ring's period a little (lock values 0.3413 V in the settling deck and 0.3395 V in the whole deck at tt). The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (7 to 9 ps) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 48 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). The slow aim stays below 56 ps because at ff a ring 56 ps late stops on the runt that today's mux cuts (`doc/failures.md`, `signoff/pending` ring_stall).
 
-Runs `two_tt`, `two_ss` and `two_ff` (`signoff sim signoff/licspine.toml loop --corner X` on commit 20c1757, tt and ff side by side and ss after them, with other benches on the machine) gave these figures. At tt the first comparisons were -55.91 and +47.70 ps, the settling runs moved vctrl 0.977 and 1.037 of the way and settled at 1.89 and 2.62 ps against an offset of 1.58 ps at code -1. At ff they were -56.34 and +49.31 ps, with travels of 0.999 and 1.030 and settled errors of 1.29 and 1.60 ps against 0.95 ps at code -6. At ss they were -55.94 and +47.86 ps, with travels of 0.936 and 1.029 and settled errors of 1.06 and 4.17 ps against 3.03 ps at code 1. In the whole runs every reference cycle held 16 edges (21 cycles counted), the first error after the step was -17.69 ps at tt, -16.33 ps at ss and -18.40 ps at ff, and the pump moved vctrl down by 1.57, 1.36 and 1.79 mV in that window. The spur was -53.67 dBc at tt, -41.85 dBc at ss and -55.00 dBc at ff, and the loop drew 0.487 mW at tt without the spine (11.33 mW for the spine). Each settling run took 8.1 to 8.7 CPU minutes, the whole run 20.5 (tt), 17.1 (ss) and 22.2 (ff), and the bench 41 to 48 CPU minutes a corner in all, against three whole runs of 40.6 to 44.9 CPU minutes each before.
+Runs `two_tt`, `two_ss` and `two_ff` (`signoff sim signoff/licspine.toml loop --corner X` on commit 20c1757, tt and ff side by side and ss after them, with other benches on the machine) gave these figures. At tt the first comparisons were -55.91 and +47.70 ps, the settling runs moved vctrl 0.977 and 1.037 of the way and settled at 1.89 and 2.62 ps against an offset of 1.58 ps at code -1. At ff they were -56.34 and +49.31 ps, with travels of 0.999 and 1.030 and settled errors of 1.29 and 1.60 ps against 0.95 ps at code -6. At ss they were -55.94 and +47.86 ps, with travels of 0.936 and 1.029 and settled errors of 1.06 and 4.17 ps against 3.03 ps at code 1. In the whole runs every reference cycle held 16 edges (21 cycles counted), the first error after the step was -17.69 ps at tt, -16.33 ps at ss and -18.40 ps at ff, and the pump moved vctrl down by 1.57, 1.36 and 1.79 mV in that window. The spur was -53.67 dBc at tt, -41.85 dBc at ss and -55.00 dBc at ff, and the loop drew 0.487 mW at tt without the spine (11.33 mW for the spine). Each settling run took 8.1 to 8.7 CPU minutes, the whole run 20.5 (tt), 17.1 (ss) and 22.2 (ff), and the bench 41 to 48 CPU minutes a corner in all, against three whole runs of 40.6 to 44.9 CPU minutes each before. The fresh-clone CI run of commit ffe79c5 gave the same figures, with settling runs of 10.1 to 10.7 CPU minutes, whole runs of 18.8 to 24.3 and 47 to 57 CPU minutes a corner for the bench.
 
 The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner with the code that `early` picks, including seeds that stop at an end of the trim. The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 16.8 ps at slow when wire loads double (run `s4_pdcp`); both are in `signoff/pending`.
 
