@@ -306,6 +306,10 @@ def line_capacitance(text):
     shunts = SHUNT.findall(body.group(1))
     if not value or not shunts:
         raise measure.MeasureError("spine_line has no csec parameter or no shunt capacitors")
+    # a capacitor written in any other form would drop out of the sum unseen
+    capacitors = re.findall(r"^C\w*\s.*$", body.group(1), re.M)
+    if len(capacitors) != len(shunts):
+        raise measure.MeasureError("spine_line has capacitors not written as a share of csec")
     total = float(value.group(1)) * sum(1.0 / float(d) if d else 1.0 for d in shunts)
     if not total > 0:
         raise measure.MeasureError("spine_line capacitance is not positive")

@@ -292,6 +292,9 @@ def test_line_capacitance_refuses_a_netlist_without_the_line():
         loop.line_capacitance(LINE.replace("spine_line", "spine_wire"))
     with pytest.raises(MeasureError):
         loop.line_capacitance(LINE.replace("csec=4e-14", "cs=4e-14"))
+    # a shunt in another form must not drop out of the sum
+    with pytest.raises(MeasureError):
+        loop.line_capacitance(LINE.replace("C1 n1 vss {csec*cap_scale}", "C1 n1 vss {cap_scale*csec}"))
 
 
 def window_wave(counts, ratio=4, period=100e-12):
@@ -337,3 +340,13 @@ def test_step_correction_wants_an_early_ring_charged_down():
         loop.step_correction(t, down, 9.9e-9, -20e-12, 0.25e-3)
     with pytest.raises(MeasureError):
         loop.step_correction(t, down, edge, float("nan"), 0.25e-3)
+
+
+def test_window_counts_merges_cycles_across_a_lost_window():
+    t, x, sel, _ = window_wave([4, 4, 4])
+    opens = np.flatnonzero(np.diff(sel) > 0.5)
+    sel[opens[2] - 5:opens[2] + 40] = 0.0
+    counts, missing = loop.window_counts(t, x, sel, 0.5, 0.0, t[-1] - 1e-12, 400e-12)
+    assert counts == [4, 8]
+    from licspine.acquire_measure import count_errors
+    assert count_errors(counts, 4, missing) == 1
