@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M5
      - CI was near its hard limit before the model, logic, flow and jitter are added: 79 to 97.5 minutes on fresh clones, mostly six pdcp runs of 57 to 70 CPU minutes and nine loop runs of 31 to 53.
      - serious
-     - The doubled-wire stretch rows run at the slow corner only in CI. The loop bench takes the two-run replacement: settling runs of both signs on a deck whose spine is cut to its first driver into the line's capacitance, and one whole run with the spine complete, started at its lock value, that counts the edges of each reference cycle, checks the sign of the pump's charge after a 20 ps phase step and gives the step response and the spur. The ring and the divider stay on transistors in the settling runs, because a behavioural ring stage of low gain swallowed the mux's short pulses that the transistor ring passes (``doc/failures.md``). The bench fell from about 135 to 41 to 57 CPU minutes a corner (runs ``two_tt``, ``two_ss`` and ``two_ff``, and the CI run of commit ffe79c5). The pdcp bench's doubled-wire copy runs only what static phase needs. The fresh-clone CI run of commit ffe79c5 took 63 minutes.
+     - The doubled-wire stretch rows run at the slow corner only in CI. The loop bench takes the two-run replacement: settling runs of both signs on a deck whose spine is cut to its first driver into the line's capacitance, and one whole run with the spine complete, started at its lock value, that counts the edges of each reference cycle, checks the sign of the pump's charge after a 20 ps phase step and gives the step response and the spur. The ring and the divider stay on transistors in the settling runs, because a behavioural ring stage of low gain swallowed the mux's short pulses that the transistor ring passes (``doc/failures.md``). The bench fell from about 135 to 41 to 57 CPU minutes a corner (runs ``two_tt``, ``two_ss`` and ``two_ff``, and the CI run of commit ffe79c5). The pdcp bench's doubled-wire copy runs only what static phase needs. The fresh-clone CI runs of commits ffe79c5 and 0e2801b took 63 and 58 minutes.
      - Each bench prints its CPU minutes, the loop bench each run's and its own. *Pending*: ``ci_time``.
    * - M6
      - At 3.75 GHz the loop failed its own lock test at ss, because the pump's balance holds only near mid-rail: the zero-charge point is about 2.3 ps at vctrl 0.35 V but 11 to 13 ps at 0.20 V and 8 to 23 ps at 0.50 V.
