@@ -246,6 +246,18 @@ module ctrl_tb;
     verify("relock within 40 reference cycles", relock_cycles <= 40);
     verify("no lor from standby", !lor);
 
+    // ratio change in standby reruns the search on waking
+    apb_write(5'h00, 32'h0B);
+    apb_write(5'h04, 32'd15);
+    repeat (20) @(negedge pclk);
+    verify("nsel held in standby", nsel == 3'd4);
+    searched = 1'b0;
+    apb_write(5'h00, 32'h09);
+    wait_state(4'd2, 40, ok);
+    verify("search on waking after a ratio change", ok && nsel == 3'd3);
+    wait_lock(600, ok);
+    verify("lock at N = 15", ok && band == 4'(nearest_band(15)));
+
     // ratio change while running reruns the search
     searched = 1'b0;
     apb_write(5'h04, 32'd12);

@@ -1,35 +1,145 @@
 # Control logic
 
-The logic is not built yet. This page holds the rules that it must follow, so that the RTL starts from them. It runs on three clocks: the sequencer, lock detector, trim and register handshakes on `ref`, the band-search counter and the loss-of-reference detector on `div`, and the register block on `pclk`. Single bits cross through two-flop synchronisers and codes through a handshake.
+The control logic is `licspine_ctrl` in `rtl/`, zero-delay synthesisable SystemVerilog. It runs on three clocks. The register block and two watchdogs run on `pclk`, the sequencer with the trim and the lock detector runs on `ref_clk`, and the band-search counter and the loss-of-reference flag run on `div_clk`. Every flop has an asynchronous reset, so every output is 0 or 1 once `presetn` has been asserted, whichever clocks run.
+
+| module | clock | contents |
+|---|---|---|
+| `licspine_ctrl` | | top level, resets and crossings |
+| `licspine_regs` | `pclk` | APB registers, `en`, sticky flags, `ref_clk` and `div_clk` watchdogs |
+| `licspine_seq` | `ref_clk` | sequencer, band search decisions, trim, lock and loss of lock |
+| `licspine_counter` | `div_clk` | search count, `bound` to the lost flag, heartbeat |
+| `licspine_sync`, `licspine_bus_sync`, `licspine_reset_sync` | any | synchronisers |
+
+Single bits cross through two-flop synchronisers. The settings cross from `pclk` to `ref_clk`, and the status from `ref_clk` to `pclk`, through a bus synchroniser that passes a code on only after two equal samples, so a code caught while it changed never reaches the other side. The search count comes back from `div_clk` with a toggle, and it holds still from the window's close until the next window opens.
 
 ## Start-up and search
 
-The CTRL enable bit, in the `pclk` domain, turns on the bias and the ring, so `div` runs whenever the block is enabled, even with no reference. The sequencer then presets vctrl to mid-rail for 4 reference cycles and runs a binary band search of four decisions, each a 64-cycle count of `div` made in the `div` domain. The `ref` domain opens and closes the count window with a synchronised toggle and takes the count back by handshake. A last count picks the nearer of the final band and its neighbour. A search that ends at band 0 or 15 with that count still beyond the fine range sets `cal_fail`, and lock stays low.
+The CTRL enable bit drives `en` from a `pclk` flop. It turns on the bias, the reference buffer and the ring, so the ring runs free and `div` runs whenever the block is enabled, even with no reference. The `ref_clk` logic is held in reset until `en` is high and `ref_clk` runs, and it then starts from the preset.
 
-The divider's counter does not correct its own power-up state, so `div` runs at an unknown ratio until the first aligned start with the reference present. The logic must make one aligned start before it trusts `div`, which the search's count needs.
+The sequencer presets vctrl to mid-rail and holds `rst` high for 4 reference cycles. The divider's counter does not correct its own power-up state, so `div` runs at an unknown ratio until it has been started once from a reference edge. The release at the end of the preset is that start, and the search counts `div` only after it.
 
-After the search, after standby and after a lost reference returns, the loop starts through the aligned start: `rst` is held high, so the ring follows the reference, and it is released on a reference edge. The divider counts from that edge. Injection is on from the release, and the detector and pump are turned on half a reference period later, so the first reference edge they see is the one that meets the first select window.
+The search is a binary search of four decisions, from the top bit down. Band 15 runs fastest. Each decision sets the trial band, waits 2 cycles, and counts `div` over 64 reference cycles in the `div_clk` domain. The sequencer opens and closes the count with a level that the counter synchronises, and the count of `div` edges while the synchronised level is high comes back by the toggle. A count above 64 means the ring is too fast, and the trial bit is cleared. Otherwise it is kept. A decision takes about 73 reference cycles, most of the excess being the two crossings.
+
+After the fourth decision the result b is the highest band that was not too fast, and one of b and b + 1 has been counted. A last count measures the other one (band 15 is counted again when b is 15), and the band whose count is nearer 64 is kept. A tie goes to the lower band. For example at N = 12 with the directed bench's typical ladder, the search ends on band 3 with a count of 62, band 4 counts 65, and band 4 is kept. A count can come out one edge high or low, because the window opens and closes on `div_clk` edges.
+
+`cal_fail` is set when the kept band is 0 with its count above 64 + 4, or 15 with its count below 64 - 4, because the fine range cannot absorb more than that. It is also set when `div` stops during a search (see the watchdogs below). On `cal_fail` the sequencer stops with `rst`, `injen`, `track` and `preset` low, and lock stays low until a new search.
+
+During the search `injen` and `track` are low, so the ring runs free at the trial band, and `preset` stays high, so vctrl holds at mid-rail.
+
+## Aligned start and tracking
+
+After the search, after standby and after a lost reference returns, the loop starts through an aligned start. `rst` is held high, so the ring follows the reference through the mux, and it falls on a rising edge of `ref_clk`. The divider counts from that edge. `injen` rises with the release, and `track` rises on the falling edge of `ref_clk` half a reference period later, so the first reference edge that the detector sees is the one that meets the first select window. `preset` falls when `track` is armed.
+
+The pump's current reference collapses while the reference is stopped, and it needs about 19 reference cycles to recover after the reference returns. The sequencer counts reference cycles from the moment its `ref_clk` logic leaves reset (two cycles after the reference returns) and arms `track` only when that count has reached `PUMP_WAIT` (17). The preset, the aligned start and the injection run during the wait, so the wait costs relock nothing beyond what is left of it after them. After a search the reference has run throughout, and `track` follows the release at once.
+
+A relock from kept codes is a preset of 4 cycles with `rst` high, the release, the rest of the pump wait with injection on, and then the acquisition and lock count with `track` high. In the directed bench, whose detector reports no `wide` from the first cycle, lock came 30 reference cycles after the standby release was written, which leaves about 10 cycles for acquisition within the 40 of the specification.
+
+## Trim and lock
+
+The trim runs from the wake of the detector, not from lock. It steps by one LSB on the majority of 16 `early` votes. A majority of `early` raises the code, which delays the detector's reference arm and so moves the loop's settled error later. Eight votes of 16 make a tie and leave the code alone. The code is `TRIM_BITS` wide, two's complement, and stops at its ends (-16 and 15 today). `early` is sampled from the undelayed reference and the feedback, as the ring's mux sees them, so the votes follow the real phase offset and not the trimmed detector path.
+
+The trim counts as settled after two votes in a row that reverse its direction. A tie, or a vote that would push the code past an end, counts as a reversal, because otherwise a seed whose offset needs more than the range would never lock. Lock is declared once the trim has settled and then 8 samples in a row have had no `wide`. Before lock every trim step restarts that count, because a changed code moves the detector's zero-charge point by one LSB and the loop needs a few cycles to follow. The order matters because a seed whose untrimmed offset lies beyond the `wide` window would otherwise never lock, while a trim that waited for lock would never move.
+
+The settled state is kept with the code through standby and a lost reference. A relock from kept codes therefore needs only the 8 quiet samples and does not wait for three more votes. A new search starts the trim again from the TRIM register's code. With `auto_trim` off the trim follows the TRIM register and counts as settled.
+
+The trim keeps running after lock, so the code dithers between the two codes either side of the threshold, which is the half LSB in the static offset budget. A cold lock includes the trim's walk from its starting code at 16 cycles a step. Writing the code found at test into TRIM before the enable removes most of it.
+
+## Loss of lock and of reference
+
+Loss of lock is `wide` on 4 samples in a row while locked. It clears lock and sets `lol`, and the sequencer goes on tracking and declares lock again after 8 quiet samples.
+
+Loss of reference is taken from the detector's `bound` flag, which the circuit raises when a select window closes on its bound with no reference edge. It is never declared from a window that merely misses the reference edge. During acquisition a ring 6% slow after the search puts the reference edge about 190 ps outside the window at N = 16, and a detector that fired there would restart the loop for ever from the same codes.
+
+The `div_clk` counter samples `bound` while the synchronised `track` is high. The lost flag it sets drops `track` and `lock` at the outputs at once, because the `ref_clk` logic has no clock while the reference is away. The detector has already ended that window with the pump off, so vctrl holds. `lor` is set. When the reference returns, the sequencer sees the flag, clears lock and goes through the preset and the aligned start from its kept codes. The flag clears once the counter has seen `track` low, and `track` is armed again only after that.
+
+Two watchdogs on `pclk` cover the cases in which a clock stops and the logic on it stops too. Each domain toggles a heartbeat every 8 (`ref_clk`) or 16 (`div_clk`) cycles.
+
+| watchdog | armed | fires after | action |
+|---|---|---|---|
+| `ref_clk` | `en` high | 64 `pclk` cycles without a heartbeat | sets `lor` and holds the `ref_clk` logic in reset, so `rst`, `injen`, `track` and lock are low and the ring runs free |
+| `div_clk` | during a search | 64 `pclk` cycles without a heartbeat | the search ends with `cal_fail` |
+
+When the reference comes back after the `ref_clk` watchdog has fired, the `ref_clk` logic leaves reset and relocks from its kept codes, or searches if the band was not valid.
+
+## Standby and ratio changes
+
+In standby `en` is low and the `ref_clk` logic is held in reset, so `rst`, `injen`, `track`, `preset` and lock are low. The band, trim, ratio and settled state are kept. On the wake the sequencer relocks from the kept codes as above.
+
+Any write that changes RATIO marks the kept band stale. `nsel` changes only during the preset, while `rst` holds the divider, and a full search follows. A change made while running restarts the sequencer at once, and a change made in standby is taken on the wake. A RATIO write outside 12 to 16 is refused with `ratio_err`, and the old value stays.
+
+With `manual_band` set the band comes from the BAND register and no search runs. A changed manual band goes through the preset and the aligned start.
+
+## Registers
+
+Addresses are byte addresses on a 32-bit APB. `pready` is always high. `pslverr` is set for any other address, including unaligned ones.
+
+| address | register | bits | reset | access |
+|---|---|---|---|---|
+| 0x00 | CTRL | enable 0, standby 1, recal 2, auto_trim 3, manual_band 4 | 0x08 | read and write, recal reads 0 |
+| 0x04 | RATIO | N 4:0 | 16 | write 12 to 16, others set `ratio_err` |
+| 0x08 | BAND | 3:0 | 8 | write sets the manual band, read gives the band in use |
+| 0x0C | TRIM | TRIM_BITS-1:0, sign-extended on read | 0 | write sets the starting and manual code, read gives the code in use |
+| 0x10 | STATUS | lock 0, lol 1, lor 2, cal_fail 3, ratio_err 4, state 11:8 | 0 | lol and lor write 1 to clear |
+
+A CTRL write with enable set on a disabled block, or with recal set, requests a search. Note that auto_trim is set at reset, so a CTRL write must keep bit 3 set to keep the automatic trim (0x09 to enable, 0x0B for standby).
+
+| state | code | outputs |
+|---|---|---|
+| off or `ref_clk` logic in reset | 0 | all low |
+| preset | 1 | `rst`, `preset` |
+| search | 2 | `preset` |
+| last count | 3 | `preset` |
+| aligned start | 4 | `rst`, `preset` |
+| pump wait | 5 | `injen`, `preset` |
+| tracking | 6 | `injen`, `track` |
+| locked | 7 | `injen`, `track`, `lock` |
+| search failed | 8 | all low, `cal_fail` |
+| standby | 12 | all low |
+| no reference (`ref_clk` watchdog) | 13 | all low |
+
+Codes 12 and 13 come from the register block. The others are the sequencer's own state, read through the status synchroniser.
 
 ## Flags
 
 | flag | set when | cleared when |
 |---|---|---|
-| lock | the trim has settled, then 8 reference cycles in a row without `wide` | loss of lock or of reference, standby, a new search |
-| lol | `wide` on 4 cycles in a row while locked | write 1 to STATUS |
-| lor | no reference edge within half a reference period of a select window, or the `pclk` timeout below | write 1 to STATUS |
-| cal_fail | the search ends at an end band with its last count beyond the fine range, or `div` stops during a search | a new search |
-| ratio_err | RATIO written outside 12 to 16 | a valid write |
+| lock | the trim has settled, then 8 samples in a row without `wide` | loss of lock or of reference, standby, a restart |
+| lol | `wide` on 4 samples in a row while locked | writing 1 to STATUS bit 1 |
+| lor | `bound` while `track` is high, or the `ref_clk` watchdog | writing 1 to STATUS bit 2 |
+| cal_fail | the search ends at an end band with its count beyond the fine range, or `div` stops during a search | a new search |
+| ratio_err | RATIO written outside 12 to 16 | a valid RATIO write |
 
-Loss of reference must never be declared from a select window that merely misses the reference edge. During acquisition a ring 6% slow after the search puts the reference edge about 190 ps outside the window at N = 16, and a detector that fires there restarts the loop for ever from the same codes. The detector therefore waits half a reference period beyond the window. On loss it resets the phase detector and tristates the pump in the same cycle, so vctrl holds, and it clears lock. vctrl is preset again before the relock.
+A new event wins over a clear written in the same `pclk` cycle.
 
-A timeout on `pclk`, active whenever the block is enabled, covers the cases in which `ref` or `div` stops and the logic clocked by it stops too. With no `ref` edge for its count it sets `lor` and releases `rst`, so the ring runs free and `div` keeps running. With no `div` edge during a search it sets `cal_fail`.
+## Parameters
 
-## Ratio changes
+| parameter | value | meaning |
+|---|---|---|
+| TRIM_BITS | 5 | trim code width |
+| PRESET_CYCLES | 4 | preset with `rst` high, reference cycles |
+| ALIGN_CYCLES | 2 | `rst` high in the aligned start after a search |
+| SETTLE_CYCLES | 2 | wait after a band change before a count |
+| COUNT_CYCLES | 64 | count window, also the target count |
+| FINE_COUNT | 4 | counts beyond the target that the fine range cannot absorb |
+| PUMP_WAIT | 17 | reference cycles from the `ref_clk` logic's start to `track` |
+| VOTES | 16 | `early` votes a trim step |
+| LOCK_CYCLES | 8 | quiet samples for lock |
+| LOL_CYCLES | 4 | `wide` samples for loss of lock |
+| REF_TIMEOUT | 64 | `pclk` cycles without a `ref_clk` heartbeat |
+| DIV_TIMEOUT | 64 | `pclk` cycles without a `div_clk` heartbeat during a search |
 
-Any write that changes RATIO marks the kept band stale. The divider is held in reset while its ratio inputs change, and a full band search runs, at once when the block is running or on waking from standby. A relock from kept codes is used only when the ratio is unchanged.
+## Timing for the flow
 
-## Trim and lock
+The release of `rst` must reach the mux between 30 and 75 ps after the reference edge at the mux on today's circuit. Released later, the mux output falls at the release and the ring takes its phase from it, so the first error grows (41 ps at 110 ps and 87 ps at 150 ps, at tt and 5.0 GHz). The benches place the fall 40 ps after the edge. The flop that drives `rst` is clocked by `ref_clk`, so its clock tree, clock to output and route together must fit that range, until the release is retimed inside the analog block.
 
-The trim runs from the wake of the detector, not from lock. It steps by one LSB on the majority of 16 `early` votes, and `early` is sampled from the undelayed reference and the feedback, as the ring's mux sees them, so the votes follow the real phase offset and not the trimmed detector path. Lock is declared only once the trim has settled (two reversals of its step direction in a row) and then 8 cycles in a row have passed without `wide`. The order matters because a seed whose untrimmed offset lies beyond the `wide` window would otherwise never lock, while a trim that waited for lock would never move.
+`track` is launched from the falling edge of `ref_clk`, which is a half-cycle path from the sequencer. `early` and `wide` change 1.6 ns after the reference edge and are sampled on the next rising edge. The synchronisers' first flops and the asynchronous resets are false paths, and the settings, status and count buses are held still for their crossing, so they need no timing of their own beyond one destination cycle.
 
-A changed trim code moves the detector's zero-charge point by one LSB, so the loop settles to the new offset within a few cycles and the lock count restarts at each step.
+## Verification
+
+| test | what it shows |
+|---|---|
+| `tests/logic/test_reset.py` | every output known after `presetn` with `pclk` alone and with all clocks, `reset_unknowns = 0`, and the planted `tests/faults/ctrl_rst_unreset.patch` counted as 1 |
+| `tests/test_rtl_synth.py` | Yosys `read_slang` and `synth -top licspine_ctrl` with no error and no latch |
+| `tests/test_rtl_directed.py` | registers, the search at N = 12, 15 and 16 with typical, fast and slow rings, both `cal_fail` ends, `div` stopping, lock and trim, `lol`, `lor` from `bound` and from the watchdog, standby and relock, manual band and trim |
+
+The directed bench drives a behavioural ring whose band steps by 6.5% and whose `early` follows the trim code. It has no loop, so the closed-loop cases are left to the cocotb bench with the model. `licspine.reset_check.reset_unknowns(workdir)` builds and runs the reset bench and returns its figure for the logic bench.
