@@ -56,7 +56,7 @@ module licspine_ctrl #(
   logic                 lost, lost_ref, lost_event, div_dead_ref;
   logic                 count_window, count_done, count_done_ref;
   logic [7:0]           count;
-  logic                 track_seq, lock_seq;
+  logic                 track_seq, injen_seq, lock_seq;
   logic [3:0]           state_code;
   logic                 searching, cal_fail, lol_event, ref_heartbeat, div_heartbeat;
 
@@ -105,7 +105,7 @@ module licspine_ctrl #(
     .trim_code(trim_code_ref), .ratio_select(ratio_select_ref),
     .early, .wide, .lost(lost_ref), .div_stopped(div_dead_ref),
     .count_window, .count_done(count_done_ref), .count,
-    .band, .trim, .nsel, .rst, .injen, .track(track_seq), .preset, .lock(lock_seq),
+    .band, .trim, .nsel, .rst, .injen(injen_seq), .track(track_seq), .preset, .lock(lock_seq),
     .state_code, .searching, .cal_fail, .lol_event, .heartbeat(ref_heartbeat)
   );
 
@@ -116,7 +116,10 @@ module licspine_ctrl #(
   );
 
   // A lost reference stops ref_clk, so the div_clk flag drops track and lock directly.
+  // It drops injen too, so a reference that returns never meets a window while the ring
+  // is far off its frequency.
   assign track = track_seq && !lost;
+  assign injen = injen_seq && !lost;
   assign lock  = lock_seq && !lost;
 
 endmodule

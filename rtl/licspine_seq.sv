@@ -125,7 +125,7 @@ module licspine_seq #(
   always_comb begin
     state_next       = state;
     phase_next       = phase;
-    timer_next       = timer + 1'b1;
+    timer_next       = timer == 8'hff ? timer : timer + 1'b1;
     bit_index_next   = bit_index;
     result_next      = result;
     trial_next       = trial;
@@ -186,15 +186,20 @@ module licspine_seq #(
           nsel_next       = ratio_select;
           band_valid_next = 1'b0;
         end
+        // after a stop the release also waits for the pump's reference
         if (timer >= 8'(PRESET_CYCLES - 1)) begin
-          timer_next = '0;
-          rst_next   = 1'b0;
           if (manual_band) begin
             band_next       = manual_code;
             band_valid_next = 1'b0;
-            injen_next      = 1'b1;
-            state_next      = WAIT;
+            if (pump_ready) begin
+              timer_next = '0;
+              rst_next   = 1'b0;
+              injen_next = 1'b1;
+              state_next = WAIT;
+            end
           end else if (search_request || !kept_valid) begin
+            timer_next      = '0;
+            rst_next        = 1'b0;
             state_next      = SEARCH;
             phase_next      = SETTLE;
             bit_index_next  = 2'd3;
@@ -205,7 +210,9 @@ module licspine_seq #(
             cal_fail_next   = 1'b0;
             settled_next    = 1'b0;
             trim_next       = trim_code;
-          end else begin
+          end else if (pump_ready) begin
+            timer_next = '0;
+            rst_next   = 1'b0;
             injen_next = 1'b1;
             state_next = WAIT;
           end
@@ -278,7 +285,7 @@ module licspine_seq #(
       end
 
       ALIGN:
-        if (timer >= 8'(ALIGN_CYCLES - 1)) begin
+        if (timer >= 8'(ALIGN_CYCLES - 1) && pump_ready) begin
           rst_next   = 1'b0;
           injen_next = 1'b1;
           state_next = WAIT;

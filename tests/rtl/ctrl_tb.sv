@@ -215,7 +215,7 @@ module ctrl_tb;
     @(negedge div_clk) bound = 1'b1;
     @(negedge div_clk);
     @(posedge div_clk) #1;
-    verify("track and lock drop on bound", !track && !lock);
+    verify("track, injen and lock drop on bound", !track && !injen && !lock);
     @(negedge div_clk) bound = 1'b0;
     repeat (4) @(negedge pclk);
     verify("lor set on bound", lor);

@@ -30,9 +30,9 @@ During the search `injen` and `track` are low, so the ring runs free at the tria
 
 After the search, after standby and after a lost reference returns, the loop starts through an aligned start. `rst` is held high, so the ring follows the reference through the mux, and it falls on a rising edge of `ref_clk`. The divider counts from that edge. `injen` rises with the release, and `track` rises on the falling edge of `ref_clk` half a reference period later, so the first reference edge that the detector sees is the one that meets the first select window. `preset` falls when `track` is armed.
 
-The pump's current reference collapses while the reference is stopped, and it needs about 19 reference cycles to recover after the reference returns. The sequencer counts reference cycles from the moment its `ref_clk` logic leaves reset (two cycles after the reference returns) and arms `track` only when that count has reached `PUMP_WAIT` (17). The preset, the aligned start and the injection run during the wait, so the wait costs relock nothing beyond what is left of it after them. After a search the reference has run throughout, and `track` follows the release at once.
+The pump's current reference collapses while the reference is stopped, and it needs about 19 reference cycles to recover after the reference returns. The sequencer counts reference cycles from the moment its `ref_clk` logic leaves reset (two cycles after the reference returns), or from the moment it sees a lost reference, and releases `rst` only when that count has reached `PUMP_WAIT` (17). The preset and the aligned start run during the wait, with `rst` held high until its end, so the ring follows the reference and gathers no error while the pump cannot correct it. The release is then followed by `track` half a period later as usual. After a search the reference has run throughout, and the wait is long over.
 
-A relock from kept codes is a preset of 4 cycles with `rst` high, the release, the rest of the pump wait with injection on, and then the acquisition and lock count with `track` high. In the directed bench, whose detector reports no `wide` from the first cycle, lock came 30 reference cycles after the standby release was written, which leaves about 10 cycles for acquisition within the 40 of the specification.
+A relock from kept codes is the preset with `rst` high through the pump wait, the release, and then the acquisition and lock count with `track` high. In the directed bench, whose detector reports no `wide` from the first cycle, lock came 30 reference cycles after the standby release was written, which leaves about 10 cycles for acquisition within the 40 of the specification.
 
 ## Trim and lock
 
@@ -50,7 +50,7 @@ Loss of lock is `wide` on 4 samples in a row while locked. It clears lock and se
 
 Loss of reference is taken from the detector's `bound` flag, which the circuit raises when a select window closes on its bound with no reference edge. It is never declared from a window that merely misses the reference edge. During acquisition a ring 6% slow after the search puts the reference edge about 190 ps outside the window at N = 16, and a detector that fired there would restart the loop for ever from the same codes.
 
-The `div_clk` counter samples `bound` while the synchronised `track` is high. The lost flag it sets drops `track` and `lock` at the outputs at once, because the `ref_clk` logic has no clock while the reference is away. The detector has already ended that window with the pump off, so vctrl holds. `lor` is set. When the reference returns, the sequencer sees the flag, clears lock and goes through the preset and the aligned start from its kept codes. The flag clears once the counter has seen `track` low, and `track` is armed again only after that.
+The `div_clk` counter samples `bound` while the synchronised `track` is high. The lost flag it sets drops `track`, `injen` and `lock` at the outputs at once, because the `ref_clk` logic has no clock while the reference is away. Dropping `injen` lets the ring run free, so a reference that returns never meets a select window while the ring is far off its frequency. The detector has already ended that window with the pump off, so vctrl holds. `lor` is set. When the reference returns, the sequencer sees the flag, clears lock and goes through the preset and the aligned start from its kept codes. The flag clears once the counter has seen `track` low and `div` runs again after the release, and `track` is armed only after that. In the directed bench lock came 36 cycles after the reference returned.
 
 Two watchdogs on `pclk` cover the cases in which a clock stops and the logic on it stops too. Each domain toggles a heartbeat every 8 (`ref_clk`) or 16 (`div_clk`) cycles.
 
@@ -67,7 +67,7 @@ In standby `en` is low and the `ref_clk` logic is held in reset, so `rst`, `inje
 
 Any write that changes RATIO marks the kept band stale. `nsel` changes only during the preset, while `rst` holds the divider, and a full search follows. A change made while running restarts the sequencer at once, and a change made in standby is taken on the wake. A RATIO write outside 12 to 16 is refused with `ratio_err`, and the old value stays.
 
-With `manual_band` set the band comes from the BAND register and no search runs. A changed manual band goes through the preset and the aligned start.
+With `manual_band` set the band comes from the BAND register and no search runs. A changed manual band goes through the preset and the aligned start. A recal written in manual mode waits until `manual_band` is cleared.
 
 ## Registers
 
@@ -86,11 +86,11 @@ A CTRL write with enable set on a disabled block, or with recal set, requests a 
 | state | code | outputs |
 |---|---|---|
 | off or `ref_clk` logic in reset | 0 | all low |
-| preset | 1 | `rst`, `preset` |
+| preset, and the pump wait after a stop | 1 | `rst`, `preset` |
 | search | 2 | `preset` |
 | last count | 3 | `preset` |
 | aligned start | 4 | `rst`, `preset` |
-| pump wait | 5 | `injen`, `preset` |
+| released, waiting for the lost flag to clear | 5 | `injen`, `preset` |
 | tracking | 6 | `injen`, `track` |
 | locked | 7 | `injen`, `track`, `lock` |
 | search failed | 8 | all low, `cal_fail` |
