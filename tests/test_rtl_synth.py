@@ -1,4 +1,4 @@
-"""Synthesis of the control logic with Yosys: no error and no latch."""
+"""Synthesis of the control logic with Yosys: no error, no latch or loop, every flop reset."""
 import re
 import shutil
 import subprocess
@@ -7,7 +7,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-LATCH = re.compile(r"Latch inferred|\$_DLATCH|\$dlatch", re.IGNORECASE)
+# read_slang turns an incomplete always_comb into a loop rather than a latch cell
+LATCH = re.compile(r"Latch inferred|\$_DLATCH|\$dlatch|Breaking loop|\$abcloop", re.IGNORECASE)
+FLOP = re.compile(r"\$_[A-Z]*DFF[A-Z]*_[A-Z0-9]+_")
+# flops with an asynchronous reset or set, with or without an enable
+RESET_FLOP = re.compile(r"\$_DFFE?_[PN]{2}[01][PN]?_")
+FAULTS = ROOT / "tests" / "faults"
 
 
 class SynthError(RuntimeError):
@@ -37,25 +42,31 @@ def latches(log):
     return LATCH.findall(log)
 
 
+def flops_without_reset(log):
+    return sorted({cell for cell in FLOP.findall(log) if not RESET_FLOP.fullmatch(cell)})
+
+
+def planted_copy(root, patch):
+    shutil.copytree(ROOT / "rtl", root / "rtl")
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=root, check=True)
+    return root
+
+
 def test_synthesis_has_no_latch(tmp_path):
     log = synthesise(ROOT, tmp_path)
     assert latches(log) == []
+    assert flops_without_reset(log) == []
+    assert "$_DFF_PN0_" in log
 
 
 def test_planted_latch_is_found(tmp_path):
-    root = tmp_path / "copy"
-    shutil.copytree(ROOT / "rtl", root / "rtl")
-    (root / "rtl" / "latch_probe.sv").write_text(
-        "module latch_probe(input logic g, d, output logic q);\n"
-        "  always_latch if (g) q = d;\n"
-        "endmodule\n")
-    top = root / "rtl" / "licspine_ctrl.sv"
-    text = top.read_text()
-    text = text.replace("  assign lock  = lock_seq && !lost;",
-                        "  logic probe;\n  latch_probe probe_latch (.g(early), .d(wide), .q(probe));\n"
-                        "  assign lock  = lock_seq && !lost && !probe;")
-    top.write_text(text)
+    root = planted_copy(tmp_path / "copy", "ctrl_enable_latch.patch")
     assert latches(synthesise(root, tmp_path))
+
+
+def test_planted_flop_without_reset_is_found(tmp_path):
+    root = planted_copy(tmp_path / "copy", "ctrl_rst_unreset.patch")
+    assert flops_without_reset(synthesise(root, tmp_path))
 
 
 def test_broken_rtl_fails(tmp_path):
