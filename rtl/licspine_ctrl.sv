@@ -44,7 +44,7 @@ module licspine_ctrl #(
 );
 
   logic                 ref_por_n, ref_run_n, div_por_n;
-  logic                 ref_run, ref_dead, div_dead;
+  logic                 ref_run, div_dead;
   logic                 auto_trim, manual_band, search_request;
   logic [3:0]           manual_code;
   logic [TRIM_BITS-1:0] trim_code;
@@ -71,7 +71,7 @@ module licspine_ctrl #(
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .state_code, .band, .trim, .searching, .cal_fail, .lock, .lol_event, .lost_event,
     .ref_heartbeat, .div_heartbeat,
-    .en, .ref_run, .ref_dead, .div_dead, .lol, .lor,
+    .en, .ref_run, .div_dead, .lol, .lor,
     .auto_trim, .manual_band, .search_request, .manual_code, .trim_code, .ratio_select
   );
 

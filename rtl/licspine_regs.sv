@@ -34,7 +34,6 @@ module licspine_regs #(
 
   output logic                 en,
   output logic                 ref_run,
-  output logic                 ref_dead,
   output logic                 div_dead,
   output logic                 lol,
   output logic                 lor,
@@ -61,7 +60,7 @@ module licspine_regs #(
   localparam int REF_BITS    = $clog2(REF_TIMEOUT + 1);
   localparam int DIV_BITS    = $clog2(DIV_TIMEOUT + 1);
 
-  logic                 enable, standby;
+  logic                 enable, standby, ref_dead;
   logic [4:0]           ratio;
   logic                 ratio_err;
   logic                 write, access, known;
