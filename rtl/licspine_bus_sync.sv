@@ -1,7 +1,4 @@
 // Synchroniser for a slowly changing code
-// Every bit goes through two flops, and the code is passed on only after two equal
-// samples, so a sample taken while the source changed never reaches the output. The
-// source must hold each value for at least three destination cycles.
 module licspine_bus_sync #(
   parameter int WIDTH = 1,
   parameter logic [WIDTH-1:0] RESET = '0
@@ -14,6 +11,9 @@ module licspine_bus_sync #(
 
   logic [WIDTH-1:0] stage, sampled, previous;
 
+  // The code is passed on only after two equal samples, so a sample taken while the
+  // source changed never reaches the output. The source must hold each value for at
+  // least three destination cycles.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       stage    <= RESET;
