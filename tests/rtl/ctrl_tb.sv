@@ -323,6 +323,18 @@ module ctrl_tb;
     wait_lock(600, ok);
     verify("lock once the reference appears", ok);
 
+    // trim held at its ends still settles
+    reset_all();
+    trim_target = 40;
+    apb_write(5'h00, 32'h09);
+    wait_lock(1500, ok);
+    verify("lock with the trim stopped at 15", ok && $signed(trim) == 15);
+    reset_all();
+    trim_target = -40;
+    apb_write(5'h00, 32'h09);
+    wait_lock(1500, ok);
+    verify("lock with the trim stopped at -16", ok && $signed(trim) == -16);
+
     // manual trim
     reset_all();
     apb_write(5'h0C, 32'hFFFF_FFFD);

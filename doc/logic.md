@@ -141,6 +141,6 @@ The release of `rst` must reach the mux between 30 and 75 ps after the reference
 | `tests/logic/test_reset.py` | every output known after `presetn` with `pclk` alone and with all clocks, `reset_unknowns = 0`, and the planted `tests/faults/ctrl_rst_unreset.patch` counted as 1 |
 | `tests/test_rtl_synth.py` | Yosys `read_slang` and `synth -top licspine_ctrl` with no error, no latch or combinational loop, and only flops with an asynchronous reset. The planted `ctrl_enable_latch.patch` and `ctrl_rst_unreset.patch` are found |
 | `tests/test_rtl_lint.py` | Verilator `--lint-only -Wall` clean |
-| `tests/test_rtl_directed.py` | registers, the search at N = 12, 15 and 16 with typical, fast and slow rings, both `cal_fail` ends, `div` stopping, lock and trim, `lol`, `lor` from `bound` and from the watchdog, standby and relock, ratio changes running and in standby, manual band and trim. The planted `ctrl_search_inverted.patch` fails it |
+| `tests/test_rtl_directed.py` | registers, the search at N = 12, 15 and 16 with typical, fast and slow rings, both `cal_fail` ends, `div` stopping, lock and trim (end stops included), `lol`, `lor` from `bound` and from the watchdog, standby and relock, ratio changes running and in standby, manual band and trim. The planted `ctrl_search_inverted.patch` fails it |
 
 The directed bench drives a behavioural ring whose band steps by 6.5% and whose `early` follows the trim code. It has no loop, so the closed-loop cases are left to the cocotb bench with the model. `licspine.reset_check.reset_unknowns(workdir)` builds and runs the reset bench and returns its figure for the logic bench.
