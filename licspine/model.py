@@ -105,7 +105,7 @@ class Params:
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):
                 raise ParamsError("%s must be a finite number, not %r" % (name, value))
-        if isinstance(self.pump_trim, bool) or not isinstance(self.pump_trim, int):
+        if isinstance(self.pump_trim, bool) or not isinstance(self.pump_trim, (int, np.integer)):
             raise ParamsError("pump_trim must be an integer code")
         for name in ARRAYS:
             if not np.all(np.isfinite(getattr(self, name))):
