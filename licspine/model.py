@@ -326,7 +326,9 @@ class Loop:
             self.div_pending.clear()
             self.recovery_cycle = -1
             return self._slot(start, math.nan, False, False, False)
-        if not self.running:
+        if not self.running or (self.next_edge == math.inf and not controls.rst):
+            # a ring started by en, or left frozen by rst with no reference, runs
+            # from this slot at the start phase
             self.running = True
             self.next_edge = start + self.phase
 
@@ -338,8 +340,8 @@ class Loop:
 
         # ring up to this slot's window
         if controls.rst or controls.release is not None:
-            fb_edge = self._aligned(start, controls.release)
-            error = 0.0
+            fb_edge = self._aligned(start, controls.release, controls.ref)
+            error = 0.0 if controls.ref else math.nan
         elif controls.injen:
             fb_edge = self._window(start)
             if fb_edge is not None:
@@ -396,9 +398,13 @@ class Loop:
                 self.recovery_cycle = None
         return self._pump_share()
 
-    def _aligned(self, start, release):
+    def _aligned(self, start, release, ref):
         """rst high: the ring follows the reference and the divider is held."""
         self.div_pending = [t for t in self.div_pending if t < start]
+        if not ref:
+            # the mux passes a reference that stays low, so the ring stops
+            self.next_edge = math.inf
+            return None
         period = self.period()
         self.next_edge = start + self.ratio * period
         if release is not None:

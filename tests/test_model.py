@@ -411,3 +411,13 @@ def test_pump_gain_off_by_two_fails_agreement(scale, passes):
     figure = model.model_error_pct(errors, transistor_errors, moves, transistor_moves)
     assert (figure <= 20) == passes, figure
     assert (model.model_error_pct(errors, transistor_errors) <= 20) == passes
+
+
+def test_rst_without_reference_stops_ring():
+    p = tt_params()
+    loop = Loop(p, ratio=16, band=8, phase=10e-12)
+    slots = run(loop, 3, rst=True, ref=False, track=True)
+    assert all(s.div_rises == [] and math.isnan(s.error) and not s.bound for s in slots)
+    assert slots[-1].vctrl == p.vpreset
+    restarted = run(loop, 2, track=True)
+    assert restarted[0].error == pytest.approx(10e-12)
