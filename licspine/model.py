@@ -229,6 +229,8 @@ class Detector:
 
 class Loop:
     def __init__(self, params, ratio=16, band=8, vctrl=None, trim=0, phase=0.0, pump=1.0):
+        if not -TREF <= phase <= TREF:
+            raise ValueError("start phase %r s is beyond one reference period" % phase)
         self.params = params
         self.ratio = ratio
         self.band = band
@@ -425,7 +427,9 @@ class Loop:
         end = start + TREF
         rises = sorted(t for t in self.div_pending if t < end)
         self.div_pending = [t for t in self.div_pending if t >= end]
-        # a rise that a short count put just before the slot still counts, at its start
+        # A window met far early (a ring off by about half its count) can start a count
+        # whose div rise falls before this slot. It is given at the slot start so that
+        # the band search still counts it.
         rises = [max(t - start, 0.0) for t in rises]
         frequency = self.params.frequency(self.band, self.vctrl) if self.running else 0.0
         return Slot(div_rises=rises, error=error, early=bool(early), wide=bool(wide),
