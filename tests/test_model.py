@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -446,3 +447,32 @@ def test_start_phase_is_in_seconds():
         Loop(tt_params(), phase=0.5)
     slot = Loop(tt_params(), phase=-40e-12).step(Controls(16, 8))
     assert slot.error == pytest.approx(-40e-12)
+
+
+RECORDED = json.loads((Path(__file__).parent / "cases" / "loop_step_tt.json").read_text())
+
+
+def recorded_params(scale=1.0):
+    """Linear Params from the figures that the tt run printed, for its step."""
+    case = RECORDED
+    offset = case["detector_offset_ps"] * 1e-12
+    first = case["step_error_ps"][0] * 1e-12
+    rate = case["step_first_charge_mv"] * 1e-3 / (first - offset)
+    vlock = case["whole_lock_value_vctrl"]
+    base = tt_params()
+    vctrl = base.tuning_vctrl
+    centres = base.tuning_freq[:, 0] / base.tuning_freq[10, 0] * case["ratio"] / (TREF + offset)
+    curve = 1 + case["tuning_slope_per_v"] * (vctrl - vlock)
+    return tt_params(tuning_freq=np.outer(centres, curve), pump_trim=case["trim"],
+                     pump_charge=np.tile(scale * CAP * rate * (base.pump_error - offset), (3, 1)))
+
+
+@pytest.mark.parametrize("scale,passes", [(1.0, True), (0.5, False), (2.0, False)])
+def test_recorded_tt_step_catches_pump_gain_off_by_two(scale, passes):
+    case = RECORDED
+    errors, moves = model.step_response(recorded_params(scale), case["ratio"], case["band"],
+                                        case["whole_lock_value_vctrl"], case["trim"],
+                                        step=case["step_ps"] * 1e-12, cycles=8)
+    figure = model.model_error_pct(errors, np.array(case["step_error_ps"]) * 1e-12,
+                                   moves, np.array(case["vctrl_move_mv"]) * 1e-3)
+    assert (figure <= 20) == passes, figure
