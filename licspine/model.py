@@ -127,8 +127,10 @@ class Params:
             raise ParamsError("tuning_freq must be positive")
         if not self.vrange[0] < self.vrange[1]:
             raise ParamsError("vrange must be [low, high]")
-        if not (self.cap > 0 and self.tref > 0 and self.bound_delay > 0):
-            raise ParamsError("cap, tref and bound_delay must be positive")
+        if not (self.cap > 0 and self.bound_delay > 0):
+            raise ParamsError("cap and bound_delay must be positive")
+        if abs(self.tref - TREF) > 1e-15:
+            raise ParamsError("tref %r s is not the model's %r s" % (self.tref, TREF))
         if not self.wide_early < 0 < self.wide_late:
             raise ParamsError("wide_early must be negative and wide_late positive")
         if not np.all(np.isin(self.correction_lost, (0.0, 1.0))):

@@ -16,14 +16,14 @@ G = TREF * SLOPE * ICP / CAP
 
 
 def tt_params(**changes):
-    """Small linear Params from the plan's figures at tt."""
+    """Small linear Params with the design's tt figures (s 1/V, 20 uA, 0.25 pF)."""
     vctrl = np.linspace(0.1, 0.6, 11)
     centres = 2.97e9 * (7.67 / 2.97) ** (np.arange(16) / 15)
     errors = np.linspace(-400e-12, 400e-12, 81)
     recovery_cycles = np.arange(20)
     values = dict(
         corner="tt_0p70v_25c",
-        source="made in tests from the plan's figures",
+        source="tests/test_model.py, linear curves from the design figures",
         vdd=0.7,
         tref=TREF,
         tuning_vctrl=vctrl,
@@ -112,8 +112,10 @@ def broken(tmp_path, edit):
     lambda d: d.__setitem__("vrange", [0.6, 0.1]),
     lambda d: d.__setitem__("pump_error", d["pump_error"][::-1]),
     lambda d: d.__setitem__("bound_delay", "570p"),
+    lambda d: d.__setitem__("tref", 3.0e-9),
+    lambda d: d.__setitem__("correction_lost", [0.5] * len(d["correction_lost"])),
 ], ids=["key", "list key", "nan", "nan in table", "bands", "charge shape", "lost shape",
-        "vrange order", "descending", "text"])
+        "vrange order", "descending", "text", "tref", "lost not a flag"])
 def test_bad_params_fail(tmp_path, edit):
     with pytest.raises(ParamsError):
         Params.from_json(broken(tmp_path, edit))
@@ -403,7 +405,7 @@ def test_step_response_follows_linear_loop():
 
 @pytest.mark.parametrize("scale,passes", [(1.0, True), (0.5, False), (2.0, False)])
 def test_pump_gain_off_by_two_fails_agreement(scale, passes):
-    # a stand-in for the transistors until the recorded tt run is typed in
+    # the linear loop's own response takes the place of transistors here
     transistor_errors, transistor_moves = linear_response(G, 20e-12, 8)
     p = tt_params()
     p = tt_params(pump_charge=scale * p.pump_charge)
