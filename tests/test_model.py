@@ -350,6 +350,41 @@ def test_pump_share_at_start():
     assert slow / full == pytest.approx(0.03, rel=0.01)
 
 
+def test_rst_without_reference_stops_ring():
+    p = tt_params()
+    loop = Loop(p, ratio=16, band=8, phase=10e-12)
+    slots = run(loop, 3, rst=True, ref=False, track=True)
+    assert all(s.div_rises == [] and math.isnan(s.error) and not s.bound for s in slots)
+    assert slots[-1].vctrl == p.vpreset
+    restarted = run(loop, 2, track=True)
+    assert restarted[0].error == pytest.approx(10e-12)
+
+
+def test_random_controls_keep_slots_well_formed():
+    p = tt_params()
+    rng = np.random.default_rng(7)
+    loop = Loop(p, ratio=16, band=8, phase=300e-12)
+    for _ in range(3000):
+        ratio = int(rng.integers(12, 17))
+        rst = rng.random() < 0.05
+        controls = Controls(ratio=ratio, band=int(rng.integers(0, 16)), trim=int(rng.integers(-16, 16)),
+                            en=rng.random() > 0.03, rst=rst,
+                            release=float(rng.uniform(-100e-12, 1.5e-9)) if rst and rng.random() < 0.5 else None,
+                            injen=rng.random() > 0.2, track=rng.random() > 0.3,
+                            preset=rng.random() < 0.02, ref=rng.random() > 0.05)
+        slot = loop.step(controls)
+        assert all(0 <= t < TREF for t in slot.div_rises)
+        assert slot.div_rises == sorted(slot.div_rises)
+        assert p.vrange[0] <= slot.vctrl <= p.vrange[1]
+
+
+def test_start_phase_is_in_seconds():
+    with pytest.raises(ValueError):
+        Loop(tt_params(), phase=0.5)
+    slot = Loop(tt_params(), phase=-40e-12).step(Controls(16, 8))
+    assert slot.error == pytest.approx(-40e-12)
+
+
 # comparison with transistors
 
 def test_model_error_pct_known_answer():
@@ -414,41 +449,6 @@ def test_pump_gain_off_by_two_fails_agreement(scale, passes):
     figure = model.model_error_pct(errors, transistor_errors, moves, transistor_moves)
     assert (figure <= 20) == passes, figure
     assert (model.model_error_pct(errors, transistor_errors) <= 20) == passes
-
-
-def test_rst_without_reference_stops_ring():
-    p = tt_params()
-    loop = Loop(p, ratio=16, band=8, phase=10e-12)
-    slots = run(loop, 3, rst=True, ref=False, track=True)
-    assert all(s.div_rises == [] and math.isnan(s.error) and not s.bound for s in slots)
-    assert slots[-1].vctrl == p.vpreset
-    restarted = run(loop, 2, track=True)
-    assert restarted[0].error == pytest.approx(10e-12)
-
-
-def test_random_controls_keep_slots_well_formed():
-    p = tt_params()
-    rng = np.random.default_rng(7)
-    loop = Loop(p, ratio=16, band=8, phase=300e-12)
-    for _ in range(3000):
-        ratio = int(rng.integers(12, 17))
-        rst = rng.random() < 0.05
-        controls = Controls(ratio=ratio, band=int(rng.integers(0, 16)), trim=int(rng.integers(-16, 16)),
-                            en=rng.random() > 0.03, rst=rst,
-                            release=float(rng.uniform(-100e-12, 1.5e-9)) if rst and rng.random() < 0.5 else None,
-                            injen=rng.random() > 0.2, track=rng.random() > 0.3,
-                            preset=rng.random() < 0.02, ref=rng.random() > 0.05)
-        slot = loop.step(controls)
-        assert all(0 <= t < TREF for t in slot.div_rises)
-        assert slot.div_rises == sorted(slot.div_rises)
-        assert p.vrange[0] <= slot.vctrl <= p.vrange[1]
-
-
-def test_start_phase_is_in_seconds():
-    with pytest.raises(ValueError):
-        Loop(tt_params(), phase=0.5)
-    slot = Loop(tt_params(), phase=-40e-12).step(Controls(16, 8))
-    assert slot.error == pytest.approx(-40e-12)
 
 
 RECORDED = json.loads((Path(__file__).parent / "cases" / "loop_step_tt.json").read_text())
