@@ -35,7 +35,8 @@ def tt_params(**changes):
         pump_vctrl=[0.2, 0.35, 0.5],
         pump_error=errors,
         pump_charge=np.tile(ICP * (errors - OFFSET), (3, 1)),
-        pump_recovery=np.interp(recovery_cycles, [0, 9, 12.5, 15.6, 19], [0.013, 0.03, 0.28, 0.83, 1.0]),
+        pump_recovery=np.interp(recovery_cycles, [0, 9, 12.5, 15.6, 19],
+                                [0.013, 0.03, 0.28, 0.83, 1.0]),
         correction_error=np.linspace(-1.6e-9, 1.6e-9, 321),
         correction_residual=np.zeros(321),
         correction_lost=np.zeros(321),
@@ -365,13 +366,13 @@ def test_random_controls_keep_slots_well_formed():
     rng = np.random.default_rng(7)
     loop = Loop(p, ratio=16, band=8, phase=300e-12)
     for _ in range(3000):
-        ratio = int(rng.integers(12, 17))
         rst = rng.random() < 0.05
-        controls = Controls(ratio=ratio, band=int(rng.integers(0, 16)), trim=int(rng.integers(-16, 16)),
-                            en=rng.random() > 0.03, rst=rst,
-                            release=float(rng.uniform(-100e-12, 1.5e-9)) if rst and rng.random() < 0.5 else None,
-                            injen=rng.random() > 0.2, track=rng.random() > 0.3,
-                            preset=rng.random() < 0.02, ref=rng.random() > 0.05)
+        release = float(rng.uniform(-100e-12, 1.5e-9)) if rst and rng.random() < 0.5 else None
+        controls = Controls(ratio=int(rng.integers(12, 17)), band=int(rng.integers(0, 16)),
+                            trim=int(rng.integers(-16, 16)), en=rng.random() > 0.03, rst=rst,
+                            release=release, injen=rng.random() > 0.2,
+                            track=rng.random() > 0.3, preset=rng.random() < 0.02,
+                            ref=rng.random() > 0.05)
         slot = loop.step(controls)
         assert all(0 <= t < TREF for t in slot.div_rises)
         assert slot.div_rises == sorted(slot.div_rises)
