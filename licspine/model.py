@@ -465,6 +465,23 @@ def loop_terms(params, ratio, band, vctrl, trim=None):
     return g, beta
 
 
+def lock_vctrl(params, ratio, band, error=0.0):
+    """vctrl at which the open loop gathers `error` a reference cycle (lock for the pump's
+    zero-charge error), inside vrange."""
+    target = ratio / (TREF + error)
+    low, high = params.vrange
+    miss = [params.frequency(band, v) - target for v in (low, high)]
+    if miss[0] * miss[1] > 0:
+        raise ValueError("band %d does not reach %.4g Hz within vrange" % (band, target))
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (params.frequency(band, middle) - target) * miss[0] > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def closed_loop(z, g, beta):
     """Ring phase from its period over reference phase, sampled once a reference cycle."""
     return g * z / (z * z - (2 - beta - g) * z + (1 - beta))

@@ -192,6 +192,15 @@ def test_gain_at_another_ratio_and_band():
     assert gain == pytest.approx(g / abs(np.exp(0.3j) - (1 - g)))
 
 
+def test_lock_vctrl_on_tuning_curve():
+    p = tt_params()
+    assert model.lock_vctrl(p, 16, 8) == pytest.approx(vctrl_for(p, 8, 16 / TREF), abs=1e-9)
+    assert model.lock_vctrl(p, 12, 3, 5e-12) == pytest.approx(vctrl_for(p, 3, 12 / (TREF + 5e-12)),
+                                                               abs=1e-9)
+    with pytest.raises(ValueError):
+        model.lock_vctrl(p, 16, 15)
+
+
 def test_unstable_loop_has_no_bandwidth():
     p = tt_params(pump_charge=10 * tt_params().pump_charge)
     assert model.bandwidth(p, 16, 8, 0.35) == math.inf
