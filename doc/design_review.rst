@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8), and so was the loop that locks at every corner (rows M1 to M6). The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8), and so was the loop that locks at every corner (rows M1 to M6). The acquisition bench and the two-run loop bench added rows N1 to N3. The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Not built yet. The pump must hold its up and down charge equal over the vctrl range that lock can use, and the loop bench must run N = 12.
      - *pending* (static phase at the ends of the vctrl range, and a slow-start loop run at N = 12).
+   * - N1
+     - The time at which ``rst`` falls was not constrained. Released more than about 75 ps after the reference edge at the mux, the ring takes its phase from the release: in the window bench's netlist at tt at 5.0 GHz, releases 30, 75, 110 and 150 ps after the edge gave first errors of 7.6, 4.9, +41.0 and +86.7 ps, the last past the lead and into the runt of M2.
+     - serious
+     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (30 to 75 ps after the reference edge at the mux) as a timing constraint for the flow. The model takes the first error as a function of the release time from a sweep of the window bench's netlist, so it releases the ring where the logic does. The retiming latch inside the analog block waits for the circuit repairs, since its devices redraw the pdcp bench's seeds.
+     - The model bench's release sweep (``release_error`` in its Params). The logic bench's case ``late_release``. *Pending*: ``release_retime``.
+   * - N2
+     - The pump's switched-capacitor current reference collapses whenever the reference stops, which standby does: 1 µs after the stop the up current was 1.3% of its settled value, and it took about 19 cycles to recover after the reference returned. Relock was budgeted with the pump at full current from the wake.
+     - serious
+     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, with the preset running during the wait. The model takes the pump's current over the cycles after a 1 µs stop from a block run, and relock is judged with the pump starting from that state. A reference kept clocked in standby, or a held bias, waits for the circuit repairs.
+     - The model bench's ``relock_cycles`` at every corner and the logic bench's standby cases. *Pending*: ``pump_standby_bias``.
+   * - N3
+     - ``model_error_pct`` could not catch a factor of 2 in loop gain. It scaled the largest per-cycle difference by the response's peak, which is cycle 0 and set by the stimulus alone, so a model with half or double the pump gain differed by about 11% and passed.
+     - moderate
+     - The comparison runs from cycle 1 onward, as a share of the peak of the transistors' own response over those cycles, and takes the worse of that and the same figure for the per-cycle moves of vctrl.
+     - ``tests/test_model.py`` on the recorded step at tt (``tests/cases/loop_step_tt.json``): 13.5% with the run's own pump gain, 72.5% halved and 340.8% doubled. ``model_agreement`` at every corner.

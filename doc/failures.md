@@ -162,3 +162,7 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 **Static phase of 37 to 104 ps, with most seeds at trim code -16.** After the detector's lines were moved onto the edge latches, the pdcp bench put five of eight seeds at the end of the trim at each corner. The change itself was not the cause: the same deck with the old detector plus two unconnected devices gave the same broken seed, because every added device shifts the mismatch draws of all the devices after it, the pump's among them. The cause was the bench. Every seed started from the nominal pump bias, and the pump's switched-capacitor reference (1 pF on x) takes hundreds of ns to settle, so in a seed whose reference amplifier sits off by tens of mV, vbp and nb were still moving by 4 to 5 mV a reference cycle through the runs that measured it (x 0.302 to 0.278 V over 16 ns in seed 2 at ss). The up and down pulses each carry about 1.2 fC, so a few percent of drift between cycles moved the net charge by about 0.05 fC, more than 2 ps of error, and the charge looked flat against the error. Each seed's pump now settles first, alone and disabled, for 410 ns in a small deck (about 10 CPU seconds), and its bias starts every run of that seed. The pump is the first device with mismatch in both decks, so both draw the same values; the settled bias held within a few mV through a following run of the whole detector and pump, and the charge of five equal cycles then agreed within 0.004 fC.
 
 **The doubled-wire offset at ss rested on a long extrapolation.** In run `s3_pdcp` the code-0 offset with doubled wire loads at ss came out at -12.1 ps from two cycles at +0.9 and +3.9 ps, a line extended 13 ps past its points. `settled_points` now measures any root that falls outside its two cycles once more about itself, and stops the bench if the second root moves by more than the cycles' span; for the doubled-wire point, on which no row rests, it prints the two roots and `offset_wire2_settled = 0` instead of a figure. The first run with this check (tt, the stretch copy at `wire_scale` 2, whose inner point doubles the loads again) found no settled point: -19.4 ps, then -24.6 ps about it. At ss the doubled-wire point came out at -14.2 ps measured about its own root (run `s4_pdcp`), so the move is -16.8 ps, not the -14.7 ps of the extrapolation. The seed runs now also probe the pump's vbp and nb and stop if either moves by more than 5 mV through a run, because a seed whose settled bias did not belong to its deck's draws would otherwise pass on a drifting pump.
+
+## Control logic
+
+**The trim cycled over three codes and never settled.** In the logic bench at tt, power-up 3% and 6% slow never locked: the trim walked -2, -3, -4, -3, -2 and so on, and the rule of two reversals in a row never held. The loop needs several cycles to follow a trim step (its error moves by about 1 - g a cycle), so the first 8 to 10 of the 16 votes after a step still showed the old code and voted it back. The 6 samples after each step are now left uncounted (`TRIM_BLANK`), and every logic case passes. With 8 uncounted samples the 6% cases walked from code 0 to -7 and ran out of the 2 µs before lock, because at their lock vctrl the pump's zero-charge point sits about 4 ps from where it sits at mid-rail.
