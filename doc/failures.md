@@ -165,4 +165,4 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 ## Control logic
 
-**The trim cycled over three codes and never settled.** In the logic bench at tt, power-up 3% and 6% slow never locked: the trim walked -2, -3, -4, -3, -2 and so on, and the rule of two reversals in a row never held. The loop needs several cycles to follow a trim step (its error moves by about 1 - g a cycle), so the first 8 to 10 of the 16 votes after a step still showed the old code and voted it back. The 6 samples after each step are now left uncounted (`TRIM_BLANK`), and every logic case passes. With 8 uncounted samples the 6% cases walked from code 0 to -7 and ran out of the 2 µs before lock, because at their lock vctrl the pump's zero-charge point sits about 4 ps from where it sits at mid-rail.
+**The trim cycled over three codes and never settled.** In the logic bench at tt, power-up 3% and 6% slow never locked: the trim walked -2, -3, -4, -3, -2 and so on, and the rule of two reversals in a row never held. The loop needs several cycles to follow a trim step (its error moves by about 1 - g a cycle), so the first 8 to 10 of the 16 votes after a step still showed the old code and voted it back. The 6 samples after each step are now left uncounted (`TRIM_BLANK`), and every logic case passes. With 8 uncounted samples the 6% cases walked from code 0 to -7 and ran out of the 2 µs before lock, six codes (about 3.7 ps) from the nominal code -1. Their lock vctrl lies away from mid-rail (0.38 V in the 3% case), where the pump's zero-charge point has moved (`static_phase_range_ends`), which we take to be the cause. This was not traced further.
