@@ -150,6 +150,7 @@ class Analog:
         self.order = 0
         self.rst = False
         self.failure = None
+        self.trace = open_trace()
 
     def push(self, time, action, value=None):
         self.order += 1
@@ -200,6 +201,8 @@ class Analog:
                 slot = self.loop.step(controls)
                 self.check_slot(slot)
                 self.slots.append({"index": index, "time": edge, "controls": controls, "slot": slot, "outputs": outputs})
+                if self.trace:
+                    self.trace.write(trace_line(index, controls, slot, outputs))
 
                 # divider and sampler edges of this slot
                 rises = slot.div_rises if self.div_running else []
@@ -242,6 +245,33 @@ class Analog:
                 self.dut.wide.value = int(value[1])
             else:
                 getattr(self.dut, action).value = value
+
+
+TRACE_COLUMNS = ("slot", "ratio", "band", "trim", "en", "rst", "release_ps", "injen", "track", "preset", "ref",
+                 "div_rises_ps", "error_ps", "early", "wide", "bound", "vctrl", "ghz", "lost", "lock", "lor")
+traces = 0
+
+
+def open_trace():
+    """A slot-by-slot CSV for each case when COSIM_TRACE names a folder."""
+    global traces
+    folder = os.environ.get("COSIM_TRACE")
+    if not folder:
+        return None
+    traces += 1
+    handle = open(Path(folder) / f"trace_{traces:02d}.csv", "w", buffering=1)
+    handle.write(",".join(TRACE_COLUMNS) + "\n")
+    return handle
+
+
+def trace_line(index, controls, slot, outputs):
+    release = "" if controls.release is None else f"{controls.release * 1e12:.1f}"
+    rises = " ".join(f"{rise * 1e12:.1f}" for rise in slot.div_rises)
+    values = (index, controls.ratio, controls.band, controls.trim, int(controls.en), int(controls.rst), release,
+              int(controls.injen), int(controls.track), int(controls.preset), int(controls.ref), rises,
+              f"{slot.error * 1e12:.2f}", int(slot.early), int(slot.wide), int(slot.bound), f"{slot.vctrl:.4f}",
+              f"{slot.frequency / 1e9:.4f}", int(slot.lost), int(outputs["lock"]), int(outputs["lor"]))
+    return ",".join(str(value) for value in values) + "\n"
 
 
 class Bench:
@@ -379,9 +409,12 @@ def simulate(workdir, module, name, environment=None, testcase=None):
     test_dir = Path(workdir) / name
     test_dir.mkdir(parents=True, exist_ok=True)
     results = test_dir / "results.xml"
-    path = os.pathsep.join([str(ROOT), str(CASES_DIR), os.environ.get("PYTHONPATH", "")])
-    env = {"PYTHONPATH": path, **(environment or {})}
-    for key in ("LICSPINE_MODEL",):
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for folder in (str(CASES_DIR), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    env = dict(environment or {})
+    for key in ("LICSPINE_MODEL", "COSIM_TRACE"):
         if key in os.environ:
             env[key] = os.environ[key]
     saved = os.environ.pop("PYTEST_CURRENT_TEST", None)

@@ -12,6 +12,8 @@ ICP = 20e-6
 CAP = 0.25e-12
 SLOPE = 1.0
 VPRESET = 0.35
+# code-0 zero-charge offset, from the trim the pdcp seeds need at typical (mean -1.1 ps)
+OFFSET = 1.1e-12
 
 
 def plan_params():
@@ -20,7 +22,7 @@ def plan_params():
     frequency = centres[:, None] * (1 + SLOPE * (vctrl[None, :] - VPRESET))
 
     error = np.linspace(-1.6e-9, 1.6e-9, 65)
-    charge = np.tile(ICP * error, (len(vctrl), 1))
+    charge = np.tile(ICP * (error - OFFSET), (len(vctrl), 1))
 
     # N2 block run: pump current 3, 28 and 83 percent at cycles 9, 12.5 and 15.6 after a 1 us stop
     recovery = np.interp(np.arange(22), [0, 9, 12.5, 15.6, 19], [0.013, 0.03, 0.28, 0.83, 1.0])

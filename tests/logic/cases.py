@@ -271,7 +271,8 @@ async def untrimmed_offset_beyond_wide(dut):
     await cold_lock(bench, limit=4 * COLD_LOCK_CYCLES)
     trim = bench.last_slot()["outputs"]["trim"]
     codes = offset / abs(float(base.trim_lsb))
-    moved = trim * float(base.trim_lsb) * np.sign(offset)
+    # the zero-charge point sits at offset + trim * trim_lsb
+    moved = -trim * float(base.trim_lsb) * np.sign(offset)
     assert moved > 0 and abs(trim) >= codes - 3, f"trim {trim} for an offset of {codes:.1f} codes"
     await bench.cycles(32)
     assert bench.lock(), "lock lost after the trim settled"
