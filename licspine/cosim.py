@@ -2,7 +2,6 @@
 
 import copy
 import heapq
-import importlib
 import json
 import math
 import os
@@ -14,6 +13,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
+
+from licspine import model
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 3.2e-9
@@ -40,12 +41,8 @@ class CosimError(RuntimeError):
     pass
 
 
-def model_module():
-    # tests put a stand-in model here while licspine.model is missing
-    return importlib.import_module(os.environ.get("LICSPINE_MODEL", "licspine.model"))
-
-
 def rtl_sources():
+    # tests point LICSPINE_RTL at a fixture in place of rtl/
     override = os.environ.get("LICSPINE_RTL")
     sources = sorted(Path(override).glob("*.sv")) if override else sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -167,7 +164,6 @@ class Analog:
         return values
 
     async def run(self):
-        model = model_module()
         dut = self.dut
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
@@ -280,8 +276,7 @@ class Bench:
     def __init__(self, dut, params, ratio=16, phase=0.0, vctrl=None, band=8, trim=0, pump=1.0):
         self.dut = dut
         self.params = params
-        self.model = model_module()
-        loop = self.model.Loop(params, ratio=ratio, band=band, vctrl=vctrl, trim=trim, phase=phase, pump=pump)
+        loop = model.Loop(params, ratio=ratio, band=band, vctrl=vctrl, trim=trim, phase=phase, pump=pump)
         self.apb = Apb(dut)
         self.phase = phase
         self.analog = None
@@ -294,7 +289,8 @@ class Bench:
         for name in ("ref_clk", "div_clk", "early", "wide", "bound"):
             getattr(self.dut, name).value = 0
         await self.apb.start(self.phase * TREF)
-        self.analog = Analog(self.dut, self.loop, self.params, now() + TREF)
+        # reference edges sit on a fixed grid, so the phase moves pclk and the writes against them
+        self.analog = Analog(self.dut, self.loop, self.params, (math.floor(now() / TREF) + 2) * TREF)
         self.task = cocotb.start_soon(self.analog.run())
         cocotb.start_soon(self.watch("lock"))
         cocotb.start_soon(self.watch("lor"))
@@ -365,7 +361,6 @@ def derived_params(params, **changes):
 # measurements for the model bench
 
 async def lock_measurement(dut):
-    model = model_module()
     settings = json.loads(os.environ["COSIM_SETTINGS"])
     params = model.Params.from_json(settings["params"])
     bench = await Bench(dut, params, ratio=settings["ratio"], phase=settings["phase"]).start()
@@ -399,7 +394,7 @@ def build(workdir):
     try:
         runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build_dir,
                      timescale=("1ps", "1fs"), log_file=log)
-    except (subprocess.CalledProcessError, SystemExit) as error:
+    except (subprocess.CalledProcessError, RuntimeError, SystemExit) as error:
         raise CosimError(f"Icarus build failed, see {log}") from error
     return runner, build_dir
 
@@ -414,7 +409,7 @@ def simulate(workdir, module, name, environment=None, testcase=None):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     env = dict(environment or {})
-    for key in ("LICSPINE_MODEL", "COSIM_TRACE"):
+    for key in ("COSIM_TRACE",):
         if key in os.environ:
             env[key] = os.environ[key]
     saved = os.environ.pop("PYTEST_CURRENT_TEST", None)
@@ -422,7 +417,7 @@ def simulate(workdir, module, name, environment=None, testcase=None):
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=test_dir,
                     results_xml=str(results), extra_env=env, testcase=testcase,
                     log_file=test_dir / "sim.log")
-    except (subprocess.CalledProcessError, SystemExit) as error:
+    except (subprocess.CalledProcessError, RuntimeError, SystemExit) as error:
         raise CosimError(f"simulator failed in {test_dir}, see sim.log") from error
     finally:
         if saved is not None:

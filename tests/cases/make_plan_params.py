@@ -27,8 +27,9 @@ def plan_params():
     # N2 block run: pump current 3, 28 and 83 percent at cycles 9, 12.5 and 15.6 after a 1 us stop
     recovery = np.interp(np.arange(22), [0, 9, 12.5, 15.6, 19], [0.013, 0.03, 0.28, 0.83, 1.0])
 
-    correction_error = np.linspace(-200e-12, 200e-12, 41)
-    late_stall = correction_error > 50e-12
+    # a ring later than the 58 ps lead at tt is cut into a runt that the ring swallows
+    correction_error = np.linspace(-200e-12, 200e-12, 81)
+    late_stall = correction_error > 58e-12
     release_delay = np.linspace(-100e-12, 1.5e-9, 33)
     release_error = np.clip(release_delay - 70e-12, 0, None) * 1.1
 

@@ -6,7 +6,8 @@ import cocotb
 import numpy as np
 
 from licspine.cosim import (AUTO_TRIM, BAND, CAL_FAIL, CTRL, ENABLE, LOR, RATIO, RATIO_ERR, STANDBY,
-                            STATUS, TREF, Bench, derived_params, model_module, now)
+                            STATUS, TREF, Bench, derived_params, now)
+from licspine import model
 
 COLD_LOCK_CYCLES = 625
 RELOCK_CYCLES = 40
@@ -16,7 +17,7 @@ RUN = ENABLE | AUTO_TRIM
 
 
 def params():
-    return model_module().Params.from_json(os.environ["COSIM_PARAMS"])
+    return model.Params.from_json(os.environ["COSIM_PARAMS"])
 
 
 def preset_shape(base):
