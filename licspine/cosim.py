@@ -32,7 +32,7 @@ STANDBY_CYCLES = 312
 RELOCK_LIMIT = 200
 
 TOP = "licspine_ctrl"
-LOGIC_PARAMS = ROOT / "tests" / "cases" / "model_tt_0p70v_25c.json"
+LOGIC_PARAMS = ROOT / "tests" / "cases" / "model_plan_tt.json"
 CASES_MODULE = "cases"
 CASES_DIR = ROOT / "tests" / "logic"
 

@@ -219,13 +219,16 @@ async def lose_reference(dut, stop_high):
     await bench.cycles(8)
     bench.analog.stop_high = stop_high
     bench.analog.reference = False
-    lost_at = now()
+    stopped = now()
     await bench.cycles(100)
+    missing = next(entry["time"] for entry in bench.analog.slots if entry["time"] >= stopped)
     assert bench.flag_rises["lor"], "no lor with the reference stopped"
-    delay = (bench.flag_rises["lor"][0] - lost_at) / TREF
+    delay = (bench.flag_rises["lor"][0] - missing) / TREF
     assert not bench.lock(), "lock held with the reference stopped"
-    falls = [fall for fall in bench.lock_falls if fall >= lost_at]
-    assert falls and (falls[0] - lost_at) / TREF <= 3, "lock not cleared within 3 cycles of the loss"
+
+    # the bound flag rises on the div edge that ends the first empty window and is taken on the next
+    falls = [fall for fall in bench.lock_falls if fall >= missing]
+    assert falls and (falls[0] - missing) / TREF <= 3, "lock not cleared within 3 cycles of the first missing edge"
 
     bench.analog.stop_high = False
     bench.analog.reference = True
@@ -236,7 +239,7 @@ async def lose_reference(dut, stop_high):
     value = await status(bench)
     assert not value & LOR, f"lor not cleared by its write (STATUS 0x{value:x})"
     assert_no_lost(bench, returned)
-    dut._log.info("lor %.1f cycles after the loss, relock %d cycles after the return", delay, cycles)
+    dut._log.info("lor %.1f cycles after the first missing edge, relock %d cycles after the return", delay, cycles)
 
 
 @cocotb.test()
