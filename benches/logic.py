@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from licspine import cosim, spice  # noqa: E402
+from licspine import cosim, reset_check, spice  # noqa: E402
 
 
 def main():
@@ -22,8 +22,7 @@ def main():
     print(f"failures = {len(misses)}")
     print(f"cases = {len(cases)}")
 
-    from licspine import reset_check
-    print(f"reset_unknowns = {reset_check.reset_unknowns(workdir)}")
+    print(f"reset_unknowns = {reset_check.reset_unknowns(workdir / 'reset', ROOT)}")
     print("bench_cpu_minutes = %.2f" % spice.children_cpu_minutes())
 
 
