@@ -41,6 +41,10 @@ class CosimError(RuntimeError):
     pass
 
 
+class UnknownOutput(AssertionError):
+    pass
+
+
 def rtl_sources():
     # tests point LICSPINE_RTL at a fixture in place of rtl/
     override = os.environ.get("LICSPINE_RTL")
@@ -156,8 +160,12 @@ class Analog:
     def read(self):
         dut = self.dut
         values = {}
-        for name in ("en", "rst", "injen", "track", "preset", "lock", "lol", "lor"):
-            values[name] = bool(int(getattr(dut, name).value))
+        names = ("en", "rst", "injen", "track", "preset", "lock", "lol", "lor", "band", "trim", "nsel")
+        unknown = [name for name in names if not set(str(getattr(dut, name).value)) <= {"0", "1"}]
+        if unknown:
+            raise UnknownOutput(f"logic outputs unknown: {', '.join(unknown)}")
+        for name in names[:8]:
+            values[name] = str(getattr(dut, name).value) == "1"
         values["band"] = dut.band.value.to_unsigned()
         values["trim"] = dut.trim.value.to_signed()
         values["nsel"] = dut.nsel.value.to_unsigned()
@@ -215,12 +223,14 @@ class Analog:
                 elif rises:
                     self.push(edge + rises[0] + FS, "bound", 0)
                 index += 1
+        except UnknownOutput as error:
+            self.failure = UnknownOutput(f"slot {index}: {error}")
         except Exception as error:
-            self.failure = f"{type(error).__name__}: {error}"
+            self.failure = CosimError(f"analog loop stopped: {type(error).__name__}: {error}")
             crashes = os.environ.get("COSIM_CRASHES")
             if crashes:
                 with open(crashes, "a") as handle:
-                    handle.write(f"slot {index}: {self.failure}\n")
+                    handle.write(f"slot {index}: {error}\n")
             raise
 
     def buffer_on(self):
@@ -308,8 +318,9 @@ class Bench:
                 self.flag_rises[name].append(now())
 
     def healthy(self):
+        # unknown logic outputs fail the case, anything else in the loop is a crash
         if self.analog.failure:
-            raise CosimError(f"analog loop stopped: {self.analog.failure}")
+            raise self.analog.failure
 
     async def cycles(self, count):
         await until(now() + count * TREF)
