@@ -181,6 +181,8 @@ class Analog:
         try:
             while True:
                 edge = self.start + index * TREF
+                if self.reference and not self.stop_high and str(dut.ref_clk.value) == "1":
+                    self.push(edge - TREF / 2, "ref_clk", 0)
                 await self.drain(edge)
                 await until(edge)
                 reference = self.reference

@@ -179,6 +179,7 @@ async def standby_relock(dut):
     woken, _ = await bench.write(CTRL, RUN)
     cycles = await bench.cycles_until(bench.lock, 4 * RELOCK_CYCLES)
     assert cycles is not None, f"no relock within {4 * RELOCK_CYCLES} cycles of the wake"
+    dut._log.info("relock %d cycles after the wake", cycles)
     assert cycles <= RELOCK_CYCLES, f"relock took {cycles} cycles against {RELOCK_CYCLES}"
     assert search_slots(bench, woken) < 64, "a band search ran on a wake with the ratio unchanged"
     assert await bench.read(BAND) == band, "band moved across standby"
@@ -217,7 +218,10 @@ async def lose_reference(dut, stop_high):
     bench = await started(dut, params(), 16)
     await cold_lock(bench)
     await bench.cycles(8)
-    bench.analog.stop_high = stop_high
+    if stop_high:
+        # the next edge rises inside its window and the reference stays high from there
+        bench.analog.stop_high = True
+        await bench.cycles(1)
     bench.analog.reference = False
     stopped = now()
     await bench.cycles(100)
