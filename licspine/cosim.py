@@ -1,6 +1,6 @@
 """The control logic in Icarus with the edge-by-edge model as its analog loop, through cocotb."""
 
-import copy
+import dataclasses
 import heapq
 import json
 import math
@@ -28,7 +28,7 @@ ENABLE, STANDBY, RECAL, AUTO_TRIM, MANUAL_BAND = 1, 2, 4, 8, 16
 LOCK, LOL, LOR, CAL_FAIL, RATIO_ERR = 1, 2, 4, 8, 16
 
 COLD_LIMIT = 1250
-STANDBY_CYCLES = 312
+STANDBY_CYCLES = 313
 RELOCK_LIMIT = 200
 
 TOP = "licspine_ctrl"
@@ -365,10 +365,8 @@ def lock_delay(start, rises, limit):
 
 
 def derived_params(params, **changes):
-    copied = copy.deepcopy(params)
-    for key, value in changes.items():
-        setattr(copied, key, value)
-    return copied
+    # a new Params, so its own checks run on the changed fields
+    return dataclasses.replace(params, **changes)
 
 
 # measurements for the model bench

@@ -11,7 +11,7 @@ from licspine import model
 
 COLD_LOCK_CYCLES = 625
 RELOCK_CYCLES = 40
-STANDBY_CYCLES = 312
+STANDBY_CYCLES = 313
 SEARCH_CYCLES = 4 * 64
 RUN = ENABLE | AUTO_TRIM
 
@@ -65,7 +65,10 @@ async def cold_lock(bench, limit=COLD_LOCK_CYCLES):
 
 def assert_no_lost(bench, since=0.0):
     lost = bench.lost_slots(since)
-    assert not lost, f"the model's ring lost or swallowed an edge in slots {lost[:5]}"
+    if lost:
+        error = bench.analog.slots[lost[0]]["slot"].error
+        raise AssertionError(f"the model's ring lost or swallowed an edge in {len(lost)} slots from slot {lost[0]}, "
+                             f"first error {error * 1e12:+.1f} ps")
 
 
 def assert_on_target(bench, ratio):
