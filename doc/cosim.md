@@ -1,0 +1,46 @@
+# Logic cosimulation
+
+The logic bench closes `licspine_ctrl` around the edge-by-edge model. Icarus runs the RTL, and a cocotb coroutine (`licspine/cosim.py`) plays the analog loop one reference slot at a time. At every reference edge it reads the logic's outputs, hands them to `model.Loop.step` as a `Controls`, and drives the clocks and flags that the returned `Slot` describes. The RTL is zero-delay, so the harness places every edge itself.
+
+## Harness timing
+
+Reference edges sit on a fixed grid of TREF = 3.2 ns and `pclk` runs at 100 MHz. The start phase of a measurement shifts `pclk`, and with it every register write, against that grid. The logic's outputs are read 1 fs after each reference edge, so a change that the logic makes on that edge already belongs to the slot.
+
+| input | driven |
+|---|---|
+| `ref_clk` | rises at the slot start while the case has a reference and `en` is high (the reference buffer holds it low otherwise), falls half a period later |
+| `div_clk` | rises at each of the slot's `div_rises` and stays high for half a divider period |
+| `early`, `wide` | change 1.6 ns after the slot's reference edge |
+| `bound` | rises 1 fs after the `div_clk` edge that ends the bounded window, so the logic takes it on the next `div_clk` edge |
+| `rst` release | 40 ps after the reference edge on which the logic drops `rst` (`release` in `Controls`) |
+
+Outputs that are X or Z fail the case at once. An exception in the model or the harness stops the run with an error instead, so the bench never counts it as a logic failure.
+
+## Cases
+
+Every case resets the logic through `presetn`, writes RATIO and CTRL over APB and runs for a fixed count of reference cycles. The Params are `tests/cases/model_plan_tt.json`, made from the plan's typical figures by `tests/cases/make_plan_params.py`, until the fitted `model_tt_0p70v_25c.json` exists.
+
+| case | checks |
+|---|---|
+| `power_up_n{12,16}_worst_residual` | target halfway between bands 7 and 8: lock within 625 cycles (2 µs), no `lor` during acquisition, no `cal_fail`, no edge lost by the ring, ring within 0.5% of N × 312.5 MHz |
+| `power_up_n{12,16}_{fast,slow}{3,6}` | as above with the band nearest the target 3% or 6% off it (steps widened so the search must land there) |
+| `ratio_12` to `ratio_16` | as above with the fitted bands |
+| `ratio_change_running` | lock drops within 8 cycles of a RATIO write, at least 256 free-running search cycles follow, relock at N = 13 |
+| `ratio_change_in_standby` | a RATIO write in standby makes the wake run a full search |
+| `standby_relock` | relock within 40 cycles of clearing standby after 1 µs, no search, band kept |
+| `search_cannot_succeed` | every band at 40% of its frequency: `cal_fail` set and lock never asserted |
+| `div_stops_in_search` | `div_clk` stops 40 cycles after enable: `cal_fail`, no lock |
+| `reference_lost_and_returning` | reference stops low: `lor`, lock low within 3 cycles of the first missing edge, relock after it returns, `lor` cleared by its write |
+| `reference_stops_in_window` | as above with the reference stuck high after its last edge |
+| `enable_without_reference` | `lor` within 200 cycles through the `pclk` timeout, `en` kept high, no lock |
+| `untrimmed_offset_beyond_wide` | pump zero-charge point 3 LSB beyond `wide_late`: the trim moves toward it by at least its code count less 3 and lock follows within 2500 cycles |
+| `ratio_out_of_range` | RATIO writes of 11, 17, 0 and 31 set `ratio_err` and keep N, a valid write clears it |
+| `late_release` | `rst` released 1.2 ns after the reference edge: lock with no lost edge |
+
+A case that fails stays in the bench and is listed with its reason. The bench prints `failures`, `cases` and `reset_unknowns`, the last from the rtl reset check.
+
+## Lock time measurements
+
+`cold_lock` times the lock output's first rising edge from the CTRL enable write and gives up after 1250 cycles (4 µs). `relock` enters standby 16 cycles after lock, holds it for 313 cycles, and counts reference cycles from the write that clears standby to lock, up to 200. Both return `math.inf` without a lock and raise `CosimError` when Icarus, cocotb or the model fails. The Icarus image is built once per working folder.
+
+Set `COSIM_TRACE` to a folder to get a CSV of every slot of every case (controls, div edges, error, flags, vctrl, frequency, lost edges and lock).
