@@ -288,7 +288,8 @@ class Bench:
     def __init__(self, dut, params, ratio=16, phase=0.0, vctrl=None, band=8, trim=0, pump=1.0):
         self.dut = dut
         self.params = params
-        loop = model.Loop(params, ratio=ratio, band=band, vctrl=vctrl, trim=trim, phase=phase, pump=pump)
+        # phase is a share of the reference period: the ring's first edge and pclk both move by it
+        loop = model.Loop(params, ratio=ratio, band=band, vctrl=vctrl, trim=trim, phase=phase * TREF, pump=pump)
         self.apb = Apb(dut)
         self.phase = phase
         self.analog = None

@@ -4,7 +4,7 @@ The logic bench closes `licspine_ctrl` around the edge-by-edge model. Icarus run
 
 ## Harness timing
 
-Reference edges sit on a fixed grid of TREF = 3.2 ns and `pclk` runs at 100 MHz. The start phase of a measurement shifts `pclk`, and with it every register write, against that grid. The logic's outputs are read 1 fs after each reference edge, so a change that the logic makes on that edge already belongs to the slot.
+Reference edges sit on a fixed grid of TREF = 3.2 ns and `pclk` runs at 100 MHz. The start phase of a measurement, a share of the reference period (0.25 is 0.8 ns), shifts `pclk`, and with it every register write, against that grid, and it places the free-running ring's first edge after enable. The logic's outputs are read 1 fs after each reference edge, so a change that the logic makes on that edge already belongs to the slot.
 
 | input | driven |
 |---|---|
