@@ -127,8 +127,10 @@ class Params:
             raise ParamsError("tuning_freq must be positive")
         if not self.vrange[0] < self.vrange[1]:
             raise ParamsError("vrange must be [low, high]")
-        if not (self.cap > 0 and self.tref > 0 and self.bound_delay > 0):
-            raise ParamsError("cap, tref and bound_delay must be positive")
+        if not (self.cap > 0 and self.bound_delay > 0):
+            raise ParamsError("cap and bound_delay must be positive")
+        if abs(self.tref - TREF) > 1e-15:
+            raise ParamsError("tref %r s is not the model's %r s" % (self.tref, TREF))
         if not self.wide_early < 0 < self.wide_late:
             raise ParamsError("wide_early must be negative and wide_late positive")
         if not np.all(np.isin(self.correction_lost, (0.0, 1.0))):
@@ -461,6 +463,23 @@ def loop_terms(params, ratio, band, vctrl, trim=None):
     g = -ratio * kt * icp / params.cap
     beta = 1.0 - _slope(lambda e: params.corrected(e)[0], 0.0, 1e-12)
     return g, beta
+
+
+def lock_vctrl(params, ratio, band, error=0.0):
+    """vctrl at which the open loop gathers `error` a reference cycle (lock for the pump's
+    zero-charge error), inside vrange."""
+    target = ratio / (TREF + error)
+    low, high = params.vrange
+    miss = [params.frequency(band, v) - target for v in (low, high)]
+    if miss[0] * miss[1] > 0:
+        raise ValueError("band %d does not reach %.4g Hz within vrange" % (band, target))
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (params.frequency(band, middle) - target) * miss[0] > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def closed_loop(z, g, beta):

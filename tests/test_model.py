@@ -16,14 +16,14 @@ G = TREF * SLOPE * ICP / CAP
 
 
 def tt_params(**changes):
-    """Small linear Params from the plan's figures at tt."""
+    """Small linear Params with the design's tt figures (s 1/V, 20 uA, 0.25 pF)."""
     vctrl = np.linspace(0.1, 0.6, 11)
     centres = 2.97e9 * (7.67 / 2.97) ** (np.arange(16) / 15)
     errors = np.linspace(-400e-12, 400e-12, 81)
     recovery_cycles = np.arange(20)
     values = dict(
         corner="tt_0p70v_25c",
-        source="made in tests from the plan's figures",
+        source="tests/test_model.py, linear curves from the design figures",
         vdd=0.7,
         tref=TREF,
         tuning_vctrl=vctrl,
@@ -35,7 +35,8 @@ def tt_params(**changes):
         pump_vctrl=[0.2, 0.35, 0.5],
         pump_error=errors,
         pump_charge=np.tile(ICP * (errors - OFFSET), (3, 1)),
-        pump_recovery=np.interp(recovery_cycles, [0, 9, 12.5, 15.6, 19], [0.013, 0.03, 0.28, 0.83, 1.0]),
+        pump_recovery=np.interp(recovery_cycles, [0, 9, 12.5, 15.6, 19],
+                                [0.013, 0.03, 0.28, 0.83, 1.0]),
         correction_error=np.linspace(-1.6e-9, 1.6e-9, 321),
         correction_residual=np.zeros(321),
         correction_lost=np.zeros(321),
@@ -112,8 +113,10 @@ def broken(tmp_path, edit):
     lambda d: d.__setitem__("vrange", [0.6, 0.1]),
     lambda d: d.__setitem__("pump_error", d["pump_error"][::-1]),
     lambda d: d.__setitem__("bound_delay", "570p"),
+    lambda d: d.__setitem__("tref", 3.0e-9),
+    lambda d: d.__setitem__("correction_lost", [0.5] * len(d["correction_lost"])),
 ], ids=["key", "list key", "nan", "nan in table", "bands", "charge shape", "lost shape",
-        "vrange order", "descending", "text"])
+        "vrange order", "descending", "text", "tref", "lost not a flag"])
 def test_bad_params_fail(tmp_path, edit):
     with pytest.raises(ParamsError):
         Params.from_json(broken(tmp_path, edit))
@@ -187,6 +190,15 @@ def test_gain_at_another_ratio_and_band():
     assert g == pytest.approx(TREF * relative * ICP / CAP, rel=0.01)
     gain = abs(model.closed_loop(np.exp(0.3j), g, beta))
     assert gain == pytest.approx(g / abs(np.exp(0.3j) - (1 - g)))
+
+
+def test_lock_vctrl_on_tuning_curve():
+    p = tt_params()
+    assert model.lock_vctrl(p, 16, 8) == pytest.approx(vctrl_for(p, 8, 16 / TREF), abs=1e-9)
+    assert model.lock_vctrl(p, 12, 3, 5e-12) == pytest.approx(vctrl_for(p, 3, 12 / (TREF + 5e-12)),
+                                                               abs=1e-9)
+    with pytest.raises(ValueError):
+        model.lock_vctrl(p, 16, 15)
 
 
 def test_unstable_loop_has_no_bandwidth():
@@ -348,6 +360,41 @@ def test_pump_share_at_start():
     assert slow / full == pytest.approx(0.03, rel=0.01)
 
 
+def test_rst_without_reference_stops_ring():
+    p = tt_params()
+    loop = Loop(p, ratio=16, band=8, phase=10e-12)
+    slots = run(loop, 3, rst=True, ref=False, track=True)
+    assert all(s.div_rises == [] and math.isnan(s.error) and not s.bound for s in slots)
+    assert slots[-1].vctrl == p.vpreset
+    restarted = run(loop, 2, track=True)
+    assert restarted[0].error == pytest.approx(10e-12)
+
+
+def test_random_controls_keep_slots_well_formed():
+    p = tt_params()
+    rng = np.random.default_rng(7)
+    loop = Loop(p, ratio=16, band=8, phase=300e-12)
+    for _ in range(3000):
+        rst = rng.random() < 0.05
+        release = float(rng.uniform(-100e-12, 1.5e-9)) if rst and rng.random() < 0.5 else None
+        controls = Controls(ratio=int(rng.integers(12, 17)), band=int(rng.integers(0, 16)),
+                            trim=int(rng.integers(-16, 16)), en=rng.random() > 0.03, rst=rst,
+                            release=release, injen=rng.random() > 0.2,
+                            track=rng.random() > 0.3, preset=rng.random() < 0.02,
+                            ref=rng.random() > 0.05)
+        slot = loop.step(controls)
+        assert all(0 <= t < TREF for t in slot.div_rises)
+        assert slot.div_rises == sorted(slot.div_rises)
+        assert p.vrange[0] <= slot.vctrl <= p.vrange[1]
+
+
+def test_start_phase_is_in_seconds():
+    with pytest.raises(ValueError):
+        Loop(tt_params(), phase=0.5)
+    slot = Loop(tt_params(), phase=-40e-12).step(Controls(16, 8))
+    assert slot.error == pytest.approx(-40e-12)
+
+
 # comparison with transistors
 
 def test_model_error_pct_known_answer():
@@ -403,7 +450,7 @@ def test_step_response_follows_linear_loop():
 
 @pytest.mark.parametrize("scale,passes", [(1.0, True), (0.5, False), (2.0, False)])
 def test_pump_gain_off_by_two_fails_agreement(scale, passes):
-    # a stand-in for the transistors until the recorded tt run is typed in
+    # the linear loop's own response takes the place of transistors here
     transistor_errors, transistor_moves = linear_response(G, 20e-12, 8)
     p = tt_params()
     p = tt_params(pump_charge=scale * p.pump_charge)
@@ -412,41 +459,6 @@ def test_pump_gain_off_by_two_fails_agreement(scale, passes):
     figure = model.model_error_pct(errors, transistor_errors, moves, transistor_moves)
     assert (figure <= 20) == passes, figure
     assert (model.model_error_pct(errors, transistor_errors) <= 20) == passes
-
-
-def test_rst_without_reference_stops_ring():
-    p = tt_params()
-    loop = Loop(p, ratio=16, band=8, phase=10e-12)
-    slots = run(loop, 3, rst=True, ref=False, track=True)
-    assert all(s.div_rises == [] and math.isnan(s.error) and not s.bound for s in slots)
-    assert slots[-1].vctrl == p.vpreset
-    restarted = run(loop, 2, track=True)
-    assert restarted[0].error == pytest.approx(10e-12)
-
-
-def test_random_controls_keep_slots_well_formed():
-    p = tt_params()
-    rng = np.random.default_rng(7)
-    loop = Loop(p, ratio=16, band=8, phase=300e-12)
-    for _ in range(3000):
-        ratio = int(rng.integers(12, 17))
-        rst = rng.random() < 0.05
-        controls = Controls(ratio=ratio, band=int(rng.integers(0, 16)), trim=int(rng.integers(-16, 16)),
-                            en=rng.random() > 0.03, rst=rst,
-                            release=float(rng.uniform(-100e-12, 1.5e-9)) if rst and rng.random() < 0.5 else None,
-                            injen=rng.random() > 0.2, track=rng.random() > 0.3,
-                            preset=rng.random() < 0.02, ref=rng.random() > 0.05)
-        slot = loop.step(controls)
-        assert all(0 <= t < TREF for t in slot.div_rises)
-        assert slot.div_rises == sorted(slot.div_rises)
-        assert p.vrange[0] <= slot.vctrl <= p.vrange[1]
-
-
-def test_start_phase_is_in_seconds():
-    with pytest.raises(ValueError):
-        Loop(tt_params(), phase=0.5)
-    slot = Loop(tt_params(), phase=-40e-12).step(Controls(16, 8))
-    assert slot.error == pytest.approx(-40e-12)
 
 
 RECORDED = json.loads((Path(__file__).parent / "cases" / "loop_step_tt.json").read_text())
