@@ -3,13 +3,14 @@ PYTHON ?= python3
 CONFIG := signoff/licspine.toml
 TT := tt_0p70v_25c
 LOOP_RUN := build/signoff/licspine.sim.loop/spec/loop/$(TT)
+MODEL_RUN := build/signoff/licspine.sim.model/spec/model/$(TT)
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c
 SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test check lock ring pdcp spine spine-sweep divider window acquire behavioural plots clean
+.PHONY: test check lock model-cases ring pdcp spine spine-sweep divider window acquire behavioural plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +21,11 @@ check: test
 lock:
 	signoff sim $(CONFIG) loop --corner $(TT)
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles_fast.csv $(LOOP_RUN)/loop_cycles_slow.csv doc/plots/lock.png
+
+# the logic bench reads this file, so it is committed
+model-cases:
+	signoff sim $(CONFIG) model --corner $(TT)
+	cp $(MODEL_RUN)/model_$(TT).json tests/cases/model_$(TT).json
 
 ring pdcp spine divider window acquire:
 	signoff sim $(CONFIG) $@ --corner $(TT)

@@ -1,6 +1,7 @@
-"""licspine closed loop on transistors at one corner (bench `loop`)."""
+"""licspine closed loop on transistors at one corner (benches `loop` and `model`)."""
 
 import csv
+import math
 import resource
 import sys
 import threading
@@ -12,10 +13,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from licspine import loop, measure, spice  # noqa: E402
+from licspine import fits, loop, measure, spice  # noqa: E402
 from licspine.acquire_measure import count_errors  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+import model_fits  # noqa: E402
 import pdcp  # noqa: E402
 import ring  # noqa: E402
 
@@ -418,8 +420,83 @@ def cycles_run(c, plan, run, delay):
     return bool(errors == 0 and right and held), cpu
 
 
+def model_part(c, delay, mode):
+    """Block runs, the Params file in the run folder, and the model's rows."""
+    source = "benches/loop.py %s at %s, run %s" % (mode, c.name, c.workdir)
+    params, band, vhold = model_fits.fit_params(c, delay, source)
+    path = c.workdir / ("model_%s.json" % c.name)
+    fits.write_params(params, path)
+    model_fits.print_params(params)
+    print("fit_correction_band = %d" % band)
+    print("fit_correction_vctrl = %.4f" % vhold)
+    print("params written to %s" % path)
+
+    # the model and the logic come from their own modules, so a missing one fails here
+    from licspine import cosim, model
+    loaded = model.Params.from_json(path)
+    (bandwidth, (ratio, band, vctrl)) = model_fits.bandwidth_row(model, loaded)
+    print("bandwidth_mhz = %.3f" % (bandwidth * 1e-6))
+    print("bandwidth_worst_ratio = %d" % ratio)
+    print("bandwidth_worst_band = %d" % band)
+    print("bandwidth_worst_vctrl = %.3f" % vctrl)
+    (cold, cold_at), (relock, relock_at) = model_fits.lock_rows(cosim, path, c.workdir / "cosim")
+    print("cold_lock_us = %s" % figure(cold * 1e6))
+    print("cold_lock_worst_ratio = %d" % cold_at[0])
+    print("cold_lock_worst_phase = %.2f" % cold_at[1])
+    print("relock_cycles = %s" % figure(relock))
+    print("relock_worst_ratio = %d" % relock_at[0])
+    print("relock_worst_phase = %.2f" % relock_at[1])
+    return loaded, path
+
+
+def figure(value):
+    """A lock that never came is printed as inf, which no row accepts."""
+    return "inf" if math.isinf(value) else "%.4f" % value
+
+
+def compare_model(c, params, plan, run, band, trim):
+    """Model step response at the run's band, lock vctrl and trim, against the transistor run."""
+    from licspine import model
+    wave, by_cycle, _ = run
+    errors = loop.step_response(by_cycle, plan)
+    first, last = plan.window("step")
+    table = {}
+    with open(c.workdir / "loop_cycles_step.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            table[int(row["cycle"])] = float(row["vctrl_v"])
+    missing = [k for k in range(first, last + 1) if k not in table]
+    if len(missing) > 1 or (missing and missing != [last]):
+        raise measure.MeasureError("loop_cycles_step.csv lacks vctrl at cycles %s" % missing)
+    volts = [table[k] for k in range(first, last + 1) if k in table]
+    moves = np.diff(volts)
+    spur_first, spur_last = plan.window("spur")
+    vlock = float(np.mean([table[k] for k in range(spur_first, spur_last + 1)]))
+    model_errors, model_moves = model.step_response(params, plan.ratio, band, vlock, trim,
+                                                    step=plan.phase_step, cycles=len(errors))
+    for k, (e, m) in enumerate(zip(model_errors, model_moves)):
+        print("model_step_error_cycle_%02d_ps = %.2f" % (k, e * 1e12))
+        print("model_step_move_cycle_%02d_mv = %.3f" % (k, m * 1e3))
+    for k, m in enumerate(moves):
+        print("step_move_cycle_%02d_mv = %.3f" % (k, m * 1e3))
+    print("model_lock_vctrl = %.4f" % vlock)
+    figure = model.model_error_pct(model_errors, errors, model_moves[:moves.size], moves)
+    print("model_error_pct = %.2f" % figure)
+    return figure
+
+
+def model_main(c):
+    model_part(c, refbuf_delay(c), "model")
+
+
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if mode not in ("loop", "model"):
+        sys.exit("usage: loop.py [model]")
     c = spice.Corner.from_env()
+    if mode == "model":
+        model_main(c)
+        print("bench_cpu_minutes = %.2f" % spice.children_cpu_minutes())
+        return
     band, bench_fit, bench_vlock, slope, fmid = preset(c)
     delay = refbuf_delay(c)
     # A pump whose charge never crosses zero near the early threshold has no trim code
@@ -471,6 +548,19 @@ def main():
             handle.stop()
             raise
         print("settling_locked = %d" % locked)
+
+        # The block runs take the cores that the settling runs leave, while the
+        # whole run goes on.
+        # A fit or model that fails leaves model_error_pct unprinted, so its row fails
+        # while the loop's own rows stand.
+        params = None
+        try:
+            params, _ = model_part(c, delay, "loop")
+        except (spice.SimError, measure.MeasureError, ValueError, RuntimeError) as err:
+            print("model part failed: %s" % err)
+        except BaseException:
+            handle.stop()
+            raise
         if not locked:
             handle.stop()
             try:
@@ -482,6 +572,8 @@ def main():
             plan, run = whole.result()
             held, _ = cycles_run(c, plan, run, delay)
             print("cycles_locked = %d" % held)
+            if params is not None:
+                compare_model(c, params, plan, run, band, trim)
             locked = locked and held
     print("locked = %d" % locked)
     print("settling_cpu_minutes = %.2f" % (settle_cpu / 60))

@@ -52,26 +52,23 @@ RECOVERY_CYCLES = 30
 RECOVERY_STEP = "100p"
 
 # pump range, each pump runs one way into its own filter
-RANGE_STOP = 30e-9
+# The preset divider settles with a time constant of about 8 ns at tt.
+RANGE_STOP = 80e-9
+
+# model rows
+RATIOS = range(12, 17)
+PHASES = (0.0, 0.25, 0.5, 0.75)
 
 
-def tuning_surface(c, pool):
+def tuning_surface(c):
     """Free ring frequency of every band at each TUNING_VCTRL, from the ring bench's decks."""
-    jobs = {}
-    for vctrl in TUNING_VCTRL:
+    table = np.zeros((16, len(TUNING_VCTRL)))
+    for k, vctrl in enumerate(TUNING_VCTRL):
         for bands, stop in TUNING_GROUPS:
             name = "tune_%03d_b%02d" % (round(vctrl * 1000), bands[0])
-            jobs[(vctrl, bands)] = pool.submit(ring.run_tuning, c, vctrl, list(bands), stop, name)
-    table = np.zeros((16, len(TUNING_VCTRL)))
-    for (vctrl, bands), job in jobs.items():
-        freq, _ = job.result()
-        table[list(bands), TUNING_VCTRL.index(vctrl)] = freq
+            freq, _ = ring.run_tuning(c, vctrl, list(bands), stop, name)
+            table[list(bands), k] = freq
     return fits.tuning_table(TUNING_VCTRL, table)
-
-
-def operating_point(vctrl, table, ratio=RATIO):
-    """Band and vctrl that put the free ring nearest N / TREF, from the tuning surface."""
-    return fits.band_for(vctrl, table, ratio / TREF)
 
 
 # correction curve
@@ -135,14 +132,18 @@ def correction_run(c, band, vhold, freq, delay, errors, name, missing_last=False
     return windows, result.cpu
 
 
-def correction_curve(c, pool, band, vhold, freq, delay):
-    early = pool.submit(correction_run, c, band, vhold, freq, delay, EARLY_ERRORS, "correction_early",
-                        missing_last=True)
-    late = pool.submit(correction_run, c, band, vhold, freq, delay, LATE_ERRORS, "correction_late")
-    early_windows, _ = early.result()
-    late_windows, _ = late.result()
-    bound = fits.window_bound(early_windows)
-    return fits.correction_table(early_windows + late_windows), bound
+def correction_curve(c, band, vhold, freq, delay):
+    early, _ = correction_run(c, band, vhold, freq, delay, EARLY_ERRORS, "correction_early", missing_last=True)
+    late, _ = correction_run(c, band, vhold, freq, delay, LATE_ERRORS, "correction_late")
+    for name, windows in (("early", early), ("late", late)):
+        for row in windows:
+            print("correction_%s: error %s ps, residual %s ps, count %s, lost %d" % (
+                name, ps(row["error"]), ps(row["residual"]), row["count"], row["lost"]))
+    return fits.correction_table(early + late), fits.window_bound(early)
+
+
+def ps(value):
+    return "-" if value is None else "%.2f" % (value * 1e12)
 
 
 # release sweep
@@ -162,9 +163,11 @@ def release_run(c, band, vctrl, delay, after, ratio=RATIO):
     return point, result.cpu
 
 
-def release_sweep(c, pool, band, vctrl, delay):
-    jobs = [pool.submit(release_run, c, band, vctrl, delay, after * 1e-12) for after in RELEASE_DELAYS]
-    points = [job.result()[0] for job in jobs]
+def release_sweep(c, band, vctrl, delay):
+    points = [release_run(c, band, vctrl, delay, after * 1e-12)[0] for after in RELEASE_DELAYS]
+    for delay_at_mux, first, open_loop in points:
+        print("release %s ps after the reference edge: first error %s ps, open loop %s ps"
+              % (ps(delay_at_mux), ps(first), ps(open_loop)))
     return fits.release_table(points)
 
 
@@ -178,26 +181,23 @@ def pump_curve_run(c, vhold, bias, cal, trim, workdir):
     return offsets[1:], charge[1:]
 
 
-def detector(c, pool):
+def detector(c):
     """Nominal trim, early threshold, trim LSB, wide edges and the charge table at that trim."""
     work = c.workdir / "detector"
     biases = pdcp.settle_bias(c, work / "settle")
     bias = biases[0.35]
     cal = pdcp.calibrate(c, bias, work / "skew")
-    trim_job = pool.submit(pdcp.trim_run, c, bias, cal, work / "trim")
-    window_job = pool.submit(pdcp.window_run, c, bias, cal, work / "window")
-    delay, weights = trim_job.result()
+    delay, weights = pdcp.trim_run(c, bias, cal, work / "trim")
     nominal = pdcp.code0_scan(c, bias, cal, work / "scan")
     found = pdcp.seed_run(c, 1, bias, cal, delay[0], weights, nominal, work / "pick", mismatch=False)
     pick = min(range(2), key=lambda k: abs(found["zeros"][k] - found["threshold"]))
     trim = found["codes"][pick]
-    edges = window_job.result()
+    edges = pdcp.window_run(c, bias, cal, work / "window")
 
     # settle_bias holds the pump bias at 0.20, 0.35 and 0.50 V, the nearest serves
-    jobs = {v: pool.submit(pump_curve_run, c, v, biases[min(biases, key=lambda b: abs(b - v))], cal, trim,
-                           work / ("pump_%03d" % round(v * 1000)))
-            for v in PUMP_VCTRL}
-    curves = [job.result() for _, job in sorted(jobs.items())]
+    curves = [pump_curve_run(c, v, biases[min(biases, key=lambda b: abs(b - v))], cal, trim,
+                             work / ("pump_%03d" % round(v * 1000)))
+              for v in PUMP_VCTRL]
     errors, charge = fits.charge_table(np.array(PUMP_ERRORS) * 1e-12, curves)
     return {
         "pump_trim": int(trim),
@@ -306,3 +306,111 @@ def pump_range(c, bias, wire):
     low = fits.pump_range(t, down, start)
     high = fits.pump_range(t, up, start)
     return [low, high], float(held[-1]), result.cpu
+
+
+# the whole fit
+
+def fit_params(c, delay, source):
+    """Every block run, in two lanes of one ngspice process each, and the Params they make.
+
+    delay is the reference buffer's delay into the loop's load.
+    """
+    def ring_lane():
+        vctrl, table = tuning_surface(c)
+        band, vhold = fits.band_for(vctrl, table, TARGET)
+        correction, bound = correction_curve(c, band, vhold, float(np.interp(vhold, vctrl, table[band])), delay)
+        return vctrl, table, band, vhold, correction, bound
+
+    def pump_lane():
+        found, bias = detector(c)
+        shares, _ = recovery(c, bias)
+        wire = fits.element_value((ROOT / "circuits" / "licspine.sp").read_text(), "licspine", "Cw_vctrl",
+                                  {"cap_scale": c.cap_scale, "wire_scale": c.wire_scale})
+        vrange, vpreset, _ = pump_range(c, bias, wire)
+        return found, shares, vrange, vpreset
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ring_job = pool.submit(ring_lane)
+        pump_job = pool.submit(pump_lane)
+        try:
+            found, shares, vrange, vpreset = pump_job.result()
+            vctrl, table, band, vhold, correction, bound = ring_job.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+        # the release sweep runs after the pump lane, which is the shorter one
+        release = release_sweep(c, band, vhold, delay)
+
+    params = {
+        "corner": c.name,
+        "source": source,
+        "vdd": c.vdd,
+        "tref": TREF,
+        "tuning_vctrl": vctrl.tolist(),
+        "tuning_freq": table.tolist(),
+        "cap": fits.filter_capacitance(c.netlist.read_text(), (ROOT / "circuits" / "licspine.sp").read_text(),
+                                       c.cap_scale, c.wire_scale),
+        "vpreset": vpreset,
+        "vrange": vrange,
+        "pump_recovery": shares,
+        "bound_delay": bound,
+    }
+    params.update(found)
+    params.update(correction)
+    params.update(release)
+    fits.check_params(params)
+    return params, band, vhold
+
+
+def print_params(params):
+    for key in ("vdd", "cap", "vpreset", "pump_trim", "early_threshold", "wide_early", "wide_late", "trim_lsb",
+                "bound_delay"):
+        print("fit_%s = %.6g" % (key, params[key]))
+    print("fit_vrange_low = %.6g" % params["vrange"][0])
+    print("fit_vrange_high = %.6g" % params["vrange"][1])
+    for b, row in enumerate(params["tuning_freq"]):
+        for v, f in zip(params["tuning_vctrl"], row):
+            print("fit_freq_b%02d_v%03d_ghz = %.5f" % (b, round(v * 1000), f * 1e-9))
+    for n, v in enumerate(params["pump_vctrl"]):
+        for e, q in zip(params["pump_error"], params["pump_charge"][n]):
+            print("fit_charge_v%03d_e%+04d_fc = %.5f" % (round(v * 1000), round(e * 1e12), q * 1e15))
+    for e, r, lost in zip(params["correction_error"], params["correction_residual"], params["correction_lost"]):
+        tag = ("%+.1f" % (e * 1e12)).replace("-", "m").replace("+", "p").replace(".", "p")
+        print("fit_correction_%s_residual_ps = %.3f" % (tag, r * 1e12))
+        print("fit_correction_%s_lost = %d" % (tag, lost))
+    for d, e in zip(params["release_delay"], params["release_error"]):
+        tag = ("%+.1f" % (d * 1e12)).replace("-", "m").replace("+", "p").replace(".", "p")
+        print("fit_release_%s_error_ps = %.3f" % (tag, e * 1e12))
+    for k, share in enumerate(params["pump_recovery"]):
+        print("fit_recovery_cycle_%02d = %.4f" % (k, share))
+
+
+# model rows
+
+def bandwidth_row(model, params):
+    """Worst bandwidth over the ratios, the bands that can hold lock there and the vctrl grid in range."""
+    low, high = params.vrange
+    grid = [v for v in params.tuning_vctrl if low <= v <= high]
+    if not grid:
+        raise MeasureError("no tuning vctrl inside the pump's range")
+    values = {}
+    for ratio in RATIOS:
+        target = ratio / params.tref
+        for band in range(16):
+            if not params.frequency(band, grid[0]) <= target <= params.frequency(band, grid[-1]):
+                continue
+            for v in grid:
+                values[(ratio, band, v)] = model.bandwidth(params, ratio, band, v)
+    if not values:
+        raise MeasureError("no band holds lock at any ratio")
+    return fits.worst(values)
+
+
+def lock_rows(cosim, params_path, workdir):
+    """Worst cold lock (s) and relock (cycles) over the ratios and start phases, with the RTL deciding."""
+    cold, relock = {}, {}
+    for ratio in RATIOS:
+        for phase in PHASES:
+            cold[(ratio, phase)] = cosim.cold_lock(params_path, ratio, phase, workdir)
+            relock[(ratio, phase)] = cosim.relock(params_path, ratio, phase, workdir)
+    return fits.worst(cold), fits.worst(relock)
