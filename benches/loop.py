@@ -422,7 +422,10 @@ def cycles_run(c, plan, run, delay):
 
 def model_part(c, delay, mode):
     """Block runs, the Params file in the run folder, and the model's rows."""
-    source = "benches/loop.py %s at %s, run %s" % (mode, c.name, c.workdir)
+    folder = c.workdir.resolve()
+    if folder.is_relative_to(ROOT):
+        folder = folder.relative_to(ROOT)
+    source = "benches/loop.py %s at %s, run %s" % (mode, c.name, folder)
     params, band, vhold = model_fits.fit_params(c, delay, source)
     path = c.workdir / ("model_%s.json" % c.name)
     fits.write_params(params, path)

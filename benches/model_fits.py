@@ -33,6 +33,10 @@ TUNING_GROUPS = ((tuple(range(0, 8)), 2.2e-9), (tuple(range(8, 16)), 1.3e-9))
 EARLY_ERRORS = (-250, -190, -140, -100, -75, -55, -40, -28, -18, -10, -4, 2, 8, 16, 26, 36)
 LATE_ERRORS = (44, 52, 60, 70, 85, 105, 135, 175, 250)
 CORRECTION_MAX_STEP = "2p"
+# At tt a run stopped in "timestep too small" right at the reference edge of a window
+# held 100 ps early, with trap and gear alike and with that edge moved by 1 ps. Such a
+# window is dropped from the run's targets and the run is repeated, at most twice.
+CORRECTION_RETRIES = 2
 
 # release sweep, rst's fall after the reference edge at the mux, ps
 RELEASE_DELAYS = (-100, 0, 40, 80, 120, 200, 500, 1500)
@@ -112,29 +116,51 @@ def correction_run(c, band, vhold, freq, delay, errors, name, missing_last=False
 
     The reference edge of each window is placed where the ring's own edge is due less
     the wanted error, taking the previous window as clean, so the errors land near
-    their targets and are then measured as they came.
+    their targets and are then measured as they came. Returns the windows, the targets
+    dropped and the CPU seconds.
     """
-    first = acquire.REF_FIRST_RISE
-    own = RATIO / freq
-    spacings = [TREF] + [own - e * 1e-12 for e in errors]
-    if missing_last:
-        spacings.append(TREF)
-    release = first + delay + acquire.RELEASE_AFTER
-    stop = first + sum(spacings) + (acquire.BOUND_TAIL if missing_last else 0.5e-9)
-    ref = correction_reference(first, spacings, missing_last, c.vdd)
-    workdir = c.workdir / name
-    result = spice.run(correction_deck(c, band, vhold, ref, release, stop, name), name, workdir)
+    errors = list(errors)
+    dropped = []
+    cpu = 0.0
+    for attempt in range(CORRECTION_RETRIES + 1):
+        first = acquire.REF_FIRST_RISE
+        own = RATIO / freq
+        spacings = [TREF] + [own - e * 1e-12 for e in errors]
+        if missing_last:
+            spacings.append(TREF)
+        release = first + delay + acquire.RELEASE_AFTER
+        stop = first + sum(spacings) + (acquire.BOUND_TAIL if missing_last else 0.5e-9)
+        ref = correction_reference(first, spacings, missing_last, c.vdd)
+        workdir = c.workdir / name
+        try:
+            result = spice.run(correction_deck(c, band, vhold, ref, release, stop, name), name, workdir)
+            cpu += result.cpu
+            break
+        except spice.SimError as err:
+            cpu += getattr(err, "cpu", 0.0)
+            failed = fits.stuck_time((workdir / (name + ".log")).read_text(errors="replace"))
+            rises = first + np.cumsum(spacings)[1:len(errors) + 1]
+            if failed is None or attempt == CORRECTION_RETRIES:
+                raise
+            k = int(np.argmin(np.abs(rises - failed)))
+            if abs(rises[k] - failed) > 0.2e-9:
+                raise
+            print("%s: stopped at %.4g s, at the reference edge of the %+d ps window, which is dropped"
+                  % (name, failed, errors[k]))
+            dropped.append(errors.pop(k))
     t, fbi, ref_at_mux, sel, x = spice.read_wrdata(workdir / "correction.txt", 4)
     level = c.vdd / 2
     windows = fits.correction_windows(crossings(t, fbi, level, "rise"), crossings(t, ref_at_mux, level, "rise"),
                                       crossings(t, sel, level, "rise"), crossings(t, sel, level, "fall"),
                                       crossings(t, x, level, "rise"), release, float(t[-1]), RATIO)
-    return windows, result.cpu
+    return windows, dropped, cpu
 
 
 def correction_curve(c, band, vhold, freq, delay):
-    early, _ = correction_run(c, band, vhold, freq, delay, EARLY_ERRORS, "correction_early", missing_last=True)
-    late, _ = correction_run(c, band, vhold, freq, delay, LATE_ERRORS, "correction_late")
+    early, dropped, _ = correction_run(c, band, vhold, freq, delay, EARLY_ERRORS, "correction_early",
+                                       missing_last=True)
+    late, more, _ = correction_run(c, band, vhold, freq, delay, LATE_ERRORS, "correction_late")
+    print("correction_dropped_windows = %d" % (len(dropped) + len(more)))
     for name, windows in (("early", early), ("late", late)):
         for row in windows:
             print("correction_%s: error %s ps, residual %s ps, count %s, lost %d" % (

@@ -116,6 +116,15 @@ def correction_windows(fbi_rise, ref_rise, sel_rise, sel_fall, x_rise, release, 
     return windows
 
 
+STUCK = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+
+
+def stuck_time(log):
+    """Time at which an ngspice run stopped in "timestep too small", or None."""
+    found = STUCK.findall(log)
+    return float(found[-1]) if found else None
+
+
 def correction_table(windows):
     """correction_error, correction_residual and correction_lost, by rising error.
 

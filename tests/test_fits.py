@@ -283,3 +283,9 @@ def test_model_reads_what_the_fits_write(tmp_path):
     fits.write_params(good_params(), tmp_path / "p.json")
     params = model.Params.from_json(tmp_path / "p.json")
     assert params.cap == pytest.approx(0.2545e-12)
+
+
+def test_stuck_time_reads_the_abort():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 1.73725e-08, timestep = 2.5e-24: trouble with node "x"'
+    assert fits.stuck_time(log) == pytest.approx(1.73725e-08)
+    assert fits.stuck_time("No. of Data Rows : 8766\nlicspine_done") is None
