@@ -457,23 +457,29 @@ def figure(value):
     return "inf" if math.isinf(value) else "%.4f" % value
 
 
-def compare_model(c, params, plan, run, band, trim):
-    """Model step response at the run's band, lock vctrl and trim, against the transistor run."""
-    from licspine import model
-    wave, by_cycle, _ = run
-    errors = loop.step_response(by_cycle, plan)
-    first, last = plan.window("step")
+def step_volts(path, plan):
+    """vctrl at each reference edge of the step window and its mean over the spur window,
+    from a loop_cycles CSV. Only the last step cycle may be missing, as the run ends there."""
     table = {}
-    with open(c.workdir / "loop_cycles_step.csv", newline="") as handle:
+    with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
             table[int(row["cycle"])] = float(row["vctrl_v"])
+    first, last = plan.window("step")
     missing = [k for k in range(first, last + 1) if k not in table]
-    if len(missing) > 1 or (missing and missing != [last]):
-        raise measure.MeasureError("loop_cycles_step.csv lacks vctrl at cycles %s" % missing)
-    volts = [table[k] for k in range(first, last + 1) if k in table]
-    moves = np.diff(volts)
+    if missing and missing != [last]:
+        raise measure.MeasureError("%s lacks vctrl at cycles %s" % (path, missing))
     spur_first, spur_last = plan.window("spur")
-    vlock = float(np.mean([table[k] for k in range(spur_first, spur_last + 1)]))
+    if any(k not in table for k in range(spur_first, spur_last + 1)):
+        raise measure.MeasureError("%s lacks vctrl in the spur window" % path)
+    volts = np.array([table[k] for k in range(first, last + 1) if k in table])
+    return volts, float(np.mean([table[k] for k in range(spur_first, spur_last + 1)]))
+
+
+def compare_model(params, plan, errors, path, band, trim):
+    """Model step response at the run's band, lock vctrl and trim, against the transistor run."""
+    from licspine import model
+    volts, vlock = step_volts(path, plan)
+    moves = np.diff(volts)
     model_errors, model_moves = model.step_response(params, plan.ratio, band, vlock, trim,
                                                     step=plan.phase_step, cycles=len(errors))
     for k, (e, m) in enumerate(zip(model_errors, model_moves)):
@@ -576,7 +582,8 @@ def main():
             held, _ = cycles_run(c, plan, run, delay)
             print("cycles_locked = %d" % held)
             if params is not None:
-                compare_model(c, params, plan, run, band, trim)
+                compare_model(params, plan, loop.step_response(run[1], plan),
+                              c.workdir / "loop_cycles_step.csv", band, trim)
             locked = locked and held
     print("locked = %d" % locked)
     print("settling_cpu_minutes = %.2f" % (settle_cpu / 60))

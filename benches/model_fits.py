@@ -33,9 +33,8 @@ TUNING_GROUPS = ((tuple(range(0, 8)), 2.2e-9), (tuple(range(8, 16)), 1.3e-9))
 EARLY_ERRORS = (-250, -190, -140, -100, -75, -55, -40, -28, -18, -10, -4, 2, 8, 16, 26, 36)
 LATE_ERRORS = (44, 52, 60, 70, 85, 105, 135, 175, 250)
 CORRECTION_MAX_STEP = "2p"
-# At tt a run stopped in "timestep too small" right at the reference edge of a window
-# held 100 ps early, with trap and gear alike and with that edge moved by 1 ps. Such a
-# window is dropped from the run's targets and the run is repeated, at most twice.
+# A run that still stops in "timestep too small" near a reference edge drops that
+# window from its targets and is repeated, at most twice.
 CORRECTION_RETRIES = 2
 
 # release sweep, rst's fall after the reference edge at the mux, ps
@@ -80,6 +79,9 @@ def tuning_surface(c):
 def correction_reference(first, spacings, missing_last, vdd):
     """Reference source with rises at first, then each spacing on, 50% high.
 
+    The edges are tanh steps of a behavioural source, not PWL corners. Past about
+    15 ns the corners of a PWL source stopped these runs in "timestep too small" with
+    a step of one unit in the last place of the time, with trap and gear alike.
     With missing_last the last rise is left out, so its window closes by its bound.
     """
     rises = [first]
@@ -87,19 +89,30 @@ def correction_reference(first, spacings, missing_last, vdd):
         rises.append(rises[-1] + spacing)
     if missing_last:
         rises = rises[:-1]
-    points = [(0.0, 1), (acquire.REF_FALL, 0)]
+    terms = ["1", "-%s" % tanh_step(acquire.REF_FALL)]
     for rise in rises:
-        points += [(rise, 1), (rise + TREF / 2, 0)]
-    return "pwl(%s)" % window.pwl(points, vdd)
+        terms += ["+%s" % tanh_step(rise), "-%s" % tanh_step(rise + TREF / 2)]
+    return "bref refsrc 0 v = %g*(%s)" % (vdd, "".join(terms))
 
 
-def correction_deck(c, band, vhold, ref, release, stop, name):
+def tanh_step(when):
+    """0 to 1 about `when`, 10 to 90% in about 15 ps."""
+    return "0.5*(1+tanh((time-%.6e)/6.8e-12))" % when
+
+
+def correction_deck(c, band, vhold, ref, release, stop, name, bias):
     rst = acquire.level_pwl([(0.0, 1), (release, 0)], c.vdd)
     probes = "v(xring.fbi) v(ref) v(sel) v(xring.x)"
+    # Without the filter's and the pump's start the floating preset divider and the
+    # pump's reference drift through the run, and at tt the run stopped in
+    # "timestep too small" near 17 ns.
+    netlist = acquire.netlist(c, band, RATIO, 1, "0", rst, "0", vhold=vhold)
+    if "vref refsrc 0 0\n" not in netlist:
+        raise spice.SimError("the acquisition netlist has no reference source to replace")
+    netlist = netlist.replace("vref refsrc 0 0\n", ref + "\n")
     return f"""correction {name} at {c.name}
-{acquire.netlist(c, band, RATIO, 1, ref, rst, "0", vhold=vhold)}
-.ic v(xring.x)={{vdd}} v(xring.a)=0 v(xring.b)={{vdd}} v(vbn)=0.3 v(vbp)={{vdd-0.33}}
-+ v(xpd.ub)={{vdd}} v(xpd.db)={{vdd}}
+{netlist}
+.ic {acquire.start_state(c, bias, vhold)}
 .options method=trap
 .control
 save {probes}
@@ -111,7 +124,7 @@ echo licspine_done
 """
 
 
-def correction_run(c, band, vhold, freq, delay, errors, name, missing_last=False):
+def correction_run(c, band, vhold, freq, delay, errors, name, bias, missing_last=False):
     """One run of windows at the given open-loop errors (ps), pump asleep and vctrl held.
 
     The reference edge of each window is placed where the ring's own edge is due less
@@ -133,7 +146,8 @@ def correction_run(c, band, vhold, freq, delay, errors, name, missing_last=False
         ref = correction_reference(first, spacings, missing_last, c.vdd)
         workdir = c.workdir / name
         try:
-            result = spice.run(correction_deck(c, band, vhold, ref, release, stop, name), name, workdir)
+            result = spice.run(correction_deck(c, band, vhold, ref, release, stop, name, bias), name,
+                               workdir)
             cpu += result.cpu
             break
         except spice.SimError as err:
@@ -156,10 +170,10 @@ def correction_run(c, band, vhold, freq, delay, errors, name, missing_last=False
     return windows, dropped, cpu
 
 
-def correction_curve(c, band, vhold, freq, delay):
-    early, dropped, _ = correction_run(c, band, vhold, freq, delay, EARLY_ERRORS, "correction_early",
+def correction_curve(c, band, vhold, freq, delay, bias):
+    early, dropped, _ = correction_run(c, band, vhold, freq, delay, EARLY_ERRORS, "correction_early", bias,
                                        missing_last=True)
-    late, more, _ = correction_run(c, band, vhold, freq, delay, LATE_ERRORS, "correction_late")
+    late, more, _ = correction_run(c, band, vhold, freq, delay, LATE_ERRORS, "correction_late", bias)
     print("correction_dropped_windows = %d" % (len(dropped) + len(more)))
     for name, windows in (("early", early), ("late", late)):
         for row in windows:
@@ -207,10 +221,9 @@ def pump_curve_run(c, vhold, bias, cal, trim, workdir):
     return offsets[1:], charge[1:]
 
 
-def detector(c):
+def detector(c, biases):
     """Nominal trim, early threshold, trim LSB, wide edges and the charge table at that trim."""
     work = c.workdir / "detector"
-    biases = pdcp.settle_bias(c, work / "settle")
     bias = biases[0.35]
     cal = pdcp.calibrate(c, bias, work / "skew")
     delay, weights = pdcp.trim_run(c, bias, cal, work / "trim")
@@ -341,14 +354,17 @@ def fit_params(c, delay, source):
 
     delay is the reference buffer's delay into the loop's load.
     """
+    biases = pdcp.settle_bias(c, c.workdir / "pump_bias")
+
     def ring_lane():
         vctrl, table = tuning_surface(c)
         band, vhold = fits.band_for(vctrl, table, TARGET)
-        correction, bound = correction_curve(c, band, vhold, float(np.interp(vhold, vctrl, table[band])), delay)
+        freq = float(np.interp(vhold, vctrl, table[band]))
+        correction, bound = correction_curve(c, band, vhold, freq, delay, biases)
         return vctrl, table, band, vhold, correction, bound
 
     def pump_lane():
-        found, bias = detector(c)
+        found, bias = detector(c, biases)
         shares, _ = recovery(c, bias)
         wire = fits.element_value((ROOT / "circuits" / "licspine.sp").read_text(), "licspine", "Cw_vctrl",
                                   {"cap_scale": c.cap_scale, "wire_scale": c.wire_scale})
