@@ -1,7 +1,7 @@
 """Block runs that give the loop model its parameters at one corner."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +57,11 @@ RECOVERY_STEP = "100p"
 # pump range, each pump runs one way into its own filter
 # The preset divider settles with a time constant of about 8 ns at tt.
 RANGE_STOP = 80e-9
+
+def signed(seconds):
+    """A time in ps as a figure name's part, -46.9 ps as m46p9."""
+    return ("%+.1f" % (seconds * 1e12)).replace("-", "m").replace("+", "p").replace(".", "p")
+
 
 # model rows
 RATIOS = range(12, 17)
@@ -355,33 +360,38 @@ def fit_params(c, delay, source):
     delay is the reference buffer's delay into the loop's load.
     """
     biases = pdcp.settle_bias(c, c.workdir / "pump_bias")
+    point = Future()
 
     def ring_lane():
         vctrl, table = tuning_surface(c)
         band, vhold = fits.band_for(vctrl, table, TARGET)
+        point.set_result((band, vhold))
         freq = float(np.interp(vhold, vctrl, table[band]))
         correction, bound = correction_curve(c, band, vhold, freq, delay, biases)
         return vctrl, table, band, vhold, correction, bound
 
+    # The pump lane is the shorter, so it takes the release sweep once the ring lane
+    # has picked the operating point.
     def pump_lane():
         found, bias = detector(c, biases)
         shares, _ = recovery(c, bias)
         wire = fits.element_value((ROOT / "circuits" / "licspine.sp").read_text(), "licspine", "Cw_vctrl",
                                   {"cap_scale": c.cap_scale, "wire_scale": c.wire_scale})
         vrange, vpreset, _ = pump_range(c, bias, wire)
-        return found, shares, vrange, vpreset
+        band, vhold = point.result()
+        return found, shares, vrange, vpreset, release_sweep(c, band, vhold, delay)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         ring_job = pool.submit(ring_lane)
         pump_job = pool.submit(pump_lane)
         try:
-            found, shares, vrange, vpreset = pump_job.result()
             vctrl, table, band, vhold, correction, bound = ring_job.result()
+            found, shares, vrange, vpreset, release = pump_job.result()
         except BaseException:
+            if not point.done():
+                point.set_exception(RuntimeError("the ring lane failed"))
             pool.shutdown(wait=True, cancel_futures=True)
             raise
-        # the release sweep runs after the pump lane, which is the shorter one
-        release = release_sweep(c, band, vhold, delay)
 
     params = {
         "corner": c.name,
@@ -415,13 +425,13 @@ def print_params(params):
             print("fit_freq_b%02d_v%03d_ghz = %.5f" % (b, round(v * 1000), f * 1e-9))
     for n, v in enumerate(params["pump_vctrl"]):
         for e, q in zip(params["pump_error"], params["pump_charge"][n]):
-            print("fit_charge_v%03d_e%+04d_fc = %.5f" % (round(v * 1000), round(e * 1e12), q * 1e15))
+            print("fit_charge_v%03d_e%s_fc = %.5f" % (round(v * 1000), signed(e), q * 1e15))
     for e, r, lost in zip(params["correction_error"], params["correction_residual"], params["correction_lost"]):
-        tag = ("%+.1f" % (e * 1e12)).replace("-", "m").replace("+", "p").replace(".", "p")
+        tag = signed(e)
         print("fit_correction_%s_residual_ps = %.3f" % (tag, r * 1e12))
         print("fit_correction_%s_lost = %d" % (tag, lost))
     for d, e in zip(params["release_delay"], params["release_error"]):
-        tag = ("%+.1f" % (d * 1e12)).replace("-", "m").replace("+", "p").replace(".", "p")
+        tag = signed(d)
         print("fit_release_%s_error_ps = %.3f" % (tag, e * 1e12))
     for k, share in enumerate(params["pump_recovery"]):
         print("fit_recovery_cycle_%02d = %.4f" % (k, share))
