@@ -289,3 +289,25 @@ def test_stuck_time_reads_the_abort():
     log = 'doAnalyses: TRAN:  Timestep too small; time = 1.73725e-08, timestep = 2.5e-24: trouble with node "x"'
     assert fits.stuck_time(log) == pytest.approx(1.73725e-08)
     assert fits.stuck_time("No. of Data Rows : 8766\nlicspine_done") is None
+
+
+def test_step_volts_from_the_cycles_file(tmp_path):
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import loop as bench
+    from licspine import loop
+    plan = loop.Schedule(ratio=16, settle_cycles=6, spur_cycles=8, step_cycles=8)
+    first, last = plan.window("step")
+    spur_first, _ = plan.window("spur")
+    rows = ["cycle,error_ps,vctrl_v"]
+    rows += ["%d,1.0,0.3426" % k for k in range(spur_first, first)]
+    rows += ["%d,1.0,%.5f" % (k, 0.3426 - 0.0016 * (k == first + 1)) for k in range(first, last)]
+    path = tmp_path / "step.csv"
+    path.write_text("\n".join(rows) + "\n")
+    volts, vlock = bench.step_volts(path, plan)
+    assert vlock == pytest.approx(0.3426)
+    assert np.diff(volts)[:2] == pytest.approx([-0.0016, 0.0016])
+    path.write_text("\n".join(row for row in rows if not row.startswith("%d," % (first + 2))) + "\n")
+    with pytest.raises(MeasureError):
+        bench.step_volts(path, plan)
