@@ -32,7 +32,7 @@ STANDBY_CYCLES = 313
 RELOCK_LIMIT = 200
 
 TOP = "licspine_ctrl"
-LOGIC_PARAMS = ROOT / "tests" / "cases" / "model_plan_tt.json"
+LOGIC_PARAMS = ROOT / "tests" / "cases" / "model_tt_0p70v_25c.json"
 CASES_MODULE = "cases"
 CASES_DIR = ROOT / "tests" / "logic"
 

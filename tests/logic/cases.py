@@ -276,17 +276,20 @@ async def enable_without_reference(dut):
 @cocotb.test()
 async def untrimmed_offset_beyond_wide(dut):
     base = params()
-    offset = float(base.wide_late) + 3 * abs(float(base.trim_lsb))
+    margin = 3
+    offset = float(base.wide_late) + margin * abs(float(base.trim_lsb))
     shifted = derived_params(base, pump_error=np.asarray(base.pump_error, float) + offset)
     bench = await started(dut, shifted, 16)
     await cold_lock(bench, limit=4 * COLD_LOCK_CYCLES)
+
+    # the zero-charge point sits at offset + trim * trim_lsb, so the trim must pull it back
     trim = bench.last_slot()["outputs"]["trim"]
-    codes = offset / abs(float(base.trim_lsb))
-    # the zero-charge point sits at offset + trim * trim_lsb
-    moved = -trim * float(base.trim_lsb) * np.sign(offset)
-    assert moved > 0 and abs(trim) >= codes - 3, f"trim {trim} for an offset of {codes:.1f} codes"
+    pulled = -trim * np.sign(float(base.trim_lsb)) * np.sign(offset)
+    assert pulled >= margin, f"trim {trim} at lock, against at least {margin} codes toward the offset"
     await bench.cycles(32)
     assert bench.lock(), "lock lost after the trim settled"
+    error = bench.last_slot()["slot"].error
+    assert base.wide_early < error < base.wide_late, f"settled error {error * 1e12:+.1f} ps inside wide"
 
 
 # registers

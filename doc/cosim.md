@@ -18,7 +18,7 @@ Outputs that are X or Z fail the case at once. An exception in the model or the 
 
 ## Cases
 
-Every case resets the logic through `presetn`, writes RATIO and CTRL over APB and runs for a fixed count of reference cycles. The Params are `tests/cases/model_plan_tt.json`, made from the plan's typical figures by `tests/cases/make_plan_params.py`, until the fitted `model_tt_0p70v_25c.json` exists.
+Every case resets the logic through `presetn`, writes RATIO and CTRL over APB and runs for a fixed count of reference cycles. The Params are the fitted typical file `tests/cases/model_tt_0p70v_25c.json`. The measurement tests use `tests/cases/model_plan_tt.json`, which `tests/cases/make_plan_params.py` makes from the plan's typical figures, so they do not move with each new fit.
 
 | case | checks |
 |---|---|
@@ -33,7 +33,7 @@ Every case resets the logic through `presetn`, writes RATIO and CTRL over APB an
 | `reference_lost_and_returning` | reference stops low: `lor`, lock low within 3 cycles of the first missing edge, relock after it returns, `lor` cleared by its write |
 | `reference_stops_in_window` | as above with the reference stuck high after its last edge |
 | `enable_without_reference` | `lor` within 200 cycles through the `pclk` timeout, `en` kept high, no lock |
-| `untrimmed_offset_beyond_wide` | pump zero-charge point 3 LSB beyond `wide_late`: the trim moves toward it by at least its code count less 3 and lock follows within 2500 cycles |
+| `untrimmed_offset_beyond_wide` | pump zero-charge point moved 3 LSB beyond `wide_late`: lock within 2500 cycles, the trim at least 3 codes toward the offset, and lock held with the error inside `wide` 32 cycles later |
 | `ratio_out_of_range` | RATIO writes of 11, 17, 0 and 31 set `ratio_err` and keep N, a valid write clears it |
 | `late_release` | `rst` released 1.2 ns after the reference edge: lock with no lost edge |
 
