@@ -56,10 +56,20 @@ async def status(bench):
     return await bench.read(STATUS)
 
 
+def recent_state(bench, count=128):
+    slots = bench.analog.slots[-count:]
+    codes = []
+    for entry in slots:
+        if not codes or codes[-1] != entry["outputs"]["trim"]:
+            codes.append(entry["outputs"]["trim"])
+    wide = sum(entry["slot"].wide for entry in slots)
+    return f"last {len(slots)} cycles: trim {codes}, wide on {wide}"
+
+
 async def cold_lock(bench, limit=COLD_LOCK_CYCLES):
     await bench.write(CTRL, RUN)
     cycles = await bench.cycles_until(bench.lock, limit)
-    assert cycles is not None, f"no lock within {limit} reference cycles of enable"
+    assert cycles is not None, f"no lock within {limit} reference cycles of enable ({recent_state(bench)})"
     return cycles
 
 
