@@ -8,6 +8,7 @@ module licspine_ctrl #(
   parameter int FINE_COUNT    = 4,
   parameter int PUMP_WAIT     = 17,
   parameter int VOTES         = 16,
+  parameter int TRIM_BLANK    = 6,
   parameter int LOCK_CYCLES   = 8,
   parameter int LOL_CYCLES    = 4,
   parameter int REF_TIMEOUT   = 64,
@@ -96,7 +97,7 @@ module licspine_ctrl #(
   licspine_seq #(
     .TRIM_BITS(TRIM_BITS), .COUNT_BITS(8), .PRESET_CYCLES(PRESET_CYCLES),
     .ALIGN_CYCLES(ALIGN_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES), .COUNT_CYCLES(COUNT_CYCLES),
-    .FINE_COUNT(FINE_COUNT), .PUMP_WAIT(PUMP_WAIT), .VOTES(VOTES),
+    .FINE_COUNT(FINE_COUNT), .PUMP_WAIT(PUMP_WAIT), .VOTES(VOTES), .TRIM_BLANK(TRIM_BLANK),
     .LOCK_CYCLES(LOCK_CYCLES), .LOL_CYCLES(LOL_CYCLES)
   ) seq (
     .clk(ref_clk), .por_n(ref_por_n), .run_n(ref_run_n),

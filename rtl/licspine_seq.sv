@@ -14,6 +14,7 @@ module licspine_seq #(
   parameter int FINE_COUNT    = 4,
   parameter int PUMP_WAIT     = 17,
   parameter int VOTES         = 16,
+  parameter int TRIM_BLANK    = 6,
   parameter int LOCK_CYCLES   = 8,
   parameter int LOL_CYCLES    = 4
 ) (
@@ -88,6 +89,7 @@ module licspine_seq #(
   logic [PUMP_BITS-1:0]    pump_count, pump_count_next;
   logic [4:0]              vote_count, vote_count_next;
   logic [5:0]              early_count, early_count_next;
+  logic [3:0]              blank_count, blank_count_next;
   logic [3:0]              quiet_count, quiet_count_next;
   logic [2:0]              wide_count, wide_count_next;
   step_t                   last_step, last_step_next;
@@ -139,6 +141,7 @@ module licspine_seq #(
     pump_count_next  = pump_ready ? pump_count : pump_count + 1'b1;
     vote_count_next  = vote_count;
     early_count_next = early_count;
+    blank_count_next = blank_count;
     quiet_count_next = quiet_count;
     wide_count_next  = wide_count;
     last_step_next   = last_step;
@@ -295,7 +298,11 @@ module licspine_seq #(
 
       TRACK, LOCKED: begin
         // trim votes, a majority of early moves the settled error later
-        if (auto_trim && sample) begin
+        // The loop takes several cycles to follow a trim step, so the samples
+        // just after one still show the old code and would vote it back.
+        if (auto_trim && sample && blank_count != '0)
+          blank_count_next = blank_count - 1'b1;
+        else if (auto_trim && sample) begin
           vote_count_next  = vote_count + 1'b1;
           early_count_next = early_count + 6'(early);
           if (vote_count == 5'(VOTES - 1)) begin
@@ -306,8 +313,10 @@ module licspine_seq #(
               step = DOWN;
             moved = (step == UP && $signed(trim) != TRIM_MAX)
                  || (step == DOWN && $signed(trim) != TRIM_MIN);
-            if (moved)
-              trim_next = step == UP ? trim + 1'b1 : trim - 1'b1;
+            if (moved) begin
+              trim_next        = step == UP ? trim + 1'b1 : trim - 1'b1;
+              blank_count_next = 4'(TRIM_BLANK);
+            end
 
             // a reversal, a tie or a step held at an end counts toward settling
             if (!moved || (last_step != NONE && step != last_step))
@@ -371,6 +380,7 @@ module licspine_seq #(
       wide_count_next  = '0;
       vote_count_next  = '0;
       early_count_next = '0;
+      blank_count_next = '0;
       state_next       = TRACK;
     end
 
@@ -414,6 +424,7 @@ module licspine_seq #(
       pump_count   <= '0;
       vote_count   <= '0;
       early_count  <= '0;
+      blank_count  <= '0;
       quiet_count  <= '0;
       wide_count   <= '0;
       last_step    <= NONE;
@@ -437,6 +448,7 @@ module licspine_seq #(
       pump_count   <= pump_count_next;
       vote_count   <= vote_count_next;
       early_count  <= early_count_next;
+      blank_count  <= blank_count_next;
       quiet_count  <= quiet_count_next;
       wide_count   <= wide_count_next;
       last_step    <= last_step_next;

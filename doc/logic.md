@@ -36,13 +36,13 @@ A relock from kept codes is the preset with `rst` high through the pump wait, th
 
 ## Trim and lock
 
-The trim runs from the wake of the detector, not from lock. It steps by one LSB on the majority of 16 `early` votes. A majority of `early` raises the code, which delays the detector's reference arm and so moves the loop's settled error later. Eight votes of 16 make a tie and leave the code alone. The code is `TRIM_BITS` wide, two's complement, and stops at its ends (-16 and 15 today). `early` is sampled from the undelayed reference and the feedback, as the ring's mux sees them, so the votes follow the real phase offset and not the trimmed detector path.
+The trim runs from the wake of the detector, not from lock. It steps by one LSB on the majority of 16 `early` votes. A majority of `early` raises the code, which delays the detector's reference arm and so moves the loop's settled error later. Eight votes of 16 make a tie and leave the code alone. After each step the next `TRIM_BLANK` samples (6) are not counted. The loop needs several cycles to follow a step (its error moves by about 1 - g a cycle), so those samples still show the old code, and in the logic bench they voted it straight back: the code cycled over three values and never settled. The code is `TRIM_BITS` wide, two's complement, and stops at its ends (-16 and 15 today). `early` is sampled from the undelayed reference and the feedback, as the ring's mux sees them, so the votes follow the real phase offset and not the trimmed detector path.
 
 The trim counts as settled after two votes in a row that reverse its direction. A tie, or a vote that would push the code past an end, counts as a reversal, because otherwise a seed whose offset needs more than the range would never lock. Lock is declared once the trim has settled and then 8 samples in a row have had no `wide`. Before lock every trim step restarts that count, because a changed code moves the detector's zero-charge point by one LSB and the loop needs a few cycles to follow. The order matters because a seed whose untrimmed offset lies beyond the `wide` window would otherwise never lock, while a trim that waited for lock would never move.
 
 The settled state is kept with the code through standby and a lost reference. A relock from kept codes therefore needs only the 8 quiet samples and does not wait for three more votes. A new search starts the trim again from the TRIM register's code. With `auto_trim` off the trim follows the TRIM register and counts as settled.
 
-The trim keeps running after lock, so the code dithers between the two codes either side of the threshold, which is the half LSB in the static offset budget. A cold lock includes the trim's walk from its starting code at 16 cycles a step. Writing the code found at test into TRIM before the enable removes most of it.
+The trim keeps running after lock, so the code dithers between the two codes either side of the threshold, which is the half LSB in the static offset budget. A cold lock includes the trim's walk from its starting code at 22 cycles a step. Writing the code found at test into TRIM before the enable removes most of it.
 
 ## Loss of lock and of reference
 
@@ -123,6 +123,7 @@ A new event wins over a clear written in the same `pclk` cycle.
 | FINE_COUNT | 4 | counts beyond the target that the fine range cannot absorb |
 | PUMP_WAIT | 17 | reference cycles from the `ref_clk` logic's start to `track` |
 | VOTES | 16 | `early` votes a trim step |
+| TRIM_BLANK | 6 | samples left uncounted after a trim step |
 | LOCK_CYCLES | 8 | quiet samples for lock |
 | LOL_CYCLES | 4 | `wide` samples for loss of lock |
 | REF_TIMEOUT | 64 | `pclk` cycles without a `ref_clk` heartbeat |
