@@ -346,9 +346,9 @@ def pump_range(c, bias, wire):
     workdir = c.workdir / "range"
     result = spice.run(range_deck(c, bias, wire), "range", workdir)
     t, up, down, held = spice.read_wrdata(workdir / "range.txt", 3)
-    start = pdcp.FIRST
-    low = fits.pump_range(t, down, start)
-    high = fits.pump_range(t, up, start)
+    # both pumps drive from the first step on, ahead of the first reference edge
+    low = fits.pump_range(t, down, 0.1e-9)
+    high = fits.pump_range(t, up, 0.1e-9)
     return [low, high], float(held[-1]), result.cpu
 
 

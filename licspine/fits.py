@@ -291,7 +291,7 @@ def pump_range(t, vctrl, start, share=0.5):
     vctrl = np.asarray(vctrl, dtype=float)
     if t.shape != vctrl.shape or t.ndim != 1 or not np.all(np.isfinite(vctrl)):
         raise MeasureError("pump range needs 1-D time and vctrl of equal length")
-    grid = np.arange(start, t[-1], 0.25e-9)
+    grid = np.arange(start, t[-1], 0.05e-9)
     if grid.size < 8:
         raise MeasureError("the pump range run is too short")
     v = np.interp(grid, t, vctrl)
