@@ -581,9 +581,13 @@ def main():
             plan, run = whole.result()
             held, _ = cycles_run(c, plan, run, delay)
             print("cycles_locked = %d" % held)
+            # A comparison that cannot be made leaves only model_error_pct unprinted.
             if params is not None:
-                compare_model(params, plan, loop.step_response(run[1], plan),
-                              c.workdir / "loop_cycles_step.csv", band, trim)
+                try:
+                    compare_model(params, plan, loop.step_response(run[1], plan),
+                                  c.workdir / "loop_cycles_step.csv", band, trim)
+                except (measure.MeasureError, ValueError) as err:
+                    print("model comparison failed: %s" % err)
             locked = locked and held
     print("locked = %d" % locked)
     print("settling_cpu_minutes = %.2f" % (settle_cpu / 60))
