@@ -10,7 +10,7 @@ SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test check lock model-cases ring pdcp spine spine-sweep divider window acquire behavioural plots clean
+.PHONY: test check lock model-cases ring pdcp spine spine-sweep divider window acquire model logic behavioural plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,8 +27,11 @@ model-cases:
 	signoff sim $(CONFIG) model --corner $(TT)
 	cp $(MODEL_RUN)/model_$(TT).json tests/cases/model_$(TT).json
 
-ring pdcp spine divider window acquire:
+ring pdcp spine divider window acquire model:
 	signoff sim $(CONFIG) $@ --corner $(TT)
+
+logic:
+	signoff sim $(CONFIG) logic
 
 spine-sweep:
 	for corner in $(CORNERS); do $(PYTHON) benches/spine_sweep.py --corner $$corner $(SWEEP_GRID) || exit 1; done

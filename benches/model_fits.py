@@ -50,9 +50,10 @@ RECOVERY_VCTRL = 0.35
 SETTLE_CYCLES = 24
 STOP_TIME = 1e-6
 RECOVERY_CYCLES = 30
-# The step limit stays loose through the stop, where nothing switches, and the
-# truncation error still cuts the steps at every edge of the pulse cycles.
-RECOVERY_STEP = "100p"
+# With a 100 ps step limit the runs at ss and ff stopped in "timestep too small" on
+# refin within the first cycles, with PWL and tanh edges alike, so the limit is 20 ps
+# through the stop too.
+RECOVERY_STEP = "20p"
 
 # pump range, each pump runs one way into its own filter
 # The preset divider settles with a time constant of about 8 ns at tt.
@@ -263,7 +264,7 @@ def recovery_deck(c, bias, vhold):
     last = first + (SETTLE_CYCLES - 1) * TREF
     back = last + STOP_TIME
     end = back + (RECOVERY_CYCLES + 1) * TREF
-    points = [(0.0, 0)]
+    rises = []
     k = 0
     while True:
         rise = first + k * TREF
@@ -272,15 +273,17 @@ def recovery_deck(c, bias, vhold):
             continue
         if rise > end:
             break
-        points += [(rise, 1), (rise + TREF / 2, 0)]
+        rises.append(rise)
         k += 1
-    ref = window.pwl(points, vdd)
+    # tanh edges, as in the correction runs
+    terms = ["+%s-%s" % (tanh_step(rise), tanh_step(rise + TREF / 2)) for rise in rises]
+    ref = "%g*(0%s)" % (vdd, "".join(terms))
     ics = " ".join("v(xcp.%s)=%.5g" % (node, value) for node, value in bias.items())
     return f"""pump recovery at {c.name}
 {c.preamble().rstrip()}
 .options method=trap reltol=1e-4 trtol=1
 vdd vdd 0 {{vdd}}
-vrefsrc refsrc 0 pwl({ref})
+bref refsrc 0 v = {ref}
 rrefsrc refsrc refin 50
 crefin refin 0 10f
 xrefbuf refin ref vdd vdd 0 refbuf

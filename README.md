@@ -2,7 +2,7 @@
 
 licspine is a multiplying DLL and its clock spine for the PHY of a wide stacked-memory interface, on ASAP7 at 0.7 V ±5% from 0 to 105 °C. A 312.5 MHz reference is multiplied by N = 12 to 16 to 3.75 to 5.0 GHz. The ring oscillator's feedback edge is replaced by the reference edge once every N cycles, so the phase error that the ring gathers is thrown away each reference cycle, and a charge pump on one capacitor trims the ring's frequency. The clock then crosses three segments of a thick copper spine whose reflections pull the duty cycle toward 50%, after "A 5GHz Duty-Cycle Correcting Clock Distribution Network for the POWER6 Microprocessor" (ISSCC Digest of Technical Papers, paper 21.3).
 
-It is a pre-layout design on the kit's predictive FinFET models. Circuits are hand-written SPICE subcircuits in `circuits/`, benches are Python scripts that write plain ngspice decks, and the loop's control logic (not built yet) will be SystemVerilog.
+It is a pre-layout design on the kit's predictive FinFET models. Circuits are hand-written SPICE subcircuits in `circuits/`, benches are Python scripts that write plain ngspice decks, the loop's control logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`), and `licspine/model.py` is an edge-by-edge Python model of the loop whose parameters come from short transistor runs of the blocks at each corner.
 
 ```
  refin ─Rs─► refbuf ──ref──┬──────────────────────────────────┐
@@ -61,19 +61,20 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-`.ci/run` installs the Python packages, runs `make check` and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window` and `make acquire` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make behavioural` runs the first closed loop on behavioural blocks.
+`.ci/run` installs the Python packages, runs `make check`, prints each bench's CPU minutes and the whole run's CPU, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also uses ngspice 45 with the kit's BSIM-CMG OSDI model, Icarus Verilog (for the behavioural loop), Python 3 with numpy, scipy, matplotlib, pytest and cocotb (`requirements.txt`), and the ASAP7 kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project also uses ngspice 45 with the kit's BSIM-CMG OSDI model, Icarus Verilog (for the logic benches and the behavioural loop), Yosys and Verilator (the logic's synthesis and lint tests), Python 3 with numpy, scipy, matplotlib, pytest and cocotb (`requirements.txt`), and the ASAP7 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `circuits/` | one subcircuit a block; `licspine.sp` and `spine.sp` are upper levels that benches include |
-| `benches/` | command benches (`ring`, `pdcp`, `spine`, `loop`, `divider`, `window`, `acquire`), sweeps and plots; `behavioural/` holds the first behavioural loop |
-| `licspine/` | ngspice runner, measurements, line derivation |
-| `tests/` | unit tests of the measurements; `faults/` holds planted test bugs |
+| `rtl/` | control logic, one module a file, top level `licspine_ctrl` |
+| `benches/` | command benches (`ring`, `pdcp`, `spine`, `loop` and `model` from one script, `divider`, `window`, `acquire`, `logic`), sweeps and plots; `behavioural/` holds the first behavioural loop |
+| `licspine/` | ngspice runner, measurements, line derivation, the loop model, its fits and the logic cosimulation |
+| `tests/` | unit tests of the measurements and the model; `logic/` holds the cocotb cases and the reset test, `cases/` the inputs that the project writes, `faults/` the planted test bugs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failures, spine and logic notes, plots |
