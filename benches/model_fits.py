@@ -50,10 +50,10 @@ RECOVERY_VCTRL = 0.35
 SETTLE_CYCLES = 24
 STOP_TIME = 1e-6
 RECOVERY_CYCLES = 30
-# With a 100 ps step limit the runs at ss and ff stopped in "timestep too small" on
-# refin within the first cycles, with PWL and tanh edges alike, so the limit is 20 ps
-# through the stop too.
-RECOVERY_STEP = "20p"
+# With a step limit of 100 or 20 ps the run stopped in "timestep too small" on refin
+# within the first cycles at ss (at ff too with 100 ps), with PWL and tanh edges alike,
+# with or without trtol=1 and with 30 fF on refin. 5 ps held over 40 ns at ss.
+RECOVERY_STEP = "5p"
 
 # pump range, each pump runs one way into its own filter
 # The preset divider settles with a time constant of about 8 ns at tt.
