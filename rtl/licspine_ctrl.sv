@@ -50,6 +50,7 @@ module licspine_ctrl #(
   logic [3:0]           manual_code;
   logic [TRIM_BITS-1:0] trim_code;
   logic [2:0]           ratio_select;
+  logic                 keep_vctrl, keep_vctrl_ref;
   logic                 auto_trim_ref, manual_band_ref, search_request_ref;
   logic [3:0]           manual_code_ref;
   logic [TRIM_BITS-1:0] trim_code_ref;
@@ -73,18 +74,20 @@ module licspine_ctrl #(
     .state_code, .band, .trim, .searching, .cal_fail, .lock, .lol_event, .lost_event,
     .ref_heartbeat, .div_heartbeat,
     .en, .ref_run, .div_dead, .lol, .lor,
-    .auto_trim, .manual_band, .search_request, .manual_code, .trim_code, .ratio_select
+    .auto_trim, .manual_band, .search_request, .manual_code, .trim_code, .ratio_select,
+    .keep_vctrl
   );
 
   // pclk to ref_clk
   licspine_bus_sync #(
-    .WIDTH(3 + 4 + TRIM_BITS + 3),
-    .RESET({1'b1, 1'b0, 1'b0, 4'd8, {TRIM_BITS{1'b0}}, 3'd4})
+    .WIDTH(4 + 4 + TRIM_BITS + 3),
+    .RESET({1'b0, 1'b1, 1'b0, 1'b0, 4'd8, {TRIM_BITS{1'b0}}, 3'd4})
   ) config_cdc (
     .clk(ref_clk), .rst_n(ref_por_n),
-    .d({auto_trim, manual_band, search_request, manual_code, trim_code, ratio_select}),
-    .q({auto_trim_ref, manual_band_ref, search_request_ref, manual_code_ref, trim_code_ref,
-        ratio_select_ref})
+    .d({keep_vctrl, auto_trim, manual_band, search_request, manual_code, trim_code,
+        ratio_select}),
+    .q({keep_vctrl_ref, auto_trim_ref, manual_band_ref, search_request_ref, manual_code_ref,
+        trim_code_ref, ratio_select_ref})
   );
 
   // div_clk and pclk flags to ref_clk
@@ -103,7 +106,7 @@ module licspine_ctrl #(
     .clk(ref_clk), .por_n(ref_por_n), .run_n(ref_run_n),
     .auto_trim(auto_trim_ref), .manual_band(manual_band_ref),
     .search_request(search_request_ref), .manual_code(manual_code_ref),
-    .trim_code(trim_code_ref), .ratio_select(ratio_select_ref),
+    .trim_code(trim_code_ref), .ratio_select(ratio_select_ref), .keep_vctrl(keep_vctrl_ref),
     .early, .wide, .lost(lost_ref), .div_stopped(div_dead_ref),
     .count_window, .count_done(count_done_ref), .count,
     .band, .trim, .nsel, .rst, .injen(injen_seq), .track(track_seq), .preset, .lock(lock_seq),

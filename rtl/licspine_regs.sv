@@ -44,7 +44,8 @@ module licspine_regs #(
   output logic                 search_request,
   output logic [3:0]           manual_code,
   output logic [TRIM_BITS-1:0] trim_code,
-  output logic [2:0]           ratio_select
+  output logic [2:0]           ratio_select,
+  output logic                 keep_vctrl
 );
 
   localparam logic [4:0] CTRL   = 5'h00;
@@ -167,11 +168,19 @@ module licspine_regs #(
       lor             <= 1'b0;
       lol_event_last  <= 1'b0;
       lost_event_last <= 1'b0;
+      keep_vctrl      <= 1'b0;
     end else begin
       enable          <= enable_next;
       standby         <= standby_next;
       en              <= en_next;
       ref_run         <= en_next && !ref_dead_next;
+
+      // The filter holds vctrl through standby, so the wake may start from it. After a
+      // reference timeout or a power-down it may have run off, so it is preset again.
+      if (!enable_next || ref_dead_next)
+        keep_vctrl <= 1'b0;
+      else if (standby_next && !standby)
+        keep_vctrl <= 1'b1;
       searching_last  <= searching_sync;
       lol_event_last  <= lol_event_sync;
       lost_event_last <= lost_event_sync;

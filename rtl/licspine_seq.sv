@@ -28,6 +28,7 @@ module licspine_seq #(
   input  logic [3:0]            manual_code,
   input  logic [TRIM_BITS-1:0]  trim_code,
   input  logic [2:0]            ratio_select,
+  input  logic                  keep_vctrl,
 
   input  logic                  early,
   input  logic                  wide,
@@ -180,10 +181,15 @@ module licspine_seq #(
         state_next  = PRESET;
         timer_next  = '0;
         rst_next    = 1'b1;
-        preset_next = 1'b1;
+        preset_next = !(keep_vctrl && kept_valid && !search_request);
       end
 
       PRESET: begin
+        // keep_vctrl crosses from pclk while ref_clk restarts, so a stale value seen
+        // in IDLE is corrected here, toward the preset
+        if (!(keep_vctrl && kept_valid && !search_request))
+          preset_next = 1'b1;
+
         // the divider is held in reset while its ratio inputs change
         if (ratio_select != nsel) begin
           nsel_next       = ratio_select;
