@@ -7,6 +7,7 @@
 module licspine_seq #(
   parameter int TRIM_BITS     = 5,
   parameter int COUNT_BITS    = 8,
+  parameter int SYNC_CYCLES   = 4,
   parameter int PRESET_CYCLES = 4,
   parameter int ALIGN_CYCLES  = 2,
   parameter int SETTLE_CYCLES = 2,
@@ -177,11 +178,15 @@ module licspine_seq #(
     endcase
 
     case (state)
+      // The settings from pclk need a few ref_clk cycles to pass the bus synchroniser
+      // once the reference is back, so the preset is decided after them.
       IDLE: begin
-        state_next  = PRESET;
-        timer_next  = '0;
-        rst_next    = 1'b1;
-        preset_next = !(keep_vctrl && kept_valid && !search_request);
+        rst_next = 1'b1;
+        if (timer >= 8'(SYNC_CYCLES - 1)) begin
+          state_next  = PRESET;
+          timer_next  = '0;
+          preset_next = !(keep_vctrl && kept_valid && !search_request);
+        end
       end
 
       PRESET: begin
