@@ -166,3 +166,13 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 ## Control logic
 
 **The trim cycled over three codes and never settled.** In the logic bench at tt, power-up 3% and 6% slow never locked: the trim walked -2, -3, -4, -3, -2 and so on, and the rule of two reversals in a row never held. The loop needs several cycles to follow a trim step (its error moves by about 1 - g a cycle), so the first 8 to 10 of the 16 votes after a step still showed the old code and voted it back. The 6 samples after each step are now left uncounted (`TRIM_BLANK`), and every logic case passes. With 8 uncounted samples the 6% cases walked from code 0 to -7 and ran out of the 2 µs before lock, six codes (about 3.7 ps) from the nominal code -1. Their lock vctrl lies away from mid-rail (0.38 V in the 3% case), where the pump's zero-charge point has moved (`static_phase_range_ends`), which we take to be the cause. This was not traced further.
+
+**Relock at ss took 44.9 cycles against 40.** The wake from standby preset vctrl to mid-rail, 29 mV above its lock value at ss, so the ring started 2% fast and its first error was -67 ps, which took about 10 cycles to pull in after the pump wait. The filter holds vctrl through standby, so the wake now keeps it (`keep_vctrl`), and relock takes 28 to 29 cycles at tt and ss (model bench Params of commit 004387b, cosim sweeps on this RTL). The flag crosses from `pclk` while `ref_clk` restarts, and a first version decided the preset on the first cycle out of reset, where the synchroniser still held the old value, so N = 12 at ss still got the preset. The preset is now decided 4 cycles later.
+
+**A fast-side pick of the last band made the trim walk too long.** At ff the search leaves N = 12 at band 2, 1.9% slow, and the first error of about +70 ps stalls the ring (`cold_lock` in `signoff/pending`). Keeping the slower of the two last bands only when it counts fast, so that every first error is early, made 11 of 26 logic cases fail at tt: the loop then locks at a lower vctrl, where the pump's zero-charge point is further off, and the trim walked 10 codes and ran out of the 2 µs. The nearest band stays.
+
+## Model bench
+
+**The pump recovery run stopped in "timestep too small" at ss and ff.** With a 100 ps step limit through the 1 µs stop, ngspice stopped on `refin` within the first cycles at ff and near 17 ns at ss. Tanh reference edges in place of PWL corners, trtol at its default, 30 fF on `refin` and a 20 ps limit each still failed at ss (20 ps held at ff). A 5 ps limit held, at about 3 CPU minutes a corner. The cause was not found.
+
+**The pump's Csc drawn a decade high did not move a model row.** With Csc at 460 fF in place of 46 fF the pump's charge slope rose only 1.56 times, because the switched-capacitor reference saturates, and the bandwidth stayed at 29.9 MHz against 31 at tt. That slip is not kept as a fault. The filter capacitor drawn at 0.12 pF in place of 0.25 pF takes the bandwidth to 47.8 MHz at tt and is the model row's fault (`tests/faults/filter_cap_low.patch`).
