@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N1
      - The time at which ``rst`` falls was not constrained. Released more than about 75 ps after the reference edge at the mux, the ring takes its phase from the release: in the window bench's netlist at tt at 5.0 GHz, releases 30, 75, 110 and 150 ps after the edge gave first errors of 7.6, 4.9, +41.0 and +86.7 ps, the last past the lead and into the runt of M2.
      - serious
-     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (30 to 75 ps after the reference edge at the mux) as a timing constraint for the flow. The model takes the first error as a function of the release time from a sweep of the window bench's netlist, so it releases the ring where the logic does. The retiming latch inside the analog block waits for the circuit repairs, since its devices redraw the pdcp bench's seeds.
+     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (0 to 40 ps after the reference edge at the mux, from the model bench's release sweep at every corner) as a timing constraint for the flow. The model takes the first error as a function of the release time from a sweep of the window bench's netlist, so it releases the ring where the logic does. The retiming latch inside the analog block waits for the circuit repairs, since its devices redraw the pdcp bench's seeds.
      - The model bench's release sweep (``release_error`` in its Params). The logic bench's case ``late_release``. *Pending*: ``release_retime``.
    * - N2
      - The pump's switched-capacitor current reference collapses whenever the reference stops, which standby does: 1 µs after the stop the up current was 1.3% of its settled value, and it took about 19 cycles to recover after the reference returned. Relock was budgeted with the pump at full current from the wake.

@@ -132,7 +132,17 @@ A new event wins over a clear written in the same `pclk` cycle.
 
 ## Timing for the flow
 
-The release of `rst` must reach the mux between 30 and 75 ps after the reference edge at the mux on today's circuit. Released later, the mux output falls at the release and the ring takes its phase from it, so the first error grows (41 ps at 110 ps and 87 ps at 150 ps, at tt and 5.0 GHz). The benches place the fall 40 ps after the edge. The flop that drives `rst` is clocked by `ref_clk`, so its clock tree, clock to output and route together must fit that range, until the release is retimed inside the analog block.
+The release of `rst` must reach the mux between 0 and 40 ps after the reference edge at the mux on today's circuit. Released later, the mux output falls at the release and the ring takes its phase from it, so the first error grows. The model bench's release sweep at 5.0 GHz (N = 16) gives these first errors, less the open-loop error of one reference period:
+
+| release after the edge | tt | ss | ff |
+|---|---|---|---|
+| -100 ps | -58.5 ps | -51.7 ps | -63.0 ps |
+| 0 ps | 7.8 ps | 5.3 ps | 9.5 ps |
+| 40 ps | 7.8 ps | 4.8 ps | 9.5 ps |
+| 80 ps | 9.2 ps | 19.6 ps | 7.6 ps |
+| 120 ps | 51.5 ps | 60.2 ps | 45.1 ps |
+
+The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, where a release 80 ps after the edge already adds 15 ps. The harness places the fall 40 ps after the edge. The flop that drives `rst` is clocked by `ref_clk`, so its clock tree, clock to output and route together must fit that range, until the release is retimed inside the analog block.
 
 `track` is launched from the falling edge of `ref_clk`, which is a half-cycle path from the sequencer. `early` and `wide` change 1.6 ns after the reference edge and are sampled on the next rising edge. The synchronisers' first flops and the asynchronous resets are false paths, and the settings, status and count buses are held still for their crossing, so they need no timing of their own beyond one destination cycle.
 
