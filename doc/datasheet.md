@@ -4,7 +4,7 @@ licspine multiplies a 312.5 MHz reference by N = 12 to 16 and delivers 3.75 to 5
 
 ## Top-level ports
 
-The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control inputs are driven by the logic, which is not built yet, so benches drive them from sources through a source resistance.
+The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control inputs are driven by the control logic (`licspine_ctrl` in `rtl/`, `doc/logic.md`). The transistor benches drive them from sources through a source resistance, and the logic bench closes the logic around the model.
 
 | port | direction | function |
 |---|---|---|
@@ -59,8 +59,14 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
-| logic_bench, logic_reset, flow rows | | not built | | | logic | |
+| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, worst over N = 12 to 16, the bands that hold lock and vctrl 0.15 to 0.55 V | model |
+| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | model bench Params, logic deciding (cosim), worst over N = 12 to 16 and four start phases | model |
+| relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 (28 to 29 where it locks) | same | model |
+| model_agreement (%) | ≤ 20 | 8.18 | 25.64 | 7.29 | loop bench's step response against the model at that corner | model and schematic |
+| jitter | ≤ 3.5 ps at ss | not built | | | | |
+| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, Icarus and cocotb around the model with the typical Params | model and RTL |
+| logic_reset (unknown outputs) | 0 | 0 | | | reset test in Icarus | RTL |
+| flow rows | | not built | | | | |
 
 The ring figures are from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider. Run `s3_pdcp` is `signoff sim signoff/licspine.toml pdcp --corner X -j 1` and run `s2_loop` is the same for the loop bench, both on this commit's netlists (the three corners of both benches side by side, 10 to 20 simulations on 8 cores).
 
@@ -72,6 +78,8 @@ Runs `two_tt`, `two_ss` and `two_ff` (`signoff sim signoff/licspine.toml loop --
 
 The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner with the code that `early` picks, including seeds that stop at an end of the trim. The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 16.8 ps at slow when wire loads double (run `s4_pdcp`); both are in `signoff/pending`.
 
+
+The model rows come from scratch runs of the model bench (`signoff sim signoff/licspine.toml model --corner X`) on commits 004387b (tt and ss) and 301e0dd (ff, whose pump recovery run used a 20 ps step limit where later commits use 5 ps), with the cold lock and relock sweeps rerun through `licspine.cosim` on those Params with the logic of commit a316ea0, which keeps vctrl through standby. The model bench printed relock figures of 33 (tt) and 44.9 (ss) cycles with the earlier logic. At ff the search leaves N = 12, 14 and 15 slightly slow, and the ring stalls on the first late error (see Model below). Model agreement compares the whole transistor run's 20 ps phase step (loop bench on commit 35f23ce, scratch runs) with the model's step response from that corner's Params, from cycle 1 on, as a share of the transistors' own peak over those cycles, together with the per-cycle vctrl moves. The logic rows are from `make logic` on commit a316ea0.
 
 ## Select window
 
@@ -92,3 +100,39 @@ The ring bench at typical gives band centres from 2.97 GHz (band 0) to 7.67 GHz 
 ![lock transient](plots/lock.png)
 
 The plot shows the error between the feedback and reference edges at the mux, and vctrl, at each reference cycle of the two typical runs that start 1.75% fast and 1.75% slow (loop bench, run `s2_loop`, schematic). It is made by `make lock`.
+
+## Control logic
+
+`licspine_ctrl` (`rtl/`) holds the APB registers, the start-up sequencer, the band search, the trim and the lock, loss-of-lock and loss-of-reference detectors. Its registers, flags, parameters and the timing that its flow must meet are in `doc/logic.md`. The logic bench runs 26 cases in Icarus with cocotb, each with the model as the analog loop (`doc/cosim.md`), and the reset test checks that no output is unknown after `presetn`.
+
+| case group | what is checked |
+|---|---|
+| power-up at N = 12 and 16 | lock within 2 µs with the ring at the search's worst residual and 3% and 6% off, no `lor` during acquisition, no lost edge |
+| N = 12 to 16 | lock at every ratio, ring within 0.5% of its target |
+| ratio changes | a change while running and one in standby rerun the search |
+| standby | relock within 40 cycles from kept codes, band and trim kept |
+| search that cannot succeed, `div` stopping in a search | `cal_fail`, lock low |
+| lost reference, reference stopping in a window, enable with no reference | `lor`, lock cleared, relock on return |
+| untrimmed offset beyond `wide` | the trim settles and lock follows |
+| RATIO outside 12 to 16 | `ratio_err`, value kept |
+| late release of `rst` | lock with the first error that the release sweep gives |
+
+## Model
+
+The model (`licspine/model.py`) steps the loop one reference period at a time and edge by edge inside it. Its parameters come from short transistor runs of the blocks at each corner, made by the model bench (`benches/loop.py model`, runs in `benches/model_fits.py`).
+
+| parameter | block run | tt | ss | ff |
+|---|---|---|---|---|
+| tuning surface | ring, 16 bands at vctrl 0.15 to 0.55 V | | | |
+| correction of each window's error | ring, divider, detector and pump, pump asleep, errors about -250 to +300 ps | held early errors leave +2 to +4 ps | | late errors past +51 ps stall the ring |
+| first error against the release of `rst` | window bench's netlist | 7.8 ps at 0 to 40 ps | 4.8 to 5.3 ps | 9.5 ps |
+| pump charge Q(e, vctrl) | detector and pump at 0.22, 0.35 and 0.48 V, nominal trim code | code -1 | code 1 | code -6 |
+| pump current after a 1 µs stop | pump and reference buffer | 1.3% of settled for 7 cycles | 2.9% | 0.9% |
+| C | netlist, filter and vctrl's wire | 0.255 pF | 0.280 pF | 0.230 pF |
+| `early` threshold | detector | 1.84 ps | 2.80 ps | 0.75 ps |
+| `wide` window | detector | -12.2 / +14.7 ps | -17.1 / +21.6 ps | -9.5 / +11.9 ps |
+| trim LSB | detector | 0.642 ps | 0.657 ps | 0.636 ps |
+| window bound | acquisition circuit | 570 ps | 705 ps | 507 ps |
+
+At ff the correction run at band 8 shows a window met 51 ps late leaving the ring 407 ps late on the next one. That is the runt that today's mux cuts from a late ring (`signoff/pending`, `ring_stall`), and the model carries it as measured, so cold lock and relock fail at ff wherever the search leaves the ring slow enough for its first error to pass about +51 ps.
+
