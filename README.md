@@ -22,7 +22,7 @@ The divider is clocked from the mux output, and its select window closes on the 
 
 ## Results
 
-Figures from the runs named in each row. "Schematic" means transistor-level netlists with estimated wire loads and no extraction. Nothing here is extracted from a layout, and no figure comes from the model yet, because the model is not built.
+Figures from the runs named in each row. "Schematic" means transistor-level netlists with estimated wire loads and no extraction. Nothing here is extracted from a layout. "Model" means the edge-by-edge model with parameters fitted to block runs at that corner.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
@@ -45,8 +45,14 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| cold_lock, relock, bandwidth, jitter, model_agreement | | not built | | | model | |
-| logic_bench, logic_reset, flow rows | | not built | | | logic | |
+| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, scratch runs of commits 004387b and 301e0dd | model |
+| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same Params, logic of commit a316ea0 deciding | model |
+| relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 | same | model |
+| model_agreement (%) | ≤ 20 | 8.18 | 25.64 | 7.29 | loop bench on commit 35f23ce against the model | model and schematic |
+| jitter | ≤ 3.5 ps at ss | not built | | | model | |
+| logic_bench (failed cases) | 0 | 0 of 26 | | | `make logic`, commit a316ea0 | model and RTL |
+| logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
+| flow rows | | not built | | | logic | |
 
 The runs behind each figure (`two_tt`, `two_ss`, `two_ff`, `s3_pdcp` and the earlier ring, spine and window runs), how the loop bench decides lock, and what changed in the detector and the pdcp bench for these figures are written out once, in `doc/datasheet.md` under Results.
 
@@ -77,4 +83,4 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `licspine/` | ngspice runner, measurements, line derivation, the loop model, its fits and the logic cosimulation |
 | `tests/` | unit tests of the measurements and the model; `logic/` holds the cocotb cases and the reset test, `cases/` the inputs that the project writes, `faults/` the planted test bugs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, failures, spine and logic notes, plots |
+| `doc/` | datasheet, design review, failures, spine, logic and cosimulation notes, plots |

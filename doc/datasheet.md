@@ -115,7 +115,7 @@ The plot shows the error between the feedback and reference edges at the mux, an
 | lost reference, reference stopping in a window, enable with no reference | `lor`, lock cleared, relock on return |
 | untrimmed offset beyond `wide` | the trim settles and lock follows |
 | RATIO outside 12 to 16 | `ratio_err`, value kept |
-| late release of `rst` | lock with the first error that the release sweep gives |
+| late release of `rst` (1.2 ns after the edge) | lock with the first error that the release sweep gives |
 
 ## Model
 
