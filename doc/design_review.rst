@@ -160,8 +160,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N2
      - The pump's switched-capacitor current reference collapses whenever the reference stops, which standby does: 1 µs after the stop the up current was 1.3% of its settled value, and it took about 19 cycles to recover after the reference returned. Relock was budgeted with the pump at full current from the wake.
      - serious
-     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, with the preset running during the wait. The model takes the pump's current over the cycles after a 1 µs stop from a block run, and relock is judged with the pump starting from that state. A reference kept clocked in standby, or a held bias, waits for the circuit repairs.
-     - The model bench's ``relock_cycles`` at every corner and the logic bench's standby cases. *Pending*: ``pump_standby_bias``.
+     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, with the preset running during the wait, and a wake from standby keeps vctrl, which the filter holds, instead of presetting it. The model takes the pump's current over the cycles after a 1 µs stop from a block run, and relock is judged with the pump starting from that state. A reference kept clocked in standby, or a held bias, waits for the circuit repairs.
+     - The model bench's ``relock_cycles`` at every corner (28 to 29 cycles at tt and ss in scratch runs) and the logic bench's standby cases. *Pending*: ``pump_standby_bias``, and ``relock`` at ff, where the late-ring stall of M2 stops the first lock.
    * - N3
      - ``model_error_pct`` could not catch a factor of 2 in loop gain. It scaled the largest per-cycle difference by the response's peak, which is cycle 0 and set by the stimulus alone, so a model with half or double the pump gain differed by about 11% and passed.
      - moderate
