@@ -16,27 +16,27 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The band search counted ``div`` with a ``ref``-clocked counter. Near the target that counter sees only the beat, so at N = 16 a ring 3% fast and one 3% slow both give about 2 edges in 64 cycles.
      - serious
      - Count in the ``div`` domain. The ``ref`` domain opens and closes the window with a synchronised toggle and takes the count back by handshake.
-     - Logic bench cases at ±3% and ±6% at N = 12 and 16, and the ``cold_lock`` row (*pending*, logic and model).
+     - Logic bench cases at ±3% and ±6% at N = 12 and 16 (met at tt), and the ``cold_lock`` row (met at tt and ss, *pending* at ff, where the late-ring stall of M2 stops the first lock).
    * - R2
      - The band ladder's ends leaned on the fine range. A 4-step search never counts band 0, so at ss N = 15 and 16 ended at band 0 still slow and at ff N = 12 and 13 at band 15 still fast.
      - serious
      - Band centres alone cover 3.75 to 5.0 GHz at every corner with a band of margin. A last count picks the nearer band, and ``cal_fail`` needs that count beyond the fine range.
-     - The ring bench prints ``centre_band0_ghz`` and ``centre_band15_ghz`` at each corner. ``cold_lock`` at N = 12 and 16 and the search that cannot succeed (*pending*).
+     - The ring bench prints ``centre_band0_ghz`` and ``centre_band15_ghz`` at each corner. ``cold_lock`` at N = 12 to 16 (*pending* at ff) and the logic bench's search that cannot succeed.
    * - R3
      - Injection started at an arbitrary phase after the search or standby. A first error of up to 1.6 ns moved vctrl 80 mV a cycle and relock took 70 cycles.
      - serious
      - Aligned start. While ``rst`` is high the divider holds ``sel`` high, the ring follows the reference, and ``rst`` is released just after a reference edge.
-     - Divider bench (``make divider``) with the ring slaved under ``rst`` and the first window at rising edge N. The loop bench starts through the same release. ``relock`` with the start phase swept (*pending*, model).
+     - Divider bench (``make divider``) with the ring slaved under ``rst`` and the first window at rising edge N. The loop bench starts through the same release. ``relock`` with the start phase swept, in the model bench (*pending* at ff).
    * - R4
      - On loss of reference the detector's feedback flop stayed set, the pump ran vctrl to a rail, and lock stayed asserted because it is clocked by ``ref``.
      - serious
      - A ``div``-domain path resets the detector and tristates the pump in the first select window with no reference edge, and clears lock.
-     - The pdcp bench drops ``en`` with the reference stopped and prints ``lor_vctrl_drift_mv``. Logic case of a lost and returning reference (*pending*).
+     - The pdcp bench drops ``en`` with the reference stopped and prints ``lor_vctrl_drift_mv``. Logic bench cases of a lost and returning reference and of a reference that stops inside a window. The detector's own close reset is *pending* (``window_end``).
    * - R5
      - The loop gain was about half the aim with a 2.8 times spread, the bandwidth rule was a small-g estimate, and the loop equation had no injection term.
      - serious
      - Sampled loop equation with the injection strength. g aimed at 0.25 and held within 0.15 to 0.40 by the switched-capacitor pump reference and the split bias.
-     - The ring bench prints the tuning slope at the band ends. ``bandwidth`` worst over corners, ratios and bands (*pending*, model). A planted circuit fault that moves a model row (*pending*).
+     - The ring bench prints the tuning slope at the band ends. ``bandwidth`` worst over ratios, bands and vctrl at every corner (11.7 to 17.5 MHz in scratch runs). The fault ``tests/faults/filter_cap_low.patch`` must fail it.
    * - R6
      - The spine's L and C were back-computed from 50 Ω and 150 mm/ns. The cross-section solves to a line near 38 Ω, so a 25 to 35 Ω driver is not below Z0 at ss.
      - serious
@@ -51,22 +51,22 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A reference missing at power-up was never reported, because the sequencer runs on ``ref`` and ``div`` never toggled.
      - moderate
      - The CTRL enable bit in the ``pclk`` domain starts the bias and a free-running ring.
-     - Logic case of enable with no reference (*pending*).
+     - Logic bench case of enable with no reference.
    * - S1
      - Loss of reference fires during acquisition. A ring 6% slow after the search puts the reference edge about 190 ps outside the select window at N = 16, so the window holds no reference edge, the loop restarts from the same codes and never locks.
      - serious
      - Declare loss only when no reference edge comes within half a reference period of the select window, and preset vctrl before a relock.
-     - Logic bench starts at ±6% (*pending*).
+     - Logic bench starts at ±6% at N = 12 and 16, with no ``lor`` during acquisition.
    * - S2
      - A new ratio is used with the old band. After standby with RATIO changed from 12 to 16 the kept band sits near 3.75 GHz, vctrl goes to its limit, and neither ``cal_fail`` nor ``lol`` is set.
      - serious
      - Any change of RATIO marks the kept band stale. The divider is held in reset while the ratio changes, and a full band search runs.
-     - Logic bench case of a ratio change in standby and while running (*pending*).
+     - Logic bench cases of a ratio change in standby and while running.
    * - S3
      - When ``ref`` or ``div`` stops, the logic that should report it stops too: a reference lost during the aligned start, enable with no reference, and a ring that does not run during the search all leave the flags low.
      - serious
      - A timeout on ``pclk``, active while enabled. With no ``ref`` edges it sets ``lor`` and releases ``rst``, and with no ``div`` edges during a search it sets ``cal_fail``.
-     - Logic bench cases of each (*pending*).
+     - Logic bench cases of enable with no reference and of ``div`` stopping during a search.
    * - S4
      - Automatic trim can run to its end stop. If ``early`` samples the trimmed reference, every code gives the same vote and the trim walks about 16 ps away, a spur near -22 dBc.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the divider clocked from the ring's feedback node, a ring late by more than half a period less the select delay stalls. The reference is already high when ``sel`` rises, the feedback edge that should end the window never comes, and ``sel`` stays high until the reference falls.
      - serious
      - The divider is clocked from the mux output through a buffer, so ``sel`` falls a fixed delay after whichever edge the mux passed.
-     - ``make behavioural`` and the loop bench. Pull-in from errors beyond the clean window (*pending*, model).
+     - ``make behavioural`` and the loop bench. Pull-in from errors beyond the clean window in the model (*pending* at ff, ``pull_in``).
    * - B2
      - Clocked from the mux output through a buffer, the divider opens the select window a fixed delay after the mux output falls. At ss, 18 ps of mux, about 15 ps of buffer and a 57 ps select delay put the window's opening 1 ps before the feedback edge it must contain.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Lock and trim waited for each other, and the ``wide`` mutexes were single-fin.
      - serious
      - The trim runs from the detector's wake and lock is declared once it has settled (``doc/logic.md``). The window mutexes have matched 4-fin devices.
-     - The pdcp bench prints the ``wide`` window edges over seeds. The logic bench case with an untrimmed offset beyond the window (*pending*, logic).
+     - The pdcp bench prints the ``wide`` window edges over seeds. The logic bench case with an untrimmed offset beyond the window.
    * - L7
      - The spur run used trim code 0, not the code that the bench's own votes find.
      - moderate
