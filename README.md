@@ -45,12 +45,12 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, scratch runs of commits 004387b and 301e0dd | model |
-| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same Params, logic of commit a316ea0 deciding | model |
+| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, CI run of commit 65816dd | model |
+| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same run, the logic deciding | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 | same | model |
-| model_agreement (%) | ≤ 20 | 8.18 | 25.64 | 7.29 | loop bench on commit 35f23ce against the model | model and schematic |
+| model_agreement (%) | ≤ 20 | 8.18 | 25.70 | 7.29 | loop bench against the model, CI run of commit 65816dd | model and schematic |
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
-| logic_bench (failed cases) | 0 | 0 of 26 | | | `make logic`, commit a316ea0 | model and RTL |
+| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, CI run of commit 65816dd | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
 | flow rows | | not built | | | logic | |
 

@@ -59,12 +59,12 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, worst over N = 12 to 16, the bands that hold lock and vctrl 0.15 to 0.55 V | model |
-| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | model bench Params, logic deciding (cosim), worst over N = 12 to 16 and four start phases | model |
+| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, worst over N = 12 to 16, the bands that hold lock and vctrl 0.15 to 0.55 V, CI run of commit 65816dd | model |
+| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | model bench, logic deciding (cosim), worst over N = 12 to 16 and four start phases, CI run of commit 65816dd | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 (28 to 29 where it locks) | same | model |
-| model_agreement (%) | ≤ 20 | 8.18 | 25.64 | 7.29 | loop bench's step response against the model at that corner | model and schematic |
+| model_agreement (%) | ≤ 20 | 8.18 | 25.70 | 7.29 | loop bench's step response against the model at that corner, CI run of commit 65816dd | model and schematic |
 | jitter | ≤ 3.5 ps at ss | not built | | | | |
-| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, Icarus and cocotb around the model with the typical Params | model and RTL |
+| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, Icarus and cocotb around the model with the typical Params, CI run of commit 65816dd | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset test in Icarus | RTL |
 | flow rows | | not built | | | | |
 
@@ -79,7 +79,7 @@ Runs `two_tt`, `two_ss` and `two_ff` (`signoff sim signoff/licspine.toml loop --
 The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner with the code that `early` picks, including seeds that stop at an end of the trim. The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 16.8 ps at slow when wire loads double (run `s4_pdcp`); both are in `signoff/pending`.
 
 
-The model rows come from scratch runs of the model bench (`signoff sim signoff/licspine.toml model --corner X`) on commits 004387b (tt and ss) and 301e0dd (ff, whose pump recovery run used a 20 ps step limit where later commits use 5 ps), with the cold lock and relock sweeps rerun through `licspine.cosim` on those Params with the logic of commit a316ea0, which keeps vctrl through standby. The model bench printed relock figures of 33 (tt) and 44.9 (ss) cycles with the earlier logic. At ff the search leaves N = 12, 14 and 15 slightly slow, and the ring stalls on the first late error (see Model below). Model agreement compares the whole transistor run's 20 ps phase step (loop bench on commit 35f23ce, scratch runs) with the model's step response from that corner's Params, from cycle 1 on, as a share of the transistors' own peak over those cycles, together with the per-cycle vctrl moves. The logic rows are from `make logic` on commit a316ea0.
+The model and logic rows are from the fresh-clone CI run of commit 65816dd, whose figures matched the scratch runs before it (model bench on commits 004387b and 301e0dd, with the cold lock and relock sweeps rerun through `licspine.cosim` on the logic of commit a316ea0) but for model agreement at ss (25.70% against 25.64%). With the logic before the wake kept vctrl, the model bench gave relock figures of 33 (tt) and 44.9 (ss) cycles. At ff the search leaves N = 12, 14 and 15 slightly slow, and the ring stalls on the first late error (see Model below). Model agreement compares the whole transistor run's 20 ps phase step with the model's step response from that corner's Params, from cycle 1 on, as a share of the transistors' own peak over those cycles, together with the per-cycle vctrl moves.
 
 ## Select window
 
