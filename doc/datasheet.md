@@ -119,7 +119,7 @@ The plot shows the error between the feedback and reference edges at the mux, an
 
 ## Model
 
-The model (`licspine/model.py`) steps the loop one reference period at a time and edge by edge inside it. Its parameters come from short transistor runs of the blocks at each corner, made by the model bench (`benches/loop.py model`, runs in `benches/model_fits.py`).
+The model (`licspine/model.py`) steps the loop one reference period at a time and edge by edge inside it. Its parameters come from short transistor runs of the blocks at each corner, made by the model bench (`benches/loop.py model`, runs in `benches/model_fits.py`). The figures below are from the CI run of commit 65816dd.
 
 | parameter | block run | tt | ss | ff |
 |---|---|---|---|---|
