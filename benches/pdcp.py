@@ -612,6 +612,121 @@ def nominal_trim(c, workdir):
     return found["codes"][pick], found["zeros"][pick] * 1e-12, found["threshold"] * 1e-12
 
 
+# Lowest and highest vctrl at which lock can sit, over N = 12 to 16 and every corner. The
+# band search keeps the band whose count at the preset is nearer, one edge of error in
+# each count allowed, and lock then lies in the part of that band's fine range that the
+# next band leaves (benches/lock_range.py on the ring bench's tuning tables).
+RANGE_ENDS = (0.24, 0.43)
+END_GRID = [-24, -16, -10, -6, -3, -1, 1, 3, 6, 10, 16, 24]
+END_STEPS = 6
+
+
+def walk_trim(measure, predict, threshold, low, high, steps=END_STEPS):
+    """The two codes that the automatic trim toggles between, and their zero-charge
+    offsets (ps). early votes 1 at a code whose zero-charge point lies before the
+    threshold, and a higher code moves that point later. measure(codes) gives the
+    measured offset of each code, predict(code) a guess that picks the first pair.
+    A trim pinned at an end of its range gives that code twice."""
+    if not (np.isfinite(threshold) and low < high):
+        raise pm.MeasureError("trim walk needs a finite threshold and a code range")
+    below = [k for k in range(low, high + 1) if predict(k) < threshold]
+    code = min(max(below) if below else low, high - 1)
+    zeros = {}
+    for _ in range(steps):
+        wanted = [k for k in (code, code + 1) if k not in zeros]
+        if wanted:
+            got = measure(wanted)
+            if sorted(got) != sorted(wanted) or not all(np.isfinite(got[k]) for k in wanted):
+                raise pm.MeasureError("codes %s measured as %s" % (wanted, got))
+            zeros.update(got)
+        first, second = zeros[code], zeros[code + 1]
+        if first >= second:
+            raise pm.MeasureError("code %d settles at %.2f ps, not after code %d at %.2f ps"
+                                  % (code + 1, second, code, first))
+        if first < threshold <= second:
+            return (code, code + 1), (first, second)
+
+        # next pair from the step that this pair measured
+        lsb = second - first
+        if second < threshold:
+            if code + 1 == high:
+                return (high, high), (second, second)
+            code = min(code + int(np.ceil((threshold - second) / lsb)), high - 1)
+        else:
+            if code == low:
+                return (low, low), (first, first)
+            code = max(code - 1 - int(np.floor((first - threshold) / lsb)), low)
+    raise pm.MeasureError("no two codes straddle %.2f ps in %d steps" % (threshold, steps))
+
+
+def worst_offset(zeros):
+    """Static phase of a trim that toggles between codes, the larger |zero-charge offset|."""
+    zeros = np.asarray(zeros, dtype=float)
+    if zeros.ndim != 1 or zeros.size == 0 or not np.all(np.isfinite(zeros)):
+        raise pm.MeasureError("static phase needs finite zero-charge offsets, got %s" % (zeros,))
+    return float(np.max(np.abs(zeros)))
+
+
+def end_bias(c, vhold, workdir):
+    """Pump bias with vctrl held at vhold after 24 idle reference cycles, as settle_bias."""
+    vdd = c.vdd
+    deck = [c.preamble(seed=1, mismatch=False).rstrip(),
+            ".options method=trap reltol=1e-4 trtol=1",
+            "Vdd vdd 0 %g" % vdd,
+            "Vrefsrc refsrc 0 pulse(0 %g %g %g %g %g %g)" % (vdd, FIRST - EDGE / 2, EDGE, EDGE,
+                                                              TREF / 2 - EDGE, TREF),
+            "Rrefsrc refsrc refin 50", "Crefin refin 0 10f",
+            "Xrefbuf refin ref vdd vdd 0 refbuf",
+            "Xcp 0 vdd 0 vdd vdd ref vc vdd 0 cpump", "Vhold vc 0 %g" % vhold,
+            ".ic v(xcp.x)=%g v(xcp.vg)=%g v(xcp.vgf)=%g v(xcp.vrep)=%g"
+            % (vdd / 2, vdd - 0.3, vdd - 0.3, vhold),
+            ".control", "tran 1p %.6e 0 50p" % (FIRST + 24 * TREF)]
+    for node in PUMP_NODES:
+        deck += ["let b = v(xcp.%s)[length(v(xcp.%s))-1]" % (node, node), "echo end_%s = $&b" % node]
+    deck += ["echo licspine_done", "quit", ".endc", ".end"]
+    res = simulate("\n".join(deck) + "\n", "settle", workdir)
+    return {node: res.get("end_%s" % node) for node in PUMP_NODES}
+
+
+def range_end(c, vhold, cal, delay, weights, workdir):
+    """Static phase after trim without mismatch with vctrl held at vhold: the code-0
+    zero-charge offset and early threshold from a scan, then the trim walked as the
+    automatic trim would settle it, each code's offset measured about its guess."""
+    workdir = Path(workdir)
+    bias = end_bias(c, vhold, workdir)
+    level = c.vdd / 2
+    deck = make_deck(c, [{"e": END_GRID[0]}] + [{"e": x} for x in END_GRID], bias, cal,
+                     vhold=vhold, probes=PROBES)
+    offsets, charge, votes, _ = cycle_results(deck, run(deck, "scan", workdir, 5), level)
+    e, q = offsets[1:] * 1e12, charge[1:]
+    order = np.argsort(e)
+    zeros = {0: pm.zero_crossing(e[order], q[order])}
+    threshold = pm.step_edge(e, votes[1:], 1)
+    runs = iter(range(END_STEPS))
+
+    def predict(code):
+        near = min(zeros, key=lambda k: abs(k - code))
+        return zeros[near] + 1e12 * (predicted_delay(code, delay[0], weights)
+                                     - predicted_delay(near, delay[0], weights))
+
+    def measure(codes):
+        cycles = []
+        for k in codes:
+            guess = predict(k)
+            cycles += [{"e": guess - BRACKET / 2, "code": k}, {"e": guess + BRACKET / 2, "code": k}]
+        deck = make_deck(c, [dict(cycles[0])] + cycles, bias, cal, vhold=vhold, probes=PROBES)
+        offsets, charge, _, _ = cycle_results(deck, run(deck, "walk%d" % next(runs), workdir, 5), level)
+        e, q = offsets[1:] * 1e12, charge[1:]
+        found = {k: pm.secant_root(e[2 * n:2 * n + 2], q[2 * n:2 * n + 2]) for n, k in enumerate(codes)}
+        zeros.update(found)
+        return found
+
+    codes, settled = walk_trim(measure, predict, threshold, min(TRIM_CODES), max(TRIM_CODES))
+    nearest = min(range(2), key=lambda k: abs(settled[k] - threshold))
+    return {"vctrl": vhold, "offset0": zeros[0], "threshold": threshold, "codes": codes,
+            "code": codes[nearest], "zeros": settled, "static": worst_offset(settled)}
+
+
 def lor_run(c, bias, cal, e_lock, workdir):
     """Four missing reference edges, en dropped in the first of them; vctrl on the filter."""
     cycles = [{"e": e_lock, "vctrl": 0.35} for _ in range(3)]
@@ -709,6 +824,9 @@ def bench(c):
 
             curves = {v: jobs[v].result() for v in curve_vctrl}
             delay, weights = trim_job.result()
+            if full:
+                end_jobs = [pool.submit(range_end, c, v, cal, delay, weights, work / ("end%d" % n))
+                            for n, v in enumerate(RANGE_ENDS)]
             window = window_job.result() if full else None
 
             # pump curve
@@ -748,6 +866,7 @@ def bench(c):
                 offset2 = wire2_job.result()[0]
                 drift, hold = lor_job.result()
                 picked = pick.result()
+                ends = [job.result() for job in end_jobs]
         except BaseException:
             # queued runs would only hold the failure back
             pool.shutdown(wait=True, cancel_futures=True)
@@ -813,6 +932,14 @@ def bench(c):
             "lor_vctrl_drift_mv": drift * 1e3,
             "lor_hold_drift_mv": hold * 1e3,
         })
+        for side, end in zip(("low", "high"), ends):
+            figures.update({
+                "end_%s_vctrl" % side: end["vctrl"],
+                "end_%s_offset_code0_ps" % side: end["offset0"],
+                "end_%s_threshold_ps" % side: end["threshold"],
+                "end_%s_trim_code" % side: end["code"],
+                "end_%s_static_phase_ps" % side: end["static"],
+            })
     figures.update({
         "pd_power_mw": pd_power * 1e3,
         "cpump_power_mw": cp_power * 1e3,

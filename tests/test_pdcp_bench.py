@@ -18,7 +18,10 @@ FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dea
         "trim_range_high_ps", "ref_to_clock_ps", "seed_bias_drift_mv", "seed_run_bias_drift_mv",
         "trim_need_mean_ps", "trim_need_sigma_ps", "trim_cover_margin_ps", "window_late_ps",
         "window_early_ps", "window_late_min_ps", "window_late_max_ps", "window_early_min_ps",
-        "window_early_max_ps", "lor_vctrl_drift_mv", "lor_hold_drift_mv", "pd_power_mw",
+        "window_early_max_ps", "lor_vctrl_drift_mv", "lor_hold_drift_mv", "end_low_vctrl",
+        "end_low_offset_code0_ps", "end_low_threshold_ps", "end_low_trim_code",
+        "end_low_static_phase_ps", "end_high_vctrl", "end_high_offset_code0_ps",
+        "end_high_threshold_ps", "end_high_trim_code", "end_high_static_phase_ps", "pd_power_mw",
         "cpump_power_mw", "bench_cpu_s", "bench_cpu_minutes", "offset_wire2_ps",
         "offset_wire2_move_ps", "offset_wire2_settled"]
 
@@ -64,6 +67,10 @@ def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
         "settled_points": settled,
         "lor_run": lambda c, bias, cal, e_lock, workdir: (calls.append(("lor",)) or (3e-5, 4e-5)),
         "seed_run": seed,
+        "range_end": lambda c, v, cal, delay, weights, workdir: (
+            calls.append(("end", v)) or {"vctrl": v, "offset0": 10 * v, "threshold": 0.5,
+                                         "codes": (-3, -2), "code": -2, "zeros": (0.2, 0.9),
+                                         "static": 0.9 + v}),
     }
     for name, stub in stubs.items():
         monkeypatch.setattr(pdcp, name, stub)
@@ -88,6 +95,9 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert ("lead", len(pdcp.LEADS)) in calls and ("window",) in calls and ("lor",) in calls
     assert ("seed", 1, False, False) in calls
     assert all(call[3] for call in calls if call[0] == "seed" and call[2])
+    assert [call[1] for call in calls if call[0] == "end"] == list(pdcp.RANGE_ENDS)
+    assert figures["end_low_static_phase_ps"] == pytest.approx(0.9 + pdcp.RANGE_ENDS[0])
+    assert figures["end_high_offset_code0_ps"] == pytest.approx(10 * pdcp.RANGE_ENDS[1])
 
 
 def test_doubled_wire_runs_only_what_static_phase_needs(monkeypatch, tmp_path, capsys):
@@ -99,6 +109,7 @@ def test_doubled_wire_runs_only_what_static_phase_needs(monkeypatch, tmp_path, c
     assert "window_late_ps" not in figures and "offset_wire2_settled" not in figures
     assert [call[1] for call in calls if call[0] == "curve"] == [0.35]
     assert ("lead", 1) in calls and ("window",) not in calls and ("lor",) not in calls
+    assert not any(call[0] == "end" for call in calls) and "end_low_vctrl" not in figures
     seeds = [call for call in calls if call[0] == "seed"]
     assert sorted(call[1] for call in seeds) == list(pdcp.SEEDS)
     assert not any(call[3] or not call[2] for call in seeds)
@@ -137,3 +148,63 @@ def test_cpu_log_written_when_the_bench_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimError):
         pdcp.main()
     assert "skew,skew,6.50" in (tmp_path / "cpu_runs.csv").read_text()
+
+
+def linear_trim(offset0, lsb=0.64):
+    """A trim whose zero-charge offset moves one LSB a code, and the codes it was asked for."""
+    asked = []
+
+    def measure(codes):
+        asked.append(list(codes))
+        return {k: offset0 + lsb * k for k in codes}
+
+    return measure, asked
+
+
+def test_walk_trim_settles_on_the_pair_that_straddles_the_threshold():
+    measure, asked = linear_trim(-5.0)
+    codes, zeros = pdcp.walk_trim(measure, lambda k: -5.0 + 0.64 * k, 1.0, -16, 15)
+    # -5 + 0.64 k crosses 1.0 between codes 9 (0.76) and 10 (1.40)
+    assert codes == (9, 10)
+    assert zeros == pytest.approx((0.76, 1.40))
+    assert asked == [[9, 10]]
+
+
+def test_walk_trim_recovers_from_a_poor_guess_either_way():
+    for guess_shift in (-3.0, 3.0):
+        measure, asked = linear_trim(-5.0)
+        codes, _ = pdcp.walk_trim(measure, lambda k: -5.0 + guess_shift + 0.64 * k, 1.0, -16, 15)
+        assert codes == (9, 10)
+        assert len(asked) == 2 and asked[-1] == [9, 10]
+
+
+def test_walk_trim_stops_at_either_end_of_the_range():
+    measure, _ = linear_trim(-20.0)
+    assert pdcp.walk_trim(measure, lambda k: -20.0 + 0.64 * k, 1.0, -16, 15) == ((15, 15), (pytest.approx(-10.4),) * 2)
+    measure, _ = linear_trim(20.0)
+    assert pdcp.walk_trim(measure, lambda k: 20.0 + 0.64 * k, 1.0, -16, 15) == ((-16, -16), (pytest.approx(9.76),) * 2)
+
+
+def test_walk_trim_refuses_a_trim_that_moves_the_wrong_way_or_garbled_figures():
+    backwards = lambda codes: {k: -0.64 * k for k in codes}
+    with pytest.raises(ValueError):
+        pdcp.walk_trim(backwards, lambda k: 0.64 * k, 1.0, -16, 15)
+    with pytest.raises(ValueError):
+        pdcp.walk_trim(lambda codes: {k: float("nan") for k in codes}, lambda k: 0.64 * k, 1.0, -16, 15)
+    with pytest.raises(ValueError):
+        pdcp.walk_trim(lambda codes: {}, lambda k: 0.64 * k, 1.0, -16, 15)
+    with pytest.raises(ValueError):
+        pdcp.walk_trim(linear_trim(0.0)[0], lambda k: 0.64 * k, float("nan"), -16, 15)
+    # a walk that cannot reach the threshold within its steps fails rather than guessing
+    with pytest.raises(ValueError):
+        pdcp.walk_trim(linear_trim(-5.0)[0], lambda k: -15.0 + 0.64 * k, 1.0, -16, 15, steps=1)
+
+
+def test_worst_offset_takes_the_larger_magnitude_in_either_order():
+    assert pdcp.worst_offset([1.0, -3.0]) == pytest.approx(3.0)
+    assert pdcp.worst_offset([-3.0, 1.0]) == pytest.approx(3.0)
+    assert pdcp.worst_offset([2.5, 0.5]) == pytest.approx(2.5)
+    assert pdcp.worst_offset([0.5, 2.5]) == pytest.approx(2.5)
+    for bad in ([], [1.0, float("nan")], [[1.0, 2.0]]):
+        with pytest.raises(ValueError):
+            pdcp.worst_offset(bad)
