@@ -163,6 +163,25 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 **The doubled-wire offset at ss rested on a long extrapolation.** In run `s3_pdcp` the code-0 offset with doubled wire loads at ss came out at -12.1 ps from two cycles at +0.9 and +3.9 ps, a line extended 13 ps past its points. `settled_points` now measures any root that falls outside its two cycles once more about itself, and stops the bench if the second root moves by more than the cycles' span; for the doubled-wire point, on which no row rests, it prints the two roots and `offset_wire2_settled = 0` instead of a figure. The first run with this check (tt, the stretch copy at `wire_scale` 2, whose inner point doubles the loads again) found no settled point: -19.4 ps, then -24.6 ps about it. At ss the doubled-wire point came out at -14.2 ps measured about its own root (run `s4_pdcp`), so the move is -16.8 ps, not the -14.7 ps of the extrapolation. The seed runs now also probe the pump's vbp and nb and stop if either moves by more than 5 mV through a run, because a seed whose settled bias did not belong to its deck's draws would otherwise pass on a drifting pump.
 
+**The pump's zero-charge point still moves with vctrl over the lock range.** Held at the ends of the lock range (0.24 and 0.43 V) and at mid-rail, the pdcp bench's own curve deck at tt put the zero-charge point at 9.68, 2.62 and 5.49 ps (run `bench_base_tt`), against a goal of 1 ps about the mid-rail value. The sources and the replica loop are not the cause at tt. The pump alone, driven by ideal up and down pulses with a 30 ps overlap and 10 ps edges, gave 2.05, 1.59 and 1.67 ps at tt with equal currents within 1% (scratch deck `base`), and 1.80, 1.72 and 2.77 ps at ss. At ss its high end fails first: at 0.50 V the zero-charge point is 8.69 ps, the up current 17.8 µA against 19.9 µA down and `vrep` 35 mV under vctrl, so the p source runs out of headroom there. The move in the bench comes from the detector's real switch drives, which rise and fall in about 20 ps within a pulse of about 45 ps. The transmission gates then likely conduct for a time that depends on vctrl, because the down switch's n device has the n node as its source, about 40 mV under vctrl, while the up switch's n device has vctrl itself, and the reverse holds for the p devices. The p and n nodes also swing by 50 to 150 mV while both switches of a pair are off. The following changes were tried at tt in the same curve deck, each with the zero-charge point at 0.24, 0.35 and 0.43 V:
+
+| change to the switches | 0.24 V (ps) | 0.35 V (ps) | 0.43 V (ps) | run |
+|---|---|---|---|---|
+| none (8-fin rvt gates) | 9.68 | 2.62 | 5.49 | `bench_base_tt` |
+| all 16 fins | 14.92 | 11.11 | 12.95 | `bc_w16_tt` |
+| all 4 fins | 6.86 | -2.05 | 0.44 | `bc_w4_tt` |
+| all lvt | 10.09 | 7.39 | 7.96 | `bc_lvt_tt` |
+| all slvt | 10.38 | 8.75 | 9.27 | `bc_slvt_tt` |
+| all slvt, 4 fins | 7.17 | 4.46 | 5.02 | `bc_slvt4_tt` |
+| slvt, gates to `vrep` 4 fins | 8.51 | 6.82 | 7.06 | `bc_sdum4_tt` |
+| slvt, gates to `vrep` 16 fins | 13.12 | 12.28 | 12.42 | `bc_sdum16_tt` |
+| slvt, gates to vctrl 4 fins, to `vrep` 8 | 8.94 | 6.59 | not run | `bc_s4d8_tt` |
+| slvt, gates to vctrl 4 fins, to `vrep` 16 | 11.67 | 9.46 | not run | `bc_s4d16_tt` |
+| half-size dummies on vctrl driven in antiphase, 4 or 8 fins | 9.65 | 2.43, 2.33 | 5.26, 5.32 | `bc_d4_tt`, `bc_d8_tt` |
+| replica amplifier offset of -8 mV on Nb2 | 11.75 | 4.58 | not run | `bc_off8_tt` |
+
+Low-threshold switches with large gates towards `vrep` are flat within 0.84 ps over the range, but they move the mid-rail point by about +10 ps, and that would undo the trim's recentring and use up most of its range. Dummy switches on vctrl change nothing, because a device with both ends on vctrl takes its channel charge back within the same cycle. The amplifier offset moves the up current against the down current, 0.35 ps per mV. No change was kept, so the pump is today's, and the trim absorbs the move at each end of the range. A pump that holds its balance over the range likely needs switch drives whose edges do not depend on vctrl, for example current-steering switches driven from a reduced swing with make-before-break overlap, or a replica that copies the switch pair's on-state drop as well as the source voltage. Neither was built.
+
 ## Control logic
 
 **The trim cycled over three codes and never settled.** In the logic bench at tt, power-up 3% and 6% slow never locked: the trim walked -2, -3, -4, -3, -2 and so on, and the rule of two reversals in a row never held. The loop needs several cycles to follow a trim step (its error moves by about 1 - g a cycle), so the first 8 to 10 of the 16 votes after a step still showed the old code and voted it back. The 6 samples after each step are now left uncounted (`TRIM_BLANK`), and every logic case passes. With 8 uncounted samples the 6% cases walked from code 0 to -7 and ran out of the 2 µs before lock, six codes (about 3.7 ps) from the nominal code -1. Their lock vctrl lies away from mid-rail (0.38 V in the 3% case), where the pump's zero-charge point has moved (`static_phase_range_ends`), which we take to be the cause. This was not traced further.

@@ -63,6 +63,18 @@ In the same runs the `early` threshold's spread was 0.8 ps (σ over seeds 1 to 8
 
 The trim line is five bits of MOS loads on the reference arm's clock, with an LSB of about 0.64 ps at the typical corner and a range of about -10 to +10 ps. Note that the sign bit is 16.8 units rather than 16, so the carry into it never steps back. The trim must cover the zero-charge offset minus the `early` threshold over seeds and corners.
 
+## Lock vctrl range
+
+Lock can sit anywhere in the part of a band's fine range that the band search leaves, so the pump must be balanced over that part and not only at mid-rail. The search presets vctrl to vdd/2 and keeps the band whose count of `div` over 64 reference cycles is nearer 64, which puts the boundary between two bands half-way between their frequencies at the preset. A count can be one edge off on each of the two bands, and that moves the boundary by 1/64 of the target either way. `benches/lock_range.py` takes the ring bench's tuning table (16 bands at vctrl 0.20, 0.35 and 0.50 V), fits a parabola through each band's three points, finds the span of targets between 3.75 and 5.0 GHz that the search can leave on each band, and solves for the vctrl at which the band runs at either end of that span. It never extrapolates past the table.
+
+| corner | lowest lock vctrl | highest lock vctrl | lock vctrl at N = 12, 13, 14, 15, 16 (nearest band) |
+|---|---|---|---|
+| tt | 0.289 V (band 9, 4.482 GHz) | 0.416 V (band 8, 4.624 GHz) | 0.338, 0.371, 0.348, 0.341, 0.342 V (bands 5, 6, 8, 9, 10) |
+| ss | 0.243 V (band 13, 4.784 GHz) | 0.430 V (band 12, 4.936 GHz) | 0.297, 0.325, 0.313, 0.349, 0.308 V (bands 9 to 13) |
+| ff | 0.310 V (band 7, 4.649 GHz) | 0.429 V (band 6, 4.797 GHz) | 0.388, 0.370, 0.384, 0.401, 0.351 V (bands 2, 4, 5, 6, 8) |
+
+The runs are `pump_ring_tt_0p70v_25c`, `pump_ring_ss_0p665v_105c` and `pump_ring_ff_0p735v_0c` (`signoff sim signoff/licspine.toml ring --corner X`). Over the three corners lock therefore lies between 0.243 and 0.430 V, and the pdcp bench takes 0.24 and 0.43 V as the ends of the range (`RANGE_ENDS`). The reference is exactly N times 312.5 MHz, so at one corner lock sits only at the five values in the last column, but the range is kept for any target because the ring's frequency moves with temperature and mismatch between the corners. With doubled wire loads the same tables give 0.222 to 0.437 V, which the range does not cover.
+
 ## Testbench
 
 `benches/pdcp.py` runs one corner. Its ports are the two nets that the ring's mux compares, `ref` from the reference buffer and `fbi` from a copy of the ring's sharpener, and the error e is the rising `fbi` edge minus the rising `ref` edge. The buffers and wire loads between those nets and the detector are copied line by line from `circuits/ring.sp` and `circuits/licspine.sp`, so the bench follows the loop. Each reference cycle of a run has its own e and trim code, and the pump charge is integrated over a reference period into `vctrl` held by a source.
@@ -79,8 +91,9 @@ The trim line is five bits of MOS loads on the reference arm's clock, with an LS
 | seeds 1 to 8 | the code that the `early` votes pick, the zero-charge offset there, the window edges, and the trim that the seed needs (its `early` threshold minus its code-0 zero-charge offset) |
 | nominal | the same search without mismatch, for the loop bench |
 | loss of reference | vctrl drift over four missing reference edges |
+| range ends | the code-0 zero-charge offset, the `early` threshold and the trim's settled codes without mismatch, with vctrl held at 0.24 and at 0.43 V |
 
-Static phase is the worse of the zero-charge offsets at the two codes that the trim toggles between, over the eight seeds. The trim's cover (`trim_cover_margin_ps`, the project's row `trim_cover`) is the margin by which the mean ± 4σ of the eight seeds' needed trim stays inside the trim's range at that corner.
+Static phase is the worse of the zero-charge offsets at the two codes that the trim toggles between, over the eight seeds. At each end of the lock range (`end_low_static_phase_ps` and `end_high_static_phase_ps`, the rows `static_phase_range_low` and `static_phase_range_high`) the bench does the same without mismatch: a scan of 12 cycles from -24 to +24 ps gives the code-0 zero-charge offset and the `early` threshold at that vctrl, and the trim is then walked from the pair of codes that the trim line's measured weights predict, each code's offset measured from two cycles about its guess, until two adjacent codes straddle the threshold or the trim stops at an end. Each end takes a settle run and two or three short decks. The trim's cover (`trim_cover_margin_ps`, the project's row `trim_cover`) is the margin by which the mean ± 4σ of the eight seeds' needed trim stays inside the trim's range at that corner.
 
 The pump is the first device with mismatch in every deck of the bench, so a seed's small bias deck and its detector runs draw the same values for it. Every device added to a deck shifts the draws of the devices after it, so a seed number names a different sample after any change of the netlists; results of different netlists are compared over all eight seeds, never seed by seed.
 
