@@ -668,15 +668,17 @@ def worst_offset(zeros):
 
 
 def end_bias(c, vhold, workdir):
-    """Pump bias with vctrl held at vhold after 24 idle reference cycles, as settle_bias."""
+    """Pump bias with vctrl held at vhold after 24 idle reference cycles.
+
+    The pump is clocked by an ideal reference, as in seed_bias, because with the
+    reference buffer a deck with one pump stopped on "timestep too small" at refin at ss.
+    """
     vdd = c.vdd
     deck = [c.preamble(seed=1, mismatch=False).rstrip(),
             ".options method=trap reltol=1e-4 trtol=1",
             "Vdd vdd 0 %g" % vdd,
-            "Vrefsrc refsrc 0 pulse(0 %g %g %g %g %g %g)" % (vdd, FIRST - EDGE / 2, EDGE, EDGE,
-                                                              TREF / 2 - EDGE, TREF),
-            "Rrefsrc refsrc refin 50", "Crefin refin 0 10f",
-            "Xrefbuf refin ref vdd vdd 0 refbuf",
+            "Vref ref 0 pulse(0 %g %g %g %g %g %g)" % (vdd, FIRST - EDGE / 2, EDGE, EDGE,
+                                                      TREF / 2 - EDGE, TREF),
             "Xcp 0 vdd 0 vdd vdd ref vc vdd 0 cpump", "Vhold vc 0 %g" % vhold,
             ".ic v(xcp.x)=%g v(xcp.vg)=%g v(xcp.vgf)=%g v(xcp.vrep)=%g"
             % (vdd / 2, vdd - 0.3, vdd - 0.3, vhold),
