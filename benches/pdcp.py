@@ -617,7 +617,9 @@ def nominal_trim(c, workdir):
 # each count allowed, and lock then lies in the part of that band's fine range that the
 # next band leaves (benches/lock_range.py on the ring bench's tuning tables).
 RANGE_ENDS = (0.24, 0.43)
-END_GRID = [-24, -16, -10, -6, -3, -1, 1, 3, 6, 10, 16, 24]
+# The threshold is read to the grid's 0.5 ps step from -3 to +5 ps, where it lies at
+# every corner without mismatch; a coarser grid read it 1 ps late at tt.
+END_GRID = [-24, -16, -10, -6] + [x / 2 for x in range(-6, 11)] + [6, 10, 16, 24]
 END_STEPS = 6
 
 
