@@ -129,6 +129,19 @@ Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --
 
 Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 16.8 ps when wire loads double (run `s4_pdcp`, measured about its own root), and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector (not confirmed); the loop's own window was not run with doubled loads. Both are in `signoff/pending`. With the doubled-wire copy cut to what static phase needs, it gives 28.9 ps at ss against the 5 ps limit (run `cut_ss_w2`). The seeds' `early` thresholds lie at -10.8 to -25.4 ps there, so each seed's trim settles its zero-charge point that far from zero, and seed 5 stops at code 15 with -28.9 ps. The nominal threshold is -12.4 ps and the code-0 offset -14.5 ps, so the thresholds move with the offset, and this is likely the same cause as `wire2_offset_ss` in `signoff/pending`. The seeds take three quarters of the bench's CPU (see CPU below).
 
+### Ends of the lock range
+
+The pump is today's, so the zero-charge point at code 0 still moves by about 7 ps between the ends of the range and mid-rail (see `doc/failures.md`), and the trim takes it up. Without mismatch the trim settles at codes near -11 at 0.24 V and -5 at 0.43 V, against -1 at 0.35 V at tt, so the ends use a third to half of the trim's negative range before any mismatch. Static phase after trim is then the `early` threshold's distance from zero plus at most one LSB, as at mid-rail.
+
+| figure | tt | ff |
+|---|---|---|
+| code-0 zero-charge offset at 0.24 V and 0.43 V (ps) | 9.73, 5.82 | 9.44, 5.93 |
+| trim codes settled at 0.24 V | -12/-11 (run `pump_pdcp_tt`) | -12/-11 |
+| trim codes settled at 0.43 V | -6/-5 (run `pump_pdcp_tt`) | -6/-5 |
+| static phase at 0.24 V and 0.43 V (ps) | 2.17, 2.18 | 1.71, 1.68 |
+
+The tt column is from run `pump_pdcp_tt`, the whole bench on commit 6cd35b0 with its threshold scan on a 2 ps grid, which read the threshold at 2.10 ps against 1.04 ps at mid-rail, so its static phase is about 1 ps pessimistic. The ff column is from run `pump_ends_ff`, only the settle, calibration, trim and range-end runs on commit 94d1c00 with the 0.5 ps grid. Both were run outside `signoff sim` with the bench's `WORKERS` set to 1, through a wrapper that writes the same header and cell netlist, so the decks are the bench's own. The two range ends took 6.5 CPU minutes at ff.
+
 ## CPU
 
 Nearly all of the bench's time is spent in ngspice, and at one corner it follows the simulated time, about 1.1 CPU s per ns of the whole detector and pump deck at tt. The table gives the CPU of each kind of run at tt (run `cut_tt_before`, `signoff sim signoff/licspine.toml pdcp --corner tt_0p70v_25c --at wire_scale=1 -j 1`, with up to six other simulations on the machine) and in the doubled-wire copy at ss (run `cut_ss_w2`, `--corner ss_0p665v_105c --at wire_scale=2`). Beside the other benches in CI the same decks take about twice the CPU.
