@@ -131,13 +131,12 @@ Seeds that stop at an end of the trim still meet static phase at every corner, b
 
 ### Ends of the lock range
 
-The pump is today's, so the zero-charge point at code 0 still moves by about 7 ps between the ends of the range and mid-rail (see `doc/failures.md`), and the trim takes it up. Without mismatch the trim settles at codes near -11 at 0.24 V and -5 at 0.43 V, against -1 at 0.35 V at tt, so the ends use a third to half of the trim's negative range before any mismatch. Static phase after trim is then the `early` threshold's distance from zero plus at most one LSB, as at mid-rail.
+The pump is today's, so the zero-charge point at code 0 still moves by about 7 ps between the ends of the range and mid-rail (see `doc/failures.md`), and the trim takes it up. Without mismatch the trim settles at code -11 at 0.24 V and -5 at 0.43 V, against -1 at 0.35 V at tt, so the ends use a third to half of the trim's negative range before any mismatch. Static phase after trim is then the `early` threshold's distance from zero plus at most one LSB, as at mid-rail.
 
 | figure | tt | ff |
 |---|---|---|
 | code-0 zero-charge offset at 0.24 V and 0.43 V (ps) | 9.73, 5.82 | 9.44, 5.93 |
-| trim codes settled at 0.24 V | -12/-11 (run `pump_pdcp_tt`) | -12/-11 |
-| trim codes settled at 0.43 V | -6/-5 (run `pump_pdcp_tt`) | -6/-5 |
+| settled trim code nearer the threshold, at 0.24 V and 0.43 V | -11, -5 | -12 (of -12/-11), -6 (of -6/-5) |
 | static phase at 0.24 V and 0.43 V (ps) | 2.17, 2.18 | 1.71, 1.68 |
 
 The tt column is from run `pump_pdcp_tt`, the whole bench on commit 6cd35b0 with its threshold scan on a 2 ps grid, which read the threshold at 2.10 ps against 1.04 ps at mid-rail, so its static phase is about 1 ps pessimistic. The ff column is from run `pump_ends_ff`, only the settle, calibration, trim and range-end runs on commit 94d1c00 with the 0.5 ps grid. Both were run outside `signoff sim` with the bench's `WORKERS` set to 1, through a wrapper that writes the same header and cell netlist, so the decks are the bench's own. The two range ends took 6.5 CPU minutes at ff.
