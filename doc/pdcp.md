@@ -135,11 +135,12 @@ The pump is today's, so the zero-charge point at code 0 still moves by about 7 p
 
 | figure | tt | ff |
 |---|---|---|
-| code-0 zero-charge offset at 0.24 V and 0.43 V (ps) | 9.73, 5.82 | 9.44, 5.93 |
-| settled trim code nearer the threshold, at 0.24 V and 0.43 V | -11, -5 | -12 (of -12/-11), -6 (of -6/-5) |
-| static phase at 0.24 V and 0.43 V (ps) | 2.17, 2.18 | 1.71, 1.68 |
+| code-0 zero-charge offset at 0.24 V and 0.43 V (ps) | 9.81, 6.03 | 9.44, 5.93 |
+| `early` threshold at 0.24 V and 0.43 V (ps) | 1.83, 1.82 | 1.13, 1.14 |
+| settled trim codes at 0.24 V and 0.43 V | -12/-11, -5/-4 | -12/-11, -6/-5 |
+| static phase at 0.24 V and 0.43 V (ps) | 2.11, 2.58 | 1.71, 1.68 |
 
-The tt column is from run `pump_pdcp_tt`, the whole bench on commit 6cd35b0 with its threshold scan on a 2 ps grid, which read the threshold at 2.10 ps against 1.04 ps at mid-rail, so its static phase is about 1 ps pessimistic. The ff column is from run `pump_ends_ff`, only the settle, calibration, trim and range-end runs on commit 94d1c00 with the 0.5 ps grid. Both were run outside `signoff sim` with the bench's `WORKERS` set to 1, through a wrapper that writes the same header and cell netlist, so the decks are the bench's own. The two range ends took 6.5 CPU minutes at ff.
+Both columns are from runs of only the settle, calibration, trim and range-end runs on commit 94d1c00 (`pump_ends_tt`, `pump_ends_ff`), outside `signoff sim`, through a wrapper that writes the same header and cell netlist and calls the bench's own functions, one ngspice process at a time. The whole bench at tt on commit 6cd35b0 (run `pump_pdcp_tt`, threshold scan on a 2 ps grid) gave 2.17 and 2.18 ps with every other figure as in run `s3_pdcp`. The two range ends took 6.5 CPU minutes at ff. The ss figures were not finished by the time of writing.
 
 ## CPU
 
