@@ -750,12 +750,18 @@ def lor_run(c, bias, cal, e_lock, workdir):
 
 def window_run(c, bias, cal, workdir):
     """e (ps) at which wide turns on, late and early, without mismatch. A coarse run finds
-    each edge to 4 ps and a second run splits that step."""
-    late = [float(x) for x in range(6, 42, 4)]
-    grids = {"early": [-x for x in reversed(late)], "late": late}
-    samples = {side: ([], []) for side in grids}
-    edges = {}
-    for name in ("coarse", "fine"):
+    each edge to 4 ps and a second run splits that step. The coarse grid reaches out to
+    22 ps, and a side whose edge lies further out gets the rest of the grid in a run of
+    its own."""
+    near = [float(x) for x in range(6, 26, 4)]
+    far = [float(x) for x in range(26, 42, 4)]
+
+    def mirrored(points):
+        return {"early": [-x for x in reversed(points)], "late": points}
+
+    samples = {side: ([], []) for side in ("early", "late")}
+
+    def measure(grids, name):
         sides = sorted(grids)
         cycles = [{"e": x} for side in sides for x in grids[side]]
         deck = make_deck(c, [dict(cycles[0])] + cycles, bias, cal, vhold=0.35, probes=PROBES)
@@ -766,9 +772,18 @@ def window_run(c, bias, cal, workdir):
             samples[side][0].extend(offsets[at:at + count] * 1e12)
             samples[side][1].extend(wides[at:at + count])
             at += count
-            edges[side] = pm.step_edge(*samples[side], 1 if side == "early" else 0)
-        grids = {side: [edges[side] - 1, edges[side] + 1] for side in sides}
-    return edges
+
+    def edges():
+        return {side: pm.step_edge(*samples[side], 1 if side == "early" else 0) for side in samples}
+
+    measure(mirrored(near), "coarse")
+    # wide is off at every point of a side whose edge lies further out
+    beyond = {side: mirrored(far)[side] for side in samples if not any(samples[side][1])}
+    if beyond:
+        measure(beyond, "coarse_far")
+    coarse = edges()
+    measure({side: [edge - 1, edge + 1] for side, edge in coarse.items()}, "fine")
+    return edges()
 
 
 def bench(c):

@@ -208,3 +208,58 @@ def test_worst_offset_takes_the_larger_magnitude_in_either_order():
     for bad in ([], [1.0, float("nan")], [[1.0, 2.0]]):
         with pytest.raises(ValueError):
             pdcp.worst_offset(bad)
+
+
+def window_stub(monkeypatch, early, late, lag=0.0):
+    """wide on beyond the given edges (ps); every run's targets are logged."""
+    runs = []
+
+    def fake_run(deck, name, workdir, columns):
+        runs.append((name, [cyc["e"] for cyc in deck.cycles[1:]]))
+        return [deck.cycles] * columns
+
+    def fake_results(deck, wave, level):
+        e = np.array([cyc["e"] for cyc in deck.cycles]) + lag
+        wides = [int(x < early or x > late) for x in e]
+        return e * 1e-12, np.zeros(e.size), [0] * e.size, wides
+
+    monkeypatch.setattr(pdcp, "run", fake_run)
+    monkeypatch.setattr(pdcp, "cycle_results", fake_results)
+    return runs
+
+
+def window_edges(tmp_path):
+    corner = SimpleNamespace(vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "")
+    return pdcp.window_run(corner, {}, {"skew": 0.0, "lag": 30e-12, "wire": None}, tmp_path)
+
+
+@pytest.mark.parametrize("early, late", [(-12.3, 14.6), (-17.1, 21.6), (-9.5, 11.9)])
+def test_window_edges_near(monkeypatch, tmp_path, early, late):
+    runs = window_stub(monkeypatch, early, late, lag=0.05)
+    edges = window_edges(tmp_path)
+    assert edges["early"] == pytest.approx(early, abs=1.0)
+    assert edges["late"] == pytest.approx(late, abs=1.0)
+    assert [name for name, _ in runs] == ["window_coarse", "window_fine"]
+    assert len(runs[0][1]) == 10
+
+
+def test_window_edge_beyond_the_near_grid(monkeypatch, tmp_path):
+    runs = window_stub(monkeypatch, -12.3, 31.2)
+    edges = window_edges(tmp_path)
+    assert edges["late"] == pytest.approx(31.2, abs=1.0)
+    assert edges["early"] == pytest.approx(-12.3, abs=1.0)
+    assert runs[1] == ("window_coarse_far", [26.0, 30.0, 34.0, 38.0])
+
+    runs = window_stub(monkeypatch, -29.0, 14.6)
+    edges = window_edges(tmp_path)
+    assert edges["early"] == pytest.approx(-29.0, abs=1.0)
+    assert runs[1] == ("window_coarse_far", [-38.0, -34.0, -30.0, -26.0])
+
+
+def test_window_without_an_edge_fails(monkeypatch, tmp_path):
+    window_stub(monkeypatch, -12.3, 45.0)
+    with pytest.raises(pdcp.pm.MeasureError):
+        window_edges(tmp_path)
+    window_stub(monkeypatch, -3.0, 14.6)
+    with pytest.raises(pdcp.pm.MeasureError):
+        window_edges(tmp_path)
