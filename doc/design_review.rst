@@ -140,8 +140,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M4
      - Static phase and spur were met only on the pdcp bench's own eight seeds. On eight other seeds at ss one seed ended at the trim's end stop with 7.18 ps against 5, and the worst seed's 3.01 ps implies about -36.4 dBc, which the loop deck without mismatch never shows.
      - serious
-     - Not built yet. The spur sets the static offset budget (worst seed after trim, half an LSB and the mux's branch mismatch within 3 ps), and the trim needs a range of mean ± 4σ with a narrower spread.
-     - *pending* (``trim_cover`` and the implied spur over seeds).
+     - The detector's early paths were matched by fins, the ring's fb buffer and its copy widened to 6 and 12 fins, and a six-bit trim built, which brought the mismatch-free ``early`` threshold to -0.19, -0.16 and -0.49 ps at tt, ss and ff and its sigma over the bench's seeds to 0.83 ps at tt and 1.38 ps at ss. It is not merged: the spur budget over seeds still misses at ss (5.85 ps, -30.7 dBc) on the trim's uneven sign-bit step, and the loop and model benches were not run on it (``doc/failures.md``). The pdcp bench's implied spur over seeds is written with it.
+     - *Pending*: ``spur_over_seeds``, ``static_phase_draws``, ``trim_cover``.
    * - M5
      - CI was near its hard limit before the model, logic, flow and jitter are added: 79 to 97.5 minutes on fresh clones, mostly six pdcp runs of 57 to 70 CPU minutes and nine loop runs of 31 to 53.
      - serious
@@ -150,20 +150,30 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M6
      - At 3.75 GHz the loop failed its own lock test at ss, because the pump's balance holds only near mid-rail: the zero-charge point is about 2.3 ps at vctrl 0.35 V but 11 to 13 ps at 0.20 V and 8 to 23 ps at 0.50 V.
      - serious
-     - Not built yet. The pump must hold its up and down charge equal over the vctrl range that lock can use, and the loop bench must run N = 12.
-     - *pending* (static phase at the ends of the vctrl range, and a slow-start loop run at N = 12).
+     - The lock vctrl range is 0.24 to 0.43 V, from the ring bench's bands and the search's rule (``benches/lock_range.py``). The pdcp bench measures static phase after trim at both ends on the nominal circuit, with the trim walked there (rows ``static_phase_range_low`` and ``static_phase_range_high``). The pump itself is not yet balanced over the range: its zero-charge point at code 0 still moves from about 2.6 ps at mid-rail to 6 to 10 ps at the ends, and the trim takes it up. A slow start at N = 12 was built in the loop bench and locked at the wrong offset at ss, so it is not merged.
+     - The pdcp bench's range-end rows at every corner. *Pending*: ``pump_range_balance``, ``lock_n12``.
    * - N1
      - The time at which ``rst`` falls was not constrained. Released more than about 75 ps after the reference edge at the mux, the ring takes its phase from the release: in the window bench's netlist at tt at 5.0 GHz, releases 30, 75, 110 and 150 ps after the edge gave first errors of 7.6, 4.9, +41.0 and +86.7 ps, the last past the lead and into the runt of M2.
      - serious
-     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (0 to 40 ps after the reference edge at the mux, from the model bench's release sweep at every corner) as a timing constraint for the flow. The model takes the first error as a function of the release time from a sweep of the window bench's netlist, so it releases the ring where the logic does. The retiming latch inside the analog block waits for the circuit repairs, since its devices redraw the pdcp bench's seeds.
+     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (0 to 40 ps after the reference edge at the mux) as a timing constraint for the flow. A latch that retimes the release by the reference inside the analog block was built and swept from -100 ps to 1.5 ns, and it removed the release's effect, but the aligned start at 3.75 GHz is about 13 ps late whatever the release, so its 10 ps row misses at N = 12, and it is not merged (``doc/failures.md``).
      - The model bench's release sweep (``release_error`` in its Params). The logic bench's case ``late_release``. *Pending*: ``release_retime``.
    * - N2
      - The pump's switched-capacitor current reference collapses whenever the reference stops, which standby does: 1 µs after the stop the up current was 1.3% of its settled value, and it took about 19 cycles to recover after the reference returned. Relock was budgeted with the pump at full current from the wake.
      - serious
-     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, with the preset running during the wait, and a wake from standby keeps vctrl, which the filter holds, instead of presetting it. The model takes the pump's current over the cycles after a 1 µs stop from a block run, and relock is judged with the pump starting from that state. A reference kept clocked in standby, or a held bias, waits for the circuit repairs.
-     - The model bench's ``relock_cycles`` at every corner (28 to 29 cycles at tt and ss in scratch runs) and the logic bench's standby cases. *Pending*: ``pump_standby_bias``, and ``relock`` at ff, where the late-ring stall of M2 stops the first lock.
+     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, and a wake from standby keeps vctrl. A hold timer in the switched-capacitor reference, restarted by each reference edge, was built and kept the up current within 1.14% of settled after a 1 µs stop at tt (3.2% at ss, 0.8% at ff). It waits with the retiming latch (N1).
+     - The model bench's ``relock_cycles`` at every corner and the logic bench's standby cases. *Pending*: ``pump_standby_bias``.
    * - N3
      - ``model_error_pct`` could not catch a factor of 2 in loop gain. It scaled the largest per-cycle difference by the response's peak, which is cycle 0 and set by the stimulus alone, so a model with half or double the pump gain differed by about 11% and passed.
      - moderate
      - The comparison runs from cycle 1 onward, as a share of the peak of the transistors' own response over those cycles, and takes the worse of that and the same figure for the per-cycle moves of vctrl.
      - ``tests/test_model.py`` on the recorded step at tt (``tests/cases/loop_step_tt.json``): 13.5% with the run's own pump gain, 72.5% halved and 340.8% doubled. ``model_agreement`` at every corner.
+   * - N4
+     - Static phase held on the pdcp bench's own draws only. On eight further seeds it read 12.99, 11.42 and 14.90 ps at tt, ss and ff against 5, with a seed at the trim's end stop at every corner and, at ss, a seed on an ``early`` threshold of 5.14 ps around a nominal 3.69 ps.
+     - serious
+     - As M4: the threshold's nominal value and spread were brought to about zero and 1.4 ps at ss, and a six-bit trim built, on a branch that is not merged. The 16-seed target at ss was written with it and not run.
+     - *Pending*: ``static_phase_draws``, ``trim_cover``.
+   * - N5
+     - The loop bench could not simulate N = 14 at ss: its fast settling run stopped at 17.79 ns in "timestep too small" in the middle of a ring cycle.
+     - moderate
+     - The loop deck held the filter's ``preset`` low with an ideal source on a net that carries only gate currents, and ngspice stopped on that source's branch current (reproduced at N = 12 at ss at 25.79 ns). The deck now holds ``preset`` low through 1 kΩ, as a register output would, and the same deck ran through with every edge before the stop within 0.002 ps. The review's own stop at N = 14 was not reproduced on the deck before the fix.
+     - Settling runs at N = 13 at tt, 14 at ss and 15 at ff outside CI (``doc/failures.md``), which locked. The acquisition bench's deck still has the ideal source.

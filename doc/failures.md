@@ -90,6 +90,8 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **Three whole runs a corner did not fit in CI.** The landing CI run of commit 78397d5 did not finish within its 120 minutes. The loop bench made three whole transistor runs a corner of 40 to 58 CPU minutes each, with the machine loaded near 20 on 8 cores in the earlier CI runs. Timed on a quiet machine at tt, the same deck with the spine cut to its first driver into the line's lumped 0.85 pF took 109 CPU seconds for the first 20 ns, against 251 with the ladder. The settling runs now use that deck, with the ring and the divider still on transistors and their starts fitted in it, and one whole run from the lock value carries the spine, the count, the step and the spur. The settling runs took 8.1 to 8.7 CPU minutes and the whole run 17.1 to 22.2 (runs `two_tt`, `two_ss` and `two_ff`).
 
+**A settling run stopped on the preset source (review finding N5).** The slow start at N = 12 at ss stopped at 25.79 ns with "timestep too small", and ngspice named the branch current of `vpreset`, the ideal 0 V source on the filter's `preset` input (run folder `build/loopn_n12_ss`). As in the review's N = 14 run, which stopped at 17.79 ns, the reference, `sel` and fbi were all low, in the middle of a ring cycle. The `preset` net carries only the gate currents of the filter's preset devices, so Newton had to converge that branch current to 1 pA with nothing on the net but gate leakage and coupling. The loop deck now holds `preset` low through 1 kΩ to ground, as a register output would. Then the net is a node voltage with a 1 µV tolerance, and no branch current is left to converge. With only that line changed, the same deck ran through 28 ns, and every fbi and `sel` edge before 25.7 ns stayed within 0.002 ps of the failed run (`build/loopn_n5_fix`). The review's own stop was not reproduced: on the deck before the fix, the fast start at N = 14 at ss ran to its end and locked (first comparison -56.05 ps, settled error 1.47 ps, run `build/loopn_n14_ss`). The slow start at N = 14 at ss, on the fixed deck, also locked (first comparison 47.99 ps, settled error 4.83 ps against the 3.03 ps offset, run `build/loopn_n14_ss_slow`). The acquisition bench's deck has the same ideal source on `preset`.
+
 ## Acquisition and the end of each window
 
 **A late ring is cut into a runt and stops.** The acquisition bench (`make acquire`) at tt started the ring 264 ps late at N = 12 from the aligned start. The reference was already high when `sel` opened, so the mux handed over at once and cut the mux output's low phase to half a ring period less the lead. The starved stages swallowed it, the ring stopped with the window open for the rest of the run, and vctrl rose 79 mV (8 count errors over the bench's cases). With the reference stopped low, the window that followed never closed, because `sel` falls only once clk and the ring's fb are both high, so the ring, the divider and the output stopped and vctrl fell 172 mV a reference period. These are the design's faults today, and the bench reports them (`signoff/pending`).
@@ -126,6 +128,82 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 **A slow start 56 ps late stops the ring at ff.** With the starts fitted on the free ring in the loop's own deck, the slow release probe at ff, aimed at 56 ps with no lateness, met its first window about 66 ps late, past the lead of `sel`, and the ring stopped for 754 ps (ring period 203.5 ps before it). Aimed with 10 ps of lateness taken off, it met the window 56.4 ps late, inside the lead, and still stopped for 753 ps. A ring late by less than the lead is handed over with a low phase of half a ring period less its error, about 45 ps here, and at ff the starved stages swallow anything below about 50 ps (48.7 ps swallowed and 59.0 ps passed in the scratch decks of the mutex, which hands over such a ring as today's mux does, and a slow start whose first comparison was 47.6 ps late locked in run `s2_loop`). This is the runt of `ring_stall`, and today's mux has no cure for it. The slow start is therefore aimed 48 ps late, 3 ps past the 45 ps that the measured first comparison must show, and the fast start stays at 56 ps early. The free ring then gathers about 38 ps a reference cycle at ff, more than twice the 15 ps hold bound, so an open loop still fails. The slow aim goes back to 56 ps when the mux's repairs land.
 
 **A seed's trim search stopped with no straddling pair.** With the detector's close reset in, one seed at tt walked back to a pair it had tried, and no two adjacent measured codes had settled points either side of the threshold, so the bench stopped. The search now measures the codes next to the one whose settled point lies nearest the threshold, at most three times, before it gives up.
+
+## Repairs built on branches and not merged
+
+The threshold revision with the six-bit trim, the mux's mutex and handover gate with the detector's close reset, and the retimed release with the pump's bias hold were each built and run on their own branch, and none is in the design yet. The pdcp bench on the first two together stopped at ss on a seed's pump bias (below), and the loop and model benches were not run on them at every corner in time, so static phase and the loop's rows on the repaired circuits have no figures. The branches' devices and bench changes are written here so that they can be drawn again, followed by what their runs gave.
+
+Each of the three branches was cut from main at commit 1f1fb68, and none was merged. These paragraphs hold what is needed to draw them again. Devices are rvt with l = 20n unless named otherwise, and every device keeps the project's mismatch term for its fins and length.
+
+**The `early` threshold revision widened the fb buffers, matched the paths that only `early` sees and gave the trim a sixth bit (branch thr).** The changes in circuits/*.sp were these:
+
+- ring.sp, fb buffer: the first stage (Nfbp1 and Nfbn1, slvt, gate fbi, drain fbn) goes from 3 to 6 fins. The second stage (Nfbp2 and Nfbn2, slvt, gate fbn, drain fb), which drives the detector, the divider and 10 um, goes from 3 to 12 fins.
+- licspine.sp, the buffer's copy on the reference is resized with it, so Nrpp1 and Nrpn1 (slvt, gate ref, drain refpdn) have 6 fins and Nrpp2 and Nrpn2 (slvt, gate refpdn, drain refpd) have 12.
+- pd.sp, input gates: the n devices that time the edge take the fins. Nrn1 (gate ref, rn to rx) and Nfn1 (gate fb, fn to fx) go from 6 to 10 fins, and their p devices Nrp1 and Nfp1 drop from 6 to 2.
+- pd.sp, set inverters: the p devices Nrsp (gate rn, drain rs) and Nfsp (gate fn, drain fs) go from 8 to 12 fins, and the n devices Nrsn and Nfsn drop from 8 to 4.
+- pd.sp, edge latches: the series p devices that time rfs and fbs (Nlrp1 gate pr and Nlrp2 gate rfq, Nlfp1 gate pr and Nlfp2 gate fbq) go from 12 to 16 fins, and the n devices that time rfq and fbq (Nlrn3 gate rs, Nlfn3 gate fs) from 6 to 10.
+- pd.sp, early mutex: the n stacks (Nmean1, Nmean2, Nmebn1, Nmebn2) go from 8 to 12 fins and the p devices (Nmeap1, Nmeap2, Nmebp1, Nmebp2) drop from 8 to 4.
+- pd.sp, skew load: a gate load on fbs is added, Nskp (7-fin p) and Nskn (3-fin n) with gate fbs and drain on a new net skd that goes nowhere. It delays fbs by about the 1 to 2 ps by which refpd lags fb, so the nominal threshold sits near zero error.
+- pd.sp, code buffers: c4 is now driven straight from trim4 by Nb4p and Nb4n at 32 fins, so net s4 and the 24-fin stage from s4 to c4 are gone. The new sign bit trim5 goes through Nb5p and Nb5n (12 fins, drain on a new net s5) and Nb6p and Nb6n (48 fins, gate s5, drain on a new net c5), so c5 follows trim5.
+- pd.sp, trim line: Ntn (gate ru, drain rt) drops from 12 to 9 fins and Ntp stays at 8. The MOS loads (n devices with gate rt and source and drain on their code net) Nt0 to Nt4 become 24, 48, 96, 192 and 384 fins (from 20, 40, 80, 160 and 336), and a new Nt5 on c5 with 806 fins is the sign bit (33.6 units). A fixed load Ntx (40-fin n, gate rt, source, drain and bulk on vss) sits on the trim line only, not on the replica, and moves the nominal need about 3 ps into the middle of the range.
+- pd.sp, replica line: Nsn drops from 12 to 9 fins, Ns0 to Ns4 get the trim line's new sizes, and a new Ns5 (806 fins) sits on a new net h5. The h4 tie Nh4p and Nh4n grows from 24 to 32 fins and its gate moves from vdd to vss, so h4 is high as c4 is at code 0. A new tie Nh5p and Nh5n (48 fins, gate vdd) holds h5 low.
+- pd.sp, decoupling: Cd0 to Cd4 and Ce0 to Ce4 become 48, 48, 96, 192 and 460 fF (from 40, 40, 80, 160 and 400), and the new Cd5 on c5 and Ce5 on h5 are 960 fF, all times cap_scale.
+- pd.sp, wire loads: Cw_s4 is removed, and Cw_s5 (2 pins, 1 um), Cw_c5 (2 um), Cw_h5 (2 um) and Cw_skd (0.5 um) are added. Cw_rt goes from 7 to 9 pins, Cw_ft from 7 to 8 and Cw_fbs from 8 to 10, on the same routes.
+
+The port trim5 follows trim4 in the pd and licspine subcircuits and on xpd, and TRIM_BITS goes from 5 to 6 in rtl/licspine_ctrl.sv, licspine_regs.sv and licspine_seq.sv (the logic tests and fixtures follow). On the bench side, pdcp_measure gets TRIM_BITS = 6 with codes -32 to 31, fits.trim_lsb takes the LSB from codes -32 and 31 over 63 steps, the acquire and loop decks drive trim5 (loop codes masked to 0x3F), and the pdcp bench measures codes 0, 1, 2, 4, 8, 16, -32 and 31, reads PDCP_WORKERS and PDCP_SEEDS from the environment and stops the window search's coarse grid at 22 ps unless a side's edge lies beyond it. The pdcp bench also gained mux_offset runs of the ring alone (band 8, reference 5 ps either side of fbi) over the seeds, and prints seed_threshold_mean_ps, seed_threshold_sigma_ps, mux_offset_nominal_ps, mux_mismatch_max_ps, static_offset_budget_ps and spur_over_seeds_dbc, with the new rows static_offset_budget (at most 3 ps) and spur_over_seeds (at most -35 dBc).
+
+**The repairs gave the mux a mutex and a handover gate and the detector a close reset and a `bound` flag (branch rep).** The branch also merged thr and part of loopn, and only the repairs are written down here. All ring.sp devices are slvt. The changes in circuits/*.sp were these:
+
+- ring.sp, select mutex, which makes selb = nand(sel, rg) and rg = nand(ref, selb). Nselp (6-fin p, gate sel) stays, and Nsgp (2-fin p, gate rg, vdd to selb) is added in parallel. Nseln (gate sel) grows from 6 to 10 fins and its source moves from vss to a new stack node sg1, on Nsgn (10-fin n, gate rg, sg1 to vss). The gate rg is Nrgp1 (1-fin p, gate ref), Nrgp2 (2-fin p, gate selb), Nrgn1 (3-fin n, gate ref, rg to rg1, top of the stack) and Nrgn2 (3-fin n, gate selb, rg1 to vss).
+- ring.sp, handover gate: bl = !b comes from Nblp (4-fin p) and Nbln (2-fin n). The latch armb = !(seld & (bl | arm)) is Narp1 (1-fin p, gate seld, vdd to armb, the reset while the window is shut), Narp2 (2-fin p, gate bl, armb to sap) in series with Narp3 (2-fin p, gate arm, sap to vdd), Narn1 (2-fin n, gate seld, armb to san), and Narn2 (2-fin n, gate bl) beside the 1-fin hold Narn3 (gate arm), both from san to vss. arm = !armb comes from Naip and Nain (2 fins each).
+- ring.sp, reference branch, now pr = nand(ref, seld, en, bl | arm): the source of Nmrn3 (gate en) moves from vss to a new node sr3, and Nmrh1 (gate bl) and Nmrh2 (gate arm), 10-fin n each, join sr3 to vss in parallel. Nmrp4 (2-fin p, gate bl, pr to srp) and Nmrp5 (2-fin p, gate arm, srp to vdd) are added in series.
+- ring.sp, feedback branch dummies: the source of Nmfn3 (gate en) moves to a new node sf3, which Nmfh1 and Nmfh2 (10-fin n, gate vdd, always on) tie to vss, and Nmfp4 (2-fin p, gate vdd, pf to sfp) and Nmfp5 (2-fin p, gate vdd, sfp to vdd) are added off, so both branches are four high.
+- ring.sp, wire loads: Cw_selb goes from 4 to 6 pins and Cw_seld from 2 to 4 pins (2 um each). Cw_rg (2 pins, 1 um), Cw_bl and Cw_arm (6 pins, 2 um to the mux foot), Cw_armb (2 pins, 0.5 um) and stack-node loads on sg1, rg1, sap, san, sr3, srp, sf3 and sfp are added.
+- pd.sp, reset NOR: Ngn3 (4-fin n, gate en) had its foot on vss and now sits on a new node gz, whose foot is the new Ncrn (8-fin n, gate holdb, gz to vss, as wide as two of the NOR's devices). Ncrp (4-fin p, gate holdb, vdd to rst) forces the arms' reset.
+- pd.sp, close pulse: nine inverters from sel on nets cl1 to cl9 (Ncl1 and Ncl2 pairs at l = 40n with 1 fin as a copy of the seld pair, Ncl3 to Ncl9 at 1 fin), then a NOR of cl4 and cl9 onto a new net close (Nclp1 4-fin p gate cl4 vdd to clx, Nclp2 4-fin p gate cl9 clx to close, Ncln1 and Ncln2 2-fin n gates cl4 and cl9). close is high for five short gate delays after sel falls.
+- pd.sp, unfired arm: nfire = nand(rfsd, fbsd) is Nnfp1 and Nnfp2 (1-fin p) over Nnfn1 (gate rfsd, nfire to nfx) and Nnfn2 (gate fbsd, nfx to vss) at 2 fins. Nrnp and Nrnn (1 fin) make rfsn = !rfsd, and a dummy inverter on fbsd, Nfdp (2-fin p) and Nfdn (3-fin n) with drain fbdm, loads fbsd as the flag loads rfsd.
+- pd.sp, bound flag: setb = nand(close, rfsn, en) is Nbsp1 and Nbsp2 (2-fin p, gates close and rfsn), Nbsp3 (1-fin p, gate en) and the 3-fin n stack Nbsn1, Nbsn2 and Nbsn3 through bsx1 and bsx2. resb = nand(close, rfsd) is Nbrp1 (2-fin p, gate close), Nbrp2 (1-fin p, gate rfsd) and Nbrn1 and Nbrn2 (2-fin n, through brx). The NAND latch is bq = nand(setb, bqb) (Nbqp1, Nbqp2, Nbqn1, Nbqn2 at 2 fins, through bqx) and bqb = nand(resb, bq, en) (Nbbp1 and Nbbp2 2-fin p, Nbbp3 1-fin p on en, 3-fin n stack Nbbn1 to Nbbn3 through bbx1 and bbx2). Nbop and Nbon (2 fins, gate bqb) drive the new output bound.
+- pd.sp, close reset, holdb = !((close & nfire) | bq): Nhp1 and Nhp2 (4-fin p, gates close and nfire) in parallel from vdd to hpx, Nhp3 (4-fin p, gate bq, hpx to holdb), Nhn1 (2-fin n, gate close, holdb to hnx), Nhn2 (2-fin n, gate nfire, hnx to vss) and Nhn3 (2-fin n, gate bq, holdb to vss).
+- pd.sp, wire loads: Cw_cl1 to Cw_cl3 and Cw_cl5 to Cw_cl8 (2 pins, 0.5 um), Cw_cl4 and Cw_cl9 (4 pins, 0.5 um), Cw_close (6 pins, 1 um), Cw_nfire (4 pins, 1 um), Cw_rfsn, Cw_setb and Cw_resb (2 pins, 0.5 um), Cw_fbdm (0.5 um), Cw_bq and Cw_bqb (4 pins, 1 um), Cw_holdb (2 pins, 1 um), and stack-node loads on clx, nfx, bsx1, bsx2, brx, bqx, bbx1, bbx2, hpx, hnx and gz.
+
+The port bound follows wide in the pd and licspine subcircuits and on xpd, and every bench instance of them takes it (the pdcp deck's Xpd, the loop deck's xdut, and "bound" in the acquire bench's DETECTOR_OUTPUTS). The pdcp bench's lor_run was rewritten around a LorDeck whose `sel` stays open 150 ps (LOR_OPEN) in a window without a reference, over three normal cycles, four missing and three normal with en high, and pdcp_measure.loss_of_reference reads vctrl, bound, up and dn 0.5 ns after each close. It prints lor_vctrl_drift_mv, lor_hold_drift_mv, lor_pump_on_windows, lor_bound_early, lor_bound_rise_window, lor_bound_drops and lor_bound_clear_window, with the rows lor_pump_off (at most 0), lor_hold_drift (at most 0.1 mV), lor_bound_rise (exactly 1), lor_bound_held (at most 0), lor_bound_clear (exactly 1) and lor_bound_quiet (at most 0). RING_LINES gained Nsgp, Nsgn, Nrgp1, Nrgp2, Nrgn1, Nrgn2, Cw_rg, Cw_sg1 and Cw_rg1, and the loop bench's slow start went back to 56 ps late (0.0175 TREF) once the mux kept a late ring whole.
+
+**The reset's release was retimed by the reference and the pump's bias held while the reference is stopped (branch rel).** This branch holds main's five-bit detector, so a rebuild on top of thr keeps trim5 on xpd. The changes in circuits/*.sp were these:
+
+- licspine.sp, retime latch on rst: Ntip and Ntin (2 fins, gate rst) make rstn. Ntap1 (4-fin p, gate ref, vdd to arm_a) and Ntap2 (4-fin p, gate rst, arm_a to arm) raise arm while ref is low after rst falls, and Ntac (3-fin n, gate rst, arm to vss) clears arm at once against the keeper. Ntbp and Ntbn (1 fin) make armb = !arm, and Ntkp and Ntkn (l = 40n, 1 fin, gate armb, drain arm) keep it weakly.
+- licspine.sp, retimed reset: Ntsp (4-fin p, gate rstn) sets a new net rst_retimed at once when rst rises. Ntrn (8-fin slvt n, gate ref, rst_retimed to rr_m, on top) and Ntan (8-fin slvt n, gate arm, rr_m to vss) release it one stack after the next rising edge of ref. Ntlp and Ntln (1 fin) make rrb, and Ntgp and Ntgn (l = 40n, 1 fin, gate rrb, drain rst_retimed) keep it weakly. xdivider now takes rst_retimed in place of rst, and the licspine port list does not change.
+- licspine.sp, wire loads: Cw_rstn and Cw_arm (3 pins, 1 um), Cw_armb and Cw_rrb (2 pins, 0.5 um), stack nodes Cw_arm_a and Cw_rr_m, and Cw_rst_retimed (8 pins, 10 um to the divider's reset pins).
+- cpump.sp, hold switches: Nr1 (rvt p, l = 40n, 10 fins, gate vg) now drains into a new net xs, which reaches x through Nhxp (4-fin lvt p, gate hold) and Nhxn (4-fin lvt n, gate holdb). Rf (20k) now ends on a new net vgr, which reaches vgf through Nhgp (2-fin lvt p, gate hold) and Nhgn (2-fin lvt n, gate holdb).
+- cpump.sp, hold timer: three inverters from k at l = 40n and 1 fin (Nhd1p/n, Nhd2p/n, Nhd3p/n on nets hd1 to hd3) delay the switch phase. Nhr1 (2-fin n, gate k, tmr to hr_m) over Nhr2 (2-fin n, gate hd3) empties a new net tmr on the rising edge of ref, and Nhf1 (2-fin n, gate kb, tmr to hf_m) over Nhf2 (2-fin n, gate hd2) on the falling edge. Nhc (1-fin p, l = 40n, gate vgf, vdd to tmr), a tenth of Nr1, fills Ctm (1.5f times cap_scale), so tmr crosses about 0.6 of a reference period after the last edge. Nht1p and Nht1n (1 fin, gate tmr) make holdb, and Nht2p and Nht2n (1 fin) make hold.
+- cpump.sp, wire loads: Cw_kb goes from 3 to 4 pins, Cw_k from 1 to 3 and Cw_vgf from 1 to 2, and Cw_xs (2 um), Cw_vgr (1 um), Cw_hd1 (2 pins, 0.5 um), Cw_hd2 (3 pins, 0.5 um), Cw_hd3 (1 pin, 0.5 um), Cw_tmr (2 pins, 1 um), Cw_holdb (4 pins, 2 um), Cw_hold (2 pins, 2 um) and stack nodes Cw_hr_m and Cw_hf_m are added.
+
+The window bench releases rst 200 ps ahead of the edge that should take it (RELEASE_AFTER -200 ps), copies the latch from licspine.sp by name (retime_lines), probes rst_retimed and runs a release sweep taken by the second reference edge (-100, 0, 80, 400 and 1500 ps at N = 16, -100, 0 and 1500 ps at N = 12), printing each point's first error, open-loop error, retime delay and port-to-edge time with release_error_ps, release_error_case and retime_delay_ps. The acquisition bench takes the same latch, wakes the detector 30 ps after the reference falls at the mux following the edge that takes the release, adds a sweep (-100, 0, 400 and 1500 ps at N = 16, -100, 0 and 1500 ps at N = 12), a standby run of the pump and reference buffer (vctrl held at 0.35 V, 24 settling cycles, a 1 us stop and 12 cycles after it, step limits 5, 4 and 3 ps) and the relock case n16_relock_slow_1lead started from the held state, and prints standby_recovery_cycle_NN, standby_recovery_error_pct, standby_hold_timeout_periods, standby_cpu_minutes, relock_charge_error_pct, release_error_ps and retime_delay_ps. The new rows are window_release_sweep and acquire_release_sweep (at most 10 ps each) and standby_pump_recovery and relock_after_standby (at most 5% each). The release work also found four changes needed in other files, which the branch does not hold:
+
+- licspine/loop.py: Plan.release_after goes from 30 ps to -200 ps.
+- benches/model_fits.py: release_run needs one more TREF of stop for releases after the sampling point.
+- rtl/licspine_seq.sv: `track` must rise one full reference period after the ref_clk edge that launches the release of rst, not half a period.
+- PUMP_WAIT may shorten once the model cases are recorded again on the held bias.
+
+**A five-bit trim and a 3-fin fb buffer left the `early` threshold to the draw.** The detector's early paths were rebuilt as written above (input gates and set inverters with the fins on the device that times the edge, wider latch devices, 12-fin early mutex stacks) and the ring's fb buffer and its copy on the reference went from 3 and 3 fins to 6 and 12 fins. The gate load on `fbs` that cancels the buffers' skew came out at 10 fins (Nskp 7, Nskn 3), because the 14-fin load of the earlier revision moved the threshold to -0.70 ps at tt and -0.88 ps at ss with the wider buffers. Without mismatch the threshold is then -0.19, -0.16 and -0.49 ps at tt, ss and ff (scratch decks, 1.6 ns reference period, run folder `build/thr_scratch`). In the pdcp bench at ss (run `thr_pdcp_ss`) the eight seeds' thresholds spread with σ 1.38 ps (-1.89 to 1.83 ps), and static phase is 4.76 ps. The trim went to six bits. A unit of 36 fins with decoupling to match did not settle in the 0.8 ns that the bench gives a code change, and the weights came out non-binary (negative at ss), so the unit is 24 fins and the driver 9 fins instead of 12, for an LSB of 0.96 ps at tt and 0.78 ps at ss. The weights are not additive: at ss the top codes reach only +18.0 ps against -31.4 ps for the bottom ones, and a fixed load on the trim line (40 fins, tied to vss) centres the nominal need at about -5 ps (nominal code -4 at ss). The needed trim's σ is 6.77 ps at ss, mostly the pump, so mean ± 4σ misses the range by 4.06 ps (`trim_cover`). The same non-additive loads make the step from code -1 to 0, where the sign bit changes, 5.7 ps at ss instead of one LSB, and seed 6 settled across that step with 4.76 ps at code 0. A sign bit matched at ss would step back at tt, so the code nets need to be made stiffer (larger decoupling with code buffers that still settle in the bench's 0.8 ns) rather than the sign bit resized. The spur budget over seeds (static phase, half an LSB and the mux's branch mismatch of 0.70 ps over seeds 1 to 8) is 5.85 ps at ss, -30.7 dBc, against 3 ps and -35 dBc.
+
+**The repairs rebuilt on today's circuits.** The mux's mutex and handover gate and the detector's close reset and `bound` flag were drawn again from the lists above. Two details differ from the lost build. The reset NOR's foot (Ngn3) now sits on a new 8-fin device driven by the close reset, because the arms can only be held in reset if their own pull-down to `rst` is opened. Both sides of the `bound` latch are also gated by `en`, so the flag is low while the detector sleeps and the first window after a wake is compared rather than swallowed by a stale flag. The ring bench held its rows at tt and ss (tt: 2.523 to 8.173 GHz, overlap 47.7%, mux offset -0.46 ps, runs rep_ring_tt and rep_ring_ss) and the window bench at every corner (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps at tt, ss and ff, and 50.0 and 56.0 ps at ss and 0 C, runs rep_win_tt, rep_win_ss and rep_win_ff). The acquisition bench met every row at every corner, with no count error, no short phase, no wrong first charge, no stalled `div` and the longest window 0.37, 0.40 and 0.28 ps past its bound at tt, ss and ff (runs rep_acq_tt, rep_acq_ss and rep_acq_ff, 12.3, 12.8 and 13.6 CPU minutes). At ff a ring slow by one lead at N = 16 met its window 59.7 ps late, inside the 66.1 ps lead, and was handed over with a shortest low phase of 76.8 ps, where the mux without the handover gate left 48.7 ps that the ring swallowed. Slow by two leads (130.4 ps) it kept its own cycle, with a shortest low phase of 104.1 ps. Every window without a reference reads `bound` high. The pdcp bench's loss-of-reference run, in a scratch copy of its netlist at tt with the error at 2 ps, moved vctrl 12.1 mV in the first missing window and 0.027 mV a period after it, with the pump off at every missing close, `bound` high from the first missing window and low again at the first close after the reference returned.
+
+**A seed's pump bias drifted on the merged circuits.** With the repairs merged with the matched early paths, the wider fb buffers and the six-bit trim (commit 7f9ad6b), the pdcp bench at ss stopped at seed 7, whose pump bias moved 58.3 mV through its first trim run against the bench's 5 mV limit (run rep_pdcp_ss, two workers). The nominal curves were clean, including at 50 ps either side, so the close does not cut a down pulse that ends after `sel` falls in this bench. The code-0 offset was 5.58 ps at a 50 ps lead. The loss-of-reference run in the same folder moved vctrl 9.3 mV in the first missing window and 0.023 mV a period after it, with the pump off at every missing close and `bound` rising in the first missing window and clearing at the first close after the reference returned (read here from its data with close times taken from the bench's nominal lead and window, because the bench stopped before it printed them). In seed 7's run the pump's vbp stood at 0.425 V at 3.2 ns against 0.367 V settled and was back by 6.4 ns, so the move lies in the first reference cycles, as in the start transient that `signoff/pending` lists (`pdcp_start_transient`). Its cause was not traced further, and tt was not run on the merged circuits. The window bench at ss on the merged circuits held its rows (lead 51.6 ps, close 60.4 ps, and 56.5 and 53.2 ps at 0 C, run rep_win_ss_m).
+
+**The aligned start is 13 ps late at 3.75 GHz, whatever the release.** With the release retimed by the reference (the block's reset falls 10 ps after the edge at the mux at tt), the window bench's release sweep at tt gave a first error of 7.9 ps at N = 16 and 13.3 ps at N = 12 for every release taken by the second reference edge, against a fitted open-loop error of 0 (build/signoff/rel_window_tt). At ss they were 5.2 and 12.2 ps (build/signoff/rel_window_ss). The 10 ps row `window_release_sweep` misses at N = 12. We then drove the divider's reset straight from the port, without the latch, in scratch decks of the window bench's netlist at tt (N = 12, band 5, vctrl 0.3395 V). Releases 10, 40 and 80 ps after the second edge gave 13.18, 13.19 and 13.17 ps. So the lateness comes from the ring's first period after the injected edge, not from the release, and the latch neither causes it nor can cure it. The same start released at the first edge, 3.2 ns after power-up, gave 8.2 ps because the bias was still settling, which is why the sweep takes every point at the second edge.
+
+**The held pump bias drifts with the hold switch's leakage when hot.** The switched-capacitor reference now holds its bias while the reference is stopped (a timer on the reference edges opens the reference device's path to x and the filter's path to vgf). In the acquisition bench's block run at tt the up current stayed within 1.14% of settled over the 12 cycles after a 1 us stop (build/signoff/rel_acquire_tt). The same run in a scratch deck at ss held x 8 mV above its settled value at the end of the stop and gave a worst cycle of 3.2% (cycles 4 to 6 after the return), against 1.7% after a 100 ns stop, so the lvt switch from the reference device into x leaks about 8 nA at 105 C. An rvt or longer switch should cut it. The first version of the timer, with 6-fin discharge stacks, stopped the pdcp bench's bias settling run at ss in "timestep too small" on refin, and 2-fin stacks removed that. At ff the block run stopped the same way at 41 ns with a 5 ps step limit, and it ran through at 4 and at 3 ps (scratch decks, worst cycle 0.8% both, hold timeout 0.58 periods), so the bench repeats a stopped run at 4 and then 3 ps.
+
+**Settling runs at N = 13 to 15, outside CI.** Each run took its band and free-ring fit at its own ratio in the settling deck, with the trim code, offset and reference buffer delay of the CI run of commit 65816dd at its corner (a settling-pair mode of the loop bench and a make target on branch loopn, not merged). The table gives what ran by the end of this work. The fast start at N = 14 ran on the deck before the preset fix, the others on the fixed deck. The slow start at N = 13 at tt had not finished, and the slow start at N = 15 was not run.
+
+| N | corner | start | band | lock value (V) | first comparison (ps) | settled error (ps) | offset (ps) | travel | locked | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 13 | tt | fast | 6 | 0.366 | -56.01 | 1.22 | 1.58 | 0.977 | yes | `build/loopn_n13_tt_fast` |
+| 14 | ss | fast | 11 | 0.317 | -56.05 | 1.47 | 3.03 | 0.934 | yes | `build/loopn_n14_ss` |
+| 14 | ss | slow | 11 | 0.317 | 47.99 | 4.83 | 3.03 | 1.033 | yes | `build/loopn_n14_ss_slow` |
+| 15 | ff | fast | 7 | 0.319 | -55.59 | 2.15 | 0.95 | 1.016 | yes | `build/loopn_n15_ff_fast` |
+
+**The slow start at N = 12 settles off the detector's offset (review finding M6).** A slow start at N = 12 was added to the loop bench on branch loopn, on the settling deck, with the band nearest 3.75 GHz at mid-rail and the start and lock value from the free ring in that deck at N = 12. At ss (run `build/loopn_n12_ss_fix`, with the trim code, offset and reference buffer delay of the CI run of commit 65816dd) the band was 8 and the lock value 0.390 V. The first comparison was 48.10 ps late, the error stayed inside the wide window and vctrl travelled 0.957 of the way, but the error over the spur window was 6.86 ps and still falling slowly (7.76 ps eight cycles before its end, 6.45 ps at the end), against the detector's zero-charge offset of 3.03 ps found at 0.35 V. The lock test allows 3 ps, so the run does not count as locked. This is the pump's balance away from mid-rail: the pdcp bench's curves put the zero-charge point near 2.3 ps at 0.35 V and 23 ps at 0.50 V at ss. The run costs about 13.5 CPU minutes a corner, and it waits for the pump repair and for CI time (`lock_n12`).
 
 ## Phase detector, pump and filter
 
