@@ -84,7 +84,7 @@ The runs are `pump_ring_tt_0p70v_25c`, `pump_ring_ss_0p665v_105c` and `pump_ring
 | settle | the pump's bias after 24 idle reference cycles, the start of every other run |
 | curves at vctrl 0.20, 0.35, 0.50 V | pump current, up and down mismatch, dead zone, `early` threshold, power |
 | trim | the delay to the reference arm's clock at the codes that give each bit's weight |
-| window | the e at which `wide` turns on, late and early, without mismatch |
+| window | the e at which `wide` turns on, late and early, without mismatch, from a coarse grid to ±22 ps (further only on a side whose edge lies beyond) and a fine run |
 | lead | the zero-charge offset at code 0 with `sel` leading the feedback edge by 50, 40, 30, 25 and 20 ps |
 | wire2 | the zero-charge offset at code 0 with `wire_scale` doubled by a `.param` after the header |
 | seed bias | each seed's pump bias after 128 idle reference cycles (410 ns), the pump alone and disabled in a small deck, the start of that seed's runs, and its drift over the last quarter (`seed_bias_drift_mv`) |
@@ -133,14 +133,14 @@ Seeds that stop at an end of the trim still meet static phase at every corner, b
 
 The pump is today's, so the zero-charge point at code 0 still moves by about 7 ps between the ends of the range and mid-rail (see `doc/failures.md`), and the trim takes it up. Without mismatch the trim settles at code -11 at 0.24 V and -5 at 0.43 V, against -1 at 0.35 V at tt, so the ends use a third to half of the trim's negative range before any mismatch. Static phase after trim is then the `early` threshold's distance from zero plus at most one LSB, as at mid-rail.
 
-| figure | tt | ff |
-|---|---|---|
-| code-0 zero-charge offset at 0.24 V and 0.43 V (ps) | 9.81, 6.03 | 9.44, 5.93 |
-| `early` threshold at 0.24 V and 0.43 V (ps) | 1.83, 1.82 | 1.13, 1.14 |
-| settled trim codes at 0.24 V and 0.43 V | -12/-11, -5/-4 | -12/-11, -6/-5 |
-| static phase at 0.24 V and 0.43 V (ps) | 2.11, 2.58 | 1.71, 1.68 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| code-0 zero-charge offset at 0.24 V and 0.43 V (ps) | 9.81, 6.03 | 8.43, 9.35 | 9.44, 5.93 |
+| `early` threshold at 0.24 V and 0.43 V (ps) | 1.83, 1.82 | 2.46, 2.49 | 1.13, 1.14 |
+| settled trim code at 0.24 V and 0.43 V | -12, -5 | -8, -9 | -12, -6 |
+| static phase at 0.24 V and 0.43 V (ps) | 2.11, 2.58 | 3.28, 2.58 | 1.71, 1.68 |
 
-Both columns are from runs of only the settle, calibration, trim and range-end runs on commit 94d1c00 (`pump_ends_tt`, `pump_ends_ff`), outside `signoff sim`, through a wrapper that writes the same header and cell netlist and calls the bench's own functions, one ngspice process at a time. The whole bench at tt on commit 6cd35b0 (run `pump_pdcp_tt`, threshold scan on a 2 ps grid) gave 2.17 and 2.18 ps with every other figure as in run `s3_pdcp`. The two range ends took 6.5 CPU minutes at ff. The ss figures were not finished by the time of writing.
+The figures are schematic, from runs `int_pdcp_tt`, `int_pdcp_ss` and `int_pdcp_ff` (`signoff sim signoff/licspine.toml pdcp --corner X` on this commit's netlists, with the other rows as in run `s3_pdcp`). The two range ends take about 6.5 CPU minutes a corner. The `early` threshold reads about 0.8 ps later at the ends than at mid-rail at tt, which the bench does not explain yet, since the threshold should depend on the error alone.
 
 ## CPU
 
@@ -152,7 +152,7 @@ Nearly all of the bench's time is spent in ngspice, and at one corner it follows
 | calibration | 1 | 7 | 1 | 8 |
 | curves | 3 | 78 | 1 | 33 |
 | trim | 1 | 23 | 1 | 27 |
-| window | 2 | 84 | - | - |
+| window | 2 | 84 (60 after the coarse grid was cut to ±22 ps) | - | - |
 | lead | 1 | 42 | 1 | 9 |
 | wire2 (calibration and point) | 2 | 20 | - | - |
 | loss of reference | 1 | 21 | - | - |
