@@ -184,11 +184,11 @@ The window bench releases rst 200 ps ahead of the edge that should take it (RELE
 - rtl/licspine_seq.sv: `track` must rise one full reference period after the ref_clk edge that launches the release of rst, not half a period.
 - PUMP_WAIT may shorten once the model cases are recorded again on the held bias.
 
-**A five-bit trim and a 3-fin fb buffer left the `early` threshold to the draw.** The detector's early paths were rebuilt as written above (input gates and set inverters with the fins on the device that times the edge, wider latch devices, 12-fin early mutex stacks) and the ring's fb buffer and its copy on the reference went from 3 and 3 fins to 6 and 12 fins. The gate load on `fbs` that cancels the buffers' skew came out at 10 fins (Nskp 7, Nskn 3), because the 14-fin load of the earlier revision moved the threshold to -0.70 ps at tt and -0.88 ps at ss with the wider buffers. Without mismatch the threshold is then -0.19, -0.16 and -0.49 ps at tt, ss and ff (scratch decks, 1.6 ns reference period, run folder `build/thr_scratch`). In the pdcp bench at ss (run `thr_pdcp_ss`) the eight seeds' thresholds spread with σ 1.38 ps (-1.89 to 1.83 ps), and static phase is 4.76 ps. The trim went to six bits. A unit of 36 fins with decoupling to match did not settle in the 0.8 ns that the bench gives a code change, and the weights came out non-binary (negative at ss), so the unit is 24 fins and the driver 9 fins instead of 12, for an LSB of 0.96 ps at tt and 0.78 ps at ss. The weights are not additive: at ss the top codes reach only +18.0 ps against -31.4 ps for the bottom ones, and a fixed load on the trim line (40 fins, tied to vss) centres the nominal need at about -5 ps (nominal code -4 at ss). The needed trim's σ is 6.77 ps at ss, mostly the pump, so mean ± 4σ misses the range by 4.06 ps (`trim_cover`). The same non-additive loads make the step from code -1 to 0, where the sign bit changes, 5.7 ps at ss instead of one LSB, and seed 6 settled across that step with 4.76 ps at code 0. A sign bit matched at ss would step back at tt, so the code nets need to be made stiffer (larger decoupling with code buffers that still settle in the bench's 0.8 ns) rather than the sign bit resized. The spur budget over seeds (static phase, half an LSB and the mux's branch mismatch of 0.70 ps over seeds 1 to 8) is 5.85 ps at ss, -30.7 dBc, against 3 ps and -35 dBc.
+**A five-bit trim and a 3-fin fb buffer left the `early` threshold to the draw.** The detector's early paths were rebuilt as written above (input gates and set inverters with the fins on the device that times the edge, wider latch devices, 12-fin early mutex stacks) and the ring's fb buffer and its copy on the reference went from 3 and 3 fins to 6 and 12 fins. The gate load on `fbs` that cancels the buffers' skew came out at 10 fins (Nskp 7, Nskn 3), because the 14-fin load of the earlier revision moved the threshold to -0.70 ps at tt and -0.88 ps at ss with the wider buffers. Without mismatch the threshold is then -0.19, -0.16 and -0.49 ps at tt, ss and ff (scratch decks, 1.6 ns reference period, run folder `build/thr_scratch`). In the pdcp bench at ss (run `thr_pdcp_ss`) the eight seeds' thresholds spread with σ 1.38 ps (-1.89 to 1.83 ps), and static phase is 4.76 ps. The trim went to six bits. A unit of 36 fins with decoupling to match did not settle in the 0.8 ns that the bench gives a code change, and the weights came out non-binary (negative at ss), so the unit is 24 fins and the driver 9 fins instead of 12, for an LSB of 0.96 ps at tt and 0.78 ps at ss. The weights are not additive: at ss the top codes reach only +18.0 ps against -31.4 ps for the bottom ones, and a fixed load on the trim line (40 fins, tied to vss) centres the nominal need at about -5 ps (nominal code -4 at ss). The needed trim's σ is 6.77 ps at ss, mostly the pump, so mean ± 4σ misses the range by 4.06 ps (`trim_cover`). The same non-additive loads make the step from code -1 to 0, where the sign bit changes, 5.7 ps at ss instead of one LSB, and seed 6 settled across that step with 4.76 ps at code 0. A sign bit matched at ss would step back at tt, so the code nets need to be made stiffer (larger decoupling with code buffers that still settle in the bench's 0.8 ns) rather than the sign bit resized. The spur budget over seeds (static phase, half an LSB and the mux's branch mismatch of 0.70 ps over seeds 1 to 8) is 5.85 ps at ss, -30.7 dBc, against 3 ps and -35 dBc. The same branch at ff, run after its helper had stopped (run lead_thr_pdcp_ff, `signoff sim` with two workers), met every pdcp row there: static phase 1.77 ps, the seeds' thresholds at -0.49 ps with σ 0.52 ps, the trim's range -32.6 to +29.9 ps with a 0.99 ps LSB, the needed trim at -7.28 ps with σ 4.66 ps (cover +6.69 ps), the mux's branch mismatch at most 0.45 ps over seeds, and an offset budget of 2.71 ps, -37.3 dBc. So on this branch only ss misses the budget, on the sign-bit step.
 
 **The repairs rebuilt on today's circuits.** The mux's mutex and handover gate and the detector's close reset and `bound` flag were drawn again from the lists above. Two details differ from the lost build. The reset NOR's foot (Ngn3) now sits on a new 8-fin device driven by the close reset, because the arms can only be held in reset if their own pull-down to `rst` is opened. Both sides of the `bound` latch are also gated by `en`, so the flag is low while the detector sleeps and the first window after a wake is compared rather than swallowed by a stale flag. The ring bench held its rows at tt and ss (tt: 2.523 to 8.173 GHz, overlap 47.7%, mux offset -0.46 ps, runs rep_ring_tt and rep_ring_ss) and the window bench at every corner (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps at tt, ss and ff, and 50.0 and 56.0 ps at ss and 0 C, runs rep_win_tt, rep_win_ss and rep_win_ff). The acquisition bench met every row at every corner, with no count error, no short phase, no wrong first charge, no stalled `div` and the longest window 0.37, 0.40 and 0.28 ps past its bound at tt, ss and ff (runs rep_acq_tt, rep_acq_ss and rep_acq_ff, 12.3, 12.8 and 13.6 CPU minutes). At ff a ring slow by one lead at N = 16 met its window 59.7 ps late, inside the 66.1 ps lead, and was handed over with a shortest low phase of 76.8 ps, where the mux without the handover gate left 48.7 ps that the ring swallowed. Slow by two leads (130.4 ps) it kept its own cycle, with a shortest low phase of 104.1 ps. Every window without a reference reads `bound` high. The pdcp bench's loss-of-reference run, in a scratch copy of its netlist at tt with the error at 2 ps, moved vctrl 12.1 mV in the first missing window and 0.027 mV a period after it, with the pump off at every missing close, `bound` high from the first missing window and low again at the first close after the reference returned.
 
-**A seed's pump bias drifted on the merged circuits.** With the repairs merged with the matched early paths, the wider fb buffers and the six-bit trim (commit 7f9ad6b), the pdcp bench at ss stopped at seed 7, whose pump bias moved 58.3 mV through its first trim run against the bench's 5 mV limit (run rep_pdcp_ss, two workers). The nominal curves were clean, including at 50 ps either side, so the close does not cut a down pulse that ends after `sel` falls in this bench. The code-0 offset was 5.58 ps at a 50 ps lead. The loss-of-reference run in the same folder moved vctrl 9.3 mV in the first missing window and 0.023 mV a period after it, with the pump off at every missing close and `bound` rising in the first missing window and clearing at the first close after the reference returned (read here from its data with close times taken from the bench's nominal lead and window, because the bench stopped before it printed them). In seed 7's run the pump's vbp stood at 0.425 V at 3.2 ns against 0.367 V settled and was back by 6.4 ns, so the move lies in the first reference cycles, as in the start transient that `signoff/pending` lists (`pdcp_start_transient`). Its cause was not traced further, and tt was not run on the merged circuits. The window bench at ss on the merged circuits held its rows (lead 51.6 ps, close 60.4 ps, and 56.5 and 53.2 ps at 0 C, run rep_win_ss_m).
+**A seed's pump bias drifted on the merged circuits.** With the repairs merged with the matched early paths, the wider fb buffers and the six-bit trim (commit 7f9ad6b), the pdcp bench at ss stopped at seed 7, whose pump bias moved 58.3 mV through its first trim run against the bench's 5 mV limit (run rep_pdcp_ss, two workers). The nominal curves were clean, including at 50 ps either side, so the close does not cut a down pulse that ends after `sel` falls in this bench. The code-0 offset was 5.58 ps at a 50 ps lead. The loss-of-reference run in the same folder moved vctrl 9.3 mV in the first missing window and 0.023 mV a period after it, with the pump off at every missing close and `bound` rising in the first missing window and clearing at the first close after the reference returned (read here from its data with close times taken from the bench's nominal lead and window, because the bench stopped before it printed them). In seed 7's run the pump's vbp stood at 0.425 V at 3.2 ns against 0.367 V settled and was back by 6.4 ns, so the move lies in the first reference cycles, as in the start transient that `signoff/pending` lists (`pdcp_start_transient`). Its cause was not traced further, and tt was not run on the merged circuits. The window bench at ss on the merged circuits held its rows (lead 51.6 ps, close 60.4 ps, and 56.5 and 53.2 ps at 0 C, run rep_win_ss_m). The same combination at tt (run lead_rep_pdcp_tt, two workers) stopped on the same seed, 40.3 mV. Every seed there starts with its vbp 40 to 70 mV above the value that its own settled bias gives it by `.ic` (seed 1: 0.395 V set, 0.448 V at the first time point; seed 7: 0.376 and 0.437 V), and seed 7 is the one still moving when the drift is read, so the start kick of `pdcp_start_transient` is in every seed and the check catches the slowest. Holding the new `bound` latch at its cleared state by `.ic` did not change seed 7's vbp at ss to the millivolt (a scratch rerun of its first 9 ns), so the latch's power-up state is not the cause.
 
 **The aligned start is 13 ps late at 3.75 GHz, whatever the release.** With the release retimed by the reference (the block's reset falls 10 ps after the edge at the mux at tt), the window bench's release sweep at tt gave a first error of 7.9 ps at N = 16 and 13.3 ps at N = 12 for every release taken by the second reference edge, against a fitted open-loop error of 0 (build/signoff/rel_window_tt). At ss they were 5.2 and 12.2 ps (build/signoff/rel_window_ss). The 10 ps row `window_release_sweep` misses at N = 12. We then drove the divider's reset straight from the port, without the latch, in scratch decks of the window bench's netlist at tt (N = 12, band 5, vctrl 0.3395 V). Releases 10, 40 and 80 ps after the second edge gave 13.18, 13.19 and 13.17 ps. So the lateness comes from the ring's first period after the injected edge, not from the release, and the latch neither causes it nor can cure it. The same start released at the first edge, 3.2 ns after power-up, gave 8.2 ps because the bias was still settling, which is why the sweep takes every point at the second edge.
 
