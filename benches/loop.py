@@ -124,7 +124,7 @@ cpad refin 0 20f
 {step_source("injen", "injen", injen, c.vdd)}
 {step_source("track", "track", track, c.vdd)}
 ven en 0 pwl(0 0 20p {{vdd}})
-rpreset preset 0 1k
+vpreset preset 0 0
 xdut refin clkout div early wide band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + nsel0 nsel1 nsel2 en track injen rst preset vdd vdds 0 licspine
 cload clkout 0 2f
