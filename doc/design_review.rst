@@ -175,5 +175,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N5
      - The loop bench could not simulate N = 14 at ss: its fast settling run stopped at 17.79 ns in "timestep too small" in the middle of a ring cycle.
      - moderate
-     - The loop deck held the filter's ``preset`` low with an ideal source on a net that carries only gate currents, and ngspice stopped on that source's branch current (reproduced at N = 12 at ss at 25.79 ns). The deck now holds ``preset`` low through 1 kΩ, as a register output would, and the same deck ran through with every edge before the stop within 0.002 ps. The review's own stop at N = 14 was not reproduced on the deck before the fix.
-     - Settling runs at N = 13 at tt, 14 at ss and 15 at ff outside CI (``doc/failures.md``), which locked. The acquisition bench's deck still has the ideal source.
+     - The loop deck held the filter's ``preset`` low with an ideal source on a net that carries only gate currents, and ngspice stopped on that source's branch current (reproduced at N = 12 at ss at 25.79 ns). Holding ``preset`` low through 1 kΩ, as a register output would, let the same deck run through with every edge before the stop within 0.002 ps, but in CI it moved the slow start at ff into the late-ring runt of M2, so it waits for the mux's repair. The review's own stop at N = 14 was not reproduced.
+     - Settling runs at N = 13 at tt, 14 at ss and 15 at ff outside CI (``doc/failures.md``), which locked. *Pending*: ``n5_preset_source``.

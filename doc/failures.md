@@ -90,7 +90,7 @@ Each entry is a failure met while building licspine, with what caused it and how
 
 **Three whole runs a corner did not fit in CI.** The landing CI run of commit 78397d5 did not finish within its 120 minutes. The loop bench made three whole transistor runs a corner of 40 to 58 CPU minutes each, with the machine loaded near 20 on 8 cores in the earlier CI runs. Timed on a quiet machine at tt, the same deck with the spine cut to its first driver into the line's lumped 0.85 pF took 109 CPU seconds for the first 20 ns, against 251 with the ladder. The settling runs now use that deck, with the ring and the divider still on transistors and their starts fitted in it, and one whole run from the lock value carries the spine, the count, the step and the spur. The settling runs took 8.1 to 8.7 CPU minutes and the whole run 17.1 to 22.2 (runs `two_tt`, `two_ss` and `two_ff`).
 
-**A settling run stopped on the preset source (review finding N5).** The slow start at N = 12 at ss stopped at 25.79 ns with "timestep too small", and ngspice named the branch current of `vpreset`, the ideal 0 V source on the filter's `preset` input (run folder `build/loopn_n12_ss`). As in the review's N = 14 run, which stopped at 17.79 ns, the reference, `sel` and fbi were all low, in the middle of a ring cycle. The `preset` net carries only the gate currents of the filter's preset devices, so Newton had to converge that branch current to 1 pA with nothing on the net but gate leakage and coupling. The loop deck now holds `preset` low through 1 kΩ to ground, as a register output would. Then the net is a node voltage with a 1 µV tolerance, and no branch current is left to converge. With only that line changed, the same deck ran through 28 ns, and every fbi and `sel` edge before 25.7 ns stayed within 0.002 ps of the failed run (`build/loopn_n5_fix`). The review's own stop was not reproduced: on the deck before the fix, the fast start at N = 14 at ss ran to its end and locked (first comparison -56.05 ps, settled error 1.47 ps, run `build/loopn_n14_ss`). The slow start at N = 14 at ss, on the fixed deck, also locked (first comparison 47.99 ps, settled error 4.83 ps against the 3.03 ps offset, run `build/loopn_n14_ss_slow`). The acquisition bench's deck has the same ideal source on `preset`.
+**A settling run stopped on the preset source (review finding N5).** The slow start at N = 12 at ss stopped at 25.79 ns with "timestep too small", and ngspice named the branch current of `vpreset`, the ideal 0 V source on the filter's `preset` input (run folder `build/loopn_n12_ss`). As in the review's N = 14 run, which stopped at 17.79 ns, the reference, `sel` and fbi were all low, in the middle of a ring cycle. The `preset` net carries only the gate currents of the filter's preset devices, so Newton had to converge that branch current to 1 pA with nothing on the net but gate leakage and coupling. The loop deck was made to hold `preset` low through 1 kΩ to ground, as a register output would. Then the net is a node voltage with a 1 µV tolerance, and no branch current is left to converge. With only that line changed, the same deck ran through 28 ns, and every fbi and `sel` edge before 25.7 ns stayed within 0.002 ps of the failed run (`build/loopn_n5_fix`). The review's own stop was not reproduced: on the deck before the fix, the fast start at N = 14 at ss ran to its end and locked (first comparison -56.05 ps, settled error 1.47 ps, run `build/loopn_n14_ss`). The slow start at N = 14 at ss, on the fixed deck, also locked (first comparison 47.99 ps, settled error 4.83 ps against the 3.03 ps offset, run `build/loopn_n14_ss_slow`). The acquisition bench's deck has the same ideal source on `preset`. In the fresh-clone CI run of commit ae9fe41 that one line moved the slow start at ff into the late-ring runt (`ring_stall`): its probe read 45.51 ps against 45.84 ps before, and its first comparison, 49.31 ps late in the CI run of commit 65816dd, was lost, the ring met the next window 20.6 ps early, and spur, lock_corners and loop_start_errors had no figure or failed at ff. The slow start at ff sits at the edge of the runt that today's mux leaves, so a change of a tenth of a picosecond at the first window decides it. The 1 kΩ hold was taken out again, and it waits for the mux's handover gate, which keeps such a ring whole.
 
 ## Acquisition and the end of each window
 
