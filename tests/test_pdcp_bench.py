@@ -189,6 +189,9 @@ def test_walk_trim_refuses_a_trim_that_moves_the_wrong_way_or_garbled_figures():
     backwards = lambda codes: {k: -0.64 * k for k in codes}
     with pytest.raises(ValueError):
         pdcp.walk_trim(backwards, lambda k: 0.64 * k, 1.0, -16, 15)
+    # backwards beside the top end stop, which would otherwise be taken as pinned there
+    with pytest.raises(ValueError):
+        pdcp.walk_trim(lambda codes: {k: -20.0 - 0.64 * k for k in codes}, lambda k: -20.0 + 0.64 * k, 1.0, -16, 15)
     with pytest.raises(ValueError):
         pdcp.walk_trim(lambda codes: {k: float("nan") for k in codes}, lambda k: 0.64 * k, 1.0, -16, 15)
     with pytest.raises(ValueError):
