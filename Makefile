@@ -10,7 +10,7 @@ SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test check lock model-cases ring pdcp spine spine-sweep divider window acquire model logic behavioural plots clean
+.PHONY: test check lock model-cases ring pdcp pdcp-draws spine spine-sweep divider window acquire model logic behavioural plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,11 @@ ring pdcp spine divider window acquire model:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# The pdcp bench on 16 seeds that CI never draws, at the slow corner, outside CI.
+# wire_scale = 1 keeps the doubled-wire copy out of this run.
+pdcp-draws:
+	PDCP_SEEDS=9-24 signoff sim $(CONFIG) pdcp --corner ss_0p665v_105c --at wire_scale=1 --out build/signoff/pdcp_draws_ss
 
 spine-sweep:
 	for corner in $(CORNERS); do $(PYTHON) benches/spine_sweep.py --corner $$corner $(SWEEP_GRID) || exit 1; done

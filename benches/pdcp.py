@@ -2,6 +2,7 @@
 """Phase detector and charge pump bench, one corner per run."""
 
 import csv
+import os
 import resource
 import sys
 import threading
@@ -786,7 +787,7 @@ def window_run(c, bias, cal, workdir):
     return edges()
 
 
-def bench(c):
+def bench(c, seeds=SEEDS):
     work = c.workdir / "sub"
     work.mkdir(parents=True, exist_ok=True)
 
@@ -807,7 +808,7 @@ def bench(c):
         try:
             cal_job = pool.submit(calibrate, c, bias, work / "skew")
             bias_jobs = {s: pool.submit(seed_bias, c, s, bias, work / ("seed%d" % s))
-                         for s in list(SEEDS)[:WORKERS - 1]}
+                         for s in list(seeds)[:WORKERS - 1]}
             cal = cal_job.result()
 
             # The window run is the longest, and the lead run waits only on the curve at
@@ -832,7 +833,7 @@ def bench(c):
                                    work / "lead", "lead")
             if full:
                 lor_job = pool.submit(lor_run, c, bias, cal, e_lock, work / "lor")
-            for s in SEEDS:
+            for s in seeds:
                 if s not in bias_jobs:
                     bias_jobs[s] = pool.submit(seed_bias, c, s, bias, work / ("seed%d" % s))
             if full:
@@ -876,7 +877,7 @@ def bench(c):
             settled = {s: job.result() for s, job in bias_jobs.items()}
             seeds = {s: pool.submit(seed_run, c, s, bias, cal, delay[0], weights, nominal,
                                     work / ("seed%d" % s), window=window, settled=settled[s])
-                     for s in SEEDS}
+                     for s in seeds}
             if full:
                 pick = pool.submit(seed_run, c, 1, bias, cal, delay[0], weights, nominal,
                                    work / "nominal", mismatch=False)
@@ -898,6 +899,7 @@ def bench(c):
             line += ", window %.1f/%.1f ps" % (r["early"], r["late"])
         print(line)
     worst = max(max(abs(z) for z in r["zeros"]) for r in chosen.values())
+    spread = seed_spread(chosen)
     codes = [k for r in chosen.values() for k in r["codes"]]
 
     # trim line
@@ -940,6 +942,7 @@ def bench(c):
         "trim_need_sigma_ps": need_sigma,
         "trim_cover_margin_ps": cover,
     })
+    figures.update(spread)
     if full:
         figures.update({
             "window_late_ps": window["late"],
@@ -975,10 +978,42 @@ def bench(c):
         print("%s = %.6g" % (name, value))
 
 
+def seed_range(text):
+    """Seeds FIRST-LAST from PDCP_SEEDS, for draws beyond the bench's own eight."""
+    if text is None:
+        return SEEDS
+    try:
+        first, last = (int(x) for x in text.split("-"))
+    except ValueError:
+        raise spice.SimError("PDCP_SEEDS must read FIRST-LAST, got %r" % text)
+    if not 1 <= first <= last:
+        raise spice.SimError("PDCP_SEEDS %r holds no seed" % text)
+    return range(first, last + 1)
+
+
+def seed_spread(chosen):
+    """Mean and sigma over seeds of the early threshold and of static phase after trim."""
+    if len(chosen) < 2:
+        raise pm.MeasureError("a spread needs two seeds or more, got %d" % len(chosen))
+    thresholds = np.array([r["threshold"] for r in chosen.values()], dtype=float)
+    statics = np.array([max(abs(z) for z in r["zeros"]) for r in chosen.values()], dtype=float)
+    if not (np.all(np.isfinite(thresholds)) and np.all(np.isfinite(statics))):
+        raise pm.MeasureError("a seed gave no finite threshold or static phase")
+    return {
+        "seed_count": len(chosen),
+        "seed_threshold_mean_ps": float(np.mean(thresholds)),
+        "seed_threshold_sigma_ps": float(np.std(thresholds, ddof=1)),
+        "seed_threshold_min_ps": float(np.min(thresholds)),
+        "seed_threshold_max_ps": float(np.max(thresholds)),
+        "seed_static_phase_mean_ps": float(np.mean(statics)),
+        "seed_static_phase_sigma_ps": float(np.std(statics, ddof=1)),
+    }
+
+
 def main():
     c = spice.Corner.from_env()
     try:
-        bench(c)
+        bench(c, seed_range(os.environ.get("PDCP_SEEDS")))
     finally:
         write_cpu_log(c.workdir / "cpu_runs.csv")
 

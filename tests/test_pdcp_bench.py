@@ -16,7 +16,10 @@ FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dea
         "offset_lead20_move_ps", "nominal_trim_code", "nominal_trim_offset_ps", "static_phase_ps",
         "trim_code_min", "trim_code_max", "trim_lsb_ps", "trim_step_min_ps", "trim_range_low_ps",
         "trim_range_high_ps", "ref_to_clock_ps", "seed_bias_drift_mv", "seed_run_bias_drift_mv",
-        "trim_need_mean_ps", "trim_need_sigma_ps", "trim_cover_margin_ps", "window_late_ps",
+        "trim_need_mean_ps", "trim_need_sigma_ps", "trim_cover_margin_ps", "seed_count",
+        "seed_threshold_mean_ps", "seed_threshold_sigma_ps", "seed_threshold_min_ps",
+        "seed_threshold_max_ps", "seed_static_phase_mean_ps", "seed_static_phase_sigma_ps",
+        "window_late_ps",
         "window_early_ps", "window_late_min_ps", "window_late_max_ps", "window_early_min_ps",
         "window_early_max_ps", "lor_vctrl_drift_mv", "lor_hold_drift_mv", "end_low_vctrl",
         "end_low_offset_code0_ps", "end_low_threshold_ps", "end_low_trim_code",
@@ -113,6 +116,15 @@ def test_doubled_wire_runs_only_what_static_phase_needs(monkeypatch, tmp_path, c
     seeds = [call for call in calls if call[0] == "seed"]
     assert sorted(call[1] for call in seeds) == list(pdcp.SEEDS)
     assert not any(call[3] or not call[2] for call in seeds)
+
+
+def test_further_seeds_from_the_environment(monkeypatch, tmp_path, capsys):
+    calls = stub_bench(monkeypatch, tmp_path, 1.0)
+    monkeypatch.setenv("PDCP_SEEDS", "9-12")
+    pdcp.main()
+    figures = printed(capsys.readouterr().out)
+    assert sorted(call[1] for call in calls if call[0] == "seed" and call[2]) == [9, 10, 11, 12]
+    assert figures["seed_count"] == 4
 
 
 def test_failed_seed_stops_the_bench(monkeypatch, tmp_path, capsys):
@@ -266,3 +278,28 @@ def test_window_without_an_edge_fails(monkeypatch, tmp_path):
     window_stub(monkeypatch, -3.0, 14.6)
     with pytest.raises(pdcp.pm.MeasureError):
         window_edges(tmp_path)
+
+
+def test_seed_range_reads_first_to_last_and_refuses_garbage():
+    assert pdcp.seed_range(None) == pdcp.SEEDS
+    assert list(pdcp.seed_range("9-24")) == list(range(9, 25))
+    for bad in ("9", "24-9", "0-3", "nine-24", "9-24-30", ""):
+        with pytest.raises(pdcp.spice.SimError):
+            pdcp.seed_range(bad)
+
+
+def test_seed_spread_of_thresholds_and_static_phase():
+    chosen = {9: {"threshold": 1.0, "zeros": (-4.0, 0.5)},
+              10: {"threshold": 3.0, "zeros": (1.0, 2.0)}}
+    spread = pdcp.seed_spread(chosen)
+    assert spread["seed_count"] == 2
+    assert spread["seed_threshold_mean_ps"] == pytest.approx(2.0)
+    assert spread["seed_threshold_sigma_ps"] == pytest.approx(2 ** 0.5)
+    assert (spread["seed_threshold_min_ps"], spread["seed_threshold_max_ps"]) == (1.0, 3.0)
+    # static phase takes the larger magnitude of the two codes, so -4 counts as 4
+    assert spread["seed_static_phase_mean_ps"] == pytest.approx(3.0)
+    assert spread["seed_static_phase_sigma_ps"] == pytest.approx(2 ** 0.5)
+    with pytest.raises(ValueError):
+        pdcp.seed_spread({9: chosen[9]})
+    with pytest.raises(ValueError):
+        pdcp.seed_spread({9: chosen[9], 10: {"threshold": float("nan"), "zeros": (1.0, 2.0)}})
