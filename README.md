@@ -69,7 +69,7 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-`.ci/run` installs the Python packages, runs `make check`, prints each bench's CPU minutes and the whole run's CPU, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
+`.ci/run` installs the Python packages, runs `make check`, prints each bench's CPU minutes and the whole run's CPU, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
 
 ## Tools
 
