@@ -129,6 +129,22 @@ Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --
 
 Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 16.8 ps when wire loads double (run `s4_pdcp`, measured about its own root), and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector (not confirmed); the loop's own window was not run with doubled loads. Both are in `signoff/pending`. With the doubled-wire copy cut to what static phase needs, it gives 28.9 ps at ss against the 5 ps limit (run `cut_ss_w2`). The seeds' `early` thresholds lie at -10.8 to -25.4 ps there, so each seed's trim settles its zero-charge point that far from zero, and seed 5 stops at code 15 with -28.9 ps. The nominal threshold is -12.4 ps and the code-0 offset -14.5 ps, so the thresholds move with the offset, and this is likely the same cause as `wire2_offset_ss` in `signoff/pending`. The seeds take three quarters of the bench's CPU (see CPU below).
 
+### Seeds beyond the bench's eight
+
+`make pdcp-draws` runs the bench at ss on seeds 9 to 24, which no CI run draws (run `pdcp_draws_ss`, on commit f2d23ab's netlists, `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c --at wire_scale=1` with `PDCP_SEEDS=9-24`, 43.7 CPU minutes). The nominal figures are those of run `s3_pdcp`, and the seeds give the design's spread rather than the bench's present draws.
+
+| figure over seeds 9 to 24 at ss | value |
+|---|---|
+| `early` threshold, mean and σ (ps) | 1.34, 3.10 |
+| `early` threshold, lowest and highest (ps) | -4.56, 5.15 |
+| static phase after trim, mean and σ (ps) | 3.88, 2.65 |
+| static phase, worst seed (ps) | 11.46 (seed 24, at code -16) |
+| seeds above 5 ps | 4 (seeds 15, 18, 20 and 24) |
+| trim needed, mean and σ (ps) | -1.55, 7.38 |
+| trim cover margin, mean ± 4σ (ps) | -20.1 |
+
+Two seeds stop at the trim's bottom code with their zero-charge point 2.9 and 8.2 ps beyond their thresholds (seeds 15 and 24), and two others settle on thresholds of 4.87 and 5.15 ps (seeds 18 and 20), so static phase on today's circuits holds on the bench's own eight seeds only. The threshold's σ of 3.1 ps agrees with the 2.6 to 3.2 ps found earlier on other draws (`doc/failures.md`), and both causes, the threshold's spread and the trim's reach, are the pending rows `static_phase_draws` and `trim_cover`.
+
 ### Ends of the lock range
 
 The pump is today's, so the zero-charge point at code 0 still moves by about 7 ps between the ends of the range and mid-rail (see `doc/failures.md`), and the trim takes it up. Without mismatch the trim settles at code -11 at 0.24 V and -5 at 0.43 V, against -1 at 0.35 V at tt, so the ends use a third to half of the trim's negative range before any mismatch. Static phase after trim is then the `early` threshold's distance from zero plus at most one LSB, as at mid-rail.
