@@ -205,6 +205,27 @@ The window bench releases rst 200 ps ahead of the edge that should take it (RELE
 
 **The slow start at N = 12 settles off the detector's offset (review finding M6).** A slow start at N = 12 was added to the loop bench on branch loopn, on the settling deck, with the band nearest 3.75 GHz at mid-rail and the start and lock value from the free ring in that deck at N = 12. At ss (run `build/loopn_n12_ss_fix`, with the trim code, offset and reference buffer delay of the CI run of commit 65816dd) the band was 8 and the lock value 0.390 V. The first comparison was 48.10 ps late, the error stayed inside the wide window and vctrl travelled 0.957 of the way, but the error over the spur window was 6.86 ps and still falling slowly (7.76 ps eight cycles before its end, 6.45 ps at the end), against the detector's zero-charge offset of 3.03 ps found at 0.35 V. The lock test allows 3 ps, so the run does not count as locked. This is the pump's balance away from mid-rail: the pdcp bench's curves put the zero-charge point near 2.3 ps at 0.35 V and 23 ps at 0.50 V at ss. The run costs about 13.5 CPU minutes a corner, and it waits for the pump repair and for CI time (`lock_n12`).
 
+**The threshold and the window repairs together.** Both were built again on today's circuits and then merged on one branch (int, conflict-resolved). The merged state is kept as a patch, `doc/unmerged/repairs_and_threshold.patch`, which applies to commit 558c21d with `git apply`, so that it can be rerun as it was.
+
+The threshold work follows the two paragraphs above, with three changes. The code nets were slow, and that, not the sign bit's size, made the step across the sign bit. Code 0 measured right after code -1 read 6.8 ps early at ss and 0.9 ps at tt, which also capped the top of the range at +18 ps. The code buffers went to 48, 48, 48, 96 and 192 fins (c0 to c4) and a 72-fin predriver into a 288-fin buffer for c5, the decoupling to 72, 72, 144, 288, 690 and 1440 fF (and the same on the replica's h0 to h5), and the sign bit to exactly 32 units (768 fins). The nets then settle within 0.03 ps at ss and the weights add. Ntn and Nsn went to 10 fins to keep the LSB under 1 ps at ss, and the 40-fin fixed load Ntx was removed, because with a symmetric range it pushed the nominal need off centre. The pdcp bench's trim run also measures code -1 and then code 0 again (trim_sign_step_ps, trim_sign_step_added_ps, trim_settle_ps), and two project rows give the offset budget over seeds and its implied spur (static_offset_budget at most 3 ps, spur_over_seeds at most -35 dBc). Their mux term is the ring bench's branch mismatch over seeds recorded on the earlier branch (0.55, 0.70 and 0.45 ps at tt, ss and ff), typed into the bench and not measured by it. TRIM_BITS is 6 in the RTL, the fits and the loop and acquisition decks.
+
+| pdcp bench on the threshold branch alone | ss (run thr_pdcp_ss) | tt (run thr_pdcp_tt) |
+|---|---|---|
+| static phase, worst of 8 seeds (ps) | 2.90 | 1.99 |
+| static phase with doubled wire loads (ps) | 3.64 | 1.63 |
+| trim cover margin (ps) | +2.00 | +1.51 |
+| static phase at vctrl 0.24 and 0.43 V (ps) | 0.46, 0.70 | 0.45, 0.83 |
+| seeds' `early` thresholds, mean and σ (ps) | -0.71, 1.17 | -0.49, 0.70 |
+| trim range (ps) and LSB (ps) | -30.7 to +29.2, 0.95 | -28.9 to +27.9, 0.90 |
+| step from code -1 to 0, measured and from the weights (ps) | 0.86, 1.02 | 0.85, 0.85 |
+| offset budget (ps) and spur (dBc) | 4.08, -33.8 | 2.99, -36.5 |
+
+ff was not run on that branch. The budget at ss misses because the worst seed's threshold (seed 5, -2.48 ps) still sets static phase, so a σ near 0.5 ps would be needed.
+
+The window repairs follow the lists above. The reset NOR's foot Ngn3 (4 fins, gate en) now sits on Ncrn (8 fins, gate holdb), and Ncrp (4-fin p, gate holdb) forces the arms' reset. The pdcp deck sets an `.ic` on every pump node, on y, kb, k and enb and on the detector's outputs, which removed the empty Csc's 10 mV pull on x. vbp still jumps at the first time point, because under `uic` the BSIM-CMG devices' internal nodes start at 0 V and take no `.ic`. On that branch alone every acquisition row was met at every corner (runs rep2_acq_tt, rep2_acq_ss and rep2_acq_ff: no count error, no short phase, longest window 0.37, 0.38 and 0.28 ps past the bound), the window bench held (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps), and the loop bench at ff with the slow start aimed at 56 ps again met every row (run rep2_loop_ff: first comparisons -56.42 and +55.97 ps, both runs locked, spur -42.6 dBc, model agreement 8.26%, 86.2 CPU minutes). The pdcp bench was not run on that branch alone.
+
+On the merged branch the ring bench held at every corner (2.517 to 8.116 GHz and overlap 47.7% at tt, 2.180 to 6.426 GHz and 42.4% at ss, 2.801 to 9.666 GHz and 43.5% at ff, mux offset -0.62, -0.44 and -0.59 ps), the window bench held (lead 62.6, 51.6 and 68.3 ps, close 41.5, 60.4 and 31.1 ps at tt, ss and ff), and the logic bench passed its 26 cases with six trim bits. The acquisition bench met every row at tt and ff, but at ss one case lost its first charge: a ring slow by half a lead at N = 16 met its first window 27.67 ps late and moved vctrl by only 0.031 mV, against 1.90 mV for the same case on the repairs alone (25.36 ps late) and the 0.25 mV floor (run i_acquire_ss, case n16_slow_0p5lead). At N = 12 the same case moved 1.49 mV, against 3.88 mV on the repairs alone. So at ss the wider fb buffers and the skew load let the mux hand the reference over before the ring's own edge reaches the detector, and the first window compares the injected edge with itself. The handover threshold at ss should be measured on the merged circuits against the time the ring's edge takes to reach the detector through the 6-fin buffer. acquire_wrong_first_charges was met before, so the merge would fail CI, and it is not merged. The loop, pdcp and model runs on the merged branch were stopped unfinished to leave the machine to the final CI run (the model bench at tt had run out of its 45 minutes with 20 simulations on 8 cores).
+
 ## Phase detector, pump and filter
 
 **Operating point diverged.** The detector's keepers and reset loop together with the pump had no converging operating point. Every bench that holds them starts with `uic` and `.ic` on the detector arms, the filter's switch nodes and the pump's bias nodes, which a short idle run works out at each corner.
