@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M4
      - Static phase and spur were met only on the pdcp bench's own eight seeds. On eight other seeds at ss one seed ended at the trim's end stop with 7.18 ps against 5, and the worst seed's 3.01 ps implies about -36.4 dBc, which the loop deck without mismatch never shows.
      - serious
-     - The detector's early paths were matched by fins, the ring's fb buffer and its copy widened to 6 and 12 fins, and a six-bit trim built, which brought the mismatch-free ``early`` threshold to -0.19, -0.16 and -0.49 ps at tt, ss and ff and its sigma over the bench's seeds to 0.83 ps at tt and 1.38 ps at ss. It is not merged: the spur budget over seeds still misses at ss (5.85 ps, -30.7 dBc) on the trim's uneven sign-bit step, and the loop and model benches were not run on it (``doc/failures.md``). The pdcp bench's implied spur over seeds is written with it.
+     - The detector's early paths were matched by fins, the ring's fb buffer and its copy widened to 6 and 12 fins, and a six-bit trim built, which brought the mismatch-free ``early`` threshold to -0.19, -0.16 and -0.49 ps at tt, ss and ff and its sigma over the bench's seeds to 0.83 ps at tt and 1.38 ps at ss. A later rebuild found the sign-bit step to be the code nets' settling, not the bit's size, and made them stiff: static phase 2.90 and 1.99 ps, trim cover +2.00 and +1.51 ps and threshold sigma 1.17 and 0.70 ps at ss and tt (runs ``thr_pdcp_ss`` and ``thr_pdcp_tt``), with the spur budget over seeds at 4.08 ps (-33.8 dBc) at ss. Merged with the window repairs it lost one acquisition case's first charge at ss, so it is not merged and is kept as ``doc/unmerged/repairs_and_threshold.patch`` (``doc/failures.md``).
      - *Pending*: ``spur_over_seeds``, ``static_phase_draws``, ``trim_cover``.
    * - M5
      - CI was near its hard limit before the model, logic, flow and jitter are added: 79 to 97.5 minutes on fresh clones, mostly six pdcp runs of 57 to 70 CPU minutes and nine loop runs of 31 to 53.
@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N4
      - Static phase held on the pdcp bench's own draws only. On eight further seeds it read 12.99, 11.42 and 14.90 ps at tt, ss and ff against 5, with a seed at the trim's end stop at every corner and, at ss, a seed on an ``early`` threshold of 5.14 ps around a nominal 3.69 ps.
      - serious
-     - As M4: the threshold's nominal value and spread were brought to about zero and 1.4 ps at ss, and a six-bit trim built, on a branch that is not merged. The 16-seed target at ss was written with it and not run.
+     - As M4: the threshold's nominal value and spread were brought to about zero and 1.4 ps at ss, and a six-bit trim built, on a branch that is not merged (M4). ``make pdcp-draws`` runs the pdcp bench on seeds 9 to 24 at ss outside CI; on today's circuits it gives 11.46 ps worst, four seeds above 5 ps, and a threshold sigma of 3.10 ps (run ``pdcp_draws_ss``).
      - *Pending*: ``static_phase_draws``, ``trim_cover``.
    * - N5
      - The loop bench could not simulate N = 14 at ss: its fast settling run stopped at 17.79 ns in "timestep too small" in the middle of a ring cycle.
