@@ -224,7 +224,7 @@ ff was not run on that branch. The budget at ss misses because the worst seed's 
 
 The window repairs follow the lists above. The reset NOR's foot Ngn3 (4 fins, gate en) now sits on Ncrn (8 fins, gate holdb), and Ncrp (4-fin p, gate holdb) forces the arms' reset. The pdcp deck sets an `.ic` on every pump node, on y, kb, k and enb and on the detector's outputs, which removed the empty Csc's 10 mV pull on x. vbp still jumps at the first time point, because under `uic` the BSIM-CMG devices' internal nodes start at 0 V and take no `.ic`. On that branch alone every acquisition row was met at every corner (runs rep2_acq_tt, rep2_acq_ss and rep2_acq_ff: no count error, no short phase, longest window 0.37, 0.38 and 0.28 ps past the bound), the window bench held (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps), and the loop bench at ff with the slow start aimed at 56 ps again met every row (run rep2_loop_ff: first comparisons -56.42 and +55.97 ps, both runs locked, spur -42.6 dBc, model agreement 8.26%, 86.2 CPU minutes). The pdcp bench was not run on that branch alone.
 
-On the merged branch the ring bench held at every corner (2.517 to 8.116 GHz and overlap 47.7% at tt, 2.180 to 6.426 GHz and 42.4% at ss, 2.801 to 9.666 GHz and 43.5% at ff, mux offset -0.62, -0.44 and -0.59 ps), the window bench held (lead 62.6, 51.6 and 68.3 ps, close 41.5, 60.4 and 31.1 ps at tt, ss and ff), and the logic bench passed its 26 cases with six trim bits. The acquisition bench met every row at tt and ff, but at ss one case read no first charge: a ring slow by half a lead at N = 16 met its first window 27.67 ps late and moved vctrl by only 0.031 mV, against 1.90 mV for the same case on the repairs alone (25.36 ps late) and the 0.25 mV floor (run i_acquire_ss, case n16_slow_0p5lead). At N = 12 the same case moved 1.49 mV, against 3.88 mV on the repairs alone. The waveforms that the bench saved show that the charge is there but late. Over the first window vctrl rose 2.43 mV by 4.5 ns on the merged circuits against 2.22 mV on the repairs alone, but it moved between 4.14 and 4.26 ns instead of 4.10 to 4.22 ns, and the bench reads the first charge 100 ps after `sel` falls (CHARGE_SETTLE, at 4.16 ns here). The threshold work's trim line is slower: the reference edge reaches the detector's clock 143.3 ps after the reference at ss against 115.4 ps on main (ref_to_clock_ps, runs thr_pdcp_ss and pdcp_draws_ss), so the pump's pulse comes about 28 ps later. The read must wait out the detector's own latency, for example by taking the first charge just before the next window opens, with a test whose charge arrives late; the loop bench's check of the first charge after its phase step should be read the same way. This was found from the saved data after the runs were stopped and has not been rerun. acquire_wrong_first_charges was met before, so the merge would fail CI, and it is not merged. The loop, pdcp and model runs on the merged branch were stopped unfinished to leave the machine to the final CI run (the model bench at tt had run out of its 45 minutes with 20 simulations on 8 cores).
+On the merged branch the ring bench held at every corner (2.517 to 8.116 GHz and overlap 47.7% at tt, 2.180 to 6.426 GHz and 42.4% at ss, 2.801 to 9.666 GHz and 43.5% at ff, mux offset -0.62, -0.44 and -0.59 ps), the window bench held (lead 62.6, 51.6 and 68.3 ps, close 41.5, 60.4 and 31.1 ps at tt, ss and ff), and the logic bench passed its 26 cases with six trim bits. The acquisition bench met every row at tt and ff, but at ss one case read no first charge: a ring slow by half a lead at N = 16 met its first window 27.67 ps late and moved vctrl by only 0.031 mV, against 1.90 mV for the same case on the repairs alone (25.36 ps late) and the 0.25 mV floor (run i_acquire_ss, case n16_slow_0p5lead). At N = 12 the same case moved 1.49 mV, against 3.88 mV on the repairs alone. The waveforms that the bench saved show that the charge is there but late. Over the first window vctrl rose 2.43 mV by 4.5 ns on the merged circuits against 2.22 mV on the repairs alone, but it moved between 4.14 and 4.26 ns instead of 4.10 to 4.22 ns, and the bench reads the first charge 100 ps after `sel` falls (CHARGE_SETTLE, at 4.16 ns here). The threshold work's trim line is slower: the reference edge reaches the detector's clock 143.3 ps after the reference at ss against 115.4 ps on main (ref_to_clock_ps, runs thr_pdcp_ss and pdcp_draws_ss), so the pump's pulse comes about 28 ps later. The read must wait out the detector's own latency. The patch below therefore takes the first charge just before the next window opens (acquire_measure.charge_read, with a test whose charge arrives 110 to 200 ps after the close), but the acquisition bench has not been rerun with it. The loop bench reads its first charge after the phase step over a quarter period either side of the edge, which already covers the later pulse. This was found from the saved data after the runs were stopped. acquire_wrong_first_charges was met before, so the merge would fail CI, and it is not merged. The loop, pdcp and model runs on the merged branch were stopped unfinished to leave the machine to the final CI run (the model bench at tt had run out of its 45 minutes with 20 simulations on 8 cores).
 
 ## Phase detector, pump and filter
 
