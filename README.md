@@ -31,6 +31,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
 | static_phase (ps) | ≤ 5 | 1.72 | 3.01 | 2.37 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
 | trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
+| static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 11.46, 3.88, 2.65 | | pdcp bench, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws`) | schematic |
 | static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 2.11 | 3.28 | 1.71 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
 | static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 2.58 | 2.58 | 1.68 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
