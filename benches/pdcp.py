@@ -875,13 +875,13 @@ def bench(c, seeds=SEEDS):
             # seeds and the nominal trim
             nominal = {"e0": offset0, "threshold": threshold}
             settled = {s: job.result() for s, job in bias_jobs.items()}
-            seeds = {s: pool.submit(seed_run, c, s, bias, cal, delay[0], weights, nominal,
+            seed_jobs = {s: pool.submit(seed_run, c, s, bias, cal, delay[0], weights, nominal,
                                     work / ("seed%d" % s), window=window, settled=settled[s])
                      for s in seeds}
             if full:
                 pick = pool.submit(seed_run, c, 1, bias, cal, delay[0], weights, nominal,
                                    work / "nominal", mismatch=False)
-            chosen = {s: job.result() for s, job in seeds.items()}
+            chosen = {s: job.result() for s, job in seed_jobs.items()}
             if full:
                 offset2 = wire2_job.result()[0]
                 drift, hold = lor_job.result()
