@@ -507,7 +507,7 @@ def main():
         "open_windows": open_windows,
         "wrong_first_charges": wrong,
         "div_stalls": stalls,
-        "cpu_minutes": cpu / 60,
+        "bench_cpu_minutes": cpu / 60,
     })
     if bound is not None:
         figures["window_bound_ps"] = 1e12 * bound

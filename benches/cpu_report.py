@@ -1,5 +1,6 @@
-"""CPU minutes of every bench run that a signoff run left, by bench and corner."""
+"""CPU minutes of every bench run that a signoff run left, by bench and corner, faults apart."""
 
+import argparse
 import re
 import sys
 from collections import defaultdict
@@ -27,8 +28,14 @@ def collect(root):
     return table
 
 
-def report(table):
-    lines = ["bench CPU minutes (from each run's bench_cpu_minutes)"]
+def collect_faults(root):
+    """{fault: table as collect gives it} from each planted copy's run under root/faults."""
+    return {folder.name: collect(folder / "run")
+            for folder in sorted(Path(root).glob("faults/*")) if (folder / "run").is_dir()}
+
+
+def report(table, title="bench CPU minutes (from each run's bench_cpu_minutes)"):
+    lines = [title]
     total = 0.0
     for bench in sorted(table):
         cells = []
@@ -41,14 +48,42 @@ def report(table):
     return "\n".join(lines)
 
 
-def main():
-    root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/licspine")
-    table = collect(root)
-    if not table:
-        print("no bench logs under %s" % root)
-        return 1
-    print(report(table))
-    return 0
+def times_minutes(text):
+    """User and system CPU minutes of a shell's children, from the second line of `times`."""
+    lines = text.splitlines()
+    fields = lines[1].split() if len(lines) > 1 else []
+    if len(fields) != 2:
+        raise ValueError("times gave no children's line: %r" % text)
+    minutes = 0.0
+    for field in fields:
+        m = re.fullmatch(r"(\d+)m(\d+(?:\.\d*)?)s", field)
+        if not m:
+            raise ValueError("unreadable times field %r" % field)
+        minutes += int(m.group(1)) + float(m.group(2)) / 60
+    return minutes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("root", nargs="?", default="build/signoff/licspine")
+    parser.add_argument("--times", help="a file holding the output of the shell's times")
+    parser.add_argument("--wall-seconds", type=float, help="the whole run's wall time")
+    args = parser.parse_args(argv)
+    table = collect(args.root)
+    status = 0
+    if table:
+        print(report(table))
+        for name, runs in collect_faults(args.root).items():
+            print(report(runs, "fault %s, CPU minutes of its reruns" % name))
+    else:
+        print("no bench logs under %s" % args.root)
+        status = 1
+    if args.times:
+        line = "whole run: %.1f CPU minutes" % times_minutes(Path(args.times).read_text())
+        if args.wall_seconds is not None:
+            line += " in %.1f minutes of wall time" % (args.wall_seconds / 60)
+        print(line)
+    return status
 
 
 if __name__ == "__main__":

@@ -194,7 +194,7 @@ def preset(c):
     fit = np.polyfit(volts, freqs, 2)
     vlock = loop.vctrl_for(fit, TARGET, mid)
     slope = np.polyval(np.polyder(fit), vlock) / TARGET
-    return band, fit, vlock, slope, table[mid][band]
+    return band, fit, vlock, slope, freqs
 
 
 def refbuf_delay(c):
@@ -422,10 +422,7 @@ def cycles_run(c, plan, run, delay):
 
 def model_part(c, delay, mode):
     """Block runs, the Params file in the run folder, and the model's rows."""
-    folder = c.workdir.resolve()
-    if folder.is_relative_to(ROOT):
-        folder = folder.relative_to(ROOT)
-    source = "benches/loop.py %s at %s, run %s" % (mode, c.name, folder)
+    source = "benches/loop.py %s at %s, run %s" % (mode, c.name, run_folder(c))
     params, band, vhold = model_fits.fit_params(c, delay, source)
     path = c.workdir / ("model_%s.json" % c.name)
     fits.write_params(params, path)
@@ -452,9 +449,81 @@ def model_part(c, delay, mode):
     return loaded, path
 
 
+def run_folder(c):
+    folder = c.workdir.resolve()
+    return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+
+
 def figure(value):
     """A lock that never came is printed as inf, which no row accepts."""
     return "inf" if math.isinf(value) else "%.4f" % value
+
+
+# step comparison's own fit
+# The step's errors stay within about 30 ps of zero, and the early deck closes on a
+# missing reference edge for the window bound.
+STEP_CORRECTION_ERRORS = (-40, -28, -18, -10, -4, 2, 8, 16, 26, 36)
+
+
+def step_fit(c, delay, band, band_freq, vhold, detector, source):
+    """StepParams at the whole run's band and lock value: the band's tuning from the
+    preset runs, the pump's curve at vhold, the correction near zero error, the wide
+    edges and the pump's range, in two lanes of one ngspice process each."""
+    from licspine import model
+    work = c.workdir / "step_fit"
+    biases, cal, trim = detector["biases"], detector["cal"], detector["code"]
+    nearest = biases[min(biases, key=lambda v: abs(v - vhold))]
+    freq = float(np.interp(vhold, PRESET_VCTRL, band_freq))
+
+    def pump_lane():
+        edges = pdcp.window_run(c, biases[0.35], cal, work / "window")
+        curve = model_fits.pump_curve_run(c, vhold, nearest, cal, trim,
+                                          work / ("pump_%03d" % round(vhold * 1000)))
+        return edges, curve
+
+    def ring_lane():
+        windows, dropped, _ = model_fits.correction_run(c, band, vhold, freq, delay,
+                                                        STEP_CORRECTION_ERRORS, "correction_step",
+                                                        biases, missing_last=True)
+        wire = fits.element_value((ROOT / "circuits" / "licspine.sp").read_text(), "licspine",
+                                  "Cw_vctrl", {"cap_scale": c.cap_scale, "wire_scale": c.wire_scale})
+        vrange, _, _ = model_fits.pump_range(c, biases[0.35], wire)
+        return windows, dropped, vrange
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump_job = pool.submit(pump_lane)
+        ring_job = pool.submit(ring_lane)
+        windows, dropped, vrange = ring_job.result()
+        edges, curve = pump_job.result()
+
+    print("step_fit_correction_dropped_windows = %d" % len(dropped))
+    errors, charge = fits.charge_table(np.array(model_fits.PUMP_ERRORS) * 1e-12, [curve])
+    correction = fits.correction_table(windows)
+    params = model.StepParams(
+        corner=c.name, source=source, vdd=c.vdd, tref=loop.TREF, band=int(band),
+        tuning_vctrl=list(PRESET_VCTRL), band_freq=list(band_freq),
+        cap=fits.filter_capacitance(c.netlist.read_text(),
+                                    (ROOT / "circuits" / "licspine.sp").read_text(),
+                                    c.cap_scale, c.wire_scale),
+        vrange=vrange, pump_trim=int(trim), pump_vctrl=[vhold], pump_error=errors,
+        pump_charge=charge, early_threshold=detector["threshold"],
+        wide_early=edges["early"] * 1e-12, wide_late=edges["late"] * 1e-12,
+        trim_lsb=fits.trim_lsb(detector["delay"]), bound_delay=fits.window_bound(windows),
+        **correction)
+    path = c.workdir / ("step_params_%s.json" % c.name)
+    params.to_json(path)
+    for key in ("cap", "early_threshold", "wide_early", "wide_late", "trim_lsb", "bound_delay"):
+        print("step_fit_%s = %.6g" % (key, getattr(params, key)))
+    print("step_fit_vrange_low = %.6g" % params.vrange[0])
+    print("step_fit_vrange_high = %.6g" % params.vrange[1])
+    for e, q in zip(params.pump_error, params.pump_charge[0]):
+        print("step_fit_charge_e%s_fc = %.5f" % (model_fits.signed(e), q * 1e15))
+    for e, r, lost in zip(params.correction_error, params.correction_residual,
+                          params.correction_lost):
+        print("step_fit_correction_%s_residual_ps = %.3f" % (model_fits.signed(e), r * 1e12))
+        print("step_fit_correction_%s_lost = %d" % (model_fits.signed(e), lost))
+    print("step params written to %s" % path)
+    return params
 
 
 def step_volts(path, plan):
@@ -506,12 +575,14 @@ def main():
         model_main(c)
         print("bench_cpu_minutes = %.2f" % spice.children_cpu_minutes())
         return
-    band, bench_fit, bench_vlock, slope, fmid = preset(c)
+    band, bench_fit, bench_vlock, slope, band_freq = preset(c)
+    fmid = band_freq[PRESET_VCTRL.index(0.35)]
     delay = refbuf_delay(c)
     # A pump whose charge never crosses zero near the early threshold has no trim code
     # and no point the loop can settle on, so the loop is reported unlocked.
     try:
-        trim, offset, threshold = pdcp.nominal_trim(c, c.workdir / "trim")
+        detector = pdcp.nominal_detector(c, c.workdir / "trim")
+        trim, offset, threshold = detector["code"], detector["offset"], detector["threshold"]
     except measure.MeasureError as err:
         print("no trim code: %s" % err)
         print("trim_precheck = 0")
@@ -532,7 +603,7 @@ def main():
     # The loop settles where the free ring's period makes up the detector's offset
     # in one reference period, not where the free ring alone hits the target. Each
     # deck has its own fit, because the ladder moves the ring's period slightly.
-    bias = pdcp.settle_bias(c, c.workdir / "pump_bias")
+    bias = detector["biases"]
     values = {}
     for tag, load in (("settle", line_c), ("whole", None)):
         fit, fit_cpu = free_ring_fit(c, band, trim, bias, load, tag)
@@ -558,15 +629,15 @@ def main():
             raise
         print("settling_locked = %d" % locked)
 
-        # The block runs take the cores that the settling runs leave, while the
-        # whole run goes on.
-        # A fit or model that fails leaves model_error_pct unprinted, so its row fails
-        # while the loop's own rows stand.
+        # The step fit takes the cores that the settling runs leave, while the whole
+        # run goes on. A fit that fails leaves model_error_pct unprinted, so its row
+        # fails while the loop's own rows stand.
         params = None
         try:
-            params, _ = model_part(c, delay, "loop")
+            params = step_fit(c, delay, band, band_freq, values["whole"][2], detector,
+                              "benches/loop.py at %s, run %s" % (c.name, run_folder(c)))
         except (spice.SimError, measure.MeasureError, ValueError, RuntimeError) as err:
-            print("model part failed: %s" % err)
+            print("step fit failed: %s" % err)
         except BaseException:
             handle.stop()
             raise

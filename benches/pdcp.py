@@ -599,18 +599,28 @@ def straddle(zeros, edge):
     return min(pairs, key=lambda p: max(abs(zeros[k] - edge) for k in p))
 
 
-def nominal_trim(c, workdir):
+def nominal_detector(c, workdir):
     """Trim code that the early votes pick without mismatch, the zero-charge offset at
-    the ports (fbi minus ref, s) at that code, and the early threshold (s). Of the two
-    codes that the trim toggles between, the one settling nearer the threshold is given."""
+    the ports (fbi minus ref, s) at that code, and the early threshold (s), with the
+    pump biases, the source timing and the trim run behind them. Of the two codes that
+    the trim toggles between, the one settling nearer the threshold is given."""
     workdir = Path(workdir)
-    bias = settle_bias(c, workdir / "settle")[0.35]
+    biases = settle_bias(c, workdir / "settle")
+    bias = biases[0.35]
     cal = calibrate(c, bias, workdir / "skew")
     delay, weights = trim_run(c, bias, cal, workdir / "trim")
     nominal = code0_scan(c, bias, cal, workdir / "scan")
     found = seed_run(c, 1, bias, cal, delay[0], weights, nominal, workdir / "pick", mismatch=False)
     pick = min(range(2), key=lambda k: abs(found["zeros"][k] - found["threshold"]))
-    return found["codes"][pick], found["zeros"][pick] * 1e-12, found["threshold"] * 1e-12
+    return {"code": found["codes"][pick], "offset": found["zeros"][pick] * 1e-12,
+            "threshold": found["threshold"] * 1e-12, "biases": biases, "cal": cal,
+            "delay": delay}
+
+
+def nominal_trim(c, workdir):
+    """Code, zero-charge offset (s) and early threshold (s) of nominal_detector."""
+    found = nominal_detector(c, workdir)
+    return found["code"], found["offset"], found["threshold"]
 
 
 # Lowest and highest vctrl at which lock can sit, over N = 12 to 16 and every corner. The

@@ -28,6 +28,12 @@ ARRAYS = ("tuning_vctrl", "tuning_freq", "vrange", "pump_vctrl", "pump_error",
           "pump_charge", "pump_recovery", "correction_error", "correction_residual",
           "correction_lost", "release_delay", "release_error")
 
+# what a step response at one band reads
+STEP_SCALARS = ("vdd", "tref", "cap", "early_threshold", "wide_early", "wide_late", "trim_lsb",
+                "bound_delay")
+STEP_ARRAYS = ("tuning_vctrl", "band_freq", "vrange", "pump_vctrl", "pump_error", "pump_charge",
+               "correction_error", "correction_residual", "correction_lost")
+
 
 def _extrapolated(x, xs, ys):
     """np.interp, but carried on beyond the table with the slope of its end segment."""
@@ -38,8 +44,164 @@ def _extrapolated(x, xs, ys):
     return float(np.interp(x, xs, ys))
 
 
+class _Curves:
+    """Pump and correction curves, and the checks that both parameter sets share."""
+
+    def _check_common(self, scalars, arrays):
+        for name in TEXTS:
+            if not isinstance(getattr(self, name), str) or not getattr(self, name):
+                raise ParamsError("%s must be a non-empty string" % name)
+        for name in scalars:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ParamsError("%s must be a finite number, not %r" % (name, value))
+        if isinstance(self.pump_trim, bool) or not isinstance(self.pump_trim, (int, np.integer)):
+            raise ParamsError("pump_trim must be an integer code")
+        for name in arrays:
+            if not np.all(np.isfinite(getattr(self, name))):
+                raise ParamsError("%s holds a value that is not a finite number" % name)
+
+        self._shape("vrange", (2,))
+        self._shape("pump_charge", (self.pump_vctrl.size, self.pump_error.size))
+        self._shape("correction_residual", self.correction_error.shape)
+        self._shape("correction_lost", self.correction_error.shape)
+        for name in ("tuning_vctrl", "pump_error", "correction_error"):
+            self._axis(name)
+        if self.pump_vctrl.ndim != 1 or self.pump_vctrl.size < 1 \
+                or not np.all(np.diff(self.pump_vctrl) > 0):
+            raise ParamsError("pump_vctrl must be a strictly ascending list")
+        if not self.vrange[0] < self.vrange[1]:
+            raise ParamsError("vrange must be [low, high]")
+        if not (self.cap > 0 and self.bound_delay > 0):
+            raise ParamsError("cap and bound_delay must be positive")
+        if abs(self.tref - TREF) > 1e-15:
+            raise ParamsError("tref %r s is not the model's %r s" % (self.tref, TREF))
+        if not self.wide_early < 0 < self.wide_late:
+            raise ParamsError("wide_early must be negative and wide_late positive")
+        if not np.all(np.isin(self.correction_lost, (0.0, 1.0))):
+            raise ParamsError("correction_lost must hold 0 or 1")
+
+    def _shape(self, name, shape):
+        if getattr(self, name).shape != tuple(shape):
+            raise ParamsError("%s has shape %s, expected %s"
+                              % (name, getattr(self, name).shape, tuple(shape)))
+
+    def _axis(self, name):
+        axis = getattr(self, name)
+        if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
+            raise ParamsError("%s must be a strictly ascending list of two or more" % name)
+
+    def charge(self, error, vctrl, trim):
+        """Charge into the filter in one window, positive raises vctrl.
+
+        Beyond the measured errors the curve goes on at its end slope, which is the
+        pump's full current with one arm set.
+        """
+        shifted = error - (trim - self.pump_trim) * self.trim_lsb
+        rows = [_extrapolated(shifted, self.pump_error, row) for row in self.pump_charge]
+        return float(np.interp(vctrl, self.pump_vctrl, rows))
+
+    def current(self, vctrl, late):
+        """Pump current with one arm held (up for late, down for early), A."""
+        errors = self.pump_error
+        ends = (-2, -1) if late else (0, 1)
+        slopes = [(row[ends[1]] - row[ends[0]]) / (errors[ends[1]] - errors[ends[0]])
+                  for row in self.pump_charge]
+        return float(np.interp(vctrl, self.pump_vctrl, slopes))
+
+    def corrected(self, error):
+        """Residual after one window's injection and whether it lost a count.
+
+        Errors beyond the table take its end values, so the fits must span every
+        error the loop can reach.
+        """
+        residual = float(np.interp(error, self.correction_error, self.correction_residual))
+        nearest = int(np.argmin(np.abs(self.correction_error - error)))
+        return residual, bool(self.correction_lost[nearest])
+
+
 @dataclass
-class Params:
+class StepParams(_Curves):
+    """The loop bench's fit: one band's tuning near lock, the pump's curve at the lock
+    value and the correction near zero error. It has no release table, pump recovery
+    or other bands, so a model run that needs them fails."""
+    corner: str
+    source: str
+    vdd: float
+    tref: float
+    band: int
+    tuning_vctrl: np.ndarray
+    band_freq: np.ndarray
+    cap: float
+    vrange: np.ndarray
+    pump_trim: int
+    pump_vctrl: np.ndarray
+    pump_error: np.ndarray
+    pump_charge: np.ndarray
+    correction_error: np.ndarray
+    correction_residual: np.ndarray
+    correction_lost: np.ndarray
+    early_threshold: float
+    wide_early: float
+    wide_late: float
+    trim_lsb: float
+    bound_delay: float
+
+    def __post_init__(self):
+        for name in STEP_ARRAYS:
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+        self.check()
+
+    @classmethod
+    def from_json(cls, path):
+        return _load(cls, path)
+
+    def to_json(self, path):
+        _save(self, path)
+
+    def check(self):
+        if isinstance(self.band, bool) or not isinstance(self.band, (int, np.integer)) \
+                or not 0 <= self.band < BANDS:
+            raise ParamsError("band must be a code from 0 to 15")
+        self._check_common(STEP_SCALARS, STEP_ARRAYS)
+        self._shape("band_freq", self.tuning_vctrl.shape)
+        if not np.all(self.band_freq > 0):
+            raise ParamsError("band_freq must be positive")
+
+    def frequency(self, band, vctrl):
+        if band != self.band:
+            raise ValueError("band %r was not fitted, only band %d" % (band, self.band))
+        return _extrapolated(vctrl, self.tuning_vctrl, self.band_freq)
+
+
+def _load(cls, path):
+    with open(path) as handle:
+        data = json.load(handle)
+    if not isinstance(data, dict):
+        raise ParamsError("%s does not hold a JSON object" % path)
+    missing = [f.name for f in fields(cls) if f.name not in data]
+    if missing:
+        raise ParamsError("%s lacks %s" % (path, ", ".join(missing)))
+    values = {f.name: data[f.name] for f in fields(cls)}
+    try:
+        return cls(**values)
+    except (TypeError, ValueError) as err:
+        raise ParamsError("%s: %s" % (path, err)) from err
+
+
+def _save(params, path):
+    data = {}
+    for f in fields(params):
+        value = getattr(params, f.name)
+        data[f.name] = value.tolist() if isinstance(value, np.ndarray) else value
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
+        handle.write("\n")
+
+
+@dataclass
+class Params(_Curves):
     corner: str
     source: str
     vdd: float
@@ -70,81 +232,23 @@ class Params:
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
         self.check()
 
-    # loading and saving
-
     @classmethod
     def from_json(cls, path):
-        with open(path) as handle:
-            data = json.load(handle)
-        if not isinstance(data, dict):
-            raise ParamsError("%s does not hold a JSON object" % path)
-        missing = [f.name for f in fields(cls) if f.name not in data]
-        if missing:
-            raise ParamsError("%s lacks %s" % (path, ", ".join(missing)))
-        values = {f.name: data[f.name] for f in fields(cls)}
-        try:
-            return cls(**values)
-        except (TypeError, ValueError) as err:
-            raise ParamsError("%s: %s" % (path, err)) from err
+        return _load(cls, path)
 
     def to_json(self, path):
-        data = {}
-        for f in fields(self):
-            value = getattr(self, f.name)
-            data[f.name] = value.tolist() if isinstance(value, np.ndarray) else value
-        with open(path, "w") as handle:
-            json.dump(data, handle, indent=1)
-            handle.write("\n")
+        _save(self, path)
 
     def check(self):
-        for name in TEXTS:
-            if not isinstance(getattr(self, name), str) or not getattr(self, name):
-                raise ParamsError("%s must be a non-empty string" % name)
-        for name in SCALARS:
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise ParamsError("%s must be a finite number, not %r" % (name, value))
-        if isinstance(self.pump_trim, bool) or not isinstance(self.pump_trim, (int, np.integer)):
-            raise ParamsError("pump_trim must be an integer code")
-        for name in ARRAYS:
-            if not np.all(np.isfinite(getattr(self, name))):
-                raise ParamsError("%s holds a value that is not a finite number" % name)
-
+        self._check_common(SCALARS, ARRAYS)
         self._shape("tuning_freq", (BANDS, self.tuning_vctrl.size))
-        self._shape("vrange", (2,))
-        self._shape("pump_charge", (self.pump_vctrl.size, self.pump_error.size))
-        self._shape("correction_residual", self.correction_error.shape)
-        self._shape("correction_lost", self.correction_error.shape)
         self._shape("release_error", self.release_delay.shape)
-        for name in ("tuning_vctrl", "pump_vctrl", "pump_error", "correction_error",
-                     "release_delay"):
+        for name in ("pump_vctrl", "release_delay"):
             self._axis(name)
         if self.pump_recovery.ndim != 1 or self.pump_recovery.size < 1:
             raise ParamsError("pump_recovery must be a list of shares")
-
         if not np.all(self.tuning_freq > 0):
             raise ParamsError("tuning_freq must be positive")
-        if not self.vrange[0] < self.vrange[1]:
-            raise ParamsError("vrange must be [low, high]")
-        if not (self.cap > 0 and self.bound_delay > 0):
-            raise ParamsError("cap and bound_delay must be positive")
-        if abs(self.tref - TREF) > 1e-15:
-            raise ParamsError("tref %r s is not the model's %r s" % (self.tref, TREF))
-        if not self.wide_early < 0 < self.wide_late:
-            raise ParamsError("wide_early must be negative and wide_late positive")
-        if not np.all(np.isin(self.correction_lost, (0.0, 1.0))):
-            raise ParamsError("correction_lost must hold 0 or 1")
-
-    def _shape(self, name, shape):
-        if getattr(self, name).shape != tuple(shape):
-            raise ParamsError("%s has shape %s, expected %s"
-                              % (name, getattr(self, name).shape, tuple(shape)))
-
-    def _axis(self, name):
-        axis = getattr(self, name)
-        if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
-            raise ParamsError("%s must be a strictly ascending list of two or more" % name)
 
     # curves
 
@@ -152,34 +256,6 @@ class Params:
         if not 0 <= band < BANDS:
             raise ValueError("band %r outside 0..15" % band)
         return _extrapolated(vctrl, self.tuning_vctrl, self.tuning_freq[int(band)])
-
-    def charge(self, error, vctrl, trim):
-        """Charge into the filter in one window, positive raises vctrl.
-
-        Beyond the measured errors the curve goes on at its end slope, which is the
-        pump's full current with one arm set.
-        """
-        shifted = error - (trim - self.pump_trim) * self.trim_lsb
-        rows = [_extrapolated(shifted, self.pump_error, row) for row in self.pump_charge]
-        return float(np.interp(vctrl, self.pump_vctrl, rows))
-
-    def current(self, vctrl, late):
-        """Pump current with one arm held (up for late, down for early), A."""
-        errors = self.pump_error
-        ends = (-2, -1) if late else (0, 1)
-        slopes = [(row[ends[1]] - row[ends[0]]) / (errors[ends[1]] - errors[ends[0]])
-                  for row in self.pump_charge]
-        return float(np.interp(vctrl, self.pump_vctrl, slopes))
-
-    def corrected(self, error):
-        """Residual after one window's injection and whether it lost a count.
-
-        Errors beyond the table take its end values, so the fits must span every
-        error the loop can reach.
-        """
-        residual = float(np.interp(error, self.correction_error, self.correction_residual))
-        nearest = int(np.argmin(np.abs(self.correction_error - error)))
-        return residual, bool(self.correction_lost[nearest])
 
     def first_error(self, release):
         return float(np.interp(release, self.release_delay, self.release_error))

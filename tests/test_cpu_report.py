@@ -39,3 +39,35 @@ def test_garbled_figure_fails():
 def test_figure_printed_twice_fails():
     with pytest.raises(ValueError):
         cpu_report.bench_minutes("bench_cpu_minutes = 1\nbench_cpu_minutes = 2\n")
+
+
+def test_fault_reruns_apart(tmp_path):
+    write(tmp_path, "model", "tt", "bench_cpu_minutes = 9.0\n")
+    write(tmp_path / "faults" / "filter_cap_low" / "run", "model", "ss", "bench_cpu_minutes = 8.0\n")
+    write(tmp_path / "faults" / "filter_cap_low" / "run", "model", "tt", "bench_cpu_minutes = 7.5\n")
+    write(tmp_path / "faults" / "ctrl_rst_unreset" / "run", "logic", "tt", "bench_cpu_minutes = 0.1\n")
+    assert cpu_report.collect(tmp_path)["model"] == {"tt": 9.0}
+    faults = cpu_report.collect_faults(tmp_path)
+    assert faults["filter_cap_low"]["model"] == {"ss": 8.0, "tt": 7.5}
+    assert "15.5 CPU minutes" in cpu_report.report(faults["filter_cap_low"])
+    assert faults["ctrl_rst_unreset"]["logic"] == {"tt": 0.1}
+
+
+def test_times_known_answer():
+    text = "0m1.50s 0m0.50s\n312m30.00s 7m30.00s\n"
+    assert cpu_report.times_minutes(text) == pytest.approx(320.0)
+
+
+@pytest.mark.parametrize("text", ["", "0m1.50s 0m0.50s\n", "0m1s 0m1s\n5 minutes 2m0s\n",
+                                  "0m1s 0m1s\n1m0s\n"])
+def test_times_garbled_fails(text):
+    with pytest.raises(ValueError):
+        cpu_report.times_minutes(text)
+
+
+def test_main_prints_whole_run(tmp_path, capsys):
+    write(tmp_path, "ring", "tt", "bench_cpu_minutes = 1.0\n")
+    (tmp_path / "times.txt").write_text("0m0.1s 0m0.1s\n60m0.00s 0m0.00s\n")
+    assert cpu_report.main([str(tmp_path), "--times", str(tmp_path / "times.txt"),
+                            "--wall-seconds", "1800"]) == 0
+    assert "whole run: 60.0 CPU minutes in 30.0 minutes of wall time" in capsys.readouterr().out

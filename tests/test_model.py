@@ -488,3 +488,76 @@ def test_recorded_tt_step_catches_pump_gain_off_by_two(scale, passes):
     figure = model.model_error_pct(errors, np.array(case["step_error_ps"]) * 1e-12,
                                    moves, np.array(case["vctrl_move_mv"]) * 1e-3)
     assert (figure <= 20) == passes, figure
+
+
+# the loop bench's step fit
+
+def step_params(params, fitted, **changes):
+    """StepParams from a full Params: one band's row, the pump at one vctrl."""
+    band = fitted
+    lock = vctrl_for(params, band, 16 / (TREF + OFFSET))
+    values = dict(
+        corner=params.corner, source=params.source, vdd=params.vdd, tref=params.tref,
+        band=band, tuning_vctrl=params.tuning_vctrl, band_freq=params.tuning_freq[band],
+        cap=params.cap, vrange=params.vrange, pump_trim=params.pump_trim,
+        pump_vctrl=[lock], pump_error=params.pump_error, pump_charge=params.pump_charge[:1],
+        correction_error=params.correction_error,
+        correction_residual=params.correction_residual,
+        correction_lost=params.correction_lost, early_threshold=params.early_threshold,
+        wide_early=params.wide_early, wide_late=params.wide_late, trim_lsb=params.trim_lsb,
+        bound_delay=params.bound_delay)
+    values.update(changes)
+    return model.StepParams(**values), lock
+
+
+def test_step_params_give_the_full_step_response():
+    p = tt_params()
+    step, lock = step_params(p, 8)
+    full = model.step_response(p, 16, 8, lock, 0, step=20e-12, cycles=8)
+    part = model.step_response(step, 16, 8, lock, 0, step=20e-12, cycles=8)
+    assert np.allclose(part[0], full[0], atol=1e-16)
+    assert np.allclose(part[1], full[1], atol=1e-12)
+    g, _ = model.loop_terms(p, 16, 8, lock)
+    expected, _ = linear_response(g, 20e-12, 8)
+    assert np.allclose(part[0], expected, atol=0.05e-12)
+
+
+def test_step_params_hold_their_band_only():
+    p = tt_params()
+    step, _ = step_params(p, 8)
+    assert step.frequency(8, 0.35) == pytest.approx(p.frequency(8, 0.35))
+    with pytest.raises(ValueError):
+        step.frequency(9, 0.35)
+    # a band's row that is another band's would move the lock frequency
+    wrong, _ = step_params(p, 8, band_freq=p.tuning_freq[9])
+    assert wrong.frequency(8, 0.35) != pytest.approx(p.frequency(8, 0.35))
+
+
+def test_step_params_have_no_release_or_recovery():
+    step, lock = step_params(tt_params(), 8)
+    loop = Loop(step, ratio=16, band=8, vctrl=lock)
+    with pytest.raises(AttributeError):
+        run(loop, 1, release=0.0)
+
+
+@pytest.mark.parametrize("change", [
+    dict(band=16), dict(band=True), dict(cap=float("nan")), dict(band_freq=np.ones(3)),
+    dict(pump_vctrl=[]), dict(pump_charge=np.zeros((2, 81))), dict(vrange=[0.6, 0.1]),
+], ids=["band range", "band flag", "nan", "row shape", "no pump row", "charge shape",
+        "vrange order"])
+def test_bad_step_params_fail(change):
+    with pytest.raises(ParamsError):
+        step_params(tt_params(), 8, **change)
+
+
+def test_step_params_round_trip_and_missing_key(tmp_path):
+    step, _ = step_params(tt_params(), 8)
+    path = tmp_path / "step.json"
+    step.to_json(path)
+    again = model.StepParams.from_json(path)
+    assert again.band == 8 and np.array_equal(again.band_freq, step.band_freq)
+    data = json.loads(path.read_text())
+    data.pop("band_freq")
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError):
+        model.StepParams.from_json(path)
