@@ -149,32 +149,37 @@ def simulate(c, plan, band, trim, vstart, stop, name, extra_ic="", free=False, l
     return spice.read_wrdata(workdir / "loop.txt", columns), result.cpu
 
 
-def free_ring_fit(c, band, trim, bias, line_c=None, tag="free"):
-    """Tuning fit of the preset band from the loop's own deck, with the ring running free.
+def free_ring(c, band, trim, bias, points, line_c=None, tag="free"):
+    """Free ring frequency of the preset band at each vctrl of points, from the loop's
+    own deck, and the CPU seconds of the longest run.
 
     The ring bench's rings lack the loop's loads and the supply's kick on vctrl, and
     its fit put the first cycle about 11 ps off, so the start points and the lock
-    value come from this fit instead.
+    value come from these runs instead.
     """
     plan = loop.Schedule(ratio=RATIO, settle_cycles=0, spur_cycles=0, step_cycles=0)
     jobs = {}
-    with ThreadPoolExecutor(max_workers=len(PRESET_VCTRL)) as pool:
-        for vctrl in PRESET_VCTRL:
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        for vctrl in points:
             name = "%s_%03d" % (tag, round(vctrl * 1000))
             jobs[vctrl] = pool.submit(simulate, c, plan, band, trim, vctrl, FREE_STOP, name,
                                       start_state(c, bias, vctrl), True, line_c)
         waves = {vctrl: job.result() for vctrl, job in jobs.items()}
     freqs = []
-    for vctrl in PRESET_VCTRL:
+    for vctrl in points:
         (t, fbi, vnode), _ = waves[vctrl]
         freqs.append(loop.free_frequency(t, fbi, c.vdd / 2, FREE_FROM))
         held = float(np.interp(FREE_FROM, t, vnode))
         print("%s_%03d_vctrl = %.4f" % (tag, round(vctrl * 1000), held))
         print("%s_%03d_freq_ghz = %.4f" % (tag, round(vctrl * 1000), freqs[-1] * 1e-9))
-    freqs = np.array(freqs)
+    return np.array(freqs), max(cpu for _, cpu in waves.values())
+
+
+def free_ring_fit(c, band, trim, bias, line_c=None, tag="free"):
+    """Quadratic tuning fit of the preset band over PRESET_VCTRL, from free_ring."""
+    freqs, cpu = free_ring(c, band, trim, bias, PRESET_VCTRL, line_c, tag)
     if not np.all(np.diff(freqs) > 0):
         raise spice.SimError("free ring in the %s deck does not tune upward: %s" % (tag, freqs))
-    cpu = max(cpu for _, cpu in waves.values())
     return np.polyfit(np.array(PRESET_VCTRL), freqs, 2), cpu
 
 
@@ -603,10 +608,17 @@ def main():
     # The loop settles where the free ring's period makes up the detector's offset
     # in one reference period, not where the free ring alone hits the target. Each
     # deck has its own fit, because the ladder moves the ring's period slightly.
+    # The ladder slows the ring by the same share over the band (0.161, 0.167 and
+    # 0.172% at 0.31, 0.35 and 0.39 V at tt), so the whole deck's fit is the settling
+    # deck's scaled by one run at the settling deck's lock value.
     bias = detector["biases"]
     values = {}
-    for tag, load in (("settle", line_c), ("whole", None)):
-        fit, fit_cpu = free_ring_fit(c, band, trim, bias, load, tag)
+    fit, fit_cpu = free_ring_fit(c, band, trim, bias, line_c, "settle")
+    for tag in ("settle", "whole"):
+        if tag == "whole":
+            point = values["settle"][2]
+            freq, fit_cpu = free_ring(c, band, trim, bias, (point,), None, "whole")
+            fit = loop.scaled_fit(fit, point, freq[0])
         vlock = loop.vctrl_for(fit, TARGET, bench_vlock)
         vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
         print("%s_free_lock_vctrl = %.4f" % (tag, vlock))
@@ -628,19 +640,6 @@ def main():
             handle.stop()
             raise
         print("settling_locked = %d" % locked)
-
-        # The step fit takes the cores that the settling runs leave, while the whole
-        # run goes on. A fit that fails leaves model_error_pct unprinted, so its row
-        # fails while the loop's own rows stand.
-        params = None
-        try:
-            params = step_fit(c, delay, band, band_freq, values["whole"][2], detector,
-                              "benches/loop.py at %s, run %s" % (c.name, run_folder(c)))
-        except (spice.SimError, measure.MeasureError, ValueError, RuntimeError) as err:
-            print("step fit failed: %s" % err)
-        except BaseException:
-            handle.stop()
-            raise
         if not locked:
             handle.stop()
             try:
@@ -649,6 +648,18 @@ def main():
                 pass
             print("the whole run was stopped, because the settling runs did not lock")
         else:
+            # The step fit takes the cores that the settling runs leave, while the whole
+            # run goes on. A fit that fails leaves model_error_pct unprinted, so its row
+            # fails while the loop's own rows stand.
+            params = None
+            try:
+                params = step_fit(c, delay, band, band_freq, values["whole"][2], detector,
+                                  "benches/loop.py at %s, run %s" % (c.name, run_folder(c)))
+            except (spice.SimError, measure.MeasureError, ValueError, RuntimeError) as err:
+                print("step fit failed: %s" % err)
+            except BaseException:
+                handle.stop()
+                raise
             plan, run = whole.result()
             held, _ = cycles_run(c, plan, run, delay)
             print("cycles_locked = %d" % held)

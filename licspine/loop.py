@@ -1,5 +1,6 @@
 """Stimulus and measurements of the closed-loop run."""
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -219,6 +220,14 @@ def vctrl_for(fit, freq, near, span=(0.1, 0.6)):
     if not roots:
         raise measure.MeasureError("tuning fit does not reach %.4g Hz within %s V" % (freq, span))
     return float(min(roots, key=lambda r: abs(r - near)))
+
+
+def scaled_fit(fit, vctrl, freq):
+    """A tuning polynomial scaled to pass through freq at vctrl."""
+    at = float(np.polyval(fit, vctrl))
+    if not (at > 0 and freq > 0 and math.isfinite(freq)):
+        raise measure.MeasureError("cannot scale a fit giving %r Hz to %r Hz" % (at, freq))
+    return np.asarray(fit, dtype=float) * (freq / at)
 
 
 def start_kick(t, vctrl, vstart, when):

@@ -350,3 +350,23 @@ def test_window_counts_merges_cycles_across_a_lost_window():
     assert counts == [4, 8]
     from licspine.acquire_measure import count_errors
     assert count_errors(counts, 4, missing) == 1
+
+
+def test_scaled_fit_known_answer():
+    # the settling deck's tt fit scaled by the whole deck's run at 0.35 V
+    fit = np.polyfit([0.31, 0.35, 0.39], [4.8507e9, 5.0377e9, 5.2180e9], 2)
+    scaled = loop.scaled_fit(fit, 0.35, 5.0461e9)
+    assert np.polyval(scaled, 0.35) == pytest.approx(5.0461e9, rel=1e-9)
+    assert np.polyval(scaled, 0.31) == pytest.approx(4.8507e9 * 5.0461 / 5.0377, rel=1e-6)
+    # a faster ring moves the lock value down, a slower one up
+    target = 16 / 3.2e-9
+    base = loop.vctrl_for(fit, target, 0.34)
+    assert loop.vctrl_for(scaled, target, 0.34) < base
+    assert loop.vctrl_for(loop.scaled_fit(fit, 0.35, 5.0e9), target, 0.34) > base
+
+
+@pytest.mark.parametrize("freq", [0.0, -5e9, float("nan")])
+def test_scaled_fit_bad_frequency_fails(freq):
+    fit = np.polyfit([0.31, 0.35, 0.39], [4.8507e9, 5.0377e9, 5.2180e9], 2)
+    with pytest.raises(MeasureError):
+        loop.scaled_fit(fit, 0.35, freq)
