@@ -275,17 +275,21 @@ def release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims, line_c):
         jobs[name] = pool.submit(simulate, c, plan, band, trim, vstarts[name], stop,
                                  "probe_" + name, extra_ic, line_c=line_c)
     waves = {name: job.result() for name, job in jobs.items()}
-    lateness = {}
+    lateness, charged = {}, True
+    edge = loop.reference_edges(plan)[first] + plan.release_after - RELEASE_AFTER
     for name, (wave, cpu) in waves.items():
-        t, fbi, ref, sel = wave[:4]
+        t, fbi, ref, sel, vctrl = wave[:5]
         times, errors = loop.cycle_errors(t, fbi, ref, sel, c.vdd / 2)
         error = loop.errors_by_cycle(times, errors, plan)[first]
         lateness[name] = loop.release_lateness(error, np.polyval(fit, vstarts[name]), RATIO)
+        right, move = loop.step_correction(t, vctrl, edge, error, CHARGE_FLOOR)
+        charged = charged and right
         print("%s_probe_vctrl = %.4f" % (name, vstarts[name]))
         print("%s_probe_first_error_ps = %.2f" % (name, error * 1e12))
+        print("%s_probe_first_charge_mv = %.3f" % (name, move * 1e3))
         print("%s_release_lateness_ps = %.2f" % (name, lateness[name] * 1e12))
         print("%s_probe_cpu_minutes = %.2f" % (name, cpu / 60))
-    return lateness
+    return lateness, charged
 
 
 def write_cycles(path, plan, by_cycle, t, vctrl, delay):
@@ -305,7 +309,13 @@ def settling(c, fit, vlock, vsettle, band, trim, bias, offset, delay, line_c):
     aims = {"fast": FAST_AIM, "slow": SLOW_AIM}
     jobs, vstarts = {}, {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lateness = release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims, line_c)
+        lateness, charged = release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims,
+                                           line_c)
+        # A loop whose pump does not move vctrl the right way in the first window
+        # cannot settle, so its settling runs are not started.
+        print("probe_charges_right = %d" % charged)
+        if not charged:
+            return False, 0.0
         for name, aim in aims.items():
             freq = loop.start_frequency(aim, lateness[name], RATIO, LEAST_GATHERED)
             vstarts[name] = loop.vctrl_for(fit, freq, vlock)
