@@ -184,19 +184,25 @@ def free_ring_fit(c, band, trim, bias, line_c=None, tag="free"):
 
 
 def preset(c):
-    """Band nearest the target at mid-rail and the tuning fit of that band, from ring runs."""
+    """Band nearest the target at mid-rail and the tuning fit of that band, from ring runs.
+
+    Only the mid-rail run holds every preset band, and the runs either side hold the
+    chosen one.
+    """
     bands = list(range(PRESET_BANDS[0], PRESET_BANDS[1] + 1))
-    table = {}
-    for vctrl in PRESET_VCTRL:
-        freq, _ = ring.run_tuning(c, vctrl, bands, 1.6e-9, "preset_%03d" % round(vctrl * 1000))
-        table[vctrl] = dict(zip(bands, freq))
     mid = PRESET_VCTRL[1]
-    band = min(bands, key=lambda b: abs(table[mid][b] - TARGET))
-    volts = np.array(PRESET_VCTRL)
-    freqs = np.array([table[v][band] for v in PRESET_VCTRL])
+    freq, _ = ring.run_tuning(c, mid, bands, 1.6e-9, "preset_%03d" % round(mid * 1000))
+    band = bands[int(np.argmin(np.abs(np.array(freq) - TARGET)))]
+    freqs = []
+    for vctrl in PRESET_VCTRL:
+        if vctrl == mid:
+            freqs.append(freq[bands.index(band)])
+        else:
+            freqs += ring.run_tuning(c, vctrl, [band], 1.6e-9, "preset_%03d" % round(vctrl * 1000))[0]
+    freqs = np.array(freqs)
     if not np.all(np.diff(freqs) > 0):
         raise spice.SimError("band %d does not tune upward: %s" % (band, freqs))
-    fit = np.polyfit(volts, freqs, 2)
+    fit = np.polyfit(np.array(PRESET_VCTRL), freqs, 2)
     vlock = loop.vctrl_for(fit, TARGET, mid)
     slope = np.polyval(np.polyder(fit), vlock) / TARGET
     return band, fit, vlock, slope, freqs
