@@ -481,9 +481,9 @@ def figure(value):
 
 
 # step comparison's own fit
-# The step's errors stay within about 30 ps of zero, and the early deck closes on a
-# missing reference edge for the window bound.
-STEP_CORRECTION_ERRORS = (-40, -28, -18, -10, -4, 2, 8, 16, 26, 36)
+# The step's errors run from about -18 ps to the settled offset, and the deck closes
+# on a missing reference edge for the window bound.
+STEP_CORRECTION_ERRORS = (-28, -18, -10, -4, 2, 8, 16)
 
 
 def step_fit(c, delay, band, band_freq, vhold, detector, source):
