@@ -305,7 +305,7 @@ def write_cycles(path, plan, by_cycle, t, vctrl, delay):
         writer.writerow(["cycle", "error_ps", "vctrl_v"])
         for k, err in enumerate(by_cycle):
             if edges[k] < t[-1]:
-                writer.writerow([k, "%.3f" % (err * 1e12), "%.5f" % np.interp(edges[k], t, vctrl)])
+                writer.writerow([k, "%.3f" % (err * 1e12), "%.7f" % np.interp(edges[k], t, vctrl)])
 
 
 def settling(c, fit, vlock, vsettle, band, trim, bias, offset, delay, line_c):

@@ -76,7 +76,9 @@ The ring figures are from the CI run of commit b31eda1, whose ring, bias and ref
 
 The loop bench runs at N = 16 in two parts, as the specification allows when a whole transistor run of the loop takes over 30 minutes a corner. Two settling runs start off in frequency, fast and slow, with the trim code that the detector's own `early` votes pick at that corner, settle for 16 reference cycles and hold for 8. They keep every block of the loop on transistors, the ring and the divider included, and cut the spine to its first driver into the line's whole capacitance (0.85 pF), because the ladder takes over half of a whole run's time and the loop sees nothing of the line but the driver's input. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. Alongside them, one whole run with the spine complete starts at its lock value, settles for 6 cycles, holds for 8 and then takes a 20 ps reference phase step for 8 more. It must count exactly N mux output edges in every reference cycle, pump down in the first window after the step (the ring is then early), and hold its error inside the `wide` window over the spur window and the last 4 cycles. The bench prints each cycle's error after the step for the model, and takes the spur at the spine's far end and the power from the settled cycles before the step. The whole run is stopped if the settling runs do not lock.
 
-The starts and the lock values come from the ring running free in each deck (`injen`, `rst` and `track` held low, three vctrl values), since the ladder moves the ring's period a little (lock values 0.3413 V in the settling deck and 0.3395 V in the whole deck at tt). The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (7 to 9 ps) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 48 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). The slow aim stays below 56 ps because at ff a ring 56 ps late stops on the runt that today's mux cuts (`doc/failures.md`, `signoff/pending` ring_stall).
+The starts and the lock values come from the ring running free in the loop's own decks (`injen`, `rst` and `track` held low). The settling deck is fitted on three vctrl values. The ladder slows the ring by the same share over the band (0.16 to 0.17% at tt), so the whole deck takes the settling deck's fit scaled by one run at the settling lock value (lock values 0.3413 V in the settling deck and 0.3395 V in the whole deck at tt). The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (7 to 9 ps) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 48 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). The slow aim stays below 56 ps because at ff a ring 56 ps late stops on the runt that today's mux cuts (`doc/failures.md`, `signoff/pending` ring_stall). Each probe must also move vctrl the right way by at least 0.25 mV in its first window (about 4 mV at tt), or the bench reads unlocked without starting its settling runs, so a dead pump or detector ends the bench after about 10 CPU minutes.
+
+The model comparison reads only the parameters that a step response at the whole run's band and lock value needs (`StepParams` in `licspine/model.py`), and the loop bench measures them itself once the settling runs have locked, beside the whole run. The band's tuning comes from the preset's ring runs at 0.31, 0.35 and 0.39 V, the pump's charge curve from the pdcp bench's deck with vctrl held at the whole run's lock value, the correction from seven windows between -28 and +16 ps of error at that band and lock value with the pump asleep, and the `wide` edges, the trim LSB and the pump's range from the detector's and the pump's short runs. Cold lock, relock, bandwidth, the release table and the pump's recovery belong to the model bench.
 
 Runs `two_tt`, `two_ss` and `two_ff` (`signoff sim signoff/licspine.toml loop --corner X` on commit 20c1757, tt and ff side by side and ss after them, with other benches on the machine) gave these figures. At tt the first comparisons were -55.91 and +47.70 ps, the settling runs moved vctrl 0.977 and 1.037 of the way and settled at 1.89 and 2.62 ps against an offset of 1.58 ps at code -1. At ff they were -56.34 and +49.31 ps, with travels of 0.999 and 1.030 and settled errors of 1.29 and 1.60 ps against 0.95 ps at code -6. At ss they were -55.94 and +47.86 ps, with travels of 0.936 and 1.029 and settled errors of 1.06 and 4.17 ps against 3.03 ps at code 1. In the whole runs every reference cycle held 16 edges (21 cycles counted), the first error after the step was -17.69 ps at tt, -16.33 ps at ss and -18.40 ps at ff, and the pump moved vctrl down by 1.57, 1.36 and 1.79 mV in that window. The spur was -53.67 dBc at tt, -41.85 dBc at ss and -55.00 dBc at ff, and the loop drew 0.487 mW at tt without the spine (11.33 mW for the spine). Each settling run took 8.1 to 8.7 CPU minutes, the whole run 20.5 (tt), 17.1 (ss) and 22.2 (ff), and the bench 41 to 48 CPU minutes a corner in all, against three whole runs of 40.6 to 44.9 CPU minutes each before. The fresh-clone CI run of commit ffe79c5 gave the same figures, with settling runs of 10.1 to 10.7 CPU minutes, whole runs of 18.8 to 24.3 and 47 to 57 CPU minutes a corner for the bench.
 
