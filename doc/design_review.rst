@@ -177,3 +177,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The loop deck held the filter's ``preset`` low with an ideal source on a net that carries only gate currents, and ngspice stopped on that source's branch current (reproduced at N = 12 at ss at 25.79 ns). Holding ``preset`` low through 1 kΩ, as a register output would, let the same deck run through with every edge before the stop within 0.002 ps, but in CI it moved the slow start at ff into the late-ring runt of M2, so it waits for the mux's repair. The review's own stop at N = 14 was not reproduced.
      - Settling runs at N = 13 at tt, 14 at ss and 15 at ff outside CI (``doc/failures.md``), which locked. *Pending*: ``n5_preset_source``.
+   * - P1
+     - vctrl is not held through standby when hot, yet the wake after any standby skips the preset. With ``preset`` low the divider's midpoint floats, the sram pull-up out-leaks the pull-down at 105 °C, and the lvt preset switch leaks the midpoint's 0.58 V into vctrl at 1 to 2 mV/µs, so a wake after about 28 µs of standby at ss relocks in more than 40 cycles.
+     - serious
+     - Hold vctrl in standby by driving the midpoint from a copy of vctrl with the pump's bias kept, state the longest standby that the hold serves, and make a longer standby wake through the preset by a ``pclk`` timer. Not built yet.
+     - *Pending*: ``standby_hold``.
+   * - P6
+     - CI was 17 minutes short of its 120-minute limit (103 minutes and 628 CPU minutes on a fresh clone) before the flow, the jitter estimate and the N = 12 runs were added, because the loop bench repeated the model bench's whole fit and cosimulation, and the bandwidth fault reran the model bench's mostly serial fits at every corner on one core.
+     - serious
+     - The loop bench measures only what its step comparison reads (``StepParams``), reuses its detector runs, scales the whole deck's tuning from one run, runs the side presets on the chosen band alone, and ends unlocked before its settling runs when a probe's first window does not charge the right way, so the planted lock fault costs about 10 CPU minutes. The model bench's fits take fewer points and one cosimulation serves cold lock and relock. ``.ci/run`` prints each bench's and each fault's CPU minutes and the whole run's CPU and wall time.
+     - The final CI run of each issue, against the budgets of the plan. *Pending*: ``ci_time``, ``loop_cpu``.
+   * - P7
+     - Static phase still failed on draws that the benches never use once the threshold revision was in: on eight such seeds it read 5.32 ps at tt and 11.98 ps at ss, with the worst seeds settled at large negative codes where their early votes flipped 4.5 to 12 ps away from the threshold measured at code 0.
+     - serious
+     - Measure each seed's early threshold at its settled code, trim where the early sampler cannot see it if the trim moves it, and cut the pump's zero-charge spread over seeds so that mean ± 4σ of the needed trim lies inside the trim with 3 ps to spare. Not built yet.
+     - *Pending*: ``static_phase_draws``, ``trim_cover``.
