@@ -109,6 +109,7 @@ def run(deck, name, workdir, started=None):
         _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    log_cpu(workdir, name, cpu)
     try:
         result = parse(log.read_text(errors="replace"), log, proc.returncode)
     except SimError as err:
@@ -117,6 +118,19 @@ def run(deck, name, workdir, started=None):
         raise
     result.cpu = cpu
     return result
+
+
+def log_cpu(workdir, name, cpu):
+    """One line a deck in deck_cpu.tsv of the bench's run folder, where signoff set one."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return
+    try:
+        where = Path(workdir).resolve().relative_to(Path(folder).resolve())
+    except ValueError:
+        where = Path(workdir)
+    with open(Path(folder) / "deck_cpu.tsv", "a") as handle:
+        handle.write("%s\t%s\t%.2f\n" % (where, name, cpu))
 
 
 def parse(text, log=None, returncode=0):
