@@ -466,6 +466,5 @@ def lock_rows(cosim, params_path, workdir):
     cold, relock = {}, {}
     for ratio in RATIOS:
         for phase in PHASES:
-            cold[(ratio, phase)] = cosim.cold_lock(params_path, ratio, phase, workdir)
-            relock[(ratio, phase)] = cosim.relock(params_path, ratio, phase, workdir)
+            cold[(ratio, phase)], relock[(ratio, phase)] = cosim.lock_times(params_path, ratio, phase, workdir)
     return fits.worst(cold), fits.worst(relock)

@@ -474,10 +474,23 @@ def cold_lock(params_path, ratio, phase, workdir):
 
 
 def relock(params_path, ratio, phase, workdir):
-    record = measure("relock", params_path, ratio, phase, workdir)
+    return relock_cycles(measure("relock", params_path, ratio, phase, workdir))
+
+
+def relock_cycles(record):
     if "wake" not in record:
         return math.inf
     return lock_delay(record["wake"], record["lock_rises"], RELOCK_LIMIT * TREF) / TREF
+
+
+def lock_times(params_path, ratio, phase, workdir):
+    """Cold lock (s) and relock (cycles) from one relock run.
+
+    A relock run is a cold lock up to its first lock, so both figures come from the
+    same edges as two separate runs would give.
+    """
+    record = measure("relock", params_path, ratio, phase, workdir)
+    return lock_delay(record["enable"], record["lock_rises"], COLD_LIMIT * TREF), relock_cycles(record)
 
 
 def logic_cases(workdir, params_path=LOGIC_PARAMS):

@@ -109,3 +109,21 @@ def test_broken_rtl_raises(monkeypatch, tmp_path):
     monkeypatch.setenv("LICSPINE_RTL", str(source))
     with pytest.raises(cosim.CosimError):
         cosim.cold_lock(PLAN, 16, 0.0, tmp_path / "work")
+
+
+def test_lock_times_match_the_separate_runs(fixture_rtl, tmp_path):
+    for ratio in (16, 14):
+        cold, relock = cosim.lock_times(PLAN, ratio, 0.5, tmp_path)
+        assert cold == cosim.cold_lock(PLAN, ratio, 0.5, tmp_path)
+        assert relock == cosim.relock(PLAN, ratio, 0.5, tmp_path)
+        assert 99 * TREF < cold <= 101 * TREF
+        assert 19 < relock <= 21
+
+
+def test_lock_times_without_lock_are_inf(fixture_rtl, tmp_path):
+    assert cosim.lock_times(PLAN, 13, 0.0, tmp_path) == (math.inf, math.inf)
+
+
+def test_lock_times_garbled_params_raise(fixture_rtl, tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.lock_times(tmp_path / "none.json", 16, 0.0, tmp_path)
