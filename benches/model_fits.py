@@ -29,31 +29,47 @@ TUNING_GROUPS = ((tuple(range(0, 8)), 2.2e-9), (tuple(range(8, 16)), 1.3e-9))
 # correction curve, in ps, one window each
 # The clean and early side runs in one deck and closes with a missing reference edge
 # for the window bound. The late side runs in its own deck in rising order, because a
-# swallowed edge spoils every window after it.
-EARLY_ERRORS = (-250, -190, -140, -100, -75, -55, -40, -28, -18, -10, -4, 2, 8, 16, 26, 36)
-LATE_ERRORS = (44, 52, 60, 70, 85, 105, 135, 175, 250)
+# swallowed edge spoils every window after it. The residual is flat on the early side
+# and follows the error one for one past the knee, so the points sit at the ends, on
+# either side of zero and through the knee. Each window lands near its target plus the
+# residual of the one before, so the -10 ps window puts the -4 ps one just below zero,
+# and the late side keeps the first four targets of the full sweep, where a late ring
+# is swallowed at ff. The last late window only times the one before it.
+EARLY_ERRORS = (-250, -10, -4, 2, 8, 16, 26, 36)
+LATE_ERRORS = (44, 52, 60, 70, 290, 0)
 CORRECTION_MAX_STEP = "2p"
 # A run that still stops in "timestep too small" near a reference edge drops that
 # window from its targets and is repeated, at most twice.
 CORRECTION_RETRIES = 2
 
 # release sweep, rst's fall after the reference edge at the mux, ps
-RELEASE_DELAYS = (-100, 0, 40, 80, 120, 200, 500, 1500)
+# The logic releases 40 ps after the edge, and past about 150 ps the first error
+# follows the release one for one. The early and late correction runs release at 80
+# and 40 ps and give those points, so only the late release has a run of its own. The
+# late run releases at 40 ps, where the first error is the same as at 0 and 30 ps, so
+# that its windows land where the full sweep's did.
+EARLY_RELEASE = 80
+LATE_RELEASE = 40
+RELEASE_DELAYS = (1500,)
 RELEASE_TAIL = 0.6e-9
 
 # pump curve, ps at the mux ports
 PUMP_VCTRL = (0.22, 0.35, 0.48)
-PUMP_ERRORS = (-60, -30, -15, -8, -4, -2, 0, 2, 4, 8, 15, 30, 60)
+# The charge is straight on the early side. The fine points cover the zero-charge
+# error over the vctrl range, and the outer pairs give the pump current.
+PUMP_ERRORS = (-60, -30, 0, 2, 4, 8, 30, 60)
 
 # pump recovery
 RECOVERY_VCTRL = 0.35
 SETTLE_CYCLES = 24
 STOP_TIME = 1e-6
 RECOVERY_CYCLES = 30
-# With a step limit of 100 or 20 ps the run stopped in "timestep too small" on refin
-# within the first cycles at ss (at ff too with 100 ps), with PWL and tanh edges alike,
-# with or without trtol=1 and with 30 fF on refin. 5 ps held over 40 ns at ss.
-RECOVERY_STEP = "5p"
+# The pump is clocked by an ideal reference, as in the pdcp bench's seed bias runs.
+# With the reference buffer in the deck the run stopped in "timestep too small" at
+# the buffer's input stage within the first cycles at ss, with a step limit of 100 or
+# 20 ps, so it needed 5 ps through the whole stop. Without the buffer 50 ps holds,
+# and at ss the shares moved by less than 0.001.
+RECOVERY_STEP = "50p"
 
 # pump range, each pump runs one way into its own filter
 # The preset divider settles with a time constant of about 8 ns at tt.
@@ -106,20 +122,22 @@ def tanh_step(when):
     return "0.5*(1+tanh((time-%.6e)/6.8e-12))" % when
 
 
-def correction_deck(c, band, vhold, ref, release, stop, name, bias):
+def correction_deck(c, band, vhold, ref, release, stop, name):
+    """Ring, divider and reference buffer as in the window bench, with vctrl held.
+
+    The detector, pump and filter are left out for their input loads, which the
+    window bench's netlist carries. With the pump asleep and vctrl held they only load
+    ref, fb and sel, and at tt the residuals came within 0.3 ps of the acquisition
+    netlist's from -250 to 40 ps and the bound within 0.3 ps, at half the CPU.
+    """
     rst = acquire.level_pwl([(0.0, 1), (release, 0)], c.vdd)
-    probes = "v(xring.fbi) v(ref) v(sel) v(xring.x)"
-    # Without the filter's and the pump's start the floating preset divider and the
-    # pump's reference drift through the run, and at tt the run stopped in
-    # "timestep too small" near 17 ns.
-    netlist = acquire.netlist(c, band, RATIO, 1, "0", rst, "0", vhold=vhold)
+    probes = "v(xring.fbi) v(ref) v(sel) v(xring.x) v(rst)"
+    netlist = window.netlist(c, band, vhold, RATIO, 1, "0", rst)
     if "vref refsrc 0 0\n" not in netlist:
-        raise spice.SimError("the acquisition netlist has no reference source to replace")
+        raise spice.SimError("the window netlist has no reference source to replace")
     netlist = netlist.replace("vref refsrc 0 0\n", ref + "\n")
     return f"""correction {name} at {c.name}
 {netlist}
-.ic {acquire.start_state(c, bias, vhold)}
-.options method=trap
 .control
 save {probes}
 tran 0.5p {stop:.6e} 0 {CORRECTION_MAX_STEP} uic
@@ -130,30 +148,32 @@ echo licspine_done
 """
 
 
-def correction_run(c, band, vhold, freq, delay, errors, name, bias, missing_last=False):
-    """One run of windows at the given open-loop errors (ps), pump asleep and vctrl held.
+def correction_run(c, band, vhold, freq, delay, errors, name, bias, missing_last=False,
+                   after=acquire.RELEASE_AFTER):
+    """One run of windows at the given open-loop errors (ps), vctrl held.
 
     The reference edge of each window is placed where the ring's own edge is due less
     the wanted error, taking the previous window as clean, so the errors land near
-    their targets and are then measured as they came. Returns the windows, the targets
-    dropped and the CPU seconds.
+    their targets and are then measured as they came. rst falls `after` seconds past
+    the first reference edge at the mux, which comes as late as in the release runs.
+    Returns the windows, the targets dropped and the CPU seconds. bias is not read, as
+    the deck holds no pump.
     """
     errors = list(errors)
     dropped = []
     cpu = 0.0
     for attempt in range(CORRECTION_RETRIES + 1):
-        first = acquire.REF_FIRST_RISE
+        first = window.REF_FALL + TREF / 2
         own = RATIO / freq
         spacings = [TREF] + [own - e * 1e-12 for e in errors]
         if missing_last:
             spacings.append(TREF)
-        release = first + delay + acquire.RELEASE_AFTER
+        release = first + delay + after
         stop = first + sum(spacings) + (acquire.BOUND_TAIL if missing_last else 0.5e-9)
         ref = correction_reference(first, spacings, missing_last, c.vdd)
         workdir = c.workdir / name
         try:
-            result = spice.run(correction_deck(c, band, vhold, ref, release, stop, name, bias), name,
-                               workdir)
+            result = spice.run(correction_deck(c, band, vhold, ref, release, stop, name), name, workdir)
             cpu += result.cpu
             break
         except spice.SimError as err:
@@ -168,7 +188,7 @@ def correction_run(c, band, vhold, freq, delay, errors, name, bias, missing_last
             print("%s: stopped at %.4g s, at the reference edge of the %+d ps window, which is dropped"
                   % (name, failed, errors[k]))
             dropped.append(errors.pop(k))
-    t, fbi, ref_at_mux, sel, x = spice.read_wrdata(workdir / "correction.txt", 4)
+    t, fbi, ref_at_mux, sel, x, _ = spice.read_wrdata(workdir / "correction.txt", 5)
     level = c.vdd / 2
     windows = fits.correction_windows(crossings(t, fbi, level, "rise"), crossings(t, ref_at_mux, level, "rise"),
                                       crossings(t, sel, level, "rise"), crossings(t, sel, level, "fall"),
@@ -176,16 +196,27 @@ def correction_run(c, band, vhold, freq, delay, errors, name, bias, missing_last
     return windows, dropped, cpu
 
 
+def correction_release(c, name):
+    """Release point of a finished correction run, from its first window."""
+    t, fbi, ref, sel, _, rst = spice.read_wrdata(c.workdir / name / "correction.txt", 5)
+    level = c.vdd / 2
+    return fits.release_point(crossings(t, fbi, level, "rise"), crossings(t, ref, level, "rise"),
+                              crossings(t, sel, level, "rise"), crossings(t, rst, level, "fall"), RATIO)
+
+
 def correction_curve(c, band, vhold, freq, delay, bias):
+    """Correction table, window bound and the release points of both runs."""
     early, dropped, _ = correction_run(c, band, vhold, freq, delay, EARLY_ERRORS, "correction_early", bias,
-                                       missing_last=True)
-    late, more, _ = correction_run(c, band, vhold, freq, delay, LATE_ERRORS, "correction_late", bias)
+                                       missing_last=True, after=EARLY_RELEASE * 1e-12)
+    late, more, _ = correction_run(c, band, vhold, freq, delay, LATE_ERRORS, "correction_late", bias,
+                                   after=LATE_RELEASE * 1e-12)
     print("correction_dropped_windows = %d" % (len(dropped) + len(more)))
     for name, windows in (("early", early), ("late", late)):
         for row in windows:
             print("correction_%s: error %s ps, residual %s ps, count %s, lost %d" % (
                 name, ps(row["error"]), ps(row["residual"]), row["count"], row["lost"]))
-    return fits.correction_table(early + late), fits.window_bound(early)
+    releases = [correction_release(c, name) for name in ("correction_early", "correction_late")]
+    return fits.correction_table(early + late), fits.window_bound(early), releases
 
 
 def ps(value):
@@ -210,8 +241,11 @@ def release_run(c, band, vctrl, delay, after, ratio=RATIO):
 
 
 def release_sweep(c, band, vctrl, delay):
-    points = [release_run(c, band, vctrl, delay, after * 1e-12)[0] for after in RELEASE_DELAYS]
-    for delay_at_mux, first, open_loop in points:
+    return [release_run(c, band, vctrl, delay, after * 1e-12)[0] for after in RELEASE_DELAYS]
+
+
+def release_fit(points):
+    for delay_at_mux, first, open_loop in sorted(points):
         print("release %s ps after the reference edge: first error %s ps, open loop %s ps"
               % (ps(delay_at_mux), ps(first), ps(open_loop)))
     return fits.release_table(points)
@@ -283,10 +317,7 @@ def recovery_deck(c, bias, vhold):
 {c.preamble().rstrip()}
 .options method=trap reltol=1e-4 trtol=1
 vdd vdd 0 {{vdd}}
-bref refsrc 0 v = {ref}
-rrefsrc refsrc refin 50
-crefin refin 0 10f
-xrefbuf refin ref vdd vdd 0 refbuf
+bref ref 0 v = {ref}
 xcp vdd 0 0 vdd vdd ref vctrl vdd 0 cpump
 vhold vctrl 0 {vhold}
 .ic {ics}
@@ -370,11 +401,11 @@ def fit_params(c, delay, source):
         band, vhold = fits.band_for(vctrl, table, TARGET)
         point.set_result((band, vhold))
         freq = float(np.interp(vhold, vctrl, table[band]))
-        correction, bound = correction_curve(c, band, vhold, freq, delay, biases)
-        return vctrl, table, band, vhold, correction, bound
+        correction, bound, releases = correction_curve(c, band, vhold, freq, delay, biases)
+        return vctrl, table, band, vhold, correction, bound, releases
 
-    # The pump lane is the shorter, so it takes the release sweep once the ring lane
-    # has picked the operating point.
+    # The pump lane takes the release runs once the ring lane has picked the
+    # operating point.
     def pump_lane():
         found, bias = detector(c, biases)
         shares, _ = recovery(c, bias)
@@ -388,8 +419,8 @@ def fit_params(c, delay, source):
         ring_job = pool.submit(ring_lane)
         pump_job = pool.submit(pump_lane)
         try:
-            vctrl, table, band, vhold, correction, bound = ring_job.result()
-            found, shares, vrange, vpreset, release = pump_job.result()
+            vctrl, table, band, vhold, correction, bound, releases = ring_job.result()
+            found, shares, vrange, vpreset, late_releases = pump_job.result()
         except BaseException:
             if not point.done():
                 point.set_exception(RuntimeError("the ring lane failed"))
@@ -412,7 +443,7 @@ def fit_params(c, delay, source):
     }
     params.update(found)
     params.update(correction)
-    params.update(release)
+    params.update(release_fit(releases + late_releases))
     fits.check_params(params)
     return params, band, vhold
 
