@@ -31,11 +31,12 @@ TUNING_GROUPS = ((tuple(range(0, 8)), 2.2e-9), (tuple(range(8, 16)), 1.3e-9))
 # for the window bound. The late side runs in its own deck in rising order, because a
 # swallowed edge spoils every window after it. The residual is flat on the early side
 # and follows the error one for one past the knee, so the points sit at the ends, on
-# either side of zero and through the knee. Each window lands near its target plus the
-# residual of the one before, so the -10 ps window puts the -4 ps one just below zero,
-# and the late side keeps the first four targets of the full sweep, where a late ring
-# is swallowed at ff. The last late window only times the one before it.
-EARLY_ERRORS = (-250, -10, -4, 2, 8, 16, 26, 36)
+# either side of zero and through the knee. A window lands where its target and the
+# residual of the window before put it, so the windows from -18 ps on and the first
+# four late ones keep the full sweep's order: the points either side of zero, which
+# set the injection's gain, and the late ring that is swallowed at ff land where they
+# did. The last late window only times the one before it.
+EARLY_ERRORS = (-250, -18, -10, -4, 2, 16, 26, 36)
 LATE_ERRORS = (44, 52, 60, 70, 290, 0)
 CORRECTION_MAX_STEP = "2p"
 # A run that still stops in "timestep too small" near a reference edge drops that
@@ -55,9 +56,10 @@ RELEASE_TAIL = 0.6e-9
 
 # pump curve, ps at the mux ports
 PUMP_VCTRL = (0.22, 0.35, 0.48)
-# The charge is straight on the early side. The fine points cover the zero-charge
-# error over the vctrl range, and the outer pairs give the pump current.
-PUMP_ERRORS = (-60, -30, 0, 2, 4, 8, 30, 60)
+# Every cycle's charge depends on the error of the cycle before by up to 0.03 fC, and
+# a curve cut to 8 of these points moved the zero-charge error by 0.26 ps at tt, enough
+# to stop the model's lock at N = 15. The curve keeps all 13 in this order.
+PUMP_ERRORS = (-60, -30, -15, -8, -4, -2, 0, 2, 4, 8, 15, 30, 60)
 
 # pump recovery
 RECOVERY_VCTRL = 0.35

@@ -43,4 +43,6 @@ A case that fails stays in the bench and is listed with its reason. The bench pr
 
 `cold_lock` times the lock output's first rising edge from the CTRL enable write and gives up after 1250 cycles (4 µs). `relock` enters standby 16 cycles after lock, holds it for 313 cycles, and counts reference cycles from the write that clears standby to lock, up to 200. Both return `math.inf` without a lock and raise `CosimError` when Icarus, cocotb or the model fails. The Icarus image is built once per working folder.
 
+A relock run is a cold lock up to its first lock edge, so `lock_times` takes both figures from one relock run. The model bench uses it for each of its 20 ratio and phase cases, and runs Icarus 20 times instead of 40.
+
 Set `COSIM_TRACE` to a folder to get a CSV of every slot of every case (controls, div edges, error, flags, vctrl, frequency, lost edges and lock).

@@ -293,4 +293,10 @@ Low-threshold switches with large gates towards `vrep` are flat within 0.84 ps o
 
 **The pump recovery run stopped in "timestep too small" at ss and ff.** With a 100 ps step limit through the 1 µs stop, ngspice stopped on `refin` within the first cycles at ff and near 17 ns at ss. Tanh reference edges in place of PWL corners, trtol at its default, 30 fF on `refin` and a 20 ps limit each still failed at ss (20 ps held at ff). A 5 ps limit held, at about 3 CPU minutes a corner. The cause was not found.
 
+**The 5 ps step limit of the pump recovery run came from the reference buffer.** With `refin` driven straight from the source (no 50 Ω and 10 fF) and a 50 ps limit, the run still stopped at 1.27 ns at ss, on the buffer's input stage (`xrefbuf.n1`). With the pump clocked by an ideal reference, as in the pdcp bench's seed bias runs, a 50 ps limit held through the 1 µs stop, and at ss the recovery shares moved by at most 0.0006 (0.0002 with 20 ps), in 12 CPU seconds in place of 132. The run now has no reference buffer.
+
+**The correction runs did not need the detector, pump and filter.** With the pump asleep and vctrl held, these blocks only load `ref`, `fb` and `sel`, and the window bench's netlist carries their input loads. The full sweep of 25 windows on that netlist at tt came within 0.3 ps of the acquisition netlist's residuals from -243 to 38 ps and within 0.6 ps along the late line, with the bound at 569.8 against 570.1 ps, in 326 CPU seconds against 657.
+
+**A pump curve cut to 8 points stopped the model's lock at tt.** Each cycle of the curve deck carries up to 0.03 fC of the cycle before, so with the points -60, -30, 0, 2, 4, 8, 30 and 60 ps the zero-charge error at 0.35 V moved from 1.65 to 1.39 ps against an early threshold of 1.84 ps. With that curve in place of the full one in the typical Params, the model settled within 1 to 3 ps of the reference at N = 15 with the trim stepping between codes -2, -1 and 0, and the lock, which waits for a trim without a step, never came (cold lock and relock inf, bandwidth 18.08 against 17.54 MHz). The curve keeps all 13 points. Lock in the model depends on a few tenths of a picosecond here.
+
 **The pump's Csc drawn a decade high did not move a model row.** With Csc at 460 fF in place of 46 fF the pump's charge slope rose only 1.56 times, because the switched-capacitor reference saturates, and the bandwidth stayed at 29.9 MHz against 31 at tt. That slip is not kept as a fault. The filter capacitor drawn at 0.12 pF in place of 0.25 pF takes the bandwidth to 47.8 MHz at tt and is the model row's fault (`tests/faults/filter_cap_low.patch`).
