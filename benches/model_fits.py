@@ -31,13 +31,16 @@ TUNING_GROUPS = ((tuple(range(0, 8)), 2.2e-9), (tuple(range(8, 16)), 1.3e-9))
 # for the window bound. The late side runs in its own deck in rising order, because a
 # swallowed edge spoils every window after it. The residual is flat on the early side
 # and follows the error one for one past the knee, so the points sit at the ends, on
-# either side of zero and through the knee. A window lands where its target and the
-# residual of the window before put it, so the windows from -18 ps on and the first
-# four late ones keep the full sweep's order: the points either side of zero, which
-# set the injection's gain, and the late ring that is swallowed at ff land where they
-# did. The last late window only times the one before it.
-EARLY_ERRORS = (-250, -18, -10, -4, 2, 16, 26, 36)
-LATE_ERRORS = (44, 52, 60, 70, 290, 0)
+# either side of zero and through the knee. A window lands where its target, the
+# corner's offset of the ring from the tuning table (3 to 16 ps) and the residual of
+# the window before put it. The early windows from -28 ps on therefore keep the full
+# sweep's order, so that the points either side of zero, which set the injection's
+# gain, land where they did at every corner, and the -28 ps window takes up the larger
+# residual after -250 ps. The first four late windows also keep their order, because
+# the late ring is swallowed among them at ff. The last late window only times the one
+# before it.
+EARLY_ERRORS = (-250, -28, -18, -10, -4, 2, 16, 26, 36)
+LATE_ERRORS = (44, 52, 60, 70, 320, 250)
 CORRECTION_MAX_STEP = "2p"
 # A run that still stops in "timestep too small" near a reference edge drops that
 # window from its targets and is repeated, at most twice.
@@ -69,9 +72,10 @@ RECOVERY_CYCLES = 30
 # The pump is clocked by an ideal reference, as in the pdcp bench's seed bias runs.
 # With the reference buffer in the deck the run stopped in "timestep too small" at
 # the buffer's input stage within the first cycles at ss, with a step limit of 100 or
-# 20 ps, so it needed 5 ps through the whole stop. Without the buffer 50 ps holds,
-# and at ss the shares moved by less than 0.001.
-RECOVERY_STEP = "50p"
+# 20 ps, so it needed 5 ps through the whole stop. Without the buffer 20 ps held at
+# every corner and the shares moved by at most 0.002. 50 ps stopped at 24 ns at ff on
+# the pump's own reference node. A run that stops is repeated with the next limit.
+RECOVERY_STEPS = ("20p", "5p")
 
 # pump range, each pump runs one way into its own filter
 # The preset divider settles with a time constant of about 8 ns at tt.
@@ -294,7 +298,7 @@ def detector(c, biases):
 
 # pump recovery and range
 
-def recovery_deck(c, bias, vhold):
+def recovery_deck(c, bias, vhold, step=RECOVERY_STEPS[0]):
     vdd = c.vdd
     first = pdcp.FIRST
     last = first + (SETTLE_CYCLES - 1) * TREF
@@ -324,7 +328,7 @@ xcp vdd 0 0 vdd vdd ref vctrl vdd 0 cpump
 vhold vctrl 0 {vhold}
 .ic {ics}
 .control
-tran 1p {end:.6e} 0 {RECOVERY_STEP} uic
+tran 1p {end:.6e} 0 {step} uic
 let iup = i(vhold)
 wrdata recovery.txt iup
 echo licspine_done
@@ -334,9 +338,15 @@ echo licspine_done
 
 
 def recovery(c, bias):
-    deck, (first, last, back, end) = recovery_deck(c, bias, RECOVERY_VCTRL)
     workdir = c.workdir / "recovery"
-    result = spice.run(deck, "recovery", workdir)
+    for n, step in enumerate(RECOVERY_STEPS):
+        deck, (first, last, back, end) = recovery_deck(c, bias, RECOVERY_VCTRL, step)
+        try:
+            result = spice.run(deck, "recovery" if n == 0 else "recovery_" + step, workdir)
+            break
+        except spice.SimError as err:
+            if "timestep too small" not in str(err).lower() or n == len(RECOVERY_STEPS) - 1:
+                raise
     t, current = spice.read_wrdata(workdir / "recovery.txt", 1)
     settled = fits.cycle_means(t, current, first + (SETTLE_CYCLES // 2) * TREF, SETTLE_CYCLES // 2 - 1, TREF)
     after = fits.cycle_means(t, current, back, RECOVERY_CYCLES, TREF)
