@@ -175,7 +175,9 @@ def correction_run(c, band, vhold, freq, delay, errors, name, bias, missing_last
         if missing_last:
             spacings.append(TREF)
         release = first + delay + after
-        stop = first + sum(spacings) + (acquire.BOUND_TAIL if missing_last else 0.5e-9)
+        # A late ring's last window opens several hundred ps after its reference edge,
+        # and the window before it needs that opening for its residual.
+        stop = first + sum(spacings) + acquire.BOUND_TAIL
         ref = correction_reference(first, spacings, missing_last, c.vdd)
         workdir = c.workdir / name
         try:
