@@ -226,6 +226,29 @@ The window repairs follow the lists above. The reset NOR's foot Ngn3 (4 fins, ga
 
 On the merged branch the ring bench held at every corner (2.517 to 8.116 GHz and overlap 47.7% at tt, 2.180 to 6.426 GHz and 42.4% at ss, 2.801 to 9.666 GHz and 43.5% at ff, mux offset -0.62, -0.44 and -0.59 ps), the window bench held (lead 62.6, 51.6 and 68.3 ps, close 41.5, 60.4 and 31.1 ps at tt, ss and ff), and the logic bench passed its 26 cases with six trim bits. The acquisition bench met every row at tt and ff, but at ss one case read no first charge: a ring slow by half a lead at N = 16 met its first window 27.67 ps late and moved vctrl by only 0.031 mV, against 1.90 mV for the same case on the repairs alone (25.36 ps late) and the 0.25 mV floor (run i_acquire_ss, case n16_slow_0p5lead). At N = 12 the same case moved 1.49 mV, against 3.88 mV on the repairs alone. The waveforms that the bench saved show that the charge is there but late. Over the first window vctrl rose 2.43 mV by 4.5 ns on the merged circuits against 2.22 mV on the repairs alone, but it moved between 4.14 and 4.26 ns instead of 4.10 to 4.22 ns, and the bench reads the first charge 100 ps after `sel` falls (CHARGE_SETTLE, at 4.16 ns here). The threshold work's trim line is slower: the reference edge reaches the detector's clock 143.3 ps after the reference at ss against 115.4 ps on main (ref_to_clock_ps, runs thr_pdcp_ss and pdcp_draws_ss), so the pump's pulse comes about 28 ps later. The read must wait out the detector's own latency. The patch below therefore takes the first charge just before the next window opens (acquire_measure.charge_read, with a test whose charge arrives 110 to 200 ps after the close), but the acquisition bench has not been rerun with it. The loop bench reads its first charge after the phase step over a quarter period either side of the edge, which already covers the later pulse. This was found from the saved data after the runs were stopped. acquire_wrong_first_charges was met before, so the merge would fail CI, and it is not merged. The loop, pdcp and model runs on the merged branch were stopped unfinished to leave the machine to the final CI run (the model bench at tt had run out of its 45 minutes with 20 simulations on 8 cores).
 
+**The pdcp bench's start transient came from its `uic` start.** The merged state was applied to main's commit 9d421ed on branch merge. Every deck of the pdcp bench except its calibration now starts from an operating point in which every node that no source drives is held by `.ic`: the pump's nodes at the seed's settled bias as before, and the rest at the last point of the calibration run, where the detector is idle between cycles (written by ngspice's `wrnodev`). The operating point then only solves the devices' internal nodes, which had started at 0 V under `uic`. In a scratch deck of seed 7 at ss, vbp started at 0.4435 V under `uic` against 0.367 V settled and now starts at 0.3670 V, and the bias moved 0.58 mV over the measured cycles against 1.30 mV. Three earlier forms of the start failed. An operating point found by source stepping alone (about 6 CPU s a deck) left the reference edge latch set, and one guessed from the nominal deck's own operating point left `bound` high, so in both the warm-up cycle pumped almost nothing (0.001 fC against 0.33 fC in the next cycle). A `.nodeset` guess from the idle point failed every attempt of seed 1's deck whose first code was -5 (run m_pdcp_ss, ended by hand), and with the first code held at 0 until 0.8 ns before the first edge it failed seed 1's first deck at tt (run m_pdcp_tt2, ended by hand), where gmin and source stepping both gave up. The calibration deck keeps `uic`, because its own operating point failed at tt and ff (run m_pdcp_tt).
+
+With that start the pdcp bench ran through on the merged circuits. The run at ss (m_pdcp_ss2) had the calibration on its own operating point and the other decks on a `.nodeset` guess, a form that later failed at tt, and the run at tt (m_pdcp_tt3) had the start described above.
+
+| pdcp bench on branch merge | ss (m_pdcp_ss2) | tt (m_pdcp_tt3) |
+|---|---|---|
+| static phase, worst of 8 seeds (ps) | 2.98 | 2.18 |
+| static phase with doubled wire loads (ps) | 4.08 | 2.59 |
+| largest bias move through a seed's run (mV) | 1.61 | 1.38 |
+| trim cover margin (ps) | -6.70 | -3.42 |
+| trim needed over seeds, mean and σ (ps) | -1.70, 8.91 | -2.62, 7.43 |
+| seeds' `early` thresholds, mean and σ (ps) | -0.93, 1.27 | -0.68, 0.84 |
+| offset budget (ps) and spur (dBc) | 4.15, -33.65 | 3.18, -35.97 |
+| static phase at vctrl 0.24 and 0.43 V (ps) | 0.69, 0.52 | 0.77, 0.55 |
+| loss of reference: vctrl move in the first missing window, and a period after it (mV) | 9.68, 0.022 | 8.99, 0.019 |
+| bench CPU, full copy and doubled-wire copy (minutes) | 46.0, 23.6 | 42.2, 20.7 |
+
+The trim cover and the offset budget miss at both corners, and the spur at ss. On the threshold branch alone the trim cover was +2.00 ps at ss (run thr_pdcp_ss); the window repairs' devices in the copied mux and the detector draw new values for every device after them, which likely explains the wider spread here (seed 5 at ss settles at codes 14 and 15). The bench's CPU is a third above main's (32.4 to 34.4 minutes in the CI run of commit 558c21d), mostly in the 40 seed decks after each seed's first run (1075 of 2760 CPU s at ss, about 27 s each), and no cut was made.
+
+The acquisition bench read each case's first charge just before the next window opens, and met every row at every corner (runs m_acquire_tt, m_acquire_ss and m_acquire_ff). The case at ss that read 0.031 mV before (n16_slow_0p5lead) now reads 2.44 mV.
+
+**The merged circuits in the loop bench.** Branch merge was then merged with the loop bench's reduced fit (branch integ, commit 63c958e) and the loop bench run at ff and ss. At ff (run i_loop_ff) both starts locked from first comparisons of -56.16 and +56.08 ps, with the slow start aimed at 56 ps again, travels of 0.982 and 1.050 and settled errors of -1.94 and -1.72 ps against an offset of -0.79 ps at code -8. The whole run counted every cycle, and model agreement was 18.91%, but the spur was -35.86 dBc against -55.25 dBc on main (run c1_loop_ff), and the bench took 75.2 CPU minutes. The spur's cause was not traced. At ss (run i_loop_ss) the fast settling run stopped at 22.59 ns in "timestep too small" on the branch current of the ideal source that holds `preset` low, which is review finding N5 (`n5_preset_source`) now met at N = 16. The pdcp bench at ff was stopped unfinished, the loop bench at tt and the model bench were not run on the merged circuits, and the pdcp and acquisition benches take 42 to 46 and 13 to 14 CPU minutes a corner there. The merge therefore stays out of the design. `doc/unmerged/repairs_and_threshold.patch` holds branch merge as a patch against this main (it applies with `git apply`), and the next attempt should start with the preset source of N5 and the ff spur.
+
 ## Phase detector, pump and filter
 
 **Operating point diverged.** The detector's keepers and reset loop together with the pump had no converging operating point. Every bench that holds them starts with `uic` and `.ic` on the detector arms, the filter's switch nodes and the pump's bias nodes, which a short idle run works out at each corner.
