@@ -39,7 +39,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 (same figures) | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
 | loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +47.70 | -55.94 / +47.86 | -56.34 / +49.31 | same | schematic |
-| spur (dBc) | ≤ -35 | -53.67 | -41.85 | -55.00 | loop bench, whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 | schematic |
+| spur (dBc) | ≤ -35 | -53.89 | -41.97 | -55.25 | loop bench, whole run, runs c2_loop_tt, c1_loop_ss and c1_loop_ff | schematic |
 | loop_power (mW) | ≤ 12 at tt | 0.487 | | | loop bench, whole run two_tt (spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
 | window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
@@ -48,10 +48,10 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, CI run of commit 65816dd | model |
-| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same run, the logic deciding | model |
+| bandwidth (MHz) | ≤ 31 | 17.6 | 11.8 | 17.4 | model bench on the reduced fits, runs a4_tt, a4_ss and a4_ff (17.5, 11.7 and 17.3 before, CI run of commit 65816dd) | model |
+| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same runs, the logic deciding (unchanged from commit 65816dd) | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 | same | model |
-| model_agreement (%) | ≤ 20 | 8.18 | 25.70 | 7.29 | loop bench against the model, CI run of commit 65816dd | model and schematic |
+| model_agreement (%) | ≤ 20 | 13.11 | 17.36 | 6.26 | loop bench against the model on its own step fit, runs c2_loop_tt, c1_loop_ss and c1_loop_ff (8.18, 25.70 and 7.29 on the model bench's Params before, CI run of commit 65816dd) | model and schematic |
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, CI run of commit 65816dd | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
@@ -70,7 +70,7 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-`.ci/run` installs the Python packages, runs `make check`, prints each bench's CPU minutes and the whole run's CPU, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
+`.ci/run` installs the Python packages, runs `make check`, prints each bench's and each planted fault's CPU minutes and the whole run's CPU and wall time, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
 
 ## Tools
 
