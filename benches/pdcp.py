@@ -617,12 +617,6 @@ def nominal_detector(c, workdir):
             "delay": delay}
 
 
-def nominal_trim(c, workdir):
-    """Code, zero-charge offset (s) and early threshold (s) of nominal_detector."""
-    found = nominal_detector(c, workdir)
-    return found["code"], found["offset"], found["threshold"]
-
-
 # Lowest and highest vctrl at which lock can sit, over N = 12 to 16 and every corner. The
 # band search keeps the band whose count at the preset is nearer, one edge of error in
 # each count allowed, and lock then lies in the part of that band's fine range that the

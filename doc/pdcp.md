@@ -97,7 +97,7 @@ Static phase is the worse of the zero-charge offsets at the two codes that the t
 
 The pump is the first device with mismatch in every deck of the bench, so a seed's small bias deck and its detector runs draw the same values for it. Every device added to a deck shifts the draws of the devices after it, so a seed number names a different sample after any change of the netlists; results of different netlists are compared over all eight seeds, never seed by seed.
 
-The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move is likely the tail of the start transient: the first measured window opens 3.4 ns into the run, and in seed 2 at ss vbp settled from its jump at the start only after about 5 ns. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_trim(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs.
+The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move is likely the tail of the start transient: the first measured window opens 3.4 ns into the run, and in seed 2 at ss vbp settled from its jump at the start only after about 5 ns. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_detector(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs, with the pump biases, source timing and trim run behind them, which its step fit reuses.
 
 The window run and the curve at 0.35 V are started first, because the seeds wait on the window edges and on the lead run, which needs that curve. The seeds' bias decks need only the nominal bias, so they fill the workers that the nominal runs leave idle. The order changes no deck, so the figures stay the same to the last digit: runs `cut_tt` and `cut_tt2` at tt gave the same 59 waveform files, byte for byte, as run `cut_tt_before` on the earlier order.
 
