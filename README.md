@@ -39,7 +39,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 (same figures) | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
 | loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +47.70 | -55.94 / +47.86 | -56.34 / +49.31 | same | schematic |
-| spur (dBc) | ≤ -35 | -53.89 | -41.97 | -55.25 | loop bench, whole run, runs c2_loop_tt, c1_loop_ss and c1_loop_ff | schematic |
+| spur (dBc) | ≤ -35 | -53.89 | -41.97 | -55.25 | loop bench, whole run, CI run of commit a74d2b5 (runs c2_loop_tt, c1_loop_ss and c1_loop_ff gave the same) | schematic |
 | loop_power (mW) | ≤ 12 at tt | 0.487 | | | loop bench, whole run two_tt (spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
 | window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
@@ -48,10 +48,10 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| bandwidth (MHz) | ≤ 31 | 17.6 | 11.8 | 17.4 | model bench on the reduced fits, runs a4_tt, a4_ss and a4_ff (17.5, 11.7 and 17.3 before, CI run of commit 65816dd) | model |
-| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same runs, the logic deciding (unchanged from commit 65816dd) | model |
+| bandwidth (MHz) | ≤ 31 | 17.6 | 11.8 | 17.4 | model bench on the reduced fits, CI run of commit a74d2b5 (17.5, 11.7 and 17.3 before, CI run of commit 65816dd) | model |
+| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same run, the logic deciding (unchanged from commit 65816dd) | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 | same | model |
-| model_agreement (%) | ≤ 20 | 13.11 | 17.36 | 6.26 | loop bench against the model on its own step fit, runs c2_loop_tt, c1_loop_ss and c1_loop_ff (8.18, 25.70 and 7.29 on the model bench's Params before, CI run of commit 65816dd) | model and schematic |
+| model_agreement (%) | ≤ 20 | 12.76 | 20.32 | 7.57 | loop bench against the model on its own step fit, CI run of commit a74d2b5 (8.18, 25.70 and 7.29 on the model bench's Params before, CI run of commit 65816dd) | model and schematic |
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, CI run of commit 65816dd | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |

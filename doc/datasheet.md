@@ -87,7 +87,7 @@ The pdcp bench settles each mismatch seed's pump bias on its own before it measu
 Lock can sit anywhere from 0.24 to 0.43 V of vctrl over N = 12 to 16 and the three corners (0.289 to 0.416 V at tt, 0.243 to 0.430 V at ss, 0.310 to 0.429 V at ff), from the ring bench's tuning tables and the band search's rule (`benches/lock_range.py`, ring bench runs of this commit's ring). The pump's zero-charge point still moves by about 7 ps between mid-rail and those ends, and the trim takes it up, so static phase after trim stays within 3.3 ps there without mismatch (the range-end rows above). With doubled wire loads the range widens to 0.222 to 0.437 V.
 
 
-The model and logic rows are from the fresh-clone CI run of commit 65816dd, whose figures matched the scratch runs before it (model bench on commits 004387b and 301e0dd, with the cold lock and relock sweeps rerun through `licspine.cosim` on the logic of commit a316ea0) but for model agreement at ss (25.70% against 25.64%). With the logic before the wake kept vctrl, the model bench gave relock figures of 33 (tt) and 44.9 (ss) cycles. At ff the search leaves N = 12, 14 and 15 slightly slow, and the ring stalls on the first late error (see Model below). Model agreement compares the whole transistor run's 20 ps phase step with the model's step response on the loop bench's own step fit at that corner, from cycle 1 on, as a share of the transistors' own peak over those cycles, together with the per-cycle vctrl moves. On the loop bench's fit it read 13.11%, 17.36% and 6.26% at tt, ss and ff (runs c2_loop_tt, c1_loop_ss and c1_loop_ff, this session's loop bench outside CI), against 8.18%, 25.70% and 7.29% on the model bench's Params. At ss the model's settled error had sat 1.6 ps above the transistors', and the pump's curve taken at the lock value (0.3122 V) instead of interpolated between 0.22 and 0.35 V removed it (cycle 7: 4.62 ps model, 4.87 ps transistors). The same runs gave spurs of -53.89, -41.97 and -55.25 dBc and took 54.9, 53.7 and 67.2 CPU minutes, of which the whole run took 23.2, 22.0 and 28.1.
+The model and logic rows are from the fresh-clone CI run of commit 65816dd, whose figures matched the scratch runs before it (model bench on commits 004387b and 301e0dd, with the cold lock and relock sweeps rerun through `licspine.cosim` on the logic of commit a316ea0) but for model agreement at ss (25.70% against 25.64%). With the logic before the wake kept vctrl, the model bench gave relock figures of 33 (tt) and 44.9 (ss) cycles. At ff the search leaves N = 12, 14 and 15 slightly slow, and the ring stalls on the first late error (see Model below). Model agreement compares the whole transistor run's 20 ps phase step with the model's step response on the loop bench's own step fit at that corner, from cycle 1 on, as a share of the transistors' own peak over those cycles, together with the per-cycle vctrl moves. On the loop bench's fit it read 12.76%, 20.32% and 7.57% at tt, ss and ff in the fresh-clone CI run of commit a74d2b5, against 8.18%, 25.70% and 7.29% on the model bench's Params (CI run of commit 65816dd). At ss the row still misses by 0.32 points on the first cycle after the step (model 7.09 ps and a 0.250 mV move, transistors 6.78 ps and 0.208 mV). At ss the model's settled error had sat 1.6 ps above the transistors', and the pump's curve taken at the lock value (0.3122 V) instead of interpolated between 0.22 and 0.35 V removed it (cycle 7: 4.62 ps model, 4.87 ps transistors). Runs c2_loop_tt, c1_loop_ss and c1_loop_ff of the same bench outside CI gave spurs of -53.89, -41.97 and -55.25 dBc, as the CI run did, and took 54.9, 53.7 and 67.2 CPU minutes (58.8, 51.5 and 65.1 in CI), of which the whole run took 23.2, 22.0 and 28.1.
 
 ## Select window
 
