@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CI was 17 minutes short of its 120-minute limit (103 minutes and 628 CPU minutes on a fresh clone) before the flow, the jitter estimate and the N = 12 runs were added, because the loop bench repeated the model bench's whole fit and cosimulation, and the bandwidth fault reran the model bench's mostly serial fits at every corner on one core.
      - serious
      - The loop bench measures only what its step comparison reads (``StepParams``), reuses its detector runs, scales the whole deck's tuning from one run, runs the side presets on the chosen band alone, and ends unlocked before its settling runs when a probe's first window does not charge the right way, so the planted lock fault costs about 10 CPU minutes. The model bench's fits take fewer points and one cosimulation serves cold lock and relock. ``.ci/run`` prints each bench's and each fault's CPU minutes and the whole run's CPU and wall time.
-     - The final CI run of each issue, against the budgets of the plan. *Pending*: ``ci_time``, ``loop_cpu``.
+     - The fresh-clone CI run of commit a74d2b5: 83.5 minutes and 458.8 CPU minutes (103 minutes and 628 before), the faults 55.7 CPU minutes, loop 51.5 to 65.1 and model 12.5 to 14.6 a corner. *Pending*: ``ci_time``, ``loop_cpu``, ``model_cpu``.
    * - P7
      - Static phase still failed on draws that the benches never use once the threshold revision was in: on eight such seeds it read 5.32 ps at tt and 11.98 ps at ss, with the worst seeds settled at large negative codes where their early votes flipped 4.5 to 12 ps away from the threshold measured at code 0.
      - serious
