@@ -47,6 +47,18 @@ def _extrapolated(x, xs, ys):
 class _Curves:
     """Pump and correction curves, and the checks that both parameter sets share."""
 
+    def __post_init__(self):
+        for name in self.arrays:
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+        self.check()
+
+    @classmethod
+    def from_json(cls, path):
+        return _load(cls, path)
+
+    def to_json(self, path):
+        _save(self, path)
+
     def _check_common(self, scalars, arrays):
         for name in TEXTS:
             if not isinstance(getattr(self, name), str) or not getattr(self, name):
@@ -148,17 +160,7 @@ class StepParams(_Curves):
     trim_lsb: float
     bound_delay: float
 
-    def __post_init__(self):
-        for name in STEP_ARRAYS:
-            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
-        self.check()
-
-    @classmethod
-    def from_json(cls, path):
-        return _load(cls, path)
-
-    def to_json(self, path):
-        _save(self, path)
+    arrays = STEP_ARRAYS
 
     def check(self):
         if isinstance(self.band, bool) or not isinstance(self.band, (int, np.integer)) \
@@ -227,17 +229,7 @@ class Params(_Curves):
     trim_lsb: float
     bound_delay: float
 
-    def __post_init__(self):
-        for name in ARRAYS:
-            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
-        self.check()
-
-    @classmethod
-    def from_json(cls, path):
-        return _load(cls, path)
-
-    def to_json(self, path):
-        _save(self, path)
+    arrays = ARRAYS
 
     def check(self):
         self._check_common(SCALARS, ARRAYS)
