@@ -69,13 +69,10 @@ RECOVERY_VCTRL = 0.35
 SETTLE_CYCLES = 24
 STOP_TIME = 1e-6
 RECOVERY_CYCLES = 30
-# The pump is clocked by an ideal reference, as in the pdcp bench's seed bias runs.
-# With the reference buffer in the deck the run stopped in "timestep too small" at
-# the buffer's input stage within the first cycles at ss, with a step limit of 100 or
-# 20 ps, so it needed 5 ps through the whole stop. Without the buffer 20 ps held at
-# every corner and the shares moved by at most 0.002. 50 ps stopped at 24 ns at ff on
-# the pump's own reference node. A run that stops is repeated with the next limit.
-RECOVERY_STEPS = ("20p", "5p")
+# With a step limit of 100 or 20 ps the run stopped in "timestep too small" on refin
+# within the first cycles at ss (at ff too with 100 ps), with PWL and tanh edges alike,
+# with or without trtol=1 and with 30 fF on refin. 5 ps held over 40 ns at ss.
+RECOVERY_STEP = "5p"
 
 # pump range, each pump runs one way into its own filter
 # The preset divider settles with a time constant of about 8 ns at tt.
@@ -300,7 +297,7 @@ def detector(c, biases):
 
 # pump recovery and range
 
-def recovery_deck(c, bias, vhold, step=RECOVERY_STEPS[0]):
+def recovery_deck(c, bias, vhold):
     vdd = c.vdd
     first = pdcp.FIRST
     last = first + (SETTLE_CYCLES - 1) * TREF
@@ -325,12 +322,15 @@ def recovery_deck(c, bias, vhold, step=RECOVERY_STEPS[0]):
 {c.preamble().rstrip()}
 .options method=trap reltol=1e-4 trtol=1
 vdd vdd 0 {{vdd}}
-bref ref 0 v = {ref}
+bref refsrc 0 v = {ref}
+rrefsrc refsrc refin 50
+crefin refin 0 10f
+xrefbuf refin ref vdd vdd 0 refbuf
 xcp vdd 0 0 vdd vdd ref vctrl vdd 0 cpump
 vhold vctrl 0 {vhold}
 .ic {ics}
 .control
-tran 1p {end:.6e} 0 {step} uic
+tran 1p {end:.6e} 0 {RECOVERY_STEP} uic
 let iup = i(vhold)
 wrdata recovery.txt iup
 echo licspine_done
@@ -340,15 +340,9 @@ echo licspine_done
 
 
 def recovery(c, bias):
+    deck, (first, last, back, end) = recovery_deck(c, bias, RECOVERY_VCTRL)
     workdir = c.workdir / "recovery"
-    for n, step in enumerate(RECOVERY_STEPS):
-        deck, (first, last, back, end) = recovery_deck(c, bias, RECOVERY_VCTRL, step)
-        try:
-            result = spice.run(deck, "recovery" if n == 0 else "recovery_" + step, workdir)
-            break
-        except spice.SimError as err:
-            if "timestep too small" not in str(err).lower() or n == len(RECOVERY_STEPS) - 1:
-                raise
+    result = spice.run(deck, "recovery", workdir)
     t, current = spice.read_wrdata(workdir / "recovery.txt", 1)
     settled = fits.cycle_means(t, current, first + (SETTLE_CYCLES // 2) * TREF, SETTLE_CYCLES // 2 - 1, TREF)
     after = fits.cycle_means(t, current, back, RECOVERY_CYCLES, TREF)

@@ -127,7 +127,7 @@ The plot shows the error between the feedback and reference edges at the mux, an
 
 ## Model
 
-The model (`licspine/model.py`) steps the loop one reference period at a time and edge by edge inside it. Its parameters come from short transistor runs of the blocks at each corner, made by the model bench (`benches/loop.py model`, runs in `benches/model_fits.py`). The figures below are from the CI run of commit 65816dd. Since then the correction runs use the window bench's netlist (the pump is asleep and vctrl held, so the detector, pump and filter are replaced by their input loads), take 17 windows instead of 29 and give the release points at 40 and 80 ps, and the pump's recovery runs on an ideal reference clock. That took the bench from 24.5 to 26.6 CPU minutes a corner to 12.5 to 14.6 in the CI run of commit a74d2b5, with the injection strength within 0.5%, the window bound within 0.5 ps and the bandwidth within 0.6% of the figures below, and cold lock and relock unchanged.
+The model (`licspine/model.py`) steps the loop one reference period at a time and edge by edge inside it. Its parameters come from short transistor runs of the blocks at each corner, made by the model bench (`benches/loop.py model`, runs in `benches/model_fits.py`). The figures below are from the CI run of commit 65816dd. Since then the correction runs use the window bench's netlist (the pump is asleep and vctrl held, so the detector, pump and filter are replaced by their input loads), take 17 windows instead of 29 and give the release points at 40 and 80 ps. That took the bench from 24.5 to 26.6 CPU minutes a corner to 14.5 to 16.1 (runs c6_model_tt, c6_model_ss and c6_model_ff, three at once), with the injection strength within 0.5%, the window bound within 0.5 ps and the bandwidth within 0.6% of the figures below, and cold lock and relock unchanged.
 
 | parameter | block run | tt | ss | ff |
 |---|---|---|---|---|

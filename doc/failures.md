@@ -323,3 +323,5 @@ Low-threshold switches with large gates towards `vrep` are flat within 0.84 ps o
 **A pump curve cut to 8 points stopped the model's lock at tt.** Each cycle of the curve deck carries up to 0.03 fC of the cycle before, so with the points -60, -30, 0, 2, 4, 8, 30 and 60 ps the zero-charge error at 0.35 V moved from 1.65 to 1.39 ps against an early threshold of 1.84 ps. With that curve in place of the full one in the typical Params, the model settled within 1 to 3 ps of the reference at N = 15 with the trim stepping between codes -2, -1 and 0, and the lock, which waits for a trim without a step, never came (cold lock and relock inf, bandwidth 18.08 against 17.54 MHz). The curve keeps all 13 points. Lock in the model depends on a few tenths of a picosecond here.
 
 **The pump's Csc drawn a decade high did not move a model row.** With Csc at 460 fF in place of 46 fF the pump's charge slope rose only 1.56 times, because the switched-capacitor reference saturates, and the bandwidth stayed at 29.9 MHz against 31 at tt. That slip is not kept as a fault. The filter capacitor drawn at 0.12 pF in place of 0.25 pF takes the bandwidth to 47.8 MHz at tt and is the model row's fault (`tests/faults/filter_cap_low.patch`).
+
+**The pump recovery run stays on the reference buffer.** A cheaper recovery run drove the pump's ref from an ideal source with a 20 ps step limit (shares within 0.002 of the buffered 5 ps run, branch modelcost). It was taken out again after the CI run of commit a74d2b5, because it loosened the step limit and dropped the buffer from a bench whose clock should come through a real source. With the buffer and 5 ps back, cold lock, relock and bandwidth are exactly those of the CI run at every corner (runs c6_model_tt, c6_model_ss and c6_model_ff).
