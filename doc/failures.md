@@ -316,7 +316,7 @@ Low-threshold switches with large gates towards `vrep` are flat within 0.84 ps o
 
 **The pump recovery run stopped in "timestep too small" at ss and ff.** With a 100 ps step limit through the 1 µs stop, ngspice stopped on `refin` within the first cycles at ff and near 17 ns at ss. Tanh reference edges in place of PWL corners, trtol at its default, 30 fF on `refin` and a 20 ps limit each still failed at ss (20 ps held at ff). A 5 ps limit held, at about 3 CPU minutes a corner. The cause was not found.
 
-**The 5 ps step limit of the pump recovery run came from the reference buffer.** With `refin` driven straight from the source (no 50 Ω and 10 fF) and a 50 ps limit, the run still stopped at 1.27 ns at ss, on the buffer's input stage (`xrefbuf.n1`). With the pump clocked by an ideal reference, as in the pdcp bench's seed bias runs, a 20 ps limit held through the 1 µs stop at tt, ss and ff, and the recovery shares moved by at most 0.0012, 0.0002 and 0.0019 there, in about 25 CPU seconds in place of 130. A 50 ps limit held at tt and ss but stopped at 24 ns at ff, on the pump's own reference node (`xcp.vr`). The run now has no reference buffer, and a run that stops at 20 ps is repeated at 5 ps.
+**The 5 ps step limit of the pump recovery run came from the reference buffer.** With `refin` driven straight from the source (no 50 Ω and 10 fF) and a 50 ps limit, the run still stopped at 1.27 ns at ss, on the buffer's input stage (`xrefbuf.n1`). With the pump clocked by an ideal reference, as in the pdcp bench's seed bias runs, a 20 ps limit held through the 1 µs stop at tt, ss and ff, and the recovery shares moved by at most 0.0012, 0.0002 and 0.0019 there, in about 25 CPU seconds in place of 130. A 50 ps limit held at tt and ss but stopped at 24 ns at ff, on the pump's own reference node (`xcp.vr`). That form was used for a while and then taken out (see below).
 
 **The correction runs did not need the detector, pump and filter.** With the pump asleep and vctrl held, these blocks only load `ref`, `fb` and `sel`, and the window bench's netlist carries their input loads. The full sweep of 25 windows on that netlist at tt came within 0.3 ps of the acquisition netlist's residuals from -243 to 38 ps and within 0.6 ps along the late line, with the bound at 569.8 against 570.1 ps, in 326 CPU seconds against 657.
 
