@@ -28,7 +28,7 @@ SEARCH_COUNT = 64
 WORKERS = 2
 
 # detector outputs after en, in port order
-DETECTOR_OUTPUTS = ["early", "wide"]
+DETECTOR_OUTPUTS = ["early", "wide", "bound"]
 
 SCAN_VCTRL = window.SCAN_VCTRL
 FIT_VCTRL = (0.22, 0.35, 0.48)
@@ -58,7 +58,6 @@ BOUND_TAIL = 1.2e-9
 SHORT_MARGIN = 5e-12
 # a move below this on vctrl has no sign (about 3 ps of the 20 uA pump on 0.25 pF)
 CHARGE_FLOOR = 0.25e-3
-CHARGE_SETTLE = 100e-12
 # the bound flag rises about 280 ps after its close at ss
 FLAG_SETTLE = 500e-12
 # div toggles every half reference period, so a gap of three quarters of a period is a
@@ -72,9 +71,9 @@ if "bound" in DETECTOR_OUTPUTS:
 
 def controls(band, ratio, injen):
     lines = []
-    names = (["band%d" % i for i in range(4)] + ["trim%d" % i for i in range(5)]
+    names = (["band%d" % i for i in range(4)] + ["trim%d" % i for i in range(6)]
              + ["nsel%d" % i for i in range(3)] + ["injen"])
-    values = window.bits(band, 4) + [0] * 5 + window.bits(ratio - 12, 3) + [injen]
+    values = window.bits(band, 4) + [0] * 6 + window.bits(ratio - 12, 3) + [injen]
     for name, value in zip(names, values):
         lines.append("v%s %s_src 0 %s" % (name, name, "{vdd}" if value else "0"))
         lines.append("r%s %s_src %s 1k" % (name, name, name))
@@ -131,7 +130,7 @@ xrefbuf refin ref en vdd 0 refbuf
 xring ref sel vbp vbn band0 band1 band2 band3 en fb clk vdd 0 ring
 xvbias vctrl en vbp vbn vdd 0 vbias
 xdivider clk fb nsel0 nsel1 nsel2 injen rst sel div vdd 0 divider
-xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 track up upb dn dnb {outputs} vdd 0 pd
+xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 trim5 track up upb dn dnb {outputs} vdd 0 pd
 xcpump up upb dn dnb track ref vctrl vdd 0 cpump
 xfilter vctrl preset vdd 0 filter
 {upper_level()}
@@ -323,7 +322,7 @@ def measure(c, case, wave, lead):
     threshold = rows[0]["period"] / 2 - lead - SHORT_MARGIN
 
     first = rows[0]
-    after = stop if first["close"] is None else min(first["close"] + CHARGE_SETTLE, stop)
+    after = am.charge_read(first["open"], rows[1]["open"] if len(rows) > 1 else None, stop)
     move = am.step(t, vctrl, first["open"] - 20e-12, after)
     result = {
         "rows": rows, "counts": counts, "missing": missing,

@@ -27,15 +27,12 @@ PRESET_BANDS = (5, 14)
 PRESET_VCTRL = (0.31, 0.35, 0.39)
 RELEASE_AFTER = 30e-12
 MAX_STEP = "2p"
-# The fast run's first comparison is aimed 56 ps early (1.75% of a reference period)
-# and the slow run's 48 ps late, and each run's measured first comparison must show at
-# least 45 ps. At ff a slow ring that meets its first window 56 ps late is handed over
-# with a low phase of about 45 ps, which the starved stages swallow, and the ring stops
-# (signoff/pending, ring_stall), so the slow aim stays 3 ps past the 45 ps until the mux
-# is repaired. The free ring still gathers at least twice the 15 ps hold bound a cycle,
-# so an open loop fails.
+# Both first comparisons are aimed 56 ps off (1.75% of a reference period), early for
+# the fast run and late for the slow one, and each measured first comparison must show
+# at least 45 ps. The free ring still gathers at least twice the 15 ps hold bound a
+# cycle, so an open loop fails.
 FAST_AIM = -0.0175 * loop.TREF
-SLOW_AIM = 48e-12
+SLOW_AIM = 0.0175 * loop.TREF
 LEAST_START_ERROR = 45e-12
 LEAST_GATHERED = 2 * loop.WIDE
 # The probes are aimed with this much release lateness taken off (4 to 10 ps at ss and
@@ -80,9 +77,9 @@ def bits(value, count):
 def controls(c, band, trim, ratio):
     """Static codes through a source resistance, as register outputs would drive them."""
     lines = []
-    names = (["band%d" % i for i in range(4)] + ["trim%d" % i for i in range(5)]
+    names = (["band%d" % i for i in range(4)] + ["trim%d" % i for i in range(6)]
              + ["nsel%d" % i for i in range(3)])
-    values = bits(band, 4) + bits(trim & 0x1F, 5) + bits(ratio - 12, 3)
+    values = bits(band, 4) + bits(trim & 0x3F, 6) + bits(ratio - 12, 3)
     for name, value in zip(names, values):
         lines.append("v%s %s_src 0 %s" % (name, name, "{vdd}" if value else "0"))
         lines.append("r%s %s_src %s 1k" % (name, name, name))
@@ -125,7 +122,7 @@ cpad refin 0 20f
 {step_source("track", "track", track, c.vdd)}
 ven en 0 pwl(0 0 20p {{vdd}})
 vpreset preset 0 0
-xdut refin clkout div early wide band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
+xdut refin clkout div early wide bound band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5
 + nsel0 nsel1 nsel2 en track injen rst preset vdd vdds 0 licspine
 cload clkout 0 2f
 .ic v(xdut.vctrl)={vstart} {extra_ic}

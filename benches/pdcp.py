@@ -24,15 +24,27 @@ EDGE = 20e-12           # source edge time
 FB_EDGE = 10e-12
 HALF = 100e-12          # half a ring period at 5 GHz
 LEAD = 50               # lead of sel over the fb edge at the mux, ps
+# sel in a window without a reference stays open about as long as the latest clean
+# window (the lead, 45 ps of late error and the select delay) and closes as the bound would
+LOR_OPEN = 150          # ps
+LOR_READ = 0.5e-9       # loss-of-reference probes read this long after each close
 SEEDS = range(1, 9)
-# Simulations side by side, one ngspice thread each. Three keep the bench within its
-# time-out when every other bench of the corner runs beside it in CI.
-WORKERS = 3
+# Simulations side by side, one ngspice thread each. signoff runs the doubled-wire copy
+# beside the full bench, so the two together hold three.
+WORKERS = 2
+WIRE2_WORKERS = 1
 EXTEND_STEPS = 3
+# The mux's own branch mismatch, the largest over seeds 1 to 8 of runs of the ring alone
+# with the reference 5 ps either side of fbi (band 8). This bench does not measure it.
+MUX_MISMATCH_PS = {"tt_0p70v_25c": 0.55, "ss_0p665v_105c": 0.70, "ff_0p735v_0c": 0.45}
+SPUR_FREQ = 5.0e9
 CURVE_E = {0.20: [-50, -20, -5, 5, 20, 50], 0.35: [-50, -20, -5, -2, 0, 2, 5, 20, 50],
            0.50: [-50, -20, -5, 5, 20, 50]}
 CURVE_VCTRL = [0.20, 0.35, 0.50]
-TRIM_CODES = [0, 1, 2, 4, 8, -16, 15]
+# each bit alone, both ends, then code -1 and code 0 again: the last two give the step
+# across the sign bit, and code 0 after -1, where every code net changes, shows
+# whether the nets settle in the quarter period that a code change is given
+TRIM_CODES = [0, 1, 2, 4, 8, 16, -32, 31, -1, 0]
 ATTEMPTS = [("trap", "5p"), ("gear", "5p"), ("trap", "2p")]
 LEADS = [50, 40, 30, 25, 20]
 WINDOW_STEPS = [-3, -1, 1, 3]   # seed grid about the nominal window edges, ps
@@ -49,7 +61,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # The loop's buffers and wire loads on the detector's paths, copied from the netlists so
 # that the bench follows them. fbr, the ring's last stage, is driven by the bench.
 RING_LINES = ["Nshp1", "Nshn1", "Nshp2", "Nshn2", "Nfbp1", "Nfbn1", "Nfbp2", "Nfbn2",
-              "Nselp", "Nseln", "Cw_fbm", "Cw_fbi", "Cw_fbn", "Cw_selb"]
+              "Nselp", "Nseln", "Nsgp", "Nsgn", "Nrgp1", "Nrgp2", "Nrgn1", "Nrgn2",
+              "Cw_fbm", "Cw_fbi", "Cw_fbn", "Cw_selb", "Cw_rg", "Cw_sg1", "Cw_rg1"]
 TOP_LINES = ["Nrpp1", "Nrpn1", "Nrpp2", "Nrpn2", "Cw_ref", "Cw_refpdn", "Cw_refpd", "Cw_sel",
              "Cw_fb", "Cw_vctrl", "Cw_up", "Cw_upb", "Cw_dn", "Cw_dnb"]
 
@@ -84,7 +97,11 @@ def loop_paths():
             + LOADS.strip().splitlines())
 
 
-PUMP_NODES = ["x", "vg", "vgf", "nb", "vbp", "vrep", "pbm", "nbm", "vr"]
+# Every pump node that holds a level through a cycle starts from a settled run, because
+# the switched-capacitor reference takes hundreds of ns to settle from any other start.
+# The drift of a settled run is read on the bias nodes alone.
+BIAS_NODES = ["x", "vg", "vgf", "nb", "vbp", "vrep", "pbm", "nbm", "vr"]
+PUMP_NODES = BIAS_NODES + ["ga", "at", "p", "n", "pr", "nr", "bd", "bt"]
 
 
 # CPU of every ngspice run, one row each, for finding where the bench's time goes
@@ -126,7 +143,7 @@ class Deck:
     """
 
     def __init__(self, corner, cycles, vhold=None, seed=1, mismatch=False, bias=None,
-                 skew=0.0, lag=0.0, wire=None, probes=("v(ref)", "v(fbi)")):
+                 skew=0.0, lag=0.0, wire=None, probes=("v(ref)", "v(fbi)"), start=None):
         self.corner = corner
         self.cycles = cycles
         self.vhold = vhold
@@ -137,6 +154,9 @@ class Deck:
         self.lag = lag
         self.wire = wire
         self.probes = probes
+        self.start = start or {}
+        self.state = None
+        self.uic = False
         self.method = "trap"
         self.times = [FIRST + k * TREF for k in range(len(cycles))]
         self.stop = self.times[-1] + TREF - BEFORE + 0.2e-9
@@ -146,8 +166,11 @@ class Deck:
         ref = [(0, 0)]
         fb = [(0, vdd)]
         sel = [(0, 0)]
-        first = pm.code_bits(self.cycles[0].get("code", 0))
-        trim = [[(0, vdd * first[k])] for k in range(5)]
+        # The operating point is taken at code 0, where the start guess was found. A
+        # first code far from it left the guess on the wrong side of every code buffer,
+        # and the operating point failed even with source stepping. The first cycle's code
+        # then arrives as any later code change does.
+        trim = [[(0, 0)] for k in range(pm.TRIM_BITS)]
         en = [(0, vdd if self.cycles[0].get("en", True) else 0)]
         for t, cyc in zip(self.times, self.cycles):
             # fb source edge placed so that the port offset comes out near the target
@@ -164,11 +187,12 @@ class Deck:
             # divider's select delay puts it
             lead = cyc.get("lead", LEAD) * 1e-12
             port = edge + self.lag
+            shut = port - lead + cyc.get("open", HALF * 1e12) * 1e-12
             sel += [(port - lead - FB_EDGE / 2, 0), (port - lead + FB_EDGE / 2, vdd),
-                    (port + HALF - lead - FB_EDGE / 2, vdd), (port + HALF - lead + FB_EDGE / 2, 0)]
+                    (shut - FB_EDGE / 2, vdd), (shut + FB_EDGE / 2, 0)]
             bits = pm.code_bits(cyc.get("code", 0))
             change = t - TREF / 4
-            for k in range(5):
+            for k in range(pm.TRIM_BITS):
                 if bits[k] != (trim[k][-1][1] > 0):
                     level = trim[k][-1][1]
                     trim[k] += [(change - EDGE / 2, level), (change + EDGE / 2, vdd * bits[k])]
@@ -180,9 +204,17 @@ class Deck:
                  "Vfbsrc fbsrc 0 %s" % pwl(fb), "Rfbsrc fbsrc fbr 50", "Cfbr fbr 0 5f",
                  "Vselsrc selsrc 0 %s" % pwl(sel), "Rselsrc selsrc sel 200",
                  "Ven en 0 %s" % pwl(en)]
-        for k in range(5):
+        for k in range(pm.TRIM_BITS):
             lines.append("Vtrim%d trim%d 0 %s" % (k, k, pwl(trim[k])))
         return lines
+
+    def closes(self):
+        """Time at which sel falls in each cycle."""
+        out = []
+        for t, cyc in zip(self.times, self.cycles):
+            port = t + cyc["e"] * 1e-12 - self.skew + self.lag
+            out.append(port - cyc.get("lead", LEAD) * 1e-12 + cyc.get("open", HALF * 1e12) * 1e-12)
+        return out
 
     def text(self):
         c = self.corner
@@ -199,27 +231,50 @@ class Deck:
         # are the same here and in seed_bias's small deck.
         lines += ["Vvss vss 0 0", "Xcp up upb dn dnb en ref vctrl vddcp 0 cpump",
                   "Xrefbuf refin ref vdd vdd 0 refbuf"] + loop_paths() + [
-            "Xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 en up upb dn dnb early wide vddpd 0 pd",
+            "Xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 trim5 en up upb dn dnb early wide bound vddpd 0 pd",
             "Xfilter vctrl preset vdd 0 filter",
-            "Cearly early 0 1f", "Cwide wide 0 1f",
+            "Cearly early 0 1f", "Cwide wide 0 1f", "Cbound bound 0 1f",
         ]
         if self.vhold is not None:
             lines.append("Vhold vctrl 0 %g" % self.vhold)
-        # The run starts with uic from these nodes, because the op point of the detector's
-        # keepers and latches together with the pump does not converge.
+        # The run starts from an operating point with these nodes held by .ic. Under uic
+        # the devices' internal nodes started at 0 V, which no .ic reaches, and kicked vbp
+        # by 40 to 70 mV at the first time point.
         start = self.cycles[0].get("vctrl", 0.35) if self.vhold is None else self.vhold
         ics = ["v(xpd.ub)=%g" % vdd, "v(xpd.db)=%g" % vdd, "v(vdd)=%g" % vdd,
                "v(vddpd)=%g" % vdd, "v(vddcp)=%g" % vdd, "v(vctrl)=%g" % start,
                "v(xfilter.vm)=%g" % start, "v(xfilter.presetb)=%g" % vdd,
                "v(en)=%g" % (vdd if self.cycles[0].get("en", True) else 0)]
         ics += ["v(xcp.%s)=%g" % (node, value) for node, value in self.bias.items()]
+
+        # Csc shares x while the reference is low, and the switch phases, the pump's
+        # enable and the detector's outputs start at their levels for a low reference
+        # and a detector in reset.
+        if "x" in self.bias:
+            ics.append("v(xcp.y)=%g" % self.bias["x"])
+        enabled = self.cycles[0].get("en", True)
+        ics += ["v(xcp.kb)=%g" % vdd, "v(xcp.k)=0", "v(xcp.enb)=%g" % (0 if enabled else vdd),
+                "v(up)=0", "v(upb)=%g" % vdd, "v(dn)=0", "v(dnb)=%g" % vdd]
         lines.append(".ic " + " ".join(ics))
+
+        # Every other node is held at the calibration run's last point, with the detector
+        # idle between cycles, so the operating point solves only the devices' internal
+        # nodes. Left free, or only guessed by .nodeset, the operating point could leave
+        # bound or an edge latch set, so the warm-up cycle pumped nothing, and on some
+        # seeds it failed even with source stepping.
+        held = {ic.split("=")[0][2:-1] for ic in ics}
+        driven = {line.split()[1].lower() for line in lines if line[:1] in ("V", "v") and len(line.split()) > 2}
+        guess = ["v(%s)=%.6g" % (node, value) for node, value in sorted(self.start.items())
+                 if node not in held and node not in driven]
+        if guess:
+            lines.append(".ic " + " ".join(guess))
         return "\n".join(lines) + "\n"
 
     def control(self, data, step):
         vectors = " ".join(self.probes)
-        return (".control\ntran 1p %.6e 0 %s uic\nwrdata %s %s\necho licspine_done\nquit\n.endc\n.end\n"
-                % (self.stop, step, data, vectors))
+        save = "wrnodev %s\n" % self.state if self.state else ""
+        return (".control\ntran 1p %.6e 0 %s%s\nwrdata %s %s\n%secho licspine_done\nquit\n.endc\n.end\n"
+                % (self.stop, step, " uic" if self.uic else "", data, vectors, save))
 
 
 def run(deck, name, workdir, columns):
@@ -281,30 +336,39 @@ def calibrate(c, bias, workdir, wire=None, seed=1, mismatch=False):
     """Source timing that puts the port offset on its target: the lag from the fb source
     to fbi and the skew to subtract from each fb source edge. Both are taken against the
     sources' own edge times, because the reference buffer can lag by more than the fb
-    clock's half period when the wire loads double."""
+    clock's half period when the wire loads double. The node voltages at the end of the
+    run, with the detector idle between cycles, are every later deck's start guess."""
     deck = Deck(c, [{"e": 0}, {"e": 0}], vhold=0.35, bias=bias, wire=wire, seed=seed,
                 mismatch=mismatch, probes=("v(ref)", "v(fbi)", "v(wire)"))
+    deck.state = "idle.ic"
+
+    # This deck alone starts from uic. It has no guess to start from, and without one
+    # the operating point fails at tt and ff even with source stepping. The start kick
+    # is over long before the last cycle, which is the one measured and saved.
+    deck.uic = True
     t, ref, fbi, wire_now = run(deck, "skew", workdir, 3)
+    idle = spice.read_node_voltages(Path(workdir) / deck.state)
 
     # a .param after the header must really replace the corner's wire_scale
     expected = c.wire_scale if wire is None else wire
     if abs(wire_now[-1] - expected) > 1e-6 * expected:
         raise spice.SimError("wire_scale is %g in the deck, not %g" % (wire_now[-1], expected))
 
-    start = deck.times[-1]
+    last = deck.times[-1]
     rise_ref = crossings(t, ref, c.vdd / 2, "rise")
     rise_fb = crossings(t, fbi, c.vdd / 2, "rise")
-    ref_delay = rise_ref[(rise_ref > start) & (rise_ref < start + TREF / 4)]
-    lag = rise_fb[(rise_fb > start) & (rise_fb < start + HALF / 2)]
+    ref_delay = rise_ref[(rise_ref > last) & (rise_ref < last + TREF / 4)]
+    lag = rise_fb[(rise_fb > last) & (rise_fb < last + HALF / 2)]
     if ref_delay.size != 1 or lag.size != 1:
         raise spice.SimError("calibration: %d ref and %d fbi edges after the last source edge"
                              % (ref_delay.size, lag.size))
-    lag = float(lag[0] - start)
-    return {"skew": lag - float(ref_delay[0] - start), "lag": lag, "wire": wire}
+    lag = float(lag[0] - last)
+    return {"skew": lag - float(ref_delay[0] - last), "lag": lag, "wire": wire, "start": idle}
 
 
 def make_deck(c, cycles, bias, cal, **kwargs):
-    return Deck(c, cycles, bias=bias, skew=cal["skew"], lag=cal["lag"], wire=cal["wire"], **kwargs)
+    return Deck(c, cycles, bias=bias, skew=cal["skew"], lag=cal["lag"], wire=cal["wire"],
+                start=cal.get("start"), **kwargs)
 
 
 def curve_run(c, vhold, bias, cal, workdir):
@@ -323,7 +387,8 @@ def curve_run(c, vhold, bias, cal, workdir):
 
 
 def trim_run(c, bias, cal, workdir):
-    """Delay from the ref port to the ref arm's clock at the codes that give each bit's weight."""
+    """Delay from the ref port to the ref arm's clock at the codes that give each bit's weight.
+    The delay dict holds each code's first run, and "repeat" code 0 measured again after -1."""
     cycles = [{"e": 0, "code": code} for code in TRIM_CODES]
     deck = make_deck(c, cycles, bias, cal, vhold=0.35, probes=("v(ref)", "v(xpd.ckr)"))
     t, ref, ckr = run(deck, "trim", workdir, 2)
@@ -336,9 +401,31 @@ def trim_run(c, bias, cal, workdir):
         b = stop[(stop > centre) & (stop < centre + TREF / 4)]
         if a.size != 1 or b.size != 1:
             raise spice.SimError("trim run: no clean ref to ckr edge at %.4g s" % centre)
-        delay[cyc["code"]] = float(b[0] - a[0])
-    weights = [delay[1 << k] - delay[0] for k in range(4)] + [delay[0] - delay[-16]]
+        if cyc["code"] in delay:
+            delay["repeat"] = float(b[0] - a[0])
+        else:
+            delay[cyc["code"]] = float(b[0] - a[0])
+    weights = trim_weights(delay)
     return delay, weights
+
+
+def trim_weights(delay):
+    """Weight of each bit from its code alone against code 0, and the sign bit's from
+    code CODE_MIN."""
+    sign = pm.TRIM_BITS - 1
+    missing = [k for k in [0, pm.CODE_MIN] + [1 << k for k in range(sign)] if k not in delay]
+    if missing:
+        raise pm.MeasureError("the trim run lacks codes %s" % missing)
+    return ([delay[1 << k] - delay[0] for k in range(sign)]
+            + [delay[0] - delay[pm.CODE_MIN]])
+
+
+def sign_step(delay):
+    """Move of the ref arm's clock from code -1 to code 0, measured and as the weights add."""
+    weights = trim_weights(delay)
+    if -1 not in delay:
+        raise pm.MeasureError("the trim run lacks code -1")
+    return delay[0] - delay[-1], weights[-1] - sum(weights[:-1])
 
 
 def settled_points(c, bias, cal, guess, settings, workdir, name, strict=True):
@@ -386,7 +473,8 @@ def code0_scan(c, bias, cal, workdir):
 
 def predicted_delay(code, delay0, weights):
     bits = pm.code_bits(code)
-    return delay0 + sum(w * b for w, b in zip(weights[:4], bits[:4])) - weights[4] * bits[4]
+    sign = pm.TRIM_BITS - 1
+    return delay0 + sum(w * b for w, b in zip(weights[:sign], bits[:sign])) - weights[sign] * bits[sign]
 
 
 def seed_bias(c, seed, bias, workdir, mismatch=True):
@@ -416,7 +504,7 @@ def seed_bias(c, seed, bias, workdir, mismatch=True):
     deck += ["echo licspine_done", "quit", ".endc", ".end"]
     res = simulate("\n".join(deck) + "\n", "bias", workdir)
     settled = {node: res.get("seedbias_%s" % node) for node in PUMP_NODES}
-    drift = max(abs(settled[node] - res.get("seedq_%s" % node)) for node in PUMP_NODES)
+    drift = max(abs(settled[node] - res.get("seedq_%s" % node)) for node in BIAS_NODES)
     # disabled, the main sources' gates sit at the rails; enabled, they follow their bias
     # nodes through the pass gates
     settled["pbm"], settled["nbm"] = settled["vbp"], settled["nb"]
@@ -527,14 +615,14 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
         edge = threshold()
         code = 0
         vote = int(predicted(code) < edge)
-        for _ in range(16):
+        for _ in range(pm.CODE_MAX + 1):
             step = 1 if vote else -1
-            if not -16 <= code + step <= 15:
+            if not pm.CODE_MIN <= code + step <= pm.CODE_MAX:
                 break
             code += step
             if int(predicted(code) < edge) != vote:
                 break
-        low = max(-16, min(14, code - 1 if vote else code))
+        low = max(pm.CODE_MIN, min(pm.CODE_MAX - 1, code - 1 if vote else code))
         pair = (low, low + 1)
         if pair in tried:
             # The votes at settled points within the noise of the threshold alternate,
@@ -547,7 +635,7 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
                     break
                 except spice.SimError:
                     nearest = min(zeros, key=lambda k: abs(zeros[k] - edge))
-                    more = [k for k in (nearest - 1, nearest + 1) if -16 <= k <= 15 and k not in zeros]
+                    more = [k for k in (nearest - 1, nearest + 1) if pm.CODE_MIN <= k <= pm.CODE_MAX and k not in zeros]
                     if not more:
                         raise
                     bracket(more)
@@ -572,11 +660,11 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
             result["codes"] = pair
             break
         # the automatic trim stops at the end of its range
-        if pair[1] == 15 and decided[15] == 1:
-            result["codes"] = (15, 15)
+        if pair[1] == pm.CODE_MAX and decided[pm.CODE_MAX] == 1:
+            result["codes"] = (pm.CODE_MAX, pm.CODE_MAX)
             break
-        if pair[0] == -16 and decided[-16] == 0:
-            result["codes"] = (-16, -16)
+        if pair[0] == pm.CODE_MIN and decided[pm.CODE_MIN] == 0:
+            result["codes"] = (pm.CODE_MIN, pm.CODE_MIN)
             break
     else:
         raise spice.SimError("seed %d: trim found no code where early changes sign" % seed)
@@ -730,27 +818,23 @@ def range_end(c, vhold, cal, delay, weights, workdir):
         zeros.update(found)
         return found
 
-    codes, settled = walk_trim(measure, predict, threshold, min(TRIM_CODES), max(TRIM_CODES))
+    codes, settled = walk_trim(measure, predict, threshold, pm.CODE_MIN, pm.CODE_MAX)
     nearest = min(range(2), key=lambda k: abs(settled[k] - threshold))
     return {"vctrl": vhold, "offset0": zeros[0], "threshold": threshold, "codes": codes,
             "code": codes[nearest], "zeros": settled, "static": worst_offset(settled)}
 
 
 def lor_run(c, bias, cal, e_lock, workdir):
-    """Four missing reference edges, en dropped in the first of them; vctrl on the filter."""
-    cycles = [{"e": e_lock, "vctrl": 0.35} for _ in range(3)]
-    cycles += [{"e": e_lock, "ref": False, "en_fall": 70}]
-    cycles += [{"e": e_lock, "ref": False} for _ in range(3)]
-    cycles += [{"e": e_lock, "ref": False}]
-    deck = make_deck(c, cycles, bias, cal, vhold=None, probes=("v(vctrl)", "v(en)"))
-    t, vctrl, en = run(deck, "lor", workdir, 2)
-    start = deck.times[2] + TREF / 2
-    stop = start + 4 * TREF
-    drop = crossings(t, en, c.vdd / 2, "fall")
-    if drop.size != 1:
-        raise spice.SimError("lor run: en fell %d times" % drop.size)
-    v_start, v_stop, v_drop = np.interp([start, stop, drop[0] + 0.2e-9], t, vctrl)
-    return abs(v_stop - v_start), abs(v_stop - v_drop)
+    """Three normal cycles, four without a reference and three normal again, en held high
+    and vctrl on the filter. In the missing windows sel closes as the bound would."""
+    missing = [False] * 3 + [True] * 4 + [False] * 3
+    cycles = [{"e": e_lock, "ref": False, "open": LOR_OPEN} if gone else {"e": e_lock}
+              for gone in missing]
+    cycles[0]["vctrl"] = 0.35
+    deck = make_deck(c, cycles, bias, cal, vhold=None,
+                     probes=("v(vctrl)", "v(bound)", "v(up)", "v(dn)"))
+    t, vctrl, bound, up, dn = run(deck, "lor", workdir, 4)
+    return pm.loss_of_reference(t, vctrl, bound, up, dn, deck.closes(), missing, c.vdd / 2, LOR_READ)
 
 
 def window_run(c, bias, cal, workdir):
@@ -808,11 +892,12 @@ def bench(c, seeds=SEEDS):
     # Past the settle run every simulation goes through the pool, so that no more than
     # WORKERS run at once. The seeds' own pump biases need only the nominal bias, so
     # they fill the workers that the nominal runs leave idle.
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    workers = WORKERS if full else WIRE2_WORKERS
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         try:
             cal_job = pool.submit(calibrate, c, bias, work / "skew")
             bias_jobs = {s: pool.submit(seed_bias, c, s, bias, work / ("seed%d" % s))
-                         for s in list(seeds)[:WORKERS - 1]}
+                         for s in list(seeds)[:workers - 1]}
             cal = cal_job.result()
 
             # The window run is the longest, and the lead run waits only on the curve at
@@ -888,7 +973,7 @@ def bench(c, seeds=SEEDS):
             chosen = {s: job.result() for s, job in seed_jobs.items()}
             if full:
                 offset2 = wire2_job.result()[0]
-                drift, hold = lor_job.result()
+                lor = lor_job.result()
                 picked = pick.result()
                 ends = [job.result() for job in end_jobs]
         except BaseException:
@@ -907,11 +992,12 @@ def bench(c, seeds=SEEDS):
     codes = [k for r in chosen.values() for k in r["codes"]]
 
     # trim line
-    lsb = (delay[15] - delay[-16]) / 31
+    lsb = (delay[pm.CODE_MAX] - delay[pm.CODE_MIN]) / (pm.CODE_MAX - pm.CODE_MIN)
     need_mean, need_sigma, cover = pm.trim_cover([r["need"] for r in chosen.values()],
-                                                 (delay[-16] - delay[0]) * 1e12,
-                                                 (delay[15] - delay[0]) * 1e12)
-    carries = [weights[j] - sum(weights[:j]) for j in range(1, 5)]
+                                                 (delay[pm.CODE_MIN] - delay[0]) * 1e12,
+                                                 (delay[pm.CODE_MAX] - delay[0]) * 1e12)
+    carries = [weights[j] - sum(weights[:j]) for j in range(1, pm.TRIM_BITS)]
+    step, step_added = sign_step(delay)
 
     figures = {"icp_ua": icp * 1e6}
     if full:
@@ -937,8 +1023,11 @@ def bench(c, seeds=SEEDS):
         "trim_code_max": max(codes),
         "trim_lsb_ps": lsb * 1e12,
         "trim_step_min_ps": min(carries + weights[:1]) * 1e12,
-        "trim_range_low_ps": (delay[-16] - delay[0]) * 1e12,
-        "trim_range_high_ps": (delay[15] - delay[0]) * 1e12,
+        "trim_range_low_ps": (delay[pm.CODE_MIN] - delay[0]) * 1e12,
+        "trim_range_high_ps": (delay[pm.CODE_MAX] - delay[0]) * 1e12,
+        "trim_sign_step_ps": step * 1e12,
+        "trim_sign_step_added_ps": step_added * 1e12,
+        "trim_settle_ps": (delay["repeat"] - delay[0]) * 1e12,
         "ref_to_clock_ps": delay[0] * 1e12,
         "seed_bias_drift_mv": max(r["bias_drift"] for r in chosen.values()) * 1e3,
         "seed_run_bias_drift_mv": max(r["run_drift"] for r in chosen.values()) * 1e3,
@@ -947,6 +1036,11 @@ def bench(c, seeds=SEEDS):
         "trim_cover_margin_ps": cover,
     })
     figures.update(spread)
+    if c.name not in MUX_MISMATCH_PS:
+        raise spice.SimError("no mux branch mismatch recorded for corner %s" % c.name)
+    budget, spur = pm.offset_budget(worst * 1e-12, lsb, MUX_MISMATCH_PS[c.name] * 1e-12, SPUR_FREQ)
+    figures["static_offset_budget_ps"] = budget * 1e12
+    figures["spur_over_seeds_dbc"] = spur
     if full:
         figures.update({
             "window_late_ps": window["late"],
@@ -955,8 +1049,13 @@ def bench(c, seeds=SEEDS):
             "window_late_max_ps": max(r["late"] for r in chosen.values()),
             "window_early_min_ps": min(r["early"] for r in chosen.values()),
             "window_early_max_ps": max(r["early"] for r in chosen.values()),
-            "lor_vctrl_drift_mv": drift * 1e3,
-            "lor_hold_drift_mv": hold * 1e3,
+            "lor_vctrl_drift_mv": lor["drift"] * 1e3,
+            "lor_hold_drift_mv": lor["hold"] * 1e3,
+            "lor_pump_on_windows": lor["pump_on"],
+            "lor_bound_early": lor["bound_early"],
+            "lor_bound_rise_window": lor["rise_window"],
+            "lor_bound_drops": lor["drops"],
+            "lor_bound_clear_window": lor["clear_window"],
         })
         for side, end in zip(("low", "high"), ends):
             figures.update({

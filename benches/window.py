@@ -230,6 +230,8 @@ def run_case(c, name, ratio, band, vctrl, delay):
                                         released, period / 4),
         "release_after_ref_ps": 1e12 * (released - ref_rise[ref_rise < released][-1]),
     })
+    low, high = wm.shortest_phases(crossings(t, x, level, "rise"), crossings(t, x, level, "fall"), released)
+    result.update({"shortest_low": low, "shortest_high": high, "longest_window": wm.longest_window(pulses)})
     return result
 
 
@@ -259,6 +261,9 @@ def main():
             name + "_seld_delay_ps": 1e12 * result["seld_delay"].max(),
             name + "_handover_ps": 1e12 * result["handover"].min(),
             name + "_release_after_ref_ps": result["release_after_ref_ps"],
+            name + "_shortest_low_ps": 1e12 * result["shortest_low"],
+            name + "_shortest_high_ps": 1e12 * result["shortest_high"],
+            name + "_longest_window_ps": 1e12 * result["longest_window"],
         })
     lead, lead_case = wm.worst(results, "lead")
     close, close_case = wm.worst(results, "close")

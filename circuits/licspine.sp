@@ -1,23 +1,23 @@
 * licspine: loop and spine, included by benches
 * nets between blocks carry 0.15 fF plus wire_scale times their pins and route
 
-.subckt licspine refin clkout div early wide band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
+.subckt licspine refin clkout div early wide bound band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5
 + nsel0 nsel1 nsel2 en track injen rst preset vdd vdds vss
 
 xrefbuf refin ref en vdd vss refbuf
 xring ref sel vbp vbn band0 band1 band2 band3 en fb clk vdd vss ring
 xvbias vctrl en vbp vbn vdd vss vbias
 xdivider clk fb nsel0 nsel1 nsel2 injen rst sel div vdd vss divider
-xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 track up upb dn dnb early wide vdd vss pd
+xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 trim5 track up upb dn dnb early wide bound vdd vss pd
 
 * detector's reference through a copy of the ring's fb buffer
 * The mux compares ref with fbi, but the detector sees fbi only behind the ring's
 * fb buffer. The same buffer on ref keeps the detector's view of the error equal
 * to the mux's.
-Nrpp1 refpdn ref vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; as the ring's fb buffer
-Nrpn1 refpdn ref vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
-Nrpp2 refpd refpdn vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
-Nrpn2 refpd refpdn vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Nrpp1 refpdn ref vdd vdd pmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)} ; as the ring's fb buffer
+Nrpn1 refpdn ref vss vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nrpp2 refpd refpdn vdd vdd pmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nrpn2 refpd refpdn vss vss nmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
 Nrdp refd refpd vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; dummy of the divider's fb input
 Nrdn refd refpd vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 xcpump up upb dn dnb track ref vctrl vdd vss cpump

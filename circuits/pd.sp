@@ -1,7 +1,7 @@
 * pd: tri-state TSPC phase detector with trim delay and early/wide samplers
 * mismatch sigma = 0.032/sqrt(nfin*l/20n) V
 
-.subckt pd ref fb sel trim0 trim1 trim2 trim3 trim4 en up upb dn dnb early wide vdd vss
+.subckt pd ref fb sel trim0 trim1 trim2 trim3 trim4 trim5 en up upb dn dnb early wide bound vdd vss
 
 * input gates, ref and fb on the top device of each stack
 * The fb gate is an AOI, fb and (sel or seld). It opens on sel itself, so a short lead
@@ -9,16 +9,16 @@
 * ref gate is the same AOI with en on both select inputs. The seld devices are a third
 * of the sel devices, so whether seld has risen by the fb edge moves the gate's delay
 * little, but they still hold the pulse open when the fb edge is slow.
-Nrp1 rn ref vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)} ; 6 fins, the early threshold rests on the matching of the two input gates, and the fb buffer must still drive them at ss
+Nrp1 rn ref vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; 2 fins, the n device times the edge that early sees
 Nrp2 rn en rpx vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nrp3 rpx en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nrn1 rn ref rx vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nrn1 rn ref rx vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)} ; times the ref edge, wide for matching
 Nrn2 rx en vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nrn3 rx en vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nfp1 fn fb vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)} ; copy of the ref gate
+Nfp1 fn fb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; copy of the ref gate
 Nfp2 fn sel fpx vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nfp3 fpx seld vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Nfn1 fn fb fx vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nfn1 fn fb fx vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)}
 Nfn2 fx sel vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nfn3 fx seld vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; holds fn low after sel falls, while a slow fb edge completes
 
@@ -39,39 +39,44 @@ Nsd2n seld sl1 vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.0226
 * clocks whatever the pulse width, and the two lines still see matched drivers.
 Nrup ru rfq vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the trim line from the held ref edge
 Nrun ru rfq vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nrsp rs rn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; sets the ref latch
-Nrsn rs rn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nrsp rs rn vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; sets the ref latch, its p device times the edge
+Nrsn rs rn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nrcp rc rn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; capture clock and clear pulse
 Nrcn rc rn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nfup fu fbq vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; drives the replica line from the held fb edge
 Nfun fu fbq vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nfsp fs fn vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; sets the fb latch
-Nfsn fs fn vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+Nfsp fs fn vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; sets the fb latch
+Nfsn fs fn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nfcp fc fn vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; dummy, loads fn as rc loads rn
 Nfcn fc fn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
-* trim code buffers, c4 follows trim4 so the sign bit removes load
-Nb0p c0 trim0 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; holds the code net against the load kick
-Nb0n c0 trim0 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nb1p c1 trim1 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nb1n c1 trim1 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nb2p c2 trim2 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nb2n c2 trim2 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nb3p c3 trim3 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
-Nb3n c3 trim3 vss vss nmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
-Nb4p s4 trim4 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nb4n s4 trim4 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
-Nb5p c4 s4 vdd vdd pmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)} ; stiff against the kick of the sign-bit load
-Nb5n c4 s4 vss vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)}
+* trim code buffers, c0 to c4 inverted, c5 follows the sign bit trim5 so that it removes load
+Nb0p c0 trim0 vdd vdd pmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)} ; settles its net within 0.1 ps of the delay in the 0.8 ns before an edge at ss
+Nb0n c0 trim0 vss vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nb1p c1 trim1 vdd vdd pmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nb1n c1 trim1 vss vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nb2p c2 trim2 vdd vdd pmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nb2n c2 trim2 vss vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nb3p c3 trim3 vdd vdd pmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,0.003266,1)}
+Nb3n c3 trim3 vss vss nmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,0.003266,1)}
+Nb4p c4 trim4 vdd vdd pmos_rvt l=20n nfin=192 delvtrand={mismatch*agauss(0,0.002309,1)} ; stiff against the kick of the 16-unit load
+Nb4n c4 trim4 vss vss nmos_rvt l=20n nfin=192 delvtrand={mismatch*agauss(0,0.002309,1)}
+Nb5p s5 trim5 vdd vdd pmos_rvt l=20n nfin=72 delvtrand={mismatch*agauss(0,0.003771,1)} ; predriver, fanout 4
+Nb5n s5 trim5 vss vss nmos_rvt l=20n nfin=72 delvtrand={mismatch*agauss(0,0.003771,1)}
+Nb6p c5 s5 vdd vdd pmos_rvt l=20n nfin=288 delvtrand={mismatch*agauss(0,0.001886,1)} ; stiff against the kick of the sign-bit load
+Nb6n c5 s5 vss vss nmos_rvt l=20n nfin=288 delvtrand={mismatch*agauss(0,0.001886,1)}
 
 * code net decoupling
 * Each MOS load kicks its code net on every edge. Decoupling at about ten times
-* the load's gate capacitance keeps the weights binary.
-Cd0 c0 vss {40f*cap_scale}
-Cd1 c1 vss {40f*cap_scale}
-Cd2 c2 vss {80f*cap_scale}
-Cd3 c3 vss {160f*cap_scale}
-Cd4 c4 vss {400f*cap_scale}
+* the load's gate capacitance keeps the weights binary. The buffers above settle
+* these nets in the quarter period before the next edge, so the weights add and
+* the step across the sign bit stays one LSB.
+Cd0 c0 vss {72f*cap_scale}
+Cd1 c1 vss {72f*cap_scale}
+Cd2 c2 vss {144f*cap_scale}
+Cd3 c3 vss {288f*cap_scale}
+Cd4 c4 vss {690f*cap_scale}
+Cd5 c5 vss {1440f*cap_scale}
 
 * trim line
 * The drivers and loads are four times their first size, so the driver's mismatch
@@ -79,40 +84,46 @@ Cd4 c4 vss {400f*cap_scale}
 * The loads are MOS capacitors with source and drain on the code net. A low code net
 * inverts the channel while rt falls and adds delay, a high one leaves it depleted.
 Ntp rt ru vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Ntn rt ru vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; sets the LSB with the 20-fin unit
-Nt0 c0 rt c0 vss nmos_rvt l=20n nfin=20 delvtrand={mismatch*agauss(0,0.007155,1)} ; unit load, about 0.7 ps
-Nt1 c1 rt c1 vss nmos_rvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.00506,1)} ; 2 units
-Nt2 c2 rt c2 vss nmos_rvt l=20n nfin=80 delvtrand={mismatch*agauss(0,0.003578,1)} ; 4 units
-Nt3 c3 rt c3 vss nmos_rvt l=20n nfin=160 delvtrand={mismatch*agauss(0,0.00253,1)} ; 8 units
-Nt4 c4 rt c4 vss nmos_rvt l=20n nfin=336 delvtrand={mismatch*agauss(0,0.001746,1)} ; sign bit, 16.8 units so the carry into it never steps back
+Ntn rt ru vss vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)} ; sets the LSB with the 24-fin unit, under 1 ps at ss
+Nt0 c0 rt c0 vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)} ; unit load, about 0.9 ps
+Nt1 c1 rt c1 vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)} ; 2 units
+Nt2 c2 rt c2 vss nmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,0.003266,1)} ; 4 units
+Nt3 c3 rt c3 vss nmos_rvt l=20n nfin=192 delvtrand={mismatch*agauss(0,0.002309,1)} ; 8 units
+Nt4 c4 rt c4 vss nmos_rvt l=20n nfin=384 delvtrand={mismatch*agauss(0,0.001633,1)} ; 16 units
+Nt5 c5 rt c5 vss nmos_rvt l=20n nfin=768 delvtrand={mismatch*agauss(0,0.001155,1)} ; sign bit, 32 units
+
 Nckrp ckr rt vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; clocks the ref arm
 Nckrn ckr rt vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 
 * replica line, held at code 0 through copies of the code buffers
 * The MOS loads kick their code nets on every edge, so the replica's nets
 * are driven exactly as the trim line's are.
-Nh0p h0 vss vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of the code buffer
-Nh0n h0 vss vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nh1p h1 vss vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nh1n h1 vss vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nh2p h2 vss vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nh2n h2 vss vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nh3p h3 vss vdd vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
-Nh3n h3 vss vss vss nmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
-Nh4p h4 vdd vdd vdd pmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)}
-Nh4n h4 vdd vss vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)}
-Ce0 h0 vss {40f*cap_scale}
-Ce1 h1 vss {40f*cap_scale}
-Ce2 h2 vss {80f*cap_scale}
-Ce3 h3 vss {160f*cap_scale}
-Ce4 h4 vss {400f*cap_scale}
+Nh0p h0 vss vdd vdd pmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)} ; copy of the code buffer
+Nh0n h0 vss vss vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nh1p h1 vss vdd vdd pmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nh1n h1 vss vss vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nh2p h2 vss vdd vdd pmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nh2n h2 vss vss vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Nh3p h3 vss vdd vdd pmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,0.003266,1)}
+Nh3n h3 vss vss vss nmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,0.003266,1)}
+Nh4p h4 vss vdd vdd pmos_rvt l=20n nfin=192 delvtrand={mismatch*agauss(0,0.002309,1)}
+Nh4n h4 vss vss vss nmos_rvt l=20n nfin=192 delvtrand={mismatch*agauss(0,0.002309,1)}
+Nh5p h5 vdd vdd vdd pmos_rvt l=20n nfin=288 delvtrand={mismatch*agauss(0,0.001886,1)} ; c5 is low at code 0
+Nh5n h5 vdd vss vss nmos_rvt l=20n nfin=288 delvtrand={mismatch*agauss(0,0.001886,1)}
+Ce0 h0 vss {72f*cap_scale}
+Ce1 h1 vss {72f*cap_scale}
+Ce2 h2 vss {144f*cap_scale}
+Ce3 h3 vss {288f*cap_scale}
+Ce4 h4 vss {690f*cap_scale}
+Ce5 h5 vss {1440f*cap_scale}
 Nsp ft fu vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; copy of the trim line
-Nsn ft fu vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
-Ns0 h0 ft h0 vss nmos_rvt l=20n nfin=20 delvtrand={mismatch*agauss(0,0.007155,1)}
-Ns1 h1 ft h1 vss nmos_rvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.00506,1)}
-Ns2 h2 ft h2 vss nmos_rvt l=20n nfin=80 delvtrand={mismatch*agauss(0,0.003578,1)}
-Ns3 h3 ft h3 vss nmos_rvt l=20n nfin=160 delvtrand={mismatch*agauss(0,0.00253,1)}
-Ns4 h4 ft h4 vss nmos_rvt l=20n nfin=336 delvtrand={mismatch*agauss(0,0.001746,1)}
+Nsn ft fu vss vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)}
+Ns0 h0 ft h0 vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,0.006532,1)}
+Ns1 h1 ft h1 vss nmos_rvt l=20n nfin=48 delvtrand={mismatch*agauss(0,0.004619,1)}
+Ns2 h2 ft h2 vss nmos_rvt l=20n nfin=96 delvtrand={mismatch*agauss(0,0.003266,1)}
+Ns3 h3 ft h3 vss nmos_rvt l=20n nfin=192 delvtrand={mismatch*agauss(0,0.002309,1)}
+Ns4 h4 ft h4 vss nmos_rvt l=20n nfin=384 delvtrand={mismatch*agauss(0,0.001633,1)}
+Ns5 h5 ft h5 vss nmos_rvt l=20n nfin=768 delvtrand={mismatch*agauss(0,0.001155,1)}
 Nckfp ckf ft vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; clocks the fb arm
 Nckfn ckf ft vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
 
@@ -149,7 +160,11 @@ Ngp2 rst ub gx vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} 
 Ngp3 gx db vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Ngn1 rst ub gy vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
 Ngn2 rst db gy vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
-Ngn3 gy en vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Ngn3 gy en gz vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+* The close reset opens the NOR's foot as it forces rst high, because the arms stay
+* in reset only while their own pull-down to rst is off.
+Ncrn gz holdb vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; as wide as two of the NOR's devices
+Ncrp rst holdb vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; forces the arms' reset
 
 * up and upb, an inverter against an always-on pass gate
 Nop1 upb xu vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)} ; pump switch gates
@@ -174,21 +189,21 @@ Non8 dnb dn vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 * edge latches, set by the gated edges and cleared just after ref falls
 * Both edges are held until the clear, so the mutexes below keep their decision
 * for errors of any size and nothing races at the capture clock.
-Nlfp1 fbs pr lfx1 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; NOR latch, wide because its pull-up times the edge that early sees
-Nlfp2 lfx1 fbq vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlfp1 fbs pr lfx1 vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)} ; NOR latch, wide because its pull-up times the edge that early sees
+Nlfp2 lfx1 fbq vdd vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
 Nlfn1 fbs pr vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nlfn2 fbs fbq vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nlfp3 fbq fs lfx2 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
 Nlfp4 lfx2 fbs vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
-Nlfn3 fbq fs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlfn3 fbq fs vss vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)} ; times fbq
 Nlfn4 fbq fbs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
-Nlrp1 rfs pr lrx1 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; copy of the fb latch
-Nlrp2 lrx1 rfq vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nlrp1 rfs pr lrx1 vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)} ; copy of the fb latch
+Nlrp2 lrx1 rfq vdd vdd pmos_rvt l=20n nfin=16 delvtrand={mismatch*agauss(0,0.008,1)}
 Nlrn1 rfs pr vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nlrn2 rfs rfq vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 Nlrp3 rfq rs lrx2 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
 Nlrp4 lrx2 rfs vdd vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
-Nlrn3 rfq rs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nlrn3 rfq rs vss vss nmos_rvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.01012,1)} ; times rfq
 Nlrn4 rfq rfs vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
 
 * clear pulse, NOR of rc and its inverted, delayed copy
@@ -218,22 +233,100 @@ Nwb1n wb1 rfs vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1
 Nwb2p rfsd wb1 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nwb2n rfsd wb1 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 
-* early mutex, me1 low when fb came first, 8 fins for matching
-Nmeap1 me1 fbs vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nmeap2 me1 me2 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nmean1 me1 fbs meax vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nmean2 meax me2 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nmebp1 me2 rfs vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nmebp2 me2 me1 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nmebn1 me2 rfs mebx vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
-Nmebn2 mebx me1 vss vss nmos_rvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.01131,1)}
+* skew load on fbs
+* refpd lags fb by 1 to 2 ps because the reference drives its buffer copy with a
+* slower edge than fbi drives the ring's. This gate load delays fbs by as much, so
+* the nominal early threshold sits near zero error.
+Nskp skd fbs vdd vdd pmos_rvt l=20n nfin=7 delvtrand={mismatch*agauss(0,0.01209,1)} ; 10-fin load with Nskn
+Nskn skd fbs vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
+
+* early mutex, me1 low when fb came first, wide n stacks for matching
+Nmeap1 me1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmeap2 me1 me2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmean1 me1 fbs meax vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nmean2 meax me2 vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nmebp1 me2 rfs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmebp2 me2 me1 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nmebn1 me2 rfs mebx vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+Nmebn2 mebx me1 vss vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
+
+* close pulse, high for five short gate delays after sel falls
+Ncl1p cl1 sel vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)} ; copy of the seld pair
+Ncl1n cl1 sel vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
+Ncl2p cl2 cl1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
+Ncl2n cl2 cl1 vss vss nmos_rvt l=40n nfin=1 delvtrand={mismatch*agauss(0,0.02263,1)}
+Ncl3p cl3 cl2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; short gates, the flag must set in time
+Ncl3n cl3 cl2 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl4p cl4 cl3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl4n cl4 cl3 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl5p cl5 cl4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl5n cl5 cl4 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl6p cl6 cl5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl6n cl6 cl5 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl7p cl7 cl6 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl7n cl7 cl6 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl8p cl8 cl7 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl8n cl8 cl7 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl9p cl9 cl8 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Ncl9n cl9 cl8 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nclp1 clx cl4 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; NOR of cl4 and cl9, wide pull-up for a full swing
+Nclp2 close cl9 clx vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Ncln1 close cl4 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Ncln2 close cl9 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+
+* unfired arm, nfire = nand(rfsd, fbsd)
+Nnfp1 nfire rfsd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nnfp2 nfire fbsd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nnfn1 nfire rfsd nfx vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nnfn2 nfx fbsd vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nrnp rfsn rfsd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nrnn rfsn rfsd vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nfdp fbdm fbsd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; dummy, loads fbsd as the flag loads rfsd
+Nfdn fbdm fbsd vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
+
+* bound flag
+* Set at a close with no reference edge in the window and cleared at the next close
+* that has one. Both sides are gated by en, so the flag is low while the detector
+* sleeps and a stale flag never swallows the first window after a wake.
+Nbsp1 setb close vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; setb = nand(close, rfsn, en)
+Nbsp2 setb rfsn vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nbsp3 setb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; static input
+Nbsn1 setb close bsx1 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)} ; three-high stack
+Nbsn2 bsx1 rfsn bsx2 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
+Nbsn3 bsx2 en vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
+Nbrp1 resb close vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; resb = nand(close, rfsd)
+Nbrp2 resb rfsd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
+Nbrn1 resb close brx vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nbrn2 brx rfsd vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nbqp1 bq setb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; NAND latch, bq = nand(setb, bqb)
+Nbqp2 bq bqb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nbqn1 bq setb bqx vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nbqn2 bqx bqb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nbbp1 bqb resb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; bqb = nand(resb, bq, en)
+Nbbp2 bqb bq vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nbbp3 bqb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; static input
+Nbbn1 bqb resb bbx1 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)} ; three-high stack
+Nbbn2 bbx1 bq bbx2 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
+Nbbn3 bbx2 en vss vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.01848,1)}
+Nbop bound bqb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)} ; drives the logic input
+Nbon bound bqb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+
+* close reset, holdb = !((close & nfire) | bq)
+* A window that closes with one arm unfired ends with both arms reset, so the pump
+* is off at the end of every window, and the arms stay in reset while bound is high.
+Nhp1 hpx close vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; two-high pull-up
+Nhp2 hpx nfire vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nhp3 holdb bq hpx vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
+Nhn1 holdb close hnx vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nhn2 hnx nfire vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
+Nhn3 holdb bq vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.02263,1)}
 Nmo1p ed me1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; flop input
 Nmo1n ed me1 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
 Nmo2p md me2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)} ; dummy, balances the pair
 Nmo2n md me2 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.032,1)}
 
 * window mutexes, ma2 low when fb is late by the window and mb1 low when it is early by it
-Nmaap1 ma1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; 4 fins, as the early mutex
+Nmaap1 ma1 fbs vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)} ; 4 fins, small against the early mutex
 Nmaap2 ma1 ma2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nmaan1 ma1 fbs maax vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
 Nmaan2 maax ma2 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.016,1)}
@@ -331,16 +424,18 @@ Cw_c0 c0 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
 Cw_c1 c1 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
 Cw_c2 c2 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
 Cw_c3 c3 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
-Cw_s4 s4 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_c4 c4 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
-Cw_rt rt vss {0.15f + wire_scale*(0.7f + 3*0.2f)} ; 7 pins, 3 um
+Cw_s5 s5 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_c5 c5 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
+Cw_rt rt vss {0.15f + wire_scale*(0.8f + 3*0.2f)} ; 8 pins, 3 um
 Cw_ckr ckr vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_h0 h0 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
 Cw_h1 h1 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
 Cw_h2 h2 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
 Cw_h3 h3 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
 Cw_h4 h4 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
-Cw_ft ft vss {0.15f + wire_scale*(0.7f + 3*0.2f)} ; 7 pins, 3 um
+Cw_h5 h5 vss {0.15f + wire_scale*(2*0.2f)} ; 2 um
+Cw_ft ft vss {0.15f + wire_scale*(0.8f + 3*0.2f)} ; 8 pins, 3 um
 Cw_ckf ckf vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_ua1 ua1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_rst rst vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
@@ -355,7 +450,7 @@ Cw_db1 db1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_xd xd vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
 Cw_gx gx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_gy gy vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
-Cw_fbs fbs vss {0.15f + wire_scale*(0.8f + 2*0.2f)} ; 8 pins, 2 um
+Cw_fbs fbs vss {0.15f + wire_scale*(1.0f + 2*0.2f)} ; 10 pins, 2 um
 Cw_pr pr vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
 Cw_lfx1 lfx1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_fbq fbq vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um, latch and replica line driver
@@ -370,6 +465,7 @@ Cw_pd3 pd3 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_px px vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_prx prx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_wa1 wa1 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_skd skd vss {0.15f + wire_scale*(0.5*0.2f)} ; 0.5 um
 Cw_fbsd fbsd vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_wb1 wb1 vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_rfsd rfsd vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
@@ -409,4 +505,33 @@ Cw_wmf wmf vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_ws ws vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
 Cw_wsb wsb vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
 Cw_wsf wsf vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_cl1 cl1 vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_cl2 cl2 vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_cl3 cl3 vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_cl4 cl4 vss {0.15f + wire_scale*(0.4f + 0.5*0.2f)} ; 4 pins, 0.5 um
+Cw_cl5 cl5 vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_cl6 cl6 vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_cl7 cl7 vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_cl8 cl8 vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_cl9 cl9 vss {0.15f + wire_scale*(0.4f + 0.5*0.2f)} ; 4 pins, 0.5 um
+Cw_clx clx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_close close vss {0.15f + wire_scale*(0.6f + 1*0.2f)} ; 6 pins, 1 um
+Cw_nfire nfire vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
+Cw_nfx nfx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_rfsn rfsn vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_fbdm fbdm vss {0.15f + wire_scale*(0.5*0.2f)} ; 0.5 um
+Cw_setb setb vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_resb resb vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_bsx1 bsx1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_bsx2 bsx2 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_brx brx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_bq bq vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
+Cw_bqb bqb vss {0.15f + wire_scale*(0.4f + 1*0.2f)} ; 4 pins, 1 um
+Cw_bqx bqx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_bbx1 bbx1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_bbx2 bbx2 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_holdb holdb vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_hpx hpx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_hnx hnx vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_gz gz vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 .ends pd

@@ -8,29 +8,64 @@
 * one. When sel falls with fbi and ref both high, pf then falls before pr rises, so x
 * never glitches low during the handover.
 Nselp selb sel vdd vdd pmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)} ; fast, the handover must finish before fbi falls
-Nseln selb sel vss vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)}
+Nsgp selb rg vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; holds selb while the reference is high
+Nseln selb sel sg1 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; two-high, as fast as the old 6-fin device
+Nsgn sg1 rg vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; two-high stack foot
 Nsdp seld selb vdd vdd pmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)} ; one gate delay of handover margin
 Nsdn seld selb vss vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)}
+* select mutex with the reference: selb = nand(sel, rg), rg = nand(ref, selb)
+* A reference already high when sel rises holds selb high until it falls, so the
+* feedback branch keeps that cycle instead of handing a late ring over as a runt.
+Nrgp1 rg ref vdd vdd pmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; minimum, rg only gates selb
+Nrgp2 rg selb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; releases rg once selb falls
+Nrgn1 rg ref rg1 vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; ref on top of the stack
+Nrgn2 rg1 selb vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+
+* handover gate
+* The reference branch waits until the mux output's low phase has reached b, so a
+* ring handed over late still gets a whole low phase. arm latches bl for the rest
+* of the window and is cleared by seld, which keeps the path through x, a and b
+* from closing a loop while sel and the reference are both high.
+Nblp bl b vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,0.0160,1)} ; light load on b, fast rising bl
+Nbln bl b vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Narp1 armb seld vdd vdd pmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; reset while the window is shut
+Narp2 armb bl sap vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Narp3 sap arm vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Narn1 armb seld san vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Narn2 san bl vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+Narn3 san arm vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; hold
+Naip arm armb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; drives the mux foot
+Nain arm armb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
+
 Nenp enb en vdd vdd pmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)} ; static control
 Nenn enb en vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)}
 
 * mux, feedback branch: pf = nand(fbi, selb, en)
 * Both branches are the same gate with the data input at the top of the stack, so
-* ref and fbi see equal delays to x.
+* ref and fbi see equal delays to x. The feedback branch carries always-on copies of
+* the reference branch's handover devices, so both are four high.
 Nmfp1 pf fbi vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; unstarved, sets the fixed part of the loop delay
 Nmfp2 pf selb vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; as the data input, it times the handover
 Nmfp3 pf en vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; static input
-Nmfn1 pf fbi sf1 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; three-high stack
-Nmfn2 sf1 selb sf2 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; three-high stack
-Nmfn3 sf2 en vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; three-high stack
+Nmfn1 pf fbi sf1 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; four-high stack
+Nmfn2 sf1 selb sf2 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; four-high stack
+Nmfn3 sf2 en sf3 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; four-high stack
+Nmfh1 sf3 vdd vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; dummy of Nmrh1
+Nmfh2 sf3 vdd vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; dummy of Nmrh2
+Nmfp4 pf vdd sfp vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; dummy of Nmrp4, off
+Nmfp5 sfp vdd vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; dummy of Nmrp5, off
 
-* mux, reference branch: pr = nand(ref, seld, en)
+* mux, reference branch: pr = nand(ref, seld, en, bl | arm)
 Nmrp1 pr ref vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; equal to the feedback branch
 Nmrp2 pr seld vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,0.0113,1)} ; as the data input, it times the handover
 Nmrp3 pr en vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; static input
 Nmrn1 pr ref sr1 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; equal to the feedback branch
 Nmrn2 sr1 seld sr2 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; equal to the feedback branch
-Nmrn3 sr2 en vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; equal to the feedback branch
+Nmrn3 sr2 en sr3 vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; equal to the feedback branch
+Nmrh1 sr3 bl vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; handover foot, as wide as the stack
+Nmrh2 sr3 arm vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)} ; handover foot, latched
+Nmrp4 pr bl srp vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; series pair, the static pull-up
+Nmrp5 srp arm vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)}
 
 * mux output: x = nand(pf, pr)
 * The pull-down is split into two stacks with the inputs in opposite order, so pf
@@ -121,10 +156,10 @@ Nshp2 fbi fbm vdd vdd pmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.010
 Nshn2 fbi fbm vss vss nmos_slvt l=20n nfin=10 delvtrand={mismatch*agauss(0,0.0101,1)}
 
 * fb buffer
-Nfbp1 fbn fbi vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; fanout near 2
-Nfbn1 fbn fbi vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
-Nfbp2 fb fbn vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)} ; detector input and 1 fF
-Nfbn2 fb fbn vss vss nmos_slvt l=20n nfin=3 delvtrand={mismatch*agauss(0,0.0185,1)}
+Nfbp1 fbn fbi vdd vdd pmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)} ; 6 fins, its mismatch moves the early threshold
+Nfbn1 fbn fbi vss vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.01306,1)}
+Nfbp2 fb fbn vdd vdd pmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)} ; detector, divider and 10 um, fanout 2 from fbn
+Nfbn2 fb fbn vss vss nmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,0.009238,1)}
 
 * clk buffer
 * clk follows the mux output, not fbi, so the divider times sel from whichever edge
@@ -136,8 +171,20 @@ Nckp2 clk clkn vdd vdd pmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.013
 Nckn2 clk clkn vss vss nmos_slvt l=20n nfin=6 delvtrand={mismatch*agauss(0,0.0131,1)}
 
 * wire loads
-Cw_selb selb vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
-Cw_seld seld vss {0.15f + wire_scale*(0.2f + 2*0.2f)} ; 2 pins, 2 um
+Cw_selb selb vss {0.15f + wire_scale*(0.6f + 2*0.2f)} ; 6 pins, 2 um
+Cw_seld seld vss {0.15f + wire_scale*(0.4f + 2*0.2f)} ; 4 pins, 2 um
+Cw_rg rg vss {0.15f + wire_scale*(0.2f + 1*0.2f)} ; 2 pins, 1 um
+Cw_sg1 sg1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_rg1 rg1 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_bl bl vss {0.15f + wire_scale*(0.6f + 2*0.2f)} ; 6 pins, 2 um to the mux foot
+Cw_arm arm vss {0.15f + wire_scale*(0.6f + 2*0.2f)} ; 6 pins, 2 um to the mux foot
+Cw_armb armb vss {0.15f + wire_scale*(0.2f + 0.5*0.2f)} ; 2 pins, 0.5 um
+Cw_sap sap vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_san san vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_sr3 sr3 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_srp srp vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_sf3 sf3 vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
+Cw_sfp sfp vss {0.15f + wire_scale*(0.2*0.2f)} ; stack node
 Cw_enb enb vss {0.15f + wire_scale*(0.1f + 3*0.2f)} ; 1 pin, 3 um
 Cw_pf pf vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um
 Cw_pr pr vss {0.15f + wire_scale*(0.3f + 1*0.2f)} ; 3 pins, 1 um

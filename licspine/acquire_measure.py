@@ -204,6 +204,24 @@ def step(t, v, before, after):
     return float(np.interp(after, t, v) - np.interp(before, t, v))
 
 
+def charge_read(first_open, next_open, stop, margin=20e-12):
+    """Time at which the first window's pump charge is read: just before the next window
+    opens, or at the run's end when no window follows. The detector's pulse reaches vctrl
+    well after sel falls, so a read tied to the close can come before the charge."""
+    times = [x for x in (first_open, next_open, stop) if x is not None]
+    if not all(math.isfinite(x) for x in times):
+        raise MeasureError("window times must be finite")
+    if next_open is None:
+        after = stop
+    else:
+        if next_open <= first_open + margin:
+            raise MeasureError("the next window opens before the first has ended")
+        after = min(next_open - margin, stop)
+    if after <= first_open:
+        raise MeasureError("the run ends before the first window")
+    return after
+
+
 def charge_sign(move, floor):
     """+1 for a pump charge up, -1 down, 0 when the move is within floor."""
     if not (math.isfinite(move) and floor > 0):

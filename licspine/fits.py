@@ -237,14 +237,14 @@ def charge_table(errors, curves, reach=2e-12):
 
 
 def trim_lsb(delay):
-    """Move of the zero-charge error a trim step, from the reference arm's delay at codes -16 and 15.
+    """Move of the zero-charge error a trim step, from the reference arm's delay at codes -32 and 31.
 
     The trim delays the detector's reference, so the feedback edge must come that much
     later for no charge, and the move has the sign of the delay.
     """
-    if -16 not in delay or 15 not in delay:
-        raise MeasureError("the trim run lacks code -16 or 15")
-    lsb = (delay[15] - delay[-16]) / 31
+    if -32 not in delay or 31 not in delay:
+        raise MeasureError("the trim run lacks code -32 or 31")
+    lsb = (delay[31] - delay[-32]) / 63
     if not math.isfinite(lsb) or lsb == 0:
         raise MeasureError("the trim moves nothing")
     return float(lsb)

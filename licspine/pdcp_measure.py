@@ -121,12 +121,17 @@ def mismatch_pct(i_up, i_dn):
     return float(np.max(200 * np.abs(i_up - i_dn) / (i_up + i_dn)))
 
 
+TRIM_BITS = 6
+CODE_MIN = -(1 << (TRIM_BITS - 1))
+CODE_MAX = (1 << (TRIM_BITS - 1)) - 1
+
+
 def code_bits(code):
-    """trim0..trim4 of a 5-bit two's complement code from -16 to 15."""
-    if not -16 <= code <= 15 or int(code) != code:
-        raise MeasureError("trim code %r is outside -16..15" % (code,))
-    word = int(code) & 0x1F
-    return [(word >> k) & 1 for k in range(5)]
+    """trim0 up to the sign bit of a two's complement trim code from CODE_MIN to CODE_MAX."""
+    if not CODE_MIN <= code <= CODE_MAX or int(code) != code:
+        raise MeasureError("trim code %r is outside %d..%d" % (code, CODE_MIN, CODE_MAX))
+    word = int(code) & ((1 << TRIM_BITS) - 1)
+    return [(word >> k) & 1 for k in range(TRIM_BITS)]
 
 
 def step_edge(x, flags, below):
@@ -180,3 +185,69 @@ def bias_drift(t, nodes, start, stop):
     if not moves:
         raise MeasureError("no bias node to check")
     return max(moves)
+
+
+def loss_of_reference(t, vctrl, bound, up, dn, closes, missing, level, after):
+    """vctrl, bound and the pump switches read `after` each window's close in a run with
+    a stretch of windows without a reference.
+
+    missing marks those windows. They must form one stretch with normal windows
+    before and after it. drift is the move of vctrl over the first missing window,
+    hold the largest move over one of the later ones. pump_on counts missing windows
+    with up or dn still high at the read. rise_window is the missing window (from 1)
+    in which bound is first high and drops the missing windows after it where it is
+    low again. clear_window is the normal window after the return (from 1) in which
+    bound is first low, and bound_early counts the normal windows before the loss,
+    and after that clear, in which bound is high. Both windows read 0 when never seen.
+    """
+    t, vctrl = _series(t, vctrl)
+    waves = [vctrl]
+    for wave in (bound, up, dn):
+        waves.append(_series(t, wave)[1])
+    closes = np.asarray(closes, dtype=float)
+    missing = [bool(x) for x in missing]
+    if closes.ndim != 1 or closes.size != len(missing) or not np.all(np.isfinite(closes)):
+        raise MeasureError("one close time is needed for every window")
+    if np.any(np.diff(closes) <= 0):
+        raise MeasureError("close times must be strictly increasing")
+    reads = closes + after
+    if reads[0] < t[0] or reads[-1] > t[-1]:
+        raise MeasureError("a read after a close lies outside the waveform")
+    gone = [k for k, x in enumerate(missing) if x]
+    if not gone or gone != list(range(gone[0], gone[-1] + 1)):
+        raise MeasureError("the windows without a reference must form one stretch")
+    if gone[0] == 0 or gone[-1] == len(missing) - 1:
+        raise MeasureError("normal windows are needed before and after the missing ones")
+    v, b, u, d = (np.interp(reads, t, wave) for wave in waves)
+    high = b > level
+    first, last = gone[0], gone[-1]
+    steps = np.abs(np.diff(v[first - 1:last + 1]))
+    rise = next((n + 1 for n, k in enumerate(gone) if high[k]), 0)
+    drops = 0 if rise == 0 else int(np.count_nonzero(~high[first + rise - 1:last + 1]))
+    after_loss = range(last + 1, len(missing))
+    clear = next((n + 1 for n, k in enumerate(after_loss) if not high[k]), 0)
+    early = int(np.count_nonzero(high[:first]))
+    if clear:
+        early += int(np.count_nonzero(high[last + clear:]))
+    return {
+        "drift": float(steps[0]),
+        "hold": float(steps[1:].max()) if steps.size > 1 else 0.0,
+        "pump_on": int(sum(1 for k in gone if u[k] > level or d[k] > level)),
+        "rise_window": int(rise),
+        "drops": drops,
+        "clear_window": int(clear),
+        "bound_early": early,
+    }
+
+
+def offset_budget(static, lsb, mux, freq=5.0e9):
+    """Static offset over seeds and the spur it implies at freq: the worst seed's static
+    phase after trim, half a trim LSB for the dither between two codes, and the mux's own
+    branch mismatch, all in seconds. Returns the offset and 20 log10(offset * freq) in dBc."""
+    terms = (static, lsb, mux, freq)
+    if not all(isinstance(x, (int, float, np.floating)) and np.isfinite(x) for x in terms):
+        raise MeasureError("offset budget needs finite static phase, LSB, mux mismatch and frequency")
+    if static < 0 or mux < 0 or lsb == 0 or freq <= 0:
+        raise MeasureError("static phase and mux mismatch must be magnitudes and the LSB non-zero")
+    offset = static + 0.5 * abs(lsb) + mux
+    return float(offset), float(20 * np.log10(offset * freq))

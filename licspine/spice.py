@@ -165,6 +165,34 @@ def read_wrdata(path, columns):
     return out
 
 
+NODE_IC = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_node_voltages(path):
+    """Node voltages that ngspice's wrnodev wrote, as {node: volts}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError("missing node voltages %s" % path)
+    values = {}
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        m = NODE_IC.match(line)
+        if not m:
+            raise SimError("%s: unreadable line %r" % (path, line))
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise SimError("%s: no number in %r" % (path, line))
+        if value != value or abs(value) > 1e3:
+            raise SimError("%s: %s = %r" % (path, m.group(1), value))
+        values[m.group(1).lower()] = value
+    if not values:
+        raise SimError("%s holds no node voltage" % path)
+    return values
+
+
 def children_cpu_minutes():
     """CPU minutes of every simulation this process has run and waited for."""
     import resource

@@ -159,6 +159,41 @@ def short_phases(rise, fall, start, shortest):
     return int(np.count_nonzero(np.diff(edges) < shortest))
 
 
+def shortest_phases(rise, fall, start):
+    """Shortest low phase and shortest high phase of a clock after start, in seconds.
+
+    Rising and falling edges after start must alternate, so a missing or doubled
+    edge fails instead of merging two phases into one.
+    """
+    rise = _times(rise, "rise")
+    fall = _times(fall, "fall")
+    rise, fall = rise[rise > start], fall[fall > start]
+    edges = np.concatenate([rise, fall])
+    kinds = np.concatenate([np.ones(rise.size, dtype=int), np.zeros(fall.size, dtype=int)])
+    order = np.argsort(edges, kind="stable")
+    edges, kinds = edges[order], kinds[order]
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("a rising and a falling edge at the same time after %.4g s" % start)
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise MeasureError("rising and falling edges do not alternate after %.4g s" % start)
+    phases = np.diff(edges)
+    low = phases[kinds[:-1] == 0]
+    high = phases[kinds[:-1] == 1]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("no whole low and high phase after %.4g s" % start)
+    return float(low.min()), float(high.min())
+
+
+def longest_window(pulses):
+    """Length of the longest select window, in seconds."""
+    if not pulses:
+        raise MeasureError("no select window to measure")
+    lengths = np.array([fall - rise for rise, fall in pulses], dtype=float)
+    if not np.all(np.isfinite(lengths)) or np.any(lengths <= 0):
+        raise MeasureError("a window does not close after it opens")
+    return float(lengths.max())
+
+
 def vctrl_for(volts, freqs, target, span=(0.1, 0.6)):
     """vctrl that puts the ring on target, from a quadratic through the fit points.
 

@@ -1,6 +1,6 @@
 // licspine control logic, top level
 module licspine_ctrl #(
-  parameter int TRIM_BITS     = 5,
+  parameter int TRIM_BITS     = 6,
   parameter int PRESET_CYCLES = 4,
   parameter int ALIGN_CYCLES  = 2,
   parameter int SETTLE_CYCLES = 2,

@@ -5,7 +5,7 @@
 // reset, which releases rst, and a silent div_clk during a search is passed to the
 // sequencer, which ends the search with cal_fail.
 module licspine_regs #(
-  parameter int TRIM_BITS   = 5,
+  parameter int TRIM_BITS   = 6,
   parameter int REF_TIMEOUT = 64,
   parameter int DIV_TIMEOUT = 64
 ) (

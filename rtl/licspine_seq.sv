@@ -5,7 +5,7 @@
 // and track half a reference period later once the pump's reference has recovered. The
 // trim and the lock and loss-of-lock detectors run while track is high.
 module licspine_seq #(
-  parameter int TRIM_BITS     = 5,
+  parameter int TRIM_BITS     = 6,
   parameter int COUNT_BITS    = 8,
   parameter int SYNC_CYCLES   = 4,
   parameter int PRESET_CYCLES = 4,

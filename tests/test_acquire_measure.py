@@ -264,3 +264,24 @@ def test_over_bound_sign():
         am.over_bound(372 * PS, 0)
     with pytest.raises(MeasureError):
         am.over_bound(np.inf, 352 * PS)
+
+
+def test_first_charge_read_waits_for_a_late_pulse():
+    # a 2.4 mV charge that reaches vctrl 110 to 200 ps after the close at 4.06 ns
+    t = np.linspace(3.5e-9, 7.5e-9, 4001)
+    vctrl = 0.3378 + 2.4e-3 * np.clip((t - 4.17e-9) / 0.09e-9, 0, 1)
+    after = am.charge_read(3.957e-9, 7.157e-9, 7.5e-9)
+    assert after == pytest.approx(7.137e-9)
+    move = am.step(t, vctrl, 3.957e-9 - 20e-12, after)
+    assert move == pytest.approx(2.4e-3, rel=1e-3)
+    assert am.charge_sign(move, 0.25e-3) == 1
+    # the read of the close plus 100 ps would have missed it
+    assert am.step(t, vctrl, 3.937e-9, 4.1607e-9) < 0.25e-3
+
+
+def test_first_charge_read_without_a_next_window_and_garbled_times():
+    assert am.charge_read(3.957e-9, None, 5.0e-9) == pytest.approx(5.0e-9)
+    assert am.charge_read(3.957e-9, 7.157e-9, 6.0e-9) == pytest.approx(6.0e-9)
+    for args in ((3.957e-9, 3.96e-9, 8e-9), (3.957e-9, float("nan"), 8e-9), (5e-9, None, 4e-9)):
+        with pytest.raises(am.MeasureError):
+            am.charge_read(*args)

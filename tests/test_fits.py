@@ -183,10 +183,12 @@ def test_charge_table_refusals():
 
 
 def test_trim_lsb_sign_and_refusal():
-    assert fits.trim_lsb({-16: 40e-12, 0: 50e-12, 15: 60e-12}) == pytest.approx(20e-12 / 31)
-    assert fits.trim_lsb({-16: 60e-12, 0: 50e-12, 15: 40e-12}) == pytest.approx(-20e-12 / 31)
+    assert fits.trim_lsb({-32: 40e-12, 0: 50e-12, 31: 60e-12}) == pytest.approx(20e-12 / 63)
+    assert fits.trim_lsb({-32: 60e-12, 0: 50e-12, 31: 40e-12}) == pytest.approx(-20e-12 / 63)
     with pytest.raises(MeasureError):
-        fits.trim_lsb({0: 50e-12, 15: 60e-12})
+        fits.trim_lsb({0: 50e-12, 31: 60e-12})
+    with pytest.raises(MeasureError):
+        fits.trim_lsb({-16: 40e-12, 0: 50e-12, 15: 60e-12})
 
 
 def test_cycle_means_and_recovery_shares():

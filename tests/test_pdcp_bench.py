@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pdcp  # noqa: E402
+from licspine import pdcp_measure as pm  # noqa: E402
 from licspine import spice  # noqa: E402
 
 # every figure of a run at wire_scale 1, in the order printed
@@ -15,13 +16,15 @@ FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dea
         "up_dn_mismatch_pct", "offset_code0_ps", "early_threshold_ps", "offset_lead_move_ps",
         "offset_lead20_move_ps", "nominal_trim_code", "nominal_trim_offset_ps", "static_phase_ps",
         "trim_code_min", "trim_code_max", "trim_lsb_ps", "trim_step_min_ps", "trim_range_low_ps",
-        "trim_range_high_ps", "ref_to_clock_ps", "seed_bias_drift_mv", "seed_run_bias_drift_mv",
+        "trim_range_high_ps", "trim_sign_step_ps", "trim_sign_step_added_ps", "trim_settle_ps", "ref_to_clock_ps", "seed_bias_drift_mv", "seed_run_bias_drift_mv",
         "trim_need_mean_ps", "trim_need_sigma_ps", "trim_cover_margin_ps", "seed_count",
         "seed_threshold_mean_ps", "seed_threshold_sigma_ps", "seed_threshold_min_ps",
         "seed_threshold_max_ps", "seed_static_phase_mean_ps", "seed_static_phase_sigma_ps",
-        "window_late_ps",
+        "static_offset_budget_ps", "spur_over_seeds_dbc", "window_late_ps",
         "window_early_ps", "window_late_min_ps", "window_late_max_ps", "window_early_min_ps",
-        "window_early_max_ps", "lor_vctrl_drift_mv", "lor_hold_drift_mv", "end_low_vctrl",
+        "window_early_max_ps", "lor_vctrl_drift_mv", "lor_hold_drift_mv", "lor_pump_on_windows",
+        "lor_bound_early", "lor_bound_rise_window", "lor_bound_drops", "lor_bound_clear_window",
+        "end_low_vctrl",
         "end_low_offset_code0_ps", "end_low_threshold_ps", "end_low_trim_code",
         "end_low_static_phase_ps", "end_high_vctrl", "end_high_offset_code0_ps",
         "end_high_threshold_ps", "end_high_trim_code", "end_high_static_phase_ps", "pd_power_mw",
@@ -32,7 +35,7 @@ FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dea
 def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
     """Replace every simulation of the bench with a known answer and log the calls."""
     calls = []
-    corner = SimpleNamespace(vdd=0.7, cap_scale=1.0, wire_scale=wire_scale, workdir=tmp_path)
+    corner = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, cap_scale=1.0, wire_scale=wire_scale, workdir=tmp_path)
     monkeypatch.setattr(spice.Corner, "from_env", classmethod(lambda cls: corner))
 
     def curve(c, v, bias, cal, workdir):
@@ -52,23 +55,27 @@ def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
         if s == fail_seed:
             raise spice.SimError("seed%d: timestep too small" % s)
         found = {"codes": (s - 5, s - 4), "zeros": (-0.1 * s, 0.05 * s), "threshold": 0.5,
-                 "need": s - 4.5, "bias_drift": 1e-6, "run_drift": 2e-3}
+                 "need": 3 * (s - 4.5), "bias_drift": 1e-6, "run_drift": 2e-3}
         if window:
             found.update(early=-12.0 - 0.1 * s, late=14.0 + 0.1 * s)
         return found
 
     delay = {code: 80e-12 + 0.6e-12 * code for code in pdcp.TRIM_CODES}
-    weights = [0.6e-12 * (1 << k) for k in range(4)] + [9.6e-12]
+    delay["repeat"] = delay[0] + 0.05e-12
+    weights = [0.6e-12 * (1 << k) for k in range(5)] + [19.2e-12]
     stubs = {
         "settle_bias": lambda c, workdir: {v: {"x": v} for v in pdcp.CURVE_VCTRL},
-        "calibrate": lambda c, bias, workdir, wire=None: {"skew": 0.0, "lag": 30e-12, "wire": wire},
+        "calibrate": lambda c, bias, workdir, wire=None: {
+            "skew": 0.0, "lag": 30e-12, "wire": wire, "start": {"xcp.p": 0.35}},
         "seed_bias": lambda c, s, bias, workdir: ({"x": 0.3}, 1e-6),
         "curve_run": curve,
         "trim_run": lambda c, bias, cal, workdir: (calls.append(("trim",)) or (delay, weights)),
         "window_run": lambda c, bias, cal, workdir: (calls.append(("window",))
                                                      or {"early": -12.0, "late": 14.0}),
         "settled_points": settled,
-        "lor_run": lambda c, bias, cal, e_lock, workdir: (calls.append(("lor",)) or (3e-5, 4e-5)),
+        "lor_run": lambda c, bias, cal, e_lock, workdir: (calls.append(("lor",)) or {
+            "drift": 3e-5, "hold": 4e-5, "pump_on": 0, "bound_early": 0, "rise_window": 1,
+            "drops": 0, "clear_window": 1}),
         "seed_run": seed,
         "range_end": lambda c, v, cal, delay, weights, workdir: (
             calls.append(("end", v)) or {"vctrl": v, "offset0": 10 * v, "threshold": 0.5,
@@ -93,6 +100,9 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert figures["static_phase_ps"] == pytest.approx(0.8)
     assert figures["offset_code0_ps"] == pytest.approx(2.0)
     assert figures["offset_lead20_move_ps"] == pytest.approx(0.4)
+    # worst seed 0.8 ps, half of the stub's 0.6 ps LSB and the recorded 0.55 ps at tt
+    assert figures["static_offset_budget_ps"] == pytest.approx(1.65)
+    assert figures["spur_over_seeds_dbc"] == pytest.approx(20 * np.log10(1.65e-12 * 5e9))
     assert figures["bench_cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-4)
     assert sorted(call[1] for call in calls if call[0] == "curve") == pdcp.CURVE_VCTRL
     assert ("lead", len(pdcp.LEADS)) in calls and ("window",) in calls and ("lor",) in calls
@@ -244,7 +254,7 @@ def window_stub(monkeypatch, early, late, lag=0.0):
 
 
 def window_edges(tmp_path):
-    corner = SimpleNamespace(vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "")
+    corner = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "")
     return pdcp.window_run(corner, {}, {"skew": 0.0, "lag": 30e-12, "wire": None}, tmp_path)
 
 
@@ -303,3 +313,64 @@ def test_seed_spread_of_thresholds_and_static_phase():
         pdcp.seed_spread({9: chosen[9]})
     with pytest.raises(ValueError):
         pdcp.seed_spread({9: chosen[9], 10: {"threshold": float("nan"), "zeros": (1.0, 2.0)}})
+
+
+def binary_delays(sign_units, minus_one):
+    delay = {0: 100e-12, -32: 100e-12 - sign_units * 1e-12, -1: 100e-12 + minus_one * 1e-12}
+    delay.update({1 << k: 100e-12 + (1 << k) * 1e-12 for k in range(5)})
+    return delay
+
+
+def test_sign_step_from_code_minus_one_and_from_the_weights():
+    step, added = pdcp.sign_step(binary_delays(33, -1.5))
+    assert step == pytest.approx(1.5e-12) and added == pytest.approx(2e-12)
+    assert pdcp.trim_weights(binary_delays(33, -1.5)) == pytest.approx([1e-12, 2e-12, 4e-12, 8e-12, 16e-12, 33e-12])
+    # a code -1 that lands after code 0 steps back
+    assert pdcp.sign_step(binary_delays(29, 0.8))[0] == pytest.approx(-0.8e-12)
+    assert pdcp.sign_step(binary_delays(29, 0.8))[1] == pytest.approx(-2e-12)
+
+
+def test_sign_step_refuses_a_trim_run_without_its_codes():
+    for code in (-1, -32, 16, 0):
+        delay = binary_delays(32, -1.0)
+        del delay[code]
+        with pytest.raises(pm.MeasureError):
+            pdcp.sign_step(delay)
+
+
+def test_deck_starts_from_an_operating_point_guessed_from_the_start_point():
+    corner = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "* tt")
+    start = {"xpd.ua": 0.61, "xcp.p": 0.123, "xcp.vbp": 0.9, "refsrc": 0.5, "vctrl": 0.1, "trim3": 0.7}
+    deck = pdcp.Deck(corner, [{"e": 0.0, "code": 0}], vhold=0.35, bias={"vbp": 0.367}, start=start)
+    text = deck.text()
+    held = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(held) == 2 and held[1] == ".ic v(xcp.p)=0.123 v(xpd.ua)=0.61"
+    assert "v(xcp.vbp)=0.367" in text and "v(vctrl)=0.35" in text
+    control = deck.control("data.txt", "5p")
+    assert "tran 1p" in control and "uic" not in control and "wrnodev" not in control
+    deck.state = "idle.ic"
+    assert "wrnodev idle.ic" in deck.control("data.txt", "5p")
+    deck.uic = True
+    assert "tran 1p %.6e 0 5p uic\n" % deck.stop in deck.control("data.txt", "5p")
+
+
+def test_deck_without_a_start_point_holds_only_the_pump_and_detector_outputs():
+    corner = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "* tt")
+    text = pdcp.Deck(corner, [{"e": 0.0}], vhold=0.35).text()
+    assert len([line for line in text.splitlines() if line.startswith(".ic ")]) == 1
+
+
+def test_first_code_arrives_after_the_operating_point():
+    corner = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "* tt")
+    deck = pdcp.Deck(corner, [{"e": 0.0, "code": -5}, {"e": 1.0, "code": 6}], vhold=0.35)
+    sources = {line.split()[0]: line for line in deck.sources() if line.startswith("Vtrim")}
+    # -5 is 111011 and 6 is 000110, trim0 first
+    for k, (first, second) in enumerate(zip([1, 1, 0, 1, 1, 1], [0, 1, 1, 0, 0, 0])):
+        values = [float(x) for x in sources["Vtrim%d" % k].split("pwl(")[1].rstrip(")").split()]
+        times, levels = values[0::2], values[1::2]
+        assert levels[0] == 0.0 and times[0] == 0.0
+        assert np.interp(pdcp.FIRST - 0.2e-9, times, levels) == pytest.approx(0.7 * first)
+        assert np.interp(pdcp.FIRST + pdcp.TREF - 0.2e-9, times, levels) == pytest.approx(0.7 * second)
+        if first:
+            rise = times[levels.index(0.7)]
+            assert pdcp.FIRST - pdcp.TREF / 4 - pdcp.EDGE <= rise <= pdcp.FIRST - pdcp.TREF / 4 + pdcp.EDGE

@@ -159,23 +159,24 @@ def test_mismatch_rejects_garbage():
 # trim codes
 
 def test_code_bits_twos_complement():
-    assert pm.code_bits(0) == [0, 0, 0, 0, 0]
-    assert pm.code_bits(5) == [1, 0, 1, 0, 0]
-    assert pm.code_bits(-1) == [1, 1, 1, 1, 1]
-    assert pm.code_bits(-16) == [0, 0, 0, 0, 1]
-    assert pm.code_bits(15) == [1, 1, 1, 1, 0]
+    assert pm.code_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert pm.code_bits(5) == [1, 0, 1, 0, 0, 0]
+    assert pm.code_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert pm.code_bits(-32) == [0, 0, 0, 0, 0, 1]
+    assert pm.code_bits(31) == [1, 1, 1, 1, 1, 0]
+    assert pm.code_bits(-16) == [0, 0, 0, 0, 1, 1]
 
 
 def test_code_covers_every_word_once():
-    words = {tuple(pm.code_bits(code)) for code in range(-16, 16)}
-    assert len(words) == 32
+    words = {tuple(pm.code_bits(code)) for code in range(-32, 32)}
+    assert len(words) == 64
 
 
 def test_code_out_of_range_raises():
     with pytest.raises(MeasureError):
-        pm.code_bits(16)
+        pm.code_bits(32)
     with pytest.raises(MeasureError):
-        pm.code_bits(-17)
+        pm.code_bits(-33)
     with pytest.raises(MeasureError):
         pm.code_bits(2.5)
 
@@ -280,3 +281,78 @@ def test_bias_drift_rejects_garbage():
         pm.bias_drift(t, [], 2e-9, 8e-9)
     with pytest.raises(MeasureError):
         pm.bias_drift(t, [np.full_like(t, 0.3)], 8e-9, 2e-9)
+
+
+def lor_waves(moves, bound_high, pump_high, period=3.2e-9):
+    """vctrl stepping by moves[k] just after close k, bound and up high in the given windows."""
+    closes = 1e-9 + period * np.arange(len(moves))
+    t = np.linspace(0, closes[-1] + period / 2, 20001)
+    vctrl = 0.35 + sum(m * (t > c + 0.1e-9) for m, c in zip(moves, closes))
+    bound = sum(1.0 * ((t > c + 0.05e-9) & (t < c + period)) for k, c in enumerate(closes) if k in bound_high)
+    up = sum(1.0 * ((t > c) & (t < c + 1e-9)) for k, c in enumerate(closes) if k in pump_high)
+    return t, vctrl, bound + 0 * t, up + 0 * t, 0 * t, closes
+
+
+MISSING = [False] * 3 + [True] * 4 + [False] * 3
+
+
+def test_loss_of_reference_known_answer():
+    moves = [0, 0, 0, 12e-3, 30e-6, -20e-6, 10e-6, 0, 0, 0]
+    t, vctrl, bound, up, dn, closes = lor_waves(moves, {3, 4, 5, 6}, set())
+    out = pm.loss_of_reference(t, vctrl, bound, up, dn, closes, MISSING, 0.35, 0.5e-9)
+    assert out["drift"] == pytest.approx(12e-3, rel=1e-6)
+    assert out["hold"] == pytest.approx(30e-6, rel=1e-6)
+    assert out == dict(out, pump_on=0, rise_window=1, drops=0, clear_window=1, bound_early=0)
+
+
+def test_loss_of_reference_flag_faults():
+    # the flag rises a window late, drops once, clears late and is high before the loss
+    t, vctrl, bound, up, dn, closes = lor_waves([0] * 10, {1, 4, 6, 7}, {3, 5})
+    out = pm.loss_of_reference(t, vctrl, bound, up, dn, closes, MISSING, 0.35, 0.5e-9)
+    assert (out["rise_window"], out["drops"], out["clear_window"], out["bound_early"]) == (2, 1, 2, 1)
+    assert out["pump_on"] == 2
+    t, vctrl, bound, up, dn, closes = lor_waves([0] * 10, set(), set())
+    out = pm.loss_of_reference(t, vctrl, bound, up, dn, closes, MISSING, 0.35, 0.5e-9)
+    assert (out["rise_window"], out["clear_window"]) == (0, 1)
+
+
+def test_loss_of_reference_bad_input_fails():
+    t, vctrl, bound, up, dn, closes = lor_waves([0] * 10, {3, 4, 5, 6}, set())
+    args = (t, vctrl, bound, up, dn)
+    with pytest.raises(MeasureError):
+        pm.loss_of_reference(*args, closes[:-1], MISSING, 0.35, 0.5e-9)
+    with pytest.raises(MeasureError):
+        pm.loss_of_reference(*args, closes[::-1], MISSING, 0.35, 0.5e-9)
+    with pytest.raises(MeasureError):
+        pm.loss_of_reference(*args, closes, [True] * 4 + [False] * 6, 0.35, 0.5e-9)
+    with pytest.raises(MeasureError):
+        pm.loss_of_reference(*args, closes, MISSING[:4] + [False] + MISSING[5:], 0.35, 0.5e-9)
+    with pytest.raises(MeasureError):
+        pm.loss_of_reference(*args, closes, MISSING, 0.35, 5e-9)
+    with pytest.raises(MeasureError):
+        pm.loss_of_reference(t, vctrl, bound[:-1], up, dn, closes, MISSING, 0.35, 0.5e-9)
+    with pytest.raises(MeasureError):
+        pm.loss_of_reference(t, np.where(t > 5e-9, np.nan, vctrl), bound, up, dn, closes, MISSING, 0.35, 0.5e-9)
+
+
+# offset budget and spur
+
+def test_offset_budget_adds_half_an_lsb():
+    offset, spur = pm.offset_budget(2.0e-12, 1.0e-12, 0.5e-12)
+    assert offset == pytest.approx(3.0e-12)
+    # 3 ps at 5 GHz is 0.015 of a period, -36.5 dBc
+    assert spur == pytest.approx(20 * np.log10(0.015))
+    assert spur == pytest.approx(-36.478, abs=1e-3)
+    # a negative LSB (trim that moves the other way) counts by its size
+    assert pm.offset_budget(2.0e-12, -1.0e-12, 0.5e-12)[0] == pytest.approx(3.0e-12)
+    # a full LSB or a doubled mux term would show
+    assert pm.offset_budget(4.0e-12, 1.0e-12, 0.5e-12)[1] > -35
+
+
+def test_offset_budget_refuses_garbled_terms():
+    for args in ((float("nan"), 1e-12, 0.5e-12), (2e-12, 0.0, 0.5e-12), (-2e-12, 1e-12, 0.5e-12),
+                 (2e-12, 1e-12, -0.5e-12), (2e-12, 1e-12, None)):
+        with pytest.raises(MeasureError):
+            pm.offset_budget(*args)
+    with pytest.raises(MeasureError):
+        pm.offset_budget(2e-12, 1e-12, 0.5e-12, freq=0.0)

@@ -59,3 +59,26 @@ def test_children_cpu_minutes_counts_a_finished_child():
     after = spice.children_cpu_minutes()
     assert after > before
     assert after - before < 1.0
+
+
+def test_node_voltages_are_read(tmp_path):
+    path = tmp_path / "start.ic"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: * ss\n"
+                    "* Recorded at simulation time: 2e-12\n.ic v(vdd) = 0.665\n"
+                    ".ic v(xcp.vbp) = 0.3671\n.ic v(XPD.ub) = -1.5e-05\n")
+    values = spice.read_node_voltages(path)
+    assert values == {"vdd": 0.665, "xcp.vbp": pytest.approx(0.3671), "xpd.ub": pytest.approx(-1.5e-5)}
+
+
+@pytest.mark.parametrize("text", ["", "* only a title\n", ".ic v(vdd) = nan\n",
+                                  ".ic v(vdd) 0.665\n", ".ic v(vdd) = 0.6x5\n", "v(vdd) = 0.665\n"])
+def test_node_voltages_garbled(tmp_path, text):
+    path = tmp_path / "start.ic"
+    path.write_text(text)
+    with pytest.raises(spice.SimError):
+        spice.read_node_voltages(path)
+
+
+def test_node_voltages_missing(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.read_node_voltages(tmp_path / "none.ic")

@@ -160,3 +160,63 @@ def test_vctrl_for_bad_fits_fail():
         wm.vctrl_for(volts, [4.8e9, 5.0e9, 5.2e9], 9e9)
     with pytest.raises(MeasureError):
         wm.vctrl_for(volts[:2], [4.8e9, 5.0e9], 4.9e9)
+
+
+def clock(lows, highs, first=1e-9):
+    """Rising and falling edges of a clock that starts low with the given phases."""
+    rise, fall, t = [], [], first
+    for low, high in zip(lows, highs):
+        t += low
+        rise.append(t)
+        t += high
+        fall.append(t)
+    return np.array(rise), np.array(fall)
+
+
+def test_shortest_phases_known_runt():
+    rise, fall = clock([100e-12, 45e-12, 100e-12], [100e-12, 100e-12, 80e-12])
+    low, high = wm.shortest_phases(rise, fall, 0.5e-9)
+    assert low == pytest.approx(45e-12)
+    assert high == pytest.approx(80e-12)
+
+
+def test_shortest_phases_order_of_runts():
+    # the low runt before the high one and after it give the same pair
+    rise, fall = clock([100e-12, 30e-12, 100e-12], [100e-12, 100e-12, 60e-12])
+    assert wm.shortest_phases(rise, fall, 0) == pytest.approx((30e-12, 60e-12))
+    rise, fall = clock([100e-12, 100e-12, 30e-12], [60e-12, 100e-12, 100e-12])
+    assert wm.shortest_phases(rise, fall, 0) == pytest.approx((30e-12, 60e-12))
+
+
+def test_shortest_phases_only_after_start():
+    rise, fall = clock([100e-12, 10e-12, 100e-12, 90e-12], [100e-12] * 4)
+    assert wm.shortest_phases(rise, fall, 0)[0] == pytest.approx(10e-12)
+    assert wm.shortest_phases(rise, fall, rise[1] + 1e-12)[0] == pytest.approx(90e-12)
+
+
+def test_shortest_phases_garbled_edges_fail():
+    rise, fall = clock([100e-12, 100e-12, 100e-12], [100e-12, 100e-12, 100e-12])
+    with pytest.raises(MeasureError):
+        wm.shortest_phases(np.delete(rise, 1), fall, 0)
+    with pytest.raises(MeasureError):
+        wm.shortest_phases(rise, fall[:1], 0)
+    with pytest.raises(MeasureError):
+        wm.shortest_phases(rise, [], 0)
+    with pytest.raises(MeasureError):
+        wm.shortest_phases(rise[::-1], fall, 0)
+    with pytest.raises(MeasureError):
+        wm.shortest_phases(rise, np.r_[fall[:1], np.nan, fall[2:]], 0)
+
+
+def test_longest_window_known_and_order():
+    assert wm.longest_window([(0, 100e-12), (1e-9, 1.3e-9)]) == pytest.approx(300e-12)
+    assert wm.longest_window([(1e-9, 1.3e-9), (2e-9, 2.1e-9)]) == pytest.approx(300e-12)
+
+
+def test_longest_window_bad_input_fails():
+    with pytest.raises(MeasureError):
+        wm.longest_window([])
+    with pytest.raises(MeasureError):
+        wm.longest_window([(1e-9, 0.9e-9)])
+    with pytest.raises(MeasureError):
+        wm.longest_window([(0, np.nan)])

@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module reset_tb;
 
-  localparam int TRIM_BITS = 5;
+  localparam int TRIM_BITS = 6;
 
   logic                 pclk = 1'b0, presetn = 1'b1;
   logic                 psel = 1'b0, penable = 1'b0, pwrite = 1'b0;

@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 module ctrl_tb;
 
-  localparam int  TRIM_BITS = 5;
+  localparam int  TRIM_BITS = 6;
   localparam real TREF      = 3200.0;
   localparam int  PUMP_WAIT = 17;
 
@@ -325,15 +325,15 @@ module ctrl_tb;
 
     // trim held at its ends still settles
     reset_all();
-    trim_target = 40;
+    trim_target = 72;
     apb_write(5'h00, 32'h09);
     wait_lock(1500, ok);
-    verify("lock with the trim stopped at 15", ok && $signed(trim) == 15);
+    verify("lock with the trim stopped at 31", ok && $signed(trim) == 31);
     reset_all();
-    trim_target = -40;
+    trim_target = -72;
     apb_write(5'h00, 32'h09);
     wait_lock(1500, ok);
-    verify("lock with the trim stopped at -16", ok && $signed(trim) == -16);
+    verify("lock with the trim stopped at -32", ok && $signed(trim) == -32);
 
     // manual trim
     reset_all();

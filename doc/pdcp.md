@@ -9,7 +9,7 @@ Two samplers report to the logic. `early` is asserted when the feedback edge cam
 | ref | in | reference, behind the copy of the fb buffer (`refpd` in the loop) |
 | fb | in | feedback, behind the ring's fb buffer |
 | sel | in | select window from the divider |
-| trim0..trim4 | in | signed trim code, two's complement, trim4 the sign |
+| trim0..trim5 | in | signed trim code, two's complement, trim5 the sign |
 | en | in | enable, reset held while low |
 | up, upb, dn, dnb | out | pump switch gates |
 | early, wide | out | sampler outputs to the logic, captured after the reference edge |
@@ -61,7 +61,7 @@ In the same runs the `early` threshold's spread was 0.8 ps (σ over seeds 1 to 8
 
 ## Trim
 
-The trim line is five bits of MOS loads on the reference arm's clock, with an LSB of about 0.64 ps at the typical corner and a range of about -10 to +10 ps. Note that the sign bit is 16.8 units rather than 16, so the carry into it never steps back. The trim must cover the zero-charge offset minus the `early` threshold over seeds and corners.
+The trim line is six bits of MOS loads on the reference arm's clock, a 24-fin unit on a 10-fin driver, with an LSB of 0.90 ps at tt and ff and 0.95 ps at ss and a range of about -30 to +29 ps. Each code net is driven by a wide buffer and decoupled, so it settles in the 0.8 ns that the pdcp bench gives a code change. The weights then add, the sign bit is exactly 32 units, and the step from code -1 to code 0 is one LSB (0.85 and 0.86 ps at tt and ss in runs thr_pdcp_tt and thr_pdcp_ss, 0.87 ps at ff in a scratch deck). With the buffers of the earlier rebuild the nets settled only partly at ss, so code 0 read 6.8 ps early right after code -1, the top codes reached only +18 ps, and the step across the sign bit was lost. The trim must cover the zero-charge offset minus the `early` threshold over seeds and corners.
 
 ## Lock vctrl range
 
@@ -97,7 +97,9 @@ Static phase is the worse of the zero-charge offsets at the two codes that the t
 
 The pump is the first device with mismatch in every deck of the bench, so a seed's small bias deck and its detector runs draw the same values for it. Every device added to a deck shifts the draws of the devices after it, so a seed number names a different sample after any change of the netlists; results of different netlists are compared over all eight seeds, never seed by seed.
 
-The bench runs up to three simulations side by side (`WORKERS`), one ngspice thread each. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move is likely the tail of the start transient: the first measured window opens 3.4 ns into the run, and in seed 2 at ss vbp settled from its jump at the start only after about 5 ns. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_detector(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs, with the pump biases, source timing and trim run behind them, which its step fit reuses.
+The bench runs two simulations side by side (`WORKERS`), one ngspice thread each, and its doubled-wire copy one (`WIRE2_WORKERS`), since signoff runs both copies at once. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move was the start transient of the `uic` start that the decks then used. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_detector(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs, with the pump biases, source timing and trim run behind them, which its step fit reuses.
+
+Every deck but the calibration starts from an operating point, not from `uic`. The pump's nodes, the switch phases, the detector's outputs and vctrl are held at their settled values by `.ic`, and every other node that no source drives is held at the last point of the calibration run, which ngspice writes with `wrnodev` while the detector is idle between cycles. The operating point then solves only the devices' internal nodes. Under `uic` those internal nodes started at 0 V, which no `.ic` reaches, and vbp jumped by 40 to 70 mV at the first time point. A `.nodeset` guess in place of the held nodes was not enough: on some seeds the operating point left `bound` or an edge latch set, so the warm-up cycle pumped nothing, and on others it failed even with source stepping. The held nodes have the code buffers at code 0, so the trim sources start at code 0 and move to the first cycle's code 0.8 ns before its edge, as any later code change does. The calibration deck keeps its `uic` start, because it has no idle point of its own to start from, and its last cycle, the one that is measured and saved, comes long after the start kick.
 
 The window run and the curve at 0.35 V are started first, because the seeds wait on the window edges and on the lead run, which needs that curve. The seeds' bias decks need only the nominal bias, so they fill the workers that the nominal runs leave idle. The order changes no deck, so the figures stay the same to the last digit: runs `cut_tt` and `cut_tt2` at tt gave the same 59 waveform files, byte for byte, as run `cut_tt_before` on the earlier order.
 
