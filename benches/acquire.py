@@ -123,7 +123,10 @@ vrst rst_src 0 {rst}
 rrst rst_src rst 100
 vtrack track_src 0 {track}
 rtrack track_src track 100
-vpreset preset 0 0
+* preset low through the 1k source resistance that the other register outputs have;
+* an ideal source on a net of gate currents stopped ngspice in "timestep too small"
+vpreset preset_src 0 0
+rpreset preset_src preset 1k
 {controls(band, ratio, injen)}
 
 xrefbuf refin ref en vdd 0 refbuf

@@ -121,7 +121,10 @@ cpad refin 0 20f
 {step_source("injen", "injen", injen, c.vdd)}
 {step_source("track", "track", track, c.vdd)}
 ven en 0 pwl(0 0 20p {{vdd}})
-vpreset preset 0 0
+* preset low through the 1k source resistance that the other register outputs have;
+* an ideal source on a net of gate currents stopped ngspice in "timestep too small"
+vpreset preset_src 0 0
+rpreset preset_src preset 1k
 xdut refin clkout div early wide bound band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5
 + nsel0 nsel1 nsel2 en track injen rst preset vdd vdds 0 licspine
 cload clkout 0 2f
