@@ -17,6 +17,8 @@ from licspine import pdcp_measure as pm  # noqa: E402
 from licspine import spice  # noqa: E402
 from licspine.measure import crossings  # noqa: E402
 
+import ring  # noqa: E402
+
 TREF = 3.2e-9
 FIRST = 1.2e-9          # first reference edge
 BEFORE = 1.0e-9         # a cycle's charge window starts this long before its ref edge
@@ -34,9 +36,9 @@ SEEDS = range(1, 9)
 WORKERS = 2
 WIRE2_WORKERS = 1
 EXTEND_STEPS = 3
-# The mux's own branch mismatch, the largest over seeds 1 to 8 of runs of the ring alone
-# with the reference 5 ps either side of fbi (band 8). This bench does not measure it.
-MUX_MISMATCH_PS = {"tt_0p70v_25c": 0.55, "ss_0p665v_105c": 0.70, "ff_0p735v_0c": 0.45}
+# mux branch mismatch, from runs of the ring alone, which this bench's netlist lacks
+MUX_BAND = 8
+MUX_CELLS = ("ring", "vbias")
 SPUR_FREQ = 5.0e9
 CURVE_E = {0.20: [-50, -20, -5, 5, 20, 50], 0.35: [-50, -20, -5, -2, 0, 2, 5, 20, 50],
            0.50: [-50, -20, -5, 5, 20, 50]}
@@ -970,11 +972,16 @@ def bench(c, seeds=SEEDS):
             if full:
                 pick = pool.submit(seed_run, c, 1, bias, cal, delay[0], weights, nominal,
                                    work / "nominal", mismatch=False)
+                mux_jobs = {s: pool.submit(ring.mux_offset, c, MUX_BAND, "mux_seed%d" % s, s, True,
+                                          MUX_CELLS)
+                            for s in seeds}
+                mux_jobs[None] = pool.submit(ring.mux_offset, c, MUX_BAND, "mux_nominal", cells=MUX_CELLS)
             chosen = {s: job.result() for s, job in seed_jobs.items()}
             if full:
                 offset2 = wire2_job.result()[0]
                 lor = lor_job.result()
                 picked = pick.result()
+                mux = {s: job.result() for s, job in mux_jobs.items()}
                 ends = [job.result() for job in end_jobs]
         except BaseException:
             # queued runs would only hold the failure back
@@ -1036,13 +1043,15 @@ def bench(c, seeds=SEEDS):
         "trim_cover_margin_ps": cover,
     })
     figures.update(spread)
-    if c.name not in MUX_MISMATCH_PS:
-        raise spice.SimError("no mux branch mismatch recorded for corner %s" % c.name)
-    budget, spur = pm.offset_budget(worst * 1e-12, lsb, MUX_MISMATCH_PS[c.name] * 1e-12, SPUR_FREQ)
-    figures["static_offset_budget_ps"] = budget * 1e12
-    figures["spur_over_seeds_dbc"] = spur
     if full:
+        mux_nominal = mux.pop(None)
+        mux_mismatch = pm.mux_mismatch(mux_nominal, list(mux.values()))
+        budget, spur = pm.offset_budget(worst * 1e-12, lsb, mux_mismatch, SPUR_FREQ)
         figures.update({
+            "mux_offset_nominal_ps": mux_nominal * 1e12,
+            "mux_mismatch_max_ps": mux_mismatch * 1e12,
+            "static_offset_budget_ps": budget * 1e12,
+            "spur_over_seeds_dbc": spur,
             "window_late_ps": window["late"],
             "window_early_ps": window["early"],
             "window_late_min_ps": min(r["late"] for r in chosen.values()),

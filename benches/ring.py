@@ -25,6 +25,8 @@ ERRORS = (-10e-12, -5e-12, 5e-12, 10e-12)
 CAL_REF = 0.3e-9
 INJ_START = 1.0e-9
 LATER_EDGES = 4
+# longest ring period that the mux runs allow for, band 8 at ss with doubled wire loads
+MUX_PERIOD_BOUND = 0.3e-9
 
 
 def first_after(times, start):
@@ -38,9 +40,9 @@ def bits(band):
     return " ".join("hi" if (band >> k) & 1 else "0" for k in range(4))
 
 
-def common(c, vctrl):
+def common(c, vctrl, seed=None, mismatch=False, cells=()):
     return "\n".join([
-        c.preamble(extra=[]).rstrip(),
+        c.preamble(seed=seed, mismatch=mismatch, extra=cells).rstrip(),
         ".options method=trap",
         "Vsup vdda 0 {vdd}",
         "Ven en 0 {vdd}",
@@ -103,8 +105,8 @@ def run_tuning(c, vctrl, bands, tstop, name):
     return freq, power
 
 
-def injection_deck(c, band, ref, sel, tstop):
-    lines = [common(c, VCTRL[MID]),
+def injection_deck(c, band, ref, sel, tstop, seed=None, mismatch=False, cells=()):
+    lines = [common(c, VCTRL[MID], seed, mismatch, cells),
              "Vsel selsrc 0 %s" % sel,
              "Vref refsrc 0 %s" % ref,
              ring_instance(0, band, buffered_ref=True),
@@ -116,9 +118,47 @@ def injection_deck(c, band, ref, sel, tstop):
     return "\n".join(lines) + "\n"
 
 
-def run_injection(c, name, band, ref, sel, tstop):
-    result = spice.run(injection_deck(c, band, ref, sel, tstop), name, c.workdir / "sub" / name)
+def run_injection(c, name, band, ref, sel, tstop, seed=None, mismatch=False, cells=()):
+    result = spice.run(injection_deck(c, band, ref, sel, tstop, seed, mismatch, cells), name,
+                       c.workdir / "sub" / name)
     return spice.read_wrdata(result.log.parent / "inj.txt", 8)
+
+
+def free_run(c, name, band, tstop, seed=None, mismatch=False, cells=()):
+    """Free ring with one early reference pulse that times the reference buffer.
+    Returns the data, the rising fbi edges, the first fbi edge after INJ_START and the
+    reference buffer's delay."""
+    level = c.vdd / 2
+    cal = "PULSE(0 {vdd} %g %g %g %g 10n)" % (CAL_REF - EDGE / 2, EDGE, EDGE, 0.4e-9)
+    free = run_injection(c, name, band, cal, "0", tstop, seed, mismatch, cells)
+    fbi_rise = crossings(free[0], free[1], level, "rise")
+    t0 = first_after(fbi_rise, INJ_START)
+    ref_delay = first_after(crossings(free[0], free[3], level, "rise"), CAL_REF / 2) - CAL_REF
+    return free, fbi_rise, t0, ref_delay
+
+
+def mux_offset(c, band, name, seed=None, mismatch=False, cells=()):
+    """The mux's reference branch delay less its feedback branch delay at one draw, from a
+    free run and two injections 5 ps either side of the ring edge, in seconds. cells names
+    the circuits that the corner's netlist lacks."""
+    level = c.vdd / 2
+    tstop = INJ_START + (LATER_EDGES + 3) * MUX_PERIOD_BOUND
+    free, fbi_rise, t0, ref_delay = free_run(c, name + "_free", band, tstop, seed, mismatch, cells)
+    period = first_after(fbi_rise, t0) - t0
+    tstop = INJ_START + (LATER_EDGES + 3) * period
+    mux_fbi = first_after(crossings(free[0], free[2], level, "rise"), t0) - t0
+    start, stop = t0 - period / 4, t0 + period / 4
+    sel = "PWL(0 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (
+        start - EDGE / 2, start + EDGE / 2, stop - EDGE / 2, stop + EDGE / 2)
+    mux_ref = []
+    for error in (-5e-12, 5e-12):
+        ref = "PULSE(0 {vdd} %g %g %g 10n 20n)" % (t0 + error - ref_delay - EDGE / 2, EDGE, EDGE)
+        run = run_injection(c, "%s_%+d" % (name, round(error * 1e12)), band, ref, sel, tstop,
+                            seed, mismatch, cells)
+        ref_edge = first_after(crossings(run[0], run[3], level, "rise"), start)
+        x_edge = first_after(crossings(run[0], run[2], level, "rise"), start)
+        mux_ref.append(x_edge - ref_edge)
+    return float(np.mean(mux_ref) - mux_fbi)
 
 
 def main():
@@ -150,12 +190,8 @@ def main():
     tstop = INJ_START + (LATER_EDGES + 3) * period
 
     # free run, with one early reference pulse to time the reference buffer
-    cal = "PULSE(0 {vdd} %g %g %g %g 10n)" % (CAL_REF - EDGE / 2, EDGE, EDGE, 0.4e-9)
-    free = run_injection(c, "free", near, cal, "0", tstop)
+    free, fbi_rise, t0, ref_delay = free_run(c, "free", near, tstop)
     t = free[0]
-    fbi_rise = crossings(t, free[1], level, "rise")
-    t0 = first_after(fbi_rise, INJ_START)
-    ref_delay = first_after(crossings(t, free[3], level, "rise"), CAL_REF / 2) - CAL_REF
     mux_fbi = first_after(crossings(t, free[2], level, "rise"), t0) - t0
     fb_delay = first_after(crossings(t, free[4], level, "rise"), t0) - t0
     clk_delay = first_after(crossings(t, free[5], level, "rise"), t0) - t0

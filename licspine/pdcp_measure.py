@@ -240,6 +240,14 @@ def loss_of_reference(t, vctrl, bound, up, dn, closes, missing, level, after):
     }
 
 
+def mux_mismatch(nominal, offsets):
+    """Largest move of the mux's branch offset from its mismatch-free value over draws."""
+    values = np.array(list(offsets) + [nominal], dtype=float)
+    if len(offsets) == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("mux mismatch needs a finite nominal offset and at least one draw")
+    return float(np.max(np.abs(values[:-1] - nominal)))
+
+
 def offset_budget(static, lsb, mux, freq=5.0e9):
     """Static offset over seeds and the spur it implies at freq: the worst seed's static
     phase after trim, half a trim LSB for the dither between two codes, and the mux's own

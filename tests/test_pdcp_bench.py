@@ -20,7 +20,8 @@ FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dea
         "trim_need_mean_ps", "trim_need_sigma_ps", "trim_cover_margin_ps", "seed_count",
         "seed_threshold_mean_ps", "seed_threshold_sigma_ps", "seed_threshold_min_ps",
         "seed_threshold_max_ps", "seed_static_phase_mean_ps", "seed_static_phase_sigma_ps",
-        "static_offset_budget_ps", "spur_over_seeds_dbc", "window_late_ps",
+        "mux_offset_nominal_ps", "mux_mismatch_max_ps", "static_offset_budget_ps",
+        "spur_over_seeds_dbc", "window_late_ps",
         "window_early_ps", "window_late_min_ps", "window_late_max_ps", "window_early_min_ps",
         "window_early_max_ps", "lor_vctrl_drift_mv", "lor_hold_drift_mv", "lor_pump_on_windows",
         "lor_bound_early", "lor_bound_rise_window", "lor_bound_drops", "lor_bound_clear_window",
@@ -84,6 +85,12 @@ def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
     }
     for name, stub in stubs.items():
         monkeypatch.setattr(pdcp, name, stub)
+
+    def mux(c, band, name, seed=None, mismatch=False, cells=()):
+        calls.append(("mux", seed, mismatch))
+        return 1.0e-12 if seed is None else 1.0e-12 + 0.05e-12 * seed * (-1) ** seed
+
+    monkeypatch.setattr(pdcp.ring, "mux_offset", mux)
     return calls
 
 
@@ -100,9 +107,13 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert figures["static_phase_ps"] == pytest.approx(0.8)
     assert figures["offset_code0_ps"] == pytest.approx(2.0)
     assert figures["offset_lead20_move_ps"] == pytest.approx(0.4)
-    # worst seed 0.8 ps, half of the stub's 0.6 ps LSB and the recorded 0.55 ps at tt
-    assert figures["static_offset_budget_ps"] == pytest.approx(1.65)
-    assert figures["spur_over_seeds_dbc"] == pytest.approx(20 * np.log10(1.65e-12 * 5e9))
+    # worst seed 0.8 ps, half of the stub's 0.6 ps LSB and seed 8's mux move of 0.4 ps
+    assert figures["mux_offset_nominal_ps"] == pytest.approx(1.0)
+    assert figures["mux_mismatch_max_ps"] == pytest.approx(0.4)
+    assert figures["static_offset_budget_ps"] == pytest.approx(1.5)
+    assert figures["spur_over_seeds_dbc"] == pytest.approx(20 * np.log10(1.5e-12 * 5e9))
+    assert sorted(call[1] for call in calls if call[0] == "mux" and call[2]) == list(pdcp.SEEDS)
+    assert ("mux", None, False) in calls
     assert figures["bench_cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-4)
     assert sorted(call[1] for call in calls if call[0] == "curve") == pdcp.CURVE_VCTRL
     assert ("lead", len(pdcp.LEADS)) in calls and ("window",) in calls and ("lor",) in calls
@@ -120,6 +131,7 @@ def test_doubled_wire_runs_only_what_static_phase_needs(monkeypatch, tmp_path, c
     assert figures["static_phase_ps"] == pytest.approx(0.8)
     assert figures["trim_cover_margin_ps"] < 0
     assert "window_late_ps" not in figures and "offset_wire2_settled" not in figures
+    assert "static_offset_budget_ps" not in figures and not any(call[0] == "mux" for call in calls)
     assert [call[1] for call in calls if call[0] == "curve"] == [0.35]
     assert ("lead", 1) in calls and ("window",) not in calls and ("lor",) not in calls
     assert not any(call[0] == "end" for call in calls) and "end_low_vctrl" not in figures

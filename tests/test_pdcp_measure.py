@@ -349,6 +349,22 @@ def test_offset_budget_adds_half_an_lsb():
     assert pm.offset_budget(4.0e-12, 1.0e-12, 0.5e-12)[1] > -35
 
 
+def test_mux_mismatch_takes_the_largest_move_either_way():
+    # a move of -0.7 ps beats +0.3 ps in either order
+    assert pm.mux_mismatch(1.0e-12, [1.3e-12, 0.3e-12]) == pytest.approx(0.7e-12)
+    assert pm.mux_mismatch(1.0e-12, [0.3e-12, 1.3e-12]) == pytest.approx(0.7e-12)
+    assert pm.mux_mismatch(-2.0e-12, [-1.5e-12]) == pytest.approx(0.5e-12)
+
+
+def test_mux_mismatch_refuses_missing_draws():
+    with pytest.raises(pm.MeasureError):
+        pm.mux_mismatch(1.0e-12, [])
+    with pytest.raises(pm.MeasureError):
+        pm.mux_mismatch(float("nan"), [1.0e-12])
+    with pytest.raises(pm.MeasureError):
+        pm.mux_mismatch(1.0e-12, [1.0e-12, float("inf")])
+
+
 def test_offset_budget_refuses_garbled_terms():
     for args in ((float("nan"), 1e-12, 0.5e-12), (2e-12, 0.0, 0.5e-12), (-2e-12, 1e-12, 0.5e-12),
                  (2e-12, 1e-12, -0.5e-12), (2e-12, 1e-12, None)):
