@@ -40,7 +40,10 @@ LEAST_GATHERED = 2 * loop.WIDE
 LATENESS_GUESS = 10e-12
 # The release probes stop this long after the reference edge of the first window.
 PROBE_TAIL = 0.8e-9
-SETTLE_CYCLES = 16
+# The settling runs get 24 cycles before their spur window. At ss the slow start, 56 ps
+# late and so past the 52 ps lead, keeps its own cycles until the pump has pulled it
+# in, and is inside the wide window only 15 cycles after its first comparison.
+SETTLE_CYCLES = 24
 # The transistor run starts at the lock value, settles 6 cycles, holds 8 for the spur
 # and takes the phase step for 8 more.
 CYCLES_SETTLE = 6
