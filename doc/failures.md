@@ -129,44 +129,9 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 **A seed's trim search stopped with no straddling pair.** With the detector's close reset in, one seed at tt walked back to a pair it had tried, and no two adjacent measured codes had settled points either side of the threshold, so the bench stopped. The search now measures the codes next to the one whose settled point lies nearest the threshold, at most three times, before it gives up.
 
-## Repairs built on branches and not merged
+## The repairs, from branches to the design
 
-The threshold revision with the six-bit trim, the mux's mutex and handover gate with the detector's close reset, and the retimed release with the pump's bias hold were each built and run on their own branch, and none is in the design yet. The pdcp bench on the first two together stopped at ss on a seed's pump bias (below), and the loop and model benches were not run on them at every corner in time, so static phase and the loop's rows on the repaired circuits have no figures. The branches' devices and bench changes are written here so that they can be drawn again, followed by what their runs gave.
-
-Each of the three branches was cut from main at commit 1f1fb68, and none was merged. These paragraphs hold what is needed to draw them again. Devices are rvt with l = 20n unless named otherwise, and every device keeps the project's mismatch term for its fins and length.
-
-**The `early` threshold revision widened the fb buffers, matched the paths that only `early` sees and gave the trim a sixth bit (branch thr).** The changes in circuits/*.sp were these:
-
-- ring.sp, fb buffer: the first stage (Nfbp1 and Nfbn1, slvt, gate fbi, drain fbn) goes from 3 to 6 fins. The second stage (Nfbp2 and Nfbn2, slvt, gate fbn, drain fb), which drives the detector, the divider and 10 um, goes from 3 to 12 fins.
-- licspine.sp, the buffer's copy on the reference is resized with it, so Nrpp1 and Nrpn1 (slvt, gate ref, drain refpdn) have 6 fins and Nrpp2 and Nrpn2 (slvt, gate refpdn, drain refpd) have 12.
-- pd.sp, input gates: the n devices that time the edge take the fins. Nrn1 (gate ref, rn to rx) and Nfn1 (gate fb, fn to fx) go from 6 to 10 fins, and their p devices Nrp1 and Nfp1 drop from 6 to 2.
-- pd.sp, set inverters: the p devices Nrsp (gate rn, drain rs) and Nfsp (gate fn, drain fs) go from 8 to 12 fins, and the n devices Nrsn and Nfsn drop from 8 to 4.
-- pd.sp, edge latches: the series p devices that time rfs and fbs (Nlrp1 gate pr and Nlrp2 gate rfq, Nlfp1 gate pr and Nlfp2 gate fbq) go from 12 to 16 fins, and the n devices that time rfq and fbq (Nlrn3 gate rs, Nlfn3 gate fs) from 6 to 10.
-- pd.sp, early mutex: the n stacks (Nmean1, Nmean2, Nmebn1, Nmebn2) go from 8 to 12 fins and the p devices (Nmeap1, Nmeap2, Nmebp1, Nmebp2) drop from 8 to 4.
-- pd.sp, skew load: a gate load on fbs is added, Nskp (7-fin p) and Nskn (3-fin n) with gate fbs and drain on a new net skd that goes nowhere. It delays fbs by about the 1 to 2 ps by which refpd lags fb, so the nominal threshold sits near zero error.
-- pd.sp, code buffers: c4 is now driven straight from trim4 by Nb4p and Nb4n at 32 fins, so net s4 and the 24-fin stage from s4 to c4 are gone. The new sign bit trim5 goes through Nb5p and Nb5n (12 fins, drain on a new net s5) and Nb6p and Nb6n (48 fins, gate s5, drain on a new net c5), so c5 follows trim5.
-- pd.sp, trim line: Ntn (gate ru, drain rt) drops from 12 to 9 fins and Ntp stays at 8. The MOS loads (n devices with gate rt and source and drain on their code net) Nt0 to Nt4 become 24, 48, 96, 192 and 384 fins (from 20, 40, 80, 160 and 336), and a new Nt5 on c5 with 806 fins is the sign bit (33.6 units). A fixed load Ntx (40-fin n, gate rt, source, drain and bulk on vss) sits on the trim line only, not on the replica, and moves the nominal need about 3 ps into the middle of the range.
-- pd.sp, replica line: Nsn drops from 12 to 9 fins, Ns0 to Ns4 get the trim line's new sizes, and a new Ns5 (806 fins) sits on a new net h5. The h4 tie Nh4p and Nh4n grows from 24 to 32 fins and its gate moves from vdd to vss, so h4 is high as c4 is at code 0. A new tie Nh5p and Nh5n (48 fins, gate vdd) holds h5 low.
-- pd.sp, decoupling: Cd0 to Cd4 and Ce0 to Ce4 become 48, 48, 96, 192 and 460 fF (from 40, 40, 80, 160 and 400), and the new Cd5 on c5 and Ce5 on h5 are 960 fF, all times cap_scale.
-- pd.sp, wire loads: Cw_s4 is removed, and Cw_s5 (2 pins, 1 um), Cw_c5 (2 um), Cw_h5 (2 um) and Cw_skd (0.5 um) are added. Cw_rt goes from 7 to 9 pins, Cw_ft from 7 to 8 and Cw_fbs from 8 to 10, on the same routes.
-
-The port trim5 follows trim4 in the pd and licspine subcircuits and on xpd, and TRIM_BITS goes from 5 to 6 in rtl/licspine_ctrl.sv, licspine_regs.sv and licspine_seq.sv (the logic tests and fixtures follow). On the bench side, pdcp_measure gets TRIM_BITS = 6 with codes -32 to 31, fits.trim_lsb takes the LSB from codes -32 and 31 over 63 steps, the acquire and loop decks drive trim5 (loop codes masked to 0x3F), and the pdcp bench measures codes 0, 1, 2, 4, 8, 16, -32 and 31, reads PDCP_WORKERS and PDCP_SEEDS from the environment and stops the window search's coarse grid at 22 ps unless a side's edge lies beyond it. The pdcp bench also gained mux_offset runs of the ring alone (band 8, reference 5 ps either side of fbi) over the seeds, and prints seed_threshold_mean_ps, seed_threshold_sigma_ps, mux_offset_nominal_ps, mux_mismatch_max_ps, static_offset_budget_ps and spur_over_seeds_dbc, with the new rows static_offset_budget (at most 3 ps) and spur_over_seeds (at most -35 dBc).
-
-**The repairs gave the mux a mutex and a handover gate and the detector a close reset and a `bound` flag (branch rep).** The branch also merged thr and part of loopn, and only the repairs are written down here. All ring.sp devices are slvt. The changes in circuits/*.sp were these:
-
-- ring.sp, select mutex, which makes selb = nand(sel, rg) and rg = nand(ref, selb). Nselp (6-fin p, gate sel) stays, and Nsgp (2-fin p, gate rg, vdd to selb) is added in parallel. Nseln (gate sel) grows from 6 to 10 fins and its source moves from vss to a new stack node sg1, on Nsgn (10-fin n, gate rg, sg1 to vss). The gate rg is Nrgp1 (1-fin p, gate ref), Nrgp2 (2-fin p, gate selb), Nrgn1 (3-fin n, gate ref, rg to rg1, top of the stack) and Nrgn2 (3-fin n, gate selb, rg1 to vss).
-- ring.sp, handover gate: bl = !b comes from Nblp (4-fin p) and Nbln (2-fin n). The latch armb = !(seld & (bl | arm)) is Narp1 (1-fin p, gate seld, vdd to armb, the reset while the window is shut), Narp2 (2-fin p, gate bl, armb to sap) in series with Narp3 (2-fin p, gate arm, sap to vdd), Narn1 (2-fin n, gate seld, armb to san), and Narn2 (2-fin n, gate bl) beside the 1-fin hold Narn3 (gate arm), both from san to vss. arm = !armb comes from Naip and Nain (2 fins each).
-- ring.sp, reference branch, now pr = nand(ref, seld, en, bl | arm): the source of Nmrn3 (gate en) moves from vss to a new node sr3, and Nmrh1 (gate bl) and Nmrh2 (gate arm), 10-fin n each, join sr3 to vss in parallel. Nmrp4 (2-fin p, gate bl, pr to srp) and Nmrp5 (2-fin p, gate arm, srp to vdd) are added in series.
-- ring.sp, feedback branch dummies: the source of Nmfn3 (gate en) moves to a new node sf3, which Nmfh1 and Nmfh2 (10-fin n, gate vdd, always on) tie to vss, and Nmfp4 (2-fin p, gate vdd, pf to sfp) and Nmfp5 (2-fin p, gate vdd, sfp to vdd) are added off, so both branches are four high.
-- ring.sp, wire loads: Cw_selb goes from 4 to 6 pins and Cw_seld from 2 to 4 pins (2 um each). Cw_rg (2 pins, 1 um), Cw_bl and Cw_arm (6 pins, 2 um to the mux foot), Cw_armb (2 pins, 0.5 um) and stack-node loads on sg1, rg1, sap, san, sr3, srp, sf3 and sfp are added.
-- pd.sp, reset NOR: Ngn3 (4-fin n, gate en) had its foot on vss and now sits on a new node gz, whose foot is the new Ncrn (8-fin n, gate holdb, gz to vss, as wide as two of the NOR's devices). Ncrp (4-fin p, gate holdb, vdd to rst) forces the arms' reset.
-- pd.sp, close pulse: nine inverters from sel on nets cl1 to cl9 (Ncl1 and Ncl2 pairs at l = 40n with 1 fin as a copy of the seld pair, Ncl3 to Ncl9 at 1 fin), then a NOR of cl4 and cl9 onto a new net close (Nclp1 4-fin p gate cl4 vdd to clx, Nclp2 4-fin p gate cl9 clx to close, Ncln1 and Ncln2 2-fin n gates cl4 and cl9). close is high for five short gate delays after sel falls.
-- pd.sp, unfired arm: nfire = nand(rfsd, fbsd) is Nnfp1 and Nnfp2 (1-fin p) over Nnfn1 (gate rfsd, nfire to nfx) and Nnfn2 (gate fbsd, nfx to vss) at 2 fins. Nrnp and Nrnn (1 fin) make rfsn = !rfsd, and a dummy inverter on fbsd, Nfdp (2-fin p) and Nfdn (3-fin n) with drain fbdm, loads fbsd as the flag loads rfsd.
-- pd.sp, bound flag: setb = nand(close, rfsn, en) is Nbsp1 and Nbsp2 (2-fin p, gates close and rfsn), Nbsp3 (1-fin p, gate en) and the 3-fin n stack Nbsn1, Nbsn2 and Nbsn3 through bsx1 and bsx2. resb = nand(close, rfsd) is Nbrp1 (2-fin p, gate close), Nbrp2 (1-fin p, gate rfsd) and Nbrn1 and Nbrn2 (2-fin n, through brx). The NAND latch is bq = nand(setb, bqb) (Nbqp1, Nbqp2, Nbqn1, Nbqn2 at 2 fins, through bqx) and bqb = nand(resb, bq, en) (Nbbp1 and Nbbp2 2-fin p, Nbbp3 1-fin p on en, 3-fin n stack Nbbn1 to Nbbn3 through bbx1 and bbx2). Nbop and Nbon (2 fins, gate bqb) drive the new output bound.
-- pd.sp, close reset, holdb = !((close & nfire) | bq): Nhp1 and Nhp2 (4-fin p, gates close and nfire) in parallel from vdd to hpx, Nhp3 (4-fin p, gate bq, hpx to holdb), Nhn1 (2-fin n, gate close, holdb to hnx), Nhn2 (2-fin n, gate nfire, hnx to vss) and Nhn3 (2-fin n, gate bq, holdb to vss).
-- pd.sp, wire loads: Cw_cl1 to Cw_cl3 and Cw_cl5 to Cw_cl8 (2 pins, 0.5 um), Cw_cl4 and Cw_cl9 (4 pins, 0.5 um), Cw_close (6 pins, 1 um), Cw_nfire (4 pins, 1 um), Cw_rfsn, Cw_setb and Cw_resb (2 pins, 0.5 um), Cw_fbdm (0.5 um), Cw_bq and Cw_bqb (4 pins, 1 um), Cw_holdb (2 pins, 1 um), and stack-node loads on clx, nfx, bsx1, bsx2, brx, bqx, bbx1, bbx2, hpx, hnx and gz.
-
-The port bound follows wide in the pd and licspine subcircuits and on xpd, and every bench instance of them takes it (the pdcp deck's Xpd, the loop deck's xdut, and "bound" in the acquire bench's DETECTOR_OUTPUTS). The pdcp bench's lor_run was rewritten around a LorDeck whose `sel` stays open 150 ps (LOR_OPEN) in a window without a reference, over three normal cycles, four missing and three normal with en high, and pdcp_measure.loss_of_reference reads vctrl, bound, up and dn 0.5 ns after each close. It prints lor_vctrl_drift_mv, lor_hold_drift_mv, lor_pump_on_windows, lor_bound_early, lor_bound_rise_window, lor_bound_drops and lor_bound_clear_window, with the rows lor_pump_off (at most 0), lor_hold_drift (at most 0.1 mV), lor_bound_rise (exactly 1), lor_bound_held (at most 0), lor_bound_clear (exactly 1) and lor_bound_quiet (at most 0). RING_LINES gained Nsgp, Nsgn, Nrgp1, Nrgp2, Nrgn1, Nrgn2, Cw_rg, Cw_sg1 and Cw_rg1, and the loop bench's slow start went back to 56 ps late (0.0175 TREF) once the mux kept a late ring whole.
+The threshold revision with the six-bit trim and the mux's mutex and handover gate with the detector's close reset were each built and run on their own branch, then merged and kept for a while as `doc/unmerged/repairs_and_threshold.patch`. They are in the design since commit 5dd0ece, and their devices are in the netlists. The retimed release with the pump's bias hold is described below as it was first built. The paragraphs that follow keep what went wrong on the way.
 
 **The reset's release was retimed by the reference and the pump's bias held while the reference is stopped (branch rel).** This branch holds main's five-bit detector, so a rebuild on top of thr keeps trim5 on xpd. The changes in circuits/*.sp were these:
 
@@ -184,9 +149,9 @@ The window bench releases rst 200 ps ahead of the edge that should take it (RELE
 - rtl/licspine_seq.sv: `track` must rise one full reference period after the ref_clk edge that launches the release of rst, not half a period.
 - PUMP_WAIT may shorten once the model cases are recorded again on the held bias.
 
-**A five-bit trim and a 3-fin fb buffer left the `early` threshold to the draw.** The detector's early paths were rebuilt as written above (input gates and set inverters with the fins on the device that times the edge, wider latch devices, 12-fin early mutex stacks) and the ring's fb buffer and its copy on the reference went from 3 and 3 fins to 6 and 12 fins. The gate load on `fbs` that cancels the buffers' skew came out at 10 fins (Nskp 7, Nskn 3), because the 14-fin load of the earlier revision moved the threshold to -0.70 ps at tt and -0.88 ps at ss with the wider buffers. Without mismatch the threshold is then -0.19, -0.16 and -0.49 ps at tt, ss and ff (scratch decks, 1.6 ns reference period, run folder `build/thr_scratch`). In the pdcp bench at ss (run `thr_pdcp_ss`) the eight seeds' thresholds spread with σ 1.38 ps (-1.89 to 1.83 ps), and static phase is 4.76 ps. The trim went to six bits. A unit of 36 fins with decoupling to match did not settle in the 0.8 ns that the bench gives a code change, and the weights came out non-binary (negative at ss), so the unit is 24 fins and the driver 9 fins instead of 12, for an LSB of 0.96 ps at tt and 0.78 ps at ss. The weights are not additive: at ss the top codes reach only +18.0 ps against -31.4 ps for the bottom ones, and a fixed load on the trim line (40 fins, tied to vss) centres the nominal need at about -5 ps (nominal code -4 at ss). The needed trim's σ is 6.77 ps at ss, mostly the pump, so mean ± 4σ misses the range by 4.06 ps (`trim_cover`). The same non-additive loads make the step from code -1 to 0, where the sign bit changes, 5.7 ps at ss instead of one LSB, and seed 6 settled across that step with 4.76 ps at code 0. A sign bit matched at ss would step back at tt, so the code nets need to be made stiffer (larger decoupling with code buffers that still settle in the bench's 0.8 ns) rather than the sign bit resized. The spur budget over seeds (static phase, half an LSB and the mux's branch mismatch of 0.70 ps over seeds 1 to 8) is 5.85 ps at ss, -30.7 dBc, against 3 ps and -35 dBc. The same branch at ff, run after its helper had stopped (run lead_thr_pdcp_ff, `signoff sim` with two workers), met every pdcp row there: static phase 1.77 ps, the seeds' thresholds at -0.49 ps with σ 0.52 ps, the trim's range -32.6 to +29.9 ps with a 0.99 ps LSB, the needed trim at -7.28 ps with σ 4.66 ps (cover +6.69 ps), the mux's branch mismatch at most 0.45 ps over seeds, and an offset budget of 2.71 ps, -37.3 dBc. So on this branch only ss misses the budget, on the sign-bit step.
+**A five-bit trim and a 3-fin fb buffer left the `early` threshold to the draw.** The detector's early paths were rebuilt as the netlists now hold them (input gates and set inverters with the fins on the device that times the edge, wider latch devices, 12-fin early mutex stacks) and the ring's fb buffer and its copy on the reference went from 3 and 3 fins to 6 and 12 fins. The gate load on `fbs` that cancels the buffers' skew came out at 10 fins (Nskp 7, Nskn 3), because the 14-fin load of the earlier revision moved the threshold to -0.70 ps at tt and -0.88 ps at ss with the wider buffers. Without mismatch the threshold is then -0.19, -0.16 and -0.49 ps at tt, ss and ff (scratch decks, 1.6 ns reference period, run folder `build/thr_scratch`). In the pdcp bench at ss (run `thr_pdcp_ss`) the eight seeds' thresholds spread with σ 1.38 ps (-1.89 to 1.83 ps), and static phase is 4.76 ps. The trim went to six bits. A unit of 36 fins with decoupling to match did not settle in the 0.8 ns that the bench gives a code change, and the weights came out non-binary (negative at ss), so the unit is 24 fins and the driver 9 fins instead of 12, for an LSB of 0.96 ps at tt and 0.78 ps at ss. The weights are not additive: at ss the top codes reach only +18.0 ps against -31.4 ps for the bottom ones, and a fixed load on the trim line (40 fins, tied to vss) centres the nominal need at about -5 ps (nominal code -4 at ss). The needed trim's σ is 6.77 ps at ss, mostly the pump, so mean ± 4σ misses the range by 4.06 ps (`trim_cover`). The same non-additive loads make the step from code -1 to 0, where the sign bit changes, 5.7 ps at ss instead of one LSB, and seed 6 settled across that step with 4.76 ps at code 0. A sign bit matched at ss would step back at tt, so the code nets need to be made stiffer (larger decoupling with code buffers that still settle in the bench's 0.8 ns) rather than the sign bit resized. The spur budget over seeds (static phase, half an LSB and the mux's branch mismatch of 0.70 ps over seeds 1 to 8) is 5.85 ps at ss, -30.7 dBc, against 3 ps and -35 dBc. The same branch at ff, run after its helper had stopped (run lead_thr_pdcp_ff, `signoff sim` with two workers), met every pdcp row there: static phase 1.77 ps, the seeds' thresholds at -0.49 ps with σ 0.52 ps, the trim's range -32.6 to +29.9 ps with a 0.99 ps LSB, the needed trim at -7.28 ps with σ 4.66 ps (cover +6.69 ps), the mux's branch mismatch at most 0.45 ps over seeds, and an offset budget of 2.71 ps, -37.3 dBc. So on this branch only ss misses the budget, on the sign-bit step.
 
-**The repairs rebuilt on today's circuits.** The mux's mutex and handover gate and the detector's close reset and `bound` flag were drawn again from the lists above. Two details differ from the lost build. The reset NOR's foot (Ngn3) now sits on a new 8-fin device driven by the close reset, because the arms can only be held in reset if their own pull-down to `rst` is opened. Both sides of the `bound` latch are also gated by `en`, so the flag is low while the detector sleeps and the first window after a wake is compared rather than swallowed by a stale flag. The ring bench held its rows at tt and ss (tt: 2.523 to 8.173 GHz, overlap 47.7%, mux offset -0.46 ps, runs rep_ring_tt and rep_ring_ss) and the window bench at every corner (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps at tt, ss and ff, and 50.0 and 56.0 ps at ss and 0 C, runs rep_win_tt, rep_win_ss and rep_win_ff). The acquisition bench met every row at every corner, with no count error, no short phase, no wrong first charge, no stalled `div` and the longest window 0.37, 0.40 and 0.28 ps past its bound at tt, ss and ff (runs rep_acq_tt, rep_acq_ss and rep_acq_ff, 12.3, 12.8 and 13.6 CPU minutes). At ff a ring slow by one lead at N = 16 met its window 59.7 ps late, inside the 66.1 ps lead, and was handed over with a shortest low phase of 76.8 ps, where the mux without the handover gate left 48.7 ps that the ring swallowed. Slow by two leads (130.4 ps) it kept its own cycle, with a shortest low phase of 104.1 ps. Every window without a reference reads `bound` high. The pdcp bench's loss-of-reference run, in a scratch copy of its netlist at tt with the error at 2 ps, moved vctrl 12.1 mV in the first missing window and 0.027 mV a period after it, with the pump off at every missing close, `bound` high from the first missing window and low again at the first close after the reference returned.
+**The repairs rebuilt on today's circuits.** The mux's mutex and handover gate and the detector's close reset and `bound` flag were drawn again as the netlists now hold them. Two details differ from the lost build. The reset NOR's foot (Ngn3) now sits on a new 8-fin device driven by the close reset, because the arms can only be held in reset if their own pull-down to `rst` is opened. Both sides of the `bound` latch are also gated by `en`, so the flag is low while the detector sleeps and the first window after a wake is compared rather than swallowed by a stale flag. The ring bench held its rows at tt and ss (tt: 2.523 to 8.173 GHz, overlap 47.7%, mux offset -0.46 ps, runs rep_ring_tt and rep_ring_ss) and the window bench at every corner (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps at tt, ss and ff, and 50.0 and 56.0 ps at ss and 0 C, runs rep_win_tt, rep_win_ss and rep_win_ff). The acquisition bench met every row at every corner, with no count error, no short phase, no wrong first charge, no stalled `div` and the longest window 0.37, 0.40 and 0.28 ps past its bound at tt, ss and ff (runs rep_acq_tt, rep_acq_ss and rep_acq_ff, 12.3, 12.8 and 13.6 CPU minutes). At ff a ring slow by one lead at N = 16 met its window 59.7 ps late, inside the 66.1 ps lead, and was handed over with a shortest low phase of 76.8 ps, where the mux without the handover gate left 48.7 ps that the ring swallowed. Slow by two leads (130.4 ps) it kept its own cycle, with a shortest low phase of 104.1 ps. Every window without a reference reads `bound` high. The pdcp bench's loss-of-reference run, in a scratch copy of its netlist at tt with the error at 2 ps, moved vctrl 12.1 mV in the first missing window and 0.027 mV a period after it, with the pump off at every missing close, `bound` high from the first missing window and low again at the first close after the reference returned.
 
 **A seed's pump bias drifted on the merged circuits.** With the repairs merged with the matched early paths, the wider fb buffers and the six-bit trim (commit 7f9ad6b), the pdcp bench at ss stopped at seed 7, whose pump bias moved 58.3 mV through its first trim run against the bench's 5 mV limit (run rep_pdcp_ss, two workers). The nominal curves were clean, including at 50 ps either side, so the close does not cut a down pulse that ends after `sel` falls in this bench. The code-0 offset was 5.58 ps at a 50 ps lead. The loss-of-reference run in the same folder moved vctrl 9.3 mV in the first missing window and 0.023 mV a period after it, with the pump off at every missing close and `bound` rising in the first missing window and clearing at the first close after the reference returned (read here from its data with close times taken from the bench's nominal lead and window, because the bench stopped before it printed them). In seed 7's run the pump's vbp stood at 0.425 V at 3.2 ns against 0.367 V settled and was back by 6.4 ns, so the move lies in the first reference cycles, as in the start transient that `signoff/pending` lists (`pdcp_start_transient`). Its cause was not traced further, and tt was not run on the merged circuits. The window bench at ss on the merged circuits held its rows (lead 51.6 ps, close 60.4 ps, and 56.5 and 53.2 ps at 0 C, run rep_win_ss_m). The same combination at tt (run lead_rep_pdcp_tt, two workers) stopped on the same seed, 40.3 mV. Every seed there starts with its vbp 40 to 70 mV above the value that its own settled bias gives it by `.ic` (seed 1: 0.395 V set, 0.448 V at the first time point; seed 7: 0.376 and 0.437 V), and seed 7 is the one still moving when the drift is read, so the start kick of `pdcp_start_transient` is in every seed and the check catches the slowest. Holding the new `bound` latch at its cleared state by `.ic` did not change seed 7's vbp at ss to the millivolt (a scratch rerun of its first 9 ns), so the latch's power-up state is not the cause.
 
@@ -207,7 +172,7 @@ The window bench releases rst 200 ps ahead of the edge that should take it (RELE
 
 **The threshold and the window repairs together.** Both were built again on today's circuits and then merged on one branch (int, conflict-resolved). The merged state is kept as a patch, `doc/unmerged/repairs_and_threshold.patch`, which applies to commit 558c21d with `git apply`, so that it can be rerun as it was.
 
-The threshold work follows the two paragraphs above, with three changes. The code nets were slow, and that, not the sign bit's size, made the step across the sign bit. Code 0 measured right after code -1 read 6.8 ps early at ss and 0.9 ps at tt, which also capped the top of the range at +18 ps. The code buffers went to 48, 48, 48, 96 and 192 fins (c0 to c4) and a 72-fin predriver into a 288-fin buffer for c5, the decoupling to 72, 72, 144, 288, 690 and 1440 fF (and the same on the replica's h0 to h5), and the sign bit to exactly 32 units (768 fins). The nets then settle within 0.03 ps at ss and the weights add. Ntn and Nsn went to 10 fins to keep the LSB under 1 ps at ss, and the 40-fin fixed load Ntx was removed, because with a symmetric range it pushed the nominal need off centre. The pdcp bench's trim run also measures code -1 and then code 0 again (trim_sign_step_ps, trim_sign_step_added_ps, trim_settle_ps), and two project rows give the offset budget over seeds and its implied spur (static_offset_budget at most 3 ps, spur_over_seeds at most -35 dBc). Their mux term is the ring bench's branch mismatch over seeds recorded on the earlier branch (0.55, 0.70 and 0.45 ps at tt, ss and ff), typed into the bench and not measured by it. TRIM_BITS is 6 in the RTL, the fits and the loop and acquisition decks.
+The threshold work follows the branch thr, with three changes. The code nets were slow, and that, not the sign bit's size, made the step across the sign bit. Code 0 measured right after code -1 read 6.8 ps early at ss and 0.9 ps at tt, which also capped the top of the range at +18 ps. The code buffers went to 48, 48, 48, 96 and 192 fins (c0 to c4) and a 72-fin predriver into a 288-fin buffer for c5, the decoupling to 72, 72, 144, 288, 690 and 1440 fF (and the same on the replica's h0 to h5), and the sign bit to exactly 32 units (768 fins). The nets then settle within 0.03 ps at ss and the weights add. Ntn and Nsn went to 10 fins to keep the LSB under 1 ps at ss, and the 40-fin fixed load Ntx was removed, because with a symmetric range it pushed the nominal need off centre. The pdcp bench's trim run also measures code -1 and then code 0 again (trim_sign_step_ps, trim_sign_step_added_ps, trim_settle_ps), and two project rows give the offset budget over seeds and its implied spur (static_offset_budget at most 3 ps, spur_over_seeds at most -35 dBc). Their mux term is the ring bench's branch mismatch over seeds recorded on the earlier branch (0.55, 0.70 and 0.45 ps at tt, ss and ff), typed into the bench and not measured by it. TRIM_BITS is 6 in the RTL, the fits and the loop and acquisition decks.
 
 | pdcp bench on the threshold branch alone | ss (run thr_pdcp_ss) | tt (run thr_pdcp_tt) |
 |---|---|---|
@@ -222,7 +187,7 @@ The threshold work follows the two paragraphs above, with three changes. The cod
 
 ff was not run on that branch. The budget at ss misses because the worst seed's threshold (seed 5, -2.48 ps) still sets static phase, so a σ near 0.5 ps would be needed.
 
-The window repairs follow the lists above. The reset NOR's foot Ngn3 (4 fins, gate en) now sits on Ncrn (8 fins, gate holdb), and Ncrp (4-fin p, gate holdb) forces the arms' reset. The pdcp deck sets an `.ic` on every pump node, on y, kb, k and enb and on the detector's outputs, which removed the empty Csc's 10 mV pull on x. vbp still jumps at the first time point, because under `uic` the BSIM-CMG devices' internal nodes start at 0 V and take no `.ic`. On that branch alone every acquisition row was met at every corner (runs rep2_acq_tt, rep2_acq_ss and rep2_acq_ff: no count error, no short phase, longest window 0.37, 0.38 and 0.28 ps past the bound), the window bench held (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps), and the loop bench at ff with the slow start aimed at 56 ps again met every row (run rep2_loop_ff: first comparisons -56.42 and +55.97 ps, both runs locked, spur -42.6 dBc, model agreement 8.26%, 86.2 CPU minutes). The pdcp bench was not run on that branch alone.
+The window repairs follow the branch rep. The reset NOR's foot Ngn3 (4 fins, gate en) now sits on Ncrn (8 fins, gate holdb), and Ncrp (4-fin p, gate holdb) forces the arms' reset. The pdcp deck sets an `.ic` on every pump node, on y, kb, k and enb and on the detector's outputs, which removed the empty Csc's 10 mV pull on x. vbp still jumps at the first time point, because under `uic` the BSIM-CMG devices' internal nodes start at 0 V and take no `.ic`. On that branch alone every acquisition row was met at every corner (runs rep2_acq_tt, rep2_acq_ss and rep2_acq_ff: no count error, no short phase, longest window 0.37, 0.38 and 0.28 ps past the bound), the window bench held (lead 57.3, 44.9 and 64.0 ps, close 45.1, 63.2 and 35.5 ps), and the loop bench at ff with the slow start aimed at 56 ps again met every row (run rep2_loop_ff: first comparisons -56.42 and +55.97 ps, both runs locked, spur -42.6 dBc, model agreement 8.26%, 86.2 CPU minutes). The pdcp bench was not run on that branch alone.
 
 On the merged branch the ring bench held at every corner (2.517 to 8.116 GHz and overlap 47.7% at tt, 2.180 to 6.426 GHz and 42.4% at ss, 2.801 to 9.666 GHz and 43.5% at ff, mux offset -0.62, -0.44 and -0.59 ps), the window bench held (lead 62.6, 51.6 and 68.3 ps, close 41.5, 60.4 and 31.1 ps at tt, ss and ff), and the logic bench passed its 26 cases with six trim bits. The acquisition bench met every row at tt and ff, but at ss one case read no first charge: a ring slow by half a lead at N = 16 met its first window 27.67 ps late and moved vctrl by only 0.031 mV, against 1.90 mV for the same case on the repairs alone (25.36 ps late) and the 0.25 mV floor (run i_acquire_ss, case n16_slow_0p5lead). At N = 12 the same case moved 1.49 mV, against 3.88 mV on the repairs alone. The waveforms that the bench saved show that the charge is there but late. Over the first window vctrl rose 2.43 mV by 4.5 ns on the merged circuits against 2.22 mV on the repairs alone, but it moved between 4.14 and 4.26 ns instead of 4.10 to 4.22 ns, and the bench reads the first charge 100 ps after `sel` falls (CHARGE_SETTLE, at 4.16 ns here). The threshold work's trim line is slower: the reference edge reaches the detector's clock 143.3 ps after the reference at ss against 115.4 ps on main (ref_to_clock_ps, runs thr_pdcp_ss and pdcp_draws_ss), so the pump's pulse comes about 28 ps later. The read must wait out the detector's own latency. The patch below therefore takes the first charge just before the next window opens (acquire_measure.charge_read, with a test whose charge arrives 110 to 200 ps after the close), but the acquisition bench has not been rerun with it. The loop bench reads its first charge after the phase step over a quarter period either side of the edge, which already covers the later pulse. This was found from the saved data after the runs were stopped. acquire_wrong_first_charges was met before, so the merge would fail CI, and it is not merged. The loop, pdcp and model runs on the merged branch were stopped unfinished to leave the machine to the final CI run (the model bench at tt had run out of its 45 minutes with 20 simulations on 8 cores).
 
