@@ -125,18 +125,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M1
      - The pump fault never reached the closed loop. The loop bench first finds its trim code in the pdcp deck, and with no up current that search finds no zero crossing, so the bench printed ``locked = 0`` before any loop run. The start points, the lock value and the 45 ps floor came from the ring bench's free rings, which lack the loop's loads.
      - moderate
-     - The trim pre-check is its own figure (``trim_precheck``) and row (``loop_trim_precheck``). The start points and the lock value come from the ring running free in the loop's own deck (``injen``, ``rst`` and ``track`` low, three vctrl values), which the divider's clear from ``injen`` made possible. Each start is first probed to its first window, and its aim takes the release lateness that the probe measured (4 to 10 ps). The first comparison measured in each run must be at least 45 ps early for the fast start and 45 ps late for the slow one (``start_errors_hold``, row ``loop_start_errors``), and a run that misses it is not locked. The slow start is aimed at 48 ps, because at ff a ring 56 ps late stops on the mux's runt (M2). Travel is read with the supply's kick at the release. The lock fault now puts the pump's output on a stray net in the upper level (``tests/faults/pump_output_stray.patch``). The trim search's own deck does not use the upper level, so the pre-check passes and the loop's settling runs must fail on travel.
+     - The trim pre-check is its own figure (``trim_precheck``) and row (``loop_trim_precheck``). The start points and the lock value come from the ring running free in the loop's own deck (``injen``, ``rst`` and ``track`` low, three vctrl values), which the divider's clear from ``injen`` made possible. Each start is first probed to its first window, and its aim takes the release lateness that the probe measured (4 to 10 ps). The first comparison measured in each run must be at least 45 ps early for the fast start and 45 ps late for the slow one (``start_errors_hold``, row ``loop_start_errors``), and a run that misses it is not locked. Both starts are aimed 56 ps off, the slow one beyond the lead at ss, which the repaired mux keeps whole (M2). Travel is read with the supply's kick at the release. The lock fault now puts the pump's output on a stray net in the upper level (``tests/faults/pump_output_stray.patch``). The trim search's own deck does not use the upper level, so the pre-check passes and the loop's settling runs must fail on travel.
      - ``tests/test_loop_measure.py`` (``start_errors_hold``, ``release_lateness``, ``start_frequency``, ``start_kick``, ``free_frequency``). The loop bench at ss and ff outside CI (runs ``loop_ss`` and ``loop4_ff``, ``doc/datasheet.md``) and at every corner in CI. *Pending*: ``fault_lock_loop``.
    * - M2
      - A late ring edge is cut into a fixed short pulse. When the reference rises before ``sel`` opens, the mux hands over at once and leaves a low phase of half a ring period less the lead, which the starved stages swallow. The ring stops with the window open.
      - serious
-     - Built and not merged (``doc/failures.md``): a mutex of ``sel`` and the reference in the ring's select, so a ring late by more than the lead keeps its own cycle, and a handover gate on the ring's second stage for a ring late by a little less than the lead. With both (and the detector's close reset) every acquire row was met at tt, ss and ff. They wait because the mutex's copy in the pdcp deck draws new seeds, on which static phase fails (the ``early`` threshold's spread, ``static_phase_draws``), and because a slow start beyond the lead then gets no injection and the loop's slow start at ff pulled in too slowly for its hold test.
-     - The ``acquire`` bench at every corner (ring slow by 0.5, 1 and 2 leads and by the search's residual, fast by the residual, at N = 12 and 16), with rows for count errors, short phases of the mux output and the sign of the first charge. *Pending*: ``ring_stall``, ``acquire_count_errors`` and ``acquire_short_phases`` (2 to 3 lost counts a corner and one short phase at ss in the CI run of commit f38f7b5).
+     - A mutex of ``sel`` and the reference in the ring's select, so a ring late by more than the lead keeps its own cycle, and a handover gate on the ring's second stage for a ring late by a little less than the lead (commit 5dd0ece). A slow start beyond the lead gets no injection until the pump has pulled it in, so the loop bench's settling runs take 24 cycles before their hold window, and its slow start is aimed at 56 ps again.
+     - The ``acquire`` bench at every corner (ring slow by 0.5, 1 and 2 leads and by the search's residual, fast by the residual, at N = 12 and 16), with rows for count errors, short phases of the mux output and the sign of the first charge: no count error and no short phase at any corner (runs ``m3_acquire_tt``, ``m3_acquire_ss`` and ``m3_acquire_ff``), against 2 to 3 lost counts a corner before.
    * - M3
      - A select window cannot end without a reference edge. A reference that stops low freezes the ring, the divider and the output, and the fired feedback arm keeps the pump running down.
      - serious
-     - A seven-gate chain in the divider clears the window enable 506 to 705 ps after ``sel`` rises (acquire bench, CI run of commit f38f7b5), and ``injen`` low clears it directly (commit f8e34a1). A detector that resets both arms at a close that missed one and raises ``bound`` for the logic was built and not merged, because its devices draw new pdcp seeds (``static_phase_draws``).
-     - The ``acquire`` bench's cases with the reference stopped low and with enable and no reference from both states of the window latch: in the CI run of commit f38f7b5 the longest window ends at most 1.1 ps past the bound and ``div`` never stalls, at every corner. *Pending*: ``window_end`` (the detector's close reset and flag).
+     - A seven-gate chain in the divider clears the window enable 506 to 705 ps after ``sel`` rises (acquire bench, CI run of commit f38f7b5), and ``injen`` low clears it directly (commit f8e34a1). The detector resets both arms at a close that missed one and raises ``bound`` for the logic's loss-of-reference path (commit 5dd0ece).
+     - The ``acquire`` bench's cases with the reference stopped low and with enable and no reference from both states of the window latch: the longest window ends at most 0.43 ps past the bound and ``div`` never stalls, at every corner (runs ``m3_acquire_*``). The pdcp bench's loss-of-reference run with rows that the pump is off at every missing close, vctrl holds within 0.1 mV a period, and ``bound`` rises in the first missing window, stays up and clears at the first close with a reference.
    * - M4
      - Static phase and spur were met only on the pdcp bench's own eight seeds. On eight other seeds at ss one seed ended at the trim's end stop with 7.18 ps against 5, and the worst seed's 3.01 ps implies about -36.4 dBc, which the loop deck without mismatch never shows.
      - serious
@@ -175,8 +175,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N5
      - The loop bench could not simulate N = 14 at ss: its fast settling run stopped at 17.79 ns in "timestep too small" in the middle of a ring cycle.
      - moderate
-     - The loop deck held the filter's ``preset`` low with an ideal source on a net that carries only gate currents, and ngspice stopped on that source's branch current (reproduced at N = 12 at ss at 25.79 ns). Holding ``preset`` low through 1 kΩ, as a register output would, let the same deck run through with every edge before the stop within 0.002 ps, but in CI it moved the slow start at ff into the late-ring runt of M2, so it waits for the mux's repair. The review's own stop at N = 14 was not reproduced.
-     - Settling runs at N = 13 at tt, 14 at ss and 15 at ff outside CI (``doc/failures.md``), which locked. *Pending*: ``n5_preset_source``.
+     - The loop deck held the filter's ``preset`` low with an ideal source on a net that carries only gate currents, and ngspice stopped on that source's branch current (reproduced at N = 12 at ss at 25.79 ns). The loop and acquisition decks now hold ``preset`` low through 1 kΩ, as the other register outputs are driven, which let the same deck run through with every edge before the stop within 0.002 ps. On the repaired mux the fast settling run at N = 16 at ss, which had stopped there at 22.59 ns, ran through (run ``m4_loop_ss``). The review's own stop at N = 14 was not reproduced.
+     - Settling runs at N = 13 at tt, 14 at ss and 15 at ff outside CI (``doc/failures.md``), which locked, and the loop bench at N = 16 at every corner.
    * - P1
      - vctrl is not held through standby when hot, yet the wake after any standby skips the preset. With ``preset`` low the divider's midpoint floats, the sram pull-up out-leaks the pull-down at 105 °C, and the lvt preset switch leaks the midpoint's 0.58 V into vctrl at 1 to 2 mV/µs, so a wake after about 28 µs of standby at ss relocks in more than 40 cycles.
      - serious

@@ -74,9 +74,9 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 
 The ring figures are from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider. Run `s3_pdcp` is `signoff sim signoff/licspine.toml pdcp --corner X -j 1` and run `s2_loop` is the same for the loop bench, both on this commit's netlists (the three corners of both benches side by side, 10 to 20 simulations on 8 cores).
 
-The loop bench runs at N = 16 in two parts, as the specification allows when a whole transistor run of the loop takes over 30 minutes a corner. Two settling runs start off in frequency, fast and slow, with the trim code that the detector's own `early` votes pick at that corner, settle for 16 reference cycles and hold for 8. They keep every block of the loop on transistors, the ring and the divider included, and cut the spine to its first driver into the line's whole capacitance (0.85 pF), because the ladder takes over half of a whole run's time and the loop sees nothing of the line but the driver's input. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. Alongside them, one whole run with the spine complete starts at its lock value, settles for 6 cycles, holds for 8 and then takes a 20 ps reference phase step for 8 more. It must count exactly N mux output edges in every reference cycle, pump down in the first window after the step (the ring is then early), and hold its error inside the `wide` window over the spur window and the last 4 cycles. The bench prints each cycle's error after the step for the model, and takes the spur at the spine's far end and the power from the settled cycles before the step. The whole run is stopped if the settling runs do not lock.
+The loop bench runs at N = 16 in two parts, as the specification allows when a whole transistor run of the loop takes over 30 minutes a corner. Two settling runs start off in frequency, fast and slow, with the trim code that the detector's own `early` votes pick at that corner, settle for 24 reference cycles and hold for 8. They keep every block of the loop on transistors, the ring and the divider included, and cut the spine to its first driver into the line's whole capacitance (0.85 pF), because the ladder takes over half of a whole run's time and the loop sees nothing of the line but the driver's input. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. Alongside them, one whole run with the spine complete starts at its lock value, settles for 6 cycles, holds for 8 and then takes a 20 ps reference phase step for 8 more. It must count exactly N mux output edges in every reference cycle, pump down in the first window after the step (the ring is then early), and hold its error inside the `wide` window over the spur window and the last 4 cycles. The bench prints each cycle's error after the step for the model, and takes the spur at the spine's far end and the power from the settled cycles before the step. The whole run is stopped if the settling runs do not lock.
 
-The starts and the lock values come from the ring running free in the loop's own decks (`injen`, `rst` and `track` held low). The settling deck is fitted on three vctrl values. The ladder slows the ring by the same share over the band (0.16 to 0.17% at tt), so the whole deck takes the settling deck's fit scaled by one run at the settling lock value (lock values 0.3413 V in the settling deck and 0.3395 V in the whole deck at tt). The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (7 to 9 ps) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 48 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). The slow aim stays below 56 ps because at ff a ring 56 ps late stops on the runt that today's mux cuts (`doc/failures.md`, `signoff/pending` ring_stall). Each probe must also move vctrl the right way by at least 0.25 mV in its first window (about 4 mV at tt), or the bench reads unlocked without starting its settling runs, so a dead pump or detector ends the bench after about 10 CPU minutes.
+The starts and the lock values come from the ring running free in the loop's own decks (`injen`, `rst` and `track` held low). The settling deck is fitted on three vctrl values. The ladder slows the ring by the same share over the band (0.16 to 0.17% at tt), so the whole deck takes the settling deck's fit scaled by one run at the settling lock value (lock values 0.3413 V in the settling deck and 0.3395 V in the whole deck at tt). The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (7 to 9 ps) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 56 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). At ss the lead is 52 ps, so the slow start's ring is later than the lead and keeps its own cycles until the detector and pump have pulled it in. Its error first grows to about 114 ps and is back inside the `wide` window 15 cycles after the first comparison, which is why the settling runs get 24 cycles. Each probe must also move vctrl the right way by at least 0.25 mV in its first window (about 4 mV at tt), or the bench reads unlocked without starting its settling runs, so a dead pump or detector ends the bench after about 10 CPU minutes.
 
 The model comparison reads only the parameters that a step response at the whole run's band and lock value needs (`StepParams` in `licspine/model.py`), and the loop bench measures them itself once the settling runs have locked, beside the whole run. The band's tuning comes from the preset's ring runs at 0.31, 0.35 and 0.39 V, the pump's charge curve from the pdcp bench's deck with vctrl held at the whole run's lock value, the correction from seven windows between -28 and +16 ps of error at that band and lock value with the pump asleep, and the `wide` edges, the trim LSB and the pump's range from the detector's and the pump's short runs. Cold lock, relock, bandwidth, the release table and the pump's recovery belong to the model bench.
 
@@ -93,7 +93,7 @@ The model and logic rows are from the fresh-clone CI run of commit 65816dd, whos
 
 The divider opens the mux's reference branch once every N ring cycles. `win` is registered on the counter's falling clk edge one count early, and a latch that is open while clk and the ring's fb are both high passes it on as `enb`. The select gate is `sel = !(((clk & fbd) | enb) & !rst)`, where fbd is fb behind two small inverters. `sel` rises one gate after the first of clk and fbd falls, and falls one gate after both are high again, so the window opens on the mux output's fall and closes on the later of the injected edge and the ring's own edge. Under `rst` the gate holds `sel` high, and at the release `enb` is high, so `sel` falls at once.
 
-Every window also ends. A chain of seven rvt gates, started by `sel` and held clear under `rst`, clears the window enable 506 ps (ff), 569 ps (tt) and 705 ps (ss) after `sel` rises (acquire bench, CI run of commit f38f7b5), which is above the longest normal window (about 345 ps, a ring 6% fast at 3.75 GHz whose edge the mux holds until the reference comes), and `injen` low clears the enable directly. A ring late by more than the lead is still handed over at once, and the starved stages can swallow what is left of its low phase (`signoff/pending`, `ring_stall`).
+Every window also ends. A chain of seven rvt gates, started by `sel` and held clear under `rst`, clears the window enable 506 ps (ff), 569 ps (tt) and 705 ps (ss) after `sel` rises (acquire bench, CI run of commit f38f7b5), which is above the longest normal window (about 345 ps, a ring 6% fast at 3.75 GHz whose edge the mux holds until the reference comes), and `injen` low clears the enable directly. A ring late by more than the lead keeps its own cycle, because a mutex of `sel` and the reference in the ring's select lets the reference branch in only while `sel` leads. A ring late by a little less than the lead is handed over only after the mux output's low phase has reached the ring's second stage (the handover gate), so the starved stages never see a runt. The acquisition bench finds no lost count and no short phase at any corner (runs m3_acquire_tt, m3_acquire_ss and m3_acquire_ff).
 
 We measure the window against the ring's own feedback edge at the mux with the ring and divider together (`window` bench). The lead is the rising fbi minus the rising `sel`, and the close margin is the falling `sel` minus the later of the reference and fbi edges. Lock holds the error inside the detector's ±15 ps window and static phase is held to 5 ps, so an error of up to 20 ps either way must inject cleanly. An early reference edge passes only once `sel` has reached the reference branch through the ring's two select inverters (seld, at most 16 ps at ss and 105 °C), so the lead must be at least 36 ps, and the close margin must be at least 20 ps. The window also has an upper limit, because the reference branch must let go before fbi falls half a period after the injected edge, or the mux holds the ring late. That handover margin is smallest at ss at 5.0 GHz (11.6 ps, window bench). With doubled wire loads at ss the previous version of the gate, which closed on clk alone, left a lead of 22.6 ps against 36, because the ring's clk buffer takes 32 to 38 ps into the doubled route. This version has not been run with doubled wire loads (see `signoff/pending`).
 

@@ -59,7 +59,7 @@ Two watchdogs on `pclk` cover the cases in which a clock stops and the logic on 
 | `ref_clk` | `en` high | 64 `pclk` cycles without a heartbeat | sets `lor` and holds the `ref_clk` logic in reset, so `rst`, `injen`, `track` and lock are low and the ring runs free |
 | `div_clk` | during a search | 64 `pclk` cycles without a heartbeat | the search ends with `cal_fail` |
 
-When the reference comes back after the `ref_clk` watchdog has fired, the `ref_clk` logic leaves reset and relocks from its kept codes, or searches if the band was not valid. Note that the detector's `bound` flag is not in the landed circuit yet (`window_end` in `signoff/pending`). Until it is, only the watchdog catches a lost reference, 64 `pclk` cycles (200 reference cycles) after the last heartbeat.
+When the reference comes back after the `ref_clk` watchdog has fired, the `ref_clk` logic leaves reset and relocks from its kept codes, or searches if the band was not valid. The detector raises `bound` at the close of a window that saw no reference edge, after ending that window with the pump off, and the counter takes it as `lost` in the `div` domain while `track` is high. The watchdog stays as the last resort, 64 `pclk` cycles (200 reference cycles) after the last heartbeat.
 
 ## Standby and ratio changes
 
