@@ -95,7 +95,7 @@ module licspine_seq #(
   logic [3:0]              quiet_count, quiet_count_next;
   logic [2:0]              wide_count, wide_count_next;
   step_t                   last_step, last_step_next;
-  logic [1:0]              reversals, reversals_next;
+  logic [1:0]              turns, turns_next;
 
   // codes and flags kept through standby and a lost reference
   logic [3:0]              band_next;
@@ -147,7 +147,7 @@ module licspine_seq #(
     quiet_count_next = quiet_count;
     wide_count_next  = wide_count;
     last_step_next   = last_step;
-    reversals_next   = reversals;
+    turns_next       = turns;
 
     band_next        = band;
     trim_next        = trim;
@@ -223,6 +223,8 @@ module licspine_seq #(
             band_valid_next = 1'b0;
             cal_fail_next   = 1'b0;
             settled_next    = 1'b0;
+            turns_next      = '0;
+            last_step_next  = NONE;
             trim_next       = trim_code;
           end else if (pump_ready) begin
             timer_next = '0;
@@ -329,12 +331,13 @@ module licspine_seq #(
               blank_count_next = 4'(TRIM_BLANK);
             end
 
-            // a reversal, a tie or a step held at an end counts toward settling
-            if (!moved || (last_step != NONE && step != last_step))
-              reversals_next = reversals == 2'd3 ? reversals : reversals + 1'b1;
-            else
-              reversals_next = '0;
-            if (reversals_next >= 2'd2)
+            // A reversal, a tie or a step held at an end is a turn, and two turns since
+            // the search settle the trim. The loop lags a step by several samples, so
+            // near its threshold the code swings over three or four values (down, down,
+            // up, up) and would never turn twice in a row.
+            if ((!moved || (last_step != NONE && step != last_step)) && turns != 2'd3)
+              turns_next = turns + 1'b1;
+            if (turns_next >= 2'd2)
               settled_next = 1'b1;
             if (moved)
               last_step_next = step;
@@ -411,7 +414,7 @@ module licspine_seq #(
       settled_next = 1'b0;
     end else if (!auto_trim_last) begin
       settled_next   = 1'b0;
-      reversals_next = '0;
+      turns_next     = '0;
       last_step_next = NONE;
     end
   end
@@ -439,7 +442,7 @@ module licspine_seq #(
       quiet_count  <= '0;
       wide_count   <= '0;
       last_step    <= NONE;
-      reversals    <= '0;
+      turns        <= '0;
       searching    <= 1'b0;
     end else begin
       state        <= state_next;
@@ -463,7 +466,7 @@ module licspine_seq #(
       quiet_count  <= quiet_count_next;
       wide_count   <= wide_count_next;
       last_step    <= last_step_next;
-      reversals    <= reversals_next;
+      turns        <= turns_next;
       searching    <= state_next == SEARCH || state_next == PICK;
     end
 

@@ -27,6 +27,8 @@ module ctrl_tb;
   bit  div_on      = 1'b1;
   int  trim_target = 3;
   bit  wide_force  = 1'b0;
+  real trim_lag    = 1.0;   // share of the code's step that the loop follows a cycle
+  real trim_seen   = 0.0;
 
   int  failures = 0;
   int  ref_cycles = 0;
@@ -61,8 +63,10 @@ module ctrl_tb;
     end
   end
 
-  // detector: early below the trim target, wide on request
-  assign early = $signed(trim) < trim_target;
+  // detector: early below the trim target, wide on request; with trim_lag below 1 the
+  // settled error follows the code as a first-order loop would
+  always @(posedge ref_clk) trim_seen <= trim_seen + trim_lag * ($itor($signed(trim)) - trim_seen);
+  assign early = trim_lag < 1.0 ? trim_seen < trim_target - 0.5 : $signed(trim) < trim_target;
   assign wide  = wide_force;
 
   always @(dut.seq.state_code) if (dut.seq.state_code == 4'd2) searched = 1'b1;
@@ -108,6 +112,7 @@ module ctrl_tb;
 
   task automatic reset_all();
     scale = 1.0; ref_on = 1'b1; div_on = 1'b1; trim_target = 3; wide_force = 1'b0; bound = 1'b0;
+    trim_lag = 1.0; trim_seen = 0.0;
     #1 presetn = 1'b0;
     repeat (3) @(negedge pclk);
     presetn = 1'b1;
@@ -334,6 +339,15 @@ module ctrl_tb;
     apb_write(5'h00, 32'h09);
     wait_lock(1500, ok);
     verify("lock with the trim stopped at -32", ok && $signed(trim) == -32);
+
+    // A loop that follows a trim step slowly swings the code over four values
+    // (up, up, up, down, down, down) and never turns twice in a row.
+    reset_all();
+    trim_lag = 0.02;
+    apb_write(5'h00, 32'h09);
+    wait_lock(1500, ok);
+    verify("lock with the trim swinging about a lagging loop", ok);
+    verify("lagging trim settled next to its target", $signed(trim) >= 1 && $signed(trim) <= 4);
 
     // manual trim
     reset_all();

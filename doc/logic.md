@@ -38,7 +38,7 @@ A relock from kept codes is the preset with `rst` high through the pump wait, th
 
 The trim runs from the wake of the detector, not from lock. It steps by one LSB on the majority of 16 `early` votes. A majority of `early` raises the code, which delays the detector's reference arm and so moves the loop's settled error later. Eight votes of 16 make a tie and leave the code alone. After each step the next `TRIM_BLANK` samples (6) are not counted. The loop needs several cycles to follow a step (its error moves by about 1 - g a cycle), so those samples still show the old code, and in the logic bench they voted it straight back: the code cycled over three values and never settled. The code is `TRIM_BITS` wide, two's complement, and stops at its ends (-32 and 31 today). `early` is sampled from the undelayed reference and the feedback, as the ring's mux sees them, so the votes follow the real phase offset and not the trimmed detector path.
 
-The trim counts as settled after two votes in a row that reverse its direction. A tie, or a vote that would push the code past an end, counts as a reversal, because otherwise a seed whose offset needs more than the range would never lock. Lock is declared once the trim has settled and then 8 samples in a row have had no `wide`. Before lock every trim step restarts that count, because a changed code moves the detector's zero-charge point by one LSB and the loop needs a few cycles to follow. The order matters because a seed whose untrimmed offset lies beyond the `wide` window would otherwise never lock, while a trim that waited for lock would never move.
+The trim counts as settled after two turns since the search began. A turn is a vote that reverses the trim's direction, a tie, or a vote that would push the code past an end, the last because a seed whose offset needs more than the range would otherwise never lock. The turns need not come in a row. The loop follows a step over several samples, so near its threshold the code swings over three or four values (for example down, down, up, up), and on the merged detector's typical fit (six-bit trim, 0.90 ps LSB) a rule that wanted two reversals in a row never settled at N = 15 or in four power-up cases. Lock is declared once the trim has settled and then 8 samples in a row have had no `wide`. Before lock every trim step restarts that count, because a changed code moves the detector's zero-charge point by one LSB and the loop needs a few cycles to follow. The order matters because a seed whose untrimmed offset lies beyond the `wide` window would otherwise never lock, while a trim that waited for lock would never move.
 
 The settled state is kept with the code through standby and a lost reference. A relock from kept codes therefore needs only the 8 quiet samples and does not wait for three more votes. A new search starts the trim again from the TRIM register's code. With `auto_trim` off the trim follows the TRIM register and counts as settled.
 
