@@ -140,8 +140,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - M4
      - Static phase and spur were met only on the pdcp bench's own eight seeds. On eight other seeds at ss one seed ended at the trim's end stop with 7.18 ps against 5, and the worst seed's 3.01 ps implies about -36.4 dBc, which the loop deck without mismatch never shows.
      - serious
-     - The detector's early paths were matched by fins, the ring's fb buffer and its copy widened to 6 and 12 fins, and a six-bit trim built, which brought the mismatch-free ``early`` threshold to -0.19, -0.16 and -0.49 ps at tt, ss and ff and its sigma over the bench's seeds to 0.83 ps at tt and 1.38 ps at ss. A later rebuild found the sign-bit step to be the code nets' settling, not the bit's size, and made them stiff: static phase 2.90 and 1.99 ps, trim cover +2.00 and +1.51 ps and threshold sigma 1.17 and 0.70 ps at ss and tt (runs ``thr_pdcp_ss`` and ``thr_pdcp_tt``), with the spur budget over seeds at 4.08 ps (-33.8 dBc) at ss. Merged with the window repairs it lost one acquisition case's first charge at ss, so it is not merged and is kept as ``doc/unmerged/repairs_and_threshold.patch`` (``doc/failures.md``).
-     - *Pending*: ``spur_over_seeds``, ``static_phase_draws``, ``trim_cover``.
+     - The detector's early paths were matched by fins, the ring's fb buffer and its copy widened to 6 and 12 fins, and a six-bit trim built, which brought the mismatch-free ``early`` threshold to -0.19, -0.16 and -0.49 ps at tt, ss and ff and its sigma over the bench's seeds to 0.83 ps at tt and 1.38 ps at ss. A later rebuild found the sign-bit step to be the code nets' settling, not the bit's size, and made them stiff: static phase 2.90 and 1.99 ps, trim cover +2.00 and +1.51 ps and threshold sigma 1.17 and 0.70 ps at ss and tt (runs ``thr_pdcp_ss`` and ``thr_pdcp_tt``), with the spur budget over seeds at 4.08 ps (-33.8 dBc) at ss. It landed with the window repairs (commit 5dd0ece). On the merged circuits static phase is 2.18, 2.93 and 2.11 ps at tt, ss and ff, but the trim misses mean ± 4σ of the need by 3.42 to 6.54 ps and the offset budget over seeds is 3.50, 4.47 and 3.01 ps (-33.0 dBc at ss), with the mux's branch mismatch now measured by the pdcp bench over its seeds (runs ``m3_pdcp_*``).
+     - The pdcp bench's rows ``static_offset_budget`` and ``spur_over_seeds`` at every corner. *Pending*: ``static_offset_budget``, ``spur_over_seeds``, ``static_phase_draws``, ``trim_cover``.
    * - M5
      - CI was near its hard limit before the model, logic, flow and jitter are added: 79 to 97.5 minutes on fresh clones, mostly six pdcp runs of 57 to 70 CPU minutes and nine loop runs of 31 to 53.
      - serious
@@ -155,12 +155,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N1
      - The time at which ``rst`` falls was not constrained. Released more than about 75 ps after the reference edge at the mux, the ring takes its phase from the release: in the window bench's netlist at tt at 5.0 GHz, releases 30, 75, 110 and 150 ps after the edge gave first errors of 7.6, 4.9, +41.0 and +86.7 ps, the last past the lead and into the runt of M2.
      - serious
-     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (0 to 40 ps after the reference edge at the mux) as a timing constraint for the flow. A latch that retimes the release by the reference inside the analog block was built and swept from -100 ps to 1.5 ns, and it removed the release's effect, but the aligned start at 3.75 GHz is about 13 ps late whatever the release, so its 10 ps row misses at N = 12, and it is not merged (``doc/failures.md``).
+     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (0 to 40 ps after the reference edge at the mux) as a timing constraint for the flow. A latch that retimes the release by the reference inside the analog block was built again on the merged circuits, judged by the restated rows (spread of the first error over the release sweep within 3 ps, first error inside the lead), which it met at every corner in the window and acquisition benches. It is kept as ``doc/unmerged/release_and_bias_hold.patch``, because the loop and pdcp benches have not been run on it at every corner and CI's time does not yet allow its cost.
      - The model bench's release sweep (``release_error`` in its Params). The logic bench's case ``late_release``. *Pending*: ``release_retime``.
    * - N2
      - The pump's switched-capacitor current reference collapses whenever the reference stops, which standby does: 1 µs after the stop the up current was 1.3% of its settled value, and it took about 19 cycles to recover after the reference returned. Relock was budgeted with the pump at full current from the wake.
      - serious
-     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, and a wake from standby keeps vctrl. A hold timer in the switched-capacitor reference, restarted by each reference edge, was built and kept the up current within 1.14% of settled after a 1 µs stop at tt (3.2% at ss, 0.8% at ff). It waits with the retiming latch (N1).
+     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, and a wake from standby keeps vctrl. A hold timer in the switched-capacitor reference, restarted by each reference edge, was built and kept the up current within 1.14% of settled after a 1 µs stop at tt (3.2% at ss, 0.8% at ff). It was built again with a rvt switch that leaks 0.73 nA at 105 °C, kept the up current within 0.66% after a 1 µs stop at every corner, and waits with the retiming latch in the same patch (N1).
      - The model bench's ``relock_cycles`` at every corner and the logic bench's standby cases. *Pending*: ``pump_standby_bias``.
    * - N3
      - ``model_error_pct`` could not catch a factor of 2 in loop gain. It scaled the largest per-cycle difference by the response's peak, which is cycle 0 and set by the stimulus alone, so a model with half or double the pump gain differed by about 11% and passed.
@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N4
      - Static phase held on the pdcp bench's own draws only. On eight further seeds it read 12.99, 11.42 and 14.90 ps at tt, ss and ff against 5, with a seed at the trim's end stop at every corner and, at ss, a seed on an ``early`` threshold of 5.14 ps around a nominal 3.69 ps.
      - serious
-     - As M4: the threshold's nominal value and spread were brought to about zero and 1.4 ps at ss, and a six-bit trim built, on a branch that is not merged (M4). ``make pdcp-draws`` runs the pdcp bench on seeds 9 to 24 at ss outside CI; on today's circuits it gives 11.46 ps worst, four seeds above 5 ps, and a threshold sigma of 3.10 ps (run ``pdcp_draws_ss``).
+     - As M4: the threshold's nominal value and spread were brought to about zero and 1.4 ps at ss, and a six-bit trim built (M4, landed in commit 5dd0ece). ``make pdcp-draws`` runs the pdcp bench on seeds 9 to 24 at ss outside CI; on today's circuits it gives 11.46 ps worst, four seeds above 5 ps, and a threshold sigma of 3.10 ps (run ``pdcp_draws_ss``).
      - *Pending*: ``static_phase_draws``, ``trim_cover``.
    * - N5
      - The loop bench could not simulate N = 14 at ss: its fast settling run stopped at 17.79 ns in "timestep too small" in the middle of a ring cycle.
@@ -180,15 +180,15 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - P1
      - vctrl is not held through standby when hot, yet the wake after any standby skips the preset. With ``preset`` low the divider's midpoint floats, the sram pull-up out-leaks the pull-down at 105 °C, and the lvt preset switch leaks the midpoint's 0.58 V into vctrl at 1 to 2 mV/µs, so a wake after about 28 µs of standby at ss relocks in more than 40 cycles.
      - serious
-     - Hold vctrl in standby by driving the midpoint from a copy of vctrl with the pump's bias kept, state the longest standby that the hold serves, and make a longer standby wake through the preset by a ``pclk`` timer. Not built yet.
+     - Hold vctrl in standby by driving the midpoint from a copy of vctrl with the pump's bias kept, state the longest standby that the hold serves, and make a longer standby wake through the preset by a ``pclk`` timer. Built on the merged circuits and kept as ``doc/unmerged/standby_hold.patch``: the worst drift at ss was 6.70 mV in 100 µs, for a hold of about 460 µs with a 400 µs timer, but only ss on one seed was run, and the hold needs the pump's bias hold (N2).
      - *Pending*: ``standby_hold``.
    * - P6
      - CI was 17 minutes short of its 120-minute limit (103 minutes and 628 CPU minutes on a fresh clone) before the flow, the jitter estimate and the N = 12 runs were added, because the loop bench repeated the model bench's whole fit and cosimulation, and the bandwidth fault reran the model bench's mostly serial fits at every corner on one core.
      - serious
      - The loop bench measures only what its step comparison reads (``StepParams``), reuses its detector runs, scales the whole deck's tuning from one run, runs the side presets on the chosen band alone, and ends unlocked before its settling runs when a probe's first window does not charge the right way, so the planted lock fault costs about 10 CPU minutes. The model bench's fits take fewer points and one cosimulation serves cold lock and relock. ``.ci/run`` prints each bench's and each fault's CPU minutes and the whole run's CPU and wall time.
-     - The fresh-clone CI run of commit a74d2b5: 83.5 minutes and 458.8 CPU minutes (103 minutes and 628 before), the faults 55.7 CPU minutes, loop 51.5 to 65.1 and model 12.5 to 14.6 a corner. *Pending*: ``ci_time``, ``loop_cpu``, ``model_cpu``.
+     - The fresh-clone CI run of commit a74d2b5: 83.5 minutes and 458.8 CPU minutes (103 minutes and 628 before), the faults 55.7 CPU minutes, loop 51.5 to 65.1 and model 12.5 to 14.6 a corner. The merged circuits add about 110 CPU minutes (pdcp 51 to 69, loop 63 to 84, model 22 to 29 a corner, runs ``m3_*`` and ``m4_*``). *Pending*: ``ci_time``, ``loop_cpu``, ``model_cpu``.
    * - P7
      - Static phase still failed on draws that the benches never use once the threshold revision was in: on eight such seeds it read 5.32 ps at tt and 11.98 ps at ss, with the worst seeds settled at large negative codes where their early votes flipped 4.5 to 12 ps away from the threshold measured at code 0.
      - serious
-     - Measure each seed's early threshold at its settled code, trim where the early sampler cannot see it if the trim moves it, and cut the pump's zero-charge spread over seeds so that mean ± 4σ of the needed trim lies inside the trim with 3 ps to spare. Not built yet.
+     - Measure each seed's early threshold at its settled code, trim where the early sampler cannot see it if the trim moves it, and cut the pump's zero-charge spread over seeds so that mean ± 4σ of the needed trim lies inside the trim with 3 ps to spare. Not built yet. The mux's branch mismatch in the offset budget is now measured by the pdcp bench over its seeds (0.87 and 1.06 ps at tt and ss).
      - *Pending*: ``static_phase_draws``, ``trim_cover``.

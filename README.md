@@ -26,38 +26,41 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.75 | 2.54 | 2.20 | 2.83 | ring bench | schematic |
-| range_high (GHz) | ≥ 5.0 | 8.34 | 6.60 | 9.94 | ring bench | schematic |
-| band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
-| static_phase (ps) | ≤ 5 | 1.72 | 3.01 | 2.37 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
-| trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
-| static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 11.46, 3.88, 2.65 | | pdcp bench, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws`) | schematic |
-| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 2.11 | 3.28 | 1.71 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
-| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 2.58 | 2.58 | 1.68 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
+| range_low (GHz) | ≤ 3.75 | 2.52 | 2.18 | 2.80 | ring bench, runs m3_ring_tt, m3_ring_ss, m3_ring_ff | schematic |
+| range_high (GHz) | ≥ 5.0 | 8.12 | 6.43 | 9.67 | same | schematic |
+| band_overlap (%) | ≥ 10 | 47.7 | 42.4 | 43.5 | same | schematic |
+| static_phase (ps) | ≤ 5 | 2.18 | 2.93 | 2.11 | pdcp bench, 8 seeds, runs m3_pdcp_tt, m3_pdcp_ss, m3_pdcp_ff | schematic |
+| trim_cover (ps) | ≥ 0 | -3.42 | -6.54 | -6.28 | same | schematic |
+| static_offset_budget (ps), own row | ≤ 3 | 3.50 | 4.47 | 3.01 | same (mux mismatch measured over the seeds at tt and ss, typed in at ff) | schematic |
+| spur_over_seeds (dBc), own row | ≤ -35 | -35.15 | -33.01 | -36.45 | same | schematic |
+| static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 11.46, 3.88, 2.65 | | pdcp bench before the merge, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws`); not run on the merged circuits | schematic |
+| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 0.77 | 0.75 | 1.11 | pdcp bench, runs m3_pdcp_* | schematic |
+| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 0.55 | 0.53 | 0.75 | same | schematic |
+| lor rows (pump off, hold drift, bound), own rows | see `signoff/licspine.toml` | met (0.019 mV) | met (0.022 mV) | met (0.021 mV) | same | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 (same figures) | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs m3_loop_tt, m4_loop_ss (24 settling cycles) and m3_loop_ff | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
-| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +47.70 | -55.94 / +47.86 | -56.34 / +49.31 | same | schematic |
-| spur (dBc) | ≤ -35 | -53.89 | -41.97 | -55.25 | loop bench, whole run, CI run of commit a74d2b5 (runs c2_loop_tt, c1_loop_ss and c1_loop_ff gave the same) | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.487 | | | loop bench, whole run two_tt (spine apart: 11.33 mW) | schematic |
-| window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
-| window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
-| acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI runs of commits f38f7b5 and ffe79c5 (same figures) | schematic |
-| acquire_short_phases, own row | 0 | 0 | 1 | 0 | same | schematic |
-| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
+| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.84 / +56.05 | -56.02 / +55.98 | -56.16 / +56.08 | same | schematic |
+| spur (dBc) | ≤ -35 | -36.37 | -36.66 | -35.86 | loop bench, whole run, same runs (-53.89, -41.97 and -55.25 before the merge, `doc/failures.md`) | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.515 | | | loop bench, whole run m3_loop_tt (spine apart: 11.33 mW) | schematic |
+| window_lead (ps), own row | ≥ 36 | 62.6 | 51.6 (56.5 at 0 °C) | 68.3 | window bench, runs m3_window_* | schematic |
+| window_close (ps), own row | ≥ 20 | 41.5 | 60.4 (53.2 at 0 °C) | 31.1 | same | schematic |
+| acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, runs m3_acquire_* | schematic |
+| acquire_short_phases, own row | 0 | 0 | 0 | 0 | same | schematic |
+| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.35 | 0.43 | 0.24 | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| bandwidth (MHz) | ≤ 31 | 17.6 | 11.8 | 17.4 | model bench on the reduced fits, CI run of commit a74d2b5 (17.5, 11.7 and 17.3 before, CI run of commit 65816dd) | model |
-| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | same run, the logic deciding (unchanged from commit 65816dd) | model |
-| relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 | same | model |
-| model_agreement (%) | ≤ 20 | 12.76 | 20.32 | 7.57 | loop bench against the model on its own step fit, CI run of commit a74d2b5 (8.18, 25.70 and 7.29 on the model bench's Params before, CI run of commit 65816dd) | model and schematic |
+| bandwidth (MHz) | ≤ 31 | 17.1 | 10.7 | 21.2 | model bench, runs m4_model_tt, m4_model_ss, m4_model_ff | model |
+| cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
+| relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
+| model_agreement (%) | ≤ 20 | 11.80 | 21.52 | 10.54 | loop bench against the model on its own step fit, runs m3_loop_tt, m4_loop_ss, m3_loop_ff | model and schematic |
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
-| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, CI run of commit 65816dd | model and RTL |
+| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
 | flow rows | | not built | | | logic | |
 
-The runs behind each figure (`two_tt`, `two_ss`, `two_ff`, `s3_pdcp` and the earlier ring, spine and window runs), how the loop bench decides lock, and what changed in the detector and the pdcp bench for these figures are written out once, in `doc/datasheet.md` under Results.
+The runs behind each figure (the `m3_*` and `m4_*` runs of `signoff sim` on the merged circuits, one bench at one corner each, up to 13 at once on 8 cores, and the earlier spine runs), how the loop bench decides lock, and what changed in the detector and the pdcp bench for these figures are written out once, in `doc/datasheet.md` under Results.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 

@@ -82,6 +82,8 @@ The model comparison reads only the parameters that a step response at the whole
 
 Runs `two_tt`, `two_ss` and `two_ff` (`signoff sim signoff/licspine.toml loop --corner X` on commit 20c1757, tt and ff side by side and ss after them, with other benches on the machine) gave these figures. At tt the first comparisons were -55.91 and +47.70 ps, the settling runs moved vctrl 0.977 and 1.037 of the way and settled at 1.89 and 2.62 ps against an offset of 1.58 ps at code -1. At ff they were -56.34 and +49.31 ps, with travels of 0.999 and 1.030 and settled errors of 1.29 and 1.60 ps against 0.95 ps at code -6. At ss they were -55.94 and +47.86 ps, with travels of 0.936 and 1.029 and settled errors of 1.06 and 4.17 ps against 3.03 ps at code 1. In the whole runs every reference cycle held 16 edges (21 cycles counted), the first error after the step was -17.69 ps at tt, -16.33 ps at ss and -18.40 ps at ff, and the pump moved vctrl down by 1.57, 1.36 and 1.79 mV in that window. The spur was -53.67 dBc at tt, -41.85 dBc at ss and -55.00 dBc at ff, and the loop drew 0.487 mW at tt without the spine (11.33 mW for the spine). Each settling run took 8.1 to 8.7 CPU minutes, the whole run 20.5 (tt), 17.1 (ss) and 22.2 (ff), and the bench 41 to 48 CPU minutes a corner in all, against three whole runs of 40.6 to 44.9 CPU minutes each before. The fresh-clone CI run of commit ffe79c5 gave the same figures, with settling runs of 10.1 to 10.7 CPU minutes, whole runs of 18.8 to 24.3 and 47 to 57 CPU minutes a corner for the bench.
 
+On the merged circuits (the threshold revision with the six-bit trim, the mux's mutex and handover gate and the detector's close reset, commit 5dd0ece on) runs m3_loop_tt, m4_loop_ss and m3_loop_ff gave first comparisons of -55.84 and +56.05 ps at tt, -56.02 and +55.98 ps at ss and -56.16 and +56.08 ps at ff, travels of 0.966 to 1.070 and settled errors of -0.80 to -2.49 ps against offsets of -0.21, -0.64 and -0.79 ps at codes -4, -3 and -8. The spur was -36.37, -36.66 and -35.86 dBc, because the injected edge leaves the mux about 2 ps later than the ring's own edge would, which `early` does not see (`doc/failures.md`). Model agreement was 11.80, 21.52 and 10.54%, and the bench took 74.9, 62.7 and 84.3 CPU minutes. The ss run had 24 settling cycles and the tt and ff runs 16, which CI now runs as 24.
+
 The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner on the bench's eight seeds with the code that `early` picks, including seeds that stop at an end of the trim. On 16 further seeds at ss (run `pdcp_draws_ss`) it reaches 11.46 ps, with four seeds above 5 ps, so the row holds on the bench's draws only (`static_phase_draws`). The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 16.8 ps at slow when wire loads double (run `s4_pdcp`); both are in `signoff/pending`.
 
 Lock can sit anywhere from 0.24 to 0.43 V of vctrl over N = 12 to 16 and the three corners (0.289 to 0.416 V at tt, 0.243 to 0.430 V at ss, 0.310 to 0.429 V at ff), from the ring bench's tuning tables and the band search's rule (`benches/lock_range.py`, ring bench runs of this commit's ring). The pump's zero-charge point still moves by about 7 ps between mid-rail and those ends, and the trim takes it up, so static phase after trim stays within 3.3 ps there without mismatch (the range-end rows above). With doubled wire loads the range widens to 0.222 to 0.437 V.

@@ -131,7 +131,7 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 ## The repairs, from branches to the design
 
-The threshold revision with the six-bit trim and the mux's mutex and handover gate with the detector's close reset were each built and run on their own branch, then merged and kept for a while as `doc/unmerged/repairs_and_threshold.patch`. They are in the design since commit 5dd0ece, and their devices are in the netlists. The retimed release with the pump's bias hold is described below as it was first built. The paragraphs that follow keep what went wrong on the way.
+The threshold revision with the six-bit trim and the mux's mutex and handover gate with the detector's close reset were each built and run on their own branch, then merged and kept for a while as `doc/unmerged/repairs_and_threshold.patch`. They are in the design since commit 5dd0ece, and their devices are in the netlists. The retimed release with the pump's bias hold is described below as it was first built. It was built again on the merged circuits, with the hold switch into x made rvt at 40 nm, and the vctrl hold in standby was built beside it. Both are kept as patches, `doc/unmerged/release_and_bias_hold.patch` and `doc/unmerged/standby_hold.patch`, which apply to commit a442b32 with `git apply` and carry their own notes for this file and `signoff/pending`. They wait because the loop, pdcp and model benches have not been run on them at every corner and CI's time does not yet allow their cost. The paragraphs that follow keep what went wrong on the way.
 
 **The reset's release was retimed by the reference and the pump's bias held while the reference is stopped (branch rel).** This branch holds main's five-bit detector, so a rebuild on top of thr keeps trim5 on xpd. The changes in circuits/*.sp were these:
 

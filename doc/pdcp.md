@@ -63,6 +63,10 @@ In the same runs the `early` threshold's spread was 0.8 ps (σ over seeds 1 to 8
 
 The trim line is six bits of MOS loads on the reference arm's clock, a 24-fin unit on a 10-fin driver, with an LSB of 0.90 ps at tt and ff and 0.95 ps at ss and a range of about -30 to +29 ps. Each code net is driven by a wide buffer and decoupled, so it settles in the 0.8 ns that the pdcp bench gives a code change. The weights then add, the sign bit is exactly 32 units, and the step from code -1 to code 0 is one LSB (0.85 and 0.86 ps at tt and ss in runs thr_pdcp_tt and thr_pdcp_ss, 0.87 ps at ff in a scratch deck). With the buffers of the earlier rebuild the nets settled only partly at ss, so code 0 read 6.8 ps early right after code -1, the top codes reached only +18 ps, and the step across the sign bit was lost. The trim must cover the zero-charge offset minus the `early` threshold over seeds and corners.
 
+## Offset budget over seeds
+
+The spur that the static offset implies is budgeted over the bench's seeds as the worst seed's static phase after trim, half an LSB for the dither between two codes and the mux's own branch mismatch. The bench measures that mismatch itself from runs of the ring alone at band 8 (`ring.mux_offset`), a free run and two injections 5 ps either side of the ring's edge for each seed and once without mismatch, and takes the largest move of the mux's offset from the mismatch-free value. At tt and ss it is 0.87 and 1.06 ps around -0.73 and -0.96 ps (runs m3_pdcp_tt and m3_pdcp_ss), and the nine ring pairs cost about 3 CPU minutes a corner. Budgets of 3.50 and 4.47 ps follow, -35.15 and -33.01 dBc.
+
 ## Lock vctrl range
 
 Lock can sit anywhere in the part of a band's fine range that the band search leaves, so the pump must be balanced over that part and not only at mid-rail. The search presets vctrl to vdd/2 and keeps the band whose count of `div` over 64 reference cycles is nearer 64, which puts the boundary between two bands half-way between their frequencies at the preset. A count can be one edge off on each of the two bands, and that moves the boundary by 1/64 of the target either way. `benches/lock_range.py` takes the ring bench's tuning table (16 bands at vctrl 0.20, 0.35 and 0.50 V), fits a parabola through each band's three points, finds the span of targets between 3.75 and 5.0 GHz that the search can leave on each band, and solves for the vctrl at which the band runs at either end of that span. It never extrapolates past the table.
