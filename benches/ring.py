@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from licspine import ring_measure, spice  # noqa: E402
-from licspine.measure import crossings  # noqa: E402
+from licspine.measure import MeasureError, crossings  # noqa: E402
 
 VCTRL = (0.20, 0.35, 0.50)
 MID = 1
@@ -150,15 +150,17 @@ def mux_offset(c, band, name, seed=None, mismatch=False, cells=()):
     start, stop = t0 - period / 4, t0 + period / 4
     sel = "PWL(0 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (
         start - EDGE / 2, start + EDGE / 2, stop - EDGE / 2, stop + EDGE / 2)
-    mux_ref = []
+    ref_edges, x_edges = [], []
     for error in (-5e-12, 5e-12):
         ref = "PULSE(0 {vdd} %g %g %g 10n 20n)" % (t0 + error - ref_delay - EDGE / 2, EDGE, EDGE)
         run = run_injection(c, "%s_%+d" % (name, round(error * 1e12)), band, ref, sel, tstop,
                             seed, mismatch, cells)
-        ref_edge = first_after(crossings(run[0], run[3], level, "rise"), start)
-        x_edge = first_after(crossings(run[0], run[2], level, "rise"), start)
-        mux_ref.append(x_edge - ref_edge)
-    return float(np.mean(mux_ref) - mux_fbi)
+        ref_edges.append(first_after(crossings(run[0], run[3], level, "rise"), start))
+        x_edges.append(first_after(crossings(run[0], run[2], level, "rise"), start))
+    try:
+        return ring_measure.branch_offset(ref_edges, x_edges, mux_fbi)
+    except MeasureError as err:
+        raise spice.SimError("%s: %s" % (name, err))
 
 
 def main():

@@ -92,6 +92,23 @@ def slopes(vctrl, freq):
     return out
 
 
+def branch_offset(ref_edges, out_edges, fbi_delay):
+    """The mux's reference branch delay less its feedback branch delay (fbi_delay), from
+    the reference and output edges of injections on either side of the ring edge. The
+    output must move with the reference, or the ring's own edge passed instead."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if ref_edges.size < 2 or ref_edges.shape != out_edges.shape or not np.all(np.isfinite(ref_edges)) \
+            or not np.all(np.isfinite(out_edges)) or not np.isfinite(fbi_delay):
+        raise MeasureError("branch offset needs matching finite edges of at least two injections")
+    spread = ref_edges.max() - ref_edges.min()
+    moved = out_edges[np.argmax(ref_edges)] - out_edges[np.argmin(ref_edges)]
+    if spread <= 0 or abs(moved - spread) > 0.5 * spread:
+        raise MeasureError("the mux output moved %.3g s for a %.3g s move of the reference"
+                           % (moved, spread))
+    return float(np.mean(out_edges - ref_edges) - fbi_delay)
+
+
 def edge_shift(free, injected, after, count):
     """Mean shift of `count` rising edges that follow `after`, injected run minus free run."""
     free = np.asarray(free, dtype=float)

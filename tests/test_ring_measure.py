@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from licspine.measure import MeasureError
-from licspine.ring_measure import (cycle_edges, edge_shift, frequency, injection_beta,
+from licspine.ring_measure import (branch_offset, cycle_edges, edge_shift, frequency, injection_beta,
                                    mean_between, overlap_min, overlaps, slopes)
 
 VCTRL = (0.20, 0.35, 0.50)
@@ -181,3 +181,27 @@ def test_edge_shift_rejects_a_lost_edge():
 def test_beta_rejects_a_zero_error():
     with pytest.raises(MeasureError):
         injection_beta(1e-12, 0.0)
+
+
+def test_branch_offset_known_answer():
+    # reference at 0 and 10 ps, output 17 ps later each time, feedback branch 16 ps
+    assert branch_offset([0.0, 10e-12], [17e-12, 27e-12], 16e-12) == pytest.approx(1e-12)
+    assert branch_offset([10e-12, 0.0], [27e-12, 17e-12], 16e-12) == pytest.approx(1e-12)
+    assert branch_offset([0.0, 10e-12], [15e-12, 25e-12], 16e-12) == pytest.approx(-1e-12)
+
+
+def test_branch_offset_refuses_an_output_that_stayed_on_the_ring_edge():
+    # the ring's own edge passed both times, so the output did not follow the reference
+    with pytest.raises(MeasureError):
+        branch_offset([0.0, 10e-12], [21e-12, 21e-12], 16e-12)
+    with pytest.raises(MeasureError):
+        branch_offset([0.0, 10e-12], [27e-12, 17e-12], 16e-12)
+
+
+def test_branch_offset_refuses_garbled_edges():
+    with pytest.raises(MeasureError):
+        branch_offset([0.0], [17e-12], 16e-12)
+    with pytest.raises(MeasureError):
+        branch_offset([0.0, float("nan")], [17e-12, 27e-12], 16e-12)
+    with pytest.raises(MeasureError):
+        branch_offset([0.0, 10e-12], [17e-12], 16e-12)
