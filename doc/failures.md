@@ -214,6 +214,8 @@ The acquisition bench read each case's first charge just before the next window 
 
 **The merged circuits in the loop bench.** Branch merge was then merged with the loop bench's reduced fit (branch integ, commit 63c958e) and the loop bench run at ff and ss. At ff (run i_loop_ff) both starts locked from first comparisons of -56.16 and +56.08 ps, with the slow start aimed at 56 ps again, travels of 0.982 and 1.050 and settled errors of -1.94 and -1.72 ps against an offset of -0.79 ps at code -8. The whole run counted every cycle, and model agreement was 18.91%, but the spur was -35.86 dBc against -55.25 dBc on main (run c1_loop_ff), and the bench took 75.2 CPU minutes. The spur's cause was not traced. At ss (run i_loop_ss) the fast settling run stopped at 22.59 ns in "timestep too small" on the branch current of the ideal source that holds `preset` low, which is review finding N5 (`n5_preset_source`) now met at N = 16. The pdcp bench at ff was stopped unfinished, the loop bench at tt and the model bench were not run on the merged circuits, and the pdcp and acquisition benches take 42 to 46 and 13 to 14 CPU minutes a corner there. The merge therefore stays out of the design. `doc/unmerged/repairs_and_threshold.patch` holds branch merge as a patch against this main (it applies with `git apply`), and the next attempt should start with the preset source of N5 and the ff spur.
 
+**What the two patches hold, to redo them if they no longer apply.** The release patch (branch release) draws the retime latch and the bias hold as the branch rel paragraph above lists them, with three changes: the switch from the reference device into x is rvt at l = 40n (0.73 nA at 105 C and 0.33 V against 10.0 nA for the 4-fin lvt one), `track` rises a period and a half after the ref_clk edge that launches the release (half a period after the edge that takes it, because a whole period would race the detector's fb arm), and PUMP_WAIT is 0, because the up current is within 1% of settled in the first cycle after a stop. The pump's start state takes the hold switches' inner nodes xs and vgr, the loop bench's release probes stop after the edge that now takes the release, and the acquisition bench reads the hold timeout on the stop only, because at ff the first discharge after the return cannot empty the timer node and the hold opens once for 35 ps. Its window and acquisition runs (rel2_window_*, rel2_acquire_*) met every row at every corner. The standby patch (branch standby) ties `vm` to `vrep` through a 1-fin rvt transmission gate (Nhn, Nhp) that is on while `preset` is low, gives cpump and filter a `vrep` port with Cw_vrep in licspine.sp, adds `benches/standby.py`, which holds vctrl with a source and reads the holding current after 192 reference cycles (a free vctrl over 100 us would take about 2 CPU hours a deck), and a 40000-cycle `HOLD_TIMEOUT` on `pclk` that clears `keep_vctrl`. Its one run (sb2_ss) gave -6.70 mV in 100 us at ss from 0.43 V.
+
 **The merge landed, and the spur rose to about -36 dBc.** The N5 stop went away with `preset` held through 1 kΩ, and the acquisition, window, ring and pdcp benches held every row that they met before at every corner (runs m3_acquire_*, m3_window_*, m3_ring_*, m3_pdcp_*). The loop bench locked at tt and ff with both starts aimed 56 ps off, but at ss (run m3_loop_ss) the slow start, later than the 52 ps lead, kept its own cycles until the pump had pulled it in: its error grew to 114 ps, came back through zero and was inside the `wide` window only 15 cycles after the first comparison, so the bench's hold test over the last 8 of 16 settling cycles failed. The settling runs now get 24 cycles (run m4_loop_ss). The fast start at ss was also slower than before (-16.9 ps eight cycles after the first comparison against -13.2 ps), because the wider fb buffer moves the lock value to 0.347 V, where the band's slope is 5% lower.
 
 The whole run at tt gave a spur of -36.37 dBc against -53.89 dBc before (run m3_loop_tt, against the CI run of commit a74d2b5). The mux output's edges over the spur window ramp by -0.19 ps a cycle and jump back by 2.8 ps at each injection. The loop settles with the ring's edge 1.0 ps ahead of the reference at the mux, where `early` puts it, but the injected edge leaves the mux 18.9 ps after the reference, about 2 ps later than the ring's own edge would have, so each injection moves the edge by about 3 ps. Before the merge the loop settled with the ring's edge 1.3 to 2 ps behind the reference and the injected edge 17.4 ps after it, which left about 0.2 ps. The handover gate's extra series device (`bl | arm` in the reference branch) is the likely source of the slower reference branch near zero error, which the ring bench, injecting 5 and 10 ps either side, does not show (mux offset -0.6 ps there). The cure is to put the `early` threshold, or the trim's target, where the injected edge matches the ring's own, which needs a detector and mux revision and a rerun of the pdcp and loop benches at every corner. It was not done this time.
