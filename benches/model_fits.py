@@ -1,7 +1,7 @@
 """Block runs that give the loop model its parameters at one corner."""
 
 import sys
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,25 +37,32 @@ TUNING_GROUPS = ((tuple(range(0, 8)), 2.2e-9), (tuple(range(8, 16)), 1.3e-9))
 # sweep's order, so that the points either side of zero, which set the injection's
 # gain, land where they did at every corner, and the -28 ps window takes up the larger
 # residual after -250 ps. The first four late windows also keep their order, because
-# the late ring is swallowed among them at ff. The last late window only times the one
-# before it.
+# the late ring is swallowed among them at ff. The last late window has no residual of
+# its own and only times the one before it. We stop at the 320 ps target, so the table
+# ends near 200 ps. The window after it (about 530 ps) moved no row at any corner, but
+# dropping the 320 ps window too moved cold lock at ff by 3%.
 EARLY_ERRORS = (-250, -28, -18, -10, -4, 2, 16, 26, 36)
-LATE_ERRORS = (44, 52, 60, 70, 320, 250)
+LATE_ERRORS = (44, 52, 60, 70, 320)
 CORRECTION_MAX_STEP = "2p"
 # A run that still stops in "timestep too small" near a reference edge drops that
 # window from its targets and is repeated, at most twice.
 CORRECTION_RETRIES = 2
 
-# release sweep, rst's fall after the reference edge at the mux, ps
-# The logic releases 40 ps after the edge, and past about 150 ps the first error
-# follows the release one for one. The early and late correction runs release at 80
-# and 40 ps and give those points, so only the late release has a run of its own. The
-# late run releases at 40 ps, where the first error is the same as at 0 and 30 ps, so
-# that its windows land where the full sweep's did.
+# release points, rst's fall after the reference edge at the mux, ps
+# The logic releases 40 ps after the edge. The early and late correction runs release
+# at 80 and 40 ps and give the model's two release points. The late run releases at
+# 40 ps, where the first error is the same as at 0 and 30 ps, so that its windows land
+# where the full sweep's did.
+# Note that the model holds the first error flat past 80 ps, while on transistors it
+# follows the release one for one past about 150 ps. The run at 1500 ps that showed it
+# moved no row and was dropped, so a logic that releases later needs it back.
 EARLY_RELEASE = 80
 LATE_RELEASE = 40
-RELEASE_DELAYS = (1500,)
-RELEASE_TAIL = 0.6e-9
+
+# trim run, the codes behind the bit weights and the LSB
+# The bench's trailing -1 and repeated 0 only check the sign step, which the model
+# does not use.
+TRIM_CODES = (0, 1, 2, 4, 8, 16, -32, 31)
 
 # pump curve, ps at the mux ports
 PUMP_VCTRL = (0.22, 0.35, 0.48)
@@ -228,26 +235,7 @@ def ps(value):
     return "-" if value is None else "%.2f" % (value * 1e12)
 
 
-# release sweep
-
-def release_run(c, band, vctrl, delay, after, ratio=RATIO):
-    """First error after a release `after` seconds past the reference edge at the mux."""
-    name = "release_n%d_%s" % (ratio, ("%+05d" % round(after * 1e12)).replace("-", "m").replace("+", "p"))
-    ref_edge = window.REF_FALL + TREF / 2
-    release = ref_edge + delay + after
-    stop = max(release, ref_edge) + TREF + RELEASE_TAIL
-    workdir = c.workdir / name
-    result = spice.run(window.deck(c, band, vctrl, ratio, release, stop), name, workdir)
-    t, fbi, ref, sel, x, rst = spice.read_wrdata(workdir / "window.txt", len(window.PROBES))[:6]
-    level = c.vdd / 2
-    point = fits.release_point(crossings(t, fbi, level, "rise"), crossings(t, ref, level, "rise"),
-                               crossings(t, sel, level, "rise"), crossings(t, rst, level, "fall"), ratio)
-    return point, result.cpu
-
-
-def release_sweep(c, band, vctrl, delay):
-    return [release_run(c, band, vctrl, delay, after * 1e-12)[0] for after in RELEASE_DELAYS]
-
+# release points
 
 def release_fit(points):
     for delay_at_mux, first, open_loop in sorted(points):
@@ -271,7 +259,7 @@ def detector(c, biases):
     work = c.workdir / "detector"
     bias = biases[0.35]
     cal = pdcp.calibrate(c, bias, work / "skew")
-    delay, weights = pdcp.trim_run(c, bias, cal, work / "trim")
+    delay, weights = pdcp.trim_run(c, bias, cal, work / "trim", TRIM_CODES)
     nominal = pdcp.code0_scan(c, bias, cal, work / "scan")
     found = pdcp.seed_run(c, 1, bias, cal, delay[0], weights, nominal, work / "pick", mismatch=False)
     pick = min(range(2), key=lambda k: abs(found["zeros"][k] - found["threshold"]))
@@ -402,36 +390,29 @@ def fit_params(c, delay, source):
     delay is the reference buffer's delay into the loop's load.
     """
     biases = pdcp.settle_bias(c, c.workdir / "pump_bias")
-    point = Future()
 
     def ring_lane():
         vctrl, table = tuning_surface(c)
         band, vhold = fits.band_for(vctrl, table, TARGET)
-        point.set_result((band, vhold))
         freq = float(np.interp(vhold, vctrl, table[band]))
         correction, bound, releases = correction_curve(c, band, vhold, freq, delay, biases)
         return vctrl, table, band, vhold, correction, bound, releases
 
-    # The pump lane takes the release runs once the ring lane has picked the
-    # operating point.
     def pump_lane():
         found, bias = detector(c, biases)
         shares, _ = recovery(c, bias)
         wire = fits.element_value((ROOT / "circuits" / "licspine.sp").read_text(), "licspine", "Cw_vctrl",
                                   {"cap_scale": c.cap_scale, "wire_scale": c.wire_scale})
         vrange, vpreset, _ = pump_range(c, bias, wire)
-        band, vhold = point.result()
-        return found, shares, vrange, vpreset, release_sweep(c, band, vhold, delay)
+        return found, shares, vrange, vpreset
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         ring_job = pool.submit(ring_lane)
         pump_job = pool.submit(pump_lane)
         try:
             vctrl, table, band, vhold, correction, bound, releases = ring_job.result()
-            found, shares, vrange, vpreset, late_releases = pump_job.result()
+            found, shares, vrange, vpreset = pump_job.result()
         except BaseException:
-            if not point.done():
-                point.set_exception(RuntimeError("the ring lane failed"))
             pool.shutdown(wait=True, cancel_futures=True)
             raise
 
@@ -451,7 +432,7 @@ def fit_params(c, delay, source):
     }
     params.update(found)
     params.update(correction)
-    params.update(release_fit(releases + late_releases))
+    params.update(release_fit(releases))
     fits.check_params(params)
     return params, band, vhold
 

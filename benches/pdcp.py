@@ -388,10 +388,10 @@ def curve_run(c, vhold, bias, cal, workdir):
     return offsets[1:], charge[1:], votes[1:], wides[1:], powers
 
 
-def trim_run(c, bias, cal, workdir):
+def trim_run(c, bias, cal, workdir, codes=TRIM_CODES):
     """Delay from the ref port to the ref arm's clock at the codes that give each bit's weight.
     The delay dict holds each code's first run, and "repeat" code 0 measured again after -1."""
-    cycles = [{"e": 0, "code": code} for code in TRIM_CODES]
+    cycles = [{"e": 0, "code": code} for code in codes]
     deck = make_deck(c, cycles, bias, cal, vhold=0.35, probes=("v(ref)", "v(xpd.ckr)"))
     t, ref, ckr = run(deck, "trim", workdir, 2)
     level = c.vdd / 2
