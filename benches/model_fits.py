@@ -1,7 +1,7 @@
 """Block runs that give the loop model its parameters at one corner."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,20 +48,20 @@ CORRECTION_MAX_STEP = "2p"
 # window from its targets and is repeated, at most twice.
 CORRECTION_RETRIES = 2
 
-# release points, rst's fall after the reference edge at the mux, ps
-# The logic releases 40 ps after the edge. The early and late correction runs release
-# at 80 and 40 ps and give the model's two release points. The late run releases at
-# 40 ps, where the first error is the same as at 0 and 30 ps, so that its windows land
-# where the full sweep's did.
-# Note that the model holds the first error flat past 80 ps, while on transistors it
-# follows the release one for one past about 150 ps. The run at 1500 ps that showed it
-# moved no row and was dropped, so a logic that releases later needs it back.
+# release sweep, rst's fall after the reference edge at the mux, ps
+# The logic releases 40 ps after the edge, and past about 150 ps the first error
+# follows the release one for one. The early and late correction runs release at 80
+# and 40 ps and give those points, so only the late release has a run of its own. The
+# late run releases at 40 ps, where the first error is the same as at 0 and 30 ps, so
+# that its windows land where the full sweep's did.
 EARLY_RELEASE = 80
 LATE_RELEASE = 40
+RELEASE_DELAYS = (1500,)
+RELEASE_TAIL = 0.6e-9
 
 # trim run, the codes behind the bit weights and the LSB
-# The bench's trailing -1 and repeated 0 only check the sign step, which the model
-# does not use.
+# The pdcp bench's trailing -1 and repeated 0 only check the sign step, which the
+# model does not use.
 TRIM_CODES = (0, 1, 2, 4, 8, 16, -32, 31)
 
 # pump curve, ps at the mux ports
@@ -235,7 +235,26 @@ def ps(value):
     return "-" if value is None else "%.2f" % (value * 1e12)
 
 
-# release points
+# release sweep
+
+def release_run(c, band, vctrl, delay, after, ratio=RATIO):
+    """First error after a release `after` seconds past the reference edge at the mux."""
+    name = "release_n%d_%s" % (ratio, ("%+05d" % round(after * 1e12)).replace("-", "m").replace("+", "p"))
+    ref_edge = window.REF_FALL + TREF / 2
+    release = ref_edge + delay + after
+    stop = max(release, ref_edge) + TREF + RELEASE_TAIL
+    workdir = c.workdir / name
+    result = spice.run(window.deck(c, band, vctrl, ratio, release, stop), name, workdir)
+    t, fbi, ref, sel, x, rst = spice.read_wrdata(workdir / "window.txt", len(window.PROBES))[:6]
+    level = c.vdd / 2
+    point = fits.release_point(crossings(t, fbi, level, "rise"), crossings(t, ref, level, "rise"),
+                               crossings(t, sel, level, "rise"), crossings(t, rst, level, "fall"), ratio)
+    return point, result.cpu
+
+
+def release_sweep(c, band, vctrl, delay):
+    return [release_run(c, band, vctrl, delay, after * 1e-12)[0] for after in RELEASE_DELAYS]
+
 
 def release_fit(points):
     for delay_at_mux, first, open_loop in sorted(points):
@@ -390,29 +409,36 @@ def fit_params(c, delay, source):
     delay is the reference buffer's delay into the loop's load.
     """
     biases = pdcp.settle_bias(c, c.workdir / "pump_bias")
+    point = Future()
 
     def ring_lane():
         vctrl, table = tuning_surface(c)
         band, vhold = fits.band_for(vctrl, table, TARGET)
+        point.set_result((band, vhold))
         freq = float(np.interp(vhold, vctrl, table[band]))
         correction, bound, releases = correction_curve(c, band, vhold, freq, delay, biases)
         return vctrl, table, band, vhold, correction, bound, releases
 
+    # The pump lane takes the release runs once the ring lane has picked the
+    # operating point.
     def pump_lane():
         found, bias = detector(c, biases)
         shares, _ = recovery(c, bias)
         wire = fits.element_value((ROOT / "circuits" / "licspine.sp").read_text(), "licspine", "Cw_vctrl",
                                   {"cap_scale": c.cap_scale, "wire_scale": c.wire_scale})
         vrange, vpreset, _ = pump_range(c, bias, wire)
-        return found, shares, vrange, vpreset
+        band, vhold = point.result()
+        return found, shares, vrange, vpreset, release_sweep(c, band, vhold, delay)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         ring_job = pool.submit(ring_lane)
         pump_job = pool.submit(pump_lane)
         try:
             vctrl, table, band, vhold, correction, bound, releases = ring_job.result()
-            found, shares, vrange, vpreset = pump_job.result()
+            found, shares, vrange, vpreset, late_releases = pump_job.result()
         except BaseException:
+            if not point.done():
+                point.set_exception(RuntimeError("the ring lane failed"))
             pool.shutdown(wait=True, cancel_futures=True)
             raise
 
@@ -432,7 +458,7 @@ def fit_params(c, delay, source):
     }
     params.update(found)
     params.update(correction)
-    params.update(release_fit(releases))
+    params.update(release_fit(releases + late_releases))
     fits.check_params(params)
     return params, band, vhold
 

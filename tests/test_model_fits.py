@@ -78,3 +78,52 @@ def test_release_fit_in_either_order():
         assert table["release_error"] == pytest.approx([8e-12, 1450.5e-12])
     with pytest.raises(MeasureError):
         model_fits.release_fit([early])
+
+
+def test_model_trim_codes_give_the_weights_and_lsb():
+    import pdcp
+    from licspine import fits
+
+    # 0.9 ps a code, so the weights are 0.9, 1.8, ... ps and the sign bit 28.8 ps
+    delay = {code: 80e-12 + 0.9e-12 * code for code in model_fits.TRIM_CODES}
+    weights = pdcp.trim_weights(delay)
+    assert weights == pytest.approx([0.9e-12 * (1 << k) for k in range(5)] + [28.8e-12])
+    assert fits.trim_lsb(delay) == pytest.approx(0.9e-12)
+    assert fits.trim_lsb({code: -d for code, d in delay.items()}) == pytest.approx(-0.9e-12)
+
+
+def test_trim_run_without_the_lsb_codes_fails():
+    import pdcp
+    from licspine import fits
+
+    delay = {code: 80e-12 + 0.9e-12 * code for code in model_fits.TRIM_CODES if code != 31}
+    with pytest.raises(MeasureError):
+        fits.trim_lsb(delay)
+    with pytest.raises(MeasureError):
+        pdcp.trim_weights({code: d for code, d in delay.items() if code != -32})
+
+
+def test_trim_run_simulates_the_codes_it_is_given(monkeypatch):
+    import pdcp
+
+    decks = []
+
+    def fake_run(deck, name, workdir, columns):
+        decks.append(deck)
+        t = np.linspace(0, deck.stop, 200001)
+        ref = np.zeros_like(t)
+        ckr = np.zeros_like(t)
+        for when, cycle in zip(deck.times, deck.cycles):
+            ref[(t > when) & (t < when + pdcp.TREF / 2)] = VDD
+            later = when + 80e-12 + 0.9e-12 * cycle["code"]
+            ckr[(t > later) & (t < later + pdcp.TREF / 2)] = VDD
+        return t, ref, ckr
+
+    monkeypatch.setattr(pdcp, "run", fake_run)
+    corner = SimpleNamespace(vdd=VDD)
+    cal = {"skew": 0.0, "lag": 0.0, "wire": None}
+    delay, weights = pdcp.trim_run(corner, {}, cal, "unused", model_fits.TRIM_CODES)
+    assert [cycle["code"] for cycle in decks[0].cycles] == list(model_fits.TRIM_CODES)
+    assert sorted(delay) == sorted(model_fits.TRIM_CODES)
+    assert delay[31] - delay[-32] == pytest.approx(63 * 0.9e-12, abs=0.3e-12)
+    assert weights[0] == pytest.approx(0.9e-12, abs=0.2e-12)
