@@ -46,3 +46,30 @@ A case that fails stays in the bench and is listed with its reason. The bench pr
 A relock run is a cold lock up to its first lock edge, so `lock_times` takes both figures from one relock run. The model bench uses it for each of its 20 ratio and phase cases, and runs Icarus 20 times instead of 40.
 
 Set `COSIM_TRACE` to a folder to get a CSV of every slot of every case (controls, div edges, error, flags, vctrl, frequency, lost edges and lock).
+
+## Model bench CPU
+
+The model bench's own CPU is mostly ngspice. Icarus and the rest of the cosimulation took 0.35 to 0.44 CPU minutes a corner in the CI run of commit 11de1c6 (/work/ci29), where the bench took 20.26, 18.93 and 26.55 minutes at tt, ss and ff. At ff 15.0 of them were retries. Eleven detector and pump-curve decks stopped in "timestep too small" under trap (2.95 minutes) and were run again with gear (12.05 minutes). Each stop came about 170 ps after the reference source's falling edge, with `refin`, `sel` or `fbr` named as the trouble node.
+
+Two cuts were taken. Neither changes a deck that is kept, because each removes only the cycles at the end of a deck.
+
+| cut | why it holds |
+|---|---|
+| the late correction run stops after its 320 ps target | the 250 ps window after it only timed the 320 ps window, and without it the table loses its last point (528, 607 and 474 ps at tt, ss and ff), which moved no row |
+| the model's trim run simulates codes 0, 1, 2, 4, 8, 16, -32 and 31 | the pdcp bench's trailing -1 and repeated 0 check the sign step, which the model does not read |
+
+Every row and every fitted parameter that both runs print came out identical at every corner. The table below gives the runs side by side (today from the CI run, ours from runs mcpu_2_tt, mcpu_2_ss and mcpu_2_ff, all from the model).
+
+| figure | tt today | tt ours | ss today | ss ours | ff today | ff ours | change |
+|---|---|---|---|---|---|---|---|
+| bandwidth_mhz | 17.093 | 17.093 | 10.738 | 10.738 | 21.188 | 21.188 | 0% |
+| bandwidth_worst (ratio, band, vctrl) | 13, 4, 0.250 | 13, 4, 0.250 | 12, 7, 0.350 | 12, 7, 0.350 | 12, 0, 0.350 | 12, 0, 0.350 | none |
+| cold_lock_us | 1.8876 | 1.8876 | 1.7468 | 1.7468 | 2.0284 | 2.0284 | 0% |
+| cold_lock_worst (ratio, phase) | 13, 0.25 | 13, 0.25 | 12, 0.25 | 12, 0.25 | 12, 0.25 | 12, 0.25 | none |
+| relock_cycles | 29 | 29 | 29 | 29 | 29 | 29 | 0% |
+| relock_worst (ratio, phase) | 13, 0.00 | 13, 0.00 | 16, 0.25 | 16, 0.25 | 13, 0.00 | 13, 0.00 | none |
+| fitted parameters, largest change | 195 compared | 0% | 195 compared | 0% | 195 compared | 0% | 0% |
+| bench_cpu_minutes | 20.26 | 14.27 | 18.93 | 13.31 | 26.55 | 19.22 | |
+| bench_cpu_minutes at CI's load (estimate) | 20.26 | 19.89 | 18.93 | 18.66 | 26.55 | 26.35 | |
+
+Note that most of the drop in `bench_cpu_minutes` comes from a quieter machine, not from the cuts. Our runs shared the 8 cores with fewer simulations than CI, which runs every bench at once, and the decks that were not cut took 0.720, 0.714 and 0.727 of their CI time at tt, ss and ff. The last line scales our runs by that factor, so the cuts save 0.37, 0.27 and 0.20 CPU minutes at tt, ss and ff at CI's load. The bench stays above its budget of 10 minutes at every corner (`model_cpu` in `signoff/pending`).

@@ -296,3 +296,19 @@ Low-threshold switches with large gates towards `vrep` are flat within 0.84 ps o
 **The pump's Csc drawn a decade high did not move a model row.** With Csc at 460 fF in place of 46 fF the pump's charge slope rose only 1.56 times, because the switched-capacitor reference saturates, and the bandwidth stayed at 29.9 MHz against 31 at tt. That slip is not kept as a fault. The filter capacitor drawn at 0.12 pF in place of 0.25 pF takes the bandwidth to 47.8 MHz at tt and is the model row's fault (`tests/faults/filter_cap_low.patch`).
 
 **The pump recovery run stays on the reference buffer.** A cheaper recovery run drove the pump's ref from an ideal source with a 20 ps step limit (shares within 0.002 of the buffered 5 ps run, branch modelcost). It was taken out again after the CI run of commit a74d2b5, because it loosened the step limit and dropped the buffer from a bench whose clock should come through a real source. With the buffer and 5 ps back, cold lock, relock and bandwidth are exactly those of the CI run at every corner (runs c6_model_tt, c6_model_ss and c6_model_ff).
+
+**The model bench's CPU could not be halved without moving its rows.** The bench took 20.26, 18.93 and 26.55 CPU minutes at tt, ss and ff in the CI run of commit 11de1c6, against 10. Each tuning vctrl and each pump-curve vctrl is a deck of its own, so we tried dropping them on that run's Params files and ran the rows again, with no new simulation. Every one of them moved a row by more than 2%, so none was taken.
+
+| points dropped | tt | ss | ff |
+|---|---|---|---|
+| tuning at 0.15 V | bandwidth 20.247 MHz (+18%) | bandwidth 11.649 (+8.5%) | not run |
+| tuning at 0.55 V | bandwidth 15.570 (-8.9%) | no change | not run |
+| tuning at 0.15 and 0.55 V | bandwidth 18.345 (+7.3%) | bandwidth 11.649 (+8.5%) | not run |
+| tuning at 0.25 and 0.45 V | bandwidth 20.299 (+19%) | bandwidth 11.558 (+7.6%), cold lock 1.7404 | not run |
+| pump curve at 0.22 V | bandwidth 19.087 (+12%) | bandwidth 11.300 (+5.2%), cold lock 1.6092 (-7.9%) | not run |
+| pump curve at 0.48 V | cold lock 1.7468 (-7.5%) | no change | not run |
+| the late correction run's last two windows | no change | no change | cold lock 1.9612 (-3.3%) |
+| the late correction run's last window | no change | no change | no change |
+| the 1500 ps release run | no change | no change | no change |
+
+The late correction run now stops after its 320 ps target, and the model's trim run leaves out the pdcp bench's trailing codes -1 and 0, which only check the sign step. Both cuts remove cycles at the end of a deck, so every kept figure is unchanged (runs mcpu_2_tt, mcpu_2_ss and mcpu_2_ff, doc/cosim.md). Together they save 0.37, 0.27 and 0.20 CPU minutes at tt, ss and ff at CI's load. The 1500 ps release run moved no row, but it was kept, because the logic bench's `late_release` case releases 1.2 ns after the edge and needs that point in any Params refitted from this bench. KLU in place of Sparse 1.3 made no difference on the trim deck at tt (44.41 against 44.35 CPU seconds). At ff eleven detector and pump-curve decks stop in "timestep too small" under trap about 170 ps after the reference source's falling edge and are rerun with gear, which costs 15.0 of the 26.55 minutes there. That cause was not found.
