@@ -155,12 +155,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N1
      - The time at which ``rst`` falls was not constrained. Released more than about 75 ps after the reference edge at the mux, the ring takes its phase from the release: in the window bench's netlist at tt at 5.0 GHz, releases 30, 75, 110 and 150 ps after the edge gave first errors of 7.6, 4.9, +41.0 and +86.7 ps, the last past the lead and into the runt of M2.
      - serious
-     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (0 to 40 ps after the reference edge at the mux) as a timing constraint for the flow. A latch that retimes the release by the reference inside the analog block was built again on the merged circuits, judged by the restated rows (spread of the first error over the release sweep within 3 ps, first error inside the lead), which it met at every corner in the window and acquisition benches. It is kept as ``doc/unmerged/release_and_bias_hold.patch``, because the loop and pdcp benches have not been run on it at every corner and CI's time does not yet allow its cost.
+     - The logic releases ``rst`` on a rising edge of ``ref_clk``, and ``doc/logic.md`` states the clean range (0 to 40 ps after the reference edge at the mux) as a timing constraint for the flow. A latch that retimes the release by the reference inside the analog block was built again on the merged circuits, judged by the restated rows (spread of the first error over the release sweep within 3 ps, first error inside the lead), which it met at every corner in the window and acquisition benches. It was merged with the standby hold on one branch and is kept as ``doc/unmerged/release_and_standby_hold.patch``. On that branch the loop bench locked at every corner, but the bias hold of N2 fires on a draw and the standby drift misses, so the branch is not in the design.
      - The model bench's release sweep (``release_error`` in its Params). The logic bench's case ``late_release``. *Pending*: ``release_retime``.
    * - N2
      - The pump's switched-capacitor current reference collapses whenever the reference stops, which standby does: 1 µs after the stop the up current was 1.3% of its settled value, and it took about 19 cycles to recover after the reference returned. Relock was budgeted with the pump at full current from the wake.
      - serious
-     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, and a wake from standby keeps vctrl. A hold timer in the switched-capacitor reference, restarted by each reference edge, was built and kept the up current within 1.14% of settled after a 1 µs stop at tt (3.2% at ss, 0.8% at ff). It was built again with a rvt switch that leaks 0.73 nA at 105 °C, kept the up current within 0.66% after a 1 µs stop at every corner, and waits with the retiming latch in the same patch (N1).
+     - The logic holds ``rst`` high through a pump wait of 19 reference cycles after the reference returns, and a wake from standby keeps vctrl. A hold timer in the switched-capacitor reference, restarted by each reference edge, was built and kept the up current within 1.14% of settled after a 1 µs stop at tt (3.2% at ss, 0.8% at ff). It was built again with a rvt switch that leaks 0.73 nA at 105 °C, kept the up current within 0.66% after a 1 µs stop at every corner, and waits with the retiming latch in the same patch (N1). On the merged branch its timer fired every cycle on one draw at ss (seed 8 in the pdcp bench), because its 1-fin source at 40 nm runs near threshold. A 4-fin source at 160 nm cleared that seed in scratch decks and is not yet in the patch.
      - The model bench's ``relock_cycles`` at every corner and the logic bench's standby cases. *Pending*: ``pump_standby_bias``.
    * - N3
      - ``model_error_pct`` could not catch a factor of 2 in loop gain. It scaled the largest per-cycle difference by the response's peak, which is cycle 0 and set by the stimulus alone, so a model with half or double the pump gain differed by about 11% and passed.
@@ -180,7 +180,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - P1
      - vctrl is not held through standby when hot, yet the wake after any standby skips the preset. With ``preset`` low the divider's midpoint floats, the sram pull-up out-leaks the pull-down at 105 °C, and the lvt preset switch leaks the midpoint's 0.58 V into vctrl at 1 to 2 mV/µs, so a wake after about 28 µs of standby at ss relocks in more than 40 cycles.
      - serious
-     - Hold vctrl in standby by driving the midpoint from a copy of vctrl with the pump's bias kept, state the longest standby that the hold serves, and make a longer standby wake through the preset by a ``pclk`` timer. Built on the merged circuits and kept as ``doc/unmerged/standby_hold.patch``: the worst drift at ss was 6.70 mV in 100 µs, for a hold of about 460 µs with a 400 µs timer, but only ss on one seed was run, and the hold needs the pump's bias hold (N2).
+     - Hold vctrl in standby by driving the midpoint from a copy of vctrl with the pump's bias kept, state the longest standby that the hold serves, and make a longer standby wake through the preset by a ``pclk`` timer. Built on the merged circuits and kept as ``doc/unmerged/release_and_standby_hold.patch``: the worst drift at ss was 6.70 mV in 100 µs, for a hold of about 460 µs with a 400 µs timer, but only ss on one seed was run, and the hold needs the pump's bias hold (N2). With both merged the drift read 8.19, 7.78 and 12.53 mV at tt, ss and ff with the replica up to 74 mV below vctrl, so the hold does not yet work there.
      - *Pending*: ``standby_hold``.
    * - P6
      - CI was 17 minutes short of its 120-minute limit (103 minutes and 628 CPU minutes on a fresh clone) before the flow, the jitter estimate and the N = 12 runs were added, because the loop bench repeated the model bench's whole fit and cosimulation, and the bandwidth fault reran the model bench's mostly serial fits at every corner on one core.

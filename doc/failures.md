@@ -131,7 +131,7 @@ The pdcp bench then gave static phase 4.70 ps at tt and 6.87 ps at ss over its e
 
 ## The repairs, from branches to the design
 
-The threshold revision with the six-bit trim and the mux's mutex and handover gate with the detector's close reset were each built and run on their own branch, then merged and kept for a while as `doc/unmerged/repairs_and_threshold.patch`. They are in the design since commit 5dd0ece, and their devices are in the netlists. The retimed release with the pump's bias hold is described below as it was first built. It was built again on the merged circuits, with the hold switch into x made rvt at 40 nm, and the vctrl hold in standby was built beside it. Both are kept as patches, `doc/unmerged/release_and_bias_hold.patch` and `doc/unmerged/standby_hold.patch`, which apply to commit a442b32 with `git apply` and carry their own notes for this file and `signoff/pending`. They wait because the loop, pdcp and model benches have not been run on them at every corner and CI's time does not yet allow their cost. The paragraphs that follow keep what went wrong on the way.
+The threshold revision with the six-bit trim and the mux's mutex and handover gate with the detector's close reset were each built and run on their own branch, then merged and kept for a while as `doc/unmerged/repairs_and_threshold.patch`. They are in the design since commit 5dd0ece, and their devices are in the netlists. The retimed release with the pump's bias hold is described below as it was first built. It was built again on the merged circuits, with the hold switch into x made rvt at 40 nm, and the vctrl hold in standby was built beside it. Both were then merged on one branch (land) and are kept as `doc/unmerged/release_and_standby_hold.patch`, which applies to commit 23d5631 with `git apply`. Its runs are described at the end of this section. The paragraphs that follow keep what went wrong on the way.
 
 **The reset's release was retimed by the reference and the pump's bias held while the reference is stopped (branch rel).** This branch holds main's five-bit detector, so a rebuild on top of thr keeps trim5 on xpd. The changes in circuits/*.sp were these:
 
@@ -219,6 +219,12 @@ The acquisition bench read each case's first charge just before the next window 
 **The merge landed, and the spur rose to about -36 dBc.** The N5 stop went away with `preset` held through 1 kΩ, and the acquisition, window, ring and pdcp benches held every row that they met before at every corner (runs m3_acquire_*, m3_window_*, m3_ring_*, m3_pdcp_*). The loop bench locked at tt and ff with both starts aimed 56 ps off, but at ss (run m3_loop_ss) the slow start, later than the 52 ps lead, kept its own cycles until the pump had pulled it in: its error grew to 114 ps, came back through zero and was inside the `wide` window only 15 cycles after the first comparison, so the bench's hold test over the last 8 of 16 settling cycles failed. The settling runs now get 24 cycles (run m4_loop_ss). The fast start at ss was also slower than before (-16.9 ps eight cycles after the first comparison against -13.2 ps), because the wider fb buffer moves the lock value to 0.347 V, where the band's slope is 5% lower.
 
 The whole run at tt gave a spur of -36.37 dBc against -53.89 dBc before (run m3_loop_tt, against the CI run of commit a74d2b5). The mux output's edges over the spur window ramp by -0.19 ps a cycle and jump back by 2.8 ps at each injection. The loop settles with the ring's edge 1.0 ps ahead of the reference at the mux, where `early` puts it, but the injected edge leaves the mux 18.9 ps after the reference, about 2 ps later than the ring's own edge would have, so each injection moves the edge by about 3 ps. Before the merge the loop settled with the ring's edge 1.3 to 2 ps behind the reference and the injected edge 17.4 ps after it, which left about 0.2 ps. The handover gate's extra series device (`bl | arm` in the reference branch) is the likely source of the slower reference branch near zero error, which the ring bench, injecting 5 and 10 ps either side, does not show (mux offset -0.6 ps there). The cure is to put the `early` threshold, or the trim's target, where the injected edge matches the ring's own, which needs a detector and mux revision and a rerun of the pdcp and loop benches at every corner. It was not done this time.
+
+**The release and the standby hold merged on one branch.** Branch land merges release and then standby onto main, with the planted faults' context moved past the retime latch. The loop bench locked at every corner (runs land_loop_tt, land_loop_ss and lead_loop_ff), with spurs of -36.00, -36.28 and -35.56 dBc and a model agreement of 6.00% at tt and 10.24% at ff. The pdcp bench met every row that main meets at ff (run lead_pdcp_ff, static phase 1.76 ps, offset budget 2.91 ps). At ss the step fit stopped in the model fits' range deck on "timestep too small" at refin, so the agreement was not measured there, and at tt the pdcp bench stopped on seed 2's bias run, on the reference's vr node (run lead_pdcp_tt). Both decks ran through at a 5 ps step limit, and the patch repeats a stopped run there.
+
+The pdcp bench at ss (run land_pdcp_ss) met static phase at 3.92 ps and the trim cover rose to +10.79 ps, but the draws are new, because the hold's devices come before the pump's switches. Seed 8's settled bias moved 10.9 mV over the last quarter of its settling run, against 0.004 mV on main. Its hold timer crossed before the next reference edge once every cycle, so the bias loop was open 4.4% of the time. The timer's source Nhc is a single fin at l = 40 nm near threshold, where its mismatch moves the fill current by tens of percent. With four fins at l = 160 nm (same W/L) seed 8 showed no hold rise, and the nominal timeout at ss went from 0.66 to 0.59 periods (scratch decks). That change is not in the patch, because no bench has been run on it.
+
+The standby bench missed its drift row at every corner (8.19, 7.78 and 12.53 mV in 100 us at tt, ss and ff, runs land_standby_*), with the replica reading up to 74 mV below vctrl. Its start leaves the hold's new nodes xs and vgr at 0 V, and starting them from the guesses for x and vg stopped the deck on "timestep too small" at preset. The window, acquisition and model benches were not run on the merged tree. To take it up again, apply the patch, resize Nhc, mend the standby bench's start, and run every bench at every corner.
 
 ## Phase detector, pump and filter
 
@@ -312,3 +318,5 @@ Low-threshold switches with large gates towards `vrep` are flat within 0.84 ps o
 | the 1500 ps release run | no change | no change | no change |
 
 The late correction run now stops after its 320 ps target, and the model's trim run leaves out the pdcp bench's trailing codes -1 and 0, which only check the sign step. Both cuts remove cycles at the end of a deck, so every kept figure is unchanged (runs mcpu_2_tt, mcpu_2_ss and mcpu_2_ff, doc/cosim.md). Together they save 0.37, 0.27 and 0.20 CPU minutes at tt, ss and ff at CI's load. The 1500 ps release run moved no row, but it was kept, because the logic bench's `late_release` case releases 1.2 ns after the edge and needs that point in any Params refitted from this bench. KLU in place of Sparse 1.3 made no difference on the trim deck at tt (44.41 against 44.35 CPU seconds). At ff eleven detector and pump-curve decks stop in "timestep too small" under trap about 170 ps after the reference source's falling edge and are rerun with gear, which costs 15.0 of the 26.55 minutes there. That cause was not found.
+
+**The stops at ff come from refin's tight tolerance.** At ff eleven of the model bench's detector and pump-curve decks stop in "timestep too small" under trap and are rerun with gear, 15.0 of its 26.55 CPU minutes (run mcpu_2_ff), and a third of the pdcp bench's decks do the same. The scan deck of that run stops at 2.98 ns, about 170 ps after the reference source falls, in 6 CPU seconds, so we tried its first 3.6 ns alone (scratch decks, build folder /work/scratch/ts, not kept). It still stopped with itl4 = 100 and with a tighter abstol. It ran through with reltol at its default (the decks set 1e-4), with chgtol at 1e-16 (at 1.6 times the CPU), with 100 fF in place of the 10 fF on refin (5.5 CPU seconds), and with a 5 ohm source in place of 50 ohm. So the stop sits on refin, a node held near 0 V through 0.5 ps of RC, where reltol = 1e-4 leaves only vntol. A reference pad modelled with a realistic input capacitance would likely end the retries at ff, but it changes every bench's stimulus, so it needs each bench's rows checked within 2% at every corner before it is taken. It was not taken this time.
