@@ -220,7 +220,7 @@ The acquisition bench read each case's first charge just before the next window 
 
 The whole run at tt gave a spur of -36.37 dBc against -53.89 dBc before (run m3_loop_tt, against the CI run of commit a74d2b5). The mux output's edges over the spur window ramp by -0.19 ps a cycle and jump back by 2.8 ps at each injection. The loop settles with the ring's edge 1.0 ps ahead of the reference at the mux, where `early` puts it, but the injected edge leaves the mux 18.9 ps after the reference, about 2 ps later than the ring's own edge would have, so each injection moves the edge by about 3 ps. Before the merge the loop settled with the ring's edge 1.3 to 2 ps behind the reference and the injected edge 17.4 ps after it, which left about 0.2 ps. The handover gate's extra series device (`bl | arm` in the reference branch) is the likely source of the slower reference branch near zero error, which the ring bench, injecting 5 and 10 ps either side, does not show (mux offset -0.6 ps there). The cure is to put the `early` threshold, or the trim's target, where the injected edge matches the ring's own, which needs a detector and mux revision and a rerun of the pdcp and loop benches at every corner. It was not done this time.
 
-**The release and the standby hold merged on one branch.** Branch land merges release and then standby onto main, with the planted faults' context moved past the retime latch. The loop bench locked at every corner (runs land_loop_tt, land_loop_ss and lead_loop_ff), with spurs of -36.00, -36.28 and -35.56 dBc and a model agreement of 6.00% at tt and 10.24% at ff. The pdcp bench met every row that main meets at ff (run lead_pdcp_ff, static phase 1.76 ps, offset budget 2.91 ps). At ss the step fit stopped in the model fits' range deck on "timestep too small" at refin, so the agreement was not measured there, and at tt the pdcp bench stopped on seed 2's bias run, on the reference's vr node (run lead_pdcp_tt). Both decks ran through at a 5 ps step limit, and the patch repeats a stopped run there.
+**The release and the standby hold merged on one branch.** Branch land merges release and then standby onto main, with the planted faults' context moved past the retime latch. The loop bench locked at every corner (runs land_loop_tt, land_loop_ss and lead_loop_ff), with spurs of -36.00, -36.28 and -35.56 dBc and a model agreement of 6.00% at tt and 10.24% at ff. The pdcp bench met every row that main meets at ff (run lead_pdcp_ff, static phase 1.76 ps, offset budget 2.91 ps). At ss the step fit stopped in the model fits' range deck on "timestep too small" at refin, so the agreement was not measured there, and at tt the pdcp bench stopped on seed 2's bias run, on the reference's vr node (run lead_pdcp_tt). Both decks ran through at a 5 ps step limit, and the patch repeats a stopped run there. With that retry the pdcp bench at tt (run lead_pdcp_tt2) met static phase at 2.87 ps and the trim cover at +12.35 ps, but its offset budget came to 4.19 ps and the implied spur over seeds to -33.58 dBc, which main meets at tt (-35.15 dBc).
 
 The pdcp bench at ss (run land_pdcp_ss) met static phase at 3.92 ps and the trim cover rose to +10.79 ps, but the draws are new, because the hold's devices come before the pump's switches. Seed 8's settled bias moved 10.9 mV over the last quarter of its settling run, against 0.004 mV on main. Its hold timer crossed before the next reference edge once every cycle, so the bias loop was open 4.4% of the time. The timer's source Nhc is a single fin at l = 40 nm near threshold, where its mismatch moves the fill current by tens of percent. With four fins at l = 160 nm (same W/L) seed 8 showed no hold rise, and the nominal timeout at ss went from 0.66 to 0.59 periods (scratch decks). That change is not in the patch, because no bench has been run on it.
 
