@@ -33,7 +33,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | trim_cover (ps) | ≥ 0 | -3.42 | -6.54 | -6.28 | same | schematic |
 | static_offset_budget (ps), own row | ≤ 3 | 3.50 | 4.47 | 3.01 | same (mux mismatch measured over the seeds at tt and ss, typed in at ff) | schematic |
 | spur_over_seeds (dBc), own row | ≤ -35 | -35.15 | -33.01 | -36.45 | same | schematic |
-| static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 11.46, 3.88, 2.65 | | pdcp bench before the merge, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws`); not run on the merged circuits | schematic |
+| static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 3.76, 1.84, 0.86 | | pdcp bench on the merged circuits at ss, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws` on commit d1758f4); `early` thresholds -0.49 ps mean, σ 1.52 ps; tt and ff not run | schematic |
 | static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 0.77 | 0.75 | 1.11 | pdcp bench, runs m3_pdcp_* | schematic |
 | static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 0.55 | 0.53 | 0.75 | same | schematic |
 | lor rows (pump off, hold drift, bound), own rows | see `signoff/licspine.toml` | met (0.019 mV) | met (0.022 mV) | met (0.021 mV) | same | schematic |

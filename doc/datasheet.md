@@ -45,7 +45,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
 | static_phase (ps) | ≤ 5 | 1.72 | 3.01 | 2.37 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
 | trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
-| static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 11.46, 3.88, 2.65 | | pdcp bench, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws`) | schematic |
+| static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 3.76, 1.84, 0.86 | | pdcp bench on the merged circuits at ss, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws` on commit d1758f4); `early` thresholds -0.49 ps mean, σ 1.52 ps; tt and ff not run | schematic |
 | `early` threshold over seeds 9 to 24 (ps), mean and σ | | | 1.34, 3.10 | | same | schematic |
 | static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 2.11 | 3.28 | 1.71 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
 | static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 2.58 | 2.58 | 1.68 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
