@@ -186,9 +186,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CI was 17 minutes short of its 120-minute limit (103 minutes and 628 CPU minutes on a fresh clone) before the flow, the jitter estimate and the N = 12 runs were added, because the loop bench repeated the model bench's whole fit and cosimulation, and the bandwidth fault reran the model bench's mostly serial fits at every corner on one core.
      - serious
      - The loop bench measures only what its step comparison reads (``StepParams``), reuses its detector runs, scales the whole deck's tuning from one run, runs the side presets on the chosen band alone, and ends unlocked before its settling runs when a probe's first window does not charge the right way, so the planted lock fault costs about 10 CPU minutes. The model bench's fits take fewer points and one cosimulation serves cold lock and relock. ``.ci/run`` prints each bench's and each fault's CPU minutes and the whole run's CPU and wall time.
-     - The fresh-clone CI run of commit a74d2b5: 83.5 minutes and 458.8 CPU minutes (103 minutes and 628 before), the faults 55.7 CPU minutes, loop 51.5 to 65.1 and model 12.5 to 14.6 a corner. The merged circuits add about 110 CPU minutes (pdcp 51 to 69, loop 63 to 84, model 22 to 29 a corner, runs ``m3_*`` and ``m4_*``). *Pending*: ``ci_time``, ``loop_cpu``, ``model_cpu``.
+     - The fresh-clone CI run of commit a74d2b5: 83.5 minutes and 458.8 CPU minutes (103 minutes and 628 before), the faults 55.7 CPU minutes, loop 51.5 to 65.1 and model 12.5 to 14.6 a corner. The merged circuits add about 110 CPU minutes (pdcp 51 to 69, loop 63 to 84, model 22 to 29 a corner, runs ``m3_*`` and ``m4_*``). A second attempt on the model bench cut its late correction run's last window and the trim run's sign-step codes, which left every fitted figure unchanged and saved under half a CPU minute a corner (runs ``mcpu_2_*``). Each tuning and pump-curve vctrl moved a row by 5 to 19%, and at ff 15 of its 26.6 CPU minutes are decks repeated after stopping on ``refin``, which runs through with a larger pad capacitance (not yet taken). *Pending*: ``ci_time``, ``loop_cpu``, ``model_cpu``.
    * - P7
      - Static phase still failed on draws that the benches never use once the threshold revision was in: on eight such seeds it read 5.32 ps at tt and 11.98 ps at ss, with the worst seeds settled at large negative codes where their early votes flipped 4.5 to 12 ps away from the threshold measured at code 0.
      - serious
-     - Measure each seed's early threshold at its settled code, trim where the early sampler cannot see it if the trim moves it, and cut the pump's zero-charge spread over seeds so that mean ± 4σ of the needed trim lies inside the trim with 3 ps to spare. Not built yet. The mux's branch mismatch in the offset budget is now measured by the pdcp bench over its seeds (0.87 and 1.06 ps at tt and ss).
+     - Measure each seed's early threshold at its settled code, trim where the early sampler cannot see it if the trim moves it, and cut the pump's zero-charge spread over seeds so that mean ± 4σ of the needed trim lies inside the trim with 3 ps to spare. Not built yet. The mux's branch mismatch in the offset budget is now measured by the pdcp bench over its seeds (0.87 and 1.06 ps at tt and ss). On the merged circuits ``make pdcp-draws`` gave a worst static phase of 3.76 ps over seeds 9 to 24 at ss (mean 1.84 ps, thresholds' σ 1.52 ps), with the trim cover over those seeds at -1.70 ps (run ``pdcp_draws_ss``).
      - *Pending*: ``static_phase_draws``, ``trim_cover``.
