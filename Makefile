@@ -10,39 +10,47 @@ SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test check lock model-cases ring pdcp pdcp-draws spine spine-sweep divider window acquire model logic behavioural plots clean
+.PHONY: setup test check lock model-cases ring inject pdcp pdcp-draws spine spine-sweep divider window acquire filter model logic behavioural plots clean
 
-test:
+# Python packages and the one apt tool (patch, for signoff's planted faults) that a
+# fresh machine may lack; the simulators and signoff come with the machine.
+setup:
+	@command -v patch >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch; }
+	@for tool in ngspice iverilog yosys verilator signoff; do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 check: test
 	signoff run $(CONFIG)
 
-lock:
+lock: setup
 	signoff sim $(CONFIG) loop --corner $(TT)
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles_fast.csv $(LOOP_RUN)/loop_cycles_slow.csv doc/plots/lock.png
 
 # The logic bench reads this file, so it is committed. signoff sim exits non-zero while
 # a model row is unmet or not built (jitter), so the copy itself is the check.
-model-cases:
+model-cases: setup
 	-signoff sim $(CONFIG) model --corner $(TT)
 	cp $(MODEL_RUN)/model_$(TT).json tests/cases/model_$(TT).json
 
-ring pdcp spine divider window acquire model:
+ring inject pdcp spine divider window acquire filter model: setup
 	signoff sim $(CONFIG) $@ --corner $(TT)
 
-logic:
+logic: setup
 	signoff sim $(CONFIG) logic
 
 # The pdcp bench on 16 seeds that CI never draws, at the slow corner, outside CI.
 # wire_scale = 1 keeps the doubled-wire copy out of this run.
-pdcp-draws:
+pdcp-draws: setup
 	PDCP_SEEDS=9-24 signoff sim $(CONFIG) pdcp --corner ss_0p665v_105c --at wire_scale=1 --out build/signoff/pdcp_draws_ss
 
-spine-sweep:
+spine-sweep: setup
 	for corner in $(CORNERS); do $(PYTHON) benches/spine_sweep.py --corner $$corner $(SWEEP_GRID) || exit 1; done
 
-behavioural:
+behavioural: setup
 	$(PYTHON) benches/behavioural/loop_bhv.py
 
 clean:

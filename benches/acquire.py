@@ -3,7 +3,7 @@
 
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -259,6 +259,57 @@ def simulate(c, case, bias):
     return wave, result.cpu
 
 
+def pwl_points(line):
+    """(time, value) pairs of a source line's pwl(...)."""
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    numbers = [float(word) for word in words]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def same_head(short_deck, long_deck, stop):
+    """True if the long deck is the short one up to stop.
+
+    Only the title, the stop of the tran line and the reference may differ, and the long
+    reference must hold the short one's points and stay at its last level until after stop.
+    """
+    short_lines, long_lines = short_deck.splitlines(), long_deck.splitlines()
+    if len(short_lines) != len(long_lines):
+        return False
+    for a, b in zip(short_lines[1:], long_lines[1:]):
+        if a == b:
+            continue
+        if a.startswith("vref ") and b.startswith("vref "):
+            if "pwl(" not in a or "pwl(" not in b:
+                return False
+            mine, theirs = pwl_points(a), pwl_points(b)
+            count = len(mine)
+            if theirs[:count] != mine or len(theirs) == count:
+                return False
+            if theirs[count][0] <= stop or theirs[count][1] != mine[-1][1]:
+                return False
+        elif a.startswith("tran ") and b.startswith("tran "):
+            if a.split()[:2] + a.split()[3:] != b.split()[:2] + b.split()[3:]:
+                return False
+        else:
+            return False
+    return True
+
+
+def head_job(job, case):
+    """The waveforms of case from the head of a longer run's job; the CPU is that run's."""
+    out = Future()
+
+    def done(source):
+        try:
+            wave, _ = source.result()
+            out.set_result((am.head(wave, case.stop), 0.0))
+        except BaseException as err:
+            out.set_exception(err)
+
+    job.add_done_callback(done)
+    return out
+
+
 def measure(c, case, wave, lead):
     """Per-window and per-case figures of one run."""
     t, fbi, ref, sel, x, rst, div, vctrl = wave[:8]
@@ -422,17 +473,28 @@ def main():
             cases[case.name] = case
             jobs[case.name] = pool.submit(simulate, c, case, bias)
 
+        # The run whose reference stops is the N = 16 on-target run until that run's
+        # stop, so it goes first and the on-target run is read from its head.
+        band, vctrl, delay = start(16, 16 / TREF)
+        stops = Case("n16_ref_stops", 16, band, vctrl, delay, ref_stop=STOP_AFTER_WINDOWS)
+        jobs[stops.name] = pool.submit(simulate, c, stops, bias)
         for ratio in RATIOS:
             band, vctrl, delay = start(ratio, ratio / TREF)
-            submit(Case("n%d_target" % ratio, ratio, band, vctrl, delay))
+            case = Case("n%d_target" % ratio, ratio, band, vctrl, delay)
+            if same_head(case.deck(c, bias), stops.deck(c, bias), case.stop):
+                cases[case.name] = case
+                jobs[case.name] = head_job(jobs[stops.name], case)
+                print("%s: read from the first %.2f ns of %s" % (case.name, case.stop * 1e9, stops.name))
+            else:
+                submit(case)
         for ratio in RATIOS:
             for sign, label in ((1, "slow"), (-1, "fast")):
                 freq = ratio / TREF * (1 - sign * residual)
                 band, vctrl, delay = start(ratio, freq)
                 submit(Case("n%d_%s_residual" % (ratio, label), ratio, band, vctrl, delay,
                             aimed=ratio / freq - TREF))
+        cases[stops.name] = stops
         band, vctrl, delay = start(16, 16 / TREF)
-        submit(Case("n16_ref_stops", 16, band, vctrl, delay, ref_stop=STOP_AFTER_WINDOWS))
         for latch_on in (True, False):
             submit(Case("n16_no_ref_latch_%s" % ("on" if latch_on else "off"), 16, band, vctrl, delay,
                         no_ref=True, latch_on=latch_on))
@@ -452,9 +514,9 @@ def main():
                 submit(Case("n%d_slow_%slead" % (ratio, ("%g" % k).replace(".", "p")), ratio, band, vctrl,
                             delay, aimed=error))
 
-        for name, job in jobs.items():
+        for name in cases:
             if name not in results:
-                wave, cases[name].cpu = job.result()
+                wave, cases[name].cpu = jobs[name].result()
                 results[name] = measure(c, cases[name], wave, leads[cases[name].ratio])
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

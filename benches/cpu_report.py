@@ -34,6 +34,28 @@ def collect_faults(root):
             for folder in sorted(Path(root).glob("faults/*")) if (folder / "run").is_dir()}
 
 
+def wall_seconds(root):
+    """Seconds from the first bench command's start to the last one's end under root.
+
+    signoff writes command.log.cmd as a bench starts and command.log until it ends, so a
+    fault's reruns, one corner after another, span the earliest of the first and the
+    latest of the second. A command without both files fails, since its span is unknown.
+    """
+    starts, ends = [], []
+    for cmd in sorted(Path(root).glob("spec/*/*/command.log.cmd")):
+        log = cmd.with_name("command.log")
+        if not log.is_file():
+            raise ValueError("%s has no command.log" % cmd.parent)
+        starts.append(cmd.stat().st_mtime)
+        ends.append(log.stat().st_mtime)
+    logs = list(Path(root).glob("spec/*/*/command.log"))
+    if len(logs) != len(starts):
+        raise ValueError("%s: %d command logs without a command file" % (root, len(logs) - len(starts)))
+    if not starts:
+        raise ValueError("no bench commands under %s" % root)
+    return max(ends) - min(starts)
+
+
 def report(table, title="bench CPU minutes (from each run's bench_cpu_minutes)"):
     lines = [title]
     total = 0.0
@@ -75,6 +97,11 @@ def main(argv=None):
         print(report(table))
         for name, runs in collect_faults(args.root).items():
             print(report(runs, "fault %s, CPU minutes of its reruns" % name))
+            try:
+                wall = "%.1f minutes" % (wall_seconds(Path(args.root) / "faults" / name / "run") / 60)
+            except ValueError as err:
+                wall, status = "not known (%s)" % err, 1
+            print("  wall time of its reruns: %s" % wall)
     else:
         print("no bench logs under %s" % args.root)
         status = 1

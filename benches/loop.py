@@ -2,10 +2,9 @@
 
 import csv
 import math
-import resource
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,9 +34,16 @@ FAST_AIM = -0.0175 * loop.TREF
 SLOW_AIM = 0.0175 * loop.TREF
 LEAST_START_ERROR = 45e-12
 LEAST_GATHERED = 2 * loop.WIDE
-# The probes are aimed with this much release lateness taken off (4 to 10 ps at ss and
-# ff), so that each lands near its final start.
+# The probes run ahead of the trim search and the settling deck's fit, so that a pump
+# that does not charge ends the bench early. They are aimed on the ring bench's fit
+# with this much release lateness taken off (4 to 10 ps at ss and ff). That fit puts
+# the first cycle about 11 ps off, so a probe lands that far from its final start, and
+# its lateness is read against the settling deck's fit later.
 LATENESS_GUESS = 10e-12
+# The trim sets only the detector's reference arm, which is not in the path of the first
+# comparison, and a 56 ps error charges the same way at any code, so the probes run at
+# code 0.
+PROBE_TRIM = 0
 # The release probes stop this long after the reference edge of the first window.
 PROBE_TAIL = 0.8e-9
 # The settling runs get 24 cycles before their spur window. At ss the slow start, 56 ps
@@ -49,6 +55,7 @@ SETTLE_CYCLES = 24
 CYCLES_SETTLE = 6
 CYCLES_SPUR = 8
 CYCLES_STEP = 8
+AIMS = {"fast": FAST_AIM, "slow": SLOW_AIM}
 # A 20 ps error moves vctrl by about 1.6 mV through the pump, and the acquisition
 # bench reads a charge below 0.25 mV as none.
 CHARGE_FLOOR = 0.25e-3
@@ -123,9 +130,11 @@ cpad refin 0 20f
 {step_source("rst", "rst", rst, c.vdd)}
 {step_source("injen", "injen", injen, c.vdd)}
 {step_source("track", "track", track, c.vdd)}
-ven en 0 pwl(0 0 20p {{vdd}})
-* preset low through the 1k source resistance that the other register outputs have;
+* en and preset through the 1k source resistance that the other register outputs have;
 * an ideal source on a net of gate currents stopped ngspice in "timestep too small"
+* (preset, and en in the fast settling run at ss at 22.59 ns)
+ven en_src 0 pwl(0 0 20p {{vdd}})
+ren en_src en 1k
 vpreset preset_src 0 0
 rpreset preset_src preset 1k
 xdut refin clkout div early wide bound band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5
@@ -152,7 +161,7 @@ def simulate(c, plan, band, trim, vstart, stop, name, extra_ic="", free=False, l
     return spice.read_wrdata(workdir / "loop.txt", columns), result.cpu
 
 
-def free_ring(c, band, trim, bias, points, line_c=None, tag="free"):
+def free_ring(c, band, trim, bias, points, line_c=None, tag="free", started=None, report=print):
     """Free ring frequency of the preset band at each vctrl of points, from the loop's
     own deck, and the CPU seconds of the longest run.
 
@@ -166,15 +175,15 @@ def free_ring(c, band, trim, bias, points, line_c=None, tag="free"):
         for vctrl in points:
             name = "%s_%03d" % (tag, round(vctrl * 1000))
             jobs[vctrl] = pool.submit(simulate, c, plan, band, trim, vctrl, FREE_STOP, name,
-                                      start_state(c, bias, vctrl), True, line_c)
+                                      start_state(c, bias, vctrl), True, line_c, started)
         waves = {vctrl: job.result() for vctrl, job in jobs.items()}
     freqs = []
     for vctrl in points:
         (t, fbi, vnode), _ = waves[vctrl]
         freqs.append(loop.free_frequency(t, fbi, c.vdd / 2, FREE_FROM))
         held = float(np.interp(FREE_FROM, t, vnode))
-        print("%s_%03d_vctrl = %.4f" % (tag, round(vctrl * 1000), held))
-        print("%s_%03d_freq_ghz = %.4f" % (tag, round(vctrl * 1000), freqs[-1] * 1e-9))
+        report("%s_%03d_vctrl = %.4f" % (tag, round(vctrl * 1000), held))
+        report("%s_%03d_freq_ghz = %.4f" % (tag, round(vctrl * 1000), freqs[-1] * 1e-9))
     return np.array(freqs), max(cpu for _, cpu in waves.values())
 
 
@@ -194,7 +203,10 @@ def preset(c):
     """
     bands = list(range(PRESET_BANDS[0], PRESET_BANDS[1] + 1))
     mid = PRESET_VCTRL[1]
-    freq, _ = ring.run_tuning(c, mid, bands, 1.6e-9, "preset_%03d" % round(mid * 1000))
+    # One deck a band: ten rings in one deck took twenty times the CPU of one, as every
+    # ring's edges set the time step of all.
+    freq = [ring.run_tuning(c, mid, [b], 1.6e-9, "preset_%03d_b%02d" % (round(mid * 1000), b))[0][0]
+            for b in bands]
     band = bands[int(np.argmin(np.abs(np.array(freq) - TARGET)))]
     freqs = []
     for vctrl in PRESET_VCTRL:
@@ -268,37 +280,37 @@ def closed_loop(c, plan, band, trim, vstart, bias, name, line_c=None, started=No
     return wave, by_cycle, cpu
 
 
-def release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims, line_c):
-    """Lateness of the first comparison after the release, from the loop deck itself.
+def release_probes(c, fit, vlock, band, trim, bias, plan, line_c):
+    """First comparison after the release at each start, from the loop deck itself, and
+    whether the pump charged the right way in that window.
 
-    Each start is run to just past its first window and its first comparison is set
-    against what the free-ring fit predicts at that vctrl.
+    Each start is run to just past its first window.
     """
     first = plan.window("settle")[0]
     stop = loop.reference_edges(plan)[first] + plan.release_after + PROBE_TAIL
     jobs, vstarts = {}, {}
-    for name, aim in aims.items():
-        freq = loop.start_frequency(aim, LATENESS_GUESS, RATIO, LEAST_GATHERED)
-        vstarts[name] = loop.vctrl_for(fit, freq, vlock)
-        extra_ic = start_state(c, bias, vstarts[name])
-        jobs[name] = pool.submit(simulate, c, plan, band, trim, vstarts[name], stop,
-                                 "probe_" + name, extra_ic, line_c=line_c)
-    waves = {name: job.result() for name, job in jobs.items()}
-    lateness, charged = {}, True
+    with ThreadPoolExecutor(max_workers=len(AIMS)) as pool:
+        for name, aim in AIMS.items():
+            freq = loop.start_frequency(aim, LATENESS_GUESS, RATIO, LEAST_GATHERED)
+            vstarts[name] = loop.vctrl_for(fit, freq, vlock)
+            extra_ic = start_state(c, bias, vstarts[name])
+            jobs[name] = pool.submit(simulate, c, plan, band, trim, vstarts[name], stop,
+                                     "probe_" + name, extra_ic, line_c=line_c)
+        waves = {name: job.result() for name, job in jobs.items()}
+    probes, charged = {}, True
     edge = loop.reference_edges(plan)[first] + plan.release_after - RELEASE_AFTER
     for name, (wave, cpu) in waves.items():
         t, fbi, ref, sel, vctrl = wave[:5]
         times, errors = loop.cycle_errors(t, fbi, ref, sel, c.vdd / 2)
         error = loop.errors_by_cycle(times, errors, plan)[first]
-        lateness[name] = loop.release_lateness(error, np.polyval(fit, vstarts[name]), RATIO)
         right, move = loop.step_correction(t, vctrl, edge, error, CHARGE_FLOOR)
         charged = charged and right
+        probes[name] = (vstarts[name], error)
         print("%s_probe_vctrl = %.4f" % (name, vstarts[name]))
         print("%s_probe_first_error_ps = %.2f" % (name, error * 1e12))
         print("%s_probe_first_charge_mv = %.3f" % (name, move * 1e3))
-        print("%s_release_lateness_ps = %.2f" % (name, lateness[name] * 1e12))
         print("%s_probe_cpu_minutes = %.2f" % (name, cpu / 60))
-    return lateness, charged
+    return probes, charged
 
 
 def write_cycles(path, plan, by_cycle, t, vctrl, delay):
@@ -311,41 +323,43 @@ def write_cycles(path, plan, by_cycle, t, vctrl, delay):
                 writer.writerow([k, "%.3f" % (err * 1e12), "%.7f" % np.interp(edges[k], t, vctrl)])
 
 
-def settling(c, fit, vlock, vsettle, band, trim, bias, offset, delay, line_c):
-    """Fast and slow starts in the settling deck, each judged on its own."""
-    plan = loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
-                         settle_cycles=SETTLE_CYCLES, step_cycles=0)
-    aims = {"fast": FAST_AIM, "slow": SLOW_AIM}
-    jobs, vstarts = {}, {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        lateness, charged = release_probes(c, pool, fit, vlock, band, trim, bias, plan, aims,
-                                           line_c)
-        # A loop whose pump does not move vctrl the right way in the first window
-        # cannot settle, so its settling runs are not started.
-        print("probe_charges_right = %d" % charged)
-        if not charged:
-            return False, 0.0
-        for name, aim in aims.items():
-            freq = loop.start_frequency(aim, lateness[name], RATIO, LEAST_GATHERED)
-            vstarts[name] = loop.vctrl_for(fit, freq, vlock)
-            error = loop.open_loop_error(np.polyval(fit, vstarts[name]), RATIO)
-            print("%s_start_vctrl = %.4f" % (name, vstarts[name]))
-            print("%s_start_error_ps = %.2f" % (name, error * 1e12))
-            print("%s_aimed_first_error_ps = %.2f" % (name, (error + lateness[name]) * 1e12))
-            jobs[name] = pool.submit(closed_loop, c, plan, band, trim, vstarts[name], bias,
-                                     "loop_" + name, line_c)
-        results = {name: job.result() for name, job in jobs.items()}
+def settling_plans(delay):
+    """Schedules of the two settling runs, which end after their hold window."""
+    return {name: loop.Schedule(ratio=RATIO, release_after=delay + RELEASE_AFTER,
+                                settle_cycles=SETTLE_CYCLES, step_cycles=0)
+            for name in AIMS}
 
+
+def settling_starts(fit, vlock, probes):
+    """Start vctrl of each settling run, aimed with the release lateness that its probe
+    shows against the settling deck's fit."""
+    vstarts = {}
+    for name, aim in AIMS.items():
+        vprobe, error = probes[name]
+        lateness = loop.release_lateness(error, np.polyval(fit, vprobe), RATIO)
+        freq = loop.start_frequency(aim, lateness, RATIO, LEAST_GATHERED)
+        vstarts[name] = loop.vctrl_for(fit, freq, vlock)
+        start_error = loop.open_loop_error(np.polyval(fit, vstarts[name]), RATIO)
+        print("%s_release_lateness_ps = %.2f" % (name, lateness * 1e12))
+        print("%s_start_vctrl = %.4f" % (name, vstarts[name]))
+        print("%s_start_error_ps = %.2f" % (name, start_error * 1e12))
+        print("%s_aimed_first_error_ps = %.2f" % (name, (start_error + lateness) * 1e12))
+    return vstarts
+
+
+def settling_verdict(c, vstarts, vsettle, offset, delay, plans, results):
+    """Lock verdict of the two settling runs and their CPU seconds."""
     # The start must show at least 45 ps in its first comparison, late for the slow
     # start and early for the fast one, or the run does not prove lock.
-    first = {name: results[name][1][plan.window("settle")[0]] for name in aims}
+    first = {name: results[name][1][plans[name].window("settle")[0]] for name in AIMS}
     for name, value in first.items():
         print("%s_first_error_ps = %.2f" % (name, value * 1e12))
     locked = loop.start_errors_hold(first["fast"], first["slow"], LEAST_START_ERROR)
     print("start_errors_hold = %d" % locked)
 
     cpu = 0.0
-    for name in aims:
+    for name in AIMS:
+        plan = plans[name]
         wave, by_cycle, run_cpu = results[name]
         t, vctrl = wave[0], wave[4]
         write_cycles(c.workdir / ("loop_cycles_%s.csv" % name), plan, by_cycle, t, vctrl, delay)
@@ -599,66 +613,80 @@ def main():
         model_main(c)
         print("bench_cpu_minutes = %.2f" % spice.children_cpu_minutes())
         return
-    band, bench_fit, bench_vlock, slope, band_freq = preset(c)
-    fmid = band_freq[PRESET_VCTRL.index(0.35)]
-    delay = refbuf_delay(c)
-    # A pump whose charge never crosses zero near the early threshold has no trim code
-    # and no point the loop can settle on, so the loop is reported unlocked.
-    try:
-        detector = pdcp.nominal_detector(c, c.workdir / "trim")
-        trim, offset, threshold = detector["code"], detector["offset"], detector["threshold"]
-    except measure.MeasureError as err:
-        print("no trim code: %s" % err)
-        print("trim_precheck = 0")
-        print("locked = 0")
-        return
-    print("trim_precheck = 1")
+    print("locked = %d" % loop_bench(c))
+    print("bench_cpu_minutes = %.2f" % spice.children_cpu_minutes())
+
+
+def loop_bench(c):
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        preset_job = pool.submit(preset, c)
+        delay_job = pool.submit(refbuf_delay, c)
+        bias_job = pool.submit(pdcp.settle_bias, c, c.workdir / "trim" / "settle")
+        band, bench_fit, bench_vlock, slope, band_freq = preset_job.result()
+        delay = delay_job.result()
+        bias = bias_job.result()
     print("preset_band = %d" % band)
     print("ring_bench_lock_vctrl = %.4f" % bench_vlock)
-    print("preset_mid_freq_ghz = %.4f" % (fmid * 1e-9))
+    print("preset_mid_freq_ghz = %.4f" % (band_freq[PRESET_VCTRL.index(0.35)] * 1e-9))
     print("tuning_slope_per_v = %.3f" % slope)
     print("refbuf_delay_ps = %.2f" % (delay * 1e12))
-    print("trim_code = %d" % trim)
-    print("detector_offset_ps = %.2f" % (offset * 1e12))
-    print("early_threshold_ps = %.2f" % (threshold * 1e12))
     line_c = loop.line_capacitance(c.netlist.read_text())
     print("stub_line_pf = %.4f" % (line_c * 1e12))
 
+    # A loop whose pump does not move vctrl the right way in the first window cannot
+    # settle, so nothing after the probes is run for it, the trim search included.
+    plans = settling_plans(delay)
+    probes, charged = release_probes(c, bench_fit, bench_vlock, band, PROBE_TRIM, bias,
+                                     plans["slow"], line_c)
+    print("probe_charges_right = %d" % charged)
+    if not charged:
+        print("settling_locked = 0")
+        print("the trim search and the loop runs were not started, because the probes "
+              "saw no charge of the right sign")
+        return False
+
+    # A pump whose charge never crosses zero near the early threshold has no trim code
+    # and no point the loop can settle on, so the loop is reported unlocked.
+    try:
+        detector = pdcp.nominal_detector(c, c.workdir / "trim", bias)
+    except measure.MeasureError as err:
+        print("no trim code: %s" % err)
+        print("trim_precheck = 0")
+        return False
+    trim, offset, threshold = detector["code"], detector["offset"], detector["threshold"]
+    print("trim_precheck = 1")
+    print("trim_code = %d" % trim)
+    print("detector_offset_ps = %.2f" % (offset * 1e12))
+    print("early_threshold_ps = %.2f" % (threshold * 1e12))
+
     # The loop settles where the free ring's period makes up the detector's offset
-    # in one reference period, not where the free ring alone hits the target. Each
-    # deck has its own fit, because the ladder moves the ring's period slightly.
-    # The ladder slows the ring by the same share over the band (0.161, 0.167 and
-    # 0.172% at 0.31, 0.35 and 0.39 V at tt), so the whole deck's fit is the settling
-    # deck's scaled by one run at the settling deck's lock value.
-    bias = detector["biases"]
-    values = {}
+    # in one reference period, not where the free ring alone hits the target.
     fit, fit_cpu = free_ring_fit(c, band, trim, bias, line_c, "settle")
-    for tag in ("settle", "whole"):
-        if tag == "whole":
-            point = values["settle"][2]
-            freq, fit_cpu = free_ring(c, band, trim, bias, (point,), None, "whole")
-            fit = loop.scaled_fit(fit, point, freq[0])
-        vlock = loop.vctrl_for(fit, TARGET, bench_vlock)
-        vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
-        print("%s_free_lock_vctrl = %.4f" % (tag, vlock))
-        print("%s_lock_value_vctrl = %.4f" % (tag, vsettle))
-        print("%s_fit_cpu_minutes = %.2f" % (tag, fit_cpu / 60))
-        values[tag] = (fit, vlock, vsettle)
+    vlock = loop.vctrl_for(fit, TARGET, bench_vlock)
+    vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
+    print("settle_free_lock_vctrl = %.4f" % vlock)
+    print("settle_lock_value_vctrl = %.4f" % vsettle)
+    print("settle_fit_cpu_minutes = %.2f" % (fit_cpu / 60))
+    vstarts = settling_starts(fit, vlock, probes)
 
     # The whole run goes alongside the settling runs and is stopped if they do not
     # lock, since a count and a correction on a loop that cannot settle prove nothing.
-    fit, vlock, vsettle = values["settle"]
     handle = Stoppable()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        whole = pool.submit(cycles_simulation, c, values["whole"][2], band, trim, bias, delay,
-                            handle)
+    whole_point = Future()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        whole = pool.submit(whole_simulation, c, fit, vsettle, bench_vlock, offset, band, trim,
+                            bias, delay, handle, whole_point)
+        jobs = {name: pool.submit(closed_loop, c, plans[name], band, trim, vstarts[name], bias,
+                                  "loop_" + name, line_c) for name in AIMS}
         try:
-            locked, settle_cpu = settling(c, fit, vlock, vsettle, band, trim, bias, offset,
-                                          delay, line_c)
+            results = {name: job.result() for name, job in jobs.items()}
+            locked, settle_cpu = settling_verdict(c, vstarts, vsettle, offset, delay, plans,
+                                                  results)
         except BaseException:
             handle.stop()
             raise
         print("settling_locked = %d" % locked)
+        print("settling_cpu_minutes = %.2f" % (settle_cpu / 60))
         if not locked:
             handle.stop()
             try:
@@ -666,35 +694,60 @@ def main():
             except spice.SimError:
                 pass
             print("the whole run was stopped, because the settling runs did not lock")
-        else:
-            # The step fit takes the cores that the settling runs leave, while the whole
-            # run goes on. A fit that fails leaves model_error_pct unprinted, so its row
-            # fails while the loop's own rows stand.
-            params = None
-            try:
-                params = step_fit(c, delay, band, band_freq, values["whole"][2], detector,
-                                  "benches/loop.py at %s, run %s" % (c.name, run_folder(c)))
-            except (spice.SimError, measure.MeasureError, ValueError, RuntimeError) as err:
-                print("step fit failed: %s" % err)
-            except BaseException:
-                handle.stop()
-                raise
-            plan, run = whole.result()
-            held, _ = cycles_run(c, plan, run, delay)
-            print("cycles_locked = %d" % held)
-            # A comparison that cannot be made leaves only model_error_pct unprinted.
-            if params is not None:
-                try:
-                    compare_model(params, plan, loop.step_response(run[1], plan),
-                                  c.workdir / "loop_cycles_step.csv", band, trim)
-                except (measure.MeasureError, ValueError) as err:
-                    print("model comparison failed: %s" % err)
-            locked = locked and held
-    print("locked = %d" % locked)
-    print("settling_cpu_minutes = %.2f" % (settle_cpu / 60))
-    print("bench_cpu_minutes = %.2f" % (
-        (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-         + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime) / 60))
+            return False
+
+        # The step fit takes the cores that the settling runs leave, while the whole
+        # run goes on, at the whole run's band and lock value. A fit that fails leaves
+        # model_error_pct unprinted, so its row fails while the loop's own rows stand.
+        params = None
+        try:
+            params = step_fit(c, delay, band, band_freq, whole_point.result(), detector,
+                              "benches/loop.py at %s, run %s" % (c.name, run_folder(c)))
+        except (spice.SimError, measure.MeasureError, ValueError, RuntimeError) as err:
+            print("step fit failed: %s" % err)
+        except BaseException:
+            handle.stop()
+            raise
+        lines, plan, run = whole.result()
+
+    for line in lines:
+        print(line)
+    held, _ = cycles_run(c, plan, run, delay)
+    print("cycles_locked = %d" % held)
+    # A comparison that cannot be made leaves only model_error_pct unprinted.
+    if params is not None:
+        try:
+            compare_model(params, plan, loop.step_response(run[1], plan),
+                          c.workdir / "loop_cycles_step.csv", band, trim)
+        except (measure.MeasureError, ValueError) as err:
+            print("model comparison failed: %s" % err)
+    return bool(locked and held)
+
+
+def whole_simulation(c, fit, point, near, offset, band, trim, bias, delay, handle, found):
+    """Lock value of the whole deck, handed to `found` (a Future) as soon as it is known,
+    and the whole run from it.
+
+    The ladder slows the ring by the same share over the band (0.161, 0.167 and 0.172%
+    at 0.31, 0.35 and 0.39 V at tt), so the whole deck's fit is the settling deck's
+    scaled by one free run at the settling deck's lock value.
+    """
+    # printed by the main thread once the run is back
+    lines = []
+    try:
+        freq, cpu = free_ring(c, band, trim, bias, (point,), None, "whole", handle.started,
+                              lines.append)
+        fit = loop.scaled_fit(fit, point, freq[0])
+        vlock = loop.vctrl_for(fit, TARGET, near)
+        vsettle = loop.vctrl_for(fit, RATIO / (loop.TREF + offset), vlock)
+    except BaseException as err:
+        found.set_exception(err)
+        raise
+    found.set_result(vsettle)
+    lines += ["whole_free_lock_vctrl = %.4f" % vlock,
+              "whole_lock_value_vctrl = %.4f" % vsettle,
+              "whole_fit_cpu_minutes = %.2f" % (cpu / 60)]
+    return (lines,) + cycles_simulation(c, vsettle, band, trim, bias, delay, handle)
 
 
 if __name__ == "__main__":

@@ -307,7 +307,7 @@ def cycle_results(deck, wave, level):
     return offsets, np.array(charge), votes, wides
 
 
-def settle_bias(c, workdir):
+def settle_bias(c, workdir, vctrls=CURVE_VCTRL):
     """Pump bias at each held vctrl after 24 idle reference cycles, the starting point of every run."""
     vdd = c.vdd
     cyc = FIRST + 24 * TREF
@@ -319,19 +319,19 @@ def settle_bias(c, workdir):
             "Rrefsrc refsrc refin 50", "Crefin refin 0 10f",
             "Xrefbuf refin ref vdd vdd 0 refbuf"]
     ics = []
-    for n, v in enumerate(CURVE_VCTRL):
+    for n, v in enumerate(vctrls):
         deck += ["Xcp%d 0 vdd 0 vdd vdd ref vc%d vdd 0 cpump" % (n, n), "Vhold%d vc%d 0 %g" % (n, n, v)]
         ics += ["v(xcp%d.x)=%g v(xcp%d.vg)=%g v(xcp%d.vgf)=%g v(xcp%d.vrep)=%g"
                 % (n, vdd / 2, n, vdd - 0.3, n, vdd - 0.3, n, v)]
     deck += [".ic " + " ".join(ics), ".control", "tran 1p %.6e 0 50p" % cyc]
-    for n in range(len(CURVE_VCTRL)):
+    for n in range(len(vctrls)):
         for node in PUMP_NODES:
             deck.append("let b = v(xcp%d.%s)[length(v(xcp%d.%s))-1]" % (n, node, n, node))
             deck.append("echo bias%d_%s = $&b" % (n, node))
     deck += ["echo licspine_done", "quit", ".endc", ".end"]
     res = simulate("\n".join(deck) + "\n", "settle", workdir)
     return {v: {node: res.get("bias%d_%s" % (n, node)) for node in PUMP_NODES}
-            for n, v in enumerate(CURVE_VCTRL)}
+            for n, v in enumerate(vctrls)}
 
 
 def calibrate(c, bias, workdir, wire=None, seed=1, mismatch=False):
@@ -513,6 +513,15 @@ def seed_bias(c, seed, bias, workdir, mismatch=True):
     return settled, drift
 
 
+def port_shift(c, seed, bias, cal, target, workdir):
+    """Port offset (ps) less the target for one seed's draw, from the first cycle after
+    the operating point. It aims the seed's runs and is not itself a figure."""
+    deck = make_deck(c, [{"e": target}], bias, cal, vhold=0.35, seed=seed, mismatch=True)
+    t, ref, fbi = run(deck, "seed%d_aim" % seed, workdir, 2)
+    offset = pm.edge_offsets(t, ref, fbi, c.vdd / 2, deck.times, TREF / 4, HALF)
+    return float(offset[0] * 1e12 - target)
+
+
 def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=True, window=None,
              settled=None):
     """Trim code chosen from the early votes as the automatic trim would, then the
@@ -529,8 +538,11 @@ def seed_run(c, seed, bias, cal, delay0, weights, nominal, workdir, mismatch=Tru
     run_drift = [0.0]
 
     # The seed's own refbuf moves the port offset from the target by a fixed amount,
-    # which is learned from each run so that later cycles land on their points.
-    shift = [0.0]
+    # which is learned from each run so that later cycles land on their points. Seeds
+    # land up to 9 ps off, which put every probe of the first run on one side of the
+    # early threshold and cost the walk up to three more runs, so the first run is
+    # aimed from a one-cycle deck.
+    shift = [port_shift(c, seed, bias, cal, nominal["e0"], workdir) if mismatch else 0.0]
 
     def measure(cycles):
         aimed = [dict(cyc, e=cyc["e"] - shift[0]) for cyc in cycles]
@@ -689,13 +701,15 @@ def straddle(zeros, edge):
     return min(pairs, key=lambda p: max(abs(zeros[k] - edge) for k in p))
 
 
-def nominal_detector(c, workdir):
+def nominal_detector(c, workdir, biases=None):
     """Trim code that the early votes pick without mismatch, the zero-charge offset at
     the ports (fbi minus ref, s) at that code, and the early threshold (s), with the
     pump biases, the source timing and the trim run behind them. Of the two codes that
-    the trim toggles between, the one settling nearer the threshold is given."""
+    the trim toggles between, the one settling nearer the threshold is given. biases
+    holds settle_bias's result, when already run."""
     workdir = Path(workdir)
-    biases = settle_bias(c, workdir / "settle")
+    if biases is None:
+        biases = settle_bias(c, workdir / "settle")
     bias = biases[0.35]
     cal = calibrate(c, bias, workdir / "skew")
     delay, weights = trim_run(c, bias, cal, workdir / "trim")
@@ -712,9 +726,14 @@ def nominal_detector(c, workdir):
 # each count allowed, and lock then lies in the part of that band's fine range that the
 # next band leaves (benches/lock_range.py on the ring bench's tuning tables).
 RANGE_ENDS = (0.24, 0.43)
-# The threshold is read to the grid's 0.5 ps step from -3 to +5 ps, where it lies at
-# every corner without mismatch; a coarser grid read it 1 ps late at tt.
-END_GRID = [-24, -16, -10, -6] + [x / 2 for x in range(-6, 11)] + [6, 10, 16, 24]
+# The threshold is read to a 0.5 ps step from -3 to +5 ps, where it lies at every corner
+# without mismatch; a coarser grid read it 1 ps late at tt. The first scan places it
+# within a 2 ps step of that span and a second scan fills that step alone, which reads
+# it on the same points as one scan of the whole span at half the cycles. The points
+# beyond the span find the code-0 zero-charge offset, 6 to 10 ps at the ends.
+END_GRID = [-6.0, -3.0, -1.0, 1.0, 3.0, 5.0, 6.0, 10.0, 16.0]
+END_SPAN = (-3.0, 5.0)
+END_STEP = 0.5
 END_STEPS = 6
 
 
@@ -764,6 +783,23 @@ def worst_offset(zeros):
     return float(np.max(np.abs(zeros)))
 
 
+def end_fill(points, votes, span=END_SPAN, step=END_STEP):
+    """Targets that split the scan's step in which early changes from 1 to 0, where that
+    step lies within span and is wider than step. An empty list when there is nothing to
+    fill, including votes that change more than once, which step_edge then refuses."""
+    if len(points) != len(votes) or len(points) < 2:
+        raise pm.MeasureError("a scan needs matched targets and votes, at least two")
+    pairs = sorted(zip(points, votes))
+    changes = [k for k in range(len(pairs) - 1) if pairs[k][1] != pairs[k + 1][1]]
+    if len(changes) != 1:
+        return []
+    low, high = pairs[changes[0]][0], pairs[changes[0] + 1][0]
+    if low < span[0] or high > span[1]:
+        return []
+    count = int(round((high - low) / step))
+    return [low + k * step for k in range(1, count)]
+
+
 def end_bias(c, vhold, workdir):
     """Pump bias with vctrl held at vhold after 24 idle reference cycles.
 
@@ -794,13 +830,22 @@ def range_end(c, vhold, cal, delay, weights, workdir):
     workdir = Path(workdir)
     bias = end_bias(c, vhold, workdir)
     level = c.vdd / 2
-    deck = make_deck(c, [{"e": END_GRID[0]}] + [{"e": x} for x in END_GRID], bias, cal,
-                     vhold=vhold, probes=PROBES)
-    offsets, charge, votes, _ = cycle_results(deck, run(deck, "scan", workdir, 5), level)
-    e, q = offsets[1:] * 1e12, charge[1:]
-    order = np.argsort(e)
-    zeros = {0: pm.zero_crossing(e[order], q[order])}
-    threshold = pm.step_edge(e, votes[1:], 1)
+    samples = []
+
+    def scan(points, name):
+        deck = make_deck(c, [{"e": points[0]}] + [{"e": x} for x in points], bias, cal,
+                         vhold=vhold, probes=PROBES)
+        offsets, charge, votes, _ = cycle_results(deck, run(deck, name, workdir, 5), level)
+        samples.extend(zip(offsets[1:] * 1e12, charge[1:], votes[1:]))
+        return votes[1:]
+
+    fill = end_fill(END_GRID, scan(END_GRID, "scan"))
+    if fill:
+        scan(fill, "scan_fine")
+    samples.sort()
+    e, q, votes = (np.array(column) for column in zip(*samples))
+    zeros = {0: pm.zero_crossing(e, q)}
+    threshold = pm.step_edge(e, votes, 1)
     runs = iter(range(END_STEPS))
 
     def predict(code):
@@ -882,13 +927,15 @@ def bench(c, seeds=SEEDS):
     work.mkdir(parents=True, exist_ok=True)
 
     # Doubled wire loads are judged on static phase alone, so that copy runs only what
-    # the seeds' trim needs: the curve at 0.35 V for the threshold, the trim run, the
-    # code-0 point at the nominal lead, and the seeds without their window edges.
+    # the seeds' trim needs: the bias and curve at 0.35 V for the threshold, the trim
+    # run without the sign step and settling codes, the code-0 point at the nominal
+    # lead, and the seeds without their window edges.
     full = c.wire_scale == 1
     curve_vctrl = CURVE_VCTRL if full else [0.35]
     leads = LEADS if full else [LEAD]
+    trim_codes = TRIM_CODES if full else TRIM_CODES[:-2]
 
-    biases = settle_bias(c, work / "settle")
+    biases = settle_bias(c, work / "settle", curve_vctrl)
     bias = biases[0.35]
 
     # Past the settle run every simulation goes through the pool, so that no more than
@@ -909,7 +956,7 @@ def bench(c, seeds=SEEDS):
             jobs = {v: pool.submit(curve_run, c, v, biases[v], cal,
                                    work / ("curve%d" % CURVE_VCTRL.index(v)))
                     for v in sorted(curve_vctrl, key=lambda v: v != 0.35)}
-            trim_job = pool.submit(trim_run, c, bias, cal, work / "trim")
+            trim_job = pool.submit(trim_run, c, bias, cal, work / "trim", trim_codes)
             if full:
                 wire2_cal_job = pool.submit(calibrate, c, bias, work / "wire2", wire=2 * c.wire_scale)
 
@@ -1004,7 +1051,6 @@ def bench(c, seeds=SEEDS):
                                                  (delay[pm.CODE_MIN] - delay[0]) * 1e12,
                                                  (delay[pm.CODE_MAX] - delay[0]) * 1e12)
     carries = [weights[j] - sum(weights[:j]) for j in range(1, pm.TRIM_BITS)]
-    step, step_added = sign_step(delay)
 
     figures = {"icp_ua": icp * 1e6}
     if full:
@@ -1032,9 +1078,15 @@ def bench(c, seeds=SEEDS):
         "trim_step_min_ps": min(carries + weights[:1]) * 1e12,
         "trim_range_low_ps": (delay[pm.CODE_MIN] - delay[0]) * 1e12,
         "trim_range_high_ps": (delay[pm.CODE_MAX] - delay[0]) * 1e12,
-        "trim_sign_step_ps": step * 1e12,
-        "trim_sign_step_added_ps": step_added * 1e12,
-        "trim_settle_ps": (delay["repeat"] - delay[0]) * 1e12,
+    })
+    if full:
+        step, step_added = sign_step(delay)
+        figures.update({
+            "trim_sign_step_ps": step * 1e12,
+            "trim_sign_step_added_ps": step_added * 1e12,
+            "trim_settle_ps": (delay["repeat"] - delay[0]) * 1e12,
+        })
+    figures.update({
         "ref_to_clock_ps": delay[0] * 1e12,
         "seed_bias_drift_mv": max(r["bias_drift"] for r in chosen.values()) * 1e3,
         "seed_run_bias_drift_mv": max(r["run_drift"] for r in chosen.values()) * 1e3,

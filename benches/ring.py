@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring and bias generator bench: tuning table, band overlap, slope, injection and power."""
+"""Ring benches: tuning table and band overlap (ring), injection and the mux's timing (inject)."""
 
 import csv
 import sys
@@ -163,11 +163,8 @@ def mux_offset(c, band, name, seed=None, mismatch=False, cells=()):
         raise spice.SimError("%s: %s" % (name, err))
 
 
-def main():
-    c = spice.Corner.from_env()
-    level = c.vdd / 2
-
-    # tuning table
+def tuning(c):
+    """Frequency of every band at each vctrl, and each band's supply power at mid-rail."""
     freq = np.zeros((16, len(VCTRL)))
     power = np.zeros(16)
     for k, vctrl in enumerate(VCTRL):
@@ -177,7 +174,11 @@ def main():
             freq[list(bands), k] = f
             if k == MID:
                 power[list(bands)] = p
+    return freq, power
 
+
+def tuning_main(c):
+    freq, power = tuning(c)
     with open(c.workdir / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl", "freq_hz"])
@@ -188,7 +189,47 @@ def main():
     overlap, pair = ring_measure.overlap_min(VCTRL, freq)
     slope = ring_measure.slopes(VCTRL, freq)
     near = int(np.argmin(np.abs(freq[:, MID] - 5e9)))
-    period = 1 / freq[near, MID]
+    figures = {
+        "range_low_ghz": freq[0, 0] / 1e9,
+        "range_high_ghz": freq[-1, -1] / 1e9,
+        "overlap_min_pct": overlap,
+        "overlap_min_band": pair,
+        "band_order_errors": int(np.sum(np.diff(freq[:, MID]) <= 0)),
+        "centre_band0_ghz": freq[0, MID] / 1e9,
+        "centre_band15_ghz": freq[-1, MID] / 1e9,
+        "slope_min_per_v": slope.min(),
+        "slope_max_per_v": slope.max(),
+        "slope_5g_per_v": slope[near, MID],
+        "band_5g": near,
+        "ring_power_mw": power[near] * 1e3,
+    }
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
+def band_near_5g(c):
+    """The band whose mid-rail frequency lies nearest 5.0 GHz, and that frequency.
+
+    Only the fast half is run unless band 8 is the nearest from above, since band 7
+    could then be nearer still.
+    """
+    bands, tstop = GROUPS[1]
+    freq, _ = run_tuning(c, VCTRL[MID], bands, tstop, "near_b%02d" % bands[0])
+    pick = int(np.argmin(np.abs(np.array(freq) - 5e9)))
+    if pick > 0 or freq[0] < 5e9:
+        return bands[pick], freq[pick]
+    slow, stop = GROUPS[0]
+    lower, _ = run_tuning(c, VCTRL[MID], slow, stop, "near_b%02d" % slow[0])
+    every = dict(zip(slow, lower))
+    every.update(zip(bands, freq))
+    band = min(every, key=lambda b: abs(every[b] - 5e9))
+    return band, every[band]
+
+
+def injection_main(c):
+    level = c.vdd / 2
+    near, near_freq = band_near_5g(c)
+    period = 1 / near_freq
     tstop = INJ_START + (LATER_EDGES + 3) * period
 
     # free run, with one early reference pulse to time the reference buffer
@@ -225,16 +266,6 @@ def main():
     fit_slope, fit_offset = np.polyfit(errors, shifts, 1)
 
     figures = {
-        "range_low_ghz": freq[0, 0] / 1e9,
-        "range_high_ghz": freq[-1, -1] / 1e9,
-        "overlap_min_pct": overlap,
-        "overlap_min_band": pair,
-        "band_order_errors": int(np.sum(np.diff(freq[:, MID]) <= 0)),
-        "centre_band0_ghz": freq[0, MID] / 1e9,
-        "centre_band15_ghz": freq[-1, MID] / 1e9,
-        "slope_min_per_v": slope.min(),
-        "slope_max_per_v": slope.max(),
-        "slope_5g_per_v": slope[near, MID],
         "band_5g": near,
         "injection_beta": min(betas),
         "injection_slope": fit_slope,
@@ -246,10 +277,20 @@ def main():
         "sel_release_ps": max(release) * 1e12,
         "fb_delay_ps": fb_delay * 1e12,
         "clk_delay_ps": clk_delay * 1e12,
-        "ring_power_mw": power[near] * 1e3,
     }
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "tuning"
+    if mode not in ("tuning", "inject"):
+        sys.exit("usage: ring.py [inject]")
+    c = spice.Corner.from_env()
+    if mode == "inject":
+        injection_main(c)
+    else:
+        tuning_main(c)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8), and so was the loop that locks at every corner (rows M1 to M6). The acquisition bench and the two-run loop bench added rows N1 to N3. The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8), and so was the loop that locks at every corner (rows M1 to M6). The acquisition bench and the two-run loop bench added rows N1 to N3. The review of the budgets after the merge added Q6, which follows P6 on CI time. The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The loop gain was about half the aim with a 2.8 times spread, the bandwidth rule was a small-g estimate, and the loop equation had no injection term.
      - serious
      - Sampled loop equation with the injection strength. g aimed at 0.25 and held within 0.15 to 0.40 by the switched-capacitor pump reference and the split bias.
-     - The ring bench prints the tuning slope at the band ends. ``bandwidth`` worst over ratios, bands and vctrl at every corner (11.7 to 17.5 MHz in scratch runs). The fault ``tests/faults/filter_cap_low.patch`` must fail it.
+     - The ring bench prints the tuning slope at the band ends. ``bandwidth`` worst over ratios, bands and vctrl at every corner (11.7 to 17.5 MHz in scratch runs). The filter bench holds the capacitor to the window of C that keeps g within 0.148 to 0.400 at every lock point, and the fault ``tests/faults/filter_cap_low.patch`` must fail its ``filter_capacitance`` row. At ss the capacitor reads 0.2796 pF against the window's 0.260 pF ceiling, g = 0.138 at N = 14 on band 12 (run ``filter_ss_0p665v_105c``). *Pending*: ``filter_capacitance_ceiling``.
    * - R6
      - The spine's L and C were back-computed from 50 Ω and 150 mm/ns. The cross-section solves to a line near 38 Ω, so a 25 to 35 Ω driver is not below Z0 at ss.
      - serious
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CI was near its hard limit before the model, logic, flow and jitter are added: 79 to 97.5 minutes on fresh clones, mostly six pdcp runs of 57 to 70 CPU minutes and nine loop runs of 31 to 53.
      - serious
      - The doubled-wire stretch rows run at the slow corner only in CI. The loop bench takes the two-run replacement: settling runs of both signs on a deck whose spine is cut to its first driver into the line's capacitance, and one whole run with the spine complete, started at its lock value, that counts the edges of each reference cycle, checks the sign of the pump's charge after a 20 ps phase step and gives the step response and the spur. The ring and the divider stay on transistors in the settling runs, because a behavioural ring stage of low gain swallowed the mux's short pulses that the transistor ring passes (``doc/failures.md``). The bench fell from about 135 to 41 to 57 CPU minutes a corner (runs ``two_tt``, ``two_ss`` and ``two_ff``, and the CI run of commit ffe79c5). The pdcp bench's doubled-wire copy runs only what static phase needs. The fresh-clone CI runs of commits ffe79c5 and 0e2801b took 63 and 58 minutes.
-     - Each bench prints its CPU minutes, the loop bench each run's and its own. *Pending*: ``ci_time``.
+     - Each bench prints its CPU minutes, the loop bench each run's and its own. The fresh-clone CI run of commit ff5e931 took 69.3 minutes and 445.2 CPU minutes.
    * - M6
      - At 3.75 GHz the loop failed its own lock test at ss, because the pump's balance holds only near mid-rail: the zero-charge point is about 2.3 ps at vctrl 0.35 V but 11 to 13 ps at 0.20 V and 8 to 23 ps at 0.50 V.
      - serious
@@ -186,7 +186,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CI was 17 minutes short of its 120-minute limit (103 minutes and 628 CPU minutes on a fresh clone) before the flow, the jitter estimate and the N = 12 runs were added, because the loop bench repeated the model bench's whole fit and cosimulation, and the bandwidth fault reran the model bench's mostly serial fits at every corner on one core.
      - serious
      - The loop bench measures only what its step comparison reads (``StepParams``), reuses its detector runs, scales the whole deck's tuning from one run, runs the side presets on the chosen band alone, and ends unlocked before its settling runs when a probe's first window does not charge the right way, so the planted lock fault costs about 10 CPU minutes. The model bench's fits take fewer points and one cosimulation serves cold lock and relock. ``.ci/run`` prints each bench's and each fault's CPU minutes and the whole run's CPU and wall time.
-     - The fresh-clone CI run of commit a74d2b5: 83.5 minutes and 458.8 CPU minutes (103 minutes and 628 before), the faults 55.7 CPU minutes, loop 51.5 to 65.1 and model 12.5 to 14.6 a corner. The merged circuits add about 110 CPU minutes (pdcp 51 to 69, loop 63 to 84, model 22 to 29 a corner, runs ``m3_*`` and ``m4_*``). A second attempt on the model bench cut its late correction run's last window and the trim run's sign-step codes, which left every fitted figure unchanged and saved under half a CPU minute a corner (runs ``mcpu_2_*``). Each tuning and pump-curve vctrl moved a row by 5 to 19%, and at ff 15 of its 26.6 CPU minutes are decks repeated after stopping on ``refin``, which runs through with a larger pad capacitance (not yet taken). *Pending*: ``ci_time``, ``loop_cpu``, ``model_cpu``.
+     - The fresh-clone CI run of commit a74d2b5: 83.5 minutes and 458.8 CPU minutes (103 minutes and 628 before), the faults 55.7 CPU minutes, loop 51.5 to 65.1 and model 12.5 to 14.6 a corner. The merged circuits add about 110 CPU minutes (pdcp 51 to 69, loop 63 to 84, model 22 to 29 a corner, runs ``m3_*`` and ``m4_*``). A second attempt on the model bench cut its late correction run's last window and the trim run's sign-step codes, which left every fitted figure unchanged and saved under half a CPU minute a corner (runs ``mcpu_2_*``). Each tuning and pump-curve vctrl moved a row by 5 to 19%, and at ff 15 of its 26.6 CPU minutes are decks repeated after stopping on ``refin``, which runs through with a larger pad capacitance (not yet taken). *Pending*: ``loop_cpu``, ``model_cpu``.
+   * - Q6
+     - CI stands at its limit. The fresh-clone CI run of commit c4fc0d8 took 120.0 minutes of the 120 allowed (7,147 s of 7,200) and 671 CPU minutes. signoff runs the faults after the benches, each on one core, and reruns the row's bench at each of its corners in turn, so the bandwidth fault's three model reruns took 62 CPU minutes and 41 minutes of wall time. The lock fault's rerun at tt took 10.1 CPU minutes and 6.8 minutes, mostly in the trim search, the start fits and the probes before the probes end it. The pdcp bench grew from 28 to 34 CPU minutes a corner to 45 to 64 with the merged rows.
+     - serious
+     - Every fault is caught by a row of a bench that takes at most 6 CPU minutes over all its corners, with a filter bench of its own for the filter capacitor fault. Each bench gets a budget of CPU minutes a corner (loop 60, pdcp 35 and 15 for its doubled-wire copy, model 20, acquire 12), and the whole run must finish within 80 minutes and 480 CPU minutes on 8 cores. No accuracy setting is loosened to get there.
+     - ``.ci/run`` prints each bench's CPU minutes, each fault's CPU minutes and wall time, and the whole run's CPU and wall time. The capacitor fault fails the filter bench's ``filter_capacitance`` row, the band fault reruns the ring's tuning decks alone (``ring`` split from ``inject``), and the loop bench runs its probes ahead of the trim search, so a dead pump ends it after the probes. The pdcp bench took 27.9, 29.0 and 44.3 CPU minutes at tt, ss and ff and the acquisition bench 8.2 to 9.5 (runs ``v_pdcp_*`` and ``v_acquire_*``), with every row's verdict unchanged. A shorter whole loop run with the step response from a settling run moved model agreement to 40.09% at ss and was not kept. The fresh-clone CI run of commit ff5e931 took 69.3 minutes and 445.2 CPU minutes, with each fault's reruns at 5.4 CPU minutes or less (the band fault's three ring corners), so ``ci_time`` is met. The loop (65.6 to 72.2 CPU minutes at tt and ff), pdcp (35.7 at tt, 45.1 at ff) and model (22.7 at ff) benches stay over their budgets. *Pending*: ``loop_cpu``, ``model_cpu``, ``pdcp_cpu``.
    * - P7
      - Static phase still failed on draws that the benches never use once the threshold revision was in: on eight such seeds it read 5.32 ps at tt and 11.98 ps at ss, with the worst seeds settled at large negative codes where their early votes flipped 4.5 to 12 ps away from the threshold measured at code 0.
      - serious

@@ -262,6 +262,23 @@ def stalled(edges, start, stop, longest):
     return bool(np.max(np.diff(marks)) > longest)
 
 
+def head(wave, stop):
+    """The part of a run's waveforms (time first) up to stop, ending on a point at stop.
+
+    A run whose deck matches a shorter one's up to that one's stop takes the same time
+    points there, so its head stands for the shorter run. The last point is
+    interpolated, because the longer run has no point at exactly stop.
+    """
+    t = _times(wave[0], "t")
+    values = [np.asarray(v, dtype=float) for v in wave[1:]]
+    if any(v.shape != t.shape or not np.all(np.isfinite(v)) for v in values):
+        raise MeasureError("values must be finite and match the time axis")
+    if not (math.isfinite(stop) and t[0] < stop <= t[-1]):
+        raise MeasureError("the run from %.4g to %.4g s does not reach %r" % (t[0], t[-1], stop))
+    keep = t < stop
+    return [np.append(t[keep], stop)] + [np.append(v[keep], np.interp(stop, t, v)) for v in values]
+
+
 def residual(freqs, count_cycles):
     """Worst fractional frequency error that the band search leaves.
 

@@ -285,3 +285,34 @@ def test_first_charge_read_without_a_next_window_and_garbled_times():
     for args in ((3.957e-9, 3.96e-9, 8e-9), (3.957e-9, float("nan"), 8e-9), (5e-9, None, 4e-9)):
         with pytest.raises(am.MeasureError):
             am.charge_read(*args)
+
+
+def test_head_cuts_at_stop_and_interpolates():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    up = np.array([0.0, 10.0, 20.0, 30.0])
+    down = -2 * up
+    out = am.head([t, up, down], 1.5)
+    assert np.allclose(out[0], [0.0, 1.0, 1.5])
+    assert np.allclose(out[1], [0.0, 10.0, 15.0])
+    assert np.allclose(out[2], [0.0, -20.0, -30.0])
+    exact = am.head([t, up], 2.0)
+    assert np.allclose(exact[0], [0.0, 1.0, 2.0]) and np.allclose(exact[1], [0.0, 10.0, 20.0])
+    whole = am.head([t, up], 3.0)
+    assert np.allclose(whole[0], t) and np.allclose(whole[1], up)
+
+
+def test_head_missing_or_garbled():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        am.head([t, v], 2.5)
+    with pytest.raises(MeasureError):
+        am.head([t, v], 0.0)
+    with pytest.raises(MeasureError):
+        am.head([t, v], float("nan"))
+    with pytest.raises(MeasureError):
+        am.head([np.array([0.0, 2.0, 1.0]), v], 1.5)
+    with pytest.raises(MeasureError):
+        am.head([t, v[:2]], 1.5)
+    with pytest.raises(MeasureError):
+        am.head([t, np.array([0.0, np.nan, 2.0])], 1.5)

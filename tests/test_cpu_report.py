@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -71,3 +72,48 @@ def test_main_prints_whole_run(tmp_path, capsys):
     assert cpu_report.main([str(tmp_path), "--times", str(tmp_path / "times.txt"),
                             "--wall-seconds", "1800"]) == 0
     assert "whole run: 60.0 CPU minutes in 30.0 minutes of wall time" in capsys.readouterr().out
+
+
+def command(root, bench, corner, start, end):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("cd . && true\n")
+    (folder / "command.log").write_text("bench_cpu_minutes = 1.0\n")
+    os.utime(folder / "command.log.cmd", (start, start))
+    os.utime(folder / "command.log", (end, end))
+
+
+def test_wall_spans_first_start_to_last_end(tmp_path):
+    # corners run one after another, listed out of time order
+    command(tmp_path, "ring", "ff", 1300.0, 1450.0)
+    command(tmp_path, "ring", "tt", 1000.0, 1150.0)
+    command(tmp_path, "ring", "ss", 1150.0, 1300.0)
+    assert cpu_report.wall_seconds(tmp_path) == pytest.approx(450.0)
+
+
+def test_wall_takes_the_latest_end_not_the_last_start(tmp_path):
+    command(tmp_path, "loop", "tt", 1000.0, 1900.0)
+    command(tmp_path, "loop", "ss", 1100.0, 1200.0)
+    assert cpu_report.wall_seconds(tmp_path) == pytest.approx(900.0)
+
+
+def test_wall_without_command_file_fails(tmp_path):
+    command(tmp_path, "ring", "tt", 1000.0, 1100.0)
+    write(tmp_path, "ring", "ss", "bench_cpu_minutes = 1.0\n")
+    with pytest.raises(ValueError):
+        cpu_report.wall_seconds(tmp_path)
+
+
+def test_wall_of_nothing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        cpu_report.wall_seconds(tmp_path)
+
+
+def test_main_prints_fault_wall(tmp_path, capsys):
+    write(tmp_path, "ring", "tt", "bench_cpu_minutes = 1.0\n")
+    command(tmp_path / "faults" / "ring_band3_weight" / "run", "ring", "tt", 100.0, 220.0)
+    command(tmp_path / "faults" / "ring_band3_weight" / "run", "ring", "ss", 220.0, 400.0)
+    assert cpu_report.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "fault ring_band3_weight" in out
+    assert "wall time of its reruns: 5.0 minutes" in out

@@ -61,16 +61,27 @@ def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
             found.update(early=-12.0 - 0.1 * s, late=14.0 + 0.1 * s)
         return found
 
-    delay = {code: 80e-12 + 0.6e-12 * code for code in pdcp.TRIM_CODES}
-    delay["repeat"] = delay[0] + 0.05e-12
-    weights = [0.6e-12 * (1 << k) for k in range(5)] + [19.2e-12]
+    def trim(c, bias, cal, workdir, codes=pdcp.TRIM_CODES):
+        calls.append(("trim", tuple(codes)))
+        delay = {}
+        for code in codes:
+            if code in delay:
+                delay["repeat"] = delay[code] + 0.05e-12
+            else:
+                delay[code] = 80e-12 + 0.6e-12 * code
+        return delay, [0.6e-12 * (1 << k) for k in range(5)] + [19.2e-12]
+
+    def settle(c, workdir, vctrls=pdcp.CURVE_VCTRL):
+        calls.append(("settle", tuple(vctrls)))
+        return {v: {"x": v} for v in vctrls}
+
     stubs = {
-        "settle_bias": lambda c, workdir: {v: {"x": v} for v in pdcp.CURVE_VCTRL},
+        "settle_bias": settle,
         "calibrate": lambda c, bias, workdir, wire=None: {
             "skew": 0.0, "lag": 30e-12, "wire": wire, "start": {"xcp.p": 0.35}},
         "seed_bias": lambda c, s, bias, workdir: ({"x": 0.3}, 1e-6),
         "curve_run": curve,
-        "trim_run": lambda c, bias, cal, workdir: (calls.append(("trim",)) or (delay, weights)),
+        "trim_run": trim,
         "window_run": lambda c, bias, cal, workdir: (calls.append(("window",))
                                                      or {"early": -12.0, "late": 14.0}),
         "settled_points": settled,
@@ -116,6 +127,8 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert ("mux", None, False) in calls
     assert figures["bench_cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-4)
     assert sorted(call[1] for call in calls if call[0] == "curve") == pdcp.CURVE_VCTRL
+    assert ("settle", tuple(pdcp.CURVE_VCTRL)) in calls and ("trim", tuple(pdcp.TRIM_CODES)) in calls
+    assert figures["trim_settle_ps"] == pytest.approx(0.05)
     assert ("lead", len(pdcp.LEADS)) in calls and ("window",) in calls and ("lor",) in calls
     assert ("seed", 1, False, False) in calls
     assert all(call[3] for call in calls if call[0] == "seed" and call[2])
@@ -133,6 +146,9 @@ def test_doubled_wire_runs_only_what_static_phase_needs(monkeypatch, tmp_path, c
     assert "window_late_ps" not in figures and "offset_wire2_settled" not in figures
     assert "static_offset_budget_ps" not in figures and not any(call[0] == "mux" for call in calls)
     assert [call[1] for call in calls if call[0] == "curve"] == [0.35]
+    assert ("settle", (0.35,)) in calls
+    assert ("trim", (0, 1, 2, 4, 8, 16, -32, 31)) in calls
+    assert "trim_sign_step_ps" not in figures and "trim_settle_ps" not in figures
     assert ("lead", 1) in calls and ("window",) not in calls and ("lor",) not in calls
     assert not any(call[0] == "end" for call in calls) and "end_low_vctrl" not in figures
     seeds = [call for call in calls if call[0] == "seed"]
@@ -386,3 +402,112 @@ def test_first_code_arrives_after_the_operating_point():
         if first:
             rise = times[levels.index(0.7)]
             assert pdcp.FIRST - pdcp.TREF / 4 - pdcp.EDGE <= rise <= pdcp.FIRST - pdcp.TREF / 4 + pdcp.EDGE
+
+
+def ramp(t, edges, vdd=0.7, width=10e-12):
+    """A wave that rises through vdd/2 at each time in edges and falls 1 ns later."""
+    wave = np.zeros_like(t)
+    for edge in edges:
+        wave += vdd * (np.clip((t - edge) / width + 0.5, 0, 1) - np.clip((t - edge - 1e-9) / width + 0.5, 0, 1))
+    return wave
+
+
+def detector(monkeypatch, threshold, zero, lsb=0.9, shift=0.0, calls=None):
+    """A simulated detector whose port offset lands shift ps from each target, whose pump
+    charge is linear in the offset with zero charge at zero + lsb * code, and whose early
+    votes 1 below threshold."""
+    def fake_run(deck, name, workdir, columns):
+        if calls is not None:
+            calls.append((name, [cyc["e"] for cyc in deck.cycles]))
+        t = np.arange(0.0, deck.stop, 1e-12)
+        offsets = [(cyc["e"] + shift) * 1e-12 for cyc in deck.cycles]
+        ref = ramp(t, deck.times)
+        fbi = ramp(t, [start + e for start, e in zip(deck.times, offsets)])
+        if columns == 2:
+            return t, ref, fbi
+        current = np.zeros_like(t)
+        early = np.zeros_like(t)
+        for start, e, cyc in zip(deck.times, offsets, deck.cycles):
+            charge = 0.02e-15 * (e * 1e12 - zero - lsb * cyc.get("code", 0))
+            inside = (t >= start) & (t < start + 100e-12)
+            current[inside] = charge / 100e-12
+            if e * 1e12 < threshold:
+                early[(t > start + 0.5e-9) & (t < start + 1.5e-9)] = 0.7
+        flat = np.full_like(t, 0.4)
+        return (t, ref, fbi, current, early, np.zeros_like(t), flat, flat)[:columns + 1]
+
+    monkeypatch.setattr(pdcp, "run", fake_run)
+
+
+CAL = {"skew": 0.0, "lag": 30e-12, "wire": None, "start": {}}
+CORNER = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "* tt")
+
+
+@pytest.mark.parametrize("shift", [8.2, -9.0])
+def test_port_shift_reads_the_seeds_offset_from_its_target(monkeypatch, tmp_path, shift):
+    detector(monkeypatch, 0.0, 0.0, shift=shift)
+    assert pdcp.port_shift(CORNER, 3, {}, CAL, 2.5, tmp_path) == pytest.approx(shift, abs=0.01)
+
+
+def test_port_shift_without_a_feedback_edge_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pdcp, "run", lambda deck, name, workdir, columns: (
+        np.arange(0.0, deck.stop, 1e-12), ramp(np.arange(0.0, deck.stop, 1e-12), deck.times),
+        np.zeros(np.arange(0.0, deck.stop, 1e-12).size)))
+    with pytest.raises(pm.MeasureError):
+        pdcp.port_shift(CORNER, 3, {}, CAL, 2.5, tmp_path)
+
+
+def test_end_fill_splits_the_step_where_early_changes():
+    grid = pdcp.END_GRID
+    votes = [int(x < 1.8) for x in grid]
+    assert pdcp.end_fill(grid, votes) == [1.5, 2.0, 2.5]
+    # the same scan given in another order
+    assert pdcp.end_fill(grid[::-1], votes[::-1]) == [1.5, 2.0, 2.5]
+    assert pdcp.end_fill(grid, [int(x < -0.2) for x in grid]) == [-0.5, 0.0, 0.5]
+
+
+def test_end_fill_leaves_a_step_outside_its_span_or_a_garbled_scan():
+    grid = pdcp.END_GRID
+    assert pdcp.end_fill(grid, [int(x < -4.0) for x in grid]) == []
+    assert pdcp.end_fill(grid, [int(x < 5.5) for x in grid]) == []
+    assert pdcp.end_fill(grid, [1, 1, 0, 1, 0, 0, 0, 0, 0]) == []
+    assert pdcp.end_fill(grid, [1] * len(grid)) == []
+    with pytest.raises(pm.MeasureError):
+        pdcp.end_fill(grid, [1, 0])
+
+
+@pytest.mark.parametrize("threshold, expected", [(1.8, 1.75), (-2.2, -2.25), (4.1, 4.25)])
+def test_range_end_reads_the_threshold_to_half_a_ps(monkeypatch, tmp_path, threshold, expected):
+    calls = []
+    detector(monkeypatch, threshold, 9.0, calls=calls)
+    monkeypatch.setattr(pdcp, "end_bias", lambda c, vhold, workdir: {})
+    delay = {0: 80e-12}
+    weights = [0.9e-12 * (1 << k) for k in range(5)] + [28.8e-12]
+    end = pdcp.range_end(CORNER, 0.24, CAL, delay, weights, tmp_path)
+    assert end["threshold"] == pytest.approx(expected, abs=0.01)
+    assert end["offset0"] == pytest.approx(9.0, abs=0.01)
+    # zero charge at 9 + 0.9 code straddles the threshold as read
+    low, high = end["codes"]
+    assert high == low + 1 and 9.0 + 0.9 * low < end["threshold"] <= 9.0 + 0.9 * high
+    assert end["static"] == pytest.approx(max(abs(9.0 + 0.9 * k) for k in (low, high)), abs=0.02)
+    scans = [targets for name, targets in calls if name.startswith("scan")]
+    assert len(scans) == 2 and len(scans[1]) == 4
+
+
+@pytest.mark.parametrize("shift", [8.2, -9.0])
+def test_seed_run_aims_its_first_run_at_the_threshold(monkeypatch, tmp_path, shift):
+    calls = []
+    detector(monkeypatch, -0.4, 8.5, shift=shift, calls=calls)
+    delay = {0: 80e-12}
+    weights = [0.9e-12 * (1 << k) for k in range(5)] + [28.8e-12]
+    nominal = {"e0": 2.5, "threshold": 1.0}
+    found = pdcp.seed_run(CORNER, 1, {}, CAL, delay[0], weights, nominal, tmp_path,
+                          settled=({}, 0.0))
+    names = [name for name, _ in calls]
+    assert names[0] == "seed1_aim" and len(names) <= 4
+    # the first run's probes about the nominal threshold land about it, not shift ps away
+    first = [e + shift for e in calls[1][1]]
+    assert min(first) < -0.4 < max(first)
+    low, high = found["codes"]
+    assert 8.5 + 0.9 * low < found["threshold"] <= 8.5 + 0.9 * high
+    assert found["threshold"] == pytest.approx(-0.4, abs=1.3)

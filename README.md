@@ -29,32 +29,35 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | range_low (GHz) | ≤ 3.75 | 2.52 | 2.18 | 2.80 | ring bench, runs m3_ring_tt, m3_ring_ss, m3_ring_ff | schematic |
 | range_high (GHz) | ≥ 5.0 | 8.12 | 6.43 | 9.67 | same | schematic |
 | band_overlap (%) | ≥ 10 | 47.7 | 42.4 | 43.5 | same | schematic |
-| static_phase (ps) | ≤ 5 | 2.18 | 2.93 | 2.11 | pdcp bench, 8 seeds, runs m3_pdcp_tt, m3_pdcp_ss, m3_pdcp_ff | schematic |
-| trim_cover (ps) | ≥ 0 | -3.42 | -6.54 | -6.28 | same | schematic |
-| static_offset_budget (ps), own row | ≤ 3 | 3.50 | 4.47 | 3.01 | same (mux mismatch measured over the seeds at tt and ss, typed in at ff) | schematic |
-| spur_over_seeds (dBc), own row | ≤ -35 | -35.15 | -33.01 | -36.45 | same | schematic |
+| static_phase (ps) | ≤ 5 | 2.14 | 2.95 | 1.90 | pdcp bench, 8 seeds, runs v_pdcp_tt, v_pdcp_ss, v_pdcp_ff (2.18, 2.93 and 2.11 in runs m3_pdcp_* before the bench's CPU cuts) | schematic |
+| trim_cover (ps) | ≥ 0 | -3.16 | -5.62 | -5.13 | same | schematic |
+| static_offset_budget (ps), own row | ≤ 3 | 3.46 | 4.49 | 3.05 | same (mux mismatch measured over the seeds) | schematic |
+| spur_over_seeds (dBc), own row | ≤ -35 | -35.24 | -32.98 | -36.33 | same | schematic |
 | static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 3.76, 1.84, 0.86 | | pdcp bench on the merged circuits at ss, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws` on commit d1758f4); `early` thresholds -0.49 ps mean, σ 1.52 ps; tt and ff not run | schematic |
-| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 0.77 | 0.75 | 1.11 | pdcp bench, runs m3_pdcp_* | schematic |
-| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 0.55 | 0.53 | 0.75 | same | schematic |
+| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 0.76 | 0.70 | 1.16 | same | schematic |
+| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 0.53 | 0.55 | 0.70 | same | schematic |
 | lor rows (pump off, hold drift, bound), own rows | see `signoff/licspine.toml` | met (0.019 mV) | met (0.022 mV) | met (0.021 mV) | same | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs m3_loop_tt, m4_loop_ss (24 settling cycles) and m3_loop_ff | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs v_loop_tt, v_loop_ss and v_loop_ff (yes in runs m3_loop_tt, m4_loop_ss and m3_loop_ff before) | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
-| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.84 / +56.05 | -56.02 / +55.98 | -56.16 / +56.08 | same | schematic |
-| spur (dBc) | ≤ -35 | -36.37 | -36.66 | -35.86 | loop bench, whole run, same runs (-53.89, -41.97 and -55.25 before the merge, `doc/failures.md`) | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.515 | | | loop bench, whole run m3_loop_tt (spine apart: 11.33 mW) | schematic |
+| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +56.07 | -56.00 / +55.85 | -56.78 / +56.62 | same | schematic |
+| spur (dBc) | ≤ -35 | -36.37 | -36.64 | -35.85 | loop bench, whole run, same runs (-36.37, -36.66 and -35.86 in runs m3/m4 before; -53.89, -41.97 and -55.25 before the merge, `doc/failures.md`) | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.515 | | | loop bench, whole run v_loop_tt (spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 62.6 | 51.6 (56.5 at 0 °C) | 68.3 | window bench, runs m3_window_* | schematic |
 | window_close (ps), own row | ≥ 20 | 41.5 | 60.4 (53.2 at 0 °C) | 31.1 | same | schematic |
-| acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, runs m3_acquire_* | schematic |
+| acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, runs v_acquire_tt, v_acquire_ss, v_acquire_ff (the same in runs m3_acquire_*) | schematic |
 | acquire_short_phases, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.35 | 0.43 | 0.24 | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
+| filter_capacitance (pF), own row | ≥ 0.166 | 0.2546 | 0.2796 | 0.2296 | filter bench, runs filter_tt_0p70v_25c, filter_ss_0p665v_105c, filter_ff_0p735v_0c | schematic |
+| filter_capacitance_ceiling (pF), own row | ≤ 0.260 | 0.2546 | 0.2796 (missed) | 0.2296 | same, the window of C that keeps g within 0.148 to 0.400 at every lock point (`doc/datasheet.md`, Filter) | schematic |
+| filter_preset (mV from vdd/2), own row | ±10 | -2.43 | -3.76 | -1.82 | same | schematic |
 | bandwidth (MHz) | ≤ 31 | 17.1 | 10.7 | 21.2 | model bench, runs m4_model_tt, m4_model_ss, m4_model_ff | model |
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
-| model_agreement (%) | ≤ 20 | 11.80 | 21.52 | 10.54 | loop bench against the model on its own step fit, runs m3_loop_tt, m4_loop_ss, m3_loop_ff | model and schematic |
+| model_agreement (%) | ≤ 20 | 4.59 | 26.50 | 9.49 | loop bench against the model on its own step fit, runs v_loop_tt, v_loop_ss, v_loop_ff (11.80, 21.52 and 10.54 in runs m3_loop_tt, m4_loop_ss and m3_loop_ff) | model and schematic |
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
@@ -63,6 +66,10 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 The runs behind each figure (the `m3_*` and `m4_*` runs of `signoff sim` on the merged circuits, one bench at one corner each, up to 13 at once on 8 cores, and the earlier spine runs), how the loop bench decides lock, and what changed in the detector and the pdcp bench for these figures are written out once, in `doc/datasheet.md` under Results.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+
+### CI time
+
+The fresh-clone CI run of commit ff5e931 took 69.3 minutes and 445.2 CPU minutes on 8 cores, against 80 and 480 (120.0 minutes and 671.0 CPU minutes in the CI run of commit c4fc0d8), and each planted fault's reruns took 5.4 CPU minutes or less over all its corners. The loop, pdcp and model benches stay over their CPU budgets at some corners (`loop_cpu`, `pdcp_cpu` and `model_cpu` in `signoff/pending`). Each bench's and fault's figures are in `doc/datasheet.md`, CI time.
 
 ## Running
 
@@ -73,7 +80,7 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-`.ci/run` installs the Python packages, runs `make check`, prints each bench's and each planted fault's CPU minutes and the whole run's CPU and wall time, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
+Both start with `make setup`, which installs the Python packages of `requirements.txt` and Debian's `patch` where it is missing, and stops if ngspice, Icarus, Yosys, Verilator or signoff is not on the machine. `.ci/run` does the same set-up, runs `make check`, prints each bench's CPU minutes, each planted fault's CPU minutes and wall time (from its bench logs' start and end times), and the whole run's CPU and wall time, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make inject`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire`, `make filter` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. The ring's tuning table and band rows (`ring`) and its injection strength and mux timing (`inject`) are two modes of one script, so that the planted band fault reruns only the tuning decks. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
 
 ## Tools
 
@@ -85,7 +92,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 |---|---|
 | `circuits/` | one subcircuit a block; `licspine.sp` and `spine.sp` are upper levels that benches include |
 | `rtl/` | control logic, one module a file, top level `licspine_ctrl` |
-| `benches/` | command benches (`ring`, `pdcp`, `spine`, `loop` and `model` from one script, `divider`, `window`, `acquire`, `logic`), sweeps and plots; `behavioural/` holds the first behavioural loop |
+| `benches/` | command benches (`ring` and `inject` from one script, `pdcp`, `spine`, `loop` and `model` from one script, `divider`, `window`, `acquire`, `filter`, `logic`), the filter's capacitance window, the CI's CPU report, sweeps and plots; `behavioural/` holds the first behavioural loop |
 | `licspine/` | ngspice runner, measurements, line derivation, the loop model, its fits and the logic cosimulation |
 | `tests/` | unit tests of the measurements and the model; `logic/` holds the cocotb cases and the reset test, `cases/` the inputs that the project writes, `faults/` the planted test bugs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

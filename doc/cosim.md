@@ -73,3 +73,24 @@ Every row and every fitted parameter that both runs print came out identical at 
 | bench_cpu_minutes at CI's load (estimate) | 20.26 | 19.89 | 18.93 | 18.66 | 26.55 | 26.35 | |
 
 Note that most of the drop in `bench_cpu_minutes` comes from a quieter machine, not from the cuts. Our runs shared the 8 cores with fewer simulations than CI, which runs every bench at once, and the decks that were not cut took 0.720, 0.714 and 0.727 of their CI time at tt, ss and ff. The last line scales our runs by that factor, so the cuts save 0.37, 0.27 and 0.20 CPU minutes at tt, ss and ff at CI's load. The bench stays above its budget of 10 minutes at every corner (`model_cpu` in `signoff/pending`).
+
+### Where the time goes
+
+The table gives the typical corner's decks in run mc3_before_model_tt, which took 18.07 CPU minutes on a machine about as busy as CI (17.69 of them ngspice). The cosimulation's 20 Icarus runs took 0.38 CPU minutes and 24 s of wall time.
+
+| decks | count | CPU s | what reads them |
+|---|---|---|---|
+| detector: skew, trim, scan, pick and window | 8 | 241 | pump trim, early threshold, wide edges, trim LSB |
+| pump curves at 0.22, 0.35 and 0.48 V | 3 | 237 | charge table, 13 errors each |
+| tuning surface, 5 vctrl by 2 band groups | 10 | 185 | tuning table |
+| correction, early and late | 2 | 214 | correction table and window bound |
+| pump recovery | 1 | 140 | recovery shares |
+| release at 1500 ps, range, pump bias, buffer delay | 4 | 45 | release table, vrange, vpreset, start biases |
+
+Every deck feeds a fitted parameter that the model reads, and none repeats another. The recovery run spends most of its time in the 1 µs without reference edges at its 5 ps step limit, and the 8-ring tuning decks already step at their 2 ps print step, so splitting them would not save time points. Saving only the probed vectors (`save`) made no difference on the scan and recovery decks (46.6 against 47.7 and 123.6 against 124.9 CPU s). So no deck was cut in this attempt.
+
+### The stops at ff
+
+At ff the bench took 23.70 CPU minutes in run mc3_model_ff, and 12.96 of them were the 11 detector and pump-curve decks that stop in "timestep too small" under trap (2.73 minutes) and their gear reruns (10.22 minutes). We looked for a start state that avoids the stop on the scan deck at ff (scratch decks, not kept), and found none. The stop stays at 2.98 ns, 180 ps after the reference's first fall, when the deck starts from uic or with an extra warm-up cycle. Without the calibration's node guesses the operating point fails. With the first cycle's reference edge left out, the deck passes the next two falls and stops 180 ps after the third. That is where the detector's reference-arm clock (`xpd.ckr`) and the clocks of its early and wide samplers fall, while `refin` holds within a few pV of 0 V.
+
+So the stop belongs to the trap integrator at the stiff source nodes, not to the start state. The 50 Ω and 10 fF on `refin` give a time constant of 0.5 ps against a 5 ps step, and the skew deck stops in the same way on `fbr` (50 Ω and 5 fF). With 20 fF on `refin` the scan deck ran on to 28.58 ns and stopped with `sel` as the trouble node, and with 30 fF it stopped at 2.98 ns again. Of the reruns that pass, gear at 5 ps took 61 CPU s and trap at 2 ps took 86 s, so the present order of attempts is already the cheaper one. Ending the reruns needs a stimulus that is not stiff at every source node of the pdcp bench's decks (`refin`, `fbr` and `sel`), checked against the rows of both benches at every corner.

@@ -40,43 +40,48 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.75 | 2.54 | 2.20 | 2.83 | ring bench | schematic |
-| range_high (GHz) | ≥ 5.0 | 8.34 | 6.60 | 9.94 | ring bench | schematic |
-| band_overlap (%) | ≥ 10 | 47.1 | 41.9 | 42.8 | ring bench | schematic |
-| static_phase (ps) | ≤ 5 | 1.72 | 3.01 | 2.37 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
-| trim_cover (ps), own row | ≥ 0 | -19.2 | -21.2 | -22.3 | pdcp bench, 8 seeds, run s3_pdcp | schematic |
+| range_low (GHz) | ≤ 3.75 | 2.52 | 2.18 | 2.80 | ring bench, runs m3_ring_tt, m3_ring_ss, m3_ring_ff | schematic |
+| range_high (GHz) | ≥ 5.0 | 8.12 | 6.43 | 9.67 | same | schematic |
+| band_overlap (%) | ≥ 10 | 47.7 | 42.4 | 43.5 | same | schematic |
+| static_phase (ps) | ≤ 5 | 2.14 | 2.95 | 1.90 | pdcp bench, 8 seeds, runs v_pdcp_tt, v_pdcp_ss, v_pdcp_ff (2.18, 2.93 and 2.11 in runs m3_pdcp_* before the bench's CPU cuts) | schematic |
+| trim_cover (ps) | ≥ 0 | -3.16 | -5.62 | -5.13 | same | schematic |
+| static_offset_budget (ps), own row | ≤ 3 | 3.46 | 4.49 | 3.05 | same (mux mismatch measured over the seeds) | schematic |
+| spur_over_seeds (dBc), own row | ≤ -35 | -35.24 | -32.98 | -36.33 | same | schematic |
 | static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 3.76, 1.84, 0.86 | | pdcp bench on the merged circuits at ss, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws` on commit d1758f4); `early` thresholds -0.49 ps mean, σ 1.52 ps; tt and ff not run | schematic |
-| `early` threshold over seeds 9 to 24 (ps), mean and σ | | | 1.34, 3.10 | | same | schematic |
-| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 2.11 | 3.28 | 1.71 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
-| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 2.58 | 2.58 | 1.68 | pdcp bench, runs int_pdcp_tt, int_pdcp_ss, int_pdcp_ff | schematic |
+| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 0.76 | 0.70 | 1.16 | same | schematic |
+| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 0.53 | 0.55 | 0.70 | same | schematic |
+| lor rows (pump off, hold drift, bound), own rows | see `signoff/licspine.toml` | met (0.019 mV) | met (0.022 mV) | met (0.021 mV) | same | schematic |
 | duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
 | duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 (same figures) | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs v_loop_tt, v_loop_ss and v_loop_ff (yes in runs m3_loop_tt, m4_loop_ss and m3_loop_ff before) | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
-| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +47.70 | -55.94 / +47.86 | -56.34 / +49.31 | same | schematic |
-| spur (dBc) | ≤ -35 | -53.67 | -41.85 | -55.00 | loop bench, whole run, runs two_tt, two_ss and two_ff, and the CI run of commit ffe79c5 | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.487 | | | loop bench, whole run two_tt (spine apart: 11.33 mW) | schematic |
-| window_lead (ps), own row | ≥ 36 | 57.9 | 45.8 (50.7 at 0 °C) | 64.6 | window bench, CI run of commit f38f7b5 | schematic |
-| window_close (ps), own row | ≥ 20 | 44.1 | 61.3 (54.8 at 0 °C) | 34.9 | window bench, CI run of commit f38f7b5 | schematic |
-| acquire_count_errors, own row | 0 | 3 | 2 | 3 | acquire bench, CI runs of commits f38f7b5 and ffe79c5 (same figures) | schematic |
-| acquire_short_phases, own row | 0 | 0 | 1 | 0 | same | schematic |
-| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.72 (bound 569) | 1.11 (bound 705) | 1.00 (bound 506) | same | schematic |
+| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +56.07 | -56.00 / +55.85 | -56.78 / +56.62 | same | schematic |
+| spur (dBc) | ≤ -35 | -36.37 | -36.64 | -35.85 | loop bench, whole run, same runs (-36.37, -36.66 and -35.86 in runs m3/m4 before; -53.89, -41.97 and -55.25 before the merge, `doc/failures.md`) | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.515 | | | loop bench, whole run v_loop_tt (spine apart: 11.33 mW) | schematic |
+| window_lead (ps), own row | ≥ 36 | 62.6 | 51.6 (56.5 at 0 °C) | 68.3 | window bench, runs m3_window_* | schematic |
+| window_close (ps), own row | ≥ 20 | 41.5 | 60.4 (53.2 at 0 °C) | 31.1 | same | schematic |
+| acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, runs v_acquire_tt, v_acquire_ss, v_acquire_ff (the same in runs m3_acquire_*) | schematic |
+| acquire_short_phases, own row | 0 | 0 | 0 | 0 | same | schematic |
+| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.35 | 0.43 | 0.24 | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| bandwidth (MHz) | ≤ 31 | 17.5 | 11.7 | 17.3 | model bench, worst over N = 12 to 16, the bands that hold lock and vctrl 0.15 to 0.55 V, CI run of commit 65816dd | model |
-| cold_lock (µs) | ≤ 2 | 1.61 | 1.74 | no lock at N = 12, 14, 15 | model bench, logic deciding (cosim), worst over N = 12 to 16 and four start phases, CI run of commit 65816dd | model |
-| relock (cycles) | ≤ 40 | 29 | 29 | no lock at N = 12, 14, 15 (28 to 29 where it locks) | same | model |
-| model_agreement (%) | ≤ 20 | 8.18 | 25.70 | 7.29 | loop bench's step response against the model at that corner, CI run of commit 65816dd | model and schematic |
-| jitter | ≤ 3.5 ps at ss | not built | | | | |
-| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench, Icarus and cocotb around the model with the typical Params, CI run of commit 65816dd | model and RTL |
-| logic_reset (unknown outputs) | 0 | 0 | | | reset test in Icarus | RTL |
-| flow rows | | not built | | | | |
+| filter_capacitance (pF), own row | ≥ 0.166 | 0.2546 | 0.2796 | 0.2296 | filter bench, runs filter_tt_0p70v_25c, filter_ss_0p665v_105c, filter_ff_0p735v_0c | schematic |
+| filter_capacitance_ceiling (pF), own row | ≤ 0.260 | 0.2546 | 0.2796 (missed) | 0.2296 | same, the window of C that keeps g within 0.148 to 0.400 at every lock point (`doc/datasheet.md`, Filter) | schematic |
+| filter_preset (mV from vdd/2), own row | ±10 | -2.43 | -3.76 | -1.82 | same | schematic |
+| bandwidth (MHz) | ≤ 31 | 17.1 | 10.7 | 21.2 | model bench, runs m4_model_tt, m4_model_ss, m4_model_ff | model |
+| cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
+| relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
+| model_agreement (%) | ≤ 20 | 4.59 | 26.50 | 9.49 | loop bench against the model on its own step fit, runs v_loop_tt, v_loop_ss, v_loop_ff (11.80, 21.52 and 10.54 in runs m3_loop_tt, m4_loop_ss and m3_loop_ff) | model and schematic |
+| jitter | ≤ 3.5 ps at ss | not built | | | model | |
+| logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
+| logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
+| flow rows | | not built | | | logic | |
 
-The ring figures are from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider. Run `s3_pdcp` is `signoff sim signoff/licspine.toml pdcp --corner X -j 1` and run `s2_loop` is the same for the loop bench, both on this commit's netlists (the three corners of both benches side by side, 10 to 20 simulations on 8 cores).
+The table is the README's Results table, with the run of each figure in its row: the `m3_*` and `m4_*` runs on the merged circuits, the filter runs, and the `v_*` runs of the pdcp, acquisition and loop benches after their CPU cuts (issue 35, `signoff sim ... BENCH --corner X`, three corners side by side with other benches on the machine). The paragraphs below tell the history of each bench's figures. The earlier ring figures were from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider. Run `s3_pdcp` is `signoff sim signoff/licspine.toml pdcp --corner X -j 1` and run `s2_loop` is the same for the loop bench, both on this commit's netlists (the three corners of both benches side by side, 10 to 20 simulations on 8 cores).
 
-The loop bench runs at N = 16 in two parts, as the specification allows when a whole transistor run of the loop takes over 30 minutes a corner. Two settling runs start off in frequency, fast and slow, with the trim code that the detector's own `early` votes pick at that corner, settle for 24 reference cycles and hold for 8. They keep every block of the loop on transistors, the ring and the divider included, and cut the spine to its first driver into the line's whole capacitance (0.85 pF), because the ladder takes over half of a whole run's time and the loop sees nothing of the line but the driver's input. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. Alongside them, one whole run with the spine complete starts at its lock value, settles for 6 cycles, holds for 8 and then takes a 20 ps reference phase step for 8 more. It must count exactly N mux output edges in every reference cycle, pump down in the first window after the step (the ring is then early), and hold its error inside the `wide` window over the spur window and the last 4 cycles. The bench prints each cycle's error after the step for the model, and takes the spur at the spine's far end and the power from the settled cycles before the step. The whole run is stopped if the settling runs do not lock.
+The loop bench runs at N = 16 in two parts, as the specification allows when a whole transistor run of the loop takes over 30 minutes a corner. Two settling runs start off in frequency, fast and slow, with the trim code that the detector's own `early` votes pick at that corner, settle for 24 reference cycles and hold for 8. They keep every block of the loop on transistors, the ring and the divider included, and cut the spine to its first driver into the line's whole capacitance (0.85 pF), because the ladder takes over half of a whole run's time and the loop sees nothing of the line but the driver's input. A run counts as locked only if its error stays inside the detector's `wide` window, vctrl travels 0.7 to 1.3 of the way to its lock value, and the settled error lies within 3 ps of the detector's zero-charge offset. Alongside them, one whole run with the spine complete starts at its lock value, settles for 6 cycles, holds for 8 and then takes a 20 ps reference phase step for 8 more. It must count exactly N mux output edges in every reference cycle, pump down in the first window after the step (the ring is then early), and hold its error inside the `wide` window over the spur window and the last 4 cycles. The bench prints each cycle's error after the step for the model, and takes the spur at the spine's far end and the power from the settled cycles before the step. The whole run is stopped if the settling runs do not lock. A shorter whole run, ended one cycle into the step with the 8 cycles of response taken from the fast settling run instead, was tried for CPU and moved model agreement to 40.09% at ss and 27.47% at ff (runs v1_loop_ss and v1_loop_ff), so it was not kept.
 
-The starts and the lock values come from the ring running free in the loop's own decks (`injen`, `rst` and `track` held low). The settling deck is fitted on three vctrl values. The ladder slows the ring by the same share over the band (0.16 to 0.17% at tt), so the whole deck takes the settling deck's fit scaled by one run at the settling lock value (lock values 0.3413 V in the settling deck and 0.3395 V in the whole deck at tt). The first ring period after the release runs several ps long, so each start is first run to just past its first window, and the lateness that this probe measures against the fit (7 to 9 ps) is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 56 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). At ss the lead is 52 ps, so the slow start's ring is later than the lead and keeps its own cycles until the detector and pump have pulled it in. Its error first grows to about 114 ps and is back inside the `wide` window 15 cycles after the first comparison, which is why the settling runs get 24 cycles. Each probe must also move vctrl the right way by at least 0.25 mV in its first window (about 4 mV at tt), or the bench reads unlocked without starting its settling runs, so a dead pump or detector ends the bench after about 10 CPU minutes.
+The starts and the lock values come from the ring running free in the loop's own decks (`injen`, `rst` and `track` held low). The settling deck is fitted on three vctrl values. The ladder slows the ring by the same share over the band (0.16 to 0.17% at tt), so the whole deck takes the settling deck's fit scaled by one run at the settling lock value (lock values 0.3413 V in the settling deck and 0.3395 V in the whole deck at tt). The first ring period after the release runs several ps long, so each start is first run to just past its first window, aimed on the ring bench's fit, and the lateness that this probe shows against the settling deck's fit is taken off its aim. The fast start's first comparison is aimed 56 ps early and the slow start's 56 ps late, and each run's measured first comparison must be at least 45 ps in its own sign or the bench reads unlocked (`start_errors_hold`). At ss the lead is 52 ps, so the slow start's ring is later than the lead and keeps its own cycles until the detector and pump have pulled it in. Its error first grows to about 114 ps and is back inside the `wide` window 15 cycles after the first comparison, which is why the settling runs get 24 cycles. Each probe must also move vctrl the right way by at least 0.25 mV in its first window (about 4 mV at tt), or the bench reads unlocked. The probes run ahead of the trim search, at trim code 0, because the trim sets only the detector's reference arm, which is not in the path of the first comparison, and a 56 ps error charges the same way at any code. A dead pump or detector therefore ends the bench after the preset, the pump's bias run and the two probes, about 2.7 CPU minutes at tt.
 
 The model comparison reads only the parameters that a step response at the whole run's band and lock value needs (`StepParams` in `licspine/model.py`), and the loop bench measures them itself once the settling runs have locked, beside the whole run. The band's tuning comes from the preset's ring runs at 0.31, 0.35 and 0.39 V, the pump's charge curve from the pdcp bench's deck with vctrl held at the whole run's lock value, the correction from seven windows between -28 and +16 ps of error at that band and lock value with the pump asleep, and the `wide` edges, the trim LSB and the pump's range from the detector's and the pump's short runs. Cold lock, relock, bandwidth, the release table and the pump's recovery belong to the model bench.
 
@@ -90,6 +95,33 @@ Lock can sit anywhere from 0.24 to 0.43 V of vctrl over N = 12 to 16 and the thr
 
 
 The model and logic rows are from the fresh-clone CI run of commit 65816dd, whose figures matched the scratch runs before it (model bench on commits 004387b and 301e0dd, with the cold lock and relock sweeps rerun through `licspine.cosim` on the logic of commit a316ea0) but for model agreement at ss (25.70% against 25.64%). With the logic before the wake kept vctrl, the model bench gave relock figures of 33 (tt) and 44.9 (ss) cycles. At ff the search leaves N = 12, 14 and 15 slightly slow, and the ring stalls on the first late error (see Model below). Model agreement compares the whole transistor run's 20 ps phase step with the model's step response on the loop bench's own step fit at that corner, from cycle 1 on, as a share of the transistors' own peak over those cycles, together with the per-cycle vctrl moves. On the loop bench's fit it read 12.76%, 20.32% and 7.57% at tt, ss and ff in the fresh-clone CI run of commit a74d2b5, against 8.18%, 25.70% and 7.29% on the model bench's Params (CI run of commit 65816dd). At ss the row still misses by 0.32 points on the first cycle after the step (model 7.09 ps and a 0.250 mV move, transistors 6.78 ps and 0.208 mV). At ss the model's settled error had sat 1.6 ps above the transistors', and the pump's curve taken at the lock value (0.3122 V) instead of interpolated between 0.22 and 0.35 V removed it (cycle 7: 4.62 ps model, 4.87 ps transistors). Runs c2_loop_tt, c1_loop_ss and c1_loop_ff of the same bench outside CI gave spurs of -53.89, -41.97 and -55.25 dBc, as the CI run did, and took 54.9, 53.7 and 67.2 CPU minutes (58.8, 51.5 and 65.1 in CI), of which the whole run took 23.2, 22.0 and 28.1.
+
+## CI time
+
+CPU minutes a corner of each bench in the fresh-clone CI run of commit ff5e931 (`.ci/run` with an empty HOME, alone on the 8 cores), against the budgets of issue 35 ("CI with room for the rest of the specification"). The whole run took 69.3 minutes and 445.2 CPU minutes, against 80 and 480 (120.0 and 671.0 in the CI run of commit c4fc0d8).
+
+| bench | tt | ss | ff | budget | before (CI run of commit c4fc0d8) |
+|---|---|---|---|---|---|
+| loop | 65.6 | 59.0 | 72.2 | 60 (`loop_cpu`) | 73.5 to 88.5 |
+| pdcp | 35.7 | 32.2 | 45.1 | 35 (`pdcp_cpu`) | 52.0 to 63.7 |
+| pdcp, doubled wire loads (ss) | | 15.1 | | 15 (`pdcp_cpu`) | 22.9 |
+| model | 17.1 | 16.0 | 22.7 | 20 (`model_cpu`) | 24.6 to 33.1 |
+| acquire | 10.5 | 10.6 | 11.4 | 12 | 12.1 to 12.9 |
+| window | 2.8 | 2.5 (2.3 at 0 °C) | 2.4 | | |
+| ring | 1.8 | 1.7 (2.1 with doubled wire loads) | 2.0 | | |
+| spine | 1.4 | 1.1 (1.2 with doubled wire loads) | 1.6 | | |
+| filter | 0.02 | 0.02 | 0.02 | | new |
+| logic | 0.1 | | | | |
+
+| fault | row | CPU minutes, all its corners | wall minutes | budget |
+|---|---|---|---|---|
+| ring_band3_weight | band_overlap | 5.4 | 5.4 | 6 |
+| pump_output_stray | lock_typical | 1.9 | 1.1 | 6 |
+| filter_cap_low | filter_capacitance | 0.1 | 0.1 | 6 |
+| ctrl_search_inverted | logic_bench | 0.1 | 0.1 | 6 |
+| ctrl_rst_unreset | logic_reset | 0.0 | 0.0 | 6 |
+
+signoff runs only benches that a row reads, so `inject` and `divider` are not run in CI; their figures come from `make inject` and `make divider`.
 
 ## Select window
 
@@ -110,6 +142,49 @@ The ring bench at typical gives band centres from 2.97 GHz (band 0) to 7.67 GHz 
 ![lock transient](plots/lock.png)
 
 The plot shows the error between the feedback and reference edges at the mux, and vctrl, at each reference cycle of the two typical runs that start 1.75% fast and 1.75% slow (loop bench, run `s2_loop`, schematic). It is made by `make lock`.
+
+### Settling runs at N = 13 to 15
+
+These settling runs were made outside CI before the merge (branch loopn) with the trim code, offset and buffer delay of the CI run of commit 65816dd.
+
+| N | corner | start | band | lock value (V) | first comparison (ps) | settled error (ps) | offset (ps) | travel | locked | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 13 | tt | fast | 6 | 0.366 | -56.01 | 1.22 | 1.58 | 0.977 | yes | `build/loopn_n13_tt_fast` |
+| 14 | ss | fast | 11 | 0.317 | -56.05 | 1.47 | 3.03 | 0.934 | yes | `build/loopn_n14_ss` |
+| 14 | ss | slow | 11 | 0.317 | 47.99 | 4.83 | 3.03 | 1.033 | yes | `build/loopn_n14_ss_slow` |
+| 15 | ff | fast | 7 | 0.319 | -55.59 | 2.15 | 0.95 | 1.016 | yes | `build/loopn_n15_ff_fast` |
+
+## Filter
+
+The filter is one 0.25 pF capacitor on vctrl and a preset switch to a mid-rail divider of two 40 kΩ resistors, which draws current only while `preset` is high. The filter bench (`benches/filter.py`, `make filter`) runs the filter alone with vctrl's route from the upper level (4.55 fF) in one deck of 80 ns at each corner. With `preset` low, a 20 µA step into vctrl gives the capacitance from the slope of vctrl over 1 ns, starting at 0.30 V. With `preset` high, vctrl starts at 0.15 V in one copy and at 0.55 V in another, and the bench reads both 80 ns later and reports the one farther from vdd/2. The figures below are from runs filter_tt_0p70v_25c, filter_ss_0p665v_105c and filter_ff_0p735v_0c (`signoff sim signoff/licspine.toml filter --corner X --out build/signoff/filter_X`, schematic).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| capacitance at vctrl (pF), `filter_capacitance` | ≥ 0.166 | 0.2546 | 0.2796 | 0.2296 |
+| same, `filter_capacitance_ceiling` | ≤ 0.260 | 0.2546 | 0.2796 (missed) | 0.2296 |
+| preset less vdd/2 (mV), `filter_preset` | ±10 | -2.43 | -3.76 | -1.82 |
+| time to settle within 5 mV from 0.2 V away (ns) | | 23.9 | 33.8 | 16.8 |
+
+The capacitance is the model's C (filter and route), and it agrees with the value the model reads from the netlist. The planted capacitor of 0.12 pF (`tests/faults/filter_cap_low.patch`) reads 0.125, 0.137 and 0.113 pF and fails `filter_capacitance` at every corner (scratch copy, runs fault_filter_X). The bench takes 0.02 to 0.04 CPU minutes a corner, and the fault's three corners one after another take under 10 s with signoff's own work.
+
+### Capacitance window
+
+The limits come from the plan's bandwidth budget of 8 to 26 MHz for the sampled loop with full injection. The loop gain a reference cycle is g = Tref · s · Icp / C. With β = 1 the closed loop is g / (z - (1 - g)), whose -3 dB point lies at 8 MHz for g = 0.148 and at 26 MHz for g = 0.400 (`gain_for_bandwidth` in `licspine/filter_measure.py`). A corner's window of C runs from Tref times the largest s · Icp over 0.400 to Tref times the smallest s · Icp over 0.148.
+
+We take s · Icp at every lock point, which is each ratio N = 12 to 16 on every band that the search can keep there (nearest count, with one edge of count error, as in `benches/lock_range.py`), with the preset at vdd/2 and 10 mV either side. s is the relative slope of the band's parabola at its lock vctrl, from the ring bench's tuning tables (runs fring_tt_0p70v_25c, fring_ss_0p665v_105c and fring_ff_0p735v_0c, `--at wire_scale=1`, on the ring of commit 7dd1c93, which this branch does not change). Icp is the model's pump current at tt, the slope of the charge curve at its zero-charge point (`tests/cases/model_tt_0p70v_25c.json`, 17.1 to 22.3 µA over 0.24 to 0.43 V), scaled to each corner by the pdcp bench's pump current (20.4, 19.5 and 21.3 µA, run s3_pdcp). The scaling assumes that the pump curve keeps its shape over vctrl at ss and ff, which no run has checked. `benches/filter_window.py` prints every point and the windows:
+
+    python3 benches/filter_window.py tt=TT_TUNING:0.70:20.4 ss=SS_TUNING:0.665:19.5 ff=FF_TUNING:0.735:21.3 \
+        --pump-params tests/cases/model_tt_0p70v_25c.json --pump-at 20.4 --preset-tolerance 0.01
+
+| corner | lock vctrl (V) | s (1/V) | Icp (µA) | C for g ≤ 0.400 (pF) | C for g ≥ 0.148 (pF) | measured C (pF) | g at measured C | bandwidth, β = 1 (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.281 to 0.390 | 0.787 to 0.920 | 17.9 to 22.3 | 0.154 | 0.337 | 0.2546 | 0.196 to 0.242 | 10.9 to 13.9 |
+| ss | 0.245 to 0.382 | 0.627 to 0.733 | 17.1 to 21.0 | 0.119 | 0.261 | 0.2796 | 0.138 to 0.170 | 7.4 to 9.3 |
+| ff | 0.315 to 0.419 | 0.788 to 0.906 | 18.0 to 23.2 | 0.165 | 0.309 | 0.2296 | 0.200 to 0.288 | 11.1 to 17.1 |
+
+The rows use one window at every corner, the largest floor (ff's, 0.166 pF) and the smallest ceiling (ss's, 0.260 pF), which is stricter than each corner's own. The floor holds with room at every corner. The ceiling is missed at ss, where g falls to 0.138 (7.4 MHz) at N = 14 on band 12 (0.279 V), because the ring's slopes are lowest at ss (0.63 to 0.73 /V) and the pump current dips to 17.1 µA at that point. With a flat 19.5 µA the ss ceiling would still be 0.264 pF. Counting the route and cap_scale, a drawn capacitor of about 0.18 to 0.23 pF would meet every corner's window, but no such circuit has been run. A preset 20 mV off mid-rail would lower the ss ceiling to 0.245 pF, because the search then keeps band 8 at N = 12 with lock at 0.421 V, so the preset is held to 10 mV.
+
+These rows hold the capacitor to the budget and catch a wrong capacitor in seconds. The bandwidth row itself stays a model row, judged by the model bench at each corner as the worst over ratios, bands and its vctrl grid.
 
 ## Control logic
 

@@ -92,22 +92,23 @@ The runs are `pump_ring_tt_0p70v_25c`, `pump_ring_ss_0p665v_105c` and `pump_ring
 | lead | the zero-charge offset at code 0 with `sel` leading the feedback edge by 50, 40, 30, 25 and 20 ps |
 | wire2 | the zero-charge offset at code 0 with `wire_scale` doubled by a `.param` after the header |
 | seed bias | each seed's pump bias after 128 idle reference cycles (410 ns), the pump alone and disabled in a small deck, the start of that seed's runs, and its drift over the last quarter (`seed_bias_drift_mv`) |
+| seed aim | each seed's port offset from one cycle after the operating point, which aims that seed's first run |
 | seeds 1 to 8 | the code that the `early` votes pick, the zero-charge offset there, the window edges, and the trim that the seed needs (its `early` threshold minus its code-0 zero-charge offset) |
 | nominal | the same search without mismatch, for the loop bench |
 | loss of reference | vctrl drift over four missing reference edges |
 | range ends | the code-0 zero-charge offset, the `early` threshold and the trim's settled codes without mismatch, with vctrl held at 0.24 and at 0.43 V |
 
-Static phase is the worse of the zero-charge offsets at the two codes that the trim toggles between, over the eight seeds. At each end of the lock range (`end_low_static_phase_ps` and `end_high_static_phase_ps`, the rows `static_phase_range_low` and `static_phase_range_high`) the bench does the same without mismatch: a scan of 12 cycles from -24 to +24 ps gives the code-0 zero-charge offset and the `early` threshold at that vctrl, and the trim is then walked from the pair of codes that the trim line's measured weights predict, each code's offset measured from two cycles about its guess, until two adjacent codes straddle the threshold or the trim stops at an end. Each end takes a settle run and two or three short decks. The trim's cover (`trim_cover_margin_ps`, the project's row `trim_cover`) is the margin by which the mean ± 4σ of the eight seeds' needed trim stays inside the trim's range at that corner.
+Static phase is the worse of the zero-charge offsets at the two codes that the trim toggles between, over the eight seeds. At each end of the lock range (`end_low_static_phase_ps` and `end_high_static_phase_ps`, the rows `static_phase_range_low` and `static_phase_range_high`) the bench does the same without mismatch. A scan at -6, -3, -1, 1, 3, 5, 6, 10 and 16 ps places the `early` threshold within a 2 ps step and a second scan fills that step at 0.5 ps, so the threshold is read on the same 0.5 ps points from -3 to +5 ps as the earlier single scan of 25 cycles, in 13 cycles. The points beyond 5 ps find the code-0 zero-charge offset, which lies between 6 and 10 ps at the ends. The trim is then walked from the pair of codes that the trim line's measured weights predict, each code's offset measured from two cycles about its guess, until two adjacent codes straddle the threshold or the trim stops at an end. Each end takes a settle run, the two scans and two or three short decks. The trim's cover (`trim_cover_margin_ps`, the project's row `trim_cover`) is the margin by which the mean ± 4σ of the eight seeds' needed trim stays inside the trim's range at that corner.
 
 The pump is the first device with mismatch in every deck of the bench, so a seed's small bias deck and its detector runs draw the same values for it. Every device added to a deck shifts the draws of the devices after it, so a seed number names a different sample after any change of the netlists; results of different netlists are compared over all eight seeds, never seed by seed.
 
-The bench runs two simulations side by side (`WORKERS`), one ngspice thread each, and its doubled-wire copy one (`WIRE2_WORKERS`), since signoff runs both copies at once. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move was the start transient of the `uic` start that the decks then used. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_detector(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs, with the pump biases, source timing and trim run behind them, which its step fit reuses.
+The bench runs two simulations side by side (`WORKERS`), one ngspice thread each, and its doubled-wire copy one (`WIRE2_WORKERS`), since signoff runs both copies at once. A settled point whose root falls outside its two cycles is measured again about itself; if the second root moves again by more than the cycles' span, the bench stops, except for the doubled-wire point, which then prints `offset_wire2_settled = 0` and no offset. Each seed's own buffers put its port offset up to 9 ps from the target (at tt with doubled wire loads, seed 1 landed 8.2 ps late and seed 3 9.0 ps early), and before the aim deck that left every probe of the seed's first run on one side of its `early` threshold, so the trim walk took up to three more runs to find it. The aim deck is one cycle after the operating point at the nominal code-0 offset. It read 8.13 and -8.93 ps for those two seeds, and the shift learned from each later run corrects what remains. Each seed run also probes the pump's vbp and nb and stops if either moves by more than 5 mV through the run (`seed_run_bias_drift_mv` is the largest move over seeds). These two checks came after run `s3_pdcp`. With them, runs `s4_pdcp` (tt) and `s5_pdcp` (ss, with the two reads at the same phase of the reference cycle) gave the same seeds, codes and static phase as `s3_pdcp`, and a largest move of 2.98 mV at tt and 3.96 mV at ss against the 5 mV limit; ff has not been run with the check. Most of that move was the start transient of the `uic` start that the decks then used. A seed started from the nominal bias moved vbp by 45 mV in 16 ns. `nominal_detector(corner, workdir)` gives the loop bench the code, the zero-charge offset and the `early` threshold without mismatch, from a few short runs, with the pump biases, source timing and trim run behind them, which its step fit reuses.
 
 Every deck but the calibration starts from an operating point, not from `uic`. The pump's nodes, the switch phases, the detector's outputs and vctrl are held at their settled values by `.ic`, and every other node that no source drives is held at the last point of the calibration run, which ngspice writes with `wrnodev` while the detector is idle between cycles. The operating point then solves only the devices' internal nodes. Under `uic` those internal nodes started at 0 V, which no `.ic` reaches, and vbp jumped by 40 to 70 mV at the first time point. A `.nodeset` guess in place of the held nodes was not enough: on some seeds the operating point left `bound` or an edge latch set, so the warm-up cycle pumped nothing, and on others it failed even with source stepping. The held nodes have the code buffers at code 0, so the trim sources start at code 0 and move to the first cycle's code 0.8 ns before its edge, as any later code change does. The calibration deck keeps its `uic` start, because it has no idle point of its own to start from, and its last cycle, the one that is measured and saved, comes long after the start kick.
 
 The window run and the curve at 0.35 V are started first, because the seeds wait on the window edges and on the lead run, which needs that curve. The seeds' bias decks need only the nominal bias, so they fill the workers that the nominal runs leave idle. The order changes no deck, so the figures stay the same to the last digit: runs `cut_tt` and `cut_tt2` at tt gave the same 59 waveform files, byte for byte, as run `cut_tt_before` on the earlier order.
 
-With doubled wire loads (`SIGNOFF_WIRE_SCALE` = 2, the stretch row `static_phase_wire2`) only static phase is judged, so the bench runs only what the seeds' trim search needs: settle, calibration, the curve at 0.35 V, trim, the lead run at 50 ps alone and the eight seeds without their window edges. It prints static phase with the figures that come from those runs, and leaves out the window, the nominal trim, the loss of reference, the curves at 0.20 and 0.50 V and the wire2 point. The whole bench used to stop in that copy at ss, because the window run finds no early edge of `wide` there.
+With doubled wire loads (`SIGNOFF_WIRE_SCALE` = 2, the stretch row `static_phase_wire2`) only static phase is judged, so the bench runs only what the seeds' trim search needs: settle with the pump at 0.35 V alone, calibration, the curve at 0.35 V, trim without code -1 and the repeated code 0, the lead run at 50 ps alone and the eight seeds without their window edges. It prints static phase with the figures that come from those runs, and leaves out the trim's sign step and settling, the window, the nominal trim, the loss of reference, the curves at 0.20 and 0.50 V and the wire2 point. The whole bench used to stop in that copy at ss, because the window run finds no early edge of `wide` there.
 
 Every ngspice run's CPU time goes to `cpu_runs.csv` in the bench's folder, failed attempts included, and the bench prints the total as `bench_cpu_s` and `bench_cpu_minutes`.
 
@@ -162,28 +163,56 @@ The pump is today's, so the zero-charge point at code 0 still moves by about 7 p
 | settled trim code at 0.24 V and 0.43 V | -12, -5 | -8, -9 | -12, -6 |
 | static phase at 0.24 V and 0.43 V (ps) | 2.11, 2.58 | 3.28, 2.58 | 1.71, 1.68 |
 
-The figures are schematic, from runs `int_pdcp_tt`, `int_pdcp_ss` and `int_pdcp_ff` (`signoff sim signoff/licspine.toml pdcp --corner X` on this commit's netlists, with the other rows as in run `s3_pdcp`). The two range ends take about 6.5 CPU minutes a corner. The `early` threshold reads about 0.8 ps later at the ends than at mid-rail at tt, which the bench does not explain yet, since the threshold should depend on the error alone.
+The figures are schematic, from runs `int_pdcp_tt`, `int_pdcp_ss` and `int_pdcp_ff` (`signoff sim signoff/licspine.toml pdcp --corner X` on this commit's netlists, with the other rows as in run `s3_pdcp`). The two range ends took about 6.5 CPU minutes a corner then, and 2.0 at tt with the two scans of today's bench (run `v_pdcp_tt`, see CPU). The `early` threshold reads about 0.8 ps later at the ends than at mid-rail at tt, which the bench does not explain yet, since the threshold should depend on the error alone.
 
 ## CPU
 
-Nearly all of the bench's time is spent in ngspice, and at one corner it follows the simulated time, about 1.1 CPU s per ns of the whole detector and pump deck at tt. The table gives the CPU of each kind of run at tt (run `cut_tt_before`, `signoff sim signoff/licspine.toml pdcp --corner tt_0p70v_25c --at wire_scale=1 -j 1`, with up to six other simulations on the machine) and in the doubled-wire copy at ss (run `cut_ss_w2`, `--corner ss_0p665v_105c --at wire_scale=2`). Beside the other benches in CI the same decks take about twice the CPU.
+Nearly all of the bench's time is spent in ngspice, and at one corner it follows the simulated time. The 5 ps step limit sets most of the time points, so every reference cycle of the whole detector and pump deck costs about the same, 1.5 to 1.8 CPU s at tt on a shared machine. Each deck also carries a warm-up cycle and 2.4 ns after its last edge, so the CPU goes down only with fewer cycles or fewer decks.
 
-| run | decks at tt | CPU at tt (s) | decks at ss, doubled wires | CPU at ss, doubled wires (s) |
-|---|---|---|---|---|
-| settle | 1 | 6 | 1 | 9 |
-| calibration | 1 | 7 | 1 | 8 |
-| curves | 3 | 78 | 1 | 33 |
-| trim | 1 | 23 | 1 | 27 |
-| window | 2 | 84 (60 after the coarse grid was cut to ±22 ps) | - | - |
-| lead | 1 | 42 | 1 | 9 |
-| wire2 (calibration and point) | 2 | 20 | - | - |
-| loss of reference | 1 | 21 | - | - |
-| seed bias | 8 | 98 | 8 | 84 |
-| seeds, first run | 8 | 400 | 8 | 179 |
-| seeds, window steps | 6 | 110 | - | - |
-| seeds, trim brackets | 15 | 257 | 23 | 426 |
-| seeds, votes on a settled point | 14 | 147 | 16 | 182 |
-| nominal | 5 | 72 | - | - |
-| total | 68 | 1365 | 60 | 958 |
+The table gives the decks and CPU seconds of each kind of run in runs `v_pdcp_tt`, `v_pdcp_ss` and `v_pdcp_ff` (`signoff sim signoff/licspine.toml pdcp --corner X`, which runs the doubled-wire copy beside the full bench), from `deck_cpu.tsv` in each run's folders. The three corners ran side by side with the loop bench at three corners, 11 to 15 simulations on 8 cores, so every figure is about what CI's load gives.
 
-Each step of a seed's trim search is a bracket deck of four cycles and, when the two cycles about a settled point disagree, a vote deck of one cycle per code, each behind its own warm-up cycle. Every cycle of these decks feeds a printed figure: a step left out, or a cycle moved to another deck, moves the seed's measured points and so its `early` threshold and zero-charge offsets by up to 0.3 ps. The cuts are therefore limited to the doubled-wire copy and to the order of the runs. The whole bench at ss with doubled wires stopped in the window run after about 170 s of wall time (about 270 CPU s, estimated from the runs it had finished, since a failed bench logged no CPU then), and the cut copy now runs to the end in 958 s.
+| run (decks, CPU s) | tt | ss | ff | doubled wires, tt | doubled wires, ss | doubled wires, ff |
+|---|---|---|---|---|---|---|
+| settle | 3, 9 | 3, 8 | 3, 9 | 1, 3 | 1, 2 | 1, 2 |
+| calibration | 2, 21 | 2, 16 | 3, 26 | 1, 13 | 1, 8 | 1, 9 |
+| curves | 3, 114 | 3, 102 | 5, 165 | 1, 52 | 1, 40 | 1, 47 |
+| trim | 1, 44 | 1, 44 | 2, 80 | 1, 38 | 1, 35 | 1, 41 |
+| window | 2, 78 | 2, 65 | 4, 133 | - | - | - |
+| lead | 1, 48 | 1, 44 | 2, 95 | 1, 13 | 1, 14 | 1, 15 |
+| wire2 point | 1, 13 | 1, 13 | 1, 16 | - | - | - |
+| loss of reference | 1, 38 | 1, 37 | 2, 84 | - | - | - |
+| seed bias | 8, 75 | 8, 71 | 8, 73 | 8, 73 | 8, 74 | 8, 79 |
+| seeds, aim | 8, 34 | 8, 35 | 10, 59 | 8, 35 | 8, 36 | 8, 48 |
+| seeds, first run | 8, 430 | 8, 479 | 15, 762 | 8, 194 | 8, 209 | 8, 260 |
+| seeds, later runs | 28, 426 | 24, 434 | 34, 629 | 24, 390 | 28, 508 | 24, 510 |
+| nominal | 5, 109 | 7, 143 | 13, 231 | - | - | - |
+| range ends | 4, 120 | 4, 120 | 7, 192 | - | - | - |
+| mux branch | 27, 116 | 27, 131 | 27, 105 | - | - | - |
+| of which reruns with gear | - | - | 36, 1497 | - | - | - |
+| total | 102, 1676 | 100, 1742 | 136, 2658 | 53, 811 | 57, 926 | 53, 1013 |
+| bench_cpu_minutes | 27.93 | 29.03 | 44.29 | 13.51 | 15.43 | 16.88 |
+
+Before these cuts the bench took 45.3 CPU minutes in 98 decks at tt in the design review's run on commit 7dd1c93, and 52.0 to 63.7 a corner with 22.9 for the doubled-wire copy in the CI run of commit c4fc0d8. Three cuts were made.
+
+- Each seed's first run is aimed. The seed's own buffers move its port offset by up to 9 ps (see Testbench), and the one-cycle aim deck puts the first run's probes about the nominal `early` threshold and the nominal window edges, so fewer walk steps follow, at a cost of eight decks of one cycle.
+- The range ends read their threshold from two scans of 9 and 3 cycles instead of one of 25, on the same 0.5 ps points.
+- The doubled-wire copy settles one pump instead of three and runs the trim without code -1 and the repeated code 0, which only the sign step and the settling figures use.
+
+No tolerance, step limit, integration method, seed or corner changed, and every deck that was cut served no row. The seeds' decks do change: an aimed first run and the walk that follows put the cycles on other points, so a seed's `early` threshold and zero-charge offsets move by up to a few tenths of a ps and a seed can settle one code away. Each row's figure before (runs `m3_pdcp_*` on the same circuits, as in the README) and after (runs `v_pdcp_*`):
+
+| row | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| static_phase (ps) | 2.18 | 2.14 | 2.93 | 2.95 | 2.11 | 1.90 |
+| trim_cover (ps) | -3.42 | -3.16 | -6.54 | -5.62 | -6.28 | -5.13 |
+| static_offset_budget (ps) | 3.50 | 3.46 | 4.47 | 4.49 | 3.01 | 3.05 |
+| spur_over_seeds (dBc) | -35.15 | -35.24 | -33.01 | -32.98 | -36.45 | -36.33 |
+| static_phase_range_low (ps) | 0.77 | 0.76 | 0.75 | 0.70 | 1.11 | 1.16 |
+| static_phase_range_high (ps) | 0.55 | 0.53 | 0.53 | 0.55 | 0.75 | 0.70 |
+| lor_hold_drift (mV) | 0.019 | 0.019 | 0.022 | 0.022 | 0.021 | 0.021 |
+| static_phase_wire2 (ps), stretch | not recorded | 2.61 | not recorded | 4.11 | not recorded | 2.00 |
+
+Every met row stays met and every missed row stays missed, and the lor rows that count (pump off, bound rise, held, clear, quiet) read the same at every corner. At ff the bench stays over its budget of 35 CPU minutes, because of the gear reruns below (`pdcp_cpu` in `signoff/pending`).
+
+A seed still takes a first run of 14 cycles (5 about the threshold and the code-0 point and 8 about the window edges), then on average 1.5 bracket decks of four cycles and 1.5 vote decks of one or two cycles, each behind its own warm-up cycle. The walk picks its first pair from a threshold known to about 2.5 ps, coarser than the 0.9 ps LSB, so about half the seeds try a second pair. The seeds take 16 of the 28 minutes at tt (bias, aim, first and later runs), the range ends 2.0, the mux branch runs 1.9 and the curves 1.9.
+
+At ff about half the decks stop in "timestep too small" under trap and run again with gear at the same 5 ps step limit, which takes about 2.5 times the CPU of a trap run. The stops lie in the middle of a run, not at its start: in the helper's run of this bench at ff and in scratch decks at ff they came 1.78 ns after a reference edge (180 ps after the reference falls, where the edge latches clear and every mutex resets at once) at 9.38, 12.58, 15.78 and 18.98 ns, with the trouble reported at `refin` or `sel`, the nodes behind the bench's 50 and 200 ohm source resistors. Only the calibration deck stops at its start (1.36 ns, at `fbr`), because it alone starts from `uic`. The other decks already start from an operating point with every node held at the calibration's idle state, so a start state cannot remove these stops. Trap with a 2 ps step limit ran the lead deck through, but took 101.6 CPU s against 79.0 s for gear at 5 ps (after 36.2 s for the stopped trap run), so the order of the attempts stays. In run `v_pdcp_ff` the 36 gear reruns took 1497 of the full bench's 2658 CPU s.
