@@ -484,7 +484,54 @@ def model_part(c, delay, mode):
     print("relock_cycles = %s" % figure(relock))
     print("relock_worst_ratio = %d" % relock_at[0])
     print("relock_worst_phase = %.2f" % relock_at[1])
+    if mode == "model":
+        jitter_part(c, loaded)
     return loaded, path
+
+
+def jitter_part(c, params):
+    """The integrated jitter estimate, at the slow corner only, where its row sits."""
+    import jitter_decks
+    from licspine import jitter
+    if c.name != jitter_decks.CORNER:
+        print("jitter estimate: not run at %s, the jitter row sits at %s only" % (c.name, jitter_decks.CORNER))
+        return
+    results, cpu = jitter_decks.estimate(c, params)
+    worst = jitter.worst({ratio: r["total"] for ratio, r in results.items()})
+    print("jitter estimate (model): impulse sensitivity from charge kicks and .noise at bias points, "
+          "flicker from the BSIM-CMG defaults")
+    for ratio, r in results.items():
+        tag = "jitter_n%d" % ratio
+        print("%s_band = %d" % (tag, r["band"]))
+        print("%s_vctrl = %.4f" % (tag, r["vctrl"]))
+        print("%s_g = %.4f" % (tag, r["g"]))
+        print("%s_beta = %.4f" % (tag, r["beta"]))
+        print("%s_period_white_ps = %.4f" % (tag, math.sqrt(r["ring"]["noise"].white) * 1e12))
+        print("%s_ring_current_ua = %.2f" % (tag, r["ring"]["current"] * 1e6))
+        for kind, isf in r["ring"]["isf"].items():
+            print("%s_isf_%s_rms_ps_per_fc = %.4f" % (tag, kind, isf.rms() * 1e-3))
+        if r["ring"]["linearity"] is not None:
+            print("%s_isf_linearity_pct = %.2f" % (tag, r["ring"]["linearity"]))
+        for group, (white, flicker) in r["shares"].items():
+            print("%s_%s_white_ps = %.4f" % (tag, group, white * 1e12))
+            print("%s_%s_flicker_ps = %.4f" % (tag, group, flicker * 1e12))
+        print("%s_ps = %.4f" % (tag, r["total"] * 1e12))
+    shares = results[worst]["shares"]
+    for group in jitter.GROUPS:
+        print("jitter_%s_ps = %.4f" % (group, math.hypot(*shares[group]) * 1e12))
+
+    # A ring scaled in width by k draws k times the current and shows 1/k of the
+    # timing variance, thermal and flicker alike.
+    ring_term = math.hypot(*shares["ring"])
+    scale = (ring_term / jitter_decks.RING_SHARE) ** 2
+    print("jitter_ring_current_ua = %.2f" % (results[worst]["ring"]["current"] * 1e6))
+    print("jitter_ring_current_for_half_ua = %.2f" % (results[worst]["ring"]["current"] * 1e6 * scale))
+    print("jitter_ratio = %d" % worst)
+    print("jitter_ps = %.4f" % (results[worst]["total"] * 1e12))
+    print("jitter_cpu_minutes = %.2f" % (cpu / 60))
+    path = c.workdir / "jitter_spectra.csv"
+    jitter_decks.write_spectra(path, results)
+    print("jitter spectra written to %s" % path)
 
 
 def run_folder(c):

@@ -198,3 +198,62 @@ def children_cpu_minutes():
     import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def read_noise_raw(path):
+    """Spectra of an ASCII raw file that ngspice wrote from a noise1 plot with
+    `set sqrnoise` and a summary point count, so that every noise source is a vector.
+
+    Returns the frequency grid, every device's whole output noise and its flicker part,
+    and the input-referred spectrum where the file has one, in V^2/Hz:
+    (frequency, {device: (total, flicker)}, inoise or None).
+    """
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SimError("missing noise spectra %s" % path)
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        flags = next(l for l in lines if l.startswith("Flags:")).split(":")[1].strip()
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimError("%s: not an ASCII raw file" % path)
+    if flags != "real":
+        raise SimError("%s: expected real values, found %r" % (path, flags))
+    names = []
+    for line in lines[first:first + count]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise SimError("%s: unreadable variable line %r" % (path, line))
+        names.append(parts[1].lower())
+    numbers = []
+    for line in lines[start:]:
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            numbers.append(float(parts[-1]))
+        except ValueError:
+            raise SimError("%s: unreadable value line %r" % (path, line))
+    if len(numbers) != count * points or points < 2:
+        raise SimError("%s: %d values for %d vectors of %d points" % (path, len(numbers), count, points))
+    table = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise SimError("%s: a value is not a finite number" % path)
+    if names[0] != "frequency":
+        raise SimError("%s: the first vector is %r, not frequency" % (path, names[0]))
+    columns = {name: k for k, name in enumerate(names)}
+    devices = {}
+    for name, k in columns.items():
+        if not name.startswith("onoise_") or name + "_1overf" not in columns:
+            continue
+        total = table[:, k]
+        flicker = table[:, columns[name + "_1overf"]]
+        devices[name[len("onoise_"):]] = (total, flicker)
+    if not devices:
+        raise SimError("%s holds no device's noise (summary points not set?)" % path)
+    inoise = table[:, columns["inoise_spectrum"]] if "inoise_spectrum" in columns else None
+    return table[:, 0], devices, inoise
