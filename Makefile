@@ -4,13 +4,15 @@ CONFIG := signoff/licspine.toml
 TT := tt_0p70v_25c
 LOOP_RUN := build/signoff/licspine.sim.loop/spec/loop/$(TT)
 MODEL_RUN := build/signoff/licspine.sim.model/spec/model/$(TT)
+SS := ss_0p665v_105c
+JITTER_RUN := build/jit_model_ss
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c
 SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test check lock model-cases ring inject pdcp pdcp-draws spine spine-sweep divider window acquire filter model logic behavioural plots clean
+.PHONY: setup test check lock model-cases ring inject pdcp pdcp-draws spine spine-sweep divider window acquire filter model logic behavioural plots phase-noise clean
 
 # Python packages and the one apt tool (patch, for signoff's planted faults) that a
 # fresh machine may lack; the simulators and signoff come with the machine.
@@ -41,6 +43,12 @@ ring inject pdcp spine divider window acquire filter model: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic
+
+# The jitter estimate runs in the model bench at the slow corner only. signoff sim
+# exits non-zero while the jitter row is unmet, so the plot is made regardless.
+phase-noise: setup
+	-signoff sim $(CONFIG) model --corner $(SS) --out $(JITTER_RUN)
+	$(PYTHON) benches/plot_phase_noise.py $(JITTER_RUN)/spec/model/$(SS)/jitter_spectra.csv doc/plots/phase_noise.png --run $(notdir $(JITTER_RUN))
 
 # The pdcp bench on 16 seeds that CI never draws, at the slow corner, outside CI.
 # wire_scale = 1 keeps the doubled-wire copy out of this run.

@@ -248,6 +248,9 @@ EDGE_WINDOWS = {"refbuf": np.linspace(-10e-12, 110e-12, 24), "pd": np.linspace(5
 BUFFER_NODES = {"xr.n1": "refbuf", "xr.n3": "refbuf", "xr.n4": "refbuf", "ref": "refbuf",
                 "refpdn": "pd", "refpd": "pd", "rn": "pd"}
 EDGE_PINS = ["refin"] + list(BUFFER_NODES)
+# The detector's feedback side (the ring's fb buffer and the fb gate) is a copy of its
+# reference side, so the reference side's term is counted twice.
+EDGE_COPIES = {"refbuf": 1, "pd": 2}
 UPPER_LINES = ("Nrpp1", "Nrpn1", "Nrpp2", "Nrpn2", "Nrdp", "Nrdn",
                "Cw_ref", "Cw_refpdn", "Cw_refpd", "Cw_refd")
 DETECTOR_LINES = ("Nrp1", "Nrp2", "Nrp3", "Nrn1", "Nrn2", "Nrn3", "Cw_rn", "Cw_rx")
@@ -483,8 +486,9 @@ def estimate(c, params, report=print):
 
             for group, transfer in (("refbuf", jitter.reference_transfer), ("pd", jitter.pump_transfer)):
                 part = edges[group]
-                white, flicker = jitter.edge_errors(f, part.white, jitter.loglog(part.frequency, part.flicker, f),
-                                                    fref)
+                copies = EDGE_COPIES[group]
+                white, flicker = jitter.edge_errors(f, copies * part.white,
+                                                    copies * jitter.loglog(part.frequency, part.flicker, f), fref)
                 shape_edge = transfer(f, fref, g, beta)
                 spectra[group] = (white * shape_edge, flicker * shape_edge)
 

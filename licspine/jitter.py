@@ -278,10 +278,14 @@ def ring_increments(f, white, flicker_frequency, flicker, ratio, fref):
 
 def bias_increments(f, white, flicker, ratio, slope, fref):
     """The ring's timing gathered over a reference cycle from vctrl-referred noise
-    (V^2/Hz), through the tuning slope (s/V a period), averaged over the cycle."""
-    average = np.sinc(np.asarray(f) / fref) ** 2
-    gain = (ratio * slope) ** 2 * average
-    return gain * white, gain * flicker
+    (V^2/Hz), through the tuning slope (s/V a period).
+
+    The cycle averages the noise with a sinc^2 weight, but its aliases fold back into
+    the band and add up to exactly the white level, so no weight is applied. The
+    flicker lies far below fref, where the weight is 1 anyway.
+    """
+    gain = (ratio * slope) ** 2 * np.ones(np.size(f))
+    return gain * np.asarray(white), gain * np.asarray(flicker)
 
 
 def pump_errors(f, white, flicker, on_time, icp, fref):

@@ -188,6 +188,9 @@ def test_bias_increments_through_the_slope():
     white, flicker = jitter.bias_increments(f, np.array([1e-14]), np.array([2e-14]), 16, 140e-12, FREF)
     assert white[0] == pytest.approx((16 * 140e-12) ** 2 * 1e-14, rel=1e-6)
     assert flicker[0] == pytest.approx(2 * white[0])
+    # the cycle's average and its aliases leave the white level flat up to fref / 2
+    edge, _ = jitter.bias_increments(np.array([FREF / 2]), np.array([1e-14]), np.array([0.0]), 16, 140e-12, FREF)
+    assert edge[0] == pytest.approx(white[0])
 
 
 def test_bias_referred_averages_the_two_rails():
@@ -320,3 +323,21 @@ def test_model_bench_prints_the_estimate(tmp_path, monkeypatch, capsys):
 
     loop_bench.jitter_part(Other(), None)
     assert "not run at tt_0p70v_25c" in capsys.readouterr().out
+
+
+def test_phase_noise_plot(tmp_path):
+    import plot_phase_noise
+    path = tmp_path / "spectra.csv"
+    rows = ["ratio,fout_hz,source,freq_hz,timing_psd"]
+    for source in jitter.GROUPS:
+        rows += ["16,5e9,%s,%g,1e-30" % (source, f) for f in (1e4, 1e6, 1.56e8)]
+    path.write_text("\n".join(rows) + "\n")
+    fout, curves = plot_phase_noise.read(path)
+    assert fout == {16: 5e9}
+    assert curves[(16, "ring")][:, 1] == pytest.approx([1e-30] * 3)
+    path.write_text("ratio,source,freq_hz\n16,ring,1e4\n")
+    with pytest.raises(SystemExit):
+        plot_phase_noise.read(path)
+    path.write_text("ratio,fout_hz,source,freq_hz,timing_psd\n")
+    with pytest.raises(SystemExit):
+        plot_phase_noise.read(path)
