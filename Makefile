@@ -33,7 +33,7 @@ lock: setup
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles_fast.csv $(LOOP_RUN)/loop_cycles_slow.csv doc/plots/lock.png
 
 # The logic bench reads this file, so it is committed. signoff sim exits non-zero while
-# a model row is unmet or not built (jitter), so the copy itself is the check.
+# a model row is unmet (jitter), so the copy itself is the check.
 model-cases: setup
 	-signoff sim $(CONFIG) model --corner $(TT)
 	cp $(MODEL_RUN)/model_$(TT).json tests/cases/model_$(TT).json

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8), and so was the loop that locks at every corner (rows M1 to M6). The acquisition bench and the two-run loop bench added rows N1 to N3. The review of the budgets after the merge added Q6, which follows P6 on CI time. The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. A second review of the plan followed, and the first behavioural loop added one more case. The first closed loop on transistors was then reviewed from its netlists, benches and runs (rows L1 to L8), and so was the loop that locks at every corner (rows M1 to M6). The acquisition bench and the two-run loop bench added rows N1 to N3. The review of the budgets after the merge added Q6, which follows P6 on CI time, and Q3 on the jitter budget, which is the last row. The table keeps every case that held, with the fix that the plan or the design now carries and the test or run that covers it. Rows marked *pending* wait for a part that is not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Measure each seed's early threshold at its settled code, trim where the early sampler cannot see it if the trim moves it, and cut the pump's zero-charge spread over seeds so that mean ± 4σ of the needed trim lies inside the trim with 3 ps to spare. Not built yet. The mux's branch mismatch in the offset budget is now measured by the pdcp bench over its seeds (0.87 and 1.06 ps at tt and ss). On the merged circuits ``make pdcp-draws`` gave a worst static phase of 3.76 ps over seeds 9 to 24 at ss (mean 1.84 ps, thresholds' σ 1.52 ps), with the trim cover over those seeds at -1.70 ps (run ``pdcp_draws_ss``).
      - *Pending*: ``static_phase_draws``, ``trim_cover``.
+   * - Q3
+     - The ring's 1.0 ps jitter term assumed power that the ring does not draw. The whole loop takes 0.515 mW at tt, a ring at its white-noise floor on that power gives about 0.36 ps over N = 16 at 105 °C, and a starved ring usually sits 6 to 10 dB above it before flicker. The jitter row had no estimate at all.
+     - serious
+     - The estimate is built and runs in the model bench at ss: the ring's sensitivity from charge kicks, ``.noise`` at 24 bias points over the ring's cycle and at the steady bias of the other blocks, and the MDLL's sampled transfer with the measured injection strength. The ring gives 0.396 ps of white noise a period at N = 12 and a term of 1.43 ps with 332 µA into the ring and its bias, under half of the row, so the ring keeps its current. The estimate also found a larger source that the plan did not budget: the bias generator's mid-rail divider, which reaches ``Nfix`` unfiltered and gives 5.32 ps. It is not fixed.
+     - ``jitter_ps`` with each source's share at ss, 5.52 ps (model estimate, run ``jit_model_ss``), the phase-noise plot ``doc/plots/phase_noise.png`` and ``tests/test_jitter.py``. *Pending*: ``licspine:spec:jitter``.

@@ -1,11 +1,4 @@
-"""Integrated jitter of the MDLL, an estimate from impulse sensitivity and device noise.
-
-We follow the edge that the injection corrects, once a reference cycle. The ring adds
-its own timing noise over the N periods since the last injection, the injection takes
-out beta of the error and the pump moves the period by g times the error, so the
-sequence of errors is a sampled loop whose transfer from each source we integrate
-over the band.
-"""
+"""Integrated jitter of the MDLL, an estimate from impulse sensitivity and device noise."""
 
 import math
 from dataclasses import dataclass

@@ -58,7 +58,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
 | model_agreement (%) | ≤ 20 | 4.59 | 26.50 | 9.49 | loop bench against the model on its own step fit, runs v_loop_tt, v_loop_ss, v_loop_ff (11.80, 21.52 and 10.54 in runs m3_loop_tt, m4_loop_ss and m3_loop_ff) | model and schematic |
-| jitter | ≤ 3.5 ps at ss | not built | | | model | |
+| jitter (ps), estimate | ≤ 3.5 at ss | not run | 5.52 (missed, N = 12) | not run | model bench, run jit_model_ss (`doc/datasheet.md`, Jitter) | model estimate |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
 | flow rows | | not built | | | logic | |

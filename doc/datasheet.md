@@ -72,7 +72,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
 | model_agreement (%) | ≤ 20 | 4.59 | 26.50 | 9.49 | loop bench against the model on its own step fit, runs v_loop_tt, v_loop_ss, v_loop_ff (11.80, 21.52 and 10.54 in runs m3_loop_tt, m4_loop_ss and m3_loop_ff) | model and schematic |
-| jitter | ≤ 3.5 ps at ss | not built | | | model | |
+| jitter (ps), estimate | ≤ 3.5 at ss | not run | 5.52 (missed, N = 12) | not run | model bench, run jit_model_ss (`doc/datasheet.md`, Jitter) | model estimate |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
 | flow rows | | not built | | | logic | |
@@ -221,3 +221,79 @@ The model (`licspine/model.py`) steps the loop one reference period at a time an
 
 At ff the correction run at band 8 shows a window met 51 ps late leaving the ring 407 ps late on the next one. That is the runt that today's mux cuts from a late ring (`signoff/pending`, `ring_stall`), and the model carries it as measured, so cold lock and relock fail at ff wherever the search leaves the ring slow enough for its first error to pass about +51 ps.
 
+
+## Jitter
+
+Integrated jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we take the ring's sensitivity to charge from kicked transients, the device noise from `.noise` at bias points, and combine them in a sampled model of the loop. No random jitter is ever read from a noiseless transient. The model bench runs the estimate at ss only, where the row sits, at the lock points that its own Params give for N = 16 (band 13 at 0.343 V) and N = 12 (band 9 at 0.323 V), and reports the worse. The decks are in `benches/jitter_decks.py` and the arithmetic in `licspine/jitter.py`. At tt and ff the bench prints a line saying that the estimate was not run.
+
+### Loop transfer
+
+We follow the ring edge that the injection corrects, once a reference cycle. With t(k) its timing, r(k) the reference edge's and u(k) the change of the N periods that the pump has made,
+
+    t(k+1) = (1 - β) t(k) + β r(k) - u(k+1) + n(k)
+    u(k+1) = u(k) + g (t(k) - r(k))
+
+where n(k) is the timing noise that the ring gathers over its N periods. β is the injection strength from the model's correction curve (0.970 at ss) and g the loop gain a cycle from the pump curve, the tuning slope and C (0.152 at N = 16, 0.178 at N = 12). Each source enters through one transfer, with D = z² - (2 - β - g) z + (1 - β), the model's own closed-loop denominator:
+
+| source | enters as | transfer to the edge error |
+|---|---|---|
+| ring | timing noise gathered over N periods | (z - 1) / D |
+| bias generator | vctrl-referred noise through the tuning slope, gathered over N periods | (z - 1) / D |
+| reference buffer | timing noise of the reference edge, seen by the mux and the detector | (β (z - 1) + g z) / D |
+| detector paths | timing noise of the detector's view of either edge | g z / D |
+| pump | charge noise while both arms are on, as a detector error | g z / D |
+
+Each one-sided spectrum is integrated from 10 kHz to 156 MHz, and the sources add in power. The edge that the injection corrects is the latest of its reference cycle, so the ring's own noise is counted at its largest, not as the rms over all N edges.
+
+### Ring
+
+The ring bench's loaded ring runs free with its own bias at the lock point. One transient for each kind of node carries 24 charge kicks of 0.05 fC, three periods apart and stepping through the period: the starved stage output `a`, the mux output `x` and the sharpener output `fbi`. Each kick's delay is read on the rising `fbi` edges against a run with the same source at zero charge, so that both runs take the same time steps (trap, 200 steps a period). At N = 16 the stage node is kicked again with 0.1 fC, and the two sensitivities differ by at most 7.2% of their peak.
+
+Then 24 snapshots over one cycle of the kick-free run give the bias points. In each, every switching node (`a`, `b`, `fbr`, `x`, `pf`, `fbm`, `fbi`) is held at its voltage through 1 Ω and the starving biases by ideal sources, and `.noise` gives every ring device's current into every held node, with its flicker part apart. `b` and `fbr` take the stage node's sensitivity, `pf` the mux output's and `fbm` the sharpener's, each moved by the delay between its rising edges and those of the kicked node. White current noise S adds h²S/2 of timing variance a second, h being the sensitivity in s/C. A device's flicker moves every period alike by the sum of h times its noise amplitude over the cycle, so it adds coherently within a device and in power across devices. At N = 16 the ring's white noise comes to 0.314 ps a period (0.396 ps at N = 12), with 332 µA into the ring and its bias at N = 12.
+
+### Other blocks
+
+The bias generator runs at the lock value, and its noise is taken at `vbn` and at `vbp` and referred to vctrl. A device that moves both rails is averaged in amplitude, because each rail sets about half of the period. Its load is the route's wire alone, which leaves the noise unfiltered to several GHz, but the starving gates would only filter far above the band.
+
+The pump runs with both arms on, its output held at the lock value through 1 Ω and the reference low. Its source noise reaches vctrl only during the detector's reset overlap, which is taken as 30 ps and not measured here. Doubling it would raise the pump's term by √2, which moves the total by less than 0.01 ps.
+
+The reference buffer and the detector's reference path (the upper level's copy of the fb buffer and the detector's first gate, `rn`) are driven from an ideal edge through 50 Ω, with `ref` loaded by a copy of every gate on it. They get the same kicks and snapshots on single rising edges, kicked in turn on `n1`, `n3`, `n4`, `ref`, `refpdn`, `refpd` and `rn`, and the delay is read at `ref` for the buffer and at `rn` for the detector path. The detector's feedback side is a copy of its reference side, so its term is counted twice. The TSPC arms inside `pd` are not estimated.
+
+The reference source is taken as ideal. Its 50 Ω source resistance is held out of the snapshots, so it contributes nothing. A real reference adds its own jitter through the reference buffer's transfer, which passes it unchanged below the loop bandwidth, and its floor adds in power to the figures below.
+
+The ASAP7 model cards set no noise parameters, so `.noise` through the BSIM-CMG OSDI model gives that model's default thermal and flicker noise. Every flicker figure here comes from those defaults. Their flicker falls exactly as 1/f, with its corner at 0.2 to 0.35 MHz for the conducting ring devices and at 0.3 to 0.7 MHz for the bias generator's diodes and `Nfix` at ss.
+
+### Results
+
+Model estimate at ss, run `jit_model_ss` (`signoff sim signoff/licspine.toml model --corner ss_0p665v_105c --out build/jit_model_ss`), in ps rms from 10 kHz to 156 MHz:
+
+| source | N = 16, white | N = 16, flicker | N = 12, white | N = 12, flicker |
+|---|---|---|---|---|
+| ring | 1.31 | 0.04 | 1.43 | 0.04 |
+| bias generator (vbias) | 4.43 | 0.13 | 5.31 | 0.15 |
+| reference buffer (refbuf) | 0.37 | 0.01 | 0.38 | 0.01 |
+| detector's reference and feedback paths (pd) | 0.04 | 0.00 | 0.04 | 0.00 |
+| pump (cpump) | 0.07 | 0.00 | 0.07 | 0.00 |
+| total | 4.63 | | 5.52 | |
+
+The estimate adds 7.2 CPU minutes to the model bench at ss (25.9 in all for that run, two decks at a time).
+
+![Phase noise by source, model estimate](plots/phase_noise.png)
+
+The plot shows the edge error's spectrum as single-sideband phase noise at the output frequency, by source (run `jit_model_ss`, model estimate). It is made by `make phase-noise`.
+
+### Budget
+
+The estimate replaces the plan's jitter budget as follows (model estimate, worse ratio N = 12, run `jit_model_ss`):
+
+| source | plan (ps) | estimate (ps) |
+|---|---|---|
+| ring | 1.0 | 1.43 |
+| bias generator and pump | 0.5 | 5.32 |
+| reference buffer | 0.5 | 0.38 |
+| detector | 0.3 | 0.04 |
+| total | about 1.3 | 5.52 |
+
+The ring's term takes less than half of the 3.5 ps row, so the ring keeps its current. It would still stay within half down to about 223 µA, by the rule that a ring widened k times draws k times the current and shows 1/k of the timing variance.
+
+The bias generator sets the figure, and almost all of its term is the thermal noise of the mid-rail divider (`Rref1` and `Rref2`, 60 kΩ each at ss). `vref` carries no capacitor, so that noise reaches the gate of `Nfix` unfiltered, and because the fixed part carries ten times the tuned part's current it is multiplied by about six when referred to vctrl. The devices of the bias generator alone give 1.77 ps at N = 12. As a what-if on the same estimate, and not a circuit run, a pole on `vref` at 10 MHz would take the bias generator's term to 2.12 ps and the total to about 2.6 ps, and a pole at 1 MHz (about 5.3 pF on 30 kΩ) would take them to 1.78 and 2.3 ps. No circuit is changed here, so the row stays open in `signoff/pending`.
