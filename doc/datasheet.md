@@ -261,7 +261,7 @@ The reference buffer and the detector's reference path (the upper level's copy o
 
 The reference source is taken as ideal. Its 50 Ω source resistance is held out of the snapshots, so it contributes nothing. A real reference adds its own jitter through the reference buffer's transfer, which passes it unchanged below the loop bandwidth, and its floor adds in power to the figures below.
 
-The ASAP7 model cards set no noise parameters, so `.noise` through the BSIM-CMG OSDI model gives that model's default thermal and flicker noise. Every flicker figure here comes from those defaults. Their flicker falls exactly as 1/f, with its corner at 0.2 to 0.35 MHz for the conducting ring devices and at 0.3 to 0.7 MHz for the bias generator's diodes and `Nfix` at ss.
+The ASAP7 model cards set no noise parameters, so `.noise` through the BSIM-CMG OSDI model gives that model's default thermal and flicker noise. Every flicker figure here comes from those defaults. Their flicker current falls exactly as 1/f, with its corner at 0.2 to 0.35 MHz for the conducting ring devices and at 0.3 to 0.7 MHz for the bias generator's diodes and `Nfix` at ss.
 
 ### Results
 
@@ -296,4 +296,4 @@ The estimate replaces the plan's jitter budget as follows (model estimate, worse
 
 The ring's term takes less than half of the 3.5 ps row, so the ring keeps its current. It would still stay within half down to about 223 µA, by the rule that a ring widened k times draws k times the current and shows 1/k of the timing variance.
 
-The bias generator sets the figure, and almost all of its term is the thermal noise of the mid-rail divider (`Rref1` and `Rref2`, 60 kΩ each at ss). `vref` carries no capacitor, so that noise reaches the gate of `Nfix` unfiltered, and because the fixed part carries ten times the tuned part's current it is multiplied by about six when referred to vctrl. The devices of the bias generator alone give 1.77 ps at N = 12. As a what-if on the same estimate, and not a circuit run, a pole on `vref` at 10 MHz would take the bias generator's term to 2.12 ps and the total to about 2.6 ps, and a pole at 1 MHz (about 5.3 pF on 30 kΩ) would take them to 1.78 and 2.3 ps. No circuit is changed here, so the row stays open in `signoff/pending`.
+The bias generator sets the figure, and almost all of its term is the thermal noise of the mid-rail divider (`Rref1` and `Rref2`, 60 kΩ each at ss). `vref` carries no capacitor, so that noise reaches the gate of `Nfix` unfiltered, and because the fixed part carries ten times the tuned part's current it is multiplied by about six when referred to vctrl. The devices of the bias generator alone give 1.77 ps at N = 12. As a what-if on the same arithmetic, and not a circuit run, a pole on `vref` at 10 MHz would take the bias generator's term to 2.12 ps and the total to about 2.6 ps, and a pole at 1 MHz (about 5.3 pF on 30 kΩ) would take them to 1.78 and 2.3 ps. These three figures come from a scratch run (`whatif`) of the bias generator's deck at the lock points of run `jit_model_ss`, with a first-order pole applied to the divider resistors' noise, and its script is not kept. No circuit is changed here, so the row stays open in `signoff/pending`.
