@@ -224,7 +224,7 @@ At ff the correction run at band 8 shows a window met 51 ps late leaving the rin
 
 ## Jitter
 
-Integrated jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we take the ring's sensitivity to charge from kicked transients, the device noise from `.noise` at bias points, and combine them in a sampled model of the loop. No random jitter is ever read from a noiseless transient. The model bench runs the estimate at ss only, where the row sits, at the lock points that its own Params give for N = 16 (band 13 at 0.343 V) and N = 12 (band 9 at 0.323 V), and reports the worse. The decks are in `benches/jitter_decks.py` and the arithmetic in `licspine/jitter.py`. At tt and ff the bench prints a line saying that the estimate was not run.
+Integrated jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we take the ring's sensitivity to charge from kicked transients, the device noise from `.noise` at bias points, and combine them in a sampled model of the loop. No random jitter is ever read from a noiseless transient. The model bench runs the estimate at ss only, where the row sits, at the lock points that its own Params give for N = 16 (band 13 at 0.343 V) and N = 12 (band 9 at 0.322 V), and reports the worse. The decks are in `benches/jitter_decks.py` and the arithmetic in `licspine/jitter.py`. At tt and ff the bench prints a line saying that the estimate was not run.
 
 ### Loop transfer
 
