@@ -10,7 +10,7 @@ SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test check lock model-cases ring inject pdcp pdcp-draws spine spine-sweep divider window acquire filter model logic behavioural plots clean
+.PHONY: setup test check lock model-cases ring inject pdcp pdcp-draws spine spine-sweep divider window acquire filter model logic behavioural plots wire-report corner-crossings clean
 
 # Python packages and the one apt tool (patch, for signoff's planted faults) that a
 # fresh machine may lack; the simulators and signoff come with the machine.
@@ -49,6 +49,16 @@ pdcp-draws: setup
 
 spine-sweep: setup
 	for corner in $(CORNERS); do $(PYTHON) benches/spine_sweep.py --corner $$corner $(SWEEP_GRID) || exit 1; done
+
+# Each bench at wire_scale 1 and 2 at every corner and the blocks' benches at the corner
+# crossings, outside CI, two sims at a time. It rewrites doc/wire_loads.md, and
+# WIRE_OPTIONS can choose benches and corners or reuse finished runs.
+WIRE_JOBS ?= 2
+wire-report: setup
+	$(PYTHON) benches/wire_report.py --jobs $(WIRE_JOBS) $(WIRE_OPTIONS)
+
+corner-crossings: setup
+	$(PYTHON) benches/wire_report.py --jobs $(WIRE_JOBS) --only crossing $(WIRE_OPTIONS)
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop_bhv.py

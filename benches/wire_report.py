@@ -1,0 +1,558 @@
+"""Row margins at wire_scale 1 and 2 and at the corner crossings, written to doc/wire_loads.md."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/licspine.toml"
+OUTPUT = "doc/wire_loads.md"
+RUNS = "build/wire"
+
+# transistor benches that carry rows, cheapest first
+BENCHES = ["filter", "spine", "ring", "window", "acquire", "model", "pdcp", "loop"]
+SCALES = [1, 2]
+SHORT = {"tt_0p70v_25c": "tt", "ss_0p665v_105c": "ss", "ff_0p735v_0c": "ff"}
+
+# rows whose bench has no wire loads to double
+NO_WIRES = {
+    "logic": "the logic bench simulates the RTL in Icarus and has no wire loads",
+    "flow": "the configuration has no flow bench yet, and the logic's wires are not scaled by wire_scale",
+}
+
+CROSSINGS = {
+    "ss_cold": ("ss_0p665v_105c", {"temp": 0.0}, "slow devices at 0 C"),
+    "ff_hot_low": ("ff_0p735v_0c", {"temp": 105.0, "vdd": 0.665},
+                   "fast devices at 105 C on a 0.665 V supply"),
+    "ss_fast_passives": ("ss_0p665v_105c", {"res_scale": 0.8, "cap_scale": 0.9, "ind_scale": 0.95},
+                         "slow devices with fast passives"),
+    "ff_slow_passives": ("ff_0p735v_0c", {"res_scale": 1.2, "cap_scale": 1.1, "ind_scale": 1.05},
+                         "fast devices with slow passives"),
+}
+
+# each block's shortest bench
+CROSSING_BENCHES = {
+    "ring": ["refbuf", "ring", "vbias"],
+    "window": ["divider"],
+    "acquire": ["pd", "cpump"],
+    "filter": ["filter"],
+    "spine": ["spine_driver", "spine_line"],
+}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    figure: str
+    low: float = None
+    high: float = None
+    unit: str = ""
+    corners: list = None
+    at: dict = field(default_factory=dict)
+    stretch: bool = False
+
+
+@dataclass
+class Point:
+    """One bench run: a corner with its parameters overridden."""
+    bench: str
+    corner: str
+    overrides: dict
+    folder: str
+    part: str
+    label: str
+
+    def key(self):
+        return "%s:%s" % (self.bench, self.label)
+
+
+@dataclass
+class Result:
+    point: Point
+    state: str  # "ok", "failed" or "not run"
+    reason: str = ""
+    figures: dict = field(default_factory=dict)
+    source: str = ""
+
+
+# limits
+
+def read_config(path, root=None):
+    """Corners and rows of a configuration and every file it includes."""
+    corners, rows, seen = {}, [], set()
+
+    def load(relative):
+        target = ((root or ROOT) / relative).resolve()
+        if target in seen:
+            raise ValueError("%s is included twice" % relative)
+        seen.add(target)
+        data = tomllib.loads(target.read_text())
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            load(name)
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
+        for spec in data.get("spec", []):
+            bench, _, figure = spec["figure"].partition(".")
+            if not figure:
+                raise ValueError("row %s: figure %r names no bench" % (spec["name"], spec["figure"]))
+            if "min" not in spec and "max" not in spec:
+                raise ValueError("row %s has no limit" % spec["name"])
+            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
+                            spec.get("unit", ""), spec.get("corners"), spec.get("at", {}),
+                            spec.get("stretch", False)))
+
+    load(path)
+    for row in rows:
+        if row.corners is None:
+            row.corners = list(corners)
+        unknown = set(row.corners) - set(corners)
+        if unknown:
+            raise ValueError("row %s names unknown corners %s" % (row.name, sorted(unknown)))
+    return corners, rows
+
+
+def report_rows(rows):
+    """Rows judged here. A row with its own `at` is a copy of another row at a fixed
+    point (the doubled-wire stretch rows, the cold window rows), which the tables
+    already hold as a column or a crossing."""
+    return [row for row in rows if not row.at]
+
+
+def margin(value, low=None, high=None):
+    """Distance inside the limits, negative when outside. With both limits, the nearer."""
+    if low is None and high is None:
+        raise ValueError("no limit")
+    if value is None or not math.isfinite(value):
+        raise ValueError("no finite value: %r" % value)
+    sides = []
+    if low is not None:
+        sides.append(value - low)
+    if high is not None:
+        sides.append(high - value)
+    return min(sides)
+
+
+def limit_text(row):
+    if row.low is not None and row.high is not None:
+        if row.low == row.high:
+            return "= %g" % row.low
+        return "%g to %g" % (row.low, row.high)
+    if row.low is not None:
+        return ">= %g" % row.low
+    return "<= %g" % row.high
+
+
+# run folders
+
+def corner_values(corner, overrides):
+    """Temperature, supply and scales that a run at corner with overrides must show."""
+    values = {"temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
+    values.update({name: float(value) for name, value in corner.get("params", {}).items()})
+    values.update({name: float(value) for name, value in overrides.items()})
+    return values
+
+
+def header_values(text):
+    """Corner name, temperature, supply and parameters of a run's header.spice."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("* "):
+        raise ValueError("header has no corner line")
+    values = {}
+    for line in lines:
+        temp = re.fullmatch(r"\.temp\s+(\S+)", line.strip())
+        param = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip())
+        if temp:
+            values["temp"] = float(temp.group(1))
+        elif param:
+            values[param.group(1)] = float(param.group(2))
+    return lines[0][2:].split()[0], values
+
+
+def command_figures(text):
+    """{name: value} of a bench's `name = number` lines. A name printed twice with
+    different values, or with a value that is not a finite number, maps to None."""
+    figures = {}
+    for line in text.splitlines():
+        m = FIGURE_LINE.match(line)
+        if not m:
+            continue
+        name, raw = m.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            value = None
+        if value is not None and not math.isfinite(value):
+            value = None
+        if name in figures and figures[name] != value:
+            value = None
+        figures[name] = value
+    return figures
+
+
+def signoff_outcome(text, bench):
+    """None when signoff's log shows the bench's command finishing with figures,
+    else why the run failed. The row verdicts that follow are not read, because
+    a missed row is this report's business and not a failed run."""
+    failures = []
+    for line in text.splitlines():
+        if not line.startswith(bench + " ") or ": " not in line:
+            continue
+        tail = line.partition(": ")[2].strip()
+        if tail and all(re.fullmatch(r"\w+=\S+", part.strip()) for part in tail.split(",")):
+            return None
+        failures.append(tail or "empty result line")
+    if failures:
+        return failures[0]
+    return "signoff's log has no result line for bench %s" % bench
+
+
+def read_run(point, corners, root=None):
+    """The Result of a finished run folder, failing on anything missing or garbled."""
+    root = root or ROOT
+    folder = root / point.folder
+    log = folder.with_name(folder.name + ".log")
+    if not (folder / ".signoff").is_file():
+        return Result(point, "failed", "no signoff run folder at %s" % point.folder)
+    if not log.is_file():
+        return Result(point, "failed", "signoff's log %s is missing" % log.relative_to(root))
+    problem = signoff_outcome(log.read_text(errors="replace"), point.bench)
+    if problem:
+        return Result(point, "failed", problem)
+
+    runs = sorted(p for p in (folder / "spec" / point.bench).glob("*") if p.is_dir())
+    if len(runs) != 1:
+        return Result(point, "failed", "%d runs of bench %s in the folder, not 1" % (len(runs), point.bench))
+    try:
+        name, values = header_values((runs[0] / "header.spice").read_text())
+        command = (runs[0] / "command.log").read_text(errors="replace")
+    except (OSError, ValueError) as err:
+        return Result(point, "failed", "unreadable run: %s" % err)
+    if name != point.corner:
+        return Result(point, "failed", "the folder holds corner %s, not %s" % (name, point.corner))
+    for key, expected in corner_values(corners[point.corner], point.overrides).items():
+        if key not in values or not math.isclose(values[key], expected, abs_tol=1e-9):
+            return Result(point, "failed", "the folder has %s = %s, not %g" % (key, values.get(key), expected))
+    return Result(point, "ok", figures=command_figures(command))
+
+
+def figure_of(result, row):
+    """(value, None) or (None, why there is none)."""
+    if result is None:
+        return None, "not planned"
+    if result.state != "ok":
+        return None, "%s (%s)" % (result.state, result.reason)
+    if row.figure not in result.figures:
+        return None, "figure %s not printed" % row.figure
+    if result.figures[row.figure] is None:
+        return None, "figure %s garbled" % row.figure
+    return result.figures[row.figure], None
+
+
+# planning and running
+
+def plan(corners, benches, wire_corners, crossings):
+    points = []
+    for bench in benches:
+        for corner in wire_corners:
+            for scale in SCALES:
+                label = "%s_w%d" % (SHORT.get(corner, corner), scale)
+                points.append(Point(bench, corner, {"wire_scale": float(scale)},
+                                    "%s/%s_%s" % (RUNS, bench, label), "wire", label))
+    for name in crossings:
+        corner, overrides, _ = CROSSINGS[name]
+        for bench in CROSSING_BENCHES:
+            if bench in benches:
+                points.append(Point(bench, corner, dict(overrides), "%s/%s_%s" % (RUNS, bench, name),
+                                    "crossing", name))
+    return points
+
+
+def command(point, config):
+    line = ["signoff", "sim", config, point.bench, "--corner", point.corner, "-j", "1",
+            "--out", point.folder]
+    for name, value in point.overrides.items():
+        line += ["--at", "%s=%g" % (name, value)]
+    return line
+
+
+def run(point, config, root=None):
+    root = root or ROOT
+    folder = root / point.folder
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    log = folder.with_name(folder.name + ".log")
+    with open(log, "w") as out:
+        subprocess.run(command(point, config), cwd=root, stdout=out, stderr=subprocess.STDOUT)
+    return point
+
+
+def finished(point, root=None):
+    folder = (root or ROOT) / point.folder
+    return (folder / ".signoff").is_file() and folder.with_name(folder.name + ".log").is_file()
+
+
+# document
+
+def number(value):
+    return "%.4g" % value
+
+
+def judge(row, result):
+    value, why = figure_of(result, row)
+    if why:
+        return None, None, why
+    return value, margin(value, row.low, row.high), None
+
+
+def movement(first, second):
+    if first >= 0 > second:
+        return "collapses"
+    if first < 0 <= second:
+        return "recovers"
+    if first < 0 and second < 0:
+        return "missed at both"
+    return "holds"
+
+
+def wire_table(rows, results):
+    lines = ["| Row | Corner | Limit | Unit | Wire 1 | Margin | Wire 2 | Margin | Moved | Outcome |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    collapsed = []
+    for row in rows:
+        for corner in row.corners:
+            short = SHORT.get(corner, corner)
+            found = [results.get("%s:%s_w%d" % (row.bench, short, s)) for s in SCALES]
+            if all(result is None or result.state == "not run" for result in found):
+                continue
+            judged = [judge(row, result) for result in found]
+            cells = []
+            for value, room, why in judged:
+                cells += [why, ""] if why else [number(value), "%+.4g" % room]
+            if any(why for _, _, why in judged):
+                moved, outcome = "", "incomplete"
+            else:
+                moved = "%+.4g" % (judged[1][1] - judged[0][1])
+                outcome = movement(judged[0][1], judged[1][1])
+                if outcome == "collapses":
+                    collapsed.append((row, corner))
+            lines.append("| %s | %s | %s | %s | %s | %s |" % (
+                row.name + (" (stretch)" if row.stretch else ""), short, limit_text(row), row.unit,
+                " | ".join(cells), moved + " | " + outcome))
+    return lines, collapsed
+
+
+def crossing_table(rows, results, crossings):
+    lines = ["| Crossing | Row | Limit | Unit | Base corner | Crossing | Margin | Outcome |",
+             "|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for name in crossings:
+        corner = CROSSINGS[name][0]
+        for row in rows:
+            if row.bench not in CROSSING_BENCHES or corner not in row.corners:
+                continue
+            found = results.get("%s:%s" % (row.bench, name))
+            if found is None or found.state == "not run":
+                continue
+            base, _, base_why = judge(row, results.get("%s:%s_w1" % (row.bench, SHORT[corner])))
+            value, room, why = judge(row, found)
+            if why:
+                cells, outcome = [why, ""], "no figure"
+                misses.append((name, row, why))
+            else:
+                cells, outcome = [number(value), "%+.4g" % room], "met" if room >= 0 else "missed"
+                if room < 0:
+                    misses.append((name, row, "%s %s against %s" % (number(value), row.unit, limit_text(row))))
+            lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
+                name, row.name, limit_text(row), row.unit,
+                "no figure" if base_why else number(base), " | ".join(cells), outcome))
+    return lines, misses
+
+
+def runs_table(results):
+    lines = ["| Run folder | Bench | Corner | Parameters | Figures from | CPU minutes | Run |",
+             "|---|---|---|---|---|---|---|"]
+    for result in results:
+        point = result.point
+        if result.state == "not run":
+            continue
+        cpu = result.figures.get("bench_cpu_minutes")
+        lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
+            point.folder, point.bench, point.corner,
+            ", ".join("%s=%g" % item for item in point.overrides.items()),
+            "model" if point.bench == "model" else "schematic",
+            "" if cpu is None else "%.1f" % cpu,
+            "%s, %s" % (result.source, result.state) + (" (%s)" % result.reason if result.reason else "")))
+    return lines
+
+
+# Hand-written explanations of moves and misses, keyed by row. These are notes read
+# from the runs named in the document, not computed, and must be revised when the
+# runs change.
+NOTES = {
+}
+
+
+def document(rows, all_rows, results, crossings, command_line, left_out):
+    by_key = {result.point.key(): result for result in results}
+    rows = report_rows(rows)
+    out = ["# Doubled wire loads and corner crossings", "",
+           "Generated by benches/wire_report.py (`make wire-report`), do not edit by hand.",
+           "Command: `%s`" % command_line, ""]
+
+    out += ["Every local net in the cells carries 0.15 fF plus an estimated wire load scaled by "
+            "`wire_scale`. Nothing analog is drawn, so we run the benches with the wire loads "
+            "doubled (`--at wire_scale=2`) and compare each row's margin with the one at the "
+            "normal wire loads. A margin is the distance from the figure to the nearer limit "
+            "in the row's unit, positive when the row is met.", ""]
+
+    out += ["## Margins at wire_scale 1 and 2", ""]
+    table, collapsed = wire_table(rows, by_key)
+    out += table + [""]
+    if collapsed:
+        out += ["These rows are met with the normal wire loads and missed with doubled ones:", ""]
+        for row, corner in collapsed:
+            out.append("- %s at %s" % (row.name, SHORT.get(corner, corner)))
+        out.append("")
+
+    out += ["## Corner crossings", "",
+            "Each block's shortest bench is run once at the crossings that the ranges allow. "
+            "A row is judged at a crossing when it applies at the crossing's base corner, and the "
+            "base corner's own figure (wire_scale 1) is shown beside it.", "",
+            "| Crossing | Base corner | Changed | Benches (blocks) |", "|---|---|---|---|"]
+    for name in crossings:
+        corner, overrides, about = CROSSINGS[name]
+        out.append("| %s | %s | %s | %s |" % (
+            name, corner, ", ".join("%s=%g" % item for item in overrides.items()),
+            ", ".join("%s (%s)" % (bench, ", ".join(blocks)) for bench, blocks in CROSSING_BENCHES.items())))
+    out.append("")
+    table, misses = crossing_table(rows, by_key, crossings)
+    out += table + [""]
+    if misses:
+        out += ["These rows are missed or have no figure at a crossing:", ""]
+        out += ["- %s at %s: %s" % (row.name, name, what) for name, row, what in misses]
+        out.append("")
+
+    noted = [(name, text) for name, text in NOTES.items()]
+    if noted:
+        out += ["## Written notes", "",
+                "These notes are written by hand in the generator from the runs below, not computed.", ""]
+        out += ["- %s: %s" % item for item in noted]
+        out.append("")
+
+    out += ["## Not run", ""]
+    missing = [r for r in results if r.state == "not run"]
+    if missing or left_out:
+        out += ["| Rows or run | Reason |", "|---|---|"]
+        for result in missing:
+            out.append("| %s %s | %s |" % (result.point.bench, result.point.label, result.reason))
+        for bench, why in left_out.items():
+            names = [row.name for row in all_rows if row.bench == bench]
+            if names:
+                out.append("| %s | %s |" % (", ".join(names), why))
+        out.append("")
+    else:
+        out += ["Every planned run was made.", ""]
+
+    out += ["## Runs", "", "Figures of the model bench come from the loop model fitted to "
+            "schematic decks. All others come from transistor-level schematic decks.", ""]
+    out += runs_table(results) + [""]
+    return "\n".join(out)
+
+
+def parse_pairs(items, what):
+    pairs = {}
+    for item in items:
+        key, sep, value = item.partition("=")
+        if not sep or not key or not value:
+            raise SystemExit("%s needs KEY=VALUE, got %r" % (what, item))
+        pairs[key] = value
+    return pairs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
+    parser.add_argument("--corners", nargs="+", help="default: every corner of the configuration")
+    parser.add_argument("--crossings", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--only", choices=["wire", "crossing"],
+                        help="start runs of this part only and take the other from existing folders")
+    parser.add_argument("--reuse-existing", action="store_true",
+                        help="take a planned run from its folder when that holds a finished run")
+    parser.add_argument("--reuse", action="append", default=[], metavar="BENCH:POINT=FOLDER",
+                        help="take a run from another folder, POINT being tt_w2 or ss_cold for example")
+    parser.add_argument("--no-run", action="store_true", help="start no simulation")
+    parser.add_argument("--reason", action="append", default=[], metavar="BENCH[:POINT]=TEXT",
+                        help="why a bench or a run was not made, for the document")
+    parser.add_argument("--jobs", type=int, default=1, help="signoff sims at a time, one core each")
+    args = parser.parse_args(argv)
+
+    corners, all_rows = read_config(args.config)
+    wire_corners = args.corners or list(corners)
+    for corner in wire_corners:
+        if corner not in corners:
+            parser.error("unknown corner %s" % corner)
+    reuse = parse_pairs(args.reuse, "--reuse")
+    reasons = parse_pairs(args.reason, "--reason")
+    points = plan(corners, args.benches, wire_corners, args.crossings)
+    known = {point.key() for point in points}
+    for key in reuse:
+        if key not in known:
+            parser.error("--reuse %s matches no planned run" % key)
+
+    chosen, to_run, results = {}, [], {}
+    for point in points:
+        if point.key() in reuse:
+            point.folder = reuse[point.key()]
+            chosen[point.key()] = "reused"
+        elif args.reuse_existing and finished(point):
+            chosen[point.key()] = "reused"
+        elif args.no_run or (args.only and point.part != args.only):
+            if finished(point):
+                chosen[point.key()] = "reused"
+            else:
+                why = reasons.get(point.key()) or reasons.get(point.bench) or "not started by this generation"
+                results[point.key()] = Result(point, "not run", why)
+        else:
+            to_run.append(point)
+            chosen[point.key()] = "run here"
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        for point in pool.map(lambda p: run(p, args.config), to_run):
+            print("ran %s" % point.folder, flush=True)
+
+    for point in points:
+        if point.key() not in results:
+            result = read_run(point, corners)
+            result.source = chosen[point.key()]
+            results[point.key()] = result
+
+    rows = [row for row in all_rows if row.bench in args.benches]
+    left_out = dict(NO_WIRES)
+    for row in all_rows:
+        if row.bench not in args.benches and row.bench not in left_out:
+            left_out[row.bench] = reasons.get(row.bench, "bench not selected")
+    ordered = [results[point.key()] for point in points]
+    command_line = "python3 benches/wire_report.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    text = document(rows, all_rows, ordered, args.crossings, command_line.strip(), left_out)
+    (ROOT / args.output).write_text(text)
+    print("wrote %s" % args.output)
+
+    failed = [r for r in ordered if r.state == "failed"]
+    for result in failed:
+        print("run failed: %s (%s)" % (result.point.folder, result.reason), file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

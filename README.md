@@ -80,7 +80,7 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-Both start with `make setup`, which installs the Python packages of `requirements.txt` and Debian's `patch` where it is missing, and stops if ngspice, Icarus, Yosys, Verilator or signoff is not on the machine. `.ci/run` does the same set-up, runs `make check`, prints each bench's CPU minutes, each planted fault's CPU minutes and wall time (from its bench logs' start and end times), and the whole run's CPU and wall time, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make inject`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire`, `make filter` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. The ring's tuning table and band rows (`ring`) and its injection strength and mux timing (`inject`) are two modes of one script, so that the planted band fault reruns only the tuning decks. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
+Both start with `make setup`, which installs the Python packages of `requirements.txt` and Debian's `patch` where it is missing, and stops if ngspice, Icarus, Yosys, Verilator or signoff is not on the machine. `.ci/run` does the same set-up, runs `make check`, prints each bench's CPU minutes, each planted fault's CPU minutes and wall time (from its bench logs' start and end times), and the whole run's CPU and wall time, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make inject`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire`, `make filter` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. The ring's tuning table and band rows (`ring`) and its injection strength and mux timing (`inject`) are two modes of one script, so that the planted band fault reruns only the tuning decks. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make wire-report` runs the benches with rows at wire_scale 1 and 2 at every corner, and the blocks' shortest benches at the corner crossings, and rewrites `doc/wire_loads.md` (`make corner-crossings` starts the crossings only and takes the rest from finished runs in `build/wire`). `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks.
 
 ## Tools
 
