@@ -46,6 +46,8 @@ CROSSING_BENCHES = {
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# signoff shortens a long list of figures with "and N more"
+RESULT_LINE = re.compile(r"\w+=\S+(, \w+=\S+)*( and \d+ more)?")
 
 
 @dataclass
@@ -199,21 +201,41 @@ def command_figures(text):
     return figures
 
 
-def signoff_outcome(text, bench):
-    """None when signoff's log shows the bench's command finishing with figures,
-    else why the run failed. The row verdicts that follow are not read, because
-    a missed row is this report's business and not a failed run."""
-    failures = []
+def where_matches(where, corner, expected, own):
+    """Whether signoff's `corner name=value ...` names this point. A value it leaves
+    out is the corner's own."""
+    tokens = where.split()
+    if not tokens or tokens[0] != corner:
+        return False
+    shown = dict(own)
+    for token in tokens[1:]:
+        name, sep, raw = token.partition("=")
+        try:
+            shown[name] = float(raw)
+        except ValueError:
+            return False
+        if not sep or name not in expected:
+            return False
+    return all(key in shown and math.isclose(shown[key], value, abs_tol=1e-9)
+               for key, value in expected.items())
+
+
+def signoff_outcome(text, bench, corner, expected, own):
+    """None when signoff's log shows the bench's command finishing with figures at
+    this point, else why the run failed. The row verdicts that follow are not read,
+    because a missed row is this report's business and not a failed run."""
+    tails = []
     for line in text.splitlines():
         if not line.startswith(bench + " ") or ": " not in line:
             continue
-        tail = line.partition(": ")[2].strip()
-        if tail and all(re.fullmatch(r"\w+=\S+", part.strip()) for part in tail.split(",")):
-            return None
-        failures.append(tail or "empty result line")
-    if failures:
-        return failures[0]
-    return "signoff's log has no result line for bench %s" % bench
+        where, _, tail = line[len(bench) + 1:].partition(": ")
+        if where_matches(where, corner, expected, own):
+            tails.append(tail.strip())
+    if len(tails) != 1:
+        return "signoff's log has %d result lines for bench %s at this point, not 1" % (len(tails), bench)
+    if RESULT_LINE.fullmatch(tails[0]):
+        return None
+    return tails[0] or "empty result line"
 
 
 def read_run(point, corners, root=None):
@@ -221,28 +243,40 @@ def read_run(point, corners, root=None):
     root = root or ROOT
     folder = root / point.folder
     log = folder.with_name(folder.name + ".log")
+    expected = corner_values(corners[point.corner], point.overrides)
     if not (folder / ".signoff").is_file():
         return Result(point, "failed", "no signoff run folder at %s" % point.folder)
     if not log.is_file():
         return Result(point, "failed", "signoff's log %s is missing" % log.relative_to(root))
-    problem = signoff_outcome(log.read_text(errors="replace"), point.bench)
+    own = corner_values(corners[point.corner], {})
+    problem = signoff_outcome(log.read_text(errors="replace"), point.bench, point.corner, expected, own)
     if problem:
         return Result(point, "failed", problem)
 
-    runs = sorted(p for p in (folder / "spec" / point.bench).glob("*") if p.is_dir())
-    if len(runs) != 1:
-        return Result(point, "failed", "%d runs of bench %s in the folder, not 1" % (len(runs), point.bench))
+    # a folder may hold a second point that a row's own `at` added
+    matching, seen = [], []
+    for run in sorted(p for p in (folder / "spec" / point.bench).glob("*") if p.is_dir()):
+        try:
+            name, values = header_values((run / "header.spice").read_text())
+        except (OSError, ValueError) as err:
+            return Result(point, "failed", "unreadable run %s: %s" % (run.name, err))
+        seen.append(run.name)
+        if name == point.corner and all(
+                key in values and math.isclose(values[key], value, abs_tol=1e-9)
+                for key, value in expected.items()):
+            matching.append(run)
+    if len(matching) != 1:
+        return Result(point, "failed", "%d of the folder's runs (%s) are at this point, not 1"
+                      % (len(matching), ", ".join(seen) or "none"))
     try:
-        name, values = header_values((runs[0] / "header.spice").read_text())
-        command = (runs[0] / "command.log").read_text(errors="replace")
-    except (OSError, ValueError) as err:
+        command = (matching[0] / "command.log").read_text(errors="replace")
+    except OSError as err:
         return Result(point, "failed", "unreadable run: %s" % err)
-    if name != point.corner:
-        return Result(point, "failed", "the folder holds corner %s, not %s" % (name, point.corner))
-    for key, expected in corner_values(corners[point.corner], point.overrides).items():
-        if key not in values or not math.isclose(values[key], expected, abs_tol=1e-9):
-            return Result(point, "failed", "the folder has %s = %s, not %g" % (key, values.get(key), expected))
     return Result(point, "ok", figures=command_figures(command))
+
+
+def short(text, width=90):
+    return text if len(text) <= width else text[:width - 3] + "..."
 
 
 def figure_of(result, row):
@@ -250,7 +284,7 @@ def figure_of(result, row):
     if result is None:
         return None, "not planned"
     if result.state != "ok":
-        return None, "%s (%s)" % (result.state, result.reason)
+        return None, "%s (%s)" % (result.state, short(result.reason))
     if row.figure not in result.figures:
         return None, "figure %s not printed" % row.figure
     if result.figures[row.figure] is None:
@@ -277,21 +311,24 @@ def plan(corners, benches, wire_corners, crossings):
     return points
 
 
-def command(point, config):
+def command(point, config, corners):
+    """signoff's command line for one point. Every value is pinned with --at, because
+    a row with its own `at` (the cold window rows, the doubled-wire stretch rows)
+    otherwise adds a second run at its own point to the folder."""
     line = ["signoff", "sim", config, point.bench, "--corner", point.corner, "-j", "1",
             "--out", point.folder]
-    for name, value in point.overrides.items():
+    for name, value in corner_values(corners[point.corner], point.overrides).items():
         line += ["--at", "%s=%g" % (name, value)]
     return line
 
 
-def run(point, config, root=None):
+def run(point, config, corners, root=None):
     root = root or ROOT
     folder = root / point.folder
     folder.parent.mkdir(parents=True, exist_ok=True)
     log = folder.with_name(folder.name + ".log")
     with open(log, "w") as out:
-        subprocess.run(command(point, config), cwd=root, stdout=out, stderr=subprocess.STDOUT)
+        subprocess.run(command(point, config, corners), cwd=root, stdout=out, stderr=subprocess.STDOUT)
     return point
 
 
@@ -390,7 +427,7 @@ def runs_table(results):
             ", ".join("%s=%g" % item for item in point.overrides.items()),
             "model" if point.bench == "model" else "schematic",
             "" if cpu is None else "%.1f" % cpu,
-            "%s, %s" % (result.source, result.state) + (" (%s)" % result.reason if result.reason else "")))
+            "%s, %s" % (result.source, result.state) + (" (%s)" % short(result.reason) if result.reason else "")))
     return lines
 
 
@@ -405,34 +442,46 @@ def document(rows, all_rows, results, crossings, command_line, left_out):
     by_key = {result.point.key(): result for result in results}
     rows = report_rows(rows)
     out = ["# Doubled wire loads and corner crossings", "",
-           "Generated by benches/wire_report.py (`make wire-report`), do not edit by hand.",
-           "Command: `%s`" % command_line, ""]
+           "Generated by benches/wire_report.py (`make wire-report`) from the runs listed at the end. "
+           "Do not edit by hand.", "", "Command: `%s`" % command_line, ""]
 
     out += ["Every local net in the cells carries 0.15 fF plus an estimated wire load scaled by "
-            "`wire_scale`. Nothing analog is drawn, so we run the benches with the wire loads "
-            "doubled (`--at wire_scale=2`) and compare each row's margin with the one at the "
-            "normal wire loads. A margin is the distance from the figure to the nearer limit "
-            "in the row's unit, positive when the row is met.", ""]
+            "`wire_scale`. Nothing analog is drawn, so we run the benches again with the wire loads "
+            "doubled (`--at wire_scale=2`) and compare each row's margin with the one at the normal "
+            "wire loads. A margin is the distance from the figure to the nearer limit in the row's "
+            "unit, positive when the row is met. Moved is the margin at wire_scale 2 less the margin "
+            "at wire_scale 1, so a negative move is a loss.", "",
+            "Rows that carry their own `at` are not listed on their own. The doubled-wire stretch "
+            "rows (`*_wire2`) are the wire_scale 2 column of their base rows, and the cold window "
+            "rows (`window_*_cold`) are the window rows at the ss_cold crossing.", ""]
 
     out += ["## Margins at wire_scale 1 and 2", ""]
     table, collapsed = wire_table(rows, by_key)
+    outcomes = [line.rsplit("|", 2)[1].strip() for line in table[2:]]
+    counted = {name: outcomes.count(name) for name in ("holds", "collapses", "recovers", "missed at both", "incomplete")}
+    out += ["Of %d row and corner pairs with a run, %d hold their row at both wire scales, %d collapse "
+            "(met at 1, missed at 2), %d recover, %d are missed at both and %d lack a figure at one "
+            "scale." % (len(outcomes), counted["holds"], counted["collapses"], counted["recovers"],
+                        counted["missed at both"], counted["incomplete"]), ""]
     out += table + [""]
     if collapsed:
         out += ["These rows are met with the normal wire loads and missed with doubled ones:", ""]
         for row, corner in collapsed:
-            out.append("- %s at %s" % (row.name, SHORT.get(corner, corner)))
+            note = "see the written note" if row.name in NOTES else "no written note"
+            out.append("- %s at %s (%s)" % (row.name, SHORT.get(corner, corner), note))
         out.append("")
 
     out += ["## Corner crossings", "",
-            "Each block's shortest bench is run once at the crossings that the ranges allow. "
-            "A row is judged at a crossing when it applies at the crossing's base corner, and the "
-            "base corner's own figure (wire_scale 1) is shown beside it.", "",
-            "| Crossing | Base corner | Changed | Benches (blocks) |", "|---|---|---|---|"]
+            "Each block's shortest bench is run once at the crossings that the ranges allow, outside "
+            "CI and at wire_scale 1. A row is judged at a crossing when it applies at the crossing's "
+            "base corner, and the base corner's own figure is shown beside it.", "",
+            "| Crossing | Base corner | Changed | Meaning |", "|---|---|---|---|"]
     for name in crossings:
         corner, overrides, about = CROSSINGS[name]
         out.append("| %s | %s | %s | %s |" % (
-            name, corner, ", ".join("%s=%g" % item for item in overrides.items()),
-            ", ".join("%s (%s)" % (bench, ", ".join(blocks)) for bench, blocks in CROSSING_BENCHES.items())))
+            name, corner, ", ".join("%s=%g" % item for item in overrides.items()), about))
+    out += ["", "| Bench | Blocks |", "|---|---|"]
+    out += ["| %s | %s |" % (bench, ", ".join(blocks)) for bench, blocks in CROSSING_BENCHES.items()]
     out.append("")
     table, misses = crossing_table(rows, by_key, crossings)
     out += table + [""]
@@ -441,11 +490,11 @@ def document(rows, all_rows, results, crossings, command_line, left_out):
         out += ["- %s at %s: %s" % (row.name, name, what) for name, row, what in misses]
         out.append("")
 
-    noted = [(name, text) for name, text in NOTES.items()]
-    if noted:
+    if NOTES:
         out += ["## Written notes", "",
-                "These notes are written by hand in the generator from the runs below, not computed.", ""]
-        out += ["- %s: %s" % item for item in noted]
+                "These notes are written by hand in the generator from the runs listed below. "
+                "They are not computed and may lag the tables.", ""]
+        out += ["- %s: %s" % item for item in NOTES.items()]
         out.append("")
 
     out += ["## Not run", ""]
@@ -453,7 +502,7 @@ def document(rows, all_rows, results, crossings, command_line, left_out):
     if missing or left_out:
         out += ["| Rows or run | Reason |", "|---|---|"]
         for result in missing:
-            out.append("| %s %s | %s |" % (result.point.bench, result.point.label, result.reason))
+            out.append("| %s at %s | %s |" % (result.point.bench, result.point.label, result.reason))
         for bench, why in left_out.items():
             names = [row.name for row in all_rows if row.bench == bench]
             if names:
@@ -462,8 +511,9 @@ def document(rows, all_rows, results, crossings, command_line, left_out):
     else:
         out += ["Every planned run was made.", ""]
 
-    out += ["## Runs", "", "Figures of the model bench come from the loop model fitted to "
-            "schematic decks. All others come from transistor-level schematic decks.", ""]
+    out += ["## Runs", "",
+            "Folders are under the project's root. Figures of the model bench come from the loop "
+            "model fitted to schematic decks, and all others come from transistor-level schematic decks.", ""]
     out += runs_table(results) + [""]
     return "\n".join(out)
 
@@ -528,7 +578,7 @@ def main(argv=None):
             chosen[point.key()] = "run here"
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        for point in pool.map(lambda p: run(p, args.config), to_run):
+        for point in pool.map(lambda p: run(p, args.config, corners), to_run):
             print("ran %s" % point.folder, flush=True)
 
     for point in points:

@@ -174,8 +174,11 @@ def test_the_project_files_give_the_rows_and_the_plan():
                                           "build/wire/loop_ss_w1", "build/wire/loop_ss_w2",
                                           "build/wire/ring_ff_hot_low"]
     assert points[4].overrides == {"temp": 105.0, "vdd": 0.665}
-    line = wire_report.command(points[1], wire_report.CONFIG)
-    assert line[line.index("--at") + 1] == "wire_scale=2"
+    line = wire_report.command(points[1], wire_report.CONFIG, corners)
+    pinned = [line[i + 1] for i, word in enumerate(line) if word == "--at"]
+    assert pinned == ["temp=105", "vdd=0.665", "res_scale=1.2", "cap_scale=1.1", "ind_scale=1.05", "wire_scale=2"]
+    line = wire_report.command(points[4], wire_report.CONFIG, corners)
+    assert "temp=105" in line and "vdd=0.665" in line and "wire_scale=1" in line
 
 
 # run folders
@@ -213,12 +216,39 @@ def test_a_folder_of_another_point_fails(tmp_path):
     ring = point(scale=2)
     write_run(tmp_path, ring, "range_high_ghz = 5.31\n", wire=1.0)
     result = wire_report.read_run(ring, corners, tmp_path)
-    assert result.state == "failed" and "wire_scale" in result.reason
+    assert result.state == "failed" and "not 1" in result.reason
 
     cold = wire_report.Point("ring", "ss_0p665v_105c", {"temp": 0.0}, "runs/ring_ss_cold", "crossing", "ss_cold")
     write_run(tmp_path, cold, "range_high_ghz = 5.31\n")
     result = wire_report.read_run(cold, corners, tmp_path)
-    assert result.state == "failed" and "temp" in result.reason
+    assert result.state == "failed" and "not 1" in result.reason
+
+
+def test_a_second_point_in_the_folder_is_passed_over(tmp_path):
+    corners, _ = write_config(tmp_path)
+    window = point(bench="window")
+    write_run(tmp_path, window, "lead_ps = 62.5\n",
+              log="window tt_0p70v_25c temp=0 wire_scale=1.0: lead_ps=63.6\n"
+                  "window tt_0p70v_25c wire_scale=1.0: lead_ps=62.5\n")
+    cold = tmp_path / window.folder / "spec" / "window" / "cold"
+    cold.mkdir()
+    (cold / "header.spice").write_text(HEADER.format(wire=1.0, **dict(TT, temp=0.0)))
+    (cold / "command.log").write_text("lead_ps = 63.6\n")
+    result = wire_report.read_run(window, corners, tmp_path)
+    assert result.state == "ok" and result.figures == {"lead_ps": 62.5}
+
+    crossing = wire_report.Point("window", "tt_0p70v_25c", {"temp": 0.0}, window.folder, "crossing", "cold")
+    assert wire_report.read_run(crossing, corners, tmp_path).figures == {"lead_ps": 63.6}
+
+
+def test_the_result_line_at_another_point_is_not_taken():
+    own = {"temp": 25.0, "vdd": 0.7, "wire_scale": 1.0}
+    log = "window tt_0p70v_25c temp=0 wire_scale=1.0: lead_ps=63.6\n"
+    assert "0 result lines" in wire_report.signoff_outcome(log, "window", "tt_0p70v_25c", own, own)
+    assert wire_report.signoff_outcome(log, "window", "tt_0p70v_25c", dict(own, temp=0.0), own) is None
+    log += "window tt_0p70v_25c wire_scale=1.0: the command of bench window exited with 2\n"
+    assert "exited with 2" in wire_report.signoff_outcome(log, "window", "tt_0p70v_25c", own, own)
+    assert wire_report.signoff_outcome(log, "window", "tt_0p70v_25c", dict(own, temp=0.0), own) is None
 
 
 def test_a_garbled_header_or_two_runs_fail(tmp_path):
@@ -229,9 +259,13 @@ def test_a_garbled_header_or_two_runs_fail(tmp_path):
 
     other = point(corner="ss_0p665v_105c")
     write_run(tmp_path, other, "range_high_ghz = 5.31\n")
-    (tmp_path / other.folder / "spec" / "ring" / "again").mkdir()
+    again = tmp_path / other.folder / "spec" / "ring" / "again"
+    again.mkdir()
+    (again / "header.spice").write_text(HEADER.format(wire=1.0, **SS))
     result = wire_report.read_run(other, corners, tmp_path)
-    assert result.state == "failed" and "2 runs" in result.reason
+    assert result.state == "failed" and "2 of the folder's runs" in result.reason
+    (again / "header.spice").unlink()
+    assert "unreadable" in wire_report.read_run(other, corners, tmp_path).reason
 
 
 def test_garbled_and_missing_figures_are_no_figure(tmp_path):
@@ -245,6 +279,14 @@ def test_garbled_and_missing_figures_are_no_figure(tmp_path):
     assert value is None and "garbled" in why
     value, why = wire_report.figure_of(result, by_name["range_low"])
     assert value is None and "not printed" in why
+
+
+def test_a_shortened_result_line_is_a_finished_run():
+    own = {"temp": 25.0, "wire_scale": 1.0}
+    log = "ring tt_0p70v_25c: a=1, b=2 and 7 more\n"
+    assert wire_report.signoff_outcome(log, "ring", "tt_0p70v_25c", own, own) is None
+    log = "ring tt_0p70v_25c: a=1, b=2 and then it stopped\n"
+    assert wire_report.signoff_outcome(log, "ring", "tt_0p70v_25c", own, own) is not None
 
 
 def test_a_figure_printed_twice_differently_is_garbled():
@@ -306,7 +348,8 @@ def test_main_lists_runs_not_made_and_fails_on_a_failed_run(tmp_path, monkeypatc
     assert "runs/ring_tt_w2" in text
     assert "| window_lead | bench not selected |" in text
 
-    (tmp_path / "runs" / "ring_tt_w2.log").write_text("ring tt_0p70v_25c: the command of bench ring exited with 1\n")
+    (tmp_path / "runs" / "ring_tt_w2.log").write_text(
+        "ring tt_0p70v_25c wire_scale=2.0: the command of bench ring exited with 1\n")
     assert wire_report.main(args) == 1
     assert "exited with 1" in (tmp_path / "out.md").read_text()
 
