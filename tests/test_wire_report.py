@@ -356,4 +356,4 @@ def test_main_lists_runs_not_made_and_fails_on_a_failed_run(tmp_path, monkeypatc
     args[args.index("tt_0p70v_25c")] = "ss_0p665v_105c"
     assert wire_report.main(args) == 0
     text = (tmp_path / "out.md").read_text()
-    assert "| ring ss_w1 | too costly |" in text and "| range_low |" not in text
+    assert "| ring at ss_w1 | too costly |" in text and "| range_low |" not in text
