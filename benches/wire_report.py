@@ -399,7 +399,7 @@ def crossing_table(rows, results, crossings):
             found = results.get("%s:%s" % (row.bench, name))
             if found is None or found.state == "not run":
                 continue
-            base, _, base_why = judge(row, results.get("%s:%s_w1" % (row.bench, SHORT[corner])))
+            base, base_room, base_why = judge(row, results.get("%s:%s_w1" % (row.bench, SHORT[corner])))
             value, room, why = judge(row, found)
             if why:
                 cells, outcome = [why, ""], "no figure"
@@ -407,7 +407,12 @@ def crossing_table(rows, results, crossings):
             else:
                 cells, outcome = [number(value), "%+.4g" % room], "met" if room >= 0 else "missed"
                 if room < 0:
-                    misses.append((name, row, "%s %s against %s" % (number(value), row.unit, limit_text(row))))
+                    if not base_why and base_room < 0:
+                        outcome = "missed, as at the base corner"
+                    misses.append((name, row, "%s %s against %s, %s" % (
+                        number(value), row.unit, limit_text(row),
+                        "no figure at the base corner" if base_why else
+                        "%s at the base corner" % number(base))))
             lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
                 name, row.name, limit_text(row), row.unit,
                 "no figure" if base_why else number(base), " | ".join(cells), outcome))

@@ -357,3 +357,36 @@ def test_main_lists_runs_not_made_and_fails_on_a_failed_run(tmp_path, monkeypatc
     assert wire_report.main(args) == 0
     text = (tmp_path / "out.md").read_text()
     assert "| ring at ss_w1 | too costly |" in text and "| range_low |" not in text
+
+
+def test_a_crossing_is_judged_beside_its_base_corner(tmp_path):
+    corners, rows = write_config(tmp_path)
+    row = [r for r in rows if r.name == "range_high"]
+    base = point(corner="ss_0p665v_105c")
+    hot = wire_report.Point("ring", "ss_0p665v_105c", {"temp": 0.0}, "runs/ring_ss_cold", "crossing", "ss_cold")
+    results = {}
+    for each, text in ((base, "range_high_ghz = 5.2\n"), (hot, "range_high_ghz = 4.7\n")):
+        header = HEADER.format(wire=1.0, **dict(SS, temp=each.overrides.get("temp", 105.0)))
+        log = "ring ss_0p665v_105c%s: range_high_ghz=1\n" % (" temp=0" if each is hot else "")
+        write_run(tmp_path, each, text, header=header, log=log)
+        results[each.key()] = wire_report.read_run(each, corners, tmp_path)
+    lines, misses = wire_report.crossing_table(row, results, ["ss_cold"])
+    assert [c.strip() for c in lines[2].split("|")][5:9] == ["5.2", "4.7", "-0.3", "missed"]
+    assert misses[0][2] == "4.7 GHz against >= 5, 5.2 at the base corner"
+
+    write_run(tmp_path, point(corner="ss_0p665v_105c", scale=2), "range_high_ghz = 4.9\n")
+    (tmp_path / "runs" / "ring_ss_w1.log").write_text("ring ss_0p665v_105c: stopped\n")
+    results["ring:ss_w1"] = wire_report.read_run(base, corners, tmp_path)
+    lines, misses = wire_report.crossing_table(row, results, ["ss_cold"])
+    assert "no figure at the base corner" in misses[0][2]
+
+
+def test_a_miss_shared_with_the_base_corner_is_marked():
+    row = wire_report.Row("range_high", "ring", "range_high_ghz", low=5.0, unit="GHz",
+                          corners=["ss_0p665v_105c"])
+    base = wire_report.Result(point(corner="ss_0p665v_105c"), "ok", figures={"range_high_ghz": 4.8})
+    cold = wire_report.Result(wire_report.Point("ring", "ss_0p665v_105c", {"temp": 0.0}, "runs/x", "crossing",
+                                                "ss_cold"), "ok", figures={"range_high_ghz": 4.7})
+    lines, misses = wire_report.crossing_table([row], {"ring:ss_w1": base, "ring:ss_cold": cold}, ["ss_cold"])
+    assert lines[2].rstrip(" |").endswith("missed, as at the base corner")
+    assert misses[0][2] == "4.7 GHz against >= 5, 4.8 at the base corner"
