@@ -51,9 +51,10 @@ spine-sweep: setup
 	for corner in $(CORNERS); do $(PYTHON) benches/spine_sweep.py --corner $$corner $(SWEEP_GRID) || exit 1; done
 
 # Each bench at wire_scale 1 and 2 at every corner and the blocks' benches at the corner
-# crossings, outside CI, two sims at a time. It rewrites doc/wire_loads.md, and
-# WIRE_OPTIONS can choose benches and corners or reuse finished runs.
-WIRE_JOBS ?= 2
+# crossings, outside CI. It rewrites doc/wire_loads.md, and WIRE_OPTIONS can choose
+# benches and corners or reuse finished runs. One sim at a time is the default because
+# the acquire, model, spine and pdcp benches run two decks at once on their own.
+WIRE_JOBS ?= 1
 wire-report: setup
 	$(PYTHON) benches/wire_report.py --jobs $(WIRE_JOBS) $(WIRE_OPTIONS)
 

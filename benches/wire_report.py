@@ -549,7 +549,8 @@ def main(argv=None):
     parser.add_argument("--no-run", action="store_true", help="start no simulation")
     parser.add_argument("--reason", action="append", default=[], metavar="BENCH[:POINT]=TEXT",
                         help="why a bench or a run was not made, for the document")
-    parser.add_argument("--jobs", type=int, default=1, help="signoff sims at a time, one core each")
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="signoff sims at a time; some benches run two decks at once themselves")
     args = parser.parse_args(argv)
 
     corners, all_rows = read_config(args.config)
