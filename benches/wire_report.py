@@ -440,6 +440,33 @@ def runs_table(results):
 # from the runs named in the document, not computed, and must be revised when the
 # runs change.
 NOTES = {
+    "window_lead, window_close":
+        "The window bench stops at ss with doubled wire loads (run window_ss_w2). seld does "
+        "not rise after the select window that opens at 11.55 ns, so neither margin is measured. The acquisition bench at the same point gives a lead of "
+        "29.4 ps at N = 16 against 36 (acquire_ss_w2), where it gives 51.2 ps with the normal "
+        "wire loads (acquire_ss_w1). The same folder holds the bench's own copy at 0 C, which "
+        "gives a lead of 38.1 ps and a handover of -18.0 ps, and the handover must stay positive.",
+    "acquire_div_stalls":
+        "At ss with doubled wire loads the 5.0 GHz case needs band 15 at vctrl 0.301 V in place "
+        "of band 13 at 0.348 V, and the window bound grows from 707 to 901 ps (runs acquire_ss_w1 "
+        "and acquire_ss_w2). With the reference stopped mid-run vctrl then drifts by -7.9 mV a "
+        "period against -0.8 mV, and div stalls in that case (n16_ref_stops).",
+    "duty_56":
+        "At ss the row is met by 0.004 points with the normal wire loads (1.004, spine_ss_w1). "
+        "The doubled loads add 8.2 ps to the spine's delay (206.0 to 214.2 ps) and 0.4 fF to its "
+        "input (spine_ss_w2), and the correction falls to 0.909 points.",
+    "cold_lock, relock, bandwidth, jitter":
+        "The model bench stops at ss with doubled wire loads (run model_ss_w2), because its "
+        "fits find no select window that closes without a reference edge. In its correction "
+        "runs early errors of 53.7 to 276.9 ps keep the same residual after the window.",
+    "duty rows at the crossings":
+        "The spine line is a ladder of ideal passives, and its correction follows the passive "
+        "scales more than the devices. Fast passives at ss take duty_44 from 0.932 to 0.133 "
+        "points (spine_ss_fast_passives), and slow passives at ff take it from 0.490 to 0.964 "
+        "(spine_ff_slow_passives).",
+    "filter_capacitance_ceiling at the crossings":
+        "The filter capacitor follows cap_scale alone, so the crossings with slow passives give "
+        "the slow corner's 0.2796 pF against 0.260, which the slow corner already misses.",
 }
 
 
@@ -472,7 +499,8 @@ def document(rows, all_rows, results, crossings, command_line, left_out):
     if collapsed:
         out += ["These rows are met with the normal wire loads and missed with doubled ones:", ""]
         for row, corner in collapsed:
-            note = "see the written note" if row.name in NOTES else "no written note"
+            noted = any(row.name in key.replace(",", " ").split() for key in NOTES)
+            note = "see the written notes" if noted else "no written note"
             out.append("- %s at %s (%s)" % (row.name, SHORT.get(corner, corner), note))
         out.append("")
 
