@@ -464,6 +464,11 @@ NOTES = {
         "scales more than the devices. Fast passives at ss take duty_44 from 0.932 to 0.133 "
         "points (spine_ss_fast_passives), and slow passives at ff take it from 0.490 to 0.964 "
         "(spine_ff_slow_passives).",
+    "acquire rows at ss_cold":
+        "The acquisition bench stops at ss and 0 C (run acquire_ss_cold) before any acquisition "
+        "case runs. In one of its free-ring fit runs (vctrl 0.22, 0.35 and 0.48 V) the feedback "
+        "gives fewer than three periods after 0.6 ns, while the ring bench at the same point "
+        "tunes every band from 0.20 to 0.50 V (ring_ss_cold).",
     "filter_capacitance_ceiling at the crossings":
         "The filter capacitor follows cap_scale alone, so the crossings with slow passives give "
         "the slow corner's 0.2796 pF against 0.260, which the slow corner already misses.",
