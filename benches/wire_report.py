@@ -468,7 +468,12 @@ NOTES = {
         "The acquisition bench stops at ss and 0 C (run acquire_ss_cold) before any acquisition "
         "case runs. In one of its free-ring fit runs (vctrl 0.22, 0.35 and 0.48 V) the feedback "
         "gives fewer than three periods after 0.6 ns, while the ring bench at the same point "
-        "tunes every band from 0.20 to 0.50 V (ring_ss_cold).",
+        "measures every band at 0.20, 0.35 and 0.50 V (ring_ss_cold).",
+    "acquire rows at ss_fast_passives":
+        "The acquisition bench stops at ss with fast passives (run acquire_ss_fast_passives), "
+        "because ngspice's time step collapses at node refin 30.07 ns into the pump's bias "
+        "settling deck. The model and pdcp benches rerun such decks with gear, and this bench "
+        "does not, so this is a stop of the bench and not yet a finding on the pump.",
     "filter_capacitance_ceiling at the crossings":
         "The filter capacitor follows cap_scale alone, so the crossings with slow passives give "
         "the slow corner's 0.2796 pF against 0.260, which the slow corner already misses.",
