@@ -472,8 +472,9 @@ NOTES = {
     "acquire rows at ss_fast_passives":
         "The acquisition bench stops at ss with fast passives (run acquire_ss_fast_passives), "
         "because ngspice's time step collapses at node refin 30.07 ns into the pump's bias "
-        "settling deck. The model and pdcp benches rerun such decks with gear, and this bench "
-        "does not, so this is a stop of the bench and not yet a finding on the pump.",
+        "settling deck. That deck comes from benches/pdcp.py and runs trap alone, without the "
+        "gear rerun that the pdcp bench gives its other decks, so this is a stop of the bench "
+        "and not yet a finding on the pump.",
     "filter_capacitance_ceiling at the crossings":
         "The filter capacitor follows cap_scale alone, so the crossings with slow passives give "
         "the slow corner's 0.2796 pF against 0.260, which the slow corner already misses.",
