@@ -23,7 +23,7 @@ SHORT = {"tt_0p70v_25c": "tt", "ss_0p665v_105c": "ss", "ff_0p735v_0c": "ff"}
 # rows whose bench has no wire loads to double
 NO_WIRES = {
     "logic": "the logic bench simulates the RTL in Icarus and has no wire loads",
-    "flow": "the configuration has no flow bench yet, and the logic's wires are not scaled by wire_scale",
+    "flow": "the configuration has no flow bench yet",
 }
 
 CROSSINGS = {
@@ -544,13 +544,17 @@ def document(rows, all_rows, results, crossings, command_line, left_out):
     out += ["## Not run", ""]
     missing = [r for r in results if r.state == "not run"]
     if missing or left_out:
-        out += ["| Rows or run | Reason |", "|---|---|"]
+        out += ["| Bench | Points | Rows | Reason |", "|---|---|---|---|"]
+        groups = {}
         for result in missing:
-            out.append("| %s at %s | %s |" % (result.point.bench, result.point.label, result.reason))
+            groups.setdefault((result.point.bench, result.reason), []).append(result.point.label)
+        for (bench, why), labels in groups.items():
+            names = [row.name for row in rows if row.bench == bench]
+            out.append("| %s | %s | %s | %s |" % (bench, ", ".join(labels), ", ".join(names), why))
         for bench, why in left_out.items():
             names = [row.name for row in all_rows if row.bench == bench]
             if names:
-                out.append("| %s | %s |" % (", ".join(names), why))
+                out.append("| %s | every | %s | %s |" % (bench, ", ".join(names), why))
         out.append("")
     else:
         out += ["Every planned run was made.", ""]

@@ -346,7 +346,7 @@ def test_main_lists_runs_not_made_and_fails_on_a_failed_run(tmp_path, monkeypatc
     text = (tmp_path / "out.md").read_text()
     assert "| range_high | tt | >= 5 | GHz | 5.2 | +0.2 | 5.1 | +0.1 | -0.1 | holds |" in text
     assert "runs/ring_tt_w2" in text
-    assert "| window_lead | bench not selected |" in text
+    assert "| window | every | window_lead | bench not selected |" in text
 
     (tmp_path / "runs" / "ring_tt_w2.log").write_text(
         "ring tt_0p70v_25c wire_scale=2.0: the command of bench ring exited with 1\n")
@@ -356,7 +356,8 @@ def test_main_lists_runs_not_made_and_fails_on_a_failed_run(tmp_path, monkeypatc
     args[args.index("tt_0p70v_25c")] = "ss_0p665v_105c"
     assert wire_report.main(args) == 0
     text = (tmp_path / "out.md").read_text()
-    assert "| ring at ss_w1 | too costly |" in text and "| range_low |" not in text
+    assert "| ring | ss_w1, ss_w2 | range_high, range_low | too costly |" in text
+    assert "| range_low |" not in text
 
 
 def test_a_crossing_is_judged_beside_its_base_corner(tmp_path):
