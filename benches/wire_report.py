@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -642,8 +643,8 @@ def main(argv=None):
         if row.bench not in args.benches and row.bench not in left_out:
             left_out[row.bench] = reasons.get(row.bench, "bench not selected")
     ordered = [results[point.key()] for point in points]
-    command_line = "python3 benches/wire_report.py " + " ".join(argv if argv is not None else sys.argv[1:])
-    text = document(rows, all_rows, ordered, args.crossings, command_line.strip(), left_out)
+    command_line = shlex.join(["python3", "benches/wire_report.py"] + list(argv if argv is not None else sys.argv[1:]))
+    text = document(rows, all_rows, ordered, args.crossings, command_line, left_out)
     (ROOT / args.output).write_text(text)
     print("wrote %s" % args.output)
 
