@@ -10,12 +10,11 @@ Nenn enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,0.0320,1)
 * mid-rail reference for the fixed part
 * vref follows vdd/2, which is also where the tuned pair balances, so the fixed and
 * tuned currents come from alike devices at alike bias and track over corners.
-* The divider's thermal noise reaches Nfix's gate unfiltered and sets most of the
-* loop's jitter, so it is kept low in resistance rather than filtered, which would
-* slow vref's wake from standby.
-Rref1 vdd vref {5k*res_scale} ; 5 k, a tenth of the noise power of 50 k
-Rref2 vref vrx {5k*res_scale} ; matches Rref1
-Nrefe vrx en vss vss nmos_slvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.0051,1)} ; cuts the divider while off, 10x fins for 10x current keeps its drop and vref
+* The divider's noise reaches Nfix's gate unfiltered, so we keep its resistance low
+* rather than put a capacitor on vref, which would slow the wake from standby.
+Rref1 vdd vref {5k*res_scale} ; 5 k leaves its noise below that of the bias devices
+Rref2 vref vrx {5k*res_scale} ; equal to Rref1 for vdd/2
+Nrefe vrx en vss vss nmos_slvt l=20n nfin=40 delvtrand={mismatch*agauss(0,0.0051,1)} ; cuts the divider while off, 40 fins keep its drop at 10x the current
 
 * current summed in the vbp diode: fixed + n(vctrl) - p(vctrl)
 * The p device takes current away as vctrl falls, which keeps the slope up at the
