@@ -5,7 +5,7 @@ TT := tt_0p70v_25c
 LOOP_RUN := build/signoff/licspine.sim.loop/spec/loop/$(TT)
 MODEL_RUN := build/signoff/licspine.sim.model/spec/model/$(TT)
 SS := ss_0p665v_105c
-JITTER_RUN := build/jit_model_ss
+JITTER_RUN := build/bias_model_ss
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c
 SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 

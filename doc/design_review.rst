@@ -200,5 +200,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - Q3
      - The ring's 1.0 ps jitter term assumed power that the ring does not draw. The whole loop takes 0.515 mW at tt, a ring at its white-noise floor on that power gives about 0.36 ps over N = 16 at 105 °C, and a starved ring usually sits 6 to 10 dB above it before flicker. The jitter row had no estimate at all.
      - serious
-     - The estimate is built and runs in the model bench at ss: the ring's sensitivity from charge kicks, ``.noise`` at 24 bias points over the ring's cycle and at the steady bias of the other blocks, and the MDLL's sampled transfer with the measured injection strength. The ring gives 0.396 ps of white noise a period at N = 12 and a term of 1.43 ps with 332 µA into the ring and its bias, under half of the row, so the ring keeps its current. The estimate also found a larger source that the plan did not budget: the bias generator's mid-rail divider, which reaches ``Nfix`` unfiltered and gives 5.32 ps. It is not fixed.
-     - ``jitter_ps`` with each source's share at ss, 5.52 ps (model estimate, run ``jit_model_ss``), the phase-noise plot ``doc/plots/phase_noise.png`` and ``tests/test_jitter.py``. *Pending*: ``licspine:spec:jitter``.
+     - The estimate is built and runs in the model bench at ss: the ring's sensitivity from charge kicks, ``.noise`` at 24 bias points over the ring's cycle and at the steady bias of the other blocks, and the MDLL's sampled transfer with the measured injection strength. The ring gives 0.396 ps of white noise a period at N = 12 and a term of 1.43 ps with 332 µA into the ring and its bias, under half of the row, so the ring keeps its current. The estimate also found a larger source that the plan did not budget: the bias generator's mid-rail divider, which reaches ``Nfix`` unfiltered and gave 5.32 ps on two 50 kΩ resistors. The divider is now two 5 kΩ resistors with a 40-fin enable switch, which leaves ``vref`` unchanged and takes the bias generator's term to 2.31 ps for 44 µW more at tt.
+     - ``jitter_ps`` with each source's share at ss, 2.75 ps (model estimate, run ``bias_model_ss``, 5.52 ps in run ``jit_model_ss`` on the 50 kΩ divider), the phase-noise plot ``doc/plots/phase_noise.png`` and ``tests/test_jitter.py``.

@@ -43,7 +43,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
 | loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +56.07 | -56.00 / +55.85 | -56.78 / +56.62 | same | schematic |
 | spur (dBc) | ≤ -35 | -36.37 | -36.64 | -35.85 | loop bench, whole run, same runs (-36.37, -36.66 and -35.86 in runs m3/m4 before; -53.89, -41.97 and -55.25 before the merge, `doc/failures.md`) | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.515 | | | loop bench, whole run v_loop_tt (spine apart: 11.33 mW) | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.559 | | | loop bench, whole run bias_loop_tt (0.515 in run v_loop_tt on the 50 kΩ divider, spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 62.6 | 51.6 (56.5 at 0 °C) | 68.3 | window bench, runs m3_window_* | schematic |
 | window_close (ps), own row | ≥ 20 | 41.5 | 60.4 (53.2 at 0 °C) | 31.1 | same | schematic |
 | acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, runs v_acquire_tt, v_acquire_ss, v_acquire_ff (the same in runs m3_acquire_*) | schematic |
@@ -58,7 +58,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
 | model_agreement (%) | ≤ 20 | 4.59 | 26.50 | 9.49 | loop bench against the model on its own step fit, runs v_loop_tt, v_loop_ss, v_loop_ff (11.80, 21.52 and 10.54 in runs m3_loop_tt, m4_loop_ss and m3_loop_ff) | model and schematic |
-| jitter (ps), estimate | ≤ 3.5 at ss | not run | 5.52 (missed, N = 12) | not run | model bench, run jit_model_ss (`doc/datasheet.md`, Jitter) | model estimate |
+| jitter (ps), estimate | ≤ 3.5 at ss | not run | 2.75 (N = 12) | not run | model bench, run bias_model_ss (`doc/datasheet.md`, Jitter; 5.52 in run jit_model_ss on the 50 kΩ divider) | model estimate |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
 | flow rows | | not built | | | logic | |

@@ -57,7 +57,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
 | loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +56.07 | -56.00 / +55.85 | -56.78 / +56.62 | same | schematic |
 | spur (dBc) | ≤ -35 | -36.37 | -36.64 | -35.85 | loop bench, whole run, same runs (-36.37, -36.66 and -35.86 in runs m3/m4 before; -53.89, -41.97 and -55.25 before the merge, `doc/failures.md`) | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.515 | | | loop bench, whole run v_loop_tt (spine apart: 11.33 mW) | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.559 | | | loop bench, whole run bias_loop_tt (0.515 in run v_loop_tt on the 50 kΩ divider, spine apart: 11.33 mW) | schematic |
 | window_lead (ps), own row | ≥ 36 | 62.6 | 51.6 (56.5 at 0 °C) | 68.3 | window bench, runs m3_window_* | schematic |
 | window_close (ps), own row | ≥ 20 | 41.5 | 60.4 (53.2 at 0 °C) | 31.1 | same | schematic |
 | acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, runs v_acquire_tt, v_acquire_ss, v_acquire_ff (the same in runs m3_acquire_*) | schematic |
@@ -72,7 +72,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
 | model_agreement (%) | ≤ 20 | 4.59 | 26.50 | 9.49 | loop bench against the model on its own step fit, runs v_loop_tt, v_loop_ss, v_loop_ff (11.80, 21.52 and 10.54 in runs m3_loop_tt, m4_loop_ss and m3_loop_ff) | model and schematic |
-| jitter (ps), estimate | ≤ 3.5 at ss | not run | 5.52 (missed, N = 12) | not run | model bench, run jit_model_ss (`doc/datasheet.md`, Jitter) | model estimate |
+| jitter (ps), estimate | ≤ 3.5 at ss | not run | 2.75 (N = 12) | not run | model bench, run bias_model_ss (`doc/datasheet.md`, Jitter; 5.52 in run jit_model_ss on the 50 kΩ divider) | model estimate |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
 | flow rows | | not built | | | logic | |
@@ -224,7 +224,7 @@ At ff the correction run at band 8 shows a window met 51 ps late leaving the rin
 
 ## Jitter
 
-Integrated jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we take the ring's sensitivity to charge from kicked transients, the device noise from `.noise` at bias points, and combine them in a sampled model of the loop. No random jitter is ever read from a noiseless transient. The model bench runs the estimate at ss only, where the row sits, at the lock points that its own Params give for N = 16 (band 13 at 0.343 V) and N = 12 (band 9 at 0.322 V), and reports the worse. The decks are in `benches/jitter_decks.py` and the arithmetic in `licspine/jitter.py`. At tt and ff the bench prints a line saying that the estimate was not run.
+Integrated jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we take the ring's sensitivity to charge from kicked transients, the device noise from `.noise` at bias points, and combine them in a sampled model of the loop. No random jitter is ever read from a noiseless transient. The model bench runs the estimate at ss only, where the row sits, at the lock points that its own Params give for N = 16 (band 13 at 0.342 V) and N = 12 (band 9 at 0.322 V), and reports the worse. The decks are in `benches/jitter_decks.py` and the arithmetic in `licspine/jitter.py`. At tt and ff the bench prints a line saying that the estimate was not run.
 
 ### Loop transfer
 
@@ -249,7 +249,7 @@ Each one-sided spectrum is integrated from 10 kHz to 156 MHz, and the sources ad
 
 The ring bench's loaded ring runs free with its own bias at the lock point. One transient for each kind of node carries 24 charge kicks of 0.05 fC, three periods apart and stepping through the period: the starved stage output `a`, the mux output `x` and the sharpener output `fbi`. Each kick's delay is read on the rising `fbi` edges against a run with the same source at zero charge, so that both runs take the same time steps (trap, 200 steps a period). At N = 16 the stage node is kicked again with 0.1 fC, and the two sensitivities differ by at most 7.2% of their peak.
 
-Then 24 snapshots over one cycle of the kick-free run give the bias points. In each, every switching node (`a`, `b`, `fbr`, `x`, `pf`, `fbm`, `fbi`) is held at its voltage through 1 Ω and the starving biases by ideal sources, and `.noise` gives every ring device's current into every held node, with its flicker part apart. `b` and `fbr` take the stage node's sensitivity, `pf` the mux output's and `fbm` the sharpener's, each moved by the delay between its rising edges and those of the kicked node. White current noise S adds h²S/2 of timing variance a second, h being the sensitivity in s/C. A device's flicker moves every period alike by the sum of h times its noise amplitude over the cycle, so it adds coherently within a device and in power across devices. At N = 16 the ring's white noise comes to 0.314 ps a period (0.396 ps at N = 12), with 332 µA into the ring and its bias at N = 12.
+Then 24 snapshots over one cycle of the kick-free run give the bias points. In each, every switching node (`a`, `b`, `fbr`, `x`, `pf`, `fbm`, `fbi`) is held at its voltage through 1 Ω and the starving biases by ideal sources, and `.noise` gives every ring device's current into every held node, with its flicker part apart. `b` and `fbr` take the stage node's sensitivity, `pf` the mux output's and `fbm` the sharpener's, each moved by the delay between its rising edges and those of the kicked node. White current noise S adds h²S/2 of timing variance a second, h being the sensitivity in s/C. A device's flicker moves every period alike by the sum of h times its noise amplitude over the cycle, so it adds coherently within a device and in power across devices. At N = 16 the ring's white noise comes to 0.319 ps a period (0.398 ps at N = 12), with 381 µA into the ring and its bias at N = 12.
 
 ### Other blocks
 
@@ -265,35 +265,63 @@ The ASAP7 model cards set no noise parameters, so `.noise` through the BSIM-CMG 
 
 ### Results
 
-Model estimate at ss, run `jit_model_ss` (`signoff sim signoff/licspine.toml model --corner ss_0p665v_105c --out build/jit_model_ss`), in ps rms from 10 kHz to 156 MHz:
+Model estimate at ss, run `bias_model_ss` (`signoff sim signoff/licspine.toml model --corner ss_0p665v_105c --out build/bias_model_ss`), in ps rms from 10 kHz to 156 MHz:
 
 | source | N = 16, white | N = 16, flicker | N = 12, white | N = 12, flicker |
 |---|---|---|---|---|
-| ring | 1.31 | 0.04 | 1.43 | 0.04 |
-| bias generator (vbias) | 4.43 | 0.13 | 5.31 | 0.15 |
-| reference buffer (refbuf) | 0.37 | 0.01 | 0.38 | 0.01 |
+| ring | 1.33 | 0.04 | 1.44 | 0.04 |
+| bias generator (vbias) | 1.93 | 0.13 | 2.31 | 0.15 |
+| reference buffer (refbuf) | 0.37 | 0.01 | 0.37 | 0.01 |
 | detector's reference and feedback paths (pd) | 0.04 | 0.00 | 0.04 | 0.00 |
 | pump (cpump) | 0.07 | 0.00 | 0.07 | 0.00 |
-| total | 4.63 | | 5.52 | |
+| total | 2.37 | | 2.75 | |
 
-The estimate adds 7.2 CPU minutes to the model bench at ss (25.9 in all for that run, two decks at a time).
+On the 50 kΩ divider the same bench gave 4.63 ps at N = 16 and 5.52 ps at N = 12, 4.43 and 5.31 ps of it white noise of the bias generator (run `jit_model_ss`).
+
+The estimate adds 5.7 CPU minutes to the model bench at ss (19.6 in all for run `bias_model_ss`, two decks at a time).
 
 ![Phase noise by source, model estimate](plots/phase_noise.png)
 
-The plot shows the edge error's spectrum as single-sideband phase noise at the output frequency, by source (run `jit_model_ss`, model estimate). It is made by `make phase-noise`.
+The plot shows the edge error's spectrum as single-sideband phase noise at the output frequency, by source (run `bias_model_ss`, model estimate). It is made by `make phase-noise`.
 
 ### Budget
 
-The estimate replaces the plan's jitter budget as follows (model estimate, worse ratio N = 12, run `jit_model_ss`):
+The estimate replaces the plan's jitter budget as follows (model estimate, worse ratio N = 12, run `bias_model_ss`):
 
 | source | plan (ps) | estimate (ps) |
 |---|---|---|
-| ring | 1.0 | 1.43 |
-| bias generator and pump | 0.5 | 5.32 |
-| reference buffer | 0.5 | 0.38 |
+| ring | 1.0 | 1.44 |
+| bias generator and pump | 0.5 | 2.31 |
+| reference buffer | 0.5 | 0.37 |
 | detector | 0.3 | 0.04 |
-| total | about 1.3 | 5.52 |
+| total | about 1.3 | 2.75 |
 
-The ring's term takes less than half of the 3.5 ps row, so the ring keeps its current. It would still stay within half down to about 223 µA, by the rule that a ring widened k times draws k times the current and shows 1/k of the timing variance.
+The ring's term takes less than half of the 3.5 ps row, so the ring keeps its current. It would still stay within half down to about 259 µA, by the rule that a ring widened k times draws k times the current and shows 1/k of the timing variance.
 
-The bias generator sets the figure, and almost all of its term is the thermal noise of the mid-rail divider (`Rref1` and `Rref2`, 60 kΩ each at ss). `vref` carries no capacitor, so that noise reaches the gate of `Nfix` unfiltered, and because the fixed part carries ten times the tuned part's current it is multiplied by about six when referred to vctrl. The devices of the bias generator alone give 1.77 ps at N = 12. As a what-if on the same arithmetic, and not a circuit run, a pole on `vref` at 10 MHz would take the bias generator's term to 2.12 ps and the total to about 2.6 ps, and a pole at 1 MHz (about 5.3 pF on 30 kΩ) would take them to 1.78 and 2.3 ps. These three figures come from a scratch run (`whatif`) of the bias generator's deck at the lock points of run `jit_model_ss`, with a first-order pole applied to the divider resistors' noise, and its script is not kept. No circuit is changed here, so the row stays open in `signoff/pending`.
+### Bias generator's divider
+
+Before this change the bias generator set the figure (5.32 ps of the 5.52 ps at N = 12, run `jit_model_ss`), and almost all of its term was the thermal noise of the mid-rail divider (`Rref1` and `Rref2`, then 50 kΩ each, 60 kΩ at ss). `vref` carries no capacitor, so that noise reaches the gate of `Nfix` unfiltered, and because the fixed part carries ten times the tuned part's current it is multiplied by about six when referred to vctrl. The bias generator's devices alone give 1.77 ps at N = 12.
+
+We cut the divider's resistance rather than filter `vref`. A pole at 1 MHz would need about 5.3 pF on the old divider's 30 kΩ, and `vref` would then take about a microsecond to settle to 1 mV after `en` rises, which delays the wake from standby and the start of the band search. The divider is now two 5 kΩ resistors, and the enable switch `Nrefe` is widened from 4 to 40 fins, so it carries ten times the current at the same drop and `vref` stays where it was. The options were compared on the estimate's own arithmetic, rerunning only the bias generator's `.noise` deck at the lock points of run `jit_model_ss` and keeping the other sources' terms from that run (scratch run `options`, schematic, script not kept):
+
+| divider | `Nrefe` fins | bias generator, N = 16 (ps) | total, N = 16 (ps) | bias generator, N = 12 (ps) | total, N = 12 (ps) |
+|---|---|---|---|---|---|
+| 2 × 50 kΩ (before) | 4 | 4.43 | 4.63 | 5.32 | 5.52 |
+| 2 × 10 kΩ | 20 | 2.34 | 2.71 | 2.81 | 3.18 |
+| 2 × 6.25 kΩ | 32 | 2.04 | 2.45 | 2.44 | 2.86 |
+| 2 × 5 kΩ (built) | 40 | 1.93 | 2.36 | 2.31 | 2.74 |
+| 2 × 4 kΩ | 50 | 1.84 | 2.29 | 2.20 | 2.65 |
+
+Below 5 kΩ the bias generator's own devices dominate and each step buys little, while the divider's current keeps growing.
+
+A small deck steps `en` from 0 to vdd in 10 ps with the bias generator loaded as in the noise deck (vctrl at 0.33 V, no mismatch) and reads `vref` (scratch run `settle`, schematic, script not kept). The settled `vref` is unchanged to within 10 µV at every corner, and it settles to 1 mV about four times faster at ss and ff. At tt it takes 28.5 ps against 21, because there most of the step on either divider comes from `Nfix`'s gate coupling as its source falls.
+
+| corner | `vref` (V) | settling to 1 mV, before (ps) | settling to 1 mV, now (ps) | bias generator's current, before (µA) | now (µA) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.35427 | 21 | 28.5 | 237 | 299 |
+| ss_0p665v_105c | 0.33703 | 128 | 34.5 | 168 | 217 |
+| ff_0p735v_0c | 0.37206 | 118 | 24 | 349 | 431 |
+
+The divider's current rises from about 7 to 69 µA at tt, which adds 44 µW to the loop's power. The loop bench at tt gives 0.559 mW (run `bias_loop_tt`, schematic) against 0.515 mW on the 50 kΩ divider (run `v_loop_tt`), and its other rows at tt hold: both settling runs lock, the spur is -36.33 dBc, model agreement is 5.51% and the first comparisons are -55.93 and +56.08 ps.
+
+The ring bench gives the same range and overlap at every corner, with and without doubled wire loads, to within 0.05% in range and 0.2 points in overlap (runs `bias_ring_tt_0p70v_25c`, `bias_ring_ss_0p665v_105c` and `bias_ring_ff_0p735v_0c` against the same bench on the 50 kΩ divider, runs `main_ring_*`, schematic). The small shift comes from the bench's 1.3 ns tuning runs, which start from zero, where `vref` on the old divider took about 0.3 ns at ss to reach its value. The model bench at ss gives the same bandwidth, cold lock and relock as before (10.75 MHz, 1.747 µs and 29 cycles, run `bias_model_ss`).

@@ -147,4 +147,4 @@ Each note is a failure met while building licspine, with its cause and its fix, 
 
 **The pdcp bench grew a third with the merged rows.** It took 52.0 to 63.7 CPU minutes a corner and 22.9 for its doubled-wire copy in the CI run of commit c4fc0d8. Aimed seed runs, two scans at the range ends and a doubled-wire copy cut to what its seeds need took it to 27.9, 29.0 and 44.3 minutes, and the copy to 13.5 to 16.9 (runs v_pdcp_*), with every row's verdict unchanged. At ff 25 minutes are trap stops rerun with gear (`pdcp_cpu`).
 
-**The bias generator's mid-rail divider sets the jitter.** The jitter estimate at ss reads 5.52 ps against 3.5 (model estimate, run jit_model_ss), and 5.32 ps of it is the bias generator. The fixed part of the starving current is set by `Nfix` from `vref`, a divider of two 50 kΩ resistors (60 kΩ at ss) with no capacitor, so their thermal noise reaches the ring's current up to GHz, and the fixed part's tenfold share of the current multiplies it about six times when referred to vctrl. The ring's own term is 1.43 ps. A pole on `vref` near 1 MHz (about 5.3 pF on 30 kΩ, or a lower-impedance reference) would take the estimate to about 2.3 ps by the same arithmetic, but no circuit has been changed or run for it (`licspine:spec:jitter`).
+**The bias generator's mid-rail divider set the jitter.** The jitter estimate at ss read 5.52 ps against 3.5 (model estimate, run jit_model_ss), and 5.32 ps of it was the bias generator. `Nfix` takes its gate from `vref`, a divider of two 50 kΩ resistors (60 kΩ at ss) with no capacitor, so their thermal noise reached the ring's current unfiltered, and the fixed part's tenfold share of the current multiplied it about six times when referred to vctrl. The divider is now two 5 kΩ resistors with the enable switch `Nrefe` widened from 4 to 40 fins, which cuts the noise power tenfold and leaves `vref` where it was. The estimate now reads 2.75 ps (model estimate, run bias_model_ss). A capacitor on `vref` was not used because it would slow the wake from standby (`doc/datasheet.md`, Jitter).
