@@ -10,13 +10,16 @@ SWEEP_GRID := --lengths 3.5 4.2 5 --frequencies 3.75 5 --drivers 0.6 1
 # numpy's own threads only fight the simulator for cores
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test check lock model-cases ring inject pdcp pdcp-draws spine spine-sweep divider window acquire filter model logic behavioural plots clean
+.PHONY: setup test check lock model-cases ring inject pdcp pdcp-draws spine spine-sweep divider window acquire filter model logic flow behavioural plots clean
 
-# Python packages and the one apt tool (patch, for signoff's planted faults) that a
-# fresh machine may lack; the simulators and signoff come with the machine.
+# Python packages and the apt tools that a fresh machine may lack (patch for signoff's
+# planted faults, GNU time for the ORFS makefiles); the simulators, the flow and signoff
+# come with the machine.
 setup:
 	@command -v patch >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch; }
-	@for tool in ngspice iverilog yosys verilator signoff; do \
+	@test -x /usr/bin/time || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq time; }
+	@test -d "$$FLOW_HOME/platforms/asap7" || { echo "missing ORFS: FLOW_HOME=$$FLOW_HOME" >&2; exit 1; }
+	@for tool in ngspice iverilog yosys verilator openroad klayout signoff; do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
@@ -41,6 +44,9 @@ ring inject pdcp spine divider window acquire filter model: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic
+
+flow: setup
+	signoff sim $(CONFIG) flow
 
 # The pdcp bench on 16 seeds that CI never draws, at the slow corner, outside CI.
 # wire_scale = 1 keeps the doubled-wire copy out of this run.
