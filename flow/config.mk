@@ -12,8 +12,6 @@ export CORNER = WC
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-# The flow repairs hold with both corners loaded, and the margin covers what the fast
-# corner alone then shows.
 export HOLD_SLACK_MARGIN = 20
 
 # floorplan

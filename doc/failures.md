@@ -146,3 +146,5 @@ Each note is a failure met while building licspine, with its cause and its fix, 
 **The step response moved into a settling run did not agree with the model.** Ending the whole run one cycle into the step and taking the 8 cycles of response from the fast settling run cut the loop bench to 51 to 62 CPU minutes a corner (runs v1_loop_*), but model agreement went to 40.09% at ss and 27.47% at ff from 21.52 and 10.54, because that run's response after cycle 0 peaked at 1.8 ps. The step stays in the whole run (`loop_cpu`).
 
 **The pdcp bench grew a third with the merged rows.** It took 52.0 to 63.7 CPU minutes a corner and 22.9 for its doubled-wire copy in the CI run of commit c4fc0d8. Aimed seed runs, two scans at the range ends and a doubled-wire copy cut to what its seeds need took it to 27.9, 29.0 and 44.3 minutes, and the copy to 13.5 to 16.9 (runs v_pdcp_*), with every row's verdict unchanged. At ff 25 minutes are trap stops rerun with gear (`pdcp_cpu`).
+
+**The release of rst misses its window in the flow.** The flow's slow corner puts the fall of `rst` 253 ps after the reference edge against 0 to 40 ps (run flow_run1), from 122 ps of clock tree, 84 ps of the flop's clock to output and 47 ps of inverter and output buffer, and the fast corner 101 ps. The flop alone exceeds the window, so no placement or tree fixes it. The fix is to retime the release inside the analog block, as `doc/unmerged/release_and_standby_hold.patch` does with a latch, and until that is merged flow_setup stays open.

@@ -146,6 +146,51 @@ The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, whe
 
 `track` is launched from the falling edge of `ref_clk`, which is a half-cycle path from the sequencer. `early` and `wide` change 1.6 ns after the reference edge and are sampled on the next rising edge. The synchronisers' first flops and the asynchronous resets are false paths, and the settings, status and count buses are held still for their crossing, so they need no timing of their own beyond one destination cycle.
 
+## Flow
+
+`flow/run.sh` takes the RTL through the kit's stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), from synthesis through placement, clock tree, global and detailed routing to the final report with OpenRCX extraction. Its settings are in `flow/config.mk` and its constraints in `flow/constraint.sdc`, in ps and fF as the asap7 Liberty has them. The output goes to `build/flow`, or to the folder given as its argument. `benches/flow.py` runs it for signoff (`make flow`), and `licspine/flow_measure.py` reads the figures from the flow's reports. The step `make lvs` of the flow fails as installed and is not used.
+
+| setting | value |
+|---|---|
+| front end | Yosys `read_slang` (SYNTH_HDL_FRONTEND = slang) |
+| synthesis | slow Liberty (CORNER = WC), RVT cells |
+| timing corners | `slow` (WC NLDM Liberty) and `fast` (BC NLDM Liberty), both loaded in every step |
+| derate | 0.95 early and 1.05 late on every cell and net |
+| die | 32 by 32 µm, core 28 by 28 µm, 30% of the core after synthesis |
+| placement density | 0.45 |
+| hold margin | 20 ps |
+| threads | one (NUM_CORES = 1) |
+
+The detailed router takes 5.6 of the bench's 8.8 CPU minutes, most of it in its first two passes. Denser cores took no less time in it (4.8 and 5.1 CPU minutes at 40% and 55% after synthesis with placement densities of 0.60 and 0.70, scratch runs flow_try1 and flow_try3, whose cores were sized by utilisation), and neither did M5 as the top routing layer (4.8 CPU minutes, scratch run flow_try4).
+
+### Constraints
+
+| clock | period | why |
+|---|---|---|
+| `ref_clk` | 3200 ps | the 312.5 MHz reference |
+| `pclk` | 10000 ps | the 100 MHz APB clock of the cosimulation |
+| `div_clk` | 1200 ps | the ring's fastest band at N = 12 during a search (9.67 GHz at ff gives 806 MHz); at lock it runs at the reference rate |
+
+The APB inputs arrive 2 ns after the `pclk` edge (0 ns for hold) and `prdata`, `pready`, `pslverr`, `en`, `lol` and `lor` leave 2 ns before the next one. `early` and `wide` arrive 1.6 ns after the reference edge, `bound` 240 ps after the `div_clk` edge, and the other analog controls (`band`, `trim`, `nsel`, `injen`, `track`, `preset`, `lock`) must leave 640 ps before the next reference edge. Every path between two clocks is held to one period of the destination clock with the clock latency left out, and has no hold check. `presetn` is a false path.
+
+The fall of `rst` is checked against the reference edge that launches it. Its output delay is -40 ps for setup and 0 for hold, with a setup multicycle of 0 and a hold multicycle of -1, so both checks sit on that one edge, and the clock tree counts in full because the clock is propagated from the `ref_clk` port.
+
+### Results
+
+The figures below are from the routed layout with extracted wires, run flow_run1 (`signoff sim signoff/licspine.toml flow --out build/flow_run1`). They come from the flow and not from the model or the schematic.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack (ps) | -213.24 | -81.13 | ≥ 0 at slow |
+| worst hold slack (ps) | 50.16 | 21.75 | ≥ 0 at fast |
+| setup slack of every endpoint but `rst` (ps) | 630.46 | | |
+| fall of `rst` after the reference edge (ps) | 253.24 | 100.72 (early derate) | 0 to 40 |
+| violations left by the detailed router | 0 | | 0 |
+
+Every endpoint but `rst` meets setup at both corners (806.06 ps at fast) and hold at both. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 47 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 8.78 CPU minutes.
+
+The planted `tests/faults/flow_die_small.patch` sizes the die from the cells that synthesis reports (a 16 µm core). Global placement then stops at 106% utilisation, the bench exits with the flow's error, and the route row has no figure. On a patched copy it took 0.66 CPU minutes (run flow_fault1), and all three flow rows were reported as not measured.
+
 ## Verification
 
 | test | what it shows |
@@ -154,5 +199,6 @@ The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, whe
 | `tests/test_rtl_synth.py` | Yosys `read_slang` and `synth -top licspine_ctrl` with no error, no latch or combinational loop, and only flops with an asynchronous reset. The planted `ctrl_enable_latch.patch` and `ctrl_rst_unreset.patch` are found |
 | `tests/test_rtl_lint.py` | Verilator `--lint-only -Wall` clean |
 | `tests/test_rtl_directed.py` | registers, the search at N = 12, 15 and 16 with typical, fast and slow rings, both `cal_fail` ends, `div` stopping, lock and trim (end stops included), `lol`, `lor` from `bound` and from the watchdog, standby and relock, ratio changes running and in standby, manual band and trim. The planted `ctrl_search_inverted.patch` fails it |
+| `tests/test_flow_measure.py` | the flow bench's report parsing on small reports in `tests/cases/flow/`: known slacks at the right corner, line order, garbled, missing and disagreeing reports |
 
 The directed bench drives a behavioural ring whose band steps by 6.5% and whose `early` follows the trim code. It has no loop, so the closed-loop cases are left to the cocotb bench with the model. `licspine.reset_check.reset_unknowns(workdir)` builds and runs the reset bench and returns its figure for the logic bench.
