@@ -16,7 +16,7 @@ export HOLD_SLACK_MARGIN = 20
 
 # floorplan
 # The cells take about 230 um2 after synthesis, so the 28 um core is 30% full. Cores at 40
-# and 55% took no less time in the detailed router.
+# and 55% routed no faster.
 export DIE_AREA = 0 0 32 32
 export CORE_AREA = 2 2 30 30
 export PLACE_DENSITY = 0.45

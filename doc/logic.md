@@ -161,7 +161,7 @@ The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, whe
 | hold margin | 20 ps |
 | threads | one (NUM_CORES = 1) |
 
-The detailed router takes 5.6 of the bench's 8.8 CPU minutes, most of it in its first two passes. Denser cores took no less time in it (4.8 and 5.1 CPU minutes at 40% and 55% after synthesis with placement densities of 0.60 and 0.70, scratch runs flow_try1 and flow_try3, whose cores were sized by utilisation), and neither did M5 as the top routing layer (4.8 CPU minutes, scratch run flow_try4).
+The detailed router takes 5.6 of the bench's 8.8 CPU minutes, most of it in its first two passes. Its time hardly moved with the core: 5.14, 5.02 and 5.98 CPU minutes with cores 30%, 40% and 55% full after synthesis (scratch runs flow_try2, flow_try1 and flow_try3, whose cores were sized by utilisation), and 5.68 with M5 as the top routing layer (scratch run flow_try4). The machine was shared, so these times carry some spread. The bench therefore stays near 9 CPU minutes rather than the 5 that were aimed at.
 
 ### Constraints
 
@@ -183,11 +183,11 @@ The figures below are from the routed layout with extracted wires, run flow_run1
 |---|---|---|---|
 | worst setup slack (ps) | -213.24 | -81.13 | ≥ 0 at slow |
 | worst hold slack (ps) | 50.16 | 21.75 | ≥ 0 at fast |
-| setup slack of every endpoint but `rst` (ps) | 630.46 | | |
+| setup slack of every endpoint but `rst` (ps) | 630.46 | 806.06 | |
 | fall of `rst` after the reference edge (ps) | 253.24 | 100.72 (early derate) | 0 to 40 |
 | violations left by the detailed router | 0 | | 0 |
 
-Every endpoint but `rst` meets setup at both corners (806.06 ps at fast) and hold at both. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 47 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 8.78 CPU minutes.
+Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 47 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 8.78 CPU minutes, and a second run on the same settings (flow_run2) gave the same figures in 8.29.
 
 The planted `tests/faults/flow_die_small.patch` sizes the die from the cells that synthesis reports (a 16 µm core). Global placement then stops at 106% utilisation, the bench exits with the flow's error, and the route row has no figure. On a patched copy it took 0.66 CPU minutes (run flow_fault1), and all three flow rows were reported as not measured.
 
