@@ -75,7 +75,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
-| flow_setup (ps) | ≥ 0 | -213.24 | | | flow bench, run flow_run1, at the flow's slow corner, all of it the release of `rst` (253 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 630.46 ps on every other endpoint | routed layout |
+| flow_setup (ps) | ≥ 0 | -213.24 | | | flow bench, run flow_run3 (as flow_run1), at the flow's slow corner, all of it the release of `rst` (253 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 630.46 ps on every other endpoint | routed layout |
 | flow_hold (ps) | ≥ 0 | 21.75 | | | same, at the flow's fast corner | routed layout |
 | flow_route (violations) | 0 | 0 | | | same | routed layout |
 

@@ -161,7 +161,9 @@ The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, whe
 | hold margin | 20 ps |
 | threads | one (NUM_CORES = 1) |
 
-The detailed router takes 5.6 of the bench's 8.8 CPU minutes, most of it in its first two passes. Its time hardly moved with the core: 5.14, 5.02 and 5.98 CPU minutes with cores 30%, 40% and 55% full after synthesis (scratch runs flow_try2, flow_try1 and flow_try3, whose cores were sized by utilisation), and 5.68 with M5 as the top routing layer (scratch run flow_try4). The machine was shared, so these times carry some spread. The bench therefore stays near 9 CPU minutes rather than the 5 that were aimed at.
+The detailed router takes about 5 of the bench's 7.3 to 8.8 CPU minutes. Pin access costs about 35 s, and its first two passes rip up and reroute every net at about 2 minutes each, while the two passes that clear the last violations take 20 s together. Its time hardly moved with the core: 5.14, 5.02 and 5.98 CPU minutes with cores 30%, 40% and 55% full after synthesis (scratch runs flow_try2, flow_try1 and flow_try3, whose cores were sized by utilisation), and 5.68 with M5 as the top routing layer (scratch run flow_try4).
+
+Synthesis maps every flop with an asynchronous reset to `DFFASRHQNx1`, whose set input is tied off, and the floorplan step gives each of the 321 set inputs its own `TIEHIx1` cell and net. With one shared tie cell instead (SKIP_REPAIR_TIE_FANOUT, scratch run ties1) the global router saw 1761 nets instead of 2077, but the router's first pass took 2:03 minutes and left 438 violations, against 1:46 to 2:04 minutes and 361 violations with a tie cell for each flop, so the run was stopped there and the split ties are kept. The machine was shared, so these times carry some spread, as the three clean runs on the same settings show (7.34 to 8.78 CPU minutes).
 
 ### Constraints
 
@@ -177,7 +179,7 @@ The fall of `rst` is checked against the reference edge that launches it. Its ou
 
 ### Results
 
-The figures below are from the routed layout with extracted wires, run flow_run1 (`signoff sim signoff/licspine.toml flow --out build/flow_run1`). They come from the flow and not from the model or the schematic.
+The figures below are from the routed layout with extracted wires, run flow_run3 (`signoff sim signoff/licspine.toml flow --out build/flow_run3`), and runs flow_run1 and flow_run2 on the same settings gave the same figures. They come from the flow and not from the model or the schematic.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
@@ -187,9 +189,9 @@ The figures below are from the routed layout with extracted wires, run flow_run1
 | fall of `rst` after the reference edge (ps) | 253.24 | 100.72 (early derate) | 0 to 40 |
 | violations left by the detailed router | 0 | | 0 |
 
-Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 47 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 8.78 CPU minutes, and a second run on the same settings (flow_run2) gave the same figures in 8.29.
+Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 47 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 7.34 CPU minutes in run flow_run3, and 8.78 and 8.29 in runs flow_run1 and flow_run2, against a budget of 10.
 
-The planted `tests/faults/flow_die_small.patch` sizes the die from the cells that synthesis reports (a 16 µm core). Global placement then stops at 106% utilisation, the bench exits with the flow's error, and the route row has no figure. On a patched copy it took 0.66 CPU minutes (run flow_fault1), and all three flow rows were reported as not measured.
+The planted `tests/faults/flow_route_cap.patch` sets DETAILED_ROUTE_END_ITERATION to 0, as if a cap on the router's passes had been typed short. The router then stops after its first pass, and the flow runs to its end with that pass's violations in the layout. On a patched copy the bench reported 361 route violations, and the slack figures stayed within 1 ps of the clean run (scratch run fault2). It took 5.00 CPU minutes against the fault budget of 6. A cap of 1 stops after the second pass and leaves 20 violations, but took 6.97 CPU minutes (scratch run fault1).
 
 ## Verification
 
