@@ -61,8 +61,8 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
-| flow_setup (ps) | ≥ 0 | -213.24 | | | flow bench, run flow_run3 (as flow_run1), at the flow's slow corner, all of it the release of `rst` (253 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 630.46 ps on every other endpoint | routed layout |
-| flow_hold (ps) | ≥ 0 | 21.75 | | | same, at the flow's fast corner | routed layout |
+| flow_setup (ps) | ≥ 0 | -214.22 | | | flow bench, run flow_run4, at the flow's slow corner, all of it the release of `rst` (254 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 633.82 ps on every other endpoint | routed layout |
+| flow_hold (ps) | ≥ 0 | 22.22 | | | same, at the flow's fast corner | routed layout |
 | flow_route (violations) | 0 | 0 | | | same | routed layout |
 
 The runs behind each figure (the `m3_*` and `m4_*` runs of `signoff sim` on the merged circuits, one bench at one corner each, up to 13 at once on 8 cores, and the earlier spine runs), how the loop bench decides lock, and what changed in the detector and the pdcp bench for these figures are written out once, in `doc/datasheet.md` under Results.
@@ -82,7 +82,7 @@ Two commands cover the work:
 | `make check` | unit tests, then `signoff run signoff/licspine.toml` (every bench at every corner, faults included) |
 | `make lock` | the closed loop on transistors at the typical corner, and `doc/plots/lock.png` |
 
-Both start with `make setup`, which installs the Python packages of `requirements.txt` and Debian's `patch` and `time` where they are missing, and stops if ngspice, Icarus, Yosys, Verilator, OpenROAD, KLayout, the flow under `$FLOW_HOME` or signoff is not on the machine. `.ci/run` does the same set-up, runs `make check`, prints each bench's CPU minutes, each planted fault's CPU minutes and wall time (from its bench logs' start and end times), and the whole run's CPU and wall time, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make inject`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire`, `make filter` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. The ring's tuning table and band rows (`ring`) and its injection strength and mux timing (`inject`) are two modes of one script, so that the planted band fault reruns only the tuning decks. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks. `make flow` takes the logic through the kit's OpenROAD flow on one core (7 to 9 CPU minutes) and prints its slack and route figures.
+Both start with `make setup`, which installs the Python packages of `requirements.txt` and Debian's `patch` and `time` where they are missing, and stops if ngspice, Icarus, Yosys, Verilator, OpenROAD, KLayout, the flow under `$FLOW_HOME` or signoff is not on the machine. `.ci/run` does the same set-up, runs `make check`, prints each bench's CPU minutes, each planted fault's CPU minutes and wall time (from its bench logs' start and end times), and the whole run's CPU and wall time, and prints `signoff/pending`. Block benches run one corner at a time with `make ring`, `make inject`, `make pdcp`, `make spine`, `make divider`, `make window`, `make acquire`, `make filter` and `make model` (typical corner), or `signoff sim signoff/licspine.toml BENCH --corner CORNER`. The ring's tuning table and band rows (`ring`) and its injection strength and mux timing (`inject`) are two modes of one script, so that the planted band fault reruns only the tuning decks. `make pdcp-draws` runs the pdcp bench at the slow corner on seeds 9 to 24, which CI never draws (about an hour of CPU, outside CI), and prints the spread of the `early` threshold and of static phase over them. `make spine-sweep` runs the spine's length, frequency and driver sweep at every corner and rewrites `doc/spine_sweep.csv`. `make logic` runs the logic's cocotb cases around the model in a few seconds (set `COSIM_TRACE` to a folder for a slot-by-slot CSV of each case). `make model-cases` runs the model bench at typical and rewrites `tests/cases/model_tt_0p70v_25c.json`, the Params that the logic bench reads. `make behavioural` runs the first closed loop on behavioural blocks. `make flow` takes the logic through the kit's OpenROAD flow on one core (about 6 CPU minutes) and prints its slack and route figures.
 
 ## Tools
 

@@ -75,8 +75,8 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | jitter | ≤ 3.5 ps at ss | not built | | | model | |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
-| flow_setup (ps) | ≥ 0 | -213.24 | | | flow bench, run flow_run3 (as flow_run1), at the flow's slow corner, all of it the release of `rst` (253 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 630.46 ps on every other endpoint | routed layout |
-| flow_hold (ps) | ≥ 0 | 21.75 | | | same, at the flow's fast corner | routed layout |
+| flow_setup (ps) | ≥ 0 | -214.22 | | | flow bench, run flow_run4, at the flow's slow corner, all of it the release of `rst` (254 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 633.82 ps on every other endpoint | routed layout |
+| flow_hold (ps) | ≥ 0 | 22.22 | | | same, at the flow's fast corner | routed layout |
 | flow_route (violations) | 0 | 0 | | | same | routed layout |
 
 The table is the README's Results table, with the run of each figure in its row: the `m3_*` and `m4_*` runs on the merged circuits, the filter runs, and the `v_*` runs of the pdcp, acquisition and loop benches after their CPU cuts (issue 35, `signoff sim ... BENCH --corner X`, three corners side by side with other benches on the machine). The paragraphs below tell the history of each bench's figures. The earlier ring figures were from the CI run of commit b31eda1, whose ring, bias and reference buffer are unchanged. The spine figures are from `signoff sim ... spine --corner X` on the ladder with half a section's shunt at each end, which moved the correction down by 0.1 to 0.15 points from the earlier runs. The window figures are from `signoff sim ... window --corner X` on this divider. Run `s3_pdcp` is `signoff sim signoff/licspine.toml pdcp --corner X -j 1` and run `s2_loop` is the same for the loop bench, both on this commit's netlists (the three corners of both benches side by side, 10 to 20 simulations on 8 cores).

@@ -158,12 +158,15 @@ The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, whe
 | derate | 0.95 early and 1.05 late on every cell and net |
 | die | 32 by 32 µm, core 28 by 28 µm, 30% of the core after synthesis |
 | placement density | 0.45 |
+| cell padding | one site on each side in detailed placement |
 | hold margin | 20 ps |
 | threads | one (NUM_CORES = 1) |
 
-The detailed router takes about 5 of the bench's 7.3 to 8.8 CPU minutes. Pin access costs about 35 s, and its first two passes rip up and reroute every net at about 2 minutes each, while the two passes that clear the last violations take 20 s together. Its time hardly moved with the core: 5.14, 5.02 and 5.98 CPU minutes with cores 30%, 40% and 55% full after synthesis (scratch runs flow_try2, flow_try1 and flow_try3, whose cores were sized by utilisation), and 5.68 with M5 as the top routing layer (scratch run flow_try4).
+The detailed router takes about 4 of the bench's 6 CPU minutes. Its first two passes rip up and reroute every net at about 2 minutes each, while the two passes that clear the last violations take 20 s together. Its time hardly moved with the core: 5.14, 5.02 and 5.98 CPU minutes with cores 30%, 40% and 55% full after synthesis (scratch runs flow_try2, flow_try1 and flow_try3, whose cores were sized by utilisation), and 5.68 with M5 as the top routing layer (scratch run flow_try4).
 
-Synthesis maps every flop with an asynchronous reset to `DFFASRHQNx1`, whose set input is tied off, and the floorplan step gives each of the 321 set inputs its own `TIEHIx1` cell and net. With one shared tie cell instead (SKIP_REPAIR_TIE_FANOUT, scratch run ties1) the global router saw 1761 nets instead of 2077, but the router's first pass took 2:03 minutes and left 438 violations, against 1:46 to 2:04 minutes and 361 violations with a tie cell for each flop, so the run was stopped there and the split ties are kept. The machine was shared, so these times carry some spread, as the three clean runs on the same settings show (7.34 to 8.78 CPU minutes).
+Pin access, which both routers run, took 33 s to 49 s each while the placed cells abutted. One site of padding on each side of every cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) cut it to 12 s in the global router and 14 s in the detailed router, and the bench from 7.34 to 6.29 CPU minutes (scratch run pad1, then run flow_run4 in 6.06). The router still reached 0 violations on its fourth pass, and hold stayed met.
+
+Synthesis maps every flop with an asynchronous reset to `DFFASRHQNx1`, whose set input is tied off, and the floorplan step gives each of the 321 set inputs its own `TIEHIx1` cell and net. With one shared tie cell instead (SKIP_REPAIR_TIE_FANOUT, scratch run ties1) the global router saw 1761 nets instead of 2077, but the router's first pass took 2:03 minutes and left 438 violations, against 1:46 to 2:04 minutes and 361 violations with a tie cell for each flop, so the run was stopped there and the split ties are kept. The machine was shared, so these times carry some spread, as the three runs without padding show (7.34 to 8.78 CPU minutes).
 
 ### Constraints
 
@@ -179,19 +182,19 @@ The fall of `rst` is checked against the reference edge that launches it. Its ou
 
 ### Results
 
-The figures below are from the routed layout with extracted wires, run flow_run3 (`signoff sim signoff/licspine.toml flow --out build/flow_run3`), and runs flow_run1 and flow_run2 on the same settings gave the same figures. They come from the flow and not from the model or the schematic.
+The figures below are from the routed layout with extracted wires, run flow_run4 (`signoff sim signoff/licspine.toml flow --out build/flow_run4`). Runs flow_run1 to flow_run3, without the cell padding, gave figures within 1 ps of these and 630.46 ps on every endpoint but `rst`. They come from the flow and not from the model or the schematic.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack (ps) | -213.24 | -81.13 | ≥ 0 at slow |
-| worst hold slack (ps) | 50.16 | 21.75 | ≥ 0 at fast |
-| setup slack of every endpoint but `rst` (ps) | 630.46 | 806.06 | |
-| fall of `rst` after the reference edge (ps) | 253.24 | 100.72 (early derate) | 0 to 40 |
+| worst setup slack (ps) | -214.22 | -81.23 | ≥ 0 at slow |
+| worst hold slack (ps) | 50.67 | 22.22 | ≥ 0 at fast |
+| setup slack of every endpoint but `rst` (ps) | 633.82 | 807.68 | |
+| fall of `rst` after the reference edge (ps) | 254.22 | 100.97 (early derate) | 0 to 40 |
 | violations left by the detailed router | 0 | | 0 |
 
-Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 47 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 7.34 CPU minutes in run flow_run3, and 8.78 and 8.29 in runs flow_run1 and flow_run2, against a budget of 10.
+Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 48 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 6.06 CPU minutes in run flow_run4, against a budget of 10, and 8.78, 8.29 and 7.34 without the padding (runs flow_run1 to flow_run3).
 
-The planted `tests/faults/flow_route_cap.patch` sets DETAILED_ROUTE_END_ITERATION to 0, as if a cap on the router's passes had been typed short. The router then stops after its first pass, and the flow runs to its end with that pass's violations in the layout. On a patched copy the bench reported 361 route violations, and the slack figures stayed within 1 ps of the clean run (scratch run fault2). It took 5.00 CPU minutes against the fault budget of 6. A cap of 1 stops after the second pass and leaves 20 violations, but took 6.97 CPU minutes (scratch run fault1).
+The planted `tests/faults/flow_route_cap.patch` sets DETAILED_ROUTE_END_ITERATION to 0, as if a cap on the router's passes had been typed short. The router then stops after its first pass, and the flow runs to its end with that pass's violations in the layout, so flow_route fails on a measured figure. signoff's own faults check was run on a scratch configuration that held the three flow rows, the flow bench and this fault (`signoff run`, output build/signoff/scratch_flow, before the cell padding). It reported the fault caught by flow_route with 361 violations, and the rerun took 4.77 CPU minutes against the fault budget of 6. The same patch on a scratch copy gave 361 violations in 5.00 CPU minutes with slack figures within 1 ps of the clean run (scratch run fault2). A cap of 1 stops after the second pass with 20 violations, but took 6.97 CPU minutes (scratch run fault1).
 
 ## Verification
 
