@@ -192,9 +192,9 @@ The figures below are from the routed layout with extracted wires, run flow_run4
 | fall of `rst` after the reference edge (ps) | 254.22 | 100.97 (early derate) | 0 to 40 |
 | violations left by the detailed router | 0 | | 0 |
 
-Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 48 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 6.06 CPU minutes in run flow_run4, against a budget of 10, and 8.78, 8.29 and 7.34 without the padding (runs flow_run1 to flow_run3).
+Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 48 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 6.06 CPU minutes in run flow_run4 and 6.65 in build/signoff/scratch_flow2, against a budget of 10, and 8.78, 8.29 and 7.34 without the padding (runs flow_run1 to flow_run3).
 
-The planted `tests/faults/flow_route_cap.patch` sets DETAILED_ROUTE_END_ITERATION to 0, as if a cap on the router's passes had been typed short. The router then stops after its first pass, and the flow runs to its end with that pass's violations in the layout, so flow_route fails on a measured figure. signoff's own faults check was run on a scratch configuration that held the three flow rows, the flow bench and this fault (`signoff run`, output build/signoff/scratch_flow, before the cell padding). It reported the fault caught by flow_route with 361 violations, and the rerun took 4.77 CPU minutes against the fault budget of 6. The same patch on a scratch copy gave 361 violations in 5.00 CPU minutes with slack figures within 1 ps of the clean run (scratch run fault2). A cap of 1 stops after the second pass with 20 violations, but took 6.97 CPU minutes (scratch run fault1).
+The planted `tests/faults/flow_route_cap.patch` sets DETAILED_ROUTE_END_ITERATION to 0, as if a cap on the router's passes had been typed short. The router then stops after its first pass, and the flow runs to its end with that pass's violations in the layout, so flow_route fails on a measured figure. We ran signoff's faults check on a scratch configuration, not kept in the repository, that held the three flow rows, the flow bench and this fault. On the present settings it reported the fault caught by flow_route with 303 violations, and the rerun took 3.96 CPU minutes and 239 s against the fault budget of 6 CPU minutes (`signoff run`, output build/signoff/scratch_flow2, whose clean bench took 6.65). Before the cell padding the same check gave 361 violations in 4.77 CPU minutes (build/signoff/scratch_flow). A cap of 1 stops after the second pass with 20 violations, but took 6.97 CPU minutes on a scratch copy before the padding (scratch run fault1).
 
 ## Verification
 
