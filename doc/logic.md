@@ -146,6 +146,56 @@ The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, whe
 
 `track` is launched from the falling edge of `ref_clk`, which is a half-cycle path from the sequencer. `early` and `wide` change 1.6 ns after the reference edge and are sampled on the next rising edge. The synchronisers' first flops and the asynchronous resets are false paths, and the settings, status and count buses are held still for their crossing, so they need no timing of their own beyond one destination cycle.
 
+## Flow
+
+`flow/run.sh` takes the RTL through the kit's stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), from synthesis through placement, clock tree, global and detailed routing to the final report with OpenRCX extraction. Its settings are in `flow/config.mk` and its constraints in `flow/constraint.sdc`, in ps and fF as the asap7 Liberty has them. The output goes to `build/flow`, or to the folder given as its argument. `benches/flow.py` runs it for signoff (`make flow`), and `licspine/flow_measure.py` reads the figures from the flow's reports. The step `make lvs` of the flow fails as installed and is not used.
+
+| setting | value |
+|---|---|
+| front end | Yosys `read_slang` (SYNTH_HDL_FRONTEND = slang) |
+| synthesis | slow Liberty (CORNER = WC), RVT cells |
+| timing corners | `slow` (WC NLDM Liberty) and `fast` (BC NLDM Liberty), both loaded in every step |
+| derate | 0.95 early and 1.05 late on every cell and net |
+| die | 32 by 32 µm, core 28 by 28 µm, 30% of the core after synthesis |
+| placement density | 0.45 |
+| cell padding | one site on each side in detailed placement |
+| hold margin | 20 ps |
+| threads | one (NUM_CORES = 1) |
+
+The detailed router takes about 4 of the bench's 6 CPU minutes. Its first two passes rip up and reroute every net at about 2 minutes each, while the two passes that clear the last violations take 20 s together. Its time hardly moved with the core: 5.14, 5.02 and 5.98 CPU minutes with cores 30%, 40% and 55% full after synthesis (scratch runs flow_try2, flow_try1 and flow_try3, whose cores were sized by utilisation), and 5.68 with M5 as the top routing layer (scratch run flow_try4).
+
+Pin access, which both routers run, took 33 s to 49 s each while the placed cells abutted. One site of padding on each side of every cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) cut it to 12 s in the global router and 14 s in the detailed router, and the bench from 7.34 to 6.29 CPU minutes (scratch run pad1, then run flow_run4 in 6.06). The router still reached 0 violations on its fourth pass, and hold stayed met.
+
+Synthesis maps every flop with an asynchronous reset to `DFFASRHQNx1`, whose set input is tied off, and the floorplan step gives each of the 321 set inputs its own `TIEHIx1` cell and net. With one shared tie cell instead (SKIP_REPAIR_TIE_FANOUT, scratch run ties1) the global router saw 1761 nets instead of 2077, but the router's first pass took 2:03 minutes and left 438 violations, against 1:46 to 2:04 minutes and 361 violations with a tie cell for each flop, so the run was stopped there and the split ties are kept. The machine was shared, so these times carry some spread, as the three runs without padding show (7.34 to 8.78 CPU minutes).
+
+### Constraints
+
+| clock | period | why |
+|---|---|---|
+| `ref_clk` | 3200 ps | the 312.5 MHz reference |
+| `pclk` | 10000 ps | the 100 MHz APB clock of the cosimulation |
+| `div_clk` | 1200 ps | the ring's fastest band at N = 12 during a search (9.67 GHz at ff gives 806 MHz); at lock it runs at the reference rate |
+
+The APB inputs arrive 2 ns after the `pclk` edge (0 ns for hold) and `prdata`, `pready`, `pslverr`, `en`, `lol` and `lor` leave 2 ns before the next one. `early` and `wide` arrive 1.6 ns after the reference edge, `bound` 240 ps after the `div_clk` edge, and the other analog controls (`band`, `trim`, `nsel`, `injen`, `track`, `preset`, `lock`) must leave 640 ps before the next reference edge. Every path between two clocks is held to one period of the destination clock with the clock latency left out, and has no hold check. `presetn` is a false path.
+
+The fall of `rst` is checked against the reference edge that launches it. Its output delay is -40 ps for setup and 0 for hold, with a setup multicycle of 0 and a hold multicycle of -1, so both checks sit on that one edge, and the clock tree counts in full because the clock is propagated from the `ref_clk` port.
+
+### Results
+
+The figures below are from the routed layout with extracted wires, run flow_run4 (`signoff sim signoff/licspine.toml flow --out build/flow_run4`). Runs flow_run1 to flow_run3, without the cell padding, gave figures within 1 ps of these and 630.46 ps on every endpoint but `rst`. They come from the flow and not from the model or the schematic.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack (ps) | -214.22 | -81.23 | ≥ 0 at slow |
+| worst hold slack (ps) | 50.67 | 22.22 | ≥ 0 at fast |
+| setup slack of every endpoint but `rst` (ps) | 633.82 | 807.68 | |
+| fall of `rst` after the reference edge (ps) | 254.22 | 100.97 (early derate) | 0 to 40 |
+| violations left by the detailed router | 0 | | 0 |
+
+Every endpoint but `rst` meets setup, and every endpoint meets hold, at both corners. At the slow corner the reference reaches the `rst` flop after 122 ps of clock tree, the flop takes 84 ps from its clock to its output, and the inverter and output buffer add 48 ps. The flop's own 84 ps is already more than 40 ps, so no `ref_clk` flop on this kit meets the limit at the slow corner, even one on the clock port with no tree, and the release has to be retimed inside the analog block (`signoff/pending`, flow_setup and release_retime). The bench took 6.06 CPU minutes in run flow_run4 and 6.65 in build/signoff/scratch_flow2, against a budget of 10, and 8.78, 8.29 and 7.34 without the padding (runs flow_run1 to flow_run3).
+
+The planted `tests/faults/flow_route_cap.patch` sets DETAILED_ROUTE_END_ITERATION to 0, as if a cap on the router's passes had been typed short. The router then stops after its first pass, and the flow runs to its end with that pass's violations in the layout, so flow_route fails on a measured figure. We ran signoff's faults check on a scratch configuration, not kept in the repository, that held the three flow rows, the flow bench and this fault. On the present settings it reported the fault caught by flow_route with 303 violations, and the rerun took 3.96 CPU minutes and 239 s against the fault budget of 6 CPU minutes (`signoff run`, output build/signoff/scratch_flow2, whose clean bench took 6.65). Before the cell padding the same check gave 361 violations in 4.77 CPU minutes (build/signoff/scratch_flow). A cap of 1 stops after the second pass with 20 violations, but took 6.97 CPU minutes on a scratch copy before the padding (scratch run fault1).
+
 ## Verification
 
 | test | what it shows |
@@ -154,5 +204,6 @@ The range that the plan gave (30 to 75 ps, from tt alone) is too wide at ss, whe
 | `tests/test_rtl_synth.py` | Yosys `read_slang` and `synth -top licspine_ctrl` with no error, no latch or combinational loop, and only flops with an asynchronous reset. The planted `ctrl_enable_latch.patch` and `ctrl_rst_unreset.patch` are found |
 | `tests/test_rtl_lint.py` | Verilator `--lint-only -Wall` clean |
 | `tests/test_rtl_directed.py` | registers, the search at N = 12, 15 and 16 with typical, fast and slow rings, both `cal_fail` ends, `div` stopping, lock and trim (end stops included), `lol`, `lor` from `bound` and from the watchdog, standby and relock, ratio changes running and in standby, manual band and trim. The planted `ctrl_search_inverted.patch` fails it |
+| `tests/test_flow_measure.py` | the flow bench's report parsing on small reports in `tests/cases/flow/`: known slacks at the right corner, line order, garbled, missing and disagreeing reports |
 
 The directed bench drives a behavioural ring whose band steps by 6.5% and whose `early` follows the trim code. It has no loop, so the closed-loop cases are left to the cocotb bench with the model. `licspine.reset_check.reset_unknowns(workdir)` builds and runs the reset bench and returns its figure for the logic bench.
