@@ -277,7 +277,8 @@ def detector(c, biases):
     """Nominal trim, early threshold, trim LSB, wide edges and the charge table at that trim."""
     work = c.workdir / "detector"
     bias = biases[0.35]
-    cal = pdcp.calibrate(c, bias, work / "skew")
+    # the model's fits were made on the detector bench's ideal sel and keep it
+    cal = pdcp.calibrate(c, bias, work / "skew", select="ideal")
     delay, weights = pdcp.trim_run(c, bias, cal, work / "trim", TRIM_CODES)
     nominal = pdcp.code0_scan(c, bias, cal, work / "scan")
     found = pdcp.seed_run(c, 1, bias, cal, delay[0], weights, nominal, work / "pick", mismatch=False)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from licspine import pdcp_measure as pm  # noqa: E402
 from licspine import spice  # noqa: E402
+from licspine import window_measure as wm  # noqa: E402
 from licspine.measure import crossings  # noqa: E402
 
 import ring  # noqa: E402
@@ -25,10 +26,13 @@ BEFORE = 1.0e-9         # a cycle's charge window starts this long before its re
 EDGE = 20e-12           # source edge time
 FB_EDGE = 10e-12
 HALF = 100e-12          # half a ring period at 5 GHz
-LEAD = 50               # lead of sel over the fb edge at the mux, ps
-# sel in a window without a reference stays open about as long as the latest clean
-# window (the lead, 45 ps of late error and the select delay) and closes as the bound would
+LEAD = 50               # lead of the ideal sel over the fb edge at the mux, ps
+# A window without a reference stays open about as long as the latest clean window (a
+# lead of 50 ps, 45 ps of late error and the select delay) and is cleared as the bound
+# would clear it.
 LOR_OPEN = 150          # ps
+BOUND_PULSE = 60e-12    # setb low, until the bound timer resets behind the falling sel
+CONTROL_OHMS = 1000     # win and setb, as the divider's gates drive them
 LOR_READ = 0.5e-9       # loss-of-reference probes read this long after each close
 SEEDS = range(1, 9)
 # Simulations side by side, one ngspice thread each. signoff runs the doubled-wire copy
@@ -48,7 +52,6 @@ CURVE_VCTRL = [0.20, 0.35, 0.50]
 # whether the nets settle in the quarter period that a code change is given
 TRIM_CODES = [0, 1, 2, 4, 8, 16, -32, 31, -1, 0]
 ATTEMPTS = [("trap", "5p"), ("gear", "5p"), ("trap", "2p")]
-LEADS = [50, 40, 30, 25, 20]
 WINDOW_STEPS = [-3, -1, 1, 3]   # seed grid about the nominal window edges, ps
 WALK_STEPS = 12                 # trim pairs tried before a seed's search gives up
 SEED_SETTLE_CYCLES = 128        # idle cycles that settle a seed's pump bias, 410 ns
@@ -68,17 +71,46 @@ RING_LINES = ["Nshp1", "Nshn1", "Nshp2", "Nshn2", "Nfbp1", "Nfbn1", "Nfbp2", "Nf
 TOP_LINES = ["Nrpp1", "Nrpn1", "Nrpp2", "Nrpn2", "Cw_ref", "Cw_refpdn", "Cw_refpd", "Cw_sel",
              "Cw_fb", "Cw_vctrl", "Cw_up", "Cw_upb", "Cw_dn", "Cw_dnb"]
 
-# gate loads that the copied lines leave out: the mux inputs on ref and fbi, and the
-# bias generator's input on vctrl
+# gate loads that the copied lines leave out: the bias generator's input on vctrl, and
+# with the ideal sel the mux inputs on ref and fbi
 LOADS = """
+Nvbias vdd vctrl vss vss nmos_rvt l=40n nfin=4
+"""
+MUX_LOADS = """
 Nmuxrp muxr ref vdd vdd pmos_slvt l=20n nfin=8
 Nmuxrn muxr ref vss vss nmos_slvt l=20n nfin=10
 Nmuxfp muxf fbi vdd vdd pmos_slvt l=20n nfin=8
 Nmuxfn muxf fbi vss vss nmos_slvt l=20n nfin=10
 Cmuxr muxr vss 1f
 Cmuxf muxf vss 1f
-Nvbias vdd vctrl vss vss nmos_rvt l=40n nfin=4
 """
+
+# The loop's select path, copied from the cells so that corner and wire_scale move it as
+# they move the loop. The ring's mux passes fbi outside the window and ref inside it, so
+# its buffered output clk opens the window on the ring's own falling edge and closes it
+# on the injected one, and the divider's select driver combines clk with its fb copy fbd
+# and the enable latch. The handover inputs bl and arm are held high, as if the ring's low
+# phase had already reached b when ref rises, and the first starved stage loads x with
+# its starvers full on. Devices that only hold a level are left out to save CPU: those
+# held off in the mux and under the released reset, the reset inverter and the latch's
+# keeper, which leaves enb on its own capacitance for the 150 ps or so of a window.
+SELECT_RING = (["Nmfp1", "Nmfp2", "Nmfn1", "Nmfn2", "Nmfn3", "Nmfh1", "Nmfh2",
+                "Nmrp1", "Nmrp2", "Nmrn1", "Nmrn2", "Nmrn3", "Nmrh1", "Nmrh2",
+                "Nmxp1", "Nmxp2", "Nmxn1", "Nmxn2", "Nmxn3", "Nmxn4", "Ns1p", "Ns1n",
+                "Nckp1", "Nckn1", "Nckp2", "Nckn2", "Nsdp", "Nsdn"],
+               ["Cw_pf", "Cw_pr", "Cw_sf1", "Cw_sf2", "Cw_sf3", "Cw_sr1", "Cw_sr2", "Cw_sr3",
+                "Cw_sx1", "Cw_sx2", "Cw_x", "Cw_a", "Cw_clkn", "Cw_seld"],
+               {"en": "vdd", "bl": "vdd", "arm": "vdd", "sp1": "vdd", "sn1": "vss"})
+SELECT_DIVIDER = (["Nck1p", "Nck1n", "Nfd1p", "Nfd1n", "Nfd2p", "Nfd2n", "Nwkpa", "Nwkpb",
+                   "Nwkna", "Nwknb", "Nwkp", "Nwkn", "Nelp1", "Nelp1k", "Neln1k", "Neln1",
+                   "Nelf", "Nels", "Nspk", "Nspf", "Nspe", "Nsnk", "Nsnf", "Nsne", "Nsnr"],
+                  ["Cw_ck1", "Cw_fbdn", "Cw_fbd", "Cw_wckb", "Cw_wckb_m", "Cw_wck", "Cw_el_a",
+                   "Cw_el_b", "Cw_el_f", "Cw_enb", "Cw_sel_a", "Cw_sel_b", "Cw_sel_c"],
+                  {"rfb": "fb", "rstb": "vdd"})
+# clk's route and the spine's receiver, and the divider's fb input copied on refpd
+SELECT_TOP = (["Nrdp", "Nrdn"], ["Cw_clk", "Cw_refd"], {})
+SELECT_SPINE = (["Nmp1", "Nmn1"], [], {"in": "clk", "rx": "spine_rx"})
+SELECT_PORTS = "ref fbi fb refpd sel selb win setb vdd vss"
 
 
 def netlist_lines(path, names):
@@ -93,10 +125,29 @@ def netlist_lines(path, names):
     return out
 
 
-def loop_paths():
+def loop_paths(select="loop"):
+    loads = LOADS + (MUX_LOADS if select == "ideal" else "")
     return (netlist_lines(ROOT / "circuits" / "ring.sp", RING_LINES)
             + netlist_lines(ROOT / "circuits" / "licspine.sp", TOP_LINES)
-            + LOADS.strip().splitlines())
+            + loads.strip().splitlines())
+
+
+def renamed(line, nodes):
+    """A device or capacitor line with its terminals renamed."""
+    words = line.split()
+    count = 4 if words[0][:1] in ("N", "n") else 2
+    words[1:1 + count] = [nodes.get(word, word) for word in words[1:1 + count]]
+    return " ".join(words)
+
+
+def select_path():
+    """Subcircuit selpath, the loop's select path from the cells' own lines."""
+    lines = [".subckt selpath " + SELECT_PORTS]
+    for cell, (devices, wires, nodes) in (("ring", SELECT_RING), ("divider", SELECT_DIVIDER),
+                                          ("licspine", SELECT_TOP), ("spine_driver", SELECT_SPINE)):
+        path = ROOT / "circuits" / (cell + ".sp")
+        lines += [renamed(line, nodes) for line in netlist_lines(path, devices + wires)]
+    return lines + [".ends selpath"]
 
 
 # Every pump node that holds a level through a cycle starts from a settled run, because
@@ -145,7 +196,11 @@ class Deck:
     """
 
     def __init__(self, corner, cycles, vhold=None, seed=1, mismatch=False, bias=None,
-                 skew=0.0, lag=0.0, wire=None, probes=("v(ref)", "v(fbi)"), start=None):
+                 skew=0.0, lag=0.0, wire=None, probes=("v(ref)", "v(fbi)"), start=None,
+                 select="loop"):
+        if select not in ("loop", "ideal"):
+            raise spice.SimError("sel comes from the loop's path or an ideal source, not %r" % select)
+        self.select = select
         self.corner = corner
         self.cycles = cycles
         self.vhold = vhold
@@ -168,6 +223,8 @@ class Deck:
         ref = [(0, 0)]
         fb = [(0, vdd)]
         sel = [(0, 0)]
+        win = [(0, vdd)]
+        setb = [(0, vdd)]
         # The operating point is taken at code 0, where the start guess was found. A
         # first code far from it left the guess on the wrong side of every code buffer,
         # and the operating point failed even with source stepping. The first cycle's code
@@ -180,18 +237,29 @@ class Deck:
             if cyc.get("ref", True):
                 ref += [(t - EDGE / 2, 0), (t + EDGE / 2, vdd),
                         (t + TREF / 2 - EDGE / 2, vdd), (t + TREF / 2 + EDGE / 2, 0)]
+            # On the loop's path the ring's next fall follows the injected edge when fb
+            # came first, as the mux holds x until ref rises. Half a period after fb's own
+            # edge, it opened a second window behind a late ref close.
+            hold = max(0.0, -cyc["e"] * 1e-12) if self.select == "loop" and cyc.get("ref", True) else 0.0
             fb += [(edge - HALF - FB_EDGE / 2, vdd), (edge - HALF + FB_EDGE / 2, 0),
                    (edge - FB_EDGE / 2, 0), (edge + FB_EDGE / 2, vdd),
-                   (edge + HALF - FB_EDGE / 2, vdd), (edge + HALF + FB_EDGE / 2, 0),
-                   (edge + 2 * HALF - FB_EDGE / 2, 0), (edge + 2 * HALF + FB_EDGE / 2, vdd)]
+                   (edge + hold + HALF - FB_EDGE / 2, vdd), (edge + hold + HALF + FB_EDGE / 2, 0),
+                   (edge + hold + 2 * HALF - FB_EDGE / 2, 0), (edge + hold + 2 * HALF + FB_EDGE / 2, vdd)]
 
-            # sel rises a lead before the edge at fbi and falls as far after it as the
-            # divider's select delay puts it
-            lead = cyc.get("lead", LEAD) * 1e-12
+            # The ideal sel rises a lead before the edge at fbi and falls as far after it
+            # as the divider's select delay puts it. On the loop's path win falls while
+            # the enable latch is shut, inside the window, and rises half a reference
+            # period later, so the latch opens exactly one window a cycle. setb clears a
+            # window that has no reference at the bound.
             port = edge + self.lag
-            shut = port - lead + cyc.get("open", HALF * 1e12) * 1e-12
-            sel += [(port - lead - FB_EDGE / 2, 0), (port - lead + FB_EDGE / 2, vdd),
+            shut = port - LEAD * 1e-12 + cyc.get("open", HALF * 1e12) * 1e-12
+            sel += [(port - LEAD * 1e-12 - FB_EDGE / 2, 0), (port - LEAD * 1e-12 + FB_EDGE / 2, vdd),
                     (shut - FB_EDGE / 2, vdd), (shut + FB_EDGE / 2, 0)]
+            win += [(port - EDGE / 2, vdd), (port + EDGE / 2, 0),
+                    (port + TREF / 2 - EDGE / 2, 0), (port + TREF / 2 + EDGE / 2, vdd)]
+            if "open" in cyc:
+                setb += [(shut - EDGE / 2, vdd), (shut + EDGE / 2, 0),
+                         (shut + BOUND_PULSE - EDGE / 2, 0), (shut + BOUND_PULSE + EDGE / 2, vdd)]
             bits = pm.code_bits(cyc.get("code", 0))
             change = t - TREF / 4
             for k in range(pm.TRIM_BITS):
@@ -201,21 +269,27 @@ class Deck:
             if "en_fall" in cyc:
                 drop = edge + cyc["en_fall"] * 1e-12
                 en += [(drop - EDGE / 2, vdd), (drop + EDGE / 2, 0)]
-        # source resistors stand for the reference's own output and the divider's driver
+        # source resistors stand for the reference's own output and the ring's last stage
         lines = ["Vrefsrc refsrc 0 %s" % pwl(ref), "Rrefsrc refsrc refin 50", "Crefin refin 0 10f",
                  "Vfbsrc fbsrc 0 %s" % pwl(fb), "Rfbsrc fbsrc fbr 50", "Cfbr fbr 0 5f",
-                 "Vselsrc selsrc 0 %s" % pwl(sel), "Rselsrc selsrc sel 200",
                  "Ven en 0 %s" % pwl(en)]
+        if self.select == "loop":
+            lines += ["Vwinsrc winsrc 0 %s" % pwl(win), "Rwinsrc winsrc win %d" % CONTROL_OHMS,
+                      "Vsetbsrc setbsrc 0 %s" % pwl(setb), "Rsetbsrc setbsrc setb %d" % CONTROL_OHMS]
+        else:
+            lines += ["Vselsrc selsrc 0 %s" % pwl(sel), "Rselsrc selsrc sel 200"]
         for k in range(pm.TRIM_BITS):
             lines.append("Vtrim%d trim%d 0 %s" % (k, k, pwl(trim[k])))
         return lines
 
     def closes(self):
-        """Time at which sel falls in each cycle."""
+        """Time at which the ideal sel falls in each cycle, and the loop's path clears a
+        window without a reference. A clean window on the loop's path closes within
+        tens of ps of it."""
         out = []
         for t, cyc in zip(self.times, self.cycles):
             port = t + cyc["e"] * 1e-12 - self.skew + self.lag
-            out.append(port - cyc.get("lead", LEAD) * 1e-12 + cyc.get("open", HALF * 1e12) * 1e-12)
+            out.append(port - LEAD * 1e-12 + cyc.get("open", HALF * 1e12) * 1e-12)
         return out
 
     def text(self):
@@ -232,11 +306,15 @@ class Deck:
         # The pump comes first of all devices with mismatch, so that its draws for a seed
         # are the same here and in seed_bias's small deck.
         lines += ["Vvss vss 0 0", "Xcp up upb dn dnb en ref vctrl vddcp 0 cpump",
-                  "Xrefbuf refin ref vdd vdd 0 refbuf"] + loop_paths() + [
+                  "Xrefbuf refin ref vdd vdd 0 refbuf"] + loop_paths(self.select) + [
             "Xpd refpd fb sel trim0 trim1 trim2 trim3 trim4 trim5 en up upb dn dnb early wide bound vddpd 0 pd",
             "Xfilter vctrl preset vdd 0 filter",
             "Cearly early 0 1f", "Cwide wide 0 1f", "Cbound bound 0 1f",
         ]
+        # The select path comes last, so that its mismatch draws leave every earlier
+        # device's draws as they were with the ideal sel.
+        if self.select == "loop":
+            lines += select_path() + ["Xsel %s selpath" % SELECT_PORTS]
         if self.vhold is not None:
             lines.append("Vhold vctrl 0 %g" % self.vhold)
         # The run starts from an operating point with these nodes held by .ic. Under uic
@@ -334,14 +412,14 @@ def settle_bias(c, workdir, vctrls=CURVE_VCTRL):
             for n, v in enumerate(vctrls)}
 
 
-def calibrate(c, bias, workdir, wire=None, seed=1, mismatch=False):
+def calibrate(c, bias, workdir, wire=None, seed=1, mismatch=False, select="loop"):
     """Source timing that puts the port offset on its target: the lag from the fb source
     to fbi and the skew to subtract from each fb source edge. Both are taken against the
     sources' own edge times, because the reference buffer can lag by more than the fb
     clock's half period when the wire loads double. The node voltages at the end of the
     run, with the detector idle between cycles, are every later deck's start guess."""
     deck = Deck(c, [{"e": 0}, {"e": 0}], vhold=0.35, bias=bias, wire=wire, seed=seed,
-                mismatch=mismatch, probes=("v(ref)", "v(fbi)", "v(wire)"))
+                mismatch=mismatch, probes=("v(ref)", "v(fbi)", "v(wire)"), select=select)
     deck.state = "idle.ic"
 
     # This deck alone starts from uic. It has no guess to start from, and without one
@@ -365,12 +443,25 @@ def calibrate(c, bias, workdir, wire=None, seed=1, mismatch=False):
         raise spice.SimError("calibration: %d ref and %d fbi edges after the last source edge"
                              % (ref_delay.size, lag.size))
     lag = float(lag[0] - last)
-    return {"skew": lag - float(ref_delay[0] - last), "lag": lag, "wire": wire, "start": idle}
+    return {"skew": lag - float(ref_delay[0] - last), "lag": lag, "wire": wire, "start": idle,
+            "select": select}
+
+
+def select_window(t, ref, fbi, sel, level, start, stop):
+    """Lead and close (s) of the one select window that opens between start and stop,
+    against the fbi and ref edges at the mux."""
+    pulses = [p for p in wm.windows(crossings(t, sel, level, "rise"), crossings(t, sel, level, "fall"),
+                                    start) if p[0] < stop]
+    if len(pulses) != 1:
+        raise pm.MeasureError("%d select windows from %.4g to %.4g s, expected 1"
+                              % (len(pulses), start, stop))
+    found = wm.margins(pulses, crossings(t, fbi, level, "rise"), crossings(t, ref, level, "rise"))
+    return {"lead": float(found["lead"][0]), "close": float(found["close"][0])}
 
 
 def make_deck(c, cycles, bias, cal, **kwargs):
     return Deck(c, cycles, bias=bias, skew=cal["skew"], lag=cal["lag"], wire=cal["wire"],
-                start=cal.get("start"), **kwargs)
+                start=cal.get("start"), select=cal.get("select", "loop"), **kwargs)
 
 
 def curve_run(c, vhold, bias, cal, workdir):
@@ -431,16 +522,17 @@ def sign_step(delay):
 
 
 def settled_points(c, bias, cal, guess, settings, workdir, name, strict=True):
-    """Zero-charge offset (ps) at each setting, from two cycles 3 ps either side of guess.
-    A root that falls outside its two cycles is measured again about itself, so that no
-    figure rests on a line extrapolated far past the points that made it. A root that
-    moves by more than the cycles' span again stops the bench, or with strict False
-    comes back as None with both roots in the message list."""
-    roots = _settled_once(c, bias, cal, [guess] * len(settings), settings, workdir, name)
+    """Zero-charge offset (ps) at each setting, from two cycles 3 ps either side of guess,
+    and the select window (s) of the first deck's last cycle. A root that falls outside
+    its two cycles is measured again about itself, so that no figure rests on a line
+    extrapolated far past the points that made it. A root that moves by more than the
+    cycles' span again stops the bench, or with strict False comes back as None with
+    both roots in the message list."""
+    roots, window = _settled_once(c, bias, cal, [guess] * len(settings), settings, workdir, name)
     far = [n for n, root in enumerate(roots) if abs(root - guess) > BRACKET]
     if far:
-        again = _settled_once(c, bias, cal, [roots[n] for n in far], [settings[n] for n in far],
-                              workdir, name + "_again")
+        again, _ = _settled_once(c, bias, cal, [roots[n] for n in far], [settings[n] for n in far],
+                                 workdir, name + "_again")
         for n, root in zip(far, again):
             if abs(root - roots[n]) > BRACKET:
                 text = "%s: no settled point near %.2f ps (again %.2f ps)" % (name, roots[n], root)
@@ -450,17 +542,21 @@ def settled_points(c, bias, cal, guess, settings, workdir, name, strict=True):
                 roots[n] = None
             else:
                 roots[n] = root
-    return roots
+    return roots, window
 
 
 def _settled_once(c, bias, cal, guesses, settings, workdir, name):
     cycles = []
     for guess, extra in zip(guesses, settings):
         cycles += [dict(extra, e=guess - BRACKET / 2), dict(extra, e=guess + BRACKET / 2)]
-    deck = make_deck(c, [dict(cycles[0])] + cycles, bias, cal, vhold=0.35, probes=PROBES)
-    offsets, charge, _, _ = cycle_results(deck, run(deck, name, workdir, 5), c.vdd / 2)
+    deck = make_deck(c, [dict(cycles[0])] + cycles, bias, cal, vhold=0.35, probes=PROBES + ("v(sel)",))
+    wave = run(deck, name, workdir, 6)
+    offsets, charge, _, _ = cycle_results(deck, wave[:6], c.vdd / 2)
+    last = deck.times[-1]
+    window = select_window(wave[0], wave[1], wave[2], wave[6], c.vdd / 2, last - TREF / 4, last + TREF / 4)
     e, q = offsets[1:] * 1e12, charge[1:]
-    return [pm.secant_root(e[2 * n:2 * n + 2], q[2 * n:2 * n + 2]) for n in range(len(settings))]
+    roots = [pm.secant_root(e[2 * n:2 * n + 2], q[2 * n:2 * n + 2]) for n in range(len(settings))]
+    return roots, window
 
 
 def code0_scan(c, bias, cal, workdir):
@@ -711,7 +807,8 @@ def nominal_detector(c, workdir, biases=None):
     if biases is None:
         biases = settle_bias(c, workdir / "settle")
     bias = biases[0.35]
-    cal = calibrate(c, bias, workdir / "skew")
+    # the loop bench's step fit was made on the ideal sel and keeps it
+    cal = calibrate(c, bias, workdir / "skew", select="ideal")
     delay, weights = trim_run(c, bias, cal, workdir / "trim")
     nominal = code0_scan(c, bias, cal, workdir / "scan")
     found = seed_run(c, 1, bias, cal, delay[0], weights, nominal, workdir / "pick", mismatch=False)
@@ -926,13 +1023,12 @@ def bench(c, seeds=SEEDS):
     work = c.workdir / "sub"
     work.mkdir(parents=True, exist_ok=True)
 
-    # Doubled wire loads are judged on static phase alone, so that copy runs only what
-    # the seeds' trim needs: the bias and curve at 0.35 V for the threshold, the trim
-    # run without the sign step and settling codes, the code-0 point at the nominal
-    # lead, and the seeds without their window edges.
+    # Doubled wire loads are judged on static phase and the window search, so that copy
+    # runs only what the seeds' trim and window edges need: the bias and curve at 0.35 V
+    # for the threshold, the trim run without the sign step and settling codes, the
+    # code-0 point, the window run and the seeds.
     full = c.wire_scale == 1
     curve_vctrl = CURVE_VCTRL if full else [0.35]
-    leads = LEADS if full else [LEAD]
     trim_codes = TRIM_CODES if full else TRIM_CODES[:-2]
 
     biases = settle_bias(c, work / "settle", curve_vctrl)
@@ -949,10 +1045,10 @@ def bench(c, seeds=SEEDS):
                          for s in list(seeds)[:workers - 1]}
             cal = cal_job.result()
 
-            # The window run is the longest, and the lead run waits only on the curve at
-            # 0.35 V, so those two go first and the seeds can start as soon as both are done.
-            if full:
-                window_job = pool.submit(window_run, c, bias, cal, work / "window")
+            # The window run is the longest, and the code-0 point waits only on the curve
+            # at 0.35 V, so those two go first and the seeds can start as soon as both are
+            # done.
+            window_job = pool.submit(window_run, c, bias, cal, work / "window")
             jobs = {v: pool.submit(curve_run, c, v, biases[v], cal,
                                    work / ("curve%d" % CURVE_VCTRL.index(v)))
                     for v in sorted(curve_vctrl, key=lambda v: v != 0.35)}
@@ -966,9 +1062,8 @@ def bench(c, seeds=SEEDS):
             e_lock = pm.zero_crossing(e_mid[order], q_mid[order])
             threshold = pm.step_edge(e_mid[order], [votes_mid[k] for k in order], 1)
 
-            # settled point against the lead of sel, and with doubled wire loads
-            lead_job = pool.submit(settled_points, c, bias, cal, e_lock, [{"lead": x} for x in leads],
-                                   work / "lead", "lead")
+            # settled point at code 0, and with doubled wire loads
+            offset_job = pool.submit(settled_points, c, bias, cal, e_lock, [{}], work / "offset", "offset")
             if full:
                 lor_job = pool.submit(lor_run, c, bias, cal, e_lock, work / "lor")
             for s in seeds:
@@ -985,7 +1080,7 @@ def bench(c, seeds=SEEDS):
             if full:
                 end_jobs = [pool.submit(range_end, c, v, cal, delay, weights, work / ("end%d" % n))
                             for n, v in enumerate(RANGE_ENDS)]
-            window = window_job.result() if full else None
+            window = window_job.result()
 
             # pump curve
             rows = []
@@ -1005,10 +1100,8 @@ def bench(c, seeds=SEEDS):
             dead = pm.dead_zone(e_mid[order], q_mid[order], icp * 1e-12)
             pd_power, cp_power = curves[0.35][4]
 
-            offsets = lead_job.result()
-            for lead, offset in zip(leads, offsets):
-                print("lead %d ps: code-0 offset %.2f ps" % (lead, offset))
-            offset0 = offsets[leads.index(LEAD)]
+            offsets, select = offset_job.result()
+            offset0 = offsets[0]
 
             # seeds and the nominal trim
             nominal = {"e0": offset0, "threshold": threshold}
@@ -1025,7 +1118,8 @@ def bench(c, seeds=SEEDS):
                 mux_jobs[None] = pool.submit(ring.mux_offset, c, MUX_BAND, "mux_nominal", cells=MUX_CELLS)
             chosen = {s: job.result() for s, job in seed_jobs.items()}
             if full:
-                offset2 = wire2_job.result()[0]
+                offsets2, select2 = wire2_job.result()
+                offset2 = offsets2[0]
                 lor = lor_job.result()
                 picked = pick.result()
                 mux = {s: job.result() for s, job in mux_jobs.items()}
@@ -1060,13 +1154,13 @@ def bench(c, seeds=SEEDS):
     figures["dead_zone_ps"] = dead
     if full:
         figures["up_dn_mismatch_pct"] = pm.mismatch_pct(up, dn)
+    figures["select_lead_ps"] = select["lead"] * 1e12
+    figures["select_close_ps"] = select["close"] * 1e12
     figures["offset_code0_ps"] = offset0
     figures["early_threshold_ps"] = threshold
     if full:
         nearest = min(range(2), key=lambda k: abs(picked["zeros"][k] - picked["threshold"]))
         figures.update({
-            "offset_lead_move_ps": max(abs(x - offset0) for x in offsets),
-            "offset_lead20_move_ps": offsets[leads.index(20)] - offset0,
             "nominal_trim_code": picked["codes"][nearest],
             "nominal_trim_offset_ps": picked["zeros"][nearest],
         })
@@ -1104,12 +1198,17 @@ def bench(c, seeds=SEEDS):
             "mux_mismatch_max_ps": mux_mismatch * 1e12,
             "static_offset_budget_ps": budget * 1e12,
             "spur_over_seeds_dbc": spur,
-            "window_late_ps": window["late"],
-            "window_early_ps": window["early"],
-            "window_late_min_ps": min(r["late"] for r in chosen.values()),
-            "window_late_max_ps": max(r["late"] for r in chosen.values()),
-            "window_early_min_ps": min(r["early"] for r in chosen.values()),
-            "window_early_max_ps": max(r["early"] for r in chosen.values()),
+        })
+    figures.update({
+        "window_late_ps": window["late"],
+        "window_early_ps": window["early"],
+        "window_late_min_ps": min(r["late"] for r in chosen.values()),
+        "window_late_max_ps": max(r["late"] for r in chosen.values()),
+        "window_early_min_ps": min(r["early"] for r in chosen.values()),
+        "window_early_max_ps": max(r["early"] for r in chosen.values()),
+    })
+    if full:
+        figures.update({
             "lor_vctrl_drift_mv": lor["drift"] * 1e3,
             "lor_hold_drift_mv": lor["hold"] * 1e3,
             "lor_pump_on_windows": lor["pump_on"],
@@ -1134,6 +1233,8 @@ def bench(c, seeds=SEEDS):
     figures["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["bench_cpu_minutes"] = figures["bench_cpu_s"] / 60
     if full:
+        figures["select_lead_wire2_ps"] = select2["lead"] * 1e12
+        figures["select_close_wire2_ps"] = select2["close"] * 1e12
         if offset2 is not None:
             figures["offset_wire2_ps"] = offset2
             figures["offset_wire2_move_ps"] = offset2 - offset0

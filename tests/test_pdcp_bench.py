@@ -13,8 +13,8 @@ from licspine import spice  # noqa: E402
 
 # every figure of a run at wire_scale 1, in the order printed
 FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dead_zone_ps",
-        "up_dn_mismatch_pct", "offset_code0_ps", "early_threshold_ps", "offset_lead_move_ps",
-        "offset_lead20_move_ps", "nominal_trim_code", "nominal_trim_offset_ps", "static_phase_ps",
+        "up_dn_mismatch_pct", "select_lead_ps", "select_close_ps", "offset_code0_ps",
+        "early_threshold_ps", "nominal_trim_code", "nominal_trim_offset_ps", "static_phase_ps",
         "trim_code_min", "trim_code_max", "trim_lsb_ps", "trim_step_min_ps", "trim_range_low_ps",
         "trim_range_high_ps", "trim_sign_step_ps", "trim_sign_step_added_ps", "trim_settle_ps", "ref_to_clock_ps", "seed_bias_drift_mv", "seed_run_bias_drift_mv",
         "trim_need_mean_ps", "trim_need_sigma_ps", "trim_cover_margin_ps", "seed_count",
@@ -29,8 +29,8 @@ FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dea
         "end_low_offset_code0_ps", "end_low_threshold_ps", "end_low_trim_code",
         "end_low_static_phase_ps", "end_high_vctrl", "end_high_offset_code0_ps",
         "end_high_threshold_ps", "end_high_trim_code", "end_high_static_phase_ps", "pd_power_mw",
-        "cpump_power_mw", "bench_cpu_s", "bench_cpu_minutes", "offset_wire2_ps",
-        "offset_wire2_move_ps", "offset_wire2_settled"]
+        "cpump_power_mw", "bench_cpu_s", "bench_cpu_minutes", "select_lead_wire2_ps",
+        "select_close_wire2_ps", "offset_wire2_ps", "offset_wire2_move_ps", "offset_wire2_settled"]
 
 
 def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
@@ -48,7 +48,8 @@ def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
 
     def settled(c, bias, cal, guess, settings, workdir, name, strict=True):
         calls.append((name, len(settings)))
-        return [2.0 + 0.1 * n for n in range(len(settings))]
+        window = {"lead": 45e-12, "close": 60e-12} if cal["wire"] is None else {"lead": 30e-12, "close": 90e-12}
+        return [2.0 + 0.1 * n for n in range(len(settings))], window
 
     def seed(c, s, bias, cal, delay0, weights, nominal, workdir, mismatch=True, window=None,
              settled=None):
@@ -78,7 +79,7 @@ def stub_bench(monkeypatch, tmp_path, wire_scale, fail_seed=None):
     stubs = {
         "settle_bias": settle,
         "calibrate": lambda c, bias, workdir, wire=None: {
-            "skew": 0.0, "lag": 30e-12, "wire": wire, "start": {"xcp.p": 0.35}},
+            "skew": 0.0, "lag": 30e-12, "wire": wire, "start": {"xcp.p": 0.35}, "select": "loop"},
         "seed_bias": lambda c, s, bias, workdir: ({"x": 0.3}, 1e-6),
         "curve_run": curve,
         "trim_run": trim,
@@ -117,7 +118,8 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert list(figures) == FULL
     assert figures["static_phase_ps"] == pytest.approx(0.8)
     assert figures["offset_code0_ps"] == pytest.approx(2.0)
-    assert figures["offset_lead20_move_ps"] == pytest.approx(0.4)
+    assert figures["select_lead_ps"] == pytest.approx(45.0)
+    assert figures["select_close_wire2_ps"] == pytest.approx(90.0)
     # worst seed 0.8 ps, half of the stub's 0.6 ps LSB and seed 8's mux move of 0.4 ps
     assert figures["mux_offset_nominal_ps"] == pytest.approx(1.0)
     assert figures["mux_mismatch_max_ps"] == pytest.approx(0.4)
@@ -129,7 +131,8 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert sorted(call[1] for call in calls if call[0] == "curve") == pdcp.CURVE_VCTRL
     assert ("settle", tuple(pdcp.CURVE_VCTRL)) in calls and ("trim", tuple(pdcp.TRIM_CODES)) in calls
     assert figures["trim_settle_ps"] == pytest.approx(0.05)
-    assert ("lead", len(pdcp.LEADS)) in calls and ("window",) in calls and ("lor",) in calls
+    assert ("offset", 1) in calls and ("wire2", 1) in calls
+    assert ("window",) in calls and ("lor",) in calls
     assert ("seed", 1, False, False) in calls
     assert all(call[3] for call in calls if call[0] == "seed" and call[2])
     assert [call[1] for call in calls if call[0] == "end"] == list(pdcp.RANGE_ENDS)
@@ -137,23 +140,26 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert figures["end_high_offset_code0_ps"] == pytest.approx(10 * pdcp.RANGE_ENDS[1])
 
 
-def test_doubled_wire_runs_only_what_static_phase_needs(monkeypatch, tmp_path, capsys):
+def test_doubled_wire_runs_what_static_phase_and_the_window_search_need(monkeypatch, tmp_path, capsys):
     calls = stub_bench(monkeypatch, tmp_path, 2.0)
     pdcp.main()
     figures = printed(capsys.readouterr().out)
     assert figures["static_phase_ps"] == pytest.approx(0.8)
     assert figures["trim_cover_margin_ps"] < 0
-    assert "window_late_ps" not in figures and "offset_wire2_settled" not in figures
+    assert figures["window_late_ps"] == pytest.approx(14.0)
+    assert figures["window_early_min_ps"] == pytest.approx(-12.8)
+    assert figures["window_late_max_ps"] == pytest.approx(14.8)
+    assert "offset_wire2_settled" not in figures and "select_lead_wire2_ps" not in figures
     assert "static_offset_budget_ps" not in figures and not any(call[0] == "mux" for call in calls)
     assert [call[1] for call in calls if call[0] == "curve"] == [0.35]
     assert ("settle", (0.35,)) in calls
     assert ("trim", (0, 1, 2, 4, 8, 16, -32, 31)) in calls
     assert "trim_sign_step_ps" not in figures and "trim_settle_ps" not in figures
-    assert ("lead", 1) in calls and ("window",) not in calls and ("lor",) not in calls
+    assert ("offset", 1) in calls and ("window",) in calls and ("lor",) not in calls
     assert not any(call[0] == "end" for call in calls) and "end_low_vctrl" not in figures
     seeds = [call for call in calls if call[0] == "seed"]
     assert sorted(call[1] for call in seeds) == list(pdcp.SEEDS)
-    assert not any(call[3] or not call[2] for call in seeds)
+    assert all(call[3] and call[2] for call in seeds)
 
 
 def test_further_seeds_from_the_environment(monkeypatch, tmp_path, capsys):
@@ -511,3 +517,120 @@ def test_seed_run_aims_its_first_run_at_the_threshold(monkeypatch, tmp_path, shi
     low, high = found["codes"]
     assert 8.5 + 0.9 * low < found["threshold"] <= 8.5 + 0.9 * high
     assert found["threshold"] == pytest.approx(-0.4, abs=1.3)
+
+
+def test_renamed_moves_terminals_only():
+    line = "Nmfp3 pf en vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; en input"
+    assert pdcp.renamed(line, {"en": "vdd"}) == (
+        "Nmfp3 pf vdd vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,0.0226,1)} ; en input")
+    assert pdcp.renamed("Cw_fbd fbd vss {0.15f}", {"fbd": "x", "vss": "0"}) == "Cw_fbd x 0 {0.15f}"
+    # a node name that also appears among the parameters keeps them
+    assert pdcp.renamed("Nfd1p fbdn rfb vdd vdd pmos_slvt nfin=2 ; rfb", {"rfb": "fb"}).endswith("; rfb")
+
+
+def test_select_path_is_copied_from_the_cells():
+    lines = pdcp.select_path()
+    assert lines[0] == ".subckt selpath " + pdcp.SELECT_PORTS and lines[-1] == ".ends selpath"
+    devices = {line.split()[0]: line.split() for line in lines[1:-1]}
+    assert len(devices) == len(lines) - 2
+    # the divider's fb copy takes the detector's fb, and the select driver clk and fbd
+    assert devices["Nfd1p"][1:5] == ["fbdn", "fb", "vdd", "vdd"]
+    assert devices["Nspk"][2] == "clk" and devices["Nspf"][2] == "fbd" and devices["Nsne"][2] == "enb"
+    # the mux's handover and enable inputs are held on, and the spine receiver loads clk
+    assert devices["Nmrh1"][2] == "vdd" and devices["Nmrn3"][2] == "vdd" and devices["Nmfn3"][2] == "vdd"
+    assert devices["Nsnr"][2] == "vdd" and "Nspr" not in devices and "Neip" not in devices
+    assert devices["Nmp1"][1:3] == ["spine_rx", "clk"]
+    # every copied wire load keeps the cell's wire_scale term
+    assert all("wire_scale" in " ".join(words[3:]) for name, words in devices.items() if name.startswith("Cw_"))
+    ring = (pdcp.ROOT / "circuits" / "ring.sp").read_text()
+    assert "Nsdp seld selb vdd vdd" in ring and devices["Nsdp"][1:5] == ["seld", "selb", "vdd", "vdd"]
+
+
+def test_select_path_fails_on_a_missing_cell_line(monkeypatch):
+    monkeypatch.setattr(pdcp, "SELECT_DIVIDER", (["Nspk", "Nnowhere"], [], {}))
+    with pytest.raises(spice.SimError):
+        pdcp.select_path()
+
+
+def test_loop_select_deck_draws_its_path_last_and_drives_no_sel():
+    corner = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "* tt")
+    deck = pdcp.Deck(corner, [{"e": 0.0}, {"e": -20.0}, {"e": 5.0, "ref": False, "open": pdcp.LOR_OPEN}],
+                     vhold=0.35)
+    lines = deck.text().splitlines()
+    devices = [line for line in lines if line[:1] in ("N", "X", "C") and not line.startswith(".")]
+    assert devices[-1] == "Xsel " + pdcp.SELECT_PORTS + " selpath"
+    assert lines.index("Xfilter vctrl preset vdd 0 filter") < lines.index(devices[-1])
+    assert not any(line.startswith(("Vselsrc", "Nmuxrp")) for line in lines)
+    sources = {line.split()[0]: line for line in deck.sources()}
+
+    def wave(name):
+        values = [float(x) for x in sources[name].split("pwl(")[1].rstrip(")").split()]
+        return np.array(values[0::2]), np.array(values[1::2])
+
+    # win falls at each cycle's fbi edge and rises half a reference period later
+    times, levels = wave("Vwinsrc")
+    for t, cyc in zip(deck.times, deck.cycles):
+        port = t + cyc["e"] * 1e-12
+        assert np.interp(port - 20e-12, times, levels) == pytest.approx(0.7)
+        assert np.interp(port + 20e-12, times, levels) == pytest.approx(0.0)
+        assert np.interp(port + pdcp.TREF / 2 + 20e-12, times, levels) == pytest.approx(0.7)
+    # setb clears only the window without a reference, at the bound
+    times, levels = wave("Vsetbsrc")
+    shut = deck.closes()
+    assert np.all(np.interp(shut[:2], times, levels) == pytest.approx(0.7))
+    assert np.interp(shut[2] + 30e-12, times, levels) == pytest.approx(0.0)
+    assert np.interp(shut[2] + pdcp.BOUND_PULSE + 20e-12, times, levels) == pytest.approx(0.7)
+    # fb falls half a period after the later of its edge and ref's
+    times, levels = wave("Vfbsrc")
+    for t, cyc, hold in zip(deck.times, deck.cycles, (0.0, 20e-12, 0.0)):
+        edge = t + cyc["e"] * 1e-12
+        assert np.interp(edge + hold + pdcp.HALF - 8e-12, times, levels) == pytest.approx(0.7)
+        assert np.interp(edge + hold + pdcp.HALF + 8e-12, times, levels) == pytest.approx(0.0)
+
+
+def test_ideal_select_deck_keeps_the_ideal_source():
+    corner = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=lambda **kw: "* tt")
+    deck = pdcp.Deck(corner, [{"e": -20.0}], vhold=0.35, select="ideal")
+    lines = deck.text().splitlines()
+    assert any(line.startswith("Vselsrc") for line in lines) and any(line.startswith("Nmuxrp") for line in lines)
+    assert not any(line.startswith(("Xsel", ".subckt selpath", "Vwinsrc")) for line in lines)
+    with pytest.raises(spice.SimError):
+        pdcp.Deck(corner, [{"e": 0.0}], select="behavioural")
+
+
+def square(t, rises, falls, vdd=0.7, width=4e-12):
+    wave = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        wave += vdd * (np.clip((t - rise) / width + 0.5, 0, 1) - np.clip((t - fall) / width + 0.5, 0, 1))
+    return wave
+
+
+def test_select_window_against_the_mux_edges():
+    t = np.linspace(0, 2e-9, 20001)
+    ref = square(t, [1.000e-9], [1.8e-9])
+    fbi = square(t, [0.990e-9], [1.09e-9])
+    sel = square(t, [0.930e-9], [1.070e-9])
+    found = pdcp.select_window(t, ref, fbi, sel, 0.35, 0.5e-9, 1.5e-9)
+    # lead 60 ps before fbi, close 70 ps after the later edge, ref
+    assert found["lead"] == pytest.approx(60e-12, abs=0.2e-12)
+    assert found["close"] == pytest.approx(70e-12, abs=0.2e-12)
+    # fbi later than ref: the close counts from fbi
+    late = square(t, [1.020e-9], [1.12e-9])
+    found = pdcp.select_window(t, ref, late, sel, 0.35, 0.5e-9, 1.5e-9)
+    assert found["lead"] == pytest.approx(90e-12, abs=0.2e-12)
+    assert found["close"] == pytest.approx(50e-12, abs=0.2e-12)
+
+
+def test_select_window_refuses_a_second_window_none_or_garbled_input():
+    t = np.linspace(0, 2e-9, 20001)
+    ref = square(t, [1.000e-9], [1.8e-9])
+    fbi = square(t, [0.990e-9], [1.09e-9])
+    twice = square(t, [0.930e-9, 1.150e-9], [1.070e-9, 1.250e-9])
+    with pytest.raises(pm.MeasureError):
+        pdcp.select_window(t, ref, fbi, twice, 0.35, 0.5e-9, 1.5e-9)
+    with pytest.raises(pm.MeasureError):
+        pdcp.select_window(t, ref, fbi, np.zeros_like(t), 0.35, 0.5e-9, 1.5e-9)
+    sel = square(t, [0.930e-9], [1.070e-9])
+    sel[100] = np.nan
+    with pytest.raises(pm.MeasureError):
+        pdcp.select_window(t, ref, fbi, sel, 0.35, 0.5e-9, 1.5e-9)

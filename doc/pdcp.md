@@ -89,8 +89,8 @@ The runs are `pump_ring_tt_0p70v_25c`, `pump_ring_ss_0p665v_105c` and `pump_ring
 | curves at vctrl 0.20, 0.35, 0.50 V | pump current, up and down mismatch, dead zone, `early` threshold, power |
 | trim | the delay to the reference arm's clock at the codes that give each bit's weight |
 | window | the e at which `wide` turns on, late and early, without mismatch, from a coarse grid to ±22 ps (further only on a side whose edge lies beyond) and a fine run |
-| lead | the zero-charge offset at code 0 with `sel` leading the feedback edge by 50, 40, 30, 25 and 20 ps |
-| wire2 | the zero-charge offset at code 0 with `wire_scale` doubled by a `.param` after the header |
+| offset | the zero-charge offset at code 0, and the select window's lead and close in its last cycle |
+| wire2 | the same with `wire_scale` doubled by a `.param` after the header |
 | seed bias | each seed's pump bias after 128 idle reference cycles (410 ns), the pump alone and disabled in a small deck, the start of that seed's runs, and its drift over the last quarter (`seed_bias_drift_mv`) |
 | seed aim | each seed's port offset from one cycle after the operating point, which aims that seed's first run |
 | seeds 1 to 8 | the code that the `early` votes pick, the zero-charge offset there, the window edges, and the trim that the seed needs (its `early` threshold minus its code-0 zero-charge offset) |
@@ -108,7 +108,17 @@ Every deck but the calibration starts from an operating point, not from `uic`. T
 
 The window run and the curve at 0.35 V are started first, because the seeds wait on the window edges and on the lead run, which needs that curve. The seeds' bias decks need only the nominal bias, so they fill the workers that the nominal runs leave idle. The order changes no deck, so the figures stay the same to the last digit: runs `cut_tt` and `cut_tt2` at tt gave the same 59 waveform files, byte for byte, as run `cut_tt_before` on the earlier order.
 
-With doubled wire loads (`SIGNOFF_WIRE_SCALE` = 2, the stretch row `static_phase_wire2`) only static phase is judged, so the bench runs only what the seeds' trim search needs: settle with the pump at 0.35 V alone, calibration, the curve at 0.35 V, trim without code -1 and the repeated code 0, the lead run at 50 ps alone and the eight seeds without their window edges. It prints static phase with the figures that come from those runs, and leaves out the trim's sign step and settling, the window, the nominal trim, the loss of reference, the curves at 0.20 and 0.50 V and the wire2 point. The whole bench used to stop in that copy at ss, because the window run finds no early edge of `wide` there.
+With doubled wire loads (`SIGNOFF_WIRE_SCALE` = 2, the stretch row `static_phase_wire2`) static phase and the window search are judged, so the bench runs what the seeds' trim search and window edges need: settle with the pump at 0.35 V alone, calibration, the curve at 0.35 V, trim without code -1 and the repeated code 0, the code-0 point, the window run and the eight seeds with their window edges. It prints static phase and the window edges with the figures that come from those runs, and leaves out the trim's sign step and settling, the nominal trim, the loss of reference, the curves at 0.20 and 0.50 V and the wire2 point. With the ideal `sel` the window run found no early edge of `wide` in that copy at ss and stopped the bench, so the copy skipped the search until the select path below replaced it.
+
+### Select window
+
+The detector's `sel` comes from a copy of the loop's own select path, not from a source. Every deck carries it as the subcircuit `selpath`: the ring's mux with its `seld` inverter and clk buffer, the first starved stage as the load on the mux output x, the divider's fb copy (fbd), window clock, enable latch and select driver, the route on clk with the divider's and the spine's inputs on it, and the divider's fb input copied on `refpd`. The lines are read from `circuits/ring.sp`, `circuits/divider.sp`, `circuits/licspine.sp` and `circuits/spine_driver.sp` when the deck is written, so their sizes and `wire_scale` terms follow the cells. The window then opens one select gate after x falls with fbi, and closes one gate after both clk, which follows the injected reference edge, and fbd are high, as in the loop.
+
+A few inputs are held or driven by the bench. The mux's handover inputs bl and arm are tied high, which assumes that the ring's low phase has reached b by the time ref rises, and the first stage's starvers are fully on. The divider's window flop output `win` and the bound's clear `setb` come from sources through 1 kΩ. `win` falls at each cycle's fbi edge, while the enable latch is shut, and rises half a reference period later, so the latch opens exactly one window a reference cycle. `setb` stays high except in the loss-of-reference run, where it clears each window without a reference 150 ps after a nominal opening 50 ps ahead of fbi, as the bound would. Devices that only hold a level are left out to save CPU: those held off in the mux and under the released reset, the reset inverter and the latch's keeper. The path is instanced after every other device, so each seed draws the same mismatch for the rest of the deck as with the ideal `sel`, and the path's own devices take draws of their own.
+
+The fb source changes in a cycle where fbi comes first. The ring's next fall then follows the injected edge, because the mux holds x until ref rises, so the source falls half a ring period after the later of the two edges. With the fall half a period after fbi's own edge, a window that closed late on ref was followed at once by a second one, which the loop's latch never opens.
+
+The bench prints the window's lead over fbi and its close after the later of fbi and ref (`select_lead_ps` and `select_close_ps`) from the last cycle of the code-0 point, and in the full bench the same with doubled wire loads (`select_lead_wire2_ps` and `select_close_wire2_ps`). The lead run, which set the ideal `sel`'s lead to 50, 40, 30, 25 and 20 ps, is gone, because the lead is now the circuit's. The model bench's detector fits and the loop bench's step fit (`nominal_detector`) still drive `sel` from the ideal source (`select="ideal"` in `calibrate`), since they were fitted on it and have not been run on the select path.
 
 Every ngspice run's CPU time goes to `cpu_runs.csv` in the bench's folder, failed attempts included, and the bench prints the total as `bench_cpu_s` and `bench_cpu_minutes`.
 
