@@ -109,7 +109,8 @@ SELECT_DIVIDER = (["Nck1p", "Nck1n", "Nfd1p", "Nfd1n", "Nfd2p", "Nfd2n", "Nwkpa"
                   {"rfb": "fb", "rstb": "vdd"})
 # clk's route and the spine's receiver, and the divider's fb input copied on refpd
 SELECT_TOP = (["Nrdp", "Nrdn"], ["Cw_clk", "Cw_refd"], {})
-SELECT_SPINE = (["Nmp1", "Nmn1"], [], {"in": "clk", "rx": "spine_rx"})
+# The receiver's output keeps its wire load: left bare, its edge stopped trap runs at tt.
+SELECT_SPINE = (["Nmp1", "Nmn1"], ["Cw_in", "Cw_rx"], {"in": "clk", "rx": "spine_rx"})
 SELECT_PORTS = "ref fbi fb refpd sel selb win setb vdd vss"
 
 
