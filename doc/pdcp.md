@@ -146,6 +146,29 @@ Schematic figures from run `s3_pdcp`: `signoff sim signoff/licspine.toml pdcp --
 
 Seeds that stop at an end of the trim still meet static phase at every corner, because their zero-charge offset there is within 2.4 ps of zero, but the needed trim spreads with σ of about 7.5 ps, so the mean ± 4σ is about three times the trim's reach. The offset at ss moves by 16.8 ps when wire loads double (run `s4_pdcp`, measured about its own root), and the bench at ss with doubled loads finds no early edge of the `wide` window. The bench's `sel` is an ideal source that falls 50 ps after `fbi`, which at ss with doubled loads may close before the feedback edge reaches the detector (not confirmed); the loop's own window was not run with doubled loads. Both are in `signoff/pending`. With the doubled-wire copy cut to what static phase needs, it gives 28.9 ps at ss against the 5 ps limit (run `cut_ss_w2`). The seeds' `early` thresholds lie at -10.8 to -25.4 ps there, so each seed's trim settles its zero-charge point that far from zero, and seed 5 stops at code 15 with -28.9 ps. The nominal threshold is -12.4 ps and the code-0 offset -14.5 ps, so the thresholds move with the offset, and this is likely the same cause as `wire2_offset_ss` in `signoff/pending`. The seeds take three quarters of the bench's CPU (see CPU below).
 
+### On the loop's select path
+
+Schematic figures with `sel` from the select path (see Select window). Run `sel_pdcp_ss` is `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c` on commit 9ea326b, which runs the doubled-wire copy beside the full bench. Its select path lacked the two wire loads on the spine's input, which were added after the first run at tt stopped under trap in nearly every deck. Run `sel2_pdcp_tt` is the full bench at tt on the path with those loads (`--at wire_scale=1`). ff has not been run on the select path.
+
+| figure | tt | ss |
+|---|---|---|
+| select window, lead over fbi and close after the later edge (ps) | 66.5, 50.4 | 55.7, 68.6 |
+| the same with doubled wire loads, wire2 point (ps) | 54.2, 73.1 | 38.6, 100.6 |
+| zero-charge offset at code 0, and its move with doubled wire loads (ps) | 3.65, -0.98 | 2.37, -1.58 |
+| `early` threshold without mismatch (ps) | 0.91 | -0.94 |
+| static phase, worst of 8 seeds (ps) | 1.90 | 2.99 |
+| trim cover margin, mean ± 4σ (ps) | -3.34 | -6.15 |
+| static offset budget (ps) and spur (dBc) | 3.21, -35.88 | 4.53, -32.90 |
+| static phase at 0.24 V and 0.43 V (ps) | 1.01, 0.86 | 0.74, 0.53 |
+| `wide` edges, nominal early and late (ps) | -14.5, 14.4 | -21.3, 20.0 |
+| `wide` edges over seeds, early and late (ps) | -16.4 to -14.3, 10.3 to 16.3 | -23.3 to -19.3, 15.8 to 21.9 |
+| lor rows, hold drift (mV) | met, 0.027 | met, 0.031 |
+| bench CPU (minutes) | 37.7 | 40.1 |
+
+The doubled-wire copy at ss (in run `sel_pdcp_ss`) gives static phase 3.67 ps and finds both edges of `wide` on every seed: -28.0 and 28.5 ps without mismatch, -32.2 to -26.1 ps and 20.7 to 30.6 ps over the seeds. Its select window leads fbi by 38.6 ps and closes 102.0 ps after the later edge, and it took 33.6 CPU minutes. Every row that main meets at tt and ss is still met. At ss trim_cover, static_offset_budget and spur_over_seeds move from -5.62 ps, 4.49 ps and -32.98 dBc to -6.15 ps, 4.53 ps and -32.90 dBc, and at tt from -3.16 ps, 3.46 ps and -35.24 dBc to -3.34 ps, 3.21 ps and -35.88 dBc. The range ends read 1.01 and 0.86 ps at tt against 0.76 and 0.53 ps on main, still well inside 5 ps. The seeds are the same draws as on main for every device but the select path's, but the window they see has changed, so a seed can settle on other codes.
+
+The code-0 offset still moves -1.58 ps at ss when the wire loads double, against -1.40 ps with the ideal `sel` (run `m3_pdcp_ss`). The window is not the cause: in scratch decks of this bench at ss with doubled loads, the ideal `sel` (lead 48.4 ps, close 51.6 ps) put the settled point at 0.84 ps and the select path (38.5 and 102.4 ps) at 0.80 ps. The move must come from the detector's own two paths, and it has not been traced.
+
 ### Seeds beyond the bench's eight
 
 `make pdcp-draws` runs the bench at ss on seeds 9 to 24, which no CI run draws (run `pdcp_draws_ss`, on commit f2d23ab's netlists, `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c --at wire_scale=1` with `PDCP_SEEDS=9-24`, 43.7 CPU minutes). The nominal figures are those of run `s3_pdcp`, and the seeds give the design's spread rather than the bench's present draws.
@@ -224,5 +247,7 @@ No tolerance, step limit, integration method, seed or corner changed, and every 
 Every met row stays met and every missed row stays missed, and the lor rows that count (pump off, bound rise, held, clear, quiet) read the same at every corner. At ff the bench stays over its budget of 35 CPU minutes, because of the gear reruns below (`pdcp_cpu` in `signoff/pending`).
 
 A seed still takes a first run of 14 cycles (5 about the threshold and the code-0 point and 8 about the window edges), then on average 1.5 bracket decks of four cycles and 1.5 vote decks of one or two cycles, each behind its own warm-up cycle. The walk picks its first pair from a threshold known to about 2.5 ps, coarser than the 0.9 ps LSB, so about half the seeds try a second pair. The seeds take 16 of the 28 minutes at tt (bias, aim, first and later runs), the range ends 2.0, the mux branch runs 1.9 and the curves 1.9.
+
+The select path adds 57 devices to every deck and costs about a quarter more CPU a deck. In scratch decks at tt, run one after the other on the same load, the calibration, the curve at 0.35 V and the code-0 point took 13.4, 57.0 and 14.9 CPU s with it against 9.6, 43.9 and 12.7 s with the ideal `sel`, and 20.5 against 17.3 s for the code-0 point at ff. In run `sel_pdcp_ss` the full bench took 40.1 CPU minutes in 101 decks and its doubled-wire copy 33.6 in 65, against 29.0 and 15.4 in run `v_pdcp_ss`, and in run `sel2_pdcp_tt` the full bench took 37.7 minutes in 103 decks against 27.9 in run `v_pdcp_tt`. The machine was more loaded, since the mux branch runs, which have no select path, took 154 s against 131 s. Most of the doubled-wire copy's growth is its window search: the window run (3 decks, 140 s), eight more cycles in each seed's first run (692 s against 209 s) and the runs that move a seed's grid past an edge beyond it (33 later runs, 890 s, against 28 and 508 s).
 
 At ff about half the decks stop in "timestep too small" under trap and run again with gear at the same 5 ps step limit, which takes about 2.5 times the CPU of a trap run. The stops lie in the middle of a run, not at its start: in the helper's run of this bench at ff and in scratch decks at ff they came 1.78 ns after a reference edge (180 ps after the reference falls, where the edge latches clear and every mutex resets at once) at 9.38, 12.58, 15.78 and 18.98 ns, with the trouble reported at `refin` or `sel`, the nodes behind the bench's 50 and 200 ohm source resistors. Only the calibration deck stops at its start (1.36 ns, at `fbr`), because it alone starts from `uic`. The other decks already start from an operating point with every node held at the calibration's idle state, so a start state cannot remove these stops. Trap with a 2 ps step limit ran the lead deck through, but took 101.6 CPU s against 79.0 s for gear at 5 ps (after 36.2 s for the stopped trap run), so the order of the attempts stays. In run `v_pdcp_ff` the 36 gear reruns took 1497 of the full bench's 2658 CPU s.
