@@ -239,8 +239,8 @@ class Deck:
                 ref += [(t - EDGE / 2, 0), (t + EDGE / 2, vdd),
                         (t + TREF / 2 - EDGE / 2, vdd), (t + TREF / 2 + EDGE / 2, 0)]
             # On the loop's path the ring's next fall follows the injected edge when fb
-            # came first, as the mux holds x until ref rises. Half a period after fb's own
-            # edge, it opened a second window behind a late ref close.
+            # came first, as the mux holds x until ref rises. A fall half a period after
+            # fb's own edge opened a second window right after a close that waited for ref.
             hold = max(0.0, -cyc["e"] * 1e-12) if self.select == "loop" and cyc.get("ref", True) else 0.0
             fb += [(edge - HALF - FB_EDGE / 2, vdd), (edge - HALF + FB_EDGE / 2, 0),
                    (edge - FB_EDGE / 2, 0), (edge + FB_EDGE / 2, vdd),
