@@ -148,7 +148,7 @@ Seeds that stop at an end of the trim still meet static phase at every corner, b
 
 ### On the loop's select path
 
-Schematic figures with `sel` from the select path (see Select window). Run `sel_pdcp_ss` is `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c` on commit 9ea326b, which runs the doubled-wire copy beside the full bench. Its select path lacked the two wire loads on the spine's input, which were added after the first run at tt stopped under trap in nearly every deck. Run `sel2_pdcp_tt` is the full bench at tt on the path with those loads (`--at wire_scale=1`). ff has not been run on the select path.
+Schematic figures with `sel` from the select path (see Select window). Run `sel_pdcp_ss` is `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c` on commit 9ea326b, which runs the doubled-wire copy beside the full bench. Its select path lacked the two wire loads on the spine's input, which were added after the first run at tt stopped under trap in nearly every deck. Run `sel2_pdcp_tt` is the full bench at tt on the path with those loads (`--at wire_scale=1`), and run `sel2_pdcp_tt_w2` its doubled-wire copy (`--at wire_scale=2`). A run at ff on the same commit was started but had not finished when these figures were written, so ff has not been run on the select path.
 
 | figure | tt | ss |
 |---|---|---|
@@ -165,7 +165,7 @@ Schematic figures with `sel` from the select path (see Select window). Run `sel_
 | lor rows, hold drift (mV) | met, 0.027 | met, 0.031 |
 | bench CPU (minutes) | 37.7 | 40.1 |
 
-The doubled-wire copy at ss (in run `sel_pdcp_ss`) gives static phase 3.67 ps and finds both edges of `wide` on every seed: -28.0 and 28.5 ps without mismatch, -32.2 to -26.1 ps and 20.7 to 30.6 ps over the seeds. Its select window leads fbi by 38.6 ps and closes 102.0 ps after the later edge, and it took 33.6 CPU minutes. Every row that main meets at tt and ss is still met. At ss trim_cover, static_offset_budget and spur_over_seeds move from -5.62 ps, 4.49 ps and -32.98 dBc to -6.15 ps, 4.53 ps and -32.90 dBc, and at tt from -3.16 ps, 3.46 ps and -35.24 dBc to -3.34 ps, 3.21 ps and -35.88 dBc. The range ends read 1.01 and 0.86 ps at tt against 0.76 and 0.53 ps on main, still well inside 5 ps. The seeds are the same draws as on main for every device but the select path's, but the window they see has changed, so a seed can settle on other codes.
+The doubled-wire copy at ss (in run `sel_pdcp_ss`) gives static phase 3.67 ps and finds both edges of `wide` on every seed: -28.0 and 28.5 ps without mismatch, -32.2 to -26.1 ps and 20.7 to 30.6 ps over the seeds. Its select window leads fbi by 38.6 ps and closes 102.0 ps after the later edge, and it took 33.6 CPU minutes. At tt the doubled-wire copy (run `sel2_pdcp_tt_w2`) gives static phase 2.49 ps and finds both edges on every seed as well: -19.9 and 19.8 ps without mismatch, -21.9 to -17.8 ps and 15.7 to 21.7 ps over the seeds, with a window that leads by 54.1 ps and closes 74.0 ps after the later edge, in 25.6 CPU minutes. Every row that main meets at tt and ss is still met. At ss trim_cover, static_offset_budget and spur_over_seeds move from -5.62 ps, 4.49 ps and -32.98 dBc to -6.15 ps, 4.53 ps and -32.90 dBc, and at tt from -3.16 ps, 3.46 ps and -35.24 dBc to -3.34 ps, 3.21 ps and -35.88 dBc. The range ends read 1.01 and 0.86 ps at tt against 0.76 and 0.53 ps on main, still well inside 5 ps. The seeds are the same draws as on main for every device but the select path's, but the window they see has changed, so a seed can settle on other codes.
 
 The code-0 offset still moves -1.58 ps at ss when the wire loads double, against -1.40 ps with the ideal `sel` (run `m3_pdcp_ss`). The window is not the cause: in scratch decks of this bench at ss with doubled loads, the ideal `sel` (lead 48.4 ps, close 51.6 ps) put the settled point at 0.84 ps and the select path (38.5 and 102.4 ps) at 0.80 ps. The move must come from the detector's own two paths, and it has not been traced.
 
