@@ -148,7 +148,7 @@ Seeds that stop at an end of the trim still meet static phase at every corner, b
 
 ### On the loop's select path
 
-Schematic figures with `sel` from the select path (see Select window). Run `sel_pdcp_ss` is `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c` on commit 9ea326b, which runs the doubled-wire copy beside the full bench. Its select path lacked the two wire loads on the spine's input, which were added after the first run at tt stopped under trap in nearly every deck. Run `sel2_pdcp_tt` is the full bench at tt on the path with those loads (`--at wire_scale=1`), and run `sel2_pdcp_tt_w2` its doubled-wire copy (`--at wire_scale=2`). A run at ff on the same commit was started but had not finished when these figures were written, so ff has not been run on the select path.
+Schematic figures with `sel` from the select path (see Select window). Run `sel_pdcp_ss` is `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c` on commit 9ea326b, which runs the doubled-wire copy beside the full bench. Its select path lacked the two wire loads on the spine's input, which were added after the first run at tt stopped under trap in nearly every deck. Run `sel2_pdcp_tt` is the full bench at tt on the path with those loads (`--at wire_scale=1`), and run `sel2_pdcp_tt_w2` its doubled-wire copy (`--at wire_scale=2`). Run `sel2_pdcp_ff` is the full bench at ff on the same commit (`--at wire_scale=1`). It meets static phase with 1.79 ps, the range ends with 1.01 and 0.50 ps, the lor rows, static_offset_budget with 2.94 ps and spur_over_seeds with -36.66 dBc, and misses trim_cover by 5.94 ps. Its window leads by 72.6 ps and closes 37.7 ps after the later edge (63.6 and 54.5 ps with doubled loads), the code-0 offset is 6.60 ps and moves -0.01 ps with doubled loads, and it took 52.8 CPU minutes. The doubled-wire copy at ff has not been run.
 
 | figure | tt | ss |
 |---|---|---|
