@@ -24,7 +24,7 @@ SHORT = {"tt_0p70v_25c": "tt", "ss_0p665v_105c": "ss", "ff_0p735v_0c": "ff"}
 # rows whose bench has no wire loads to double
 NO_WIRES = {
     "logic": "the logic bench simulates the RTL in Icarus and has no wire loads",
-    "flow": "the configuration has no flow bench yet",
+    "flow": "the flow bench takes the RTL through the digital flow, whose wires come from its own extraction",
 }
 
 CROSSINGS = {

@@ -115,7 +115,7 @@ A new event wins over a clear written in the same `pclk` cycle.
 
 | parameter | value | meaning |
 |---|---|---|
-| TRIM_BITS | 5 | trim code width |
+| TRIM_BITS | 6 | trim code width |
 | SYNC_CYCLES | 4 | `ref_clk` cycles after leaving reset before the preset is decided |
 | PRESET_CYCLES | 4 | preset with `rst` high, reference cycles |
 | ALIGN_CYCLES | 2 | `rst` high in the aligned start after a search |
