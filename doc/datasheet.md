@@ -40,42 +40,42 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.75 | 2.52 | 2.18 | 2.80 | ring bench, runs m3_ring_tt, m3_ring_ss, m3_ring_ff | schematic |
+| range_low (GHz) | ≤ 3.75 | 2.52 | 2.18 | 2.80 | ring bench, fresh-clone CI run of commit c4ae446 | schematic |
 | range_high (GHz) | ≥ 5.0 | 8.12 | 6.43 | 9.67 | same | schematic |
-| band_overlap (%) | ≥ 10 | 47.7 | 42.4 | 43.5 | same | schematic |
-| static_phase (ps) | ≤ 5 | 2.14 | 2.95 | 1.90 | pdcp bench, 8 seeds, runs v_pdcp_tt, v_pdcp_ss, v_pdcp_ff (2.18, 2.93 and 2.11 in runs m3_pdcp_* before the bench's CPU cuts) | schematic |
-| trim_cover (ps) | ≥ 0 | -3.16 | -5.62 | -5.13 | same | schematic |
-| static_offset_budget (ps), own row | ≤ 3 | 3.46 | 4.49 | 3.05 | same (mux mismatch measured over the seeds) | schematic |
-| spur_over_seeds (dBc), own row | ≤ -35 | -35.24 | -32.98 | -36.33 | same | schematic |
+| band_overlap (%) | ≥ 10 | 47.7 | 42.3 | 43.7 | same | schematic |
+| static_phase (ps) | ≤ 5 | 1.90 | 3.01 | 1.79 | pdcp bench, 8 seeds, sel from the copy of the loop's select path, same CI run (2.14, 2.95 and 1.90 in runs v_pdcp_* on the ideal sel) | schematic |
+| trim_cover (ps) | ≥ 0 | -3.34 | -5.98 | -5.94 | same | schematic |
+| static_offset_budget (ps), own row | ≤ 3 | 3.21 | 4.55 | 2.94 | same (mux mismatch measured over the seeds) | schematic |
+| spur_over_seeds (dBc), own row | ≤ -35 | -35.88 | -32.86 | -36.66 | same | schematic |
 | static phase over seeds 9 to 24 (ps), worst, mean and σ | ≤ 5 (worst) | | 3.76, 1.84, 0.86 | | pdcp bench on the merged circuits at ss, 16 seeds outside CI, run pdcp_draws_ss (`make pdcp-draws` on commit d1758f4); `early` thresholds -0.49 ps mean, σ 1.52 ps; tt and ff not run | schematic |
-| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 0.76 | 0.70 | 1.16 | same | schematic |
-| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 0.53 | 0.55 | 0.70 | same | schematic |
-| lor rows (pump off, hold drift, bound), own rows | see `signoff/licspine.toml` | met (0.019 mV) | met (0.022 mV) | met (0.021 mV) | same | schematic |
-| duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds | schematic |
-| duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | spine bench, 8 seeds | schematic |
-| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, runs v_loop_tt, v_loop_ss and v_loop_ff (yes in runs m3_loop_tt, m4_loop_ss and m3_loop_ff before) | schematic |
+| static_phase_range_low (ps), own row, vctrl 0.24 V, nominal | ≤ 5 | 1.01 | 1.23 | 1.01 | pdcp bench, same CI run | schematic |
+| static_phase_range_high (ps), own row, vctrl 0.43 V, nominal | ≤ 5 | 0.86 | 0.56 | 0.50 | same | schematic |
+| lor rows (pump off, hold drift, bound), own rows | see `signoff/licspine.toml` | met (0.027 mV) | met (0.031 mV) | met (0.021 mV) | same | schematic |
+| duty_44 (points) | ≥ 1 | 0.650 | 0.932 | 0.490 | spine bench, 8 seeds, same CI run | schematic |
+| duty_56 (points) | ≥ 1 | 0.696 | 1.004 | 0.520 | same | schematic |
+| lock_typical, lock_corners | locked | yes | yes | yes | loop bench, two settling runs and one whole run, same CI run | schematic |
 | loop_trim_precheck, own row | 1 | 1 | 1 | 1 | same | schematic |
-| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.91 / +56.07 | -56.00 / +55.85 | -56.78 / +56.62 | same | schematic |
-| spur (dBc) | ≤ -35 | -36.37 | -36.64 | -35.85 | loop bench, whole run, same runs (-36.37, -36.66 and -35.86 in runs m3/m4 before; -53.89, -41.97 and -55.25 before the merge, `doc/failures.md`) | schematic |
-| loop_power (mW) | ≤ 12 at tt | 0.559 | | | loop bench, whole run bias_loop_tt (0.515 in run v_loop_tt on the 50 kΩ divider, spine apart: 11.33 mW) | schematic |
-| window_lead (ps), own row | ≥ 36 | 62.6 | 51.6 (56.5 at 0 °C) | 68.3 | window bench, runs m3_window_* | schematic |
-| window_close (ps), own row | ≥ 20 | 41.5 | 60.4 (53.2 at 0 °C) | 31.1 | same | schematic |
-| acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, runs v_acquire_tt, v_acquire_ss, v_acquire_ff (the same in runs m3_acquire_*) | schematic |
+| loop_start_errors (first comparisons, ps), own row | ≥ 45 both signs | -55.93 / +56.08 | -56.01 / +55.84 | -56.56 / +56.91 | same | schematic |
+| spur (dBc) | ≤ -35 | -36.31 | -36.66 | -35.87 | loop bench, whole run, same CI run | schematic |
+| loop_power (mW) | ≤ 12 at tt | 0.559 | | | loop bench, whole run, same CI run (0.515 in run v_loop_tt on the 50 kΩ divider; the spine apart, 11.33 mW) | schematic |
+| window_lead (ps), own row | ≥ 36 | 62.6 | 51.6 (56.5 at 0 °C) | 68.3 | window bench, same CI run | schematic |
+| window_close (ps), own row | ≥ 20 | 41.4 | 60.6 (53.1 at 0 °C) | 31.4 | same | schematic |
+| acquire_count_errors, own row | 0 | 0 | 0 | 0 | acquire bench, same CI run | schematic |
 | acquire_short_phases, own row | 0 | 0 | 0 | 0 | same | schematic |
-| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.35 | 0.43 | 0.24 | same | schematic |
+| acquire_longest_window (ps past the bound), own row | ≤ 20 | 0.38 | 0.43 | 0.29 | same | schematic |
 | acquire_wrong_first_charges, own row | 0 | 0 | 0 | 0 | same | schematic |
 | acquire_div_stalls, own row | 0 | 0 | 0 | 0 | same | schematic |
-| filter_capacitance (pF), own row | ≥ 0.166 | 0.2546 | 0.2796 | 0.2296 | filter bench, runs filter_tt_0p70v_25c, filter_ss_0p665v_105c, filter_ff_0p735v_0c | schematic |
+| filter_capacitance (pF), own row | ≥ 0.166 | 0.2546 | 0.2796 | 0.2296 | filter bench, same CI run | schematic |
 | filter_capacitance_ceiling (pF), own row | ≤ 0.260 | 0.2546 | 0.2796 (missed) | 0.2296 | same, the window of C that keeps g within 0.148 to 0.400 at every lock point (`doc/datasheet.md`, Filter) | schematic |
 | filter_preset (mV from vdd/2), own row | ±10 | -2.43 | -3.76 | -1.82 | same | schematic |
-| bandwidth (MHz) | ≤ 31 | 17.1 | 10.7 | 21.2 | model bench, runs m4_model_tt, m4_model_ss, m4_model_ff | model |
+| bandwidth (MHz) | ≤ 31 | 17.7 | 11.1 | 21.2 | model bench, same CI run | model |
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
 | relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
-| model_agreement (%) | ≤ 20 | 4.59 | 26.50 | 9.49 | loop bench against the model on its own step fit, runs v_loop_tt, v_loop_ss, v_loop_ff (11.80, 21.52 and 10.54 in runs m3_loop_tt, m4_loop_ss and m3_loop_ff) | model and schematic |
-| jitter (ps), estimate | ≤ 3.5 at ss | not run | 2.75 (N = 12) | not run | model bench, run bias_model_ss (`doc/datasheet.md`, Jitter; 5.52 in run jit_model_ss on the 50 kΩ divider) | model estimate |
+| model_agreement (%) | ≤ 20 | 8.16 | 30.89 | 15.52 | loop bench against the model on its own step fit, same CI run (4.59, 26.50 and 9.49 in runs v_loop_*) | model and schematic |
+| jitter (ps), estimate | ≤ 3.5 at ss | not run | 2.75 (N = 12) | not run | model bench, same CI run and run bias_model_ss (`doc/datasheet.md`, Jitter; 5.52 in run jit_model_ss on the 50 kΩ divider) | model estimate |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | same | RTL |
-| flow_setup (ps) | ≥ 0 | -214.22 | | | flow bench, run flow_run4, at the flow's slow corner, all of it the release of `rst` (254 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 633.82 ps on every other endpoint | routed layout |
+| flow_setup (ps) | ≥ 0 | -214.22 | | | flow bench, same CI run and run flow_run4, at the flow's slow corner, all of it the release of `rst` (254 ps after the reference edge against 0 to 40, `doc/logic.md`, Flow); 633.82 ps on every other endpoint | routed layout |
 | flow_hold (ps) | ≥ 0 | 22.22 | | | same, at the flow's fast corner | routed layout |
 | flow_route (violations) | 0 | 0 | | | same | routed layout |
 
@@ -100,24 +100,28 @@ The model and logic rows are from the fresh-clone CI run of commit 65816dd, whos
 
 ## CI time
 
-CPU minutes a corner of each bench in the fresh-clone CI run of commit ff5e931 (`.ci/run` with an empty HOME, alone on the 8 cores), against the budgets of issue 35 ("CI with room for the rest of the specification"). The whole run took 69.3 minutes and 445.2 CPU minutes, against 80 and 480 (120.0 and 671.0 in the CI run of commit c4fc0d8).
+CPU minutes a corner of each bench in the fresh-clone CI run of commit c4ae446 (`.ci/run` with an empty HOME, alone on the 8 cores), against the budgets that CI keeps for the rest of the specification. The whole run took 66.4 minutes and 436.8 CPU minutes, against 80 and 480 (69.3 and 445.2 in the CI run of commit ff5e931, before the flow bench, the jitter estimate and the pdcp bench's select path).
 
-| bench | tt | ss | ff | budget | before (CI run of commit c4fc0d8) |
+| bench | tt | ss | ff | budget | CI run of commit ff5e931 |
 |---|---|---|---|---|---|
-| loop | 65.6 | 59.0 | 72.2 | 60 (`loop_cpu`) | 73.5 to 88.5 |
-| pdcp | 35.7 | 32.2 | 45.1 | 35 (`pdcp_cpu`) | 52.0 to 63.7 |
-| pdcp, doubled wire loads (ss) | | 15.1 | | 15 (`pdcp_cpu`) | 22.9 |
-| model | 17.1 | 16.0 | 22.7 | 20 (`model_cpu`) | 24.6 to 33.1 |
-| acquire | 10.5 | 10.6 | 11.4 | 12 | 12.1 to 12.9 |
-| window | 2.8 | 2.5 (2.3 at 0 °C) | 2.4 | | |
-| ring | 1.8 | 1.7 (2.1 with doubled wire loads) | 2.0 | | |
-| spine | 1.4 | 1.1 (1.2 with doubled wire loads) | 1.6 | | |
-| filter | 0.02 | 0.02 | 0.02 | | new |
-| logic | 0.1 | | | | |
+| loop | 56.7 | 50.1 | 62.5 | 60 (`loop_cpu`) | 65.6, 59.0, 72.2 |
+| pdcp | 37.4 | 33.3 | 51.5 | 35 (`pdcp_cpu`) | 35.7, 32.2, 45.1 |
+| pdcp, doubled wire loads (ss) | | 23.3 | | 15 (`pdcp_cpu`) | 15.1 |
+| model, jitter estimate included at ss | 15.9 | 20.5 | 20.1 | 20, and 15 for the estimate at ss (`model_cpu`) | 17.1, 16.0, 22.7 |
+| acquire | 9.0 | 8.7 | 9.1 | 12 | 10.5, 10.6, 11.4 |
+| flow | 6.3 | | | 10 | new |
+| window | 2.2 | 2.1 (2.2 at 0 °C) | 2.2 | | 2.8, 2.5, 2.4 |
+| ring | 1.7 | 1.6 (1.6 with doubled wire loads) | 1.8 | | 1.8, 1.7, 2.0 |
+| spine | 1.5 | 1.2 (1.1 with doubled wire loads) | 1.8 | | 1.4, 1.1, 1.6 |
+| filter | 0.02 | 0.02 | 0.02 | | 0.02 |
+| logic | 0.1 | | | | 0.1 |
+
+The pdcp bench's copy of the loop's select path costs about a quarter more a deck, and its doubled-wire copy now runs the window search as well. The loop bench came in under its budget at tt and ss in this run with no change to the bench, so the loop's figures vary by several minutes from run to run.
 
 | fault | row | CPU minutes, all its corners | wall minutes | budget |
 |---|---|---|---|---|
-| ring_band3_weight | band_overlap | 5.4 | 5.4 | 6 |
+| ring_band3_weight | band_overlap | 4.3 | 4.3 | 6 |
+| flow_route_cap | flow_route | 3.8 | 3.8 | 6 |
 | pump_output_stray | lock_typical | 1.9 | 1.1 | 6 |
 | filter_cap_low | filter_capacitance | 0.1 | 0.1 | 6 |
 | ctrl_search_inverted | logic_bench | 0.1 | 0.1 | 6 |
