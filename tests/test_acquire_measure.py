@@ -1,8 +1,14 @@
 import numpy as np
+import functools
+
 import pytest
 
 from licspine import acquire_measure as am
 from licspine.measure import MeasureError
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 PS = 1e-12
 NS = 1e-9
@@ -18,7 +24,7 @@ def test_windows_pairs_and_open_window():
     pulses = am.windows([1 * NS, 4 * NS, 7 * NS], [1.1 * NS, 4.3 * NS], 0.5 * NS, 8 * NS)
     assert pulses == [(1 * NS, 1.1 * NS), (4 * NS, 4.3 * NS), (7 * NS, None)]
     lengths = am.window_lengths(pulses, 8 * NS)
-    assert lengths == pytest.approx([0.1 * NS, 0.3 * NS, 1 * NS])
+    assert lengths == approx([0.1 * NS, 0.3 * NS, 1 * NS])
 
 
 def test_windows_skip_before_start():
@@ -40,7 +46,7 @@ def test_windows_garbled():
 
 def test_reference_edge_nearest_within_reach():
     refs = [1 * NS, 4.2 * NS]
-    assert am.reference_edge(refs, 4.15 * NS, 0.8 * NS) == pytest.approx(4.2 * NS)
+    assert am.reference_edge(refs, 4.15 * NS, 0.8 * NS) == approx(4.2 * NS)
     assert am.reference_edge(refs, 2.6 * NS, 0.8 * NS) is None
     with pytest.raises(MeasureError):
         am.reference_edge([np.nan], 1 * NS, 1 * NS)
@@ -49,14 +55,14 @@ def test_reference_edge_nearest_within_reach():
 def test_feedback_edge_own_and_swallowed():
     fbi = ring(0, 200 * PS, 10)
     edge, period, projected = am.feedback_edge(fbi, 1.75 * NS, 250 * PS)
-    assert edge == pytest.approx(1.8 * NS)
-    assert period == pytest.approx(200 * PS)
+    assert edge == approx(1.8 * NS)
+    assert period == approx(200 * PS)
     assert not projected
 
     # the edge after 1.6 ns never came; the next one is two periods on
     gap = np.r_[fbi[:9], 2.0 * NS]
     edge, _, projected = am.feedback_edge(gap, 1.75 * NS, 250 * PS)
-    assert edge == pytest.approx(1.8 * NS)
+    assert edge == approx(1.8 * NS)
     assert projected
 
     with pytest.raises(MeasureError):
@@ -87,17 +93,17 @@ def test_correction_full_none_and_sign():
     # slow ring, error 30 ps, fully replaced: the ring restarts 30 ps earlier
     after = own - 30 * PS + period * np.arange(1, 5)
     fbi = np.r_[ring(0.2 * NS, period, 4), own, after]
-    assert am.correction(fbi, own, 30 * PS) == pytest.approx(30 * PS)
+    assert am.correction(fbi, own, 30 * PS) == approx(30 * PS)
 
     # the same edges, ring kept its own phase
     kept = np.r_[ring(0.2 * NS, period, 4), own, own + period * np.arange(1, 5)]
-    assert am.correction(kept, own, 30 * PS) == pytest.approx(0, abs=1e-15)
+    assert am.correction(kept, own, 30 * PS) == approx(0, abs=1e-15)
 
     # early ring (error -30 ps) held until the reference moves 30 ps later
     held = np.r_[ring(0.2 * NS, period, 4), own, own + 30 * PS + period * np.arange(1, 5)]
-    assert am.correction(held, own, -30 * PS) == pytest.approx(30 * PS)
+    assert am.correction(held, own, -30 * PS) == approx(30 * PS)
     # moved the wrong way
-    assert am.correction(held, own, 30 * PS) == pytest.approx(-30 * PS)
+    assert am.correction(held, own, 30 * PS) == approx(-30 * PS)
 
 
 def test_correction_too_few_edges():
@@ -160,8 +166,8 @@ def test_phases_low_high_and_short():
     rise = np.array([0.1, 0.3, 0.47]) * NS
     fall = np.array([0.2, 0.4, 0.57]) * NS
     low, high = am.phases(rise, fall, 0)
-    assert low == pytest.approx([100 * PS, 70 * PS])
-    assert high == pytest.approx([100 * PS, 100 * PS, 100 * PS])
+    assert low == approx([100 * PS, 70 * PS])
+    assert high == approx([100 * PS, 100 * PS, 100 * PS])
     assert am.short_phases(low, high, 80 * PS) == 1
     assert am.short_phases(high, low, 80 * PS) == 1
     assert am.short_phases(low, high, 60 * PS) == 0
@@ -180,7 +186,7 @@ def test_step_and_sign():
     t = np.linspace(0, 1 * NS, 101)
     v = 0.35 + 2e-3 * (t > 0.5 * NS)
     move = am.step(t, v, 0.4 * NS, 0.6 * NS)
-    assert move == pytest.approx(2e-3)
+    assert move == approx(2e-3)
     assert am.charge_sign(move, 0.25e-3) == 1
     assert am.charge_sign(-move, 0.25e-3) == -1
     assert am.charge_sign(0.1e-3, 0.25e-3) == 0
@@ -197,7 +203,7 @@ def test_step_and_sign():
 def test_drift_per_period():
     t = np.linspace(0, 10 * NS, 1001)
     v = 0.4 - 1e6 * t          # 1 mV a ns down
-    assert am.drift(t, v, 2 * NS, 9 * NS, 3.2 * NS) == pytest.approx(-3.2e-3)
+    assert am.drift(t, v, 2 * NS, 9 * NS, 3.2 * NS) == approx(-3.2e-3)
     with pytest.raises(MeasureError):
         am.drift(t, v, 2 * NS, 12 * NS, 3.2 * NS)
     with pytest.raises(MeasureError):
@@ -217,7 +223,7 @@ def test_stalled():
 
 def test_residual():
     freqs = [4.0e9, 4.2e9, 4.62e9, 4.8e9]     # steps 5%, 10%, 3.9%
-    assert am.residual(freqs, 64) == pytest.approx(0.05 + 1 / 64)
+    assert am.residual(freqs, 64) == approx(0.05 + 1 / 64)
     with pytest.raises(MeasureError):
         am.residual([4.0e9, 3.9e9], 64)
     with pytest.raises(MeasureError):
@@ -238,9 +244,9 @@ def test_largest_both_orders():
 def test_window_bound_longest_closed_window():
     on = [(352 * PS, am.BOUND), (348 * PS, am.BOUND)]
     off = [(361 * PS, am.BOUND)]
-    assert am.window_bound([on, off]) == pytest.approx(361 * PS)
-    assert am.window_bound([off, on]) == pytest.approx(361 * PS)
-    assert am.window_bound([on[::-1]]) == pytest.approx(352 * PS)
+    assert am.window_bound([on, off]) == approx(361 * PS)
+    assert am.window_bound([off, on]) == approx(361 * PS)
+    assert am.window_bound([on[::-1]]) == approx(352 * PS)
 
 
 def test_window_bound_missing_fails():
@@ -258,8 +264,8 @@ def test_window_bound_missing_fails():
 
 
 def test_over_bound_sign():
-    assert am.over_bound(372 * PS, 352 * PS) == pytest.approx(20 * PS)
-    assert am.over_bound(352 * PS, 372 * PS) == pytest.approx(-20 * PS)
+    assert am.over_bound(372 * PS, 352 * PS) == approx(20 * PS)
+    assert am.over_bound(352 * PS, 372 * PS) == approx(-20 * PS)
     with pytest.raises(MeasureError):
         am.over_bound(372 * PS, 0)
     with pytest.raises(MeasureError):
@@ -271,17 +277,17 @@ def test_first_charge_read_waits_for_a_late_pulse():
     t = np.linspace(3.5e-9, 7.5e-9, 4001)
     vctrl = 0.3378 + 2.4e-3 * np.clip((t - 4.17e-9) / 0.09e-9, 0, 1)
     after = am.charge_read(3.957e-9, 7.157e-9, 7.5e-9)
-    assert after == pytest.approx(7.137e-9)
+    assert after == approx(7.137e-9)
     move = am.step(t, vctrl, 3.957e-9 - 20e-12, after)
-    assert move == pytest.approx(2.4e-3, rel=1e-3)
+    assert move == approx(2.4e-3, rel=1e-3)
     assert am.charge_sign(move, 0.25e-3) == 1
     # the read of the close plus 100 ps would have missed it
     assert am.step(t, vctrl, 3.937e-9, 4.1607e-9) < 0.25e-3
 
 
 def test_first_charge_read_without_a_next_window_and_garbled_times():
-    assert am.charge_read(3.957e-9, None, 5.0e-9) == pytest.approx(5.0e-9)
-    assert am.charge_read(3.957e-9, 7.157e-9, 6.0e-9) == pytest.approx(6.0e-9)
+    assert am.charge_read(3.957e-9, None, 5.0e-9) == approx(5.0e-9)
+    assert am.charge_read(3.957e-9, 7.157e-9, 6.0e-9) == approx(6.0e-9)
     for args in ((3.957e-9, 3.96e-9, 8e-9), (3.957e-9, float("nan"), 8e-9), (5e-9, None, 4e-9)):
         with pytest.raises(am.MeasureError):
             am.charge_read(*args)

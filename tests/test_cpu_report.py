@@ -2,11 +2,17 @@ import os
 import sys
 from pathlib import Path
 
+import functools
+
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import cpu_report  # noqa: E402
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 
 def write(root, bench, corner, text):
@@ -56,7 +62,7 @@ def test_fault_reruns_apart(tmp_path):
 
 def test_times_known_answer():
     text = "0m1.50s 0m0.50s\n312m30.00s 7m30.00s\n"
-    assert cpu_report.times_minutes(text) == pytest.approx(320.0)
+    assert cpu_report.times_minutes(text) == approx(320.0)
 
 
 @pytest.mark.parametrize("text", ["", "0m1.50s 0m0.50s\n", "0m1s 0m1s\n5 minutes 2m0s\n",
@@ -88,13 +94,13 @@ def test_wall_spans_first_start_to_last_end(tmp_path):
     command(tmp_path, "ring", "ff", 1300.0, 1450.0)
     command(tmp_path, "ring", "tt", 1000.0, 1150.0)
     command(tmp_path, "ring", "ss", 1150.0, 1300.0)
-    assert cpu_report.wall_seconds(tmp_path) == pytest.approx(450.0)
+    assert cpu_report.wall_seconds(tmp_path) == approx(450.0)
 
 
 def test_wall_takes_the_latest_end_not_the_last_start(tmp_path):
     command(tmp_path, "loop", "tt", 1000.0, 1900.0)
     command(tmp_path, "loop", "ss", 1100.0, 1200.0)
-    assert cpu_report.wall_seconds(tmp_path) == pytest.approx(900.0)
+    assert cpu_report.wall_seconds(tmp_path) == approx(900.0)
 
 
 def test_wall_without_command_file_fails(tmp_path):

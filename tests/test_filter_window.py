@@ -2,12 +2,18 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import functools
+
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import filter_window  # noqa: E402
 from licspine.measure import MeasureError  # noqa: E402
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 POINTS = np.array([0.20, 0.35, 0.50])
 
@@ -22,9 +28,9 @@ def test_lock_points_slope_known_answer():
     assert {ratio for ratio, _, _, _ in found} == set(range(12, 17))
     for ratio, band, vctrl, slope in found:
         target = ratio * 312.5e6
-        assert (3.05 + 0.3 * band + 2.0 * (vctrl - 0.35)) * 1e9 == pytest.approx(target)
+        assert (3.05 + 0.3 * band + 2.0 * (vctrl - 0.35)) * 1e9 == approx(target)
         # a linear band has a relative slope of its gain over the lock frequency
-        assert slope == pytest.approx(2e9 / target)
+        assert slope == approx(2e9 / target)
 
 
 def test_lock_points_slope_doubles_with_the_gain():
@@ -33,7 +39,7 @@ def test_lock_points_slope_doubles_with_the_gain():
     shared = set(single) & set(double)
     assert shared
     for key in shared:
-        assert double[key] == pytest.approx(2 * single[key])
+        assert double[key] == approx(2 * single[key])
 
 
 def test_lock_points_count_error_keeps_both_bands_near_a_boundary():

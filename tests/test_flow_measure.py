@@ -1,10 +1,16 @@
 import shutil
 from pathlib import Path
 
+import functools
+
 import pytest
 
 from licspine import flow_measure as fm
 from licspine.measure import MeasureError
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -35,13 +41,13 @@ def make_run(tmp_path, corners=None, drc=None, log=None):
 def test_figures_from_a_run(tmp_path):
     figures = fm.flow_figures(make_run(tmp_path))
     # slow setup and fast hold, not the other corner's figure of each
-    assert figures["setup_slack_ps"] == pytest.approx(-214.53)
-    assert figures["hold_slack_ps"] == pytest.approx(23.87)
-    assert figures["setup_slack_fast_ps"] == pytest.approx(402.117)
-    assert figures["hold_slack_slow_ps"] == pytest.approx(61.208)
-    assert figures["release_setup_slack_ps"] == pytest.approx(-214.53)
-    assert figures["release_hold_slack_ps"] == pytest.approx(71.015)
-    assert figures["setup_slack_other_ps"] == pytest.approx(812.004)
+    assert figures["setup_slack_ps"] == approx(-214.53)
+    assert figures["hold_slack_ps"] == approx(23.87)
+    assert figures["setup_slack_fast_ps"] == approx(402.117)
+    assert figures["hold_slack_slow_ps"] == approx(61.208)
+    assert figures["release_setup_slack_ps"] == approx(-214.53)
+    assert figures["release_hold_slack_ps"] == approx(71.015)
+    assert figures["setup_slack_other_ps"] == approx(812.004)
     assert figures["route_violations"] == 2
 
 
@@ -49,7 +55,7 @@ def test_slack_sign_and_scale_are_kept():
     slacks = fm.read_corner_slacks(corners_text().replace("hold fast 23.870", "hold fast -46.5"))
     assert slacks[("hold", "fast")] == -46.5
     slacks = fm.read_corner_slacks(corners_text().replace("hold fast 23.870", "hold fast 47.74"))
-    assert slacks[("hold", "fast")] == pytest.approx(2 * 23.87)
+    assert slacks[("hold", "fast")] == approx(2 * 23.87)
 
 
 def test_line_order_does_not_matter():

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import functools
+
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from licspine import jitter, spice  # noqa: E402
 from licspine.measure import crossings  # noqa: E402
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 PERIOD = 200e-12
 FREF = 312.5e6
@@ -39,7 +45,7 @@ def test_kick_shifts_read_the_known_delay_and_its_sign():
     t, free = waveform(kicks, np.zeros(8))
     _, kicked = waveform(kicks, known)
     shifts = jitter.kick_shifts(rising(t, free), rising(t, kicked), kicks)
-    assert shifts == pytest.approx(known, abs=0.01e-12)
+    assert shifts == approx(known, abs=0.01e-12)
 
 
 def test_sensitivity_from_a_kicked_sine():
@@ -54,14 +60,14 @@ def test_sensitivity_from_a_kicked_sine():
     shifts = jitter.kick_shifts(reference, rising(t, kicked), kicks)
     isf = jitter.Sensitivity(phases, shifts / charge, jitter.mean_period(reference))
     order = np.argsort(phases % PERIOD)
-    assert isf.values == pytest.approx(h[order], abs=0.02 * 8e3)
-    assert isf.rms() == pytest.approx(8e3 / math.sqrt(2), rel=0.05)
-    assert isf.at(PERIOD / 4) == pytest.approx(8e3, rel=0.05)
+    assert isf.values == approx(h[order], abs=0.02 * 8e3)
+    assert isf.rms() == approx(8e3 / math.sqrt(2), rel=0.05)
+    assert isf.at(PERIOD / 4) == approx(8e3, rel=0.05)
 
 
 def test_kick_phases_from_the_last_edge():
     reference = np.arange(10) * PERIOD
-    assert jitter.kick_phases(reference, [3.25 * PERIOD, 5.9 * PERIOD]) == pytest.approx(
+    assert jitter.kick_phases(reference, [3.25 * PERIOD, 5.9 * PERIOD]) == approx(
         [0.25 * PERIOD, 0.9 * PERIOD])
     with pytest.raises(jitter.JitterError):
         jitter.kick_phases(reference, [-1e-12])
@@ -82,7 +88,7 @@ def test_edge_shifts_one_edge_a_period():
     starts = np.arange(4) * 1e-9
     reference = starts + 50e-12
     moved = reference + np.array([1, -2, 0, 3]) * 1e-13
-    assert jitter.edge_shifts(reference, moved, starts, 1e-9) == pytest.approx(
+    assert jitter.edge_shifts(reference, moved, starts, 1e-9) == approx(
         np.array([1, -2, 0, 3]) * 1e-13)
     with pytest.raises(jitter.JitterError):
         jitter.edge_shifts(np.sort(np.r_[reference, 0.5e-9]), moved, starts, 1e-9)
@@ -93,12 +99,12 @@ def test_linearity_percent():
     single = jitter.Sensitivity(phases, np.sin(2 * np.pi * phases / PERIOD), PERIOD)
     double = jitter.Sensitivity(phases, 1.1 * np.sin(2 * np.pi * phases / PERIOD), PERIOD)
     assert jitter.linearity(single, single) == 0
-    assert jitter.linearity(single, double) == pytest.approx(10)
+    assert jitter.linearity(single, double) == approx(10)
 
 
 def test_edge_delay_within_a_period():
     kind = np.arange(10) * PERIOD
-    assert jitter.edge_delay(kind + 30e-12, kind, PERIOD) == pytest.approx(30e-12)
+    assert jitter.edge_delay(kind + 30e-12, kind, PERIOD) == approx(30e-12)
     assert jitter.edge_delay(kind, kind, PERIOD) == 0
 
 
@@ -115,13 +121,13 @@ def test_gathered_white_and_flicker():
     count, dt, h0, ohms = 16, PERIOD / 16, 5e3, 2.0
     noise = snapshots(count, 4e-24 * ohms ** 2, 1e-18 * ohms ** 2, frequency)
     flat = jitter.gathered({"a": np.full(count, h0)}, {"a": noise}, dt, ohms)
-    assert flat.white == pytest.approx(0.5 * h0 ** 2 * 4e-24 * PERIOD, rel=1e-3)
-    assert flat.flicker == pytest.approx((h0 * PERIOD) ** 2 * 1e-18 / frequency, rel=1e-6)
+    assert flat.white == approx(0.5 * h0 ** 2 * 4e-24 * PERIOD, rel=1e-3)
+    assert flat.flicker == approx((h0 * PERIOD) ** 2 * 1e-18 / frequency, rel=1e-6)
 
     # a sensitivity whose mean is zero lets no slow noise through
     swing = jitter.gathered({"a": h0 * np.r_[np.ones(8), -np.ones(8)]}, {"a": noise}, dt, ohms)
     assert np.all(swing.flicker < 1e-12 * flat.flicker)
-    assert swing.white == pytest.approx(flat.white)
+    assert swing.white == approx(flat.white)
 
 
 def test_gathered_refuses_mismatched_snapshots():
@@ -136,12 +142,12 @@ def test_gathered_refuses_mismatched_snapshots():
 def test_transfers_at_their_limits():
     f = np.geomspace(1e4, 156e6, 50)
     # a full reset with no pump hands each cycle's ring noise straight to the edge
-    assert jitter.ring_transfer(f, FREF, 0.0, 1.0) == pytest.approx(1.0)
-    assert jitter.pump_transfer(f, FREF, 0.0, 1.0) == pytest.approx(0.0)
-    assert jitter.reference_transfer(f, FREF, 0.0, 1.0) == pytest.approx(1.0)
+    assert jitter.ring_transfer(f, FREF, 0.0, 1.0) == approx(1.0)
+    assert jitter.pump_transfer(f, FREF, 0.0, 1.0) == approx(0.0)
+    assert jitter.reference_transfer(f, FREF, 0.0, 1.0) == approx(1.0)
     # with the pump on, the loop follows the reference and removes the ring's drift
     low = np.array([1e3])
-    assert jitter.reference_transfer(low, FREF, 0.2, 0.5)[0] == pytest.approx(1.0, rel=1e-3)
+    assert jitter.reference_transfer(low, FREF, 0.2, 0.5)[0] == approx(1.0, rel=1e-3)
     assert jitter.ring_transfer(low, FREF, 0.2, 0.5)[0] < 1e-6
     # a free ring with no injection gathers without bound
     assert jitter.ring_transfer(low, FREF, 0.0, 0.0)[0] > 1e8
@@ -154,16 +160,16 @@ def test_ring_increments_scale_with_the_ratio():
     f = jitter.grid()
     w16, fl16 = jitter.ring_increments(f, 1e-26, np.array([1e3, 1e9]), np.array([1e-30, 1e-36]), 16, FREF)
     w12, fl12 = jitter.ring_increments(f, 1e-26, np.array([1e3, 1e9]), np.array([1e-30, 1e-36]), 12, FREF)
-    assert w16 == pytest.approx(w12 * 16 / 12)
-    assert fl16 == pytest.approx(fl12 * (16 / 12) ** 2)
+    assert w16 == approx(w12 * 16 / 12)
+    assert fl16 == approx(fl12 * (16 / 12) ** 2)
     # a full reset: each cycle carries N white periods
-    assert jitter.integrate(f, w16 * jitter.ring_transfer(f, FREF, 0, 1)) == pytest.approx(
+    assert jitter.integrate(f, w16 * jitter.ring_transfer(f, FREF, 0, 1)) == approx(
         math.sqrt(16e-26 * (156e6 - 10e3) / (FREF / 2)), rel=1e-3)
 
 
 def test_integrate_a_flat_spectrum():
     f = jitter.grid()
-    assert jitter.integrate(f, np.full(f.size, 1e-30)) == pytest.approx(
+    assert jitter.integrate(f, np.full(f.size, 1e-30)) == approx(
         math.sqrt(1e-30 * (156e6 - 10e3)), rel=1e-4)
     with pytest.raises(jitter.JitterError):
         jitter.integrate(f[10:], np.full(f.size - 10, 1e-30))
@@ -176,21 +182,21 @@ def test_integrate_a_flat_spectrum():
 def test_pump_and_edge_errors():
     f = jitter.grid()
     white, flicker = jitter.pump_errors(f, 1e-24, np.full(f.size, 1e-26), 30e-12, 20e-6, FREF)
-    assert white[0] == pytest.approx(1e-24 * 30e-12 / (20e-6 ** 2 * FREF))
-    assert flicker[0] == pytest.approx(1e-26 * (30e-12 / 20e-6) ** 2)
+    assert white[0] == approx(1e-24 * 30e-12 / (20e-6 ** 2 * FREF))
+    assert flicker[0] == approx(1e-26 * (30e-12 / 20e-6) ** 2)
     white, _ = jitter.edge_errors(f, (0.3e-12) ** 2, np.zeros(f.size), FREF)
-    assert jitter.integrate(f, white) == pytest.approx(0.3e-12 * math.sqrt((156e6 - 10e3) / (FREF / 2)),
+    assert jitter.integrate(f, white) == approx(0.3e-12 * math.sqrt((156e6 - 10e3) / (FREF / 2)),
                                                        rel=1e-4)
 
 
 def test_bias_increments_through_the_slope():
     f = np.array([1e4])
     white, flicker = jitter.bias_increments(f, np.array([1e-14]), np.array([2e-14]), 16, 140e-12, FREF)
-    assert white[0] == pytest.approx((16 * 140e-12) ** 2 * 1e-14, rel=1e-6)
-    assert flicker[0] == pytest.approx(2 * white[0])
+    assert white[0] == approx((16 * 140e-12) ** 2 * 1e-14, rel=1e-6)
+    assert flicker[0] == approx(2 * white[0])
     # the cycle's average and its aliases leave the white level flat up to fref / 2
     edge, _ = jitter.bias_increments(np.array([FREF / 2]), np.array([1e-14]), np.array([0.0]), 16, 140e-12, FREF)
-    assert edge[0] == pytest.approx(white[0])
+    assert edge[0] == approx(white[0])
 
 
 def test_bias_referred_averages_the_two_rails():
@@ -202,8 +208,8 @@ def test_bias_referred_averages_the_two_rails():
                        2 * ones),
                "vbp": (frequency, {"n.xb.ndp": (1 * ones, 0 * ones)}, 1 * ones)}
     _, devices = jitter_decks.bias_referred(spectra)
-    assert devices["n.xb.ndp"][0] == pytest.approx((math.sqrt(1) + math.sqrt(1)) ** 2 / 4 * ones)
-    assert devices["n.xb.ndn"][0] == pytest.approx(0.25 * ones)
+    assert devices["n.xb.ndp"][0] == approx((math.sqrt(1) + math.sqrt(1)) ** 2 / 4 * ones)
+    assert devices["n.xb.ndn"][0] == approx(0.25 * ones)
     spectra["vbn"] = (frequency, spectra["vbn"][1], None)
     with pytest.raises(spice.SimError):
         jitter_decks.bias_referred(spectra)
@@ -220,7 +226,7 @@ def test_worst_in_both_orders():
 
 def test_phase_noise_of_a_known_timing_spectrum():
     # 1e-30 s^2/Hz at 5 GHz is (2 pi 5e9)^2 * 1e-30 / 2 rad^2/Hz
-    assert jitter.phase_noise_dbc(1e-30, 5e9) == pytest.approx(
+    assert jitter.phase_noise_dbc(1e-30, 5e9) == approx(
         10 * math.log10((2 * math.pi * 5e9) ** 2 * 1e-30 / 2))
 
 
@@ -257,11 +263,11 @@ def test_read_noise_raw(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_text(RAW)
     frequency, devices, inoise = spice.read_noise_raw(path)
-    assert frequency == pytest.approx([1e4, 1e5])
+    assert frequency == approx([1e4, 1e5])
     assert list(devices) == ["n.x0.nm1"]
-    assert devices["n.x0.nm1"][0] == pytest.approx([3e-16, 1.2e-16])
-    assert devices["n.x0.nm1"][1] == pytest.approx([2e-16, 2e-17])
-    assert inoise == pytest.approx([2e-14, 1e-14])
+    assert devices["n.x0.nm1"][0] == approx([3e-16, 1.2e-16])
+    assert devices["n.x0.nm1"][1] == approx([2e-16, 2e-17])
+    assert inoise == approx([2e-14, 1e-14])
 
 
 @pytest.mark.parametrize("broken", [
@@ -313,8 +319,8 @@ def test_model_bench_prints_the_estimate(tmp_path, monkeypatch, capsys):
     printed = dict(spice.parse(capsys.readouterr().out + "\nlicspine_done\n").values)
     worse = math.sqrt(5 * (2 + 1) * 1e-33 * (156e6 - 10e3))
     assert printed["jitter_ratio"] == 12
-    assert printed["jitter_ps"] == pytest.approx(worse * 1e12, rel=1e-3)
-    assert printed["jitter_ring_ps"] == pytest.approx(math.sqrt(3e-33 * (156e6 - 10e3)) * 1e12, rel=1e-3)
+    assert printed["jitter_ps"] == approx(worse * 1e12, rel=1e-3)
+    assert printed["jitter_ring_ps"] == approx(math.sqrt(3e-33 * (156e6 - 10e3)) * 1e12, rel=1e-3)
     assert (tmp_path / "jitter_spectra.csv").is_file()
 
     class Other:
@@ -334,10 +340,24 @@ def test_phase_noise_plot(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     fout, curves = plot_phase_noise.read(path)
     assert fout == {16: 5e9}
-    assert curves[(16, "ring")][:, 1] == pytest.approx([1e-30] * 3)
+    assert curves[(16, "ring")][:, 1] == approx([1e-30] * 3)
     path.write_text("ratio,source,freq_hz\n16,ring,1e4\n")
     with pytest.raises(SystemExit):
         plot_phase_noise.read(path)
     path.write_text("ratio,fout_hz,source,freq_hz,timing_psd\n")
     with pytest.raises(SystemExit):
         plot_phase_noise.read(path)
+
+
+def test_transfers_at_half_the_reference_rate():
+    # z = -1 puts every transfer on a value worked out by hand
+    f = np.array([FREF / 2])
+    assert jitter.ring_transfer(f, FREF, 0.2, 0.5)[0] == approx((2 / 2.8) ** 2)
+    assert jitter.reference_transfer(f, FREF, 0.2, 0.5)[0] == approx((1.2 / 2.8) ** 2)
+    assert jitter.pump_transfer(f, FREF, 0.2, 0.5)[0] == approx((0.2 / 2.8) ** 2)
+
+
+def test_mean_period_of_even_edges():
+    assert jitter.mean_period([0.0, 200e-12, 400e-12, 600e-12]) == approx(200e-12)
+    with pytest.raises(jitter.JitterError):
+        jitter.mean_period([0.0, 200e-12])

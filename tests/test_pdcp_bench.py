@@ -3,6 +3,8 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
+import functools
+
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -10,6 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import pdcp  # noqa: E402
 from licspine import pdcp_measure as pm  # noqa: E402
 from licspine import spice  # noqa: E402
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 # every figure of a run at wire_scale 1, in the order printed
 FULL = ["icp_ua", "icp_up_min_ua", "icp_dn_min_ua", "icp_per_cap_v_per_us", "dead_zone_ps",
@@ -116,39 +122,39 @@ def test_full_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     pdcp.main()
     figures = printed(capsys.readouterr().out)
     assert list(figures) == FULL
-    assert figures["static_phase_ps"] == pytest.approx(0.8)
-    assert figures["offset_code0_ps"] == pytest.approx(2.0)
-    assert figures["select_lead_ps"] == pytest.approx(45.0)
-    assert figures["select_close_wire2_ps"] == pytest.approx(90.0)
+    assert figures["static_phase_ps"] == approx(0.8)
+    assert figures["offset_code0_ps"] == approx(2.0)
+    assert figures["select_lead_ps"] == approx(45.0)
+    assert figures["select_close_wire2_ps"] == approx(90.0)
     # worst seed 0.8 ps, half of the stub's 0.6 ps LSB and seed 8's mux move of 0.4 ps
-    assert figures["mux_offset_nominal_ps"] == pytest.approx(1.0)
-    assert figures["mux_mismatch_max_ps"] == pytest.approx(0.4)
-    assert figures["static_offset_budget_ps"] == pytest.approx(1.5)
-    assert figures["spur_over_seeds_dbc"] == pytest.approx(20 * np.log10(1.5e-12 * 5e9))
+    assert figures["mux_offset_nominal_ps"] == approx(1.0)
+    assert figures["mux_mismatch_max_ps"] == approx(0.4)
+    assert figures["static_offset_budget_ps"] == approx(1.5)
+    assert figures["spur_over_seeds_dbc"] == approx(20 * np.log10(1.5e-12 * 5e9))
     assert sorted(call[1] for call in calls if call[0] == "mux" and call[2]) == list(pdcp.SEEDS)
     assert ("mux", None, False) in calls
-    assert figures["bench_cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-4)
+    assert figures["bench_cpu_minutes"] == approx(figures["bench_cpu_s"] / 60, rel=1e-4)
     assert sorted(call[1] for call in calls if call[0] == "curve") == pdcp.CURVE_VCTRL
     assert ("settle", tuple(pdcp.CURVE_VCTRL)) in calls and ("trim", tuple(pdcp.TRIM_CODES)) in calls
-    assert figures["trim_settle_ps"] == pytest.approx(0.05)
+    assert figures["trim_settle_ps"] == approx(0.05)
     assert ("offset", 1) in calls and ("wire2", 1) in calls
     assert ("window",) in calls and ("lor",) in calls
     assert ("seed", 1, False, False) in calls
     assert all(call[3] for call in calls if call[0] == "seed" and call[2])
     assert [call[1] for call in calls if call[0] == "end"] == list(pdcp.RANGE_ENDS)
-    assert figures["end_low_static_phase_ps"] == pytest.approx(0.9 + pdcp.RANGE_ENDS[0])
-    assert figures["end_high_offset_code0_ps"] == pytest.approx(10 * pdcp.RANGE_ENDS[1])
+    assert figures["end_low_static_phase_ps"] == approx(0.9 + pdcp.RANGE_ENDS[0])
+    assert figures["end_high_offset_code0_ps"] == approx(10 * pdcp.RANGE_ENDS[1])
 
 
 def test_doubled_wire_runs_what_static_phase_and_the_window_search_need(monkeypatch, tmp_path, capsys):
     calls = stub_bench(monkeypatch, tmp_path, 2.0)
     pdcp.main()
     figures = printed(capsys.readouterr().out)
-    assert figures["static_phase_ps"] == pytest.approx(0.8)
+    assert figures["static_phase_ps"] == approx(0.8)
     assert figures["trim_cover_margin_ps"] < 0
-    assert figures["window_late_ps"] == pytest.approx(14.0)
-    assert figures["window_early_min_ps"] == pytest.approx(-12.8)
-    assert figures["window_late_max_ps"] == pytest.approx(14.8)
+    assert figures["window_late_ps"] == approx(14.0)
+    assert figures["window_early_min_ps"] == approx(-12.8)
+    assert figures["window_late_max_ps"] == approx(14.8)
     assert "offset_wire2_settled" not in figures and "select_lead_wire2_ps" not in figures
     assert "static_offset_budget_ps" not in figures and not any(call[0] == "mux" for call in calls)
     assert [call[1] for call in calls if call[0] == "curve"] == [0.35]
@@ -222,7 +228,7 @@ def test_walk_trim_settles_on_the_pair_that_straddles_the_threshold():
     codes, zeros = pdcp.walk_trim(measure, lambda k: -5.0 + 0.64 * k, 1.0, -16, 15)
     # -5 + 0.64 k crosses 1.0 between codes 9 (0.76) and 10 (1.40)
     assert codes == (9, 10)
-    assert zeros == pytest.approx((0.76, 1.40))
+    assert zeros == approx((0.76, 1.40))
     assert asked == [[9, 10]]
 
 
@@ -236,9 +242,9 @@ def test_walk_trim_recovers_from_a_poor_guess_either_way():
 
 def test_walk_trim_stops_at_either_end_of_the_range():
     measure, _ = linear_trim(-20.0)
-    assert pdcp.walk_trim(measure, lambda k: -20.0 + 0.64 * k, 1.0, -16, 15) == ((15, 15), (pytest.approx(-10.4),) * 2)
+    assert pdcp.walk_trim(measure, lambda k: -20.0 + 0.64 * k, 1.0, -16, 15) == ((15, 15), (approx(-10.4),) * 2)
     measure, _ = linear_trim(20.0)
-    assert pdcp.walk_trim(measure, lambda k: 20.0 + 0.64 * k, 1.0, -16, 15) == ((-16, -16), (pytest.approx(9.76),) * 2)
+    assert pdcp.walk_trim(measure, lambda k: 20.0 + 0.64 * k, 1.0, -16, 15) == ((-16, -16), (approx(9.76),) * 2)
 
 
 def test_walk_trim_refuses_a_trim_that_moves_the_wrong_way_or_garbled_figures():
@@ -260,10 +266,10 @@ def test_walk_trim_refuses_a_trim_that_moves_the_wrong_way_or_garbled_figures():
 
 
 def test_worst_offset_takes_the_larger_magnitude_in_either_order():
-    assert pdcp.worst_offset([1.0, -3.0]) == pytest.approx(3.0)
-    assert pdcp.worst_offset([-3.0, 1.0]) == pytest.approx(3.0)
-    assert pdcp.worst_offset([2.5, 0.5]) == pytest.approx(2.5)
-    assert pdcp.worst_offset([0.5, 2.5]) == pytest.approx(2.5)
+    assert pdcp.worst_offset([1.0, -3.0]) == approx(3.0)
+    assert pdcp.worst_offset([-3.0, 1.0]) == approx(3.0)
+    assert pdcp.worst_offset([2.5, 0.5]) == approx(2.5)
+    assert pdcp.worst_offset([0.5, 2.5]) == approx(2.5)
     for bad in ([], [1.0, float("nan")], [[1.0, 2.0]]):
         with pytest.raises(ValueError):
             pdcp.worst_offset(bad)
@@ -296,8 +302,8 @@ def window_edges(tmp_path):
 def test_window_edges_near(monkeypatch, tmp_path, early, late):
     runs = window_stub(monkeypatch, early, late, lag=0.05)
     edges = window_edges(tmp_path)
-    assert edges["early"] == pytest.approx(early, abs=1.0)
-    assert edges["late"] == pytest.approx(late, abs=1.0)
+    assert edges["early"] == approx(early, abs=1.0)
+    assert edges["late"] == approx(late, abs=1.0)
     assert [name for name, _ in runs] == ["window_coarse", "window_fine"]
     assert len(runs[0][1]) == 10
 
@@ -305,13 +311,13 @@ def test_window_edges_near(monkeypatch, tmp_path, early, late):
 def test_window_edge_beyond_the_near_grid(monkeypatch, tmp_path):
     runs = window_stub(monkeypatch, -12.3, 31.2)
     edges = window_edges(tmp_path)
-    assert edges["late"] == pytest.approx(31.2, abs=1.0)
-    assert edges["early"] == pytest.approx(-12.3, abs=1.0)
+    assert edges["late"] == approx(31.2, abs=1.0)
+    assert edges["early"] == approx(-12.3, abs=1.0)
     assert runs[1] == ("window_coarse_far", [26.0, 30.0, 34.0, 38.0])
 
     runs = window_stub(monkeypatch, -29.0, 14.6)
     edges = window_edges(tmp_path)
-    assert edges["early"] == pytest.approx(-29.0, abs=1.0)
+    assert edges["early"] == approx(-29.0, abs=1.0)
     assert runs[1] == ("window_coarse_far", [-38.0, -34.0, -30.0, -26.0])
 
 
@@ -337,12 +343,12 @@ def test_seed_spread_of_thresholds_and_static_phase():
               10: {"threshold": 3.0, "zeros": (1.0, 2.0)}}
     spread = pdcp.seed_spread(chosen)
     assert spread["seed_count"] == 2
-    assert spread["seed_threshold_mean_ps"] == pytest.approx(2.0)
-    assert spread["seed_threshold_sigma_ps"] == pytest.approx(2 ** 0.5)
+    assert spread["seed_threshold_mean_ps"] == approx(2.0)
+    assert spread["seed_threshold_sigma_ps"] == approx(2 ** 0.5)
     assert (spread["seed_threshold_min_ps"], spread["seed_threshold_max_ps"]) == (1.0, 3.0)
     # static phase takes the larger magnitude of the two codes, so -4 counts as 4
-    assert spread["seed_static_phase_mean_ps"] == pytest.approx(3.0)
-    assert spread["seed_static_phase_sigma_ps"] == pytest.approx(2 ** 0.5)
+    assert spread["seed_static_phase_mean_ps"] == approx(3.0)
+    assert spread["seed_static_phase_sigma_ps"] == approx(2 ** 0.5)
     with pytest.raises(ValueError):
         pdcp.seed_spread({9: chosen[9]})
     with pytest.raises(ValueError):
@@ -357,11 +363,11 @@ def binary_delays(sign_units, minus_one):
 
 def test_sign_step_from_code_minus_one_and_from_the_weights():
     step, added = pdcp.sign_step(binary_delays(33, -1.5))
-    assert step == pytest.approx(1.5e-12) and added == pytest.approx(2e-12)
-    assert pdcp.trim_weights(binary_delays(33, -1.5)) == pytest.approx([1e-12, 2e-12, 4e-12, 8e-12, 16e-12, 33e-12])
+    assert step == approx(1.5e-12) and added == approx(2e-12)
+    assert pdcp.trim_weights(binary_delays(33, -1.5)) == approx([1e-12, 2e-12, 4e-12, 8e-12, 16e-12, 33e-12])
     # a code -1 that lands after code 0 steps back
-    assert pdcp.sign_step(binary_delays(29, 0.8))[0] == pytest.approx(-0.8e-12)
-    assert pdcp.sign_step(binary_delays(29, 0.8))[1] == pytest.approx(-2e-12)
+    assert pdcp.sign_step(binary_delays(29, 0.8))[0] == approx(-0.8e-12)
+    assert pdcp.sign_step(binary_delays(29, 0.8))[1] == approx(-2e-12)
 
 
 def test_sign_step_refuses_a_trim_run_without_its_codes():
@@ -403,8 +409,8 @@ def test_first_code_arrives_after_the_operating_point():
         values = [float(x) for x in sources["Vtrim%d" % k].split("pwl(")[1].rstrip(")").split()]
         times, levels = values[0::2], values[1::2]
         assert levels[0] == 0.0 and times[0] == 0.0
-        assert np.interp(pdcp.FIRST - 0.2e-9, times, levels) == pytest.approx(0.7 * first)
-        assert np.interp(pdcp.FIRST + pdcp.TREF - 0.2e-9, times, levels) == pytest.approx(0.7 * second)
+        assert np.interp(pdcp.FIRST - 0.2e-9, times, levels) == approx(0.7 * first)
+        assert np.interp(pdcp.FIRST + pdcp.TREF - 0.2e-9, times, levels) == approx(0.7 * second)
         if first:
             rise = times[levels.index(0.7)]
             assert pdcp.FIRST - pdcp.TREF / 4 - pdcp.EDGE <= rise <= pdcp.FIRST - pdcp.TREF / 4 + pdcp.EDGE
@@ -452,7 +458,7 @@ CORNER = SimpleNamespace(name="tt_0p70v_25c", vdd=0.7, wire_scale=1.0, preamble=
 @pytest.mark.parametrize("shift", [8.2, -9.0])
 def test_port_shift_reads_the_seeds_offset_from_its_target(monkeypatch, tmp_path, shift):
     detector(monkeypatch, 0.0, 0.0, shift=shift)
-    assert pdcp.port_shift(CORNER, 3, {}, CAL, 2.5, tmp_path) == pytest.approx(shift, abs=0.01)
+    assert pdcp.port_shift(CORNER, 3, {}, CAL, 2.5, tmp_path) == approx(shift, abs=0.01)
 
 
 def test_port_shift_without_a_feedback_edge_fails(monkeypatch, tmp_path):
@@ -490,12 +496,12 @@ def test_range_end_reads_the_threshold_to_half_a_ps(monkeypatch, tmp_path, thres
     delay = {0: 80e-12}
     weights = [0.9e-12 * (1 << k) for k in range(5)] + [28.8e-12]
     end = pdcp.range_end(CORNER, 0.24, CAL, delay, weights, tmp_path)
-    assert end["threshold"] == pytest.approx(expected, abs=0.01)
-    assert end["offset0"] == pytest.approx(9.0, abs=0.01)
+    assert end["threshold"] == approx(expected, abs=0.01)
+    assert end["offset0"] == approx(9.0, abs=0.01)
     # zero charge at 9 + 0.9 code straddles the threshold as read
     low, high = end["codes"]
     assert high == low + 1 and 9.0 + 0.9 * low < end["threshold"] <= 9.0 + 0.9 * high
-    assert end["static"] == pytest.approx(max(abs(9.0 + 0.9 * k) for k in (low, high)), abs=0.02)
+    assert end["static"] == approx(max(abs(9.0 + 0.9 * k) for k in (low, high)), abs=0.02)
     scans = [targets for name, targets in calls if name.startswith("scan")]
     assert len(scans) == 2 and len(scans[1]) == 4
 
@@ -516,7 +522,7 @@ def test_seed_run_aims_its_first_run_at_the_threshold(monkeypatch, tmp_path, shi
     assert min(first) < -0.4 < max(first)
     low, high = found["codes"]
     assert 8.5 + 0.9 * low < found["threshold"] <= 8.5 + 0.9 * high
-    assert found["threshold"] == pytest.approx(-0.4, abs=1.3)
+    assert found["threshold"] == approx(-0.4, abs=1.3)
 
 
 def test_renamed_moves_terminals_only():
@@ -571,21 +577,21 @@ def test_loop_select_deck_draws_its_path_last_and_drives_no_sel():
     times, levels = wave("Vwinsrc")
     for t, cyc in zip(deck.times, deck.cycles):
         port = t + cyc["e"] * 1e-12
-        assert np.interp(port - 20e-12, times, levels) == pytest.approx(0.7)
-        assert np.interp(port + 20e-12, times, levels) == pytest.approx(0.0)
-        assert np.interp(port + pdcp.TREF / 2 + 20e-12, times, levels) == pytest.approx(0.7)
+        assert np.interp(port - 20e-12, times, levels) == approx(0.7)
+        assert np.interp(port + 20e-12, times, levels) == approx(0.0)
+        assert np.interp(port + pdcp.TREF / 2 + 20e-12, times, levels) == approx(0.7)
     # setb clears only the window without a reference, at the bound
     times, levels = wave("Vsetbsrc")
     shut = deck.closes()
-    assert np.all(np.interp(shut[:2], times, levels) == pytest.approx(0.7))
-    assert np.interp(shut[2] + 30e-12, times, levels) == pytest.approx(0.0)
-    assert np.interp(shut[2] + pdcp.BOUND_PULSE + 20e-12, times, levels) == pytest.approx(0.7)
+    assert np.all(np.interp(shut[:2], times, levels) == approx(0.7))
+    assert np.interp(shut[2] + 30e-12, times, levels) == approx(0.0)
+    assert np.interp(shut[2] + pdcp.BOUND_PULSE + 20e-12, times, levels) == approx(0.7)
     # fb falls half a period after the later of its edge and ref's
     times, levels = wave("Vfbsrc")
     for t, cyc, hold in zip(deck.times, deck.cycles, (0.0, 20e-12, 0.0)):
         edge = t + cyc["e"] * 1e-12
-        assert np.interp(edge + hold + pdcp.HALF - 8e-12, times, levels) == pytest.approx(0.7)
-        assert np.interp(edge + hold + pdcp.HALF + 8e-12, times, levels) == pytest.approx(0.0)
+        assert np.interp(edge + hold + pdcp.HALF - 8e-12, times, levels) == approx(0.7)
+        assert np.interp(edge + hold + pdcp.HALF + 8e-12, times, levels) == approx(0.0)
 
 
 def test_ideal_select_deck_keeps_the_ideal_source():
@@ -612,13 +618,13 @@ def test_select_window_against_the_mux_edges():
     sel = square(t, [0.930e-9], [1.070e-9])
     found = pdcp.select_window(t, ref, fbi, sel, 0.35, 0.5e-9, 1.5e-9)
     # lead 60 ps before fbi, close 70 ps after the later edge, ref
-    assert found["lead"] == pytest.approx(60e-12, abs=0.2e-12)
-    assert found["close"] == pytest.approx(70e-12, abs=0.2e-12)
+    assert found["lead"] == approx(60e-12, abs=0.2e-12)
+    assert found["close"] == approx(70e-12, abs=0.2e-12)
     # fbi later than ref: the close counts from fbi
     late = square(t, [1.020e-9], [1.12e-9])
     found = pdcp.select_window(t, ref, late, sel, 0.35, 0.5e-9, 1.5e-9)
-    assert found["lead"] == pytest.approx(90e-12, abs=0.2e-12)
-    assert found["close"] == pytest.approx(50e-12, abs=0.2e-12)
+    assert found["lead"] == approx(90e-12, abs=0.2e-12)
+    assert found["close"] == approx(50e-12, abs=0.2e-12)
 
 
 def test_select_window_refuses_a_second_window_none_or_garbled_input():

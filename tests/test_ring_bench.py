@@ -3,11 +3,17 @@
 import sys
 from pathlib import Path
 
+import functools
+
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ring  # noqa: E402
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 
 def ladder(band0_ghz, step_ghz=0.3):
@@ -34,5 +40,5 @@ def test_band_near_5g(monkeypatch, band0, band, halves):
     monkeypatch.setattr(ring, "run_tuning", stub)
     found, freq = ring.band_near_5g(object())
     assert found == band
-    assert freq == pytest.approx((band0 + 0.3 * band) * 1e9)
+    assert freq == approx((band0 + 0.3 * band) * 1e9)
     assert len(calls) == halves and calls[0] == ring.GROUPS[1][0]

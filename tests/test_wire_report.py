@@ -2,11 +2,17 @@ import math
 import sys
 from pathlib import Path
 
+import functools
+
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import wire_report  # noqa: E402
+
+# pytest.approx's default absolute tolerance of 1e-12 would pass any value in seconds
+# or farads, so every comparison here is relative unless it says otherwise
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 
 LIMITS = """
 kind = "models"
@@ -102,18 +108,18 @@ def point(bench="ring", corner="tt_0p70v_25c", scale=1, root_label=None):
 # margins
 
 def test_margin_below_a_floor_and_a_ceiling():
-    assert wire_report.margin(5.2, low=5.0) == pytest.approx(0.2)
-    assert wire_report.margin(4.6, low=5.0) == pytest.approx(-0.4)
-    assert wire_report.margin(3.6, high=3.75) == pytest.approx(0.15)
-    assert wire_report.margin(4.0, high=3.75) == pytest.approx(-0.25)
+    assert wire_report.margin(5.2, low=5.0) == approx(0.2)
+    assert wire_report.margin(4.6, low=5.0) == approx(-0.4)
+    assert wire_report.margin(3.6, high=3.75) == approx(0.15)
+    assert wire_report.margin(4.0, high=3.75) == approx(-0.25)
 
 
 def test_margin_with_both_limits_takes_the_nearer_side():
-    assert wire_report.margin(0.5, 0, 2) == pytest.approx(0.5)
-    assert wire_report.margin(1.7, 0, 2) == pytest.approx(0.3)
-    assert wire_report.margin(-1.0, 0, 2) == pytest.approx(-1.0)
-    assert wire_report.margin(2.5, 0, 2) == pytest.approx(-0.5)
-    assert wire_report.margin(-12.0, -10, 10) == pytest.approx(-2.0)
+    assert wire_report.margin(0.5, 0, 2) == approx(0.5)
+    assert wire_report.margin(1.7, 0, 2) == approx(0.3)
+    assert wire_report.margin(-1.0, 0, 2) == approx(-1.0)
+    assert wire_report.margin(2.5, 0, 2) == approx(-0.5)
+    assert wire_report.margin(-12.0, -10, 10) == approx(-2.0)
     assert wire_report.margin(0, 0, 0) == 0
 
 
