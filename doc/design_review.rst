@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N4
      - Static phase held on the pdcp bench's own draws only. On eight further seeds it read 12.99, 11.42 and 14.90 ps at tt, ss and ff against 5, with a seed at the trim's end stop at every corner and, at ss, a seed on an ``early`` threshold of 5.14 ps around a nominal 3.69 ps.
      - serious
-     - As M4: the threshold's nominal value and spread were brought to about zero and 1.4 ps at ss, and a six-bit trim built (M4, landed in commit 5dd0ece). ``make pdcp-draws`` runs the pdcp bench on seeds 9 to 24 at ss outside CI; on today's circuits it gives 11.46 ps worst, four seeds above 5 ps, and a threshold sigma of 3.10 ps (run ``pdcp_draws_ss``).
+     - As M4: the threshold's nominal value and spread were brought to about zero and 1.4 ps at ss, and a six-bit trim built (M4, landed in commit 5dd0ece). ``make pdcp-draws`` runs the pdcp bench on seeds 9 to 24 at ss outside CI; on the merged circuits it gives 3.76 ps worst, no seed above 5 ps, and a threshold sigma of 1.52 ps (run ``pdcp_draws_ss`` on commit d1758f4).
      - *Pending*: ``static_phase_draws``, ``trim_cover``.
    * - N5
      - The loop bench could not simulate N = 14 at ss: its fast settling run stopped at 17.79 ns in "timestep too small" in the middle of a ring cycle.

@@ -175,8 +175,9 @@ module licspine_regs #(
       en              <= en_next;
       ref_run         <= en_next && !ref_dead_next;
 
-      // The filter holds vctrl through standby, so the wake may start from it. After a
-      // reference timeout or a power-down it may have run off, so it is preset again.
+      // The wake starts from the vctrl that the filter kept through standby. It is held
+      // only while cold: at 105 C it drifts 1 to 2 mV/us (standby_hold in signoff/pending).
+      // After a reference timeout or a power-down it may have run off, so it is preset again.
       if (!enable_next || ref_dead_next)
         keep_vctrl <= 1'b0;
       else if (standby_next && !standby)

@@ -1,6 +1,6 @@
 # licspine
 
-licspine is a multiplying DLL and its clock spine for the PHY of a wide stacked-memory interface, on ASAP7 at 0.7 V ±5% from 0 to 105 °C. A 312.5 MHz reference is multiplied by N = 12 to 16 to 3.75 to 5.0 GHz. The ring oscillator's feedback edge is replaced by the reference edge once every N cycles, so the phase error that the ring gathers is thrown away each reference cycle, and a charge pump on one capacitor trims the ring's frequency. The clock then crosses three segments of a thick copper spine whose reflections pull the duty cycle toward 50%, after "A 5GHz Duty-Cycle Correcting Clock Distribution Network for the POWER6 Microprocessor" (ISSCC Digest of Technical Papers, paper 21.3).
+licspine is a multiplying DLL and its clock spine for the PHY of a wide stacked-memory interface, on ASAP7 at 0.7 V ±5% from 0 to 105 °C. A 312.5 MHz reference is multiplied by N = 12 to 16 to 3.75 to 5.0 GHz. The ring oscillator's feedback edge is replaced by the reference edge once every N cycles, so the phase error that the ring gathers is thrown away each reference cycle, and a charge pump on one capacitor trims the ring's frequency. The clock then crosses three segments of a thick copper spine whose reflections pull the duty cycle toward 50% at 5.0 GHz, after "A 5GHz Duty-Cycle Correcting Clock Distribution Network for the POWER6 Microprocessor" (ISSCC Digest of Technical Papers, paper 21.3); at 3.75 GHz they push it away from 50% (`doc/spine.md`).
 
 It is a pre-layout design on the kit's predictive FinFET models. Circuits are hand-written SPICE subcircuits in `circuits/`, benches are Python scripts that write plain ngspice decks, the loop's control logic is synthesisable SystemVerilog in `rtl/` (`doc/logic.md`), and `licspine/model.py` is an edge-by-edge Python model of the loop whose parameters come from short transistor runs of the blocks at each corner.
 
@@ -56,7 +56,7 @@ Figures from the runs named in each row. "Schematic" means transistor-level netl
 | filter_preset (mV from vdd/2), own row | ±10 | -2.43 | -3.76 | -1.82 | same | schematic |
 | bandwidth (MHz) | ≤ 31 | 17.7 | 11.1 | 21.2 | model bench, same CI run | model |
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
-| relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
+| relock (cycles), after 1 µs of standby with vctrl held (model); at 105 °C vctrl drifts 1 to 2 mV/µs, so a standby longer than about 28 µs at ss relocks in more than 40 cycles (`standby_hold`) | ≤ 40 | 29 | 29 | 29 | same | model |
 | model_agreement (%) | ≤ 20 | 8.16 | 30.89 | 15.52 | loop bench against the model on its own step fit, same CI run (4.59, 26.50 and 9.49 in runs v_loop_*) | model and schematic |
 | jitter (ps), estimate | ≤ 3.5 at ss | not run | 2.75 (N = 12) | not run | model bench, same CI run and run bias_model_ss (`doc/datasheet.md`, Jitter; 5.52 in run jit_model_ss on the 50 kΩ divider) | model estimate |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |

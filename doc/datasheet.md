@@ -70,7 +70,7 @@ The upper level `licspine` (`circuits/licspine.sp`) has these ports. The control
 | filter_preset (mV from vdd/2), own row | ±10 | -2.43 | -3.76 | -1.82 | same | schematic |
 | bandwidth (MHz) | ≤ 31 | 17.7 | 11.1 | 21.2 | model bench, same CI run | model |
 | cold_lock (µs) | ≤ 2 | 1.89 | 1.75 | 2.03 | same, the logic deciding | model |
-| relock (cycles) | ≤ 40 | 29 | 29 | 29 | same | model |
+| relock (cycles), after 1 µs of standby with vctrl held (model); at 105 °C vctrl drifts 1 to 2 mV/µs, so a standby longer than about 28 µs at ss relocks in more than 40 cycles (`standby_hold`) | ≤ 40 | 29 | 29 | 29 | same | model |
 | model_agreement (%) | ≤ 20 | 8.16 | 30.89 | 15.52 | loop bench against the model on its own step fit, same CI run (4.59, 26.50 and 9.49 in runs v_loop_*) | model and schematic |
 | jitter (ps), estimate | ≤ 3.5 at ss | not run | 2.75 (N = 12) | not run | model bench, same CI run and run bias_model_ss (`doc/datasheet.md`, Jitter; 5.52 in run jit_model_ss on the 50 kΩ divider) | model estimate |
 | logic_bench (failed cases) | 0 | 0 of 26 | | | logic bench on the recorded typical fit from before the merge, run m6_logic (22 of 26 on a fit of the merged circuits, `signoff/pending` logic_merged_fit) | model and RTL |
@@ -91,7 +91,7 @@ Runs `two_tt`, `two_ss` and `two_ff` (`signoff sim signoff/licspine.toml loop --
 
 On the merged circuits (the threshold revision with the six-bit trim, the mux's mutex and handover gate and the detector's close reset, commit 5dd0ece on) runs m3_loop_tt, m4_loop_ss and m3_loop_ff gave first comparisons of -55.84 and +56.05 ps at tt, -56.02 and +55.98 ps at ss and -56.16 and +56.08 ps at ff, travels of 0.966 to 1.070 and settled errors of -0.80 to -2.49 ps against offsets of -0.21, -0.64 and -0.79 ps at codes -4, -3 and -8. The spur was -36.37, -36.66 and -35.86 dBc, because the injected edge leaves the mux about 2 ps later than the ring's own edge would, which `early` does not see (`doc/failures.md`). Model agreement was 11.80, 21.52 and 10.54%, and the bench took 74.9, 62.7 and 84.3 CPU minutes. The ss run had 24 settling cycles and the tt and ff runs 16, which CI now runs as 24.
 
-The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner on the bench's eight seeds with the code that `early` picks, including seeds that stop at an end of the trim. On 16 further seeds at ss (run `pdcp_draws_ss`) it reaches 11.46 ps, with four seeds above 5 ps, so the row holds on the bench's draws only (`static_phase_draws`). The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 16.8 ps at slow when wire loads double (run `s4_pdcp`); both are in `signoff/pending`.
+The pdcp bench settles each mismatch seed's pump bias on its own before it measures the seed, because the pump's switched-capacitor reference takes hundreds of ns to settle and a seed's reference amplifier can move it by 0.1 V. Static phase then meets its limit at every corner on the bench's eight seeds with the code that `early` picks, including seeds that stop at an end of the trim. On 16 further seeds at ss (seeds 9 to 24, run `pdcp_draws_ss` on the merged circuits of commit d1758f4) it reaches 3.76 ps, with no seed above 5 ps, but those seeds were not run at tt and ff and the trim cover over them is -1.70 ps (`static_phase_draws`). The trim does not cover the needed trim's mean ± 4σ over seeds (`trim_cover`), and the offset moves by 16.8 ps at slow when wire loads double (run `s4_pdcp`); both are in `signoff/pending`.
 
 Lock can sit anywhere from 0.24 to 0.43 V of vctrl over N = 12 to 16 and the three corners (0.289 to 0.416 V at tt, 0.243 to 0.430 V at ss, 0.310 to 0.429 V at ff), from the ring bench's tuning tables and the band search's rule (`benches/lock_range.py`, ring bench runs of this commit's ring). The pump's zero-charge point still moves by about 7 ps between mid-rail and those ends, and the trim takes it up, so static phase after trim stays within 3.3 ps there without mismatch (the range-end rows above). With doubled wire loads the range widens to 0.222 to 0.437 V.
 
@@ -221,7 +221,7 @@ At the corner crossings (slow devices at 0 °C, fast devices at 105 °C on 0.665
 | power-up at N = 12 and 16 | lock within 2 µs with the ring at the search's worst residual and 3% and 6% off, no `lor` during acquisition, no lost edge |
 | N = 12 to 16 | lock at every ratio, ring within 0.5% of its target |
 | ratio changes | a change while running and one in standby rerun the search |
-| standby | relock within 40 cycles from kept codes, band and trim kept |
+| standby | relock within 40 cycles from kept codes after 1 µs of standby with vctrl held by the model, band and trim kept |
 | search that cannot succeed, `div` stopping in a search | `cal_fail`, lock low |
 | lost reference, reference stopping in a window, enable with no reference | `lor`, lock cleared, relock on return |
 | untrimmed offset beyond `wide` | the trim settles and lock follows |

@@ -63,7 +63,7 @@ When the reference comes back after the `ref_clk` watchdog has fired, the `ref_c
 
 ## Standby and ratio changes
 
-In standby `en` is low and the `ref_clk` logic is held in reset, so `rst`, `injen`, `track`, `preset` and lock are low. The band, trim, ratio and settled state are kept, and so is vctrl, which the filter capacitor holds with the pump and preset switch off. On the wake the sequencer relocks from the kept codes as above, but without the preset. The register block raises `keep_vctrl` when standby is written and clears it when the `ref_clk` watchdog fires or the block is disabled, because vctrl may have run off then. The flag crosses with the other settings, so the sequencer waits `SYNC_CYCLES` (4) after leaving reset before it decides on the preset. At ss the model bench's relock took 44.9 cycles with the preset on the wake, since vctrl then started 29 mV from its lock value and the ring 2% fast, and 28 to 29 cycles without it.
+In standby `en` is low and the `ref_clk` logic is held in reset, so `rst`, `injen`, `track`, `preset` and lock are low. The band, trim, ratio and settled state are kept. vctrl is kept by the filter capacitor with the pump and preset switch off, but it is held only while cold: at 105 °C the preset switch leaks the divider's floating midpoint into vctrl at 1 to 2 mV/µs (design review P1), so a wake after a standby longer than about 28 µs at ss relocks in more than 40 cycles (`standby_hold` in `signoff/pending`). On the wake the sequencer relocks from the kept codes as above, but without the preset. The register block raises `keep_vctrl` when standby is written and clears it when the `ref_clk` watchdog fires or the block is disabled, because vctrl may have run off then. The flag crosses with the other settings, so the sequencer waits `SYNC_CYCLES` (4) after leaving reset before it decides on the preset. At ss the model bench's relock took 44.9 cycles with the preset on the wake, since vctrl then started 29 mV from its lock value and the ring 2% fast, and 28 to 29 cycles without it.
 
 Any write that changes RATIO marks the kept band stale. `nsel` changes only during the preset, while `rst` holds the divider, and a full search follows. A change made while running restarts the sequencer at once, and a change made in standby is taken on the wake. A RATIO write outside 12 to 16 is refused with `ratio_err`, and the old value stays.
 

@@ -171,9 +171,9 @@ The code-0 offset still moves -1.58 ps at ss when the wire loads double, against
 
 ### Seeds beyond the bench's eight
 
-`make pdcp-draws` runs the bench at ss on seeds 9 to 24, which no CI run draws (run `pdcp_draws_ss`, on commit f2d23ab's netlists, `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c --at wire_scale=1` with `PDCP_SEEDS=9-24`, 43.7 CPU minutes). The nominal figures are those of run `s3_pdcp`, and the seeds give the design's spread rather than the bench's present draws.
+`make pdcp-draws` runs the bench at ss on seeds 9 to 24, which no CI run draws. On the merged circuits (run `pdcp_draws_ss` on commit d1758f4) the worst static phase is 3.76 ps, with a mean of 1.84 ps and σ 0.86 ps, the seeds' `early` thresholds sit at -0.49 ps with σ 1.52 ps, and the trim cover over those seeds is -1.70 ps; tt and ff were not run. The table below is the same run on the circuits before the merge (run `pdcp_draws_ss`, on commit f2d23ab's netlists, `signoff sim signoff/licspine.toml pdcp --corner ss_0p665v_105c --at wire_scale=1` with `PDCP_SEEDS=9-24`, 43.7 CPU minutes). The nominal figures are those of run `s3_pdcp`, and the seeds give the design's spread rather than the bench's present draws.
 
-| figure over seeds 9 to 24 at ss | value |
+| figure over seeds 9 to 24 at ss, commit f2d23ab's circuits, before the merge | value |
 |---|---|
 | `early` threshold, mean and σ (ps) | 1.34, 3.10 |
 | `early` threshold, lowest and highest (ps) | -4.56, 5.15 |
@@ -183,7 +183,7 @@ The code-0 offset still moves -1.58 ps at ss when the wire loads double, against
 | trim needed, mean and σ (ps) | -1.55, 7.38 |
 | trim cover margin, mean ± 4σ (ps) | -20.1 |
 
-Two seeds stop at the trim's bottom code with their zero-charge point 2.9 and 8.2 ps beyond their thresholds (seeds 15 and 24), and two others settle on thresholds of 4.87 and 5.15 ps (seeds 18 and 20), so static phase on today's circuits holds on the bench's own eight seeds only. The threshold's σ of 3.1 ps agrees with the 2.6 to 3.2 ps found earlier on other draws (`doc/failures.md`), and both causes, the threshold's spread and the trim's reach, are the pending rows `static_phase_draws` and `trim_cover`.
+Two seeds stop at the trim's bottom code with their zero-charge point 2.9 and 8.2 ps beyond their thresholds (seeds 15 and 24), and two others settle on thresholds of 4.87 and 5.15 ps (seeds 18 and 20), so static phase on those circuits held on the bench's own eight seeds only. The threshold's σ of 3.1 ps agrees with the 2.6 to 3.2 ps found earlier on other draws (`doc/failures.md`), and both causes, the threshold's spread and the trim's reach, are the pending rows `static_phase_draws` and `trim_cover`.
 
 ### Ends of the lock range
 

@@ -1,6 +1,6 @@
 # Clock spine
 
-The spine carries the ring's clock to the PHY over three segments. Each segment is an inverting driver (`spine_driver`) feeding a 4.2 mm copper line (`spine_line`), and the line ends in the receiver of the next driver, or in the far-end receiver after the third segment. The driver is far below the line impedance and the receiver is a small capacitive load, so each clock edge rings back and forth along the line. When one half-cycle is short, the next edge arrives while the reflection of the previous one is still pushing the other way, and it is delayed. That lengthens the short half-cycle. This is the duty-cycle correction of "A 5GHz Duty-Cycle Correcting Clock Distribution Network for the POWER6 Microprocessor" (ISSCC Digest of Technical Papers, paper 21.3), which is also where the line's cross-section comes from.
+The spine carries the ring's clock to the PHY over three segments. Each segment is an inverting driver (`spine_driver`) feeding a 4.2 mm copper line (`spine_line`), and the line ends in the receiver of the next driver, or in the far-end receiver after the third segment. The driver is far below the line impedance and the receiver is a small capacitive load, so each clock edge rings back and forth along the line. When one half-cycle is short, the next edge arrives while the reflection of the previous one is still pushing the other way, and it is delayed. That lengthens the short half-cycle. This is the duty-cycle correction of "A 5GHz Duty-Cycle Correcting Clock Distribution Network for the POWER6 Microprocessor" (ISSCC Digest of Technical Papers, paper 21.3), which is also where the line's cross-section comes from. On these 4.2 mm segments it pulls the duty cycle toward 50% at 5.0 GHz; at 3.75 GHz the reflections push it away from 50% (down to -1.72 points at ff, Attempts).
 
 | cell | ports | contents |
 |---|---|---|
@@ -140,6 +140,6 @@ The row is not met. With the symmetric ladder the worst figure is 0.490 points a
 
 The reason is the line. With its internal inductance included it is slower than the specification assumed, so the quarter wave at ss is 5.6 mm, and at 4.2 mm the reflection mechanism gives only about 0.75 points at ff before mismatch (0.9 with the first ladder). The driver strength hardly moves this. Slower pre-driver edges add a few tenths of a point but make the duty offset depend steeply on corner and mismatch. Mismatch costs 0.25 to 0.3 points in attempt 2, and the larger receivers of attempt 3 bring the spread down to 0.13 points (one standard deviation). With every lever we found, the worst corner stays below 0.9 points, so a segment well below the quarter wave can't reach 1 point. The row would need segments of about 5 mm, which is 0.9 of the quarter wave at ss.
 
-The 3.75 GHz stretch rows are missed further than before (down to -1.74 points at ff). The sweep shows the same trend with mismatch off, where 4.2 mm gives -1.46 points at ff and 3.75 GHz while 5.0 mm gives about -0.1.
+The 3.75 GHz stretch rows are missed further than before (down to -1.72 points at ff with the symmetric ladder). The sweep shows the same trend with mismatch off, where 4.2 mm gives -1.46 points at ff and 3.75 GHz while 5.0 mm gives about -0.1.
 
 The open work is to balance the input pair of attempt 3, whose receivers have the lower mismatch, and to trim the p/n ratios so that the duty offset stays near zero at every corner.
