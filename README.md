@@ -71,7 +71,7 @@ Rows not met, and parts not built yet, are listed in `signoff/pending` with thei
 
 ### CI time
 
-The fresh-clone CI run of commit c4ae446 took 66.4 minutes and 436.8 CPU minutes on 8 cores, against 80 and 480 (69.3 and 445.2 in the CI run of commit ff5e931, before the flow bench and the jitter estimate), and each planted fault's reruns took 4.3 CPU minutes or less over all its corners. The loop, pdcp and model benches stay over their CPU budgets at some corners (`loop_cpu`, `pdcp_cpu` and `model_cpu` in `signoff/pending`). Each bench's and fault's figures are in `doc/datasheet.md`, CI time.
+The fresh-clone CI run of commit c4ae446 took 66.4 minutes and 436.8 CPU minutes on 8 cores, against 80 and 480 (69.3 and 445.2 in the CI run of commit ff5e931, before the flow bench and the jitter estimate), and each planted fault's reruns took 4.3 CPU minutes or less over all its corners. The loop, pdcp and model benches stay over their CPU budgets at some corners (`loop_cpu`, `pdcp_cpu` and `model_cpu` in `signoff/pending`). Each bench's and fault's figures are in `doc/datasheet.md`, CI time. The fresh-clone CI run of commit 6a2354f, whose benches are those of c4ae446, took 88.5 minutes and 590.7 CPU minutes on a machine slower per core, with every figure unchanged, so the run's total, the acquisition bench and one fault are over their budgets there as well (`ci_time`, `acquire_cpu` and `fault_cpu` in `signoff/pending`).
 
 ## Running
 
